@@ -1,0 +1,447 @@
+#!/usr/bin/env python3
+"""altinject closed loop: settling with the oscillator fitted at the corner, then lock on transistors alone.
+
+One transistor run from a phase error to settled tracking takes over 30 minutes a corner, so two
+runs serve in its place, and each figure names its run:
+- settling: the oscillator and the dividers are models fitted at this corner to the transistor
+  oscillator; the injector, samplers, pump, bias and buffer are transistors;
+- transistors: every block on transistors, started at the fitted tuning voltage with injection on,
+  judged over its last ten reference cycles."""
+
+import argparse
+import math
+import re
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from measure import kit, lock, raw, wave  # noqa: E402
+
+DIVIDE = 16
+REFERENCE_HZ = 400e6
+REFERENCE = 1 / REFERENCE_HZ
+TARGET_HZ = DIVIDE * REFERENCE_HZ
+STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+MODELS = HERE / "behavioural"
+
+# STEPS
+# Every run that reads frequency or phase takes the fine step. Trap lengthens a period by about
+# (w h)^2 / 12, 0.13 % at 50 points a cycle, which is more than the hold range.
+STEP_FINE = 0.78e-12           # 200 points a tank cycle
+STEP_COARSE = 3.1e-12          # 50 points a cycle, only while the amplitude loop settles
+
+# RUN LENGTHS
+FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop settling
+FIT_MEASURE = 12e-9            # then fine, for frequency and amplitude
+MODEL_RUN = 20e-9
+PRELUDE = 12e-9                # model tank free run before the first reference edge
+SETTLE_CYCLES = 110            # settling run, reference cycles after the first pulse
+TRANSISTOR_CYCLES = 50         # transistor run, reference cycles in all
+JUDGED = 10                    # of which the last ten are judged
+WINDOW = 16                    # reference cycles a settling window
+
+# SETTLING TEST
+ERROR_TOLERANCE = 0.2e-12      # consecutive window means agree to 0.2 ps
+VT_TOLERANCE = 1e-3            # vt moves at most 1 mV over a settled window
+SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
+
+# PRESETS
+CODE_GUESS = 32
+BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
+VT_LOW, VT_HIGH = 0.5, 0.7
+STARTS = ((0.2, 1e-4), (0.3, 1e-4), (0.2, -1e-4))   # (phase after a rising crossing, frequency offset)
+TRANSISTOR_OFFSET = 1e-4
+
+SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
+         "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)"]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# NETLISTS
+
+def bits(code):
+    if not 0 <= code < 64:
+        raise LoopError(f"band code {code} outside 0 to 63")
+    return {f"b{index}": (code >> index) & 1 for index in range(6)}
+
+
+def driver(net, level, vdd, step_at=None):
+    """Logic net driven by a kit inverter, held at level or stepping to it at step_at."""
+    if step_at is None:
+        source = f"vdrv_{net} {net}_in 0 {vdd * (1 - level):.4f}"
+    else:
+        start, end = vdd * level, vdd * (1 - level)
+        source = (f"vdrv_{net} {net}_in 0 pwl(0 {start:.4f} {step_at:.5e} {start:.4f} "
+                  f"{step_at + 30e-12:.5e} {end:.4f})")
+    return f"{source}\nxdrv_{net} {net} {net}_in vdd 0 sg13g2_inv_1"
+
+
+def variant(name, replace):
+    """The product's top level under another name, with some instances' cells replaced."""
+    text = kit.level("altinject").read_text()
+    body = text[text.index(".subckt altinject"):text.index(".ends altinject")]
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x") and fields[-1] in replace:
+            fields[-1] = replace[fields[-1]]
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines).replace(".subckt altinject", f".subckt {name}", 1) + f"\n.ends {name}\n"
+
+
+def oscillator_model(params):
+    """Fitted stand-in for the vco level: the coil model, a fixed and a tuned capacitance, a limiting
+    negative conductance and the core's own injection pair."""
+    core = (kit.ROOT / "cells" / "vco_core.spice").read_text()
+    pair = [line for line in core.splitlines() if re.match(r"^x(ip|in)\s", line)]
+    if len(pair) != 2:
+        raise LoopError("injection pair not found in vco_core")
+    return "\n".join([
+        ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib1 ib2 vdd vss",
+        "xcoil tp tn vdd coil_pi",
+        f"cfix_p tp vss {params['c0']:.6e}",
+        f"cfix_n tn vss {params['c0']:.6e}",
+        f"btune_p tp vss i = {params['cv']:.6e} * (v(vt) - {VT_LOW}) * ddt(v(tp))",
+        f"btune_n tn vss i = {params['cv']:.6e} * (v(vt) - {VT_LOW}) * ddt(v(tn))",
+        f"bactive tp tn i = -{params['i0']:.6e} * tanh(v(tp, tn) / {params['i0'] * 150:.4f})",
+        *pair,
+        "cvt vt vss 72.5f",
+        "rib1 ib1 vss 25k",
+        "rib2 ib2 vss 25k",
+        ".ends vco_model", ""])
+
+
+def deck(setup, top, code, vt0, reference_start, stop, step, models="", tstart=0.0, saved=SAVED):
+    """A closed-loop deck around one top level. Before reference_start the reference sits low and
+    the pump is off; a 1 mV imbalance starts the tank."""
+    vdd = setup.vdd
+    lines = [f"* altinject loop, {top}", setup.source(),
+             f".include {kit.level('vco')}", f".include {kit.level('altinject')}",
+             f".include {STDCELL}", f".include {MODELS / 'dividers.spice'}",
+             f".include {MODELS / 'fit_stubs.spice'}", models,
+             f"vdd vdd 0 {vdd}",
+             f"vref ref_src 0 pulse(0 {vdd} {reference_start:.6e} 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
+             "rref ref_src ref 50"]
+    logic = dict(bits(code), inj_en=1, pre=0, acq=0, up_acq=0, dn_acq=0)
+    lines += [driver(net, level, vdd) for net, level in logic.items()]
+    lines.append(driver("cp_en", 1, vdd, step_at=reference_start))
+    ports = "ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c sign_e d16 d4 refo vdd 0"
+    lines.append(f"xdut {ports} {top}")
+    lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
+    lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in ("sign_c", "sign_e", "d16", "d4", "refo")]
+    initial = {"v(xdut.tp)": vdd + 0.5e-3, "v(xdut.tn)": vdd - 0.5e-3}
+    if top != "fit_top":
+        initial.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
+    lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial.items()))
+    lines.append(".option method=trap")
+    lines.append(f".save {' '.join(saved)}")
+    lines.append(f".tran {step:.4e} {stop:.6e} {tstart:.6e} {step:.4e}")
+    lines.append(".control\nrun\nset filetype=binary\nwrite loop.raw\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def simulate(setup, name, **arguments):
+    folder = setup.workdir / name
+    begun = clock.time()
+    kit.run(deck(setup, **arguments), folder, name)
+    return raw.read(folder / "loop.raw"), clock.time() - begun
+
+
+def tank(data):
+    return data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"]
+
+
+def warp_corrected(frequency, step):
+    """Frequency of the continuous circuit from one integrated by trap at a fixed step."""
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
+# OSCILLATOR FIT
+
+# The injector stays in, with the reference held low, because its driver's hold on the
+# injection pair's gates moves the tank frequency by about 0.2 %.
+FIT_TOP = {"cp_lpf": "cp_hold", "tspc_div8": "tspc_div8_model", "tspc_div4": "tspc_div4_model"}
+MODEL_FIT_TOP = dict(FIT_TOP, vco="vco_model", div2_cml="div2_model")
+SETTLING_TOP = {"vco": "vco_model", "div2_cml": "div2_model", "tspc_div8": "tspc_div8_model",
+                "tspc_div4": "tspc_div4_model"}
+
+
+def free_run(setup, name, code, vt, model, settle):
+    """Free-running tank at a held vt: (frequency, differential amplitude, seconds).
+
+    The transistor oscillator settles its amplitude loop at the coarse step, and its frequency is
+    then corrected for trap's period error; the model settles at once and runs at the fine step."""
+    top = variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP).replace(" cp_hold", f" cp_hold vhold={vt:.6f}")
+    stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
+    window = FIT_MEASURE if settle else MODEL_RUN / 2
+    data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, reference_start=1.0,
+                             stop=stop, step=step, models=model + "\n" + top, tstart=stop - window,
+                             saved=["v(xdut.tp)", "v(xdut.tn)"])
+    time, diff = tank(data)
+    _, amplitudes = wave.envelope(time, diff)
+    if len(amplitudes) < 8 or np.median(amplitudes) < 0.1:
+        raise LoopError(f"{name}: the tank does not oscillate")
+    frequency = warp_corrected(wave.frequency(time, diff), step)
+    return frequency, float(np.median(amplitudes)), seconds
+
+
+def fit(setup, report):
+    """Band code, the transistor oscillator's frequency against vt, and the model fitted to it."""
+    code = CODE_GUESS
+    for attempt in range(3):
+        with ThreadPoolExecutor(2) as pool:
+            futures = [pool.submit(free_run, setup, f"fit{attempt}_{index}", code, vt, "", True)
+                       for index, vt in enumerate((VT_LOW, VT_HIGH))]
+            (f_low, a_low, s_low), (f_high, a_high, s_high) = [future.result() for future in futures]
+        report(f"transistor oscillator, code {code}: {f_low / 1e9:.5f} GHz at {VT_LOW} V, "
+               f"{f_high / 1e9:.5f} GHz at {VT_HIGH} V, {a_low:.3f} V differential amplitude "
+               f"({s_low:.0f} s, {s_high:.0f} s)")
+        gain = (f_high - f_low) / (VT_HIGH - VT_LOW)
+        if gain >= 0:
+            raise LoopError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not negative")
+        needed = VT_LOW + (TARGET_HZ - f_low) / gain
+        if 0.35 <= needed <= 0.85 or attempt == 2:
+            break
+        centre = 0.5 * (f_low + f_high)
+        code = min(max(code + round(math.log(centre / TARGET_HZ) / BAND_STEP), 0), 63)
+    if not 0.25 <= needed <= 0.95:
+        raise LoopError(f"code {code} needs vt {needed:.3f} V, outside the pump's range")
+    targets = {VT_LOW: f_low, VT_HIGH: f_high}
+    amplitude = 0.5 * (a_low + a_high)
+
+    params = {"c0": 1.1e-12, "cv": 0.06e-12, "i0": amplitude / 442 * math.pi / 4 * 1.2}
+    for attempt in range(4):
+        models = oscillator_model(params)
+        with ThreadPoolExecutor(2) as pool:
+            futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False)
+                       for index, vt in enumerate((VT_LOW, VT_HIGH))]
+            (m_low, ma_low, _), (m_high, _, _) = [future.result() for future in futures]
+        error = max(abs(m_low / f_low - 1), abs(m_high / f_high - 1))
+        report(f"model {attempt}: {m_low / 1e9:.5f} and {m_high / 1e9:.5f} GHz, amplitude {ma_low:.3f} V, "
+               f"largest frequency error {error * 100:.4f} %")
+        if error < 2e-5 and abs(ma_low / amplitude - 1) < 0.05:
+            break
+        # 1/f^2 is linear in the tank capacitance: solve for the parasitic part and the gain
+        x_low, x_high = m_low ** -2, m_high ** -2
+        scale = (x_high - x_low) / (params["cv"] * (VT_HIGH - VT_LOW))
+        parasitic = x_low / scale - params["c0"]
+        params["c0"] = targets[VT_LOW] ** -2 / scale - parasitic
+        params["cv"] = (targets[VT_HIGH] ** -2 - targets[VT_LOW] ** -2) / (scale * (VT_HIGH - VT_LOW))
+        params["i0"] *= amplitude / ma_low
+    else:
+        raise LoopError("the oscillator model did not fit in four tries")
+    return code, gain, f_low, params
+
+
+def vt_for(offset, f_low, gain):
+    return VT_LOW + (TARGET_HZ * (1 + offset) - f_low) / gain
+
+
+# SETTLING RUN
+
+def place(setup, name, code, vt, phase, models):
+    """Reference start that puts the first pulse centre phase * period after a rising crossing.
+
+    The prelude runs with the reference held low, so the settling run repeats it exactly up to
+    its first reference edge, and the crossings found here extrapolate over that edge."""
+    data, seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt,
+                             reference_start=PRELUDE + 10e-9, stop=PRELUDE, step=STEP_FINE, models=models,
+                             tstart=PRELUDE / 2, saved=["v(xdut.tp)", "v(xdut.tn)"])
+    time, diff = tank(data)
+    rises = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
+    if len(rises) < 8:
+        raise LoopError(f"{name}: the tank is not oscillating at the end of the prelude")
+    period, first = np.polyfit(np.arange(len(rises)), rises, 1)
+    last = first + (len(rises) - 1) * period
+    latency = injection_latency(setup, name)
+    earliest = PRELUDE + 1e-9 + latency
+    count = math.ceil((earliest - last - phase * period) / period)
+    centre = last + count * period + phase * period
+    return centre - latency, 1 / period, seconds
+
+
+def injection_latency(setup, name):
+    """Reference 50 % edge to injection pulse centre, from the injector alone with its real load."""
+    folder = setup.workdir / f"{name}_latency"
+    vdd = setup.vdd
+    core = (kit.ROOT / "cells" / "vco_core.spice").read_text()
+    pair = [line.split(";")[0].replace(" tp ", " tank_p ").replace(" tn ", " tank_n ").replace(" vss", " 0")
+            for line in core.splitlines() if re.match(r"^x(ip|in)\s", line)]
+    text = "\n".join([
+        "* injector latency", setup.source(), f".include {STDCELL}",
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_src 0 pulse(0 {vdd} 1n 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
+        "rref ref_src ref 50",
+        driver("inj_en", 1, vdd),
+        "xinj ref inj_en injp sck_c sck_e refo vdd 0 inj",
+        *pair,
+        f"vtank_p tank_p 0 {vdd}", f"vtank_n tank_n 0 {vdd}",
+        "cw_injp injp 0 3f",
+        ".option method=trap", ".save v(ref) v(injp)",
+        f".tran {STEP_FINE:.4e} 4n 0 {STEP_FINE:.4e}",
+        ".control\nrun\nset filetype=binary\nwrite loop.raw\n.endc\n.end\n"])
+    kit.run(text, folder, "latency")
+    data = raw.read(folder / "loop.raw")
+    edges = wave.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    centres = lock.pulse_centres(data["time"], data["v(injp)"])
+    return float(centres[0] - edges[0])
+
+
+def analyse(data, reference_start, vdd, judged=None):
+    """Per-cycle phase error, vt and decisions, the settling test, counts and output figures."""
+    time, diff = tank(data)
+    period = 1 / TARGET_HZ
+    centres = lock.pulse_centres(time, data["v(xdut.injp)"])
+    centres = centres[centres > reference_start]
+    zero = wave.crossings(time, diff, 0.0, "both", hysteresis=0.05)
+    before, after = lock.phase_errors(centres, zero, period)
+    # cycle k is pulse k+1: its crossing seen from before the pulse and from after it
+    error = 0.5 * (before[:-1] + after[1:])
+    before = before[:-1]
+    cycles = centres[1:-1]
+    vt = np.interp(cycles, time, data["v(xdut.vt)"])
+    # decisions are read at the reference's falling edge, half a cycle after each pulse
+    reading = cycles + 0.5 * REFERENCE
+    sign_c = np.interp(reading, time, data["v(sign_c)"]) > vdd / 2
+    sign_e = np.interp(reading, time, data["v(sign_e)"]) > vdd / 2
+    early = sign_c ^ sign_e
+    count = judged or WINDOW
+    settled = None
+    if judged is None:
+        settled = lock.settle_index(error, vt, early, WINDOW, ERROR_TOLERANCE, VT_TOLERANCE, SLIP_LIMIT * period)
+
+    start, stop = centres[-count - 1], centres[-1]
+    rising = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
+    tank_counts = lock.cycle_counts(rising, centres[-count - 1:])
+    d16_edges = wave.crossings(time, data["v(d16)"], vdd / 2, "rise")
+    d16_count = int(np.count_nonzero((d16_edges >= start) & (d16_edges < stop)))
+    inside = (time >= start) & (time <= stop)
+    output = data["v(op)"] - data["v(on)"]
+    power = -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (stop - start) * vdd
+    last = slice(len(cycles) - count, len(cycles))
+    return dict(
+        settled=settled, cycles=len(cycles), error=error, vt=vt, early=early, before=before,
+        initial_error=float(before[0]), phase_error=float(np.mean(error[last])),
+        vt_start=float(vt[0]), vt_end=float(vt[-1]), window_vt=(float(vt[last][0]), float(vt[last][-1])),
+        window_early=early[last], window_before=before[last],
+        tank_counts=tank_counts, d16_count=d16_count,
+        spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, start, stop),
+        swing=float(output[inside].max() - output[inside].min()),
+        duty=wave.duty_cycle(time[inside], output[inside]),
+        power=float(power),
+    )
+
+
+def settling_run(setup, index, code, vt, phase, models, report):
+    name = f"settle{index + 1}"
+    reference_start, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
+    stop = reference_start + (SETTLE_CYCLES + 1.5) * REFERENCE
+    data, run_seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt,
+                                 reference_start=reference_start, stop=stop, step=STEP_FINE, models=models)
+    result = analyse(data, reference_start, setup.vdd)
+    result.update(seconds=seconds + run_seconds, free=frequency, vt0=vt)
+    return result
+
+
+def transistor_run(setup, code, vt, report):
+    """Every block on transistors: from zero swing with injection on, the last ten cycles judged."""
+    reference_start = 1e-9
+    stop = reference_start + (TRANSISTOR_CYCLES + 0.5) * REFERENCE
+    data, seconds = simulate(setup, "transistors", top="altinject", code=code, vt0=vt,
+                             reference_start=reference_start, stop=stop, step=STEP_FINE,
+                             tstart=stop - (JUDGED + 3) * REFERENCE)
+    result = analyse(data, reference_start, setup.vdd, judged=JUDGED)
+    result.update(seconds=seconds)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    setup = kit.Setup("loop", args.corner)
+    begun = clock.time()
+
+    def report(text):
+        print(text, flush=True)
+
+    report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
+    code, gain, f_low, params = fit(setup, report)
+    report(f"band code {code}, transistor oscillator gain {gain / 1e6:.1f} MHz/V, model "
+           f"c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, i0 {params['i0'] * 1e3:.3f} mA")
+    models = oscillator_model(params) + variant("settling_top", SETTLING_TOP)
+
+    with ThreadPoolExecutor(len(STARTS) + 1) as pool:
+        settling = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, report)
+                    for index, (phase, offset) in enumerate(STARTS)]
+        transistors = pool.submit(transistor_run, setup, code, vt_for(TRANSISTOR_OFFSET, f_low, gain), report)
+        settling = [future.result() for future in settling]
+        transistors = transistors.result()
+
+    # SETTLING RUN
+    period_ps = 1e12 / TARGET_HZ
+    for index, ((phase, offset), result) in enumerate(zip(STARTS, settling)):
+        report(f"settling start {index + 1}: preset {offset * 100:+.3f} % (free run {result['free'] / 1e9:.5f} GHz, "
+               f"vt {result['vt0']:.4f} V), initial phase error {result['initial_error'] * 1e12:.2f} ps "
+               f"({result['initial_error'] * 1e12 / period_ps:+.3f} of a period), vt {result['vt_start']:.4f} to "
+               f"{result['vt_end']:.4f} V, settled at cycle {result['settled']} of {result['cycles']}, "
+               f"phase error {result['phase_error'] * 1e12:.3f} ps, {result['seconds']:.0f} s")
+        for cycle in range(0, result["cycles"], 5):
+            report(f"  cycle {cycle:4d}  error {result['error'][cycle] * 1e12:8.3f} ps  "
+                   f"vt {result['vt'][cycle]:.5f} V  early {int(result['early'][cycle])}")
+    settled = all(result["settled"] is not None for result in settling)
+    directions = [np.sign(result["vt_end"] - result["vt_start"]) for result in settling[:2]]
+    same_way = directions[0] == directions[1] != 0
+    agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
+    report(f"both phase starts settled: {settled}; vt moved the same way: {same_way}; "
+           f"presets 0.02 % apart agree within {agreement * 1e12:.3f} ps")
+
+    # TRANSISTOR RUN
+    t = transistors
+    vt_first, vt_last = t["window_vt"]
+    rising = vt_last > vt_first
+    counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
+    report(f"transistor run: last {JUDGED} cycles, tank cycles a reference cycle "
+           f"{sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, tank phase before each pulse "
+           f"{np.array2string(t['window_before'] * 1e12, precision=2)} ps, early decisions "
+           f"{t['window_early'].astype(int).tolist()}, vt {vt_first:.5f} to {vt_last:.5f} V, "
+           f"phase error {t['phase_error'] * 1e12:.3f} ps, {t['seconds']:.0f} s")
+    # Preset fast by 0.01 %, so the tank runs early and the pump must raise vt. Each decision must
+    # also match the measured phase wherever that is clear of the samplers' offset.
+    clear = np.abs(t["window_before"]) > 0.3e-12
+    matches = t["window_early"][clear] == (t["window_before"][clear] < 0)
+    report(f"transistor run: {int(matches.sum())} of {int(clear.sum())} clear decisions match the tank's phase")
+    right_sign = rising and bool(np.all(matches))
+
+    locked = settled and same_way and counts_ok and right_sign
+    print("figures: locked from both runs; phase_error_ps from the settling run (fitted oscillator model, "
+          "transistor injector, samplers and pump); spur, power, swing and duty from the transistor run")
+    print(f"locked = {int(locked)}")
+    print(f"phase_error_ps = {abs(wave.worst([r['phase_error'] for r in settling])) * 1e12:.4f}")
+    print(f"transistor_phase_error_ps = {t['phase_error'] * 1e12:.4f}")
+    print(f"start_agreement_ps = {agreement * 1e12:.4f}")
+    print(f"spur_dbc = {t['spur']:.2f}")
+    print(f"power_mw = {t['power'] * 1e3:.3f}")
+    print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
+    print(f"out_duty_pct = {t['duty'] * 100:.2f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"cpu_s = {clock.time() - begun:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (kit.SimulationError, wave.MeasureError, LoopError, raw.RawError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

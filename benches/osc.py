@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import kit, raw, wave  # noqa: E402
+
+BENCH = "osc"
+TYPICAL_AMPLITUDE = 1.23  # settled differential peak amplitude at typical, V
+AMPLITUDE_BAND = 0.15
+TUNE_LOW = 0.25
+TUNE_HIGH = 0.95
+TUNE_START = 0.6  # tuning preset
+START_CODE = 32
+CODES = 64
+STEP = 3.1e-12
+START_STOP = 320e-9
+AVERAGE_WINDOW = 20e-9
+FREQUENCY_STOP = 40e-9
+FREQUENCY_WINDOW = 5e-9
+SCALE_POINTS = [(0, TUNE_LOW), (0, TUNE_HIGH), (CODES - 1, TUNE_LOW), (CODES - 1, TUNE_HIGH)]
+AC_GRID = (5.0e9, 8.0e9, 5)  # start, stop, points; the two inner points are read
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
+TANK_INSTANCES = ("xvco", "xdiv", "xsample_c", "xsample_e", "xbuf")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- DECKS
+
+def testbench(setup, code=START_CODE, tune=TUNE_START):
+    bits = "".join(f"vbit{k} bit{k}_in 0 {{bit{k}*vdd}}\nrbit{k} bit{k}_in b{k} 1k\n" for k in range(6))
+    values = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(6))
+    return f"""osc testbench
+{setup.source()}.include {kit.level("vco")}
+.param {values} tune={tune}
+
+* SUPPLIES
+* The vco level has its own source so that its power can be read alone.
+vdd vdd 0 {{vdd}}
+vcore vdd_core 0 {{vdd}}
+
+* CONTROLS
+{bits}vtune tune_in 0 {{tune}}
+rtune tune_in vt 1k
+rinj injp 0 1k
+
+* OSCILLATOR AND BIAS
+xvco tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib_amp1 ib_amp2 vdd_core 0 vco
+xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb vmid vdd 0 vbias
+rcp ib_cp 0 10k
+
+* NEXT STAGES
+xdiv tp tn ib_div q qb vdd 0 div2_cml
+cq q 0 5f
+cqb qb 0 5f
+xsample_c tp tn sck_c sign_c sign_cb vdd 0 sampler
+xsample_e tp tn sck_e sign_e sign_eb vdd 0 sampler
+rsck_c sck_c 0 1k
+rsck_e sck_e 0 1k
+csign_c sign_c 0 45f
+csign_e sign_e 0 45f
+xbuf tp tn ib_buf op on vdd 0 outbuf
+cop op 0 60f
+con on 0 60f
+
+* WIRE LOADS
+* tank to divider, both samplers and buffer, 80 um each at 0.15 fF/um
+cw_tp tp 0 48f
+cw_tn tn 0 48f
+"""
+
+
+def startup_deck(setup):
+    return testbench(setup) + f"""
+* 1 mV differential imbalance on the DC operating point
+.ic v(tp)={{vdd+0.5m}} v(tn)={{vdd-0.5m}}
+.option method=trap
+.tran {STEP} {START_STOP} 0 {STEP}
+.control
+save v(tp) v(tn) v(xvco.va) v(xvco.vgb) i(vcore)
+run
+set filetype=binary
+write start.raw v(tp) v(tn) v(xvco.va) v(xvco.vgb) i(vcore)
+.endc
+.end
+"""
+
+
+def frequency_deck(setup, code, tune, preset):
+    start = FREQUENCY_STOP - FREQUENCY_WINDOW
+    return testbench(setup, code, tune) + f"""
+* Loop bias preset to its settled value, so only the tank has to start
+.ic v(tp)={{vdd+0.5m}} v(tn)={{vdd-0.5m}} v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f}
+.option method=trap
+.tran {STEP} {FREQUENCY_STOP} {start} {STEP}
+.control
+run
+set filetype=binary
+write steady.raw
+.endc
+.end
+"""
+
+
+def ac_deck(setup, vgb):
+    start, stop, points = AC_GRID
+    grid = np.linspace(start, stop, points)
+    lines = []
+    for code in range(CODES):
+        for end, tune in (("lo", TUNE_LOW), ("hi", TUNE_HIGH)):
+            lines += [f"alterparam bit{k} = {(code >> k) & 1}" for k in range(6)]
+            lines += [f"alterparam tune = {tune}", "reset",
+                      f"ac lin {points} {start} {stop}",
+                      "let susceptance = imag(0.5 / (v(tp) - v(tn)))",
+                      f"meas ac b1_{code}_{end} find susceptance at={grid[1]}",
+                      f"meas ac b2_{code}_{end} find susceptance at={grid[-2]}"]
+    control = "\n".join(lines)
+    return testbench(setup) + f"""
+* Pair gate bias held at its settled value, differential test current into the tank
+vhold xvco.vgb 0 {vgb:.4f}
+itest_p 0 tp dc 0 ac 0.5
+itest_n 0 tn dc 0 ac -0.5
+.control
+{control}
+.endc
+.end
+"""
+
+
+def coil_deck(setup):
+    return f"""coil testbench
+{setup.source()}
+xcoil tp tn ct coil_pi
+vct ct 0 0
+itest_p 0 tp dc 0 ac 0.5
+itest_n 0 tn dc 0 ac -0.5
+.control
+ac lin 3 6.3e9 6.5e9
+let impedance = (v(tp) - v(tn)) / 0.5
+let quality = imag(impedance) / real(impedance)
+let inductance = imag(impedance) / (2 * pi * frequency)
+meas ac coil_q find quality at=6.4e9
+meas ac coil_l find inductance at=6.4e9
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- MEASUREMENT
+
+def resonance(omega1, b1, omega2, b2):
+    """Resonant frequency of a parallel LC from its susceptance at two frequencies."""
+    matrix = np.array([[omega1, -1.0 / omega1], [omega2, -1.0 / omega2]])
+    try:
+        capacitance, inverse_inductance = np.linalg.solve(matrix, [b1, b2])
+    except np.linalg.LinAlgError as error:
+        raise wave.MeasureError("susceptance points coincide") from error
+    if capacitance <= 0 or inverse_inductance <= 0:
+        raise wave.MeasureError("susceptance is not that of an LC tank")
+    return float(np.sqrt(inverse_inductance / capacitance) / (2 * np.pi)), float(capacitance)
+
+
+def ac_bands(values, frequencies=None):
+    """Resonance of every code at both tuning ends from the AC measures: {(code, end): (f, C)}."""
+    start, stop, points = AC_GRID if frequencies is None else frequencies
+    grid = np.linspace(start, stop, points)
+    omega1, omega2 = 2 * np.pi * grid[1], 2 * np.pi * grid[-2]
+    bands = {}
+    for code in range(CODES):
+        for end in ("lo", "hi"):
+            keys = (f"b1_{code}_{end}", f"b2_{code}_{end}")
+            if any(key not in values for key in keys):
+                raise wave.MeasureError(f"no susceptance for code {code} at the {end} tuning end")
+            bands[(code, end)] = resonance(omega1, values[keys[0]], omega2, values[keys[1]])
+    return bands
+
+
+def scale_bands(ac_frequency, measured):
+    """Scale AC resonances to settled transients.
+
+    ac_frequency maps (code, end) to the AC resonance of every code; measured maps (code, end)
+    to the transient frequency at a few codes. The ratio is interpolated linearly in code at
+    each tuning end."""
+    scaled = {}
+    for end in ("lo", "hi"):
+        points = sorted((code, frequency / ac_frequency[(code, end)])
+                        for (code, point_end), frequency in measured.items() if point_end == end)
+        if len(points) < 2:
+            raise wave.MeasureError(f"fewer than two scaling transients at the {end} tuning end")
+        codes, ratios = zip(*points)
+        for code in range(CODES):
+            if (code, end) not in ac_frequency:
+                raise wave.MeasureError(f"no AC resonance for code {code}")
+            scaled[(code, end)] = ac_frequency[(code, end)] * float(np.interp(code, codes, ratios))
+    return scaled
+
+
+def band_figures(bands):
+    """Range, overlap and table of bands given as {code: (f at low tune, f at high tune)}.
+
+    A higher code adds capacitance, and a higher tune lowers the frequency, so band c spans
+    f(c, high) to f(c, low). Overlap of c and c + 1 is f(c + 1, low) - f(c, high), as a share
+    of the step between the two bands' centres."""
+    codes = sorted(bands)
+    if len(codes) < 2 or codes != list(range(len(codes))):
+        raise wave.MeasureError("bands must cover codes 0 to N - 1")
+    top = np.array([bands[code][0] for code in codes])
+    bottom = np.array([bands[code][1] for code in codes])
+    if np.any(top <= bottom):
+        raise wave.MeasureError("frequency does not fall as the tuning voltage rises")
+    centre = 0.5 * (top + bottom)
+    step = centre[:-1] - centre[1:]
+    if np.any(step <= 0):
+        raise wave.MeasureError("frequency does not fall as the code rises")
+    overlap = (top[1:] - bottom[:-1]) / step
+    table = [dict(code=code, f_top=top[code], f_bottom=bottom[code],
+                  step_pct=100 * step[code] / centre[code] if code < len(step) else float("nan"),
+                  overlap=overlap[code] if code < len(overlap) else float("nan"))
+             for code in codes]
+    return dict(f_low=float(bottom.min()), f_high=float(top.max()),
+                overlap_min=float(overlap.min()), worst_pair=int(np.argmin(overlap)), table=table)
+
+
+def startup_figures(time_axis, difference, typical, band=AMPLITUDE_BAND, window=AVERAGE_WINDOW):
+    """Settling time of the differential amplitude into typical * (1 +/- band), and the settled
+    amplitude's distance from typical in per cent."""
+    mids, amplitudes = wave.envelope(time_axis, difference)
+    if len(mids) < 10:
+        raise wave.MeasureError("the tank did not oscillate")
+    settle = wave.settle_time(mids, amplitudes, typical, band)
+    late = mids >= mids[-1] - window
+    settled = float(np.mean(amplitudes[late]))
+    return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
+
+
+def netlist_lines(text):
+    """Logical lines of a SPICE text: comments dropped, continuations joined, lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise wave.MeasureError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_netlist(path, seen=None):
+    """Text of a SPICE file with its .include files in place, resolved beside the file."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return ""
+    seen.add(path)
+    parts = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match:
+            target = Path(match.group(1))
+            parts.append(read_netlist(target if target.is_absolute() else path.parent / target, seen))
+        else:
+            parts.append(line)
+    return "\n".join(parts) + "\n"
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a SPICE text."""
+    found = {}
+    current = None
+    for line in netlist_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise wave.MeasureError("a .subckt line without a name")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise wave.MeasureError(".ends without .subckt")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise wave.MeasureError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def instance_parts(line):
+    words = [word for word in line.split() if "=" not in word]
+    if len(words) < 3:
+        raise wave.MeasureError(f"instance line too short: {line}")
+    return words[0], words[1:-1], words[-1]
+
+
+def leaf_devices(instances, definitions):
+    """Every PDK device below the given top-level instance lines, as
+    (path, model, flattened node names), named as the simulator names them."""
+    found = []
+
+    def walk(line, prefix, mapping):
+        name, nodes, model = instance_parts(line)
+        actual = [mapping.get(node, node if node == "0" else f"{prefix}{node}") for node in nodes]
+        path = f"{prefix}{name}"
+        if model not in definitions:
+            found.append((path, model, actual))
+            return
+        ports, body = definitions[model]
+        if len(ports) != len(actual):
+            raise wave.MeasureError(f"{path}: {len(actual)} nodes for {len(ports)} ports of {model}")
+        inner = dict(zip(ports, actual))
+        for child in body:
+            if child.startswith("x"):
+                walk(child, f"{path}.", {**inner, "0": "0"})
+
+    for line in instances:
+        walk(line.lower(), "", {})
+    return found
+
+
+def thin_oxide_devices(instances, definitions, tank=("tp", "tn")):
+    """Thin-oxide devices on or beside the tank: a terminal on a tank node, or on a node that
+    a capacitor couples to one."""
+    devices = leaf_devices(instances, definitions)
+    coupled = set(tank)
+    for _, model, nodes in devices:
+        if model == "cap_cmim" and len(nodes) == 2 and set(nodes) & set(tank):
+            coupled.update(nodes)
+    found = []
+    for path, model, nodes in devices:
+        if model in THIN_OXIDE and set(nodes) & coupled:
+            if len(nodes) != 4:
+                raise wave.MeasureError(f"{path}: a MOS device needs four nodes")
+            found.append((path, model, nodes))
+    return found
+
+
+def node_voltage(vectors, node):
+    if node == "0":
+        return None
+    for key in (node, f"v({node})"):
+        if key in vectors:
+            return vectors[key]
+    raise wave.MeasureError(f"node {node} is not in the waveform")
+
+
+def stress(devices, vectors):
+    """Largest voltage across any two terminals of any device, as (volts, path, terminals)."""
+    labels = ("d", "g", "s", "b")
+    worst = (-1.0, "", "")
+    if not devices:
+        raise wave.MeasureError("no thin-oxide device to check")
+    for path, _, nodes in devices:
+        waves = [node_voltage(vectors, node) for node in nodes]
+        length = max((len(w) for w in waves if w is not None), default=0)
+        if length == 0:
+            continue
+        waves = [np.zeros(length) if w is None else np.asarray(w) for w in waves]
+        for first in range(4):
+            for second in range(first + 1, 4):
+                value = float(np.max(np.abs(waves[first] - waves[second])))
+                if value > worst[0]:
+                    worst = (value, path, labels[first] + labels[second])
+    if worst[0] < 0:
+        raise wave.MeasureError("no device terminal voltages found")
+    return worst
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# ---------------------------------------------------------------- RUNS
+
+def run_startup(setup):
+    kit.run(startup_deck(setup), setup.workdir, "start")
+    vectors = raw.read(setup.workdir / "start.raw")
+    time_axis = vectors["time"]
+    figures = startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE)
+    late = time_axis >= time_axis[-1] - AVERAGE_WINDOW
+    figures["power_mw"] = float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3)
+    figures["vgb"] = float(np.mean(vectors["v(xvco.vgb)"][late]))
+    figures["va"] = float(np.mean(vectors["v(xvco.va)"][late]))
+    return figures
+
+
+def run_ac(setup, vgb):
+    log = kit.run(ac_deck(setup, vgb), setup.workdir, "bands_ac")
+    return ac_bands(kit.measures(log))
+
+
+def run_steady(setup, code, tune, preset, devices):
+    name = f"steady_{code}_{'lo' if tune == TUNE_LOW else 'hi'}"
+    kit.run(frequency_deck(setup, code, tune, preset), setup.workdir, name)
+    path = setup.workdir / f"{name}.raw"
+    (setup.workdir / "steady.raw").replace(path)
+    vectors = raw.read(path)
+    time_axis = vectors["time"]
+    frequency = wave.frequency(time_axis, vectors["v(tp)"] - vectors["v(tn)"])
+    worst = stress(devices, vectors)
+    path.unlink()
+    return frequency, worst
+
+
+def main():
+    parser = argparse.ArgumentParser(description="oscillator testbench")
+    parser.add_argument("--corner", default=None, help="typ, slow or fast outside signoff")
+    arguments = parser.parse_args()
+    setup = kit.Setup(BENCH, arguments.corner)
+
+    coil = kit.measures(kit.run(coil_deck(setup), setup.workdir, "coil"))
+    start = run_startup(setup)
+    bands_ac = run_ac(setup, start["vgb"])
+
+    definitions = subcircuits(read_netlist(setup.netlist) + read_netlist(kit.level("vco")))
+    top = [line for line in netlist_lines(testbench(setup)) if line.split()[0] in TANK_INSTANCES]
+    devices = thin_oxide_devices(top, definitions)
+
+    measured = {}
+    worst = (-1.0, "", "")
+    for code, tune in SCALE_POINTS:
+        end = "lo" if tune == TUNE_LOW else "hi"
+        measured[(code, end)], device_worst = run_steady(setup, code, tune, start, devices)
+        worst = max(worst, device_worst)
+
+    scaled = scale_bands({key: value[0] for key, value in bands_ac.items()}, measured)
+    bands = band_figures({code: (scaled[(code, "lo")], scaled[(code, "hi")]) for code in range(CODES)})
+    mid = CODES // 2
+    kvco = (scaled[(mid, "hi")] - scaled[(mid, "lo")]) / (TUNE_HIGH - TUNE_LOW)
+
+    print(f"osc bench, corner {setup.corner}: every figure below comes from the schematic")
+    print("code  f_vt_0.25_ghz  f_vt_0.95_ghz  step_pct  overlap_steps  c_tank_ff_vt_0.25")
+    for row in bands["table"]:
+        capacitance = bands_ac[(row["code"], "lo")][1] * 1e15
+        print(f"{row['code']:4d}  {row['f_top'] / 1e9:13.4f}  {row['f_bottom'] / 1e9:13.4f}"
+              f"  {row['step_pct']:8.3f}  {row['overlap']:13.2f}  {capacitance:17.1f}")
+    for (code, end), frequency in sorted(measured.items()):
+        ratio = frequency / bands_ac[(code, end)][0]
+        print(f"transient code {code} tune {TUNE_LOW if end == 'lo' else TUNE_HIGH}:"
+              f" {frequency / 1e9:.4f} GHz, {ratio:.4f} of the AC resonance")
+    print(f"worst thin-oxide device {worst[1]}, terminals {worst[2]}")
+    print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V")
+    print(f"coil_q = {coil['coil_q']:.2f}")
+    print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")
+    print(f"f_low_ghz = {bands['f_low'] / 1e9:.4f}")
+    print(f"f_high_ghz = {bands['f_high'] / 1e9:.4f}")
+    print(f"overlap_min = {bands['overlap_min']:.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"amplitude_v = {start['amplitude']:.4f}")
+    print(f"settle_ns = {start['settle'] * 1e9:.1f}")
+    print(f"amp_dev_pct = {start['deviation_pct']:.2f}")
+    print(f"vstress_lv_v = {worst[0]:.4f}")
+    print(f"power_core_mw = {start['power_mw']:.3f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError, OSError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

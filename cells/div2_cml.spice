@@ -1,0 +1,59 @@
+.subckt div2_cml tp tn ib q qb vdd vss
+
+* BIAS
+xbias ib ib vss vss sg13_lv_nmos w=2u l=0.13u          ; 20 uA diode, 0.44 to 0.62 V over corners and crossings, under the 0.65 V stress limit
+xrbp ib ckp vss rppd w=0.5u l=40u                      ; 21 kohm, 60 MHz corner with the coupling cap
+xrbn ib ckn vss rppd w=0.5u l=40u                      ; 21 kohm, as xrbp
+
+* INPUT COUPLING
+xccp tp ckp cap_cmim w=8u l=8u                         ; 97 fF, 75 % of the tank swing reaches the clock gates
+xccn tn ckn cap_cmim w=8u l=8u                         ; 97 fF, as xccp
+
+* CLOCK SWITCHES
+* No tail source, because a 0.6 V gate bias leaves no headroom under the switches.
+* The bias diode sets the idle current, and the tank swing sets the running current.
+xc1d s1d ckp vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; 4x the bias diode, 80 uA idle
+xc1h s1h ckn vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as xc1d
+xc2d s2d ckn vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as xc1d
+xc2h s2h ckp vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; as xc1d
+
+* LATCH 1
+* xr1n is 5 % longer than xr1p so that a noiseless run leaves the balanced state at once.
+xr1p vdd a_p vss rppd w=1u l=8u                        ; 2.1 kohm, 0.5 V swing at slow with a 0.84 V tank
+xr1n vdd a_n vss rppd w=1u l=8.4u                      ; 2.2 kohm, start-up offset
+xm1dp a_n b_n s1d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
+xm1dn a_p b_p s1d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
+xm1hp a_n a_p s1h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair, equal to the data pair
+xm1hn a_p a_n s1h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair
+
+* LATCH 2
+xr2p vdd b_p vss rppd w=1u l=8u                        ; 2.1 kohm, as xr1p
+xr2n vdd b_n vss rppd w=1u l=8u                        ; 2.1 kohm
+xm2dp b_n a_p s2d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
+xm2dn b_p a_n s2d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
+xm2hp b_n b_p s2h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair
+xm2hn b_p b_n s2h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair
+
+* CML TO CMOS
+xtp tq ib vss vss sg13_lv_nmos w=16u l=0.13u ng=4      ; 160 uA tail, 8x the bias diode, for 3.6 GHz at slow
+xinp1 gq b_n tq vss sg13_lv_nmos w=2u l=0.13u          ; input pair
+xinp2 oq b_p tq vss sg13_lv_nmos w=2u l=0.13u          ; input pair
+xldp1 gq gq vdd vdd sg13_lv_pmos w=3u l=0.13u          ; mirror load
+xldp2 oq gq vdd vdd sg13_lv_pmos w=3u l=0.13u          ; mirror load
+xtn tqb ib vss vss sg13_lv_nmos w=16u l=0.13u ng=4     ; 160 uA tail
+xinn1 gqb b_p tqb vss sg13_lv_nmos w=2u l=0.13u        ; input pair
+xinn2 oqb b_n tqb vss sg13_lv_nmos w=2u l=0.13u        ; input pair
+xldn1 gqb gqb vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror load
+xldn2 oqb gqb vdd vdd sg13_lv_pmos w=3u l=0.13u        ; mirror load
+
+* OUTPUT INVERTERS
+xnmp mp oq vss vss sg13_lv_nmos w=1u l=0.13u           ; squares the amplifier output
+xpmp mp oq vdd vdd sg13_lv_pmos w=2u l=0.13u           ; 2x the nmos, trip point at the amplifier mid-level
+xnmn mn oqb vss vss sg13_lv_nmos w=1u l=0.13u          ; squares the amplifier output
+xpmn mn oqb vdd vdd sg13_lv_pmos w=2u l=0.13u          ; 2x the nmos
+xnqp q mp vss vss sg13_lv_nmos w=2u l=0.13u            ; drives the divide-by-8 clock, about 10 fF
+xpqp q mp vdd vdd sg13_lv_pmos w=4u l=0.13u            ; 2x the nmos
+xnqn qb mn vss vss sg13_lv_nmos w=2u l=0.13u           ; equal load on both sides
+xpqn qb mn vdd vdd sg13_lv_pmos w=4u l=0.13u           ; 2x the nmos
+
+.ends div2_cml

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was read before design work by reviewers who had only the requirements and the plan.
+Each finding below was shown with a failing case, recomputed, and fixed in the plan before any
+circuit was drawn. The last column names the test or run that covers it now, or says plainly
+that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - An injection switch across ``tp`` and ``tn`` sees both nodes near vdd at the zero crossing,
+       so its Vgs is about zero and the injection strength beta is about zero at every corner. An
+       AC-coupled floating switch needs bleed resistors that cost about a quarter of the tank's Q.
+     - blocks lock and the jitter-transfer bandwidth
+     - Two thick-oxide NMOS from ``tp`` and ``tn`` to ``vss``, gates together on ``injp``, so Vgs
+       is the full supply at the crossing (about 100 ohm on, beta near 0.25 with a 35 ps pulse).
+     - ``benches/injection.py`` (``make injection``) prints beta from a 5 ps offset and the
+       correction against pulse phase at typical. Other corners: open.
+   * - R2
+     - A differential short makes both zero crossings stable. At the falling crossing a single
+       sampler reads an early tank as late and pumps the wrong way in about half of all lock-ins.
+     - blocks lock at every corner, phase error
+     - A second sampler a quarter tank period before the centre one. Early/late is the centre sign
+       XOR the early sign, in gates inside ``cp_lpf``.
+     - Loop bench, settling run: starts at 0.2 and 0.3 of a period (one on each crossing) must
+       both settle with ``vt`` moving the same way, or ``locked`` is 0. ``tests/test_cp.py``
+       checks the four sign combinations of the early/late gates.
+   * - R3
+     - The hold range at beta 0.20 to 0.34 is 0.11 to 0.21 % of the output, below the band
+       search's residual of up to 0.29 %. Outside it the tank slips and nothing pulls it in.
+     - blocks cold start
+     - An acquisition step before injection: the samplers' quadrant forms a rotational frequency
+       detector in the logic, stepping the pump until the beat is below 0.05 %.
+     - Open: needs the logic and the model (model cold start at slow, midway between bands).
+   * - R4
+     - A bare StrongARM samples about half its integration time after its clock, and that delay
+       moves by 1.7 times at slow, giving 6.6 ps of phase error against 3 ps.
+     - blocks the phase error row
+     - A track-and-hold ahead of the StrongARM, its switch and driver replicating the injection
+       pair's, timed at the pulse centre.
+     - ``benches/detector.py`` (signoff bench ``detector``) prints the aperture to pulse-centre
+       skew. Every corner: open until the detector bench runs there in CI.
+   * - R5
+     - A 150-cycle loop run ended before the tracking loop settled, so phase error and spur
+       reported the preset, not the loop.
+     - figures not honest
+     - Run until a settling test passes, or use the two-run form where a corner would take over
+       30 minutes. Each figure names its run.
+     - Loop bench: the settling run has a settling test (``measure/lock.py``) and reports the
+       cycle at which it passed. A third start with a preset 0.02 % away from the first must
+       agree with it within 0.2 ps (printed as ``start_agreement_ps``).
+   * - R6
+     - With the reference stopped the logic freezes with ``locked`` high, and with the
+       oscillator stopped every count reads exact.
+     - wrong status and self-test
+     - A watchdog in ``clk_d16``, a per-window done toggle from the counter, three tries before
+       ``cal_fail``.
+     - Open: the logic is not built.
+   * - R7
+     - One count over 160 windows was coarser than half the smallest band step, and lock
+       qualification was missing from the cold-start budget.
+     - blocks cold start
+     - Bank steps of 0.23 to 0.32 % against one count of 0.156 %, lock qualified on four short
+       windows, budget 15.2 us at 392 MHz.
+     - The osc bench prints the band table and its smallest and largest steps. Cold start is open
+       until the model exists.
+   * - R8
+     - At the step a spur needs, the loop run is 20 to 50 minutes a corner, and 128 settled
+       transients a corner in the oscillator bench cost 1.3 to 3.2 CPU hours.
+     - breaks the CI time
+     - Bands from the tank's capacitance per code at both tuning ends, scaled by transients at
+       four codes. The two-run loop form.
+     - Every bench prints ``cpu_s``. The loop bench uses the two-run form (settling with the
+       fitted oscillator model, ten judged cycles on transistors alone).
+   * - R9
+     - AC coupling alone did not keep thin oxide under 1.32 V: a varactor gate near 1.0 V on a
+       tank node reaches about 1.6 V to bulk.
+     - blocks the thin-oxide stress row
+     - A tank-coupled thin-oxide terminal whose partners sit at 0 V is biased at 0.65 V or less,
+       and the varactor's gate is on ``vt``.
+     - The osc bench prints ``vstress_lv_v`` over every terminal pair of every thin-oxide device
+       on or beside the tank.

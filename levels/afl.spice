@@ -1,0 +1,21 @@
+.subckt afl va vb vgb ib1 ib2 vdd vss
+
+* DETECTOR BUFFER
+xbuf va vab vab ib1 vdd vss opamp_rr
+
+* SUBTRACTOR, vout = 2 vab - vb
+xsub vab sm vout ib2 vdd vss opamp_rr
+xr1 vb sm vss rppd w=0.5u l=189u  ; 100 kohm, under 7 uA from vb
+xr2 vout sm vss rppd w=0.5u l=189u  ; equal to xr1 for a gain of two
+
+* LOW-PASS ONTO THE GATE BIAS
+* With the pair gate network the pole sits near 1.5 MHz, low enough to dominate the amplitude
+* loop, because the subtractor, the detector and the tank envelope all add lag above 10 MHz.
+xrf vout vgb vss rppd w=0.5u l=38u  ; 20 kohm
+xcf vgb vss cap_cmim w=26u l=26u  ; 1 pF, 5 pF with the pair gate network
+
+* WIRES
+cwva va vss 12f  ; 80 um from the detector
+cwvb vb vss 45f  ; 300 um from the bias block
+cwvgb vgb vss 12f  ; 80 um to the pair gate resistors
+.ends afl

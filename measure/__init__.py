@@ -1,0 +1,1 @@
+"""Measurements and simulation helpers shared by the altinject benches."""

@@ -1,0 +1,152 @@
+"""ngspice runs on the SG13G2 kit, inside or outside a signoff bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+
+# Same corner settings as the locked limits file, for runs outside signoff
+CORNERS = {
+    "typ": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=100, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Corner, supply and file locations of one bench run."""
+
+    def __init__(self, bench, corner=None, workdir=None):
+        inside = "SIGNOFF_HEADER" in os.environ
+        if inside:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.seed = os.environ.get("SIGNOFF_SEED") or ""
+        else:
+            self.corner = corner or os.environ.get("ALTINJECT_CORNER", "typ")
+            if self.corner not in CORNERS:
+                raise SimulationError(f"unknown corner {self.corner!r}")
+            values = CORNERS[self.corner]
+            self.vdd = values["vdd"]
+            self.temp = values["temp"]
+            self.process = values["process"]
+            self.workdir = Path(workdir or ROOT / "build" / "dev" / bench / self.corner)
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(corner_header(self.corner))
+            self.netlist = self.workdir / "cells.spice"
+            self.netlist.write_text(leaf_cells())
+            self.seed = ""
+        self.inside_signoff = inside
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    def source(self):
+        """Bench deck lines that load the models and the cells."""
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def corner_header(name):
+    values = CORNERS[name]
+    mos = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}[values["process"]]
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib res_{values['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{values['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{values['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    return "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+
+
+def level(name):
+    """Path of a level file above the leaf cells (vco, afl, altinject)."""
+    path = ROOT / "levels" / f"{name}.spice"
+    if not path.exists():
+        raise SimulationError(f"missing level file {path}")
+    return path
+
+
+def run(deck, workdir, name="deck", timeout=None):
+    """Run one deck in batch mode; any error or failed measure raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = workdir / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=workdir, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    problems = check_log(log)
+    if result.returncode != 0:
+        problems.insert(0, f"ngspice exit {result.returncode}")
+    if problems:
+        raise SimulationError(f"{name}: " + "; ".join(problems[:5]) + f" (log {log_path})")
+    return log
+
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*Error", re.I),
+    re.compile(r"simulation interrupted", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"meas\w*.*failed", re.I),
+    re.compile(r"Too few parameters", re.I),
+    re.compile(r"could not find", re.I),
+    re.compile(r"unknown subckt", re.I),
+]
+
+
+def check_log(log):
+    found = []
+    for line in log.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            found.append(line.strip())
+    return found
+
+
+def measures(log):
+    """Values of 'name = number' lines that a deck's meas or print wrote."""
+    values = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
+    for line in log.splitlines():
+        match = pattern.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
