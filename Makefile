@@ -2,13 +2,16 @@ PYTHON ?= python3
 CORNER ?= typ
 CONFIG = signoff/altinject.toml
 
-.PHONY: setup loop osc detector injection blocks unit signoff test clean
+.PHONY: setup loop loop-agreement osc detector injection blocks unit signoff test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER)
+
+loop-agreement: setup
+	$(PYTHON) benches/loop.py --corner $(CORNER) --agreement
 
 osc: setup
 	$(PYTHON) benches/osc.py --corner $(CORNER)
@@ -18,6 +21,10 @@ detector: setup
 
 injection: setup
 	$(PYTHON) benches/injection.py --corner $(CORNER)
+
+blocks: setup
+	for block in div2_cml tspc_div8 tspc_div4; do $(PYTHON) benches/blocks/dividers.py $$block --corner $(CORNER) || exit 1; done
+	for bench in cp_lpf outbuf opamp_rr vbias afl; do $(PYTHON) benches/blocks/$$bench.py --corner $(CORNER) || exit 1; done
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

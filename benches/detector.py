@@ -33,11 +33,11 @@ DECISION_MARGIN = 0.02         # held values smaller than this are not checked a
 FIT_RESIDUAL = 0.1             # largest rms misfit of the held values, as a share of their amplitude
 
 # OFFSET SEARCH
-SEARCH_SPAN = 0.256            # V, first step of the search
+# The input step reaches the hold node through the coupling high-pass, which bleeds about 5 %
+# of it in STEP_LEAD, so the offset in volts reads that much high.
+SEARCH_SPAN = 0.256            # V, the search reaches +/- this
 SEARCH_STEPS = 10
 STEP_LEAD = 60e-12             # input step this long before the aperture
-TOP_OF_SPAN = 0.3              # V, must give sign 1, and its negative sign 0
-
 
 SKEW_VECTORS = ["v(ref)", "v(injp)", "v(sck_c)", "v(sck_e)", "v(tp)", "v(tn)", "v(sign_c)", "v(sign_e)",
                 "v(xsc.hp)", "v(xsc.hn)", "v(xse.hp)", "v(xse.hn)", "v(xsc.ckd)", "v(xse.ckd)"]
@@ -74,7 +74,7 @@ def common(setup):
         "cwrefo refo 0 45f",
         "crefo refo 0 10f  ; tspc_div4 clock input",
         "",
-        "* TANK CORE, for the real load on injp; the tank nodes are driven below",
+        "* TANK CORE, the real load on injp, with its tank nodes driven below",
         "vddc vddc 0 {vdd}",
         "xcore tp tn vgb va vt 0 0 0 0 0 0 injp vddc 0 vco_core",
         "vvgb vgb 0 0.6",
@@ -132,8 +132,8 @@ def offset_deck(setup, aperture):
         "save v(sign_c)",
         "* Search state lives in the const plot, because every tran opens a plot of its own.",
         "setplot const",
-        f"let top = {TOP_OF_SPAN}",
-        f"let bottom = {-TOP_OF_SPAN}",
+        f"let top = {SEARCH_SPAN}",
+        f"let bottom = {-SEARCH_SPAN}",
         "let guess = 0",
         f"let span = {SEARCH_SPAN / 2}",
         "let trial = 0",
@@ -262,7 +262,24 @@ def analyse_skew(data, tank_hz, vdd):
         results[name] = dict(delay=delay, gain=gain, wrong=wrong, checked=int(np.count_nonzero(checked)))
     latency = float(np.mean(centres - (FIRST_EDGE + np.round((centres - FIRST_EDGE) * REFERENCE_HZ)
                                        / REFERENCE_HZ)))
+    results["pulse"] = pulse_shape(time, data["v(injp)"], centres, level)
     return results, latency
+
+
+def pulse_shape(time, pulse, centres, level):
+    """Mean width at level and mean peak of the pulses around the given centres."""
+    rises = wave.crossings(time, pulse, level, "rise")
+    falls = wave.crossings(time, pulse, level, "fall")
+    widths, peaks = [], []
+    for centre in centres:
+        before = rises[rises < centre]
+        after = falls[falls > centre]
+        if not len(before) or not len(after):
+            raise wave.MeasureError("pulse without both edges")
+        widths.append(after[0] - before[-1])
+        inside = (time >= before[-1]) & (time <= after[0])
+        peaks.append(np.max(pulse[inside]))
+    return dict(width=float(np.mean(widths)), peak=float(np.mean(peaks)))
 
 
 def offset_to_time(offset_volts):
@@ -291,7 +308,7 @@ def main():
         if name not in found:
             raise DetectorError(f"offset search printed no {name}")
     if found["search_sign_top"] < setup.vdd / 2 or found["search_sign_bottom"] > setup.vdd / 2:
-        raise DetectorError(f"sampler does not resolve +/-{TOP_OF_SPAN} V: offset outside the search")
+        raise DetectorError(f"sampler does not resolve +/-{SEARCH_SPAN} V: offset outside the search")
 
     print(f"corner = {setup.corner}")
     print(f"seed = {setup.seed or 'none'}")
@@ -302,6 +319,8 @@ def main():
     print(f"early_ps = {(results['c']['delay'] - results['e']['delay']) * 1e12:.3f}")
     print(f"held_gain = {results['c']['gain'] / (2 * TANK_PEAK):.3f}")
     print(f"pulse_latency_ps = {latency * 1e12:.1f}")
+    print(f"pulse_width_ps = {results['pulse']['width'] * 1e12:.1f}")
+    print(f"pulse_peak_v = {results['pulse']['peak']:.3f}")
     print(f"decision_errors = {wrong}")
     print(f"inj_power_mw = {-values['inj_current'] * setup.vdd * 1e3:.3f}")
     print(f"sampler_power_mw = {-values['sampler_current'] * setup.vdd * 1e3 / 2:.3f}")

@@ -38,10 +38,6 @@ BETA_WINDOW = 12e-12           # offsets used for the local fit
 BETA_POINTS = 3
 
 
-class InjectionError(RuntimeError):
-    pass
-
-
 def reference_edges():
     """Rising edges spread over the tank period by a golden-ratio sequence of extra delays."""
     return [SETTLE + index * SPACING + ((index * GOLDEN) % 1.0) * NOMINAL_PERIOD
@@ -243,6 +239,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (kit.SimulationError, raw.RawError, wave.MeasureError, InjectionError, KeyError) as error:
+    except (kit.SimulationError, raw.RawError, wave.MeasureError, KeyError) as error:
         print(f"injection bench failed: {error}", file=sys.stderr)
         sys.exit(1)

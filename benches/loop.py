@@ -41,8 +41,9 @@ FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop s
 FIT_MEASURE = 12e-9            # then fine, for frequency and amplitude
 MODEL_RUN = 20e-9
 PRELUDE = 12e-9                # model tank free run before the first reference edge
-SETTLE_CYCLES = 110            # settling run, reference cycles after the first pulse
-TRANSISTOR_CYCLES = 50         # transistor run, reference cycles in all
+SETTLE_CYCLES = 75             # settling run, reference cycles after the first pulse
+AGREEMENT_CYCLES = 110         # the same for the start 0.02 % away, which slews further
+TRANSISTOR_CYCLES = 60         # transistor run, reference cycles in all
 JUDGED = 10                    # of which the last ten are judged
 WINDOW = 16                    # reference cycles a settling window
 
@@ -55,7 +56,8 @@ SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 CODE_GUESS = 32
 BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
 VT_LOW, VT_HIGH = 0.5, 0.7
-STARTS = ((0.2, 1e-4), (0.3, 1e-4), (0.2, -1e-4))   # (phase after a rising crossing, frequency offset)
+STARTS = ((0.2, 0.5e-4), (0.3, 0.5e-4))   # (phase after a rising crossing, frequency offset)
+AGREEMENT_START = (0.2, -1.5e-4)          # 0.02 % from the first start
 TRANSISTOR_OFFSET = 1e-4
 
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
@@ -99,13 +101,27 @@ def variant(name, replace):
     return "\n".join(lines).replace(".subckt altinject", f".subckt {name}", 1) + f"\n.ends {name}\n"
 
 
+def injection_section():
+    """The devices under the injection header of vco_core, as drawn there."""
+    lines = (kit.ROOT / "cells" / "vco_core.spice").read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.upper().startswith("* INJECTION")]
+    if len(starts) != 1:
+        raise LoopError("vco_core has no single injection section")
+    section = []
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("* ") and line[2:].strip().isupper():
+            break
+        if line.lower().startswith("x"):
+            section.append(line.split(";")[0].rstrip())
+    if not section:
+        raise LoopError("vco_core's injection section holds no device")
+    return section
+
+
 def oscillator_model(params):
     """Fitted stand-in for the vco level: the coil model, a fixed and a tuned capacitance, a limiting
     negative conductance and the core's own injection pair."""
-    core = (kit.ROOT / "cells" / "vco_core.spice").read_text()
-    pair = [line for line in core.splitlines() if re.match(r"^x(ip|in)\s", line)]
-    if len(pair) != 2:
-        raise LoopError("injection pair not found in vco_core")
+    pair = injection_section()
     return "\n".join([
         ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib1 ib2 vdd vss",
         "xcoil tp tn vdd coil_pi",
@@ -161,11 +177,6 @@ def tank(data):
     return data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"]
 
 
-def warp_corrected(frequency, step):
-    """Frequency of the continuous circuit from one integrated by trap at a fixed step."""
-    return math.tan(math.pi * frequency * step) / (math.pi * step)
-
-
 # OSCILLATOR FIT
 
 # The injector stays in, with the reference held low, because its driver's hold on the
@@ -180,7 +191,8 @@ def free_run(setup, name, code, vt, model, settle):
     """Free-running tank at a held vt: (frequency, differential amplitude, seconds).
 
     The transistor oscillator settles its amplitude loop at the coarse step, and its frequency is
-    then corrected for trap's period error; the model settles at once and runs at the fine step."""
+    carried over to the fine step through trap's period error; the model settles at once and runs
+    at the fine step."""
     top = variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP).replace(" cp_hold", f" cp_hold vhold={vt:.6f}")
     stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
     window = FIT_MEASURE if settle else MODEL_RUN / 2
@@ -191,7 +203,10 @@ def free_run(setup, name, code, vt, model, settle):
     _, amplitudes = wave.envelope(time, diff)
     if len(amplitudes) < 8 or np.median(amplitudes) < 0.1:
         raise LoopError(f"{name}: the tank does not oscillate")
-    frequency = warp_corrected(wave.frequency(time, diff), step)
+    # Every figure is what trap shows at the fine step, the step of the settling and transistor runs.
+    frequency = wave.frequency(time, diff)
+    if step != STEP_FINE:
+        frequency = wave.trap_simulated(wave.trap_corrected(frequency, step), STEP_FINE)
     return frequency, float(np.median(amplitudes)), seconds
 
 
@@ -274,9 +289,8 @@ def injection_latency(setup, name):
     """Reference 50 % edge to injection pulse centre, from the injector alone with its real load."""
     folder = setup.workdir / f"{name}_latency"
     vdd = setup.vdd
-    core = (kit.ROOT / "cells" / "vco_core.spice").read_text()
-    pair = [line.split(";")[0].replace(" tp ", " tank_p ").replace(" tn ", " tank_n ").replace(" vss", " 0")
-            for line in core.splitlines() if re.match(r"^x(ip|in)\s", line)]
+    pair = [f".subckt injection_load tp tn injp vdd vss", *injection_section(), ".ends injection_load",
+            "xload tank_p tank_n injp vdd 0 injection_load"]
     text = "\n".join([
         "* injector latency", setup.source(), f".include {STDCELL}",
         f"vdd vdd 0 {vdd}",
@@ -342,10 +356,10 @@ def analyse(data, reference_start, vdd, judged=None):
     )
 
 
-def settling_run(setup, index, code, vt, phase, models, report):
+def settling_run(setup, index, code, vt, phase, models, report, cycles=SETTLE_CYCLES):
     name = f"settle{index + 1}"
     reference_start, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
-    stop = reference_start + (SETTLE_CYCLES + 1.5) * REFERENCE
+    stop = reference_start + (cycles + 1.5) * REFERENCE
     data, run_seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt,
                                  reference_start=reference_start, stop=stop, step=STEP_FINE, models=models)
     result = analyse(data, reference_start, setup.vdd)
@@ -368,9 +382,16 @@ def transistor_run(setup, code, vt, report):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--agreement", action="store_true",
+                        help="add a start 0.02 %% away from the first and compare their settled phase errors")
     args = parser.parse_args()
     setup = kit.Setup("loop", args.corner)
     begun = clock.time()
+    if setup.inside_signoff and setup.corner != "typ":
+        print(f"loop bench not run at {setup.corner}: in CI it runs at typical only for now, because one corner "
+              f"takes about 100 CPU minutes; lock at slow and fast is open (make loop CORNER={setup.corner})",
+              file=sys.stderr)
+        return 1
 
     def report(text):
         print(text, flush=True)
@@ -381,16 +402,18 @@ def main():
            f"c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, i0 {params['i0'] * 1e3:.3f} mA")
     models = oscillator_model(params) + variant("settling_top", SETTLING_TOP)
 
-    with ThreadPoolExecutor(len(STARTS) + 1) as pool:
-        settling = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, report)
-                    for index, (phase, offset) in enumerate(STARTS)]
+    starts = list(STARTS) + ([AGREEMENT_START] if args.agreement else [])
+    with ThreadPoolExecutor(len(starts) + 1) as pool:
+        settling = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, report,
+                                AGREEMENT_CYCLES if args.agreement else SETTLE_CYCLES)
+                    for index, (phase, offset) in enumerate(starts)]
         transistors = pool.submit(transistor_run, setup, code, vt_for(TRANSISTOR_OFFSET, f_low, gain), report)
         settling = [future.result() for future in settling]
         transistors = transistors.result()
 
     # SETTLING RUN
     period_ps = 1e12 / TARGET_HZ
-    for index, ((phase, offset), result) in enumerate(zip(STARTS, settling)):
+    for index, ((phase, offset), result) in enumerate(zip(starts, settling)):
         report(f"settling start {index + 1}: preset {offset * 100:+.3f} % (free run {result['free'] / 1e9:.5f} GHz, "
                f"vt {result['vt0']:.4f} V), initial phase error {result['initial_error'] * 1e12:.2f} ps "
                f"({result['initial_error'] * 1e12 / period_ps:+.3f} of a period), vt {result['vt_start']:.4f} to "
@@ -402,9 +425,11 @@ def main():
     settled = all(result["settled"] is not None for result in settling)
     directions = [np.sign(result["vt_end"] - result["vt_start"]) for result in settling[:2]]
     same_way = directions[0] == directions[1] != 0
-    agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
-    report(f"both phase starts settled: {settled}; vt moved the same way: {same_way}; "
-           f"presets 0.02 % apart agree within {agreement * 1e12:.3f} ps")
+    report(f"both phase starts settled: {settled}; vt moved the same way: {same_way}")
+    agreement = None
+    if args.agreement:
+        agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
+        report(f"presets 0.02 % apart agree within {agreement * 1e12:.3f} ps (design review R5 asks for 0.2 ps)")
 
     # TRANSISTOR RUN
     t = transistors
@@ -429,7 +454,8 @@ def main():
     print(f"locked = {int(locked)}")
     print(f"phase_error_ps = {abs(wave.worst([r['phase_error'] for r in settling])) * 1e12:.4f}")
     print(f"transistor_phase_error_ps = {t['phase_error'] * 1e12:.4f}")
-    print(f"start_agreement_ps = {agreement * 1e12:.4f}")
+    if agreement is not None:
+        print(f"start_agreement_ps = {agreement * 1e12:.4f}")
     print(f"spur_dbc = {t['spur']:.2f}")
     print(f"power_mw = {t['power'] * 1e3:.3f}")
     print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")

@@ -3,7 +3,6 @@ import argparse
 import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -33,10 +32,6 @@ THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 TANK_INSTANCES = ("xvco", "xdiv", "xsample_c", "xsample_e", "xbuf")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ---------------------------------------------------------------- DECKS
 
 def testbench(setup, code=START_CODE, tune=TUNE_START):
@@ -54,22 +49,22 @@ vcore vdd_core 0 {{vdd}}
 * CONTROLS
 {bits}vtune tune_in 0 {{tune}}
 rtune tune_in vt 1k
-rinj injp 0 1k
+rinj injp 0 1k ; injection off
 
 * OSCILLATOR AND BIAS
 xvco tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib_amp1 ib_amp2 vdd_core 0 vco
 xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb vmid vdd 0 vbias
-rcp ib_cp 0 10k
+rcp ib_cp 0 10k ; stands in for the pump's bias diode
 
 * NEXT STAGES
 xdiv tp tn ib_div q qb vdd 0 div2_cml
-cq q 0 5f
+cq q 0 5f ; tspc_div8 clock input
 cqb qb 0 5f
 xsample_c tp tn sck_c sign_c sign_cb vdd 0 sampler
 xsample_e tp tn sck_e sign_e sign_eb vdd 0 sampler
-rsck_c sck_c 0 1k
+rsck_c sck_c 0 1k ; samplers idle, sampling clocks low
 rsck_e sck_e 0 1k
-csign_c sign_c 0 45f
+csign_c sign_c 0 45f ; route to cp_lpf
 csign_e sign_e 0 45f
 xbuf tp tn ib_buf op on vdd 0 outbuf
 cop op 0 60f
@@ -239,9 +234,11 @@ def startup_figures(time_axis, difference, typical, band=AMPLITUDE_BAND, window=
     mids, amplitudes = wave.envelope(time_axis, difference)
     if len(mids) < 10:
         raise wave.MeasureError("the tank did not oscillate")
-    settle = wave.settle_time(mids, amplitudes, typical, band)
     late = mids >= mids[-1] - window
     settled = float(np.mean(amplitudes[late]))
+    if settled < 0.5 * typical:
+        raise wave.MeasureError(f"the oscillator did not start: {settled:.3g} V at the end of the record")
+    settle = wave.settle_time(mids, amplitudes, typical, band)
     return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
 
 
@@ -394,11 +391,14 @@ def run_startup(setup):
     kit.run(startup_deck(setup), setup.workdir, "start")
     vectors = raw.read(setup.workdir / "start.raw")
     time_axis = vectors["time"]
-    figures = startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE)
     late = time_axis >= time_axis[-1] - AVERAGE_WINDOW
-    figures["power_mw"] = float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3)
-    figures["vgb"] = float(np.mean(vectors["v(xvco.vgb)"][late]))
-    figures["va"] = float(np.mean(vectors["v(xvco.va)"][late]))
+    figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3),
+                   vgb=float(np.mean(vectors["v(xvco.vgb)"][late])),
+                   va=float(np.mean(vectors["v(xvco.va)"][late])))
+    try:
+        figures.update(startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE))
+    except wave.MeasureError as error:
+        figures["error"] = str(error)
     return figures
 
 
@@ -414,8 +414,11 @@ def run_steady(setup, code, tune, preset, devices):
     (setup.workdir / "steady.raw").replace(path)
     vectors = raw.read(path)
     time_axis = vectors["time"]
-    frequency = wave.frequency(time_axis, vectors["v(tp)"] - vectors["v(tn)"])
-    worst = stress(devices, vectors)
+    frequency = wave.trap_corrected(wave.frequency(time_axis, vectors["v(tp)"] - vectors["v(tn)"]), STEP)
+    groups = {}
+    for device in devices:
+        groups.setdefault(device[0].split(".")[0], []).append(device)
+    worst = {name: stress(members, vectors) for name, members in groups.items()}
     path.unlink()
     return frequency, worst
 
@@ -434,42 +437,52 @@ def main():
     top = [line for line in netlist_lines(testbench(setup)) if line.split()[0] in TANK_INSTANCES]
     devices = thin_oxide_devices(top, definitions)
 
+    failures = [f"start-up: {start['error']}"] if "error" in start else []
     measured = {}
-    worst = (-1.0, "", "")
+    worst_by_block = {}
     for code, tune in SCALE_POINTS:
         end = "lo" if tune == TUNE_LOW else "hi"
-        measured[(code, end)], device_worst = run_steady(setup, code, tune, start, devices)
-        worst = max(worst, device_worst)
-
-    scaled = scale_bands({key: value[0] for key, value in bands_ac.items()}, measured)
-    bands = band_figures({code: (scaled[(code, "lo")], scaled[(code, "hi")]) for code in range(CODES)})
-    mid = CODES // 2
-    kvco = (scaled[(mid, "hi")] - scaled[(mid, "lo")]) / (TUNE_HIGH - TUNE_LOW)
+        try:
+            measured[(code, end)], block_worst = run_steady(setup, code, tune, start, devices)
+            for name, value in block_worst.items():
+                worst_by_block[name] = max(worst_by_block.get(name, value), value)
+        except wave.MeasureError as error:
+            failures.append(f"steady run at code {code}, tune {tune}: {error}")
 
     print(f"osc bench, corner {setup.corner}: every figure below comes from the schematic")
-    print("code  f_vt_0.25_ghz  f_vt_0.95_ghz  step_pct  overlap_steps  c_tank_ff_vt_0.25")
-    for row in bands["table"]:
-        capacitance = bands_ac[(row["code"], "lo")][1] * 1e15
-        print(f"{row['code']:4d}  {row['f_top'] / 1e9:13.4f}  {row['f_bottom'] / 1e9:13.4f}"
-              f"  {row['step_pct']:8.3f}  {row['overlap']:13.2f}  {capacitance:17.1f}")
-    for (code, end), frequency in sorted(measured.items()):
-        ratio = frequency / bands_ac[(code, end)][0]
-        print(f"transient code {code} tune {TUNE_LOW if end == 'lo' else TUNE_HIGH}:"
-              f" {frequency / 1e9:.4f} GHz, {ratio:.4f} of the AC resonance")
-    print(f"worst thin-oxide device {worst[1]}, terminals {worst[2]}")
     print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V")
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")
-    print(f"f_low_ghz = {bands['f_low'] / 1e9:.4f}")
-    print(f"f_high_ghz = {bands['f_high'] / 1e9:.4f}")
-    print(f"overlap_min = {bands['overlap_min']:.3f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"amplitude_v = {start['amplitude']:.4f}")
-    print(f"settle_ns = {start['settle'] * 1e9:.1f}")
-    print(f"amp_dev_pct = {start['deviation_pct']:.2f}")
-    print(f"vstress_lv_v = {worst[0]:.4f}")
+    if len(measured) == len(SCALE_POINTS):
+        scaled = scale_bands({key: value[0] for key, value in bands_ac.items()}, measured)
+        bands = band_figures({code: (scaled[(code, "lo")], scaled[(code, "hi")]) for code in range(CODES)})
+        mid = CODES // 2
+        kvco = (scaled[(mid, "hi")] - scaled[(mid, "lo")]) / (TUNE_HIGH - TUNE_LOW)
+        print("code  f_vt_0.25_ghz  f_vt_0.95_ghz  step_pct  overlap_steps  c_tank_ff_vt_0.25")
+        for row in bands["table"]:
+            capacitance = bands_ac[(row["code"], "lo")][1] * 1e15
+            print(f"{row['code']:4d}  {row['f_top'] / 1e9:13.4f}  {row['f_bottom'] / 1e9:13.4f}"
+                  f"  {row['step_pct']:8.3f}  {row['overlap']:13.2f}  {capacitance:17.1f}")
+        for (code, end), frequency in sorted(measured.items()):
+            ratio = frequency / bands_ac[(code, end)][0]
+            print(f"transient code {code} tune {TUNE_LOW if end == 'lo' else TUNE_HIGH}:"
+                  f" {frequency / 1e9:.4f} GHz, {ratio:.4f} of the AC resonance")
+        for name, (value, device, terminals) in sorted(worst_by_block.items()):
+            print(f"thin-oxide stress in {name}: {value:.4f} V, {device} terminals {terminals}")
+        worst = max(worst_by_block.values())
+        print(f"f_low_ghz = {bands['f_low'] / 1e9:.4f}")
+        print(f"f_high_ghz = {bands['f_high'] / 1e9:.4f}")
+        print(f"overlap_min = {bands['overlap_min']:.3f}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+        print(f"vstress_lv_v = {worst[0]:.4f}")
+    if "error" not in start:
+        print(f"amplitude_v = {start['amplitude']:.4f}")
+        print(f"settle_ns = {start['settle'] * 1e9:.1f}")
+        print(f"amp_dev_pct = {start['deviation_pct']:.2f}")
     print(f"power_core_mw = {start['power_mw']:.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
+    if failures:
+        raise wave.MeasureError("; ".join(failures))
 
 
 if __name__ == "__main__":

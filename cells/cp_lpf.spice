@@ -75,16 +75,17 @@ xbp pc ib vss vss sg13_lv_nmos w=2u l=2u ng=4        ; 2 uA for the pmos diode, 
 xbc pg vc pc vss sg13_lv_nmos w=8u l=1u ng=4         ; cascode, 4 units of the down cascode
 xpd pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=4        ; 2 uA pmos diode, 4 fingers of the 1u up unit
 
-* Cascode bias from a resistor, so that it needs no start-up
+* CASCODE BIAS
+* vc comes from a resistor, not from the mirror, so the bias has no zero-current state to start from.
 xrc vdd vc vss rppd w=0.5u l=130u                   ; 68 kohm, about 10 uA into the cascode diode
 xcd vc vc vss vss sg13_lv_nmos w=2.5u l=4u         ; 10 uA diode, vc about 0.52 V
 
 * PUMP
 * The switches sit at the sources, so the output devices never leave vt and no charge
 * is shared onto the filter when the pump changes direction.
+* Keep the up source small. A 2u x 2u device coupled enough charge through its gate, as its
+* source node moved, to make up 20 % stronger than down when the sign flipped every cycle.
 xup vt pg su vdd sg13_lv_pmos w=1u l=1u             ; 0.5 uA up source, one pmos unit, weak inversion for headroom at vt 0.95 V
-* A 2u x 2u up source coupled enough charge through its gate, as its source node moved, to make
-* up 20 % stronger than down when toggled every cycle. The 1u x 1u device brings that under 10 %.
 xsu su uponb vdd vdd sg13_lv_pmos w=1u l=0.13u      ; up switch, a few mV at 0.5 uA
 xdc vt vc dcas vss sg13_lv_nmos w=2u l=1u           ; down cascode, weak inversion, flat current down to vt 0.25 V
 xdn dcas ib sd vss sg13_lv_nmos w=0.5u l=2u         ; 0.5 uA down source, one nmos unit of the 20 uA diode
@@ -98,8 +99,8 @@ xpn fc pre vmid vss sg13_lv_nmos w=30u l=0.13u ng=6    ; 0.9 kohm with the pmos 
 xpp fc preb vmid vdd sg13_lv_pmos w=60u l=0.13u ng=12  ; pmos half, twice the nmos
 
 * LOOP FILTER
-xr vt fc vss rppd w=1u l=5.5u                       ; 1.5 kohm, 0.75 mV proportional step at 0.5 uA
-xc1 fc vss cap_cmim w=48.8u l=48.8u                 ; 3.6 pF, four make 14.3 pF, 35 mV/us at 0.5 uA
+xr vt fc vss rppd w=1u l=5.5u                       ; 1.5 kohm, 0.7 mV proportional step at 0.48 uA
+xc1 fc vss cap_cmim w=48.8u l=48.8u                 ; 3.6 pF, four make 14.3 pF, 32 mV/us at 0.48 uA with the shunt
 xc2 fc vss cap_cmim w=48.8u l=48.8u                 ; 3.6 pF
 xc3 fc vss cap_cmim w=48.8u l=48.8u                 ; 3.6 pF
 xc4 fc vss cap_cmim w=48.8u l=48.8u                 ; 3.6 pF

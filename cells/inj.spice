@@ -17,7 +17,7 @@ xro3p refo rob2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  ; balanced with 8u nmos
 * DELAY LINE
 xs1n line1 rx vss vss sg13_lv_nmos w=2u l=0.13u  ; stage 1, output is the early tap
 xs1p line1 rx vdd vdd sg13_lv_pmos w=4u l=0.13u  ; balanced with 2u nmos
-xs2n line2 line1 vss vss sg13_lv_nmos w=2u l=0.13u  ; stage 2, output is the pulse tap
+xs2n line2 line1 vss vss sg13_lv_nmos w=2u l=0.13u  ; stage 2, output is the pulse and centre tap
 xs2p line2 line1 vdd vdd sg13_lv_pmos w=4u l=0.13u  ; balanced with 2u nmos
 
 * ENABLE LATCH
@@ -35,7 +35,9 @@ xtgfp fb rxb latch vdd sg13_lv_pmos w=0.6u l=0.13u  ; feedback gate, closed whil
 
 * PULSE EDGES
 * A pulse this short does not survive a buffer chain, so two edges travel separately and the
-* output NOR forms the pulse: injp is high after A falls and before B rises.
+* output NOR forms the pulse: injp is high after A falls and before B rises. The weak delay
+* stages (pw, half, e1) use long devices, because minimum-area ones moved the aperture
+* further under mismatch.
 xa1an a1 line2 a1m vss sg13_lv_nmos w=3u l=0.13u  ; NAND with the enable, about one 1.5u nmos
 xa1bn a1m enl vss vss sg13_lv_nmos w=3u l=0.13u  ; NAND with the enable, about one 1.5u nmos
 xa1ap a1 line2 vdd vdd sg13_lv_pmos w=3u l=0.13u  ; NAND pull-up
@@ -44,8 +46,8 @@ xa2n a2 a1 vss vss sg13_lv_nmos w=5u l=0.13u  ; fanout 3
 xa2p a2 a1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; balanced with 5u nmos
 xa3n edgea a2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4  ; fanout 2 into the NOR
 xa3p edgea a2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8  ; balanced with 16u nmos
-xwn pw line2 vss vss sg13_lv_nmos w=0.35u l=0.13u  ; sets the pulse width, fanout 4 into the B chain
-xwp pw line2 vdd vdd sg13_lv_pmos w=0.7u l=0.13u  ; balanced with 0.35u nmos
+xwn pw line2 vss vss sg13_lv_nmos w=1u l=0.5u  ; length sets the pulse width, 67 ps at half supply
+xwp pw line2 vdd vdd sg13_lv_pmos w=2u l=0.5u  ; balanced with 1u nmos
 xb1n b1 pw vss vss sg13_lv_nmos w=1.5u l=0.13u  ; same drive as the NAND
 xb1p b1 pw vdd vdd sg13_lv_pmos w=3u l=0.13u  ; balanced with 1.5u nmos
 xb2n b2 b1 vss vss sg13_lv_nmos w=5u l=0.13u  ; fanout 3
@@ -62,8 +64,8 @@ xnbp injp edgeb nm vdd sg13_lv_pmos w=72u l=0.13u ng=18  ; series pull-up, 40 oh
 * CENTRE SAMPLING CLOCK
 * Replica of the B chain and the NOR at a quarter of their size, loaded by a quarter of injp.
 * The half stage puts the falling edge of sck_c at the pulse centre instead of its end.
-xhn half line2 vss vss sg13_lv_nmos w=0.2u l=0.13u  ; weak, trimmed so the aperture meets the pulse centre
-xhp half line2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; balanced with 0.2u nmos
+xhn half line2 vss vss sg13_lv_nmos w=0.5u l=0.335u  ; length trimmed so the aperture meets the pulse centre
+xhp half line2 vdd vdd sg13_lv_pmos w=1u l=0.335u  ; balanced with 0.5u nmos
 xc1n c1 half vss vss sg13_lv_nmos w=0.4u l=0.13u  ; quarter of the B chain
 xc1p c1 half vdd vdd sg13_lv_pmos w=0.8u l=0.13u  ; quarter of the B chain
 xc2n c2 c1 vss vss sg13_lv_nmos w=1.25u l=0.13u  ; quarter of the B chain
@@ -77,8 +79,8 @@ xcbp sck_c c3 cm vdd sg13_lv_pmos w=18u l=0.13u ng=6  ; quarter of the NOR
 
 * EARLY SAMPLING CLOCK
 * Same replica one stage and a half stage earlier, near a quarter tank period.
-xe1n e1 line1 vss vss sg13_lv_nmos w=0.25u l=0.13u  ; weak, trimmed for 39 ps before the centre aperture
-xe1p e1 line1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; balanced with 0.25u nmos
+xe1n e1 line1 vss vss sg13_lv_nmos w=0.6u l=0.31u  ; length trimmed for 39 ps before the centre aperture
+xe1p e1 line1 vdd vdd sg13_lv_pmos w=1.2u l=0.31u  ; balanced with 0.6u nmos
 xe2n e2 e1 vss vss sg13_lv_nmos w=1.25u l=0.13u  ; quarter of the B chain
 xe2p e2 e1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u  ; quarter of the B chain
 xe3n e3 e2 vss vss sg13_lv_nmos w=4u l=0.13u  ; quarter of the B chain

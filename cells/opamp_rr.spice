@@ -4,6 +4,10 @@
 xmnb ib ib vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA in, about 0.5 V
 xmnp pb ib vss vss sg13_lv_nmos w=1u l=1u  ; half of ib feeds the PMOS diode
 xmpb pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 10 uA PMOS reference
+xmnrf vref ib vss vss sg13_lv_nmos w=0.5u l=1u  ; 5 uA for the switch reference
+xmprf vref vref vdd vdd sg13_lv_pmos w=2u l=1u  ; vref one PMOS Vsg below vdd, about 0.6 V
+
+* CASCODE BIAS
 * The PMOS cascode gate is a cascode replica under a resistor drop, so the fold nodes sit I R
 * below vdd and track the bias current. This keeps the NMOS pair saturated up to vdd.
 xmncp vcp ib vss vss sg13_lv_nmos w=0.5u l=1u  ; 5 uA through the PMOS cascode bias
@@ -11,8 +15,6 @@ xrcp vdd xcp vss rppd w=0.5u l=57u  ; 30 kohm, 0.15 V at 5 uA
 xmpcp vcp vcp xcp vdd sg13_lv_pmos w=2u l=0.5u  ; cascode current density at 5 uA
 xmpcn vcn pb vdd vdd sg13_lv_pmos w=4u l=2u  ; 5 uA through the NMOS cascode bias
 xmncn vcn vcn vss vss sg13_lv_nmos w=0.5u l=3u  ; weak diode puts vcn near 0.65 V
-xmnrf vref ib vss vss sg13_lv_nmos w=0.5u l=1u  ; 5 uA for the switch reference
-xmprf vref vref vdd vdd sg13_lv_pmos w=2u l=1u  ; vref one PMOS Vsg below vdd, about 0.6 V
 
 * PMOS INPUT PAIR
 xmpt sp pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2  ; 10 uA tail shared by both pairs

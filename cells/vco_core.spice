@@ -1,7 +1,7 @@
 .subckt vco_core tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp vdd vss
 
 * CROSS-COUPLED PAIR
-xmp tp gp vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; sustains 1.2 V differential at the loop's bias near 1.0 V
+xmp tp gp vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; narrowest pair that holds 1.2 V differential at the loop's 1.0 V bias
 xmn tn gn vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; matched to xmp
 xccp tn gp cap_cmim w=20u l=20u                               ; 600 fF, 3x the gate, passes 0.8 of the swing
 xccn tp gn cap_cmim w=20u l=20u                               ; as xccp
@@ -12,13 +12,18 @@ xrgn vgb gn vss rppd w=0.5u l=9.6u                            ; as xrgp
 xcf tp tn cap_cmim w=11.7u l=11.7u                            ; 207 fF differential, puts code 32 near 6.4 GHz
 
 * INJECTION PAIR
-xip tp injp vss vss sg13_hv_nmos w=48u l=0.45u ng=24          ; about 100 ohm on at vgs = vdd, beta 0.25 with a 35 ps pulse
-xin tn injp vss vss sg13_hv_nmos w=48u l=0.45u ng=24          ; matched to xip
+* Both tank nodes sit near vdd at the zero crossing, so a pair to vss would saturate and only dip
+* the common mode. This pair sits across the tank instead, and its gates are lifted above vdd
+* through xcig, which leaves about vdd of drive at the crossing.
+xia tp ig tn vss sg13_hv_nmos w=50u l=0.45u ng=25             ; 200 ohm differential with xib at vgs near vdd, beta about 0.3 with a 35 ps pulse
+xib tn ig tp vss sg13_hv_nmos w=50u l=0.45u ng=25             ; mirror of xia, keeps the short symmetric
+xcig injp ig cap_cmim w=25.8u l=25.8u                         ; 1 pF, passes about 80 % of the pulse past the pair's gate capacitance
+xrig vdd ig vss rppd w=0.5u l=96u                             ; 50 kohm, gates idle at vdd and 50 ns to recover
 
 * AMPLITUDE DETECTOR
 xdp tn tp vh vss sg13_hv_nmos w=2u l=0.45u                    ; samples tn at its trough, 2 fF on the tank
 xdn tp tn vh vss sg13_hv_nmos w=2u l=0.45u                    ; as xdp, samples tp at its trough
-xch vh vss cap_cmim w=18.2u l=18.2u                           ; 0.5 pF hold, ripple under 10 mV
+xch vh vss cap_cmim w=18.2u l=18.2u                           ; 0.5 pF hold, ripple under 1 mV
 xrdb vh va vss rppd w=0.5u l=38.5u                            ; 20 kohm, with xrdt lifts va by 0.12 of vdd - vh
 xrdt vdd va vss rppd w=0.5u l=283u                            ; 147 kohm, also pulls va to vdd with no swing
 
@@ -44,66 +49,66 @@ xclw vlow vss cap_cmim w=18u l=18u                            ; 0.5 pF decouplin
 xcp0 tp plp0 cap_cmim w=2.7u l=2.7u                           ; 11.4 fF, one 3.3 fF differential step with the plate parasitics
 xcn0 tn pln0 cap_cmim w=2.7u l=2.7u                           ; as xcp0
 xsw0 plp0 b0 pln0 vss sg13_lv_nmos w=4u l=0.13u ng=1          ; 172 ohm on, branch Q about 30
-xinn0 h0b b0 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; bit inverter
-xinp0 h0b b0 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; bit inverter
-xrht0 h0b h0 vss rppd w=0.5u l=192u                           ; 100 kohm, plates at vdd / 2 when off
+xinn0 h0b b0 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
+xinp0 h0b b0 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
+xrht0 h0b h0 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
 xrhb0 h0 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
-xra0 plp0 h0 vss rppd w=0.5u l=96u                            ; 50 kohm plate bias
+xra0 plp0 h0 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb0 pln0 h0 vss rppd w=0.5u l=96u                            ; as xra0
 
 * BIT 1
 xcp1 tp plp1 cap_cmim w=5.1u l=2.55u                          ; 20.1 fF, 2 units of 3.3 fF differential
 xcn1 tn pln1 cap_cmim w=5.1u l=2.55u                          ; as xcp1
 xsw1 plp1 b1 pln1 vss sg13_lv_nmos w=8u l=0.13u ng=2          ; 2x the unit switch
-xinn1 h1b b1 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; bit inverter
-xinp1 h1b b1 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; bit inverter
-xrht1 h1b h1 vss rppd w=0.5u l=192u                           ; 100 kohm, plates at vdd / 2 when off
+xinn1 h1b b1 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
+xinp1 h1b b1 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
+xrht1 h1b h1 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
 xrhb1 h1 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
-xra1 plp1 h1 vss rppd w=0.5u l=96u                            ; 50 kohm plate bias
+xra1 plp1 h1 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb1 pln1 h1 vss rppd w=0.5u l=96u                            ; as xra1
 
 * BIT 2
 xcp2 tp plp2 cap_cmim w=4.92u l=4.92u                         ; 37.1 fF, 4 units of 3.3 fF differential
 xcn2 tn pln2 cap_cmim w=4.92u l=4.92u                         ; as xcp2
 xsw2 plp2 b2 pln2 vss sg13_lv_nmos w=16u l=0.13u ng=4         ; 4x the unit switch
-xinn2 h2b b2 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; bit inverter
-xinp2 h2b b2 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; bit inverter
-xrht2 h2b h2 vss rppd w=0.5u l=192u                           ; 100 kohm, plates at vdd / 2 when off
+xinn2 h2b b2 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
+xinp2 h2b b2 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
+xrht2 h2b h2 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
 xrhb2 h2 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
-xra2 plp2 h2 vss rppd w=0.5u l=96u                            ; 50 kohm plate bias
+xra2 plp2 h2 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb2 pln2 h2 vss rppd w=0.5u l=96u                            ; as xra2
 
 * BIT 3
 xcp3 tp plp3 cap_cmim w=9.62u l=4.81u                         ; 70.6 fF, 8 units of 3.3 fF differential
 xcn3 tn pln3 cap_cmim w=9.62u l=4.81u                         ; as xcp3
 xsw3 plp3 b3 pln3 vss sg13_lv_nmos w=32u l=0.13u ng=8         ; 8x the unit switch
-xinn3 h3b b3 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; bit inverter
-xinp3 h3b b3 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; bit inverter
-xrht3 h3b h3 vss rppd w=0.5u l=192u                           ; 100 kohm, plates at vdd / 2 when off
+xinn3 h3b b3 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
+xinp3 h3b b3 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
+xrht3 h3b h3 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
 xrhb3 h3 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
-xra3 plp3 h3 vss rppd w=0.5u l=96u                            ; 50 kohm plate bias
+xra3 plp3 h3 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb3 pln3 h3 vss rppd w=0.5u l=96u                            ; as xra3
 
 * BIT 4
 xcp4 tp plp4 cap_cmim w=9.52u l=9.52u                         ; 137.5 fF, 16 units of 3.3 fF differential
 xcn4 tn pln4 cap_cmim w=9.52u l=9.52u                         ; as xcp4
 xsw4 plp4 b4 pln4 vss sg13_lv_nmos w=64u l=0.13u ng=16        ; 16x the unit switch
-xinn4 h4b b4 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; bit inverter
-xinp4 h4b b4 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; bit inverter
-xrht4 h4b h4 vss rppd w=0.5u l=192u                           ; 100 kohm, plates at vdd / 2 when off
+xinn4 h4b b4 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
+xinp4 h4b b4 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
+xrht4 h4b h4 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
 xrhb4 h4 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
-xra4 plp4 h4 vss rppd w=0.5u l=96u                            ; 50 kohm plate bias
+xra4 plp4 h4 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb4 pln4 h4 vss rppd w=0.5u l=96u                            ; as xra4
 
 * BIT 5
 xcp5 tp plp5 cap_cmim w=18.95u l=9.47u                        ; 271.5 fF, 32 units of 3.3 fF differential
 xcn5 tn pln5 cap_cmim w=18.95u l=9.47u                        ; as xcp5
 xsw5 plp5 b5 pln5 vss sg13_lv_nmos w=128u l=0.13u ng=32       ; 32x the unit switch
-xinn5 h5b b5 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; bit inverter
-xinp5 h5b b5 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; bit inverter
-xrht5 h5b h5 vss rppd w=0.5u l=192u                           ; 100 kohm, plates at vdd / 2 when off
+xinn5 h5b b5 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
+xinp5 h5b b5 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
+xrht5 h5b h5 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
 xrhb5 h5 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
-xra5 plp5 h5 vss rppd w=0.5u l=96u                            ; 50 kohm plate bias
+xra5 plp5 h5 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb5 pln5 h5 vss rppd w=0.5u l=96u                            ; as xra5
 
 .ends vco_core

@@ -10,9 +10,10 @@ xr2 vout sm vss rppd w=0.5u l=189u  ; equal to xr1 for a gain of two
 
 * LOW-PASS ONTO THE GATE BIAS
 * With the pair gate network the pole sits near 1.5 MHz, low enough to dominate the amplitude
-* loop, because the subtractor, the detector and the tank envelope all add lag above 10 MHz.
-xrf vout vgb vss rppd w=0.5u l=38u  ; 20 kohm
-xcf vgb vss cap_cmim w=26u l=26u  ; 1 pF, 5 pF with the pair gate network
+* loop at the fast corner, because the subtractor, the detector and the tank envelope all add
+* lag above 10 MHz.
+xrf vout vgb vss rppd w=0.5u l=76u  ; 40 kohm
+xcf vgb vss cap_cmim w=26u l=26u  ; 1 pF, 2.6 pF with the pair gate network
 
 * WIRES
 cwva va vss 12f  ; 80 um from the detector

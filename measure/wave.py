@@ -165,6 +165,23 @@ def edge_offsets(reference_edges, edges, period):
     return np.array(offsets)
 
 
+def trap_corrected(frequency, step):
+    """Frequency of the continuous circuit, from one integrated by trap at a fixed step.
+
+    Trap maps a resonance w to tan(w h / 2) = w_sim h / 2, which lengthens the period by about
+    (w h)^2 / 12: 0.13 % at 50 points a cycle and 0.008 % at 200."""
+    if step <= 0 or frequency <= 0 or frequency * step >= 0.25:
+        raise MeasureError("step too coarse for the frequency, or not positive")
+    return float(np.tan(np.pi * frequency * step) / (np.pi * step))
+
+
+def trap_simulated(frequency, step):
+    """The inverse of trap_corrected: what trap at this step shows for a true frequency."""
+    if step <= 0 or frequency <= 0:
+        raise MeasureError("step and frequency must be positive")
+    return float(np.arctan(np.pi * frequency * step) / (np.pi * step))
+
+
 def worst(values, key=abs):
     """The entry of largest magnitude (or other key), whichever order they come in."""
     values = list(values)

@@ -149,3 +149,11 @@ def test_offset_is_referred_to_the_zero_crossing_slope():
     slope = 2 * math.pi * 6.4e9 * 1.2
     assert detector.offset_to_time(slope * 1e-12) == pytest.approx(1e-12, rel=1e-9)
     assert detector.offset_to_time(-0.0483) == pytest.approx(-1.0e-12, rel=2e-3)
+
+
+def test_pulse_shape_gives_width_at_half_supply_and_peak():
+    time = np.arange(0, 1e-9, 0.25e-12)
+    pulse = np.clip(1.1 - np.abs(time - 0.5e-9) / 40e-12, 0, None)   # triangle, 1.1 V peak
+    shape = detector.pulse_shape(time, pulse, [0.5e-9], 0.6)
+    assert shape["width"] == pytest.approx(40e-12, abs=0.3e-12)
+    assert shape["peak"] == pytest.approx(1.1, abs=0.01)

@@ -125,6 +125,29 @@ def test_spur_window_must_hold_whole_offset_periods():
         wave.spur_dbc(time, value, 6.4e9, 400e6, 5e-9, 45.3e-9)
 
 
+# TRAP PERIOD ERROR
+
+def test_trap_correction_undoes_the_period_error_of_an_integrated_resonance():
+    # trap run of an LC resonance at 50 points a cycle
+    frequency, step = 6.4e9, 1 / (6.4e9 * 50)
+    simulated = 2 / step * np.arctan(2 * np.pi * frequency * step / 2) / (2 * np.pi)
+    assert simulated < frequency * (1 - 1e-3)
+    assert wave.trap_corrected(simulated, step) == pytest.approx(frequency, rel=1e-9)
+
+
+def test_trap_simulated_inverts_the_correction():
+    step = 0.78e-12
+    assert wave.trap_simulated(wave.trap_corrected(6.4e9, step), step) == pytest.approx(6.4e9, rel=1e-12)
+    assert wave.trap_simulated(6.4e9, step) < 6.4e9
+
+
+def test_trap_correction_refuses_a_coarse_step():
+    with pytest.raises(wave.MeasureError):
+        wave.trap_corrected(6.4e9, 1 / (6.4e9 * 3))
+    with pytest.raises(wave.MeasureError):
+        wave.trap_corrected(-1.0, 1e-12)
+
+
 # EDGE OFFSETS AND WORST
 
 def test_edge_offsets_keep_sign():

@@ -144,6 +144,13 @@ def test_an_amplitude_outside_the_band_at_the_end_fails():
         osc.startup_figures(time, value, 1.2)
 
 
+def test_a_decaying_tank_reads_as_no_start():
+    time = np.arange(0.0, 100e-9, 3e-12)
+    value = 1e-3 * np.exp(-time / 20e-9) * np.sin(2 * np.pi * 6.4e9 * time)
+    with pytest.raises(wave.MeasureError, match="did not start"):
+        osc.startup_figures(time, value, 1.2)
+
+
 def test_no_oscillation_fails():
     time = np.arange(0.0, 100e-9, 3e-12)
     with pytest.raises(wave.MeasureError):

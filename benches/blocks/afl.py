@@ -58,12 +58,12 @@ def bench_lines(setup, title):
         "rdet vasrc va 2k",
         "xhold va 0 cap_cmim w=26u l=26u",
         "xafl va vb vgb ib1 ib2 vdd 0 afl",
-        "* pair gates as the core draws them: a 5 kohm bias resistor to 1.5 pF of coupling",
-        "* and about 0.5 pF of gate on each side",
+        "* pair gates as the core draws them: a 5 kohm bias resistor to 0.6 pF of coupling",
+        "* and about 0.2 pF of gate on each side",
         "xrgp vgb gp 0 rppd w=0.5u l=9.6u",
         "xrgn vgb gn 0 rppd w=0.5u l=9.6u",
-        "xcgp gp 0 cap_cmim w=36u l=36u",
-        "xcgn gn 0 cap_cmim w=36u l=36u",
+        "xcgp gp 0 cap_cmim w=23u l=23u",
+        "xcgn gn 0 cap_cmim w=23u l=23u",
         "",
     ]
 

@@ -193,7 +193,7 @@ def common(setup, vt_load=True):
              "vdd vdd 0 {vdd}",
              "* 20 uA bias current, standing for the vbias output",
              "iib vdd ib dc 20u",
-             "* vmid through 2 kohm, the highest vbias output impedance that presets in 300 ns",
+             "* vmid through 2 kohm, the vbias output impedance the preset is designed against",
              f"vmidsrc vmidsrc 0 {VMID}",
              "rmid vmidsrc vmid 2k",
              "x1 sc se up_acq dn_acq acq cp_en pre vmid ib vt vdd 0 cp_lpf"]
@@ -227,7 +227,7 @@ def dc_deck(setup):
     return "\n".join(lines) + "\n"
 
 
-def pwl(levels, vdd, start=0.0):
+def pwl(levels, vdd):
     """PWL source text from (time, level) changes, complemented for the inverting driver."""
     points = [(0.0, (1 - levels[0][1]) * vdd)]
     for time, level in levels[1:]:
@@ -282,7 +282,8 @@ def toggle_deck(setup, se, start_vt):
             lines.append(f"vsc sc_in 0 {pwl(changes, setup.vdd)}")
         else:
             lines.append(f"v{port} {port}_in 0 dc {(1 - state[port]) * setup.vdd}")
-    # 50 ps steps ring enough to fake a 20 % imbalance here, 20 ps and below agree
+    # Keep 10 ps steps. At 50 ps the trap integration faked a 20 % up/down imbalance here,
+    # while 20, 10 and 5 ps agree.
     lines += [f".ic v(vt)={start_vt} v(x1.fc)={start_vt}",
               ".option method=trap",
               f".tran 10p {stop:.4e} 0 10p",

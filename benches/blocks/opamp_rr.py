@@ -65,13 +65,17 @@ def bias_lines(setup, title, loads):
 
 
 def subtractor_load(node, suffix, mid):
-    """R2 to the virtual ground, then the low-pass and the pair gates."""
+    """R2 to the virtual ground, then the low-pass and the pair gate network of the core."""
     return [
         f"xr2{suffix} {node} vg{suffix} 0 rppd w=0.5u l=189u",
         f"vvg{suffix} vg{suffix} 0 {mid}",
-        f"xrf{suffix} {node} lp{suffix} 0 rppd w=0.5u l=38u",
+        f"xrf{suffix} {node} lp{suffix} 0 rppd w=0.5u l=76u",
         f"xcf{suffix} lp{suffix} 0 cap_cmim w=26u l=26u",
-        f"cgb{suffix} lp{suffix} 0 312f",
+        f"cw{suffix} lp{suffix} 0 12f",
+        f"xrgp{suffix} lp{suffix} gp{suffix} 0 rppd w=0.5u l=9.6u",
+        f"xrgn{suffix} lp{suffix} gn{suffix} 0 rppd w=0.5u l=9.6u",
+        f"xcgp{suffix} gp{suffix} 0 cap_cmim w=23u l=23u",
+        f"xcgn{suffix} gn{suffix} 0 cap_cmim w=23u l=23u",
     ]
 
 

@@ -19,7 +19,7 @@ BENCH = "outbuf"
 FREQUENCIES = {"low": 6.272e9, "high": 6.528e9}
 TANK_PEAK = 0.6  # a side, 1.2 V differential peak
 TANK_SOURCE = 220.0
-SETTLE_CYCLES = 13
+SETTLE_CYCLES = 40  # about three time constants of the input coupling
 MEASURE_CYCLES = 12
 TARGETS = {  # figure: (lowest, highest)
     "swing_min_mvpp": (400.0, None),

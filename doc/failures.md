@@ -1,0 +1,110 @@
+# Design failures
+
+Each entry gives what failed, why, and what was changed. Figures are from the schematic at the
+corner named.
+
+## Divider chain
+- **No headroom for a tail source.** The lv NMOS threshold is about 0.5 V and the clock gates of
+  `div2_cml` must stay at 0.65 V or below (thin oxide coupled from the tank). A current source
+  under them had no headroom, so the clock switches go straight to vss and the idle current is
+  set by a replica of the bias diode.
+- **Divider stopped at slow.** With 1.3 kohm loads and clock switches at twice the diode, the
+  latch swing at slow with a 0.84 V tank was 0.17 V. Loads went to 2.1 kohm and the switches to
+  8 um (four times the diode).
+- **Slow start in a noiseless run.** The symmetric divider sat in its balanced state and took
+  2.3 ns to start from numerical noise. One latch load resistor is now 5 % longer, and it starts
+  in the first cycle (0.3 ns).
+- **Self-biased inverter converter.** At slow the AC-coupled self-biased inverter had a gain of
+  about one at its trip point, so `q` never switched. It was replaced by a differential amplifier
+  with a current-mirror load and a 160 uA tail, followed by two inverters.
+- **Weak output drive at slow.** `q` reached only 0.47 to 1.19 V and `tspc_div8` skipped edges. A
+  2u/4u output driver and a larger amplifier tail fixed it. A 1.5u/3u first inverter overloaded
+  the amplifier and was dropped.
+- **Clock gate bias over 0.65 V.** With a 1.5u bias diode the gates reached 0.651 V at slow and
+  cold. A 2u diode gives 0.624 V, and the converter tails were widened to keep 160 uA.
+- **Edge counter at 3 GHz.** Output edges fell on input edges, and femtosecond differences gave
+  counts alternating 3, 1, 3, 1. Period boundaries now sit midway between input edges, with a test.
+
+## Charge pump and output buffer
+- **Pump current moved with vt.** Without cascodes the down current rose from 0.48 to 0.60 uA over
+  vt whatever the length (2 to 8 um), because weak-inversion output conductance barely improves
+  with length. The 2 uA leg feeding the PMOS diode also ran 15 % high, so up and down differed by
+  18 %. The down source and that leg are now cascoded from a resistor-fed bias, giving 4 % at
+  typical and at most 7.3 % at any corner.
+- **Up current strong when the sign flips every cycle.** A 2u by 2u up source coupled charge
+  through its gate as its source node moved, so up ran 21 to 24 % stronger than down. A 1u by 1u
+  device brings the imbalance within 8.6 % at every corner.
+- **False imbalance from the time step.** At 50 ps trap steps the flipping-sign run showed an
+  18 % imbalance that 20, 10 and 5 ps steps did not. Those decks use 10 ps.
+- **Preset switch too weak at slow and cold.** At 0.6 V a 10u/20u switch measured 5.9 kohm and
+  missed the preset window. It is now 30u/60u (0.87 kohm) on the filter capacitor's node, so the
+  filter resistor does not slow it. The preset time assumes vmid comes from 2 kohm or less.
+- **PWL times rounded.** Writing PWL times to four significant digits merged 30 ps edges after
+  1 us. Times are written in ps.
+- **Buffer swing short at slow process with best-case resistors.** With 200 ohm loads the swing
+  at ss, 100 C and bcs passives was 392 mVpp. 250 ohm loads give 456 mVpp there.
+
+## Injection strength
+- **The injection pair to vss gives almost no injection.** The plan put two thick-oxide NMOS from
+  `tp` and `tn` to vss with their gates on the pulse. At the zero crossing both tank nodes sit near
+  vdd, so both devices are in saturation (Vds of 1.2 V against an overdrive of about 0.5 V) and
+  draw the same current. They pull the common mode down by about 50 mV and do not short the tank
+  differentially. In the loop's settling run (fitted oscillator model, transistor injector and
+  samplers, typical) a 17 ps phase error moved by 0.1 ps a pulse, so beta was about 0.006 against
+  the 0.25 planned, and the tank slipped through every phase at a 0.15 % offset.
+  Fix: an NMOS pair across the tank, each device from `tp` to `tn` (one of each orientation, so the
+  pair is symmetric), with the gates AC-coupled from the pulse and biased at vdd, so the gates swing
+  from vdd to about twice vdd. At the crossing Vds is near zero and Vgs near vdd, so the pair is a
+  true differential short. With an ideal 35 ps pulse and 100 um of total width, beta was about 0.32
+  from offsets of 5 and 20 ps (oscillator model at typical).
+- **Injector too weak for the coupled gates.** Driving 1 pF of coupling capacitance, the first-cut
+  injector's output reached 0.72 V instead of 1.2 V, so the gates reached 1.92 V and beta fell to
+  about 0.06. The final driver must be several times stronger.
+
+## Oscillator core
+- **Pair of 60 and 80 um died under the amplitude loop.** Once the loop pulled vgb toward 1.0 V
+  the oscillation stopped and the loop cycled on and off. The thick-oxide pair has a threshold
+  near 0.7 V and little gain at 6.4 GHz, and the loop's 2 va - vb puts the operating point near
+  vgb = 1.0 V. The pair is now 120 um with 600 fF coupling capacitors.
+- **Slow detector recovery.** With a weak PMOS pull-up and a 1 pF hold capacitor, va recovered
+  at about 2 mV/ns after the oscillation stopped, which caused relaxation cycling. The detector
+  now samples each node at its trough onto 0.5 pF, and a 20 kohm / 147 kohm divider to vdd lowers
+  its gain to 0.88 and pulls va to vdd with no swing.
+- **No true Class-C bias.** Dividing va toward vss to push vgb down to about 0.7 V collapsed the
+  oscillation. A forced-bias sweep showed that no pair width from 120 to 250 um holds 1.2 V below
+  a vgb of about 0.9 V. Near 1.0 V both devices conduct through the zero crossings, which is why
+  the core and amplitude loop draw 9.8 mW at typical against 5.4 mW planned. Not fixed. More loop
+  gain (an integrator) or a different bias relation are the directions left.
+- **Binary bank steps uneven.** Plate parasitics (bias resistor and switch junction) shrank the
+  small bits, so the LSB gave 2.35 fF instead of about 3.5 fF and steps ran from 0.17 % to 0.83 %.
+  Each bit's capacitors are now sized for its own parasitics, and steps run from 0.24 % to 0.34 %.
+- **Coupled coil halves.** A coupling factor of 0.7 between the coil halves made no difference to
+  the collapse above, so the uncoupled model was kept.
+- **No start-up at slow.** At ss, 1.14 V, 100 C the amplitude loop's output tops out at 1.11 V,
+  and at that bias the tank still has a net loss of 0.12 mS. A 200 um pair with 2 pF coupling
+  starts but only reaches 0.97 V of amplitude because vgb stays at its rail. Not fixed.
+- **Amplitude 21 % high at fast.** The tank settles at about 1.49 V differential against 1.23 V at
+  typical, and outbuf's input device then sees 1.43 V. Not fixed.
+
+## Amplitude loop and bias
+- **Cascode gate bias too low.** The first weak diode put the op-amp's cascode gates at 0.11 V,
+  the cascodes went into triode and the gain was -2 dB. A cascode replica under a 30 kohm drop
+  replaced it, which also lifted the gain at fast, hot, 1.14 V from 42.8 to 57 dB.
+- **Gain 60 dB at low input common mode.** The NMOS cascodes at 0.5 um limited it. At 1 um, with
+  sources and mirror at 2 um, the gain is 65 dB. Lengthening the PMOS cascodes too cut the phase
+  margin to 61 degrees, so they stayed at 0.5 um and the zero resistor went from 4 to 8 kohm (78
+  degrees).
+- **Open-loop deck failed.** A 1e9 H feedback inductor in the same deck as a transient gave
+  "timestep too small". The AC and transient runs are now separate decks.
+- **Bias current 51 uA instead of 20.** The beta multiplier ran in moderate inversion. Its
+  resistor was raised.
+- **Beta multiplier spread.** Alone it moved by -36 % and +46 % over the corner crossings, and
+  weak inversion made fast +27 %. A Vgs/R reference summed with it brings the spread to -17 % and
+  +16 %.
+- **Second operating point.** The Vgs/R reference's first start-up device starved its follower,
+  so after a slow supply ramp it latched at 73 uA an output. The start-up now injects elsewhere,
+  and the bench compares the currents after a slow and a fast ramp.
+- **vmid too slow at slow.** A 2 x 10 kohm divider took 642 ns to reach 5 % at slow. It is now
+  2 x 9 kohm.
+- **Loop rang at fast.** With a 20 kohm low-pass resistor and the core's gate network the loop
+  rang for about four cycles at fast. The resistor is now 40 kohm.
