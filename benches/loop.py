@@ -37,7 +37,8 @@ STEP_FINE = 0.78e-12           # 200 points a tank cycle
 STEP_COARSE = 3.1e-12          # 50 points a cycle, only while the amplitude loop settles
 
 # RUN LENGTHS
-FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop settling
+FIT_SETTLE = 80e-9             # transistor oscillator, coarse, amplitude loop settling from its preset
+AMPLITUDE_PRESET = {"v(xdut.xvco.vgb)": 0.99, "v(xdut.xvco.va)": 0.71}   # settled values at typical
 FIT_MEASURE = 12e-9            # then fine, for frequency and amplitude
 MODEL_RUN = 20e-9
 PRELUDE = 12e-9                # model tank free run before the first reference edge
@@ -53,7 +54,7 @@ VT_TOLERANCE = 1e-3            # vt moves at most 1 mV over a settled window
 SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 
 # PRESETS
-CODE_GUESS = 32
+CODE_GUESS = 28
 BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
 VT_LOW, VT_HIGH = 0.5, 0.7
 STARTS = ((0.2, 0.5e-4), (0.3, 0.5e-4))   # (phase after a rising crossing, frequency offset)
@@ -156,6 +157,8 @@ def deck(setup, top, code, vt0, reference_start, stop, step, models="", tstart=0
     lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
     lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in ("sign_c", "sign_e", "d16", "d4", "refo")]
     initial = {"v(xdut.tp)": vdd + 0.5e-3, "v(xdut.tn)": vdd - 0.5e-3}
+    if "vco_model" not in models:
+        initial.update(AMPLITUDE_PRESET)
     if top != "fit_top":
         initial.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
     lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial.items()))

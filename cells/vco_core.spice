@@ -12,13 +12,8 @@ xrgn vgb gn vss rppd w=0.5u l=9.6u                            ; as xrgp
 xcf tp tn cap_cmim w=11.7u l=11.7u                            ; 207 fF differential, puts code 32 near 6.4 GHz
 
 * INJECTION PAIR
-* Both tank nodes sit near vdd at the zero crossing, so a pair to vss would saturate and only dip
-* the common mode. This pair sits across the tank instead, and its gates are lifted above vdd
-* through xcig, which leaves about vdd of drive at the crossing.
-xia tp ig tn vss sg13_hv_nmos w=50u l=0.45u ng=25             ; 200 ohm differential with xib at vgs near vdd, beta about 0.3 with a 35 ps pulse
-xib tn ig tp vss sg13_hv_nmos w=50u l=0.45u ng=25             ; mirror of xia, keeps the short symmetric
-xcig injp ig cap_cmim w=25.8u l=25.8u                         ; 1 pF, passes about 80 % of the pulse past the pair's gate capacitance
-xrig vdd ig vss rppd w=0.5u l=96u                             ; 50 kohm, gates idle at vdd and 50 ns to recover
+xip tp injp vss vss sg13_hv_nmos w=48u l=0.45u ng=24          ; 100 ohm in triode at vgs = vdd, but it saturates at the zero crossing, so beta is only about 0.03
+xin tn injp vss vss sg13_hv_nmos w=48u l=0.45u ng=24          ; matched to xip
 
 * AMPLITUDE DETECTOR
 xdp tn tp vh vss sg13_hv_nmos w=2u l=0.45u                    ; samples tn at its trough, 2 fF on the tank
