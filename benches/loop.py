@@ -455,12 +455,17 @@ def main():
     print("figures: locked from both runs; phase_error_ps from the settling run (fitted oscillator model, "
           "transistor injector, samplers and pump); spur, power, swing and duty from the transistor run")
     print(f"locked = {int(locked)}")
-    print(f"phase_error_ps = {abs(wave.worst([r['phase_error'] for r in settling])) * 1e12:.4f}")
-    print(f"transistor_phase_error_ps = {t['phase_error'] * 1e12:.4f}")
+    # Phase error, spur and power are defined in lock; out of lock they are printed under other
+    # names, for information only.
+    prefix = "" if locked else "unlocked_"
+    if not locked:
+        print("not in lock: phase_error_ps, spur_dbc and power_mw are not given")
+    print(f"{prefix}phase_error_ps = {abs(wave.worst([r['phase_error'] for r in settling])) * 1e12:.4f}")
+    print(f"{prefix}transistor_phase_error_ps = {t['phase_error'] * 1e12:.4f}")
     if agreement is not None:
-        print(f"start_agreement_ps = {agreement * 1e12:.4f}")
-    print(f"spur_dbc = {t['spur']:.2f}")
-    print(f"power_mw = {t['power'] * 1e3:.3f}")
+        print(f"{prefix}start_agreement_ps = {agreement * 1e12:.4f}")
+    print(f"{prefix}spur_dbc = {t['spur']:.2f}")
+    print(f"{prefix}power_mw = {t['power'] * 1e3:.3f}")
     print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
     print(f"out_duty_pct = {t['duty'] * 100:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")

@@ -23,7 +23,8 @@ that it is still open.
      - Two thick-oxide NMOS from ``tp`` and ``tn`` to ``vss``, gates together on ``injp``, so Vgs
        is the full supply at the crossing (about 100 ohm on, beta near 0.25 with a 35 ps pulse).
      - ``benches/injection.py`` (``make injection``) prints beta from a 5 ps offset and the
-       correction against pulse phase at typical. Other corners: open.
+       correction against pulse phase. It measured 0.031 at typical, so this fix does not hold
+       (R10). Other corners: not run.
    * - R2
      - A differential short makes both zero crossings stable. At the falling crossing a single
        sampler reads an early tank as late and pumps the wrong way in about half of all lock-ins.
@@ -88,3 +89,72 @@ that it is still open.
        and the varactor's gate is on ``vt``.
      - The osc bench prints ``vstress_lv_v`` over every terminal pair of every thin-oxide device
        on or beside the tank.
+   * - R10
+     - Found in simulation after R1 was built. At the zero crossing both tank nodes sit near vdd,
+       so the R1 pair has Vds of about 1.2 V against an overdrive of about 0.5 V. Both devices
+       saturate, draw equal currents and only dip the common mode by about 50 mV. The injection
+       bench measured beta = 0.031 at typical, and the loop's settling run slipped through every
+       phase at a 0.15 % offset.
+     - blocks lock at every corner, jitter-transfer bandwidth, phase error
+     - Proposed, not adopted: a pair across the tank (``tp`` to ``tn`` and ``tn`` to ``tp``)
+       whose gates are AC-coupled from the pulse and biased at vdd, so the gates swing toward
+       twice vdd and the pair is a true differential short at the crossing. It changes the
+       architecture, so it is being reviewed before it is built.
+     - Open. The loop bench prints ``locked = 0``, and ``lock_typ`` is on the pending list.
+
+Review of the proposed injection pair
+-------------------------------------
+
+The pair across the tank proposed under R10 was reviewed in the same way, by a reviewer who had
+only the requirements, the plan and the finding. The numbers are hand calculations and two short
+schematic runs of the pair alone at typical, slow and fast, not loop results. Each fault below
+must be closed before the change goes into ``vco_core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix required
+     - test or run
+   * - J1
+     - The pulse gives an offset-independent kick of about 2 ps. In lock the tank must drift 2 ps
+       a reference cycle to match it, a 2 ps sawtooth, or -37.9 dBc against a plan of 0.7 ps.
+       Cancelling it with a static offset needs 2 / 0.32 = 6.3 ps of error against 3 ps. The
+       finite short alone adds about tp g^2 / 12 (0.4 ps at 35 ps, 2.3 ps at 67 ps).
+     - blocks spur, or phase error
+     - Report the kick at every corner with the real injector, keep it within 0.7 ps, and
+       explain the part beyond the finite short.
+     - open
+   * - J2
+     - With its source near vdd the pair's threshold is near 0.85 V, so its on resistance is steep
+       in the gate lift (71, 168, 431 ohm and 31.7 kohm at 1.2, 1.0, 0.9 and 0.72 V). A fixed
+       35 ps pulse gives jitter-transfer bandwidths of 12.2 MHz at slow and 48.4 MHz at fast,
+       against 10 to 40 MHz. The first-cut injector lifts the gate by 0.72 V, where the pair is off.
+     - blocks jtf_bandwidth and lock
+     - An injector that reaches full swing at every corner with a width that tracks process, and
+       beta measured at every corner and crossing.
+     - open
+   * - J3
+     - The sampler no longer replicates the injection switch (R4). The pair conducts only above
+       67 to 83 % of the pulse height, and the sampler's thin-oxide switch and quarter-size clock
+       replica do not follow that, so the aperture-to-conduction skew is unknown.
+     - blocks phase error
+     - Replicate the coupling capacitor, the biased thick-oxide gate and the new driver in the
+       sampler clock path, and print the skew against the pair's conduction centroid.
+     - open
+   * - J4
+     - The short takes about 11 % of the tank's energy a pulse, 5.5 % of amplitude, with about
+       0.5 ns of recovery. Each AM sideband is then about -43 dBc at the tank against -48 dBc
+       planned, and the amplitude detector sees the dip.
+     - breaks the spur budget
+     - Read the spur at the output with AM counted in the loop run, and the settled amplitude with
+       injection on.
+     - open
+
+Stress (gate at most 2.40 V at fast), idle leakage at the troughs (about 0.14 mW at fast, minor),
+start-up with injection off and the gate-bias recovery were checked and found sound. Peaking,
+mismatch, extracted parasitics, the range rows with the pair's capacitance and the bias
+resistor's noise were not checked.

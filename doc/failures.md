@@ -45,21 +45,47 @@ corner named.
   at ss, 100 C and bcs passives was 392 mVpp. 250 ohm loads give 456 mVpp there.
 
 ## Injection strength
-- **The injection pair to vss gives almost no injection.** The plan put two thick-oxide NMOS from
+- **The injection pair to vss gives almost no injection.** The plan puts two thick-oxide NMOS from
   `tp` and `tn` to vss with their gates on the pulse. At the zero crossing both tank nodes sit near
   vdd, so both devices are in saturation (Vds of 1.2 V against an overdrive of about 0.5 V) and
   draw the same current. They pull the common mode down by about 50 mV and do not short the tank
-  differentially. In the loop's settling run (fitted oscillator model, transistor injector and
-  samplers, typical) a 17 ps phase error moved by 0.1 ps a pulse, so beta was about 0.006 against
-  the 0.25 planned, and the tank slipped through every phase at a 0.15 % offset.
-  Fix: an NMOS pair across the tank, each device from `tp` to `tn` (one of each orientation, so the
-  pair is symmetric), with the gates AC-coupled from the pulse and biased at vdd, so the gates swing
-  from vdd to about twice vdd. At the crossing Vds is near zero and Vgs near vdd, so the pair is a
-  true differential short. With an ideal 35 ps pulse and 100 um of total width, beta was about 0.32
-  from offsets of 5 and 20 ps (oscillator model at typical).
-- **Injector too weak for the coupled gates.** Driving 1 pF of coupling capacitance, the first-cut
-  injector's output reached 0.72 V instead of 1.2 V, so the gates reached 1.92 V and beta fell to
-  about 0.06. The final driver must be several times stronger.
+  differentially. The injection bench measured beta = 0.031 at typical against the 0.25 planned.
+  In a settling run of the loop (fitted oscillator model, transistor injector and samplers,
+  typical) a 17 ps phase error moved by about 0.1 ps a pulse, and the tank slipped through every
+  phase at a 0.15 % offset. Not fixed, so the loop does not lock.
+- **Proposed fix, not adopted.** An NMOS pair across the tank, one device from `tp` to `tn` and
+  one from `tn` to `tp`, with the gates AC-coupled from the pulse and biased at vdd, so the gates
+  swing from vdd toward twice vdd. At the crossing Vds is near zero and Vgs near vdd, so the pair
+  is a true differential short. On the oscillator model with an ideal 35 ps pulse into 0.8 pF of
+  coupling and 100 um of total width, beta was about 0.32 from offsets of 5 and 20 ps, with an
+  offset-independent kick of about 2 ps a pulse. Driven by the first-cut injector through 1 pF,
+  the injector's output reached only 0.72 V, the gates 1.92 V and beta about 0.06. Scaling only
+  the injector's last stage by two or three made the pulse collapse. The change alters the
+  architecture, so it waits for its own review before it goes into `vco_core`.
+
+## Injector and samplers
+- **Pulse generator and driver chain.** A single NAND pulse generator followed by a fanout-4
+  chain lost the 35 ps pulse (the first driver stage reached 0.49 V). The two edges are now
+  buffered separately and the pulse is formed in the output NOR.
+- **Runt pulse.** Edges 30 ps apart into the NOR gave a 0.19 V runt, because the edges themselves
+  take about 40 ps. The pulse is now 67 ps wide at half supply, peaking at 1.07 V at typical
+  (110 ps at slow, 36 ps at fast). A 35 ps full-swing pulse was not reached in this PDK.
+- **Early sampling offset.** 39 ps is less than two inverter delays, and the pulse centre falls half
+  a stage off any tap of an equal-stage line. Two line stages plus trimmed small stages set it,
+  which is why the early offset spreads from 23 ps (fast) to 64 ps (slow).
+- **Sampler coupling stress.** With a coupling gain of 0.74 and 0.33 V of bias the coupled node
+  swung to -0.2 V, giving 1.36 V from gate to node, and switch charge pulled the bias down 0.1 V.
+  The coupling is now 12 fF with a 0.5 V divider.
+- **Aperture ahead of the clock edge.** The track-and-hold aperture came about 25 ps before the
+  falling edge of `sck`, because the tracking bandwidth falls as `sck` falls. The centre path's
+  delay stage is trimmed for it.
+- **Slow sign output.** The sign took about 0.6 ns to reach full level into 50 fF. The output
+  inverters went from 1u to 2u and the latch devices from 0.5u to 1u.
+- **Skew under mismatch.** Minimum-area delay stages gave skews down to -5.7 ps under mismatch.
+  Longer stages bring the corners within 0.5 ps and mismatch down to -4.0 ps. Over three samples
+  the skew still spreads by about 1.8 ps sigma, beyond the 1.5 ps budget. Not fixed.
+- **Offset search state.** In the detector bench's ngspice search every `tran` opened a new plot
+  and the `let` vectors stayed in the old one. The search state now lives in the `const` plot.
 
 ## Oscillator core
 - **Pair of 60 and 80 um died under the amplitude loop.** Once the loop pulled vgb toward 1.0 V
@@ -108,3 +134,18 @@ corner named.
   2 x 9 kohm.
 - **Loop rang at fast.** With a 20 kohm low-pass resistor and the core's gate network the loop
   rang for about four cycles at fast. The resistor is now 40 kohm.
+
+## Loop bench
+- **Whole transistor loop too slow for one run.** The full deck (about 400 PSP devices) takes
+  about 8.4 ms a time point at 200 points a tank cycle, 27 s a reference cycle, so 90 cycles from
+  a phase error to a settled tracking loop take about 40 minutes a start. The bench uses the
+  specification's two-run form instead.
+- **Trap's period error.** Trap lengthens a period by about (w h)^2 / 12, 0.13 % at 50 points a
+  cycle, which is more than the hold range. Every frequency that presets the loop is carried to
+  the 200-point step through that relation, with a test.
+- **Injector replaced in the fit.** Standing in a resistor for the injector while the oscillator
+  ran free moved the tank frequency by 0.24 %, because the driver's hold on the injection pair's
+  gates loads the tank. The fit keeps the real injector with the reference held low.
+- **Parasitic mode in the oscillator model.** A limiting negative conductance with a 50 mV knee
+  (60 mS) oscillated near 15 GHz in the full deck. The knee now gives three times the critical
+  conductance.
