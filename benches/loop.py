@@ -11,6 +11,7 @@ runs serve in its place, and each figure names its run:
 import argparse
 import math
 import re
+import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -37,6 +38,8 @@ STEP_FINE = 0.78e-12           # 200 points a tank cycle
 STEP_COARSE = 3.1e-12          # 50 points a cycle, only while the amplitude loop settles
 
 # RUN LENGTHS
+REFERENCE_DELAY = 0.5e-9       # first rising reference edge
+NEVER = 1.0                    # an enable time after every run
 FIT_SETTLE = 80e-9             # transistor oscillator, coarse, amplitude loop settling from its preset
 AMPLITUDE_PRESET = {"v(xdut.xvco.vgb)": 0.99, "v(xdut.xvco.va)": 0.71}   # settled values at typical
 FIT_MEASURE = 12e-9            # then fine, for frequency and amplitude
@@ -138,20 +141,23 @@ def oscillator_model(params):
         ".ends vco_model", ""])
 
 
-def deck(setup, top, code, vt0, reference_start, stop, step, models="", tstart=0.0, saved=SAVED):
-    """A closed-loop deck around one top level. Before reference_start the reference sits low and
-    the pump is off; a 1 mV imbalance starts the tank."""
+def deck(setup, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
+         reference_delay=REFERENCE_DELAY):
+    """A closed-loop deck around one top level. The reference runs from reference_delay, so the
+    samplers load the tank as they do in lock; injection and the pump are enabled at enable_at.
+    A 1 mV imbalance starts the tank."""
     vdd = setup.vdd
     lines = [f"* altinject loop, {top}", setup.source(),
              f".include {kit.level('vco')}", f".include {kit.level('altinject')}",
              f".include {STDCELL}", f".include {MODELS / 'dividers.spice'}",
              f".include {MODELS / 'fit_stubs.spice'}", models,
              f"vdd vdd 0 {vdd}",
-             f"vref ref_src 0 pulse(0 {vdd} {reference_start:.6e} 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
+             f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
              "rref ref_src ref 50"]
-    logic = dict(bits(code), inj_en=1, pre=0, acq=0, up_acq=0, dn_acq=0)
+    logic = dict(bits(code), pre=0, acq=0, up_acq=0, dn_acq=0)
     lines += [driver(net, level, vdd) for net, level in logic.items()]
-    lines.append(driver("cp_en", 1, vdd, step_at=reference_start))
+    lines.append(driver("inj_en", 1, vdd, step_at=enable_at))
+    lines.append(driver("cp_en", 1, vdd, step_at=enable_at))
     ports = "ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c sign_e d16 d4 refo vdd 0"
     lines.append(f"xdut {ports} {top}")
     lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
@@ -199,7 +205,7 @@ def free_run(setup, name, code, vt, model, settle):
     top = variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP).replace(" cp_hold", f" cp_hold vhold={vt:.6f}")
     stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
     window = FIT_MEASURE if settle else MODEL_RUN / 2
-    data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, reference_start=1.0,
+    data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, enable_at=NEVER,
                              stop=stop, step=step, models=model + "\n" + top, tstart=stop - window,
                              saved=["v(xdut.tp)", "v(xdut.tn)"])
     time, diff = tank(data)
@@ -268,24 +274,30 @@ def vt_for(offset, f_low, gain):
 # SETTLING RUN
 
 def place(setup, name, code, vt, phase, models):
-    """Reference start that puts the first pulse centre phase * period after a rising crossing.
+    """Reference delay and enable time that put the first pulse centre phase * period after a
+    rising tank crossing.
 
-    The prelude runs with the reference held low, so the settling run repeats it exactly up to
-    its first reference edge, and the crossings found here extrapolate over that edge."""
-    data, seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt,
-                             reference_start=PRELUDE + 10e-9, stop=PRELUDE, step=STEP_FINE, models=models,
-                             tstart=PRELUDE / 2, saved=["v(xdut.tp)", "v(xdut.tn)"])
+    The prelude runs with the reference on and injection off, so the settling run repeats it up to
+    its enable time. Moving the reference by a fraction of a tank period moves the samplers' load
+    on the tank by as much, which shifts the tank's phase at the enable time by a few ps at most;
+    the settling run measures the phase error it really starts from."""
+    data, seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=NEVER,
+                             stop=PRELUDE, step=STEP_FINE, models=models, tstart=PRELUDE / 2,
+                             saved=["v(xdut.tp)", "v(xdut.tn)"])
     time, diff = tank(data)
     rises = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
     if len(rises) < 8:
         raise LoopError(f"{name}: the tank is not oscillating at the end of the prelude")
     period, first = np.polyfit(np.arange(len(rises)), rises, 1)
-    last = first + (len(rises) - 1) * period
     latency = injection_latency(setup, name)
-    earliest = PRELUDE + 1e-9 + latency
-    count = math.ceil((earliest - last - phase * period) / period)
-    centre = last + count * period + phase * period
-    return centre - latency, 1 / period, seconds
+    # injection is enabled while the reference is high; the first pulse follows the next rising edge
+    edges = REFERENCE_DELAY + REFERENCE * np.arange(int(2 * PRELUDE / REFERENCE) + 4)
+    enable_at = PRELUDE - REFERENCE / 4
+    edge = edges[edges > enable_at + 0.5 * REFERENCE][0]
+    centre = edge + latency
+    wanted = first + phase * period
+    shift = (wanted - centre) % period
+    return REFERENCE_DELAY + shift, enable_at, 1 / period, seconds
 
 
 def injection_latency(setup, name):
@@ -314,19 +326,27 @@ def injection_latency(setup, name):
     return float(centres[0] - edges[0])
 
 
-def analyse(data, reference_start, vdd, judged=None):
+def cycle_means(time, value, centres):
+    """Mean of value over one reference period around each centre, which removes the tank-rate
+    ripple that an instant sample would alias while the tank slips."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))])
+    low, high = centres - 0.5 * REFERENCE, centres + 0.5 * REFERENCE
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
+
+
+def analyse(data, enable_at, vdd, judged=None):
     """Per-cycle phase error, vt and decisions, the settling test, counts and output figures."""
     time, diff = tank(data)
     period = 1 / TARGET_HZ
     centres = lock.pulse_centres(time, data["v(xdut.injp)"])
-    centres = centres[centres > reference_start]
+    centres = centres[centres > enable_at]
     zero = wave.crossings(time, diff, 0.0, "both", hysteresis=0.05)
     before, after = lock.phase_errors(centres, zero, period)
     # cycle k is pulse k+1: its crossing seen from before the pulse and from after it
     error = 0.5 * (before[:-1] + after[1:])
     before = before[:-1]
     cycles = centres[1:-1]
-    vt = np.interp(cycles, time, data["v(xdut.vt)"])
+    vt = cycle_means(time, data["v(xdut.vt)"], cycles)
     # decisions are read at the reference's falling edge, half a cycle after each pulse
     reading = cycles + 0.5 * REFERENCE
     sign_c = np.interp(reading, time, data["v(sign_c)"]) > vdd / 2
@@ -361,25 +381,32 @@ def analyse(data, reference_start, vdd, judged=None):
 
 def settling_run(setup, index, code, vt, phase, models, report, cycles=SETTLE_CYCLES):
     name = f"settle{index + 1}"
-    reference_start, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
-    stop = reference_start + (cycles + 1.5) * REFERENCE
-    data, run_seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt,
-                                 reference_start=reference_start, stop=stop, step=STEP_FINE, models=models)
-    result = analyse(data, reference_start, setup.vdd)
+    delay, enable_at, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
+    stop = enable_at + (cycles + 2) * REFERENCE
+    data, run_seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=enable_at,
+                                 stop=stop, step=STEP_FINE, models=models, reference_delay=delay)
+    result = analyse(data, enable_at, setup.vdd)
     result.update(seconds=seconds + run_seconds, free=frequency, vt0=vt)
     return result
 
 
 def transistor_run(setup, code, vt, report):
     """Every block on transistors: from zero swing with injection on, the last ten cycles judged."""
-    reference_start = 1e-9
-    stop = reference_start + (TRANSISTOR_CYCLES + 0.5) * REFERENCE
+    enable_at = REFERENCE_DELAY + 0.25 * REFERENCE
+    stop = enable_at + (TRANSISTOR_CYCLES + 0.5) * REFERENCE
     data, seconds = simulate(setup, "transistors", top="altinject", code=code, vt0=vt,
-                             reference_start=reference_start, stop=stop, step=STEP_FINE,
+                             enable_at=enable_at, stop=stop, step=STEP_FINE,
                              tstart=stop - (JUDGED + 3) * REFERENCE)
-    result = analyse(data, reference_start, setup.vdd, judged=JUDGED)
+    result = analyse(data, enable_at, setup.vdd, judged=JUDGED)
     result.update(seconds=seconds)
     return result
+
+
+def cpu_seconds():
+    """CPU time of this bench and every simulator it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -469,7 +496,8 @@ def main():
     print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
     print(f"out_duty_pct = {t['duty'] * 100:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"cpu_s = {clock.time() - begun:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"wall_s = {clock.time() - begun:.0f}")
     return 0
 
 

@@ -55,9 +55,10 @@ that it is still open.
      - figures not honest
      - Run until a settling test passes, or use the two-run form where a corner would take over
        30 minutes. Each figure names its run.
-     - Loop bench: the settling run has a settling test (``measure/lock.py``) and reports the
-       cycle at which it passed. A third start with a preset 0.02 % away from the first must
-       agree with it within 0.2 ps (printed as ``start_agreement_ps``).
+     - Loop bench: the settling run has a settling test (``measure/lock.py``, with tests) and
+       reports the cycle at which it passed. ``make loop-agreement`` adds a start with a preset
+       0.02 % away from the first and prints ``start_agreement_ps`` against 0.2 ps. It is not run
+       in CI, and it has not been run yet, because the loop does not lock (R10).
    * - R6
      - With the reference stopped the logic freezes with ``locked`` high, and with the
        oscillator stopped every count reads exact.
@@ -71,7 +72,7 @@ that it is still open.
      - blocks cold start
      - Bank steps of 0.23 to 0.32 % against one count of 0.156 %, lock qualified on four short
        windows, budget 15.2 us at 392 MHz.
-     - The osc bench prints the band table and its smallest and largest steps. Cold start is open
+     - The osc bench prints the band table with the step of every code. Cold start is open
        until the model exists.
    * - R8
      - At the step a spur needs, the loop run is 20 to 50 minutes a corner, and 128 settled
@@ -79,8 +80,9 @@ that it is still open.
      - breaks the CI time
      - Bands from the tank's capacitance per code at both tuning ends, scaled by transients at
        four codes. The two-run loop form.
-     - Every bench prints ``cpu_s``. The loop bench uses the two-run form (settling with the
-       fitted oscillator model, ten judged cycles on transistors alone).
+     - The osc and loop benches print ``cpu_s``, and the detector bench does not yet. The loop
+       bench uses the two-run form (settling with the fitted oscillator model, ten judged cycles
+       on transistors alone). The full transient band sweep is not a make target yet.
    * - R9
      - AC coupling alone did not keep thin oxide under 1.32 V: a varactor gate near 1.0 V on a
        tank node reaches about 1.6 V to bulk.
