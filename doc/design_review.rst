@@ -95,8 +95,8 @@ that it is still open.
      - Found in simulation after R1 was built. At the zero crossing both tank nodes sit near vdd,
        so the R1 pair has Vds of about 1.2 V against an overdrive of about 0.5 V. Both devices
        saturate, draw equal currents and only dip the common mode by about 50 mV. The injection
-       bench measured beta = 0.031 at typical, and the loop's settling run slipped through every
-       phase at a 0.15 % offset.
+       bench measured beta = 0.031 at typical. In the loop's settling run only the bang-bang pump
+       pulls the tank, and after 75 reference cycles its phase error is still drifting.
      - blocks lock at every corner, jitter-transfer bandwidth, phase error
      - Proposed, not adopted: a pair across the tank (``tp`` to ``tn`` and ``tn`` to ``tp``)
        whose gates are AC-coupled from the pulse and biased at vdd, so the gates swing toward

@@ -40,7 +40,7 @@ def main():
         phase.plot(cycles, [row[1] for row in rows], marker=".", label=label)
         tune.plot(cycles, [row[2] * 1e3 for row in rows], marker=".", label=label)
     phase.set_ylabel("tank crossing - pulse (ps)")
-    phase.set_title("Settling run at typical: fitted oscillator, transistor injector and samplers")
+    phase.set_title("Loop settling run at typical, fitted oscillator model")
     phase.legend(fontsize=8)
     phase.grid(alpha=0.3)
     tune.set_ylabel("vt (mV)")

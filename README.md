@@ -53,12 +53,17 @@ faults are listed in the design review. Until it is built, every figure defined 
 | aperture to pulse-centre skew | -0.45, +0.41, +0.33 ps at typ, slow, fast | 1.5 ps budget | `benches/detector.py`, schematic, no mismatch |
 | aperture skew under mismatch | sigma 3.1 ps over 30 samples | 1.5 ps budget | bench `detector` at typ, schematic |
 | injection strength beta | 0.031 | about 0.25 | `benches/injection.py` at typ, schematic |
-| closed loop | LOOP_RESULT | locked | bench `loop` at typ, fitted oscillator model and schematic |
-| CPU time of the loop bench at typ | LOOP_CPU | | bench `loop` at typ |
+| closed loop | not locked (`locked = 0`); after 75 reference cycles both settling starts are still moving, at 3.9 and 2.9 ps of phase error | locked | bench `loop` at typ, settling run (fitted oscillator model, transistor injector, samplers and pump) |
+| early/late decisions against the tank's phase | 9 of 10 match, the other at the slip | | bench `loop` at typ, transistor run |
+| tank cycles a reference cycle, d16 edges | 16 in each of the last 10 cycles, 10 edges | 16 | bench `loop` at typ, transistor run |
+| output swing and duty cycle | 563 mVpp, 50.03 % | at least 400 mV, 48 to 52 % | bench `loop` at typ, transistor run, out of lock |
+| supply power, every analog block | 15.15 mW | at most 16 mW in lock | bench `loop` at typ, transistor run, out of lock (printed as `unlocked_power_mw`) |
+| CPU time of the loop bench at typ | 3660 s (1571 s of wall time on 8 cores) | | bench `loop` at typ |
 
 The power of every analog block at typical, from each block's own bench (schematic), adds up to
-about 15.4 mW against the 16 mW limit. The core and its amplitude loop take 9.8 mW of it, against
-5.4 mW planned. Power in lock is not measured because the loop does not lock.
+about 15.4 mW against the 16 mW limit, and the loop's transistor run draws 15.15 mW out of lock.
+The core and its amplitude loop take 9.8 mW of it, against 5.4 mW planned. Power in lock is not
+measured because the loop does not lock.
 
 | block | power at typ | bench |
 |---|---|---|

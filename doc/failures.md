@@ -51,8 +51,11 @@ corner named.
   draw the same current. They pull the common mode down by about 50 mV and do not short the tank
   differentially. The injection bench measured beta = 0.031 at typical against the 0.25 planned.
   In a settling run of the loop (fitted oscillator model, transistor injector and samplers,
-  typical) a 17 ps phase error moved by about 0.1 ps a pulse, and the tank slipped through every
-  phase at a 0.15 % offset. Not fixed, so the loop does not lock.
+  typical) a 17 ps phase error moved by about 0.1 ps a pulse. Part of the 0.15 % offset at which
+  that run slipped was a bench fault (the fit held the reference low, below). With it fixed the
+  tank no longer slips within 75 cycles, but only the bang-bang pump pulls it, and the phase
+  error is still drifting at the end (3.9 and 2.9 ps from the two starts). Not fixed, so the loop
+  does not lock.
 - **Proposed fix, not adopted.** An NMOS pair across the tank, one device from `tp` to `tn` and
   one from `tn` to `tp`, with the gates AC-coupled from the pulse and biased at vdd, so the gates
   swing from vdd toward twice vdd. At the crossing Vds is near zero and Vgs near vdd, so the pair
@@ -149,3 +152,13 @@ corner named.
 - **Parasitic mode in the oscillator model.** A limiting negative conductance with a 50 mV knee
   (60 mS) oscillated near 15 GHz in the full deck. The knee now gives three times the critical
   conductance.
+- **Fit with the reference held low.** The samplers' track-and-hold switches are on while the
+  reference is low, so holding it low during the oscillator fit loaded the tank more than in
+  lock. In the settling run the tank then ran about 0.14 % faster than its fitted preset. The fit
+  and the prelude now run with the reference on and injection off, and injection and the pump are
+  enabled at a chosen edge.
+- **vt read at an instant.** While the tank slipped, sampling vt at each pulse caught its
+  tank-rate ripple at a different phase every cycle and showed a false 32 mV move in ten cycles.
+  vt is now averaged over each reference period.
+- **Wall time printed as CPU time.** The loop bench's first `cpu_s` was wall time. It now adds
+  the CPU time of the bench and of every simulator it ran, and prints the wall time apart.
