@@ -10,8 +10,6 @@ runs serve in its place, and each figure names its run:
 
 import argparse
 import math
-import re
-import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -42,9 +40,9 @@ REFERENCE_DELAY = 0.5e-9       # first rising reference edge
 NEVER = 1.0                    # an enable time after every run
 FIT_SETTLE = 80e-9             # transistor oscillator, coarse, amplitude loop settling from its preset
 AMPLITUDE_PRESET = {"v(xdut.xvco.vgb)": 0.99, "v(xdut.xvco.va)": 0.71}   # settled values at typical
-FIT_MEASURE = 12e-9            # then fine, for frequency and amplitude
+FIT_MEASURE = 12e-9            # last part of that run, read for frequency and amplitude
 MODEL_RUN = 20e-9
-PRELUDE = 12e-9                # model tank free run before the first reference edge
+PRELUDE = 12e-9                # model tank free run before injection is enabled
 SETTLE_CYCLES = 75             # settling run, reference cycles after the first pulse
 AGREEMENT_CYCLES = 110         # the same for the start 0.02 % away, which slews further
 TRANSISTOR_CYCLES = 60         # transistor run, reference cycles in all
@@ -188,8 +186,8 @@ def tank(data):
 
 # OSCILLATOR FIT
 
-# The injector stays in, with the reference held low, because its driver's hold on the
-# injection pair's gates moves the tank frequency by about 0.2 %.
+# The injector stays in, with injection off, because its driver's hold on the injection pair's
+# gates moves the tank frequency by about 0.2 %.
 FIT_TOP = {"cp_lpf": "cp_hold", "tspc_div8": "tspc_div8_model", "tspc_div4": "tspc_div4_model"}
 MODEL_FIT_TOP = dict(FIT_TOP, vco="vco_model", div2_cml="div2_model")
 SETTLING_TOP = {"vco": "vco_model", "div2_cml": "div2_model", "tspc_div8": "tspc_div8_model",
@@ -304,7 +302,7 @@ def injection_latency(setup, name):
     """Reference 50 % edge to injection pulse centre, from the injector alone with its real load."""
     folder = setup.workdir / f"{name}_latency"
     vdd = setup.vdd
-    pair = [f".subckt injection_load tp tn injp vdd vss", *injection_section(), ".ends injection_load",
+    pair = [".subckt injection_load tp tn injp vdd vss", *injection_section(), ".ends injection_load",
             "xload tank_p tank_n injp vdd 0 injection_load"]
     text = "\n".join([
         "* injector latency", setup.source(), f".include {STDCELL}",
@@ -402,13 +400,6 @@ def transistor_run(setup, code, vt, report):
     return result
 
 
-def cpu_seconds():
-    """CPU time of this bench and every simulator it ran."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None)
@@ -496,7 +487,7 @@ def main():
     print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
     print(f"out_duty_pct = {t['duty'] * 100:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
     return 0
 

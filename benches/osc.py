@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -379,12 +378,6 @@ def stress(devices, vectors):
     return worst
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # ---------------------------------------------------------------- RUNS
 
 def run_startup(setup):
@@ -480,7 +473,7 @@ def main():
         print(f"settle_ns = {start['settle'] * 1e9:.1f}")
         print(f"amp_dev_pct = {start['deviation_pct']:.2f}")
     print(f"power_core_mw = {start['power_mw']:.3f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
     if failures:
         raise wave.MeasureError("; ".join(failures))
 

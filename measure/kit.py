@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -150,3 +151,10 @@ def measures(log):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

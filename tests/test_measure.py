@@ -213,3 +213,11 @@ def test_log_errors_are_found_and_measures_parsed():
 def test_unknown_corner_fails():
     with pytest.raises(kit.SimulationError):
         kit.Setup("probe", corner="nokit")
+
+
+def test_cpu_seconds_counts_a_child_process():
+    import subprocess
+    import sys
+    before = kit.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(2_000_000))"], check=True)
+    assert kit.cpu_seconds() > before + 0.01
