@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Tracking detector testbench: sampler offset referred to time, and centre aperture against the injection pulse."""
+"""Tracking detectors: the centre detector's null and the early sampler's aperture, against the
+injection pair's conduction centroid."""
 
 import argparse
 import math
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -14,51 +16,64 @@ from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "detector"
 REFERENCE_HZ = 400e6
-DIVIDE = 16
-TANK_CM = "{vdd}"
+REFERENCE = 1 / REFERENCE_HZ
+TANK_HZ = 16 * REFERENCE_HZ
+TANK_PERIOD = 1 / TANK_HZ
 TANK_PEAK = 0.6                # per node, 1.2 V differential peak
-SLOPE_V_PER_S = 2 * math.pi * REFERENCE_HZ * DIVIDE * 2 * TANK_PEAK
+TANK_PROBE = 10e-3             # per node, for the conduction run
 SOURCE_OHMS = 5.0
 STEP = 0.78e-12
+FIRST_EDGE = 0.5e-9
 
-# SKEW RUN
-# The tank runs 1/SWEEP of a cycle fast against 16 times the reference, so successive
-# apertures fall at SWEEP evenly spread tank phases.
-SWEEP = 8
-FIRST_EDGE = 1e-9
-SETTLE_CYCLES = 1
-READ_MARGIN = 2e-12            # held value read this long before the comparator clock falls
-SIGN_DELAY = 1e-9              # decision read this long after the aperture
-DECISION_MARGIN = 0.02         # held values smaller than this are not checked against the sign
-FIT_RESIDUAL = 0.1             # largest rms misfit of the held values, as a share of their amplitude
+# CONDUCTION CENTROID
+# The centroid is defined as the time centroid of the pair's conductance, read from the current
+# that it carries with a small fixed differential voltage across the tank: half the difference of
+# the two tank sources' currents, which cancels what the gate lift couples equally into both nodes.
+# It is taken above the current's level in a quiet window before the pulse, from CONDUCTION_BEFORE
+# before the pulse's rising half crossing on injp to CONDUCTION_AFTER after it.
+CONDUCTION_STOP = 1.0e-9
+CONDUCTION_BEFORE = 150e-12
+CONDUCTION_AFTER = 250e-12
+QUIET = (-450e-12, -250e-12)   # pair off here, relative to the rising half crossing
+LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held voltage
 
-# OFFSET SEARCH
-# The input step reaches the hold node through the coupling high-pass, which bleeds about 5 %
-# of it in STEP_LEAD, so the offset in volts reads that much high.
-SEARCH_SPAN = 0.256            # V, the search reaches +/- this
+# NULL TRACKERS
+# Two stiff tanks at exactly 16 times the reference: tank A feeds the core's injection pair and
+# window switches, tank B the early sampler. Each tank's phase is the voltage on a bench node
+# (1 V for OFFSET_SCALE), moved once a reference cycle by a successive approximation on its
+# decision: a step of half the previous one, up when the decision is high. The first WARM_UP
+# cycles only bring the detector's offset storage into its periodic state (at slow one cycle was
+# not enough), so the steps start after the decision that follows them. A step jumps the tank's phase, so it is made while the hold nodes are held in
+# reset and the early sampler is holding: a jump while they float disturbed the next decision.
+OFFSET_SCALE = 100e-12
 SEARCH_STEPS = 10
-STEP_LEAD = 60e-12             # input step this long before the aperture
-
-SKEW_VECTORS = ["v(ref)", "v(injp)", "v(sck_c)", "v(sck_e)", "v(tp)", "v(tn)", "v(sign_c)", "v(sign_e)",
-                "v(xsc.hp)", "v(xsc.hn)", "v(xse.hp)", "v(xse.hn)", "v(xsc.ckd)", "v(xse.ckd)"]
+WARM_UP = 2
+UPDATE_AT = 1.05e-9            # after each reference edge, once both decisions have settled
+UPDATE_WIDTH = 80e-12
+TRACKER_FARADS = 1e-12
+TRACKERS = {
+    # decision: (tank, start offset from the centroid, first step)
+    "sign_c": ("a", -8e-12, 3e-12),
+    "sign_e": ("b", -0.25 * TANK_PERIOD, 0.1 * TANK_PERIOD),
+}
 
 
 class DetectorError(RuntimeError):
     pass
 
 
-# DECK PARTS
+# DECKS
 
 def common(setup):
+    """Injector, core, centre detector and early sampler with their loads, and the reference."""
+    period = f"{REFERENCE:.6g}"
     return [
         setup.source(),
         ".option method=trap",
-        "vddi vddi 0 {vdd}",
-        "vdds vdds 0 {vdd}",
+        "vdd vdd 0 {vdd}",
         "",
-        "* REFERENCE, 0 to vdd through 50 ohm with 50 ps edges",
-        f"vref refs 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 50p 50p {0.5 / REFERENCE_HZ - 50e-12:.6g} "
-        f"{1 / REFERENCE_HZ:.6g})",
+        "* REFERENCE, through 50 ohm with 50 ps edges",
+        f"vref refs 0 pulse(0 {{vdd}} {FIRST_EDGE - 25e-12:.6g} 50p 50p {REFERENCE / 2 - 50e-12:.6g} {period})",
         "rref refs ref 50",
         "",
         "* ENABLE, held high through 1 kohm and the 300 um route",
@@ -66,107 +81,83 @@ def common(setup):
         "ren ens inj_en 1k",
         "cwen inj_en 0 45f",
         "",
-        "* INJECTOR AND ITS LOADS",
-        "xinj ref inj_en injp sck_c sck_e refo vddi 0 inj",
+        "* INJECTOR, CORE AND DETECTORS",
+        "xinj ref inj_en injp sck_c sck_e refo vdd 0 inj",
         "cwinjp injp 0 3f",
         "cwsckc sck_c 0 6f",
         "cwscke sck_e 0 6f",
-        "cwrefo refo 0 45f",
-        "crefo refo 0 10f  ; tspc_div4 clock input",
-        "",
-        "* TANK CORE, the real load on injp, with its tank nodes driven below",
-        "vddc vddc 0 {vdd}",
-        "xcore tp tn vgb va vt 0 0 0 0 0 0 injp vddc 0 vco_core",
+        "crefo refo 0 55f  ; route and tspc_div4",
+        "xcore tp tn vgb va vt 0 0 0 0 0 0 injp hp hn vdd 0 vco_core",
         "vvgb vgb 0 0.6",
         "vvt vt 0 0.6",
-        "",
-        "* SAMPLERS AND THEIR LOADS",
-        "xsc tp tn sck_c sign_c sign_cb vdds 0 sampler",
-        "xse tp tn sck_e sign_e sign_eb vdds 0 sampler",
-        "cwtp tp 0 24f  ; 80 um to each sampler",
-        "cwtn tn 0 24f",
-        "cwsc sign_c 0 45f",
-        "cwse sign_e 0 45f",
-        "cpsc sign_c 0 5f  ; charge pump gate",
-        "cpse sign_e 0 5f",
+        "cwhp hp 0 4.5f",
+        "cwhn hn 0 4.5f",
+        "xdetect hp hn sck_c sign_c sign_cb vdd 0 detector",
+        "xearly tpb tnb sck_e sign_e sign_eb vdd 0 sampler",
+        "cwtp tp 0 36f",
+        "cwtn tn 0 36f",
+        "cwtpb tpb 0 36f",
+        "cwtnb tnb 0 36f",
+        "csc sign_c 0 50f  ; route and pump gates",
+        "cscb sign_cb 0 5f",
+        "cse sign_e 0 50f",
+        "cseb sign_eb 0 5f",
         "",
     ]
 
 
-def skew_deck(setup):
-    tank_hz = DIVIDE * REFERENCE_HZ * (1 + 1 / (DIVIDE * SWEEP))
-    stop = FIRST_EDGE + (SETTLE_CYCLES + SWEEP) / REFERENCE_HZ + 0.5e-9
-    lines = ["detector skew"] + common(setup) + [
-        "* TANK DRIVE",
-        f"vtp tps 0 sin({TANK_CM} {TANK_PEAK} {tank_hz:.8g})",
-        f"vtn tns 0 sin({TANK_CM} {-TANK_PEAK} {tank_hz:.8g})",
+def conduction_deck(setup):
+    lines = ["detector conduction centroid"] + common(setup) + [
+        "* TANK HELD, a small differential voltage across the pair",
+        f"vtp tps 0 {{vdd + {TANK_PROBE}}}",
+        f"vtn tns 0 {{vdd - {TANK_PROBE}}}",
         f"rtp tps tp {SOURCE_OHMS}",
         f"rtn tns tn {SOURCE_OHMS}",
-        "",
+        "vtpb tpb 0 {vdd}",
+        "vtnb tnb 0 {vdd}",
         ".control",
-        "save " + " ".join(SKEW_VECTORS) + " i(vddi) i(vdds)",
-        f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
-        "meas tran inj_current avg i(vddi) from=" f"{stop - 1 / REFERENCE_HZ:.6g} to={stop:.6g}",
-        "meas tran sampler_current avg i(vdds) from=" f"{stop - 1 / REFERENCE_HZ:.6g} to={stop:.6g}",
+        f"tran {STEP:.4g} {CONDUCTION_STOP:.4g} 0 {STEP:.4g}",
         "set filetype=binary",
-        "write skew.raw " + " ".join(SKEW_VECTORS),
+        "write conduction.raw i(vtp) i(vtn) v(injp)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", tank_hz
+    return "\n".join(lines) + "\n"
 
 
-def offset_deck(setup, aperture):
-    """Binary search of the differential input step that flips the centre sampler."""
-    start = aperture - STEP_LEAD
-    stop = aperture + SIGN_DELAY
-    lines = ["detector offset"] + common(setup) + [
-        ".param vdiff=0",
-        "* TANK NODES, a differential step just before the aperture",
-        f"vtp tps 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start + 10e-12:.6g} {{vdd + vdiff / 2}})",
-        f"vtn tns 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start + 10e-12:.6g} {{vdd - vdiff / 2}})",
-        f"rtp tps tp {SOURCE_OHMS}",
-        f"rtn tns tn {SOURCE_OHMS}",
-        "",
+def tracker_deck(setup, centroid):
+    """Both trackers in one run; their offsets are read at the end."""
+    cycles = SEARCH_STEPS + WARM_UP
+    stop = FIRST_EDGE + cycles * REFERENCE + 0.1e-9
+    first_update = FIRST_EDGE + WARM_UP * REFERENCE + UPDATE_AT
+    lines = ["detector null trackers"] + common(setup)
+    initial = []
+    for decision, (tank, start, first_step) in TRACKERS.items():
+        node = f"off{tank}"
+        phase = f"2*pi*{TANK_HZ:.8g}*(time - {centroid:.6e} - v({node})*{OFFSET_SCALE:.3g})"
+        positive, negative = ("tp", "tn") if tank == "a" else ("tpb", "tnb")
+        # current that moves the offset by the step in UPDATE_WIDTH
+        amps = first_step / OFFSET_SCALE * TRACKER_FARADS / UPDATE_WIDTH
+        lines += [
+            f"* TANK {tank.upper()} AND ITS TRACKER ({decision})",
+            f"b{positive} {positive}s 0 v = v(vdd) + {TANK_PEAK} * sin({phase})",
+            f"b{negative} {negative}s 0 v = v(vdd) - {TANK_PEAK} * sin({phase})",
+            f"r{positive} {positive}s {positive} {SOURCE_OHMS}",
+            f"r{negative} {negative}s {negative} {SOURCE_OHMS}",
+            f"c{node} {node} 0 {TRACKER_FARADS:.3g}",
+            f"b{node} 0 {node} i = v(gate) * {amps:.6g} * tanh(40 * (v({decision}) - v(vdd) / 2))"
+            f" * exp(-(time - {first_update:.6e}) * {math.log(2) / REFERENCE:.6g})",
+            "",
+        ]
+        initial.append(f"v({node})={start / OFFSET_SCALE:.6g}")
+    lines += [
+        "* UPDATE GATE, once a cycle after the warm-up",
+        f"vgate gate 0 pulse(0 1 {first_update:.6e} 10p 10p {UPDATE_WIDTH - 10e-12:.6e} {REFERENCE:.6g})",
+        ".ic " + " ".join(initial),
         ".control",
-        "save v(sign_c)",
-        "* Search state lives in the const plot, because every tran opens a plot of its own.",
-        "setplot const",
-        f"let top = {SEARCH_SPAN}",
-        f"let bottom = {-SEARCH_SPAN}",
-        "let guess = 0",
-        f"let span = {SEARCH_SPAN / 2}",
-        "let trial = 0",
-        "alterparam vdiff = $&top",
-        "reset",
-        f"tran {2 * STEP:.4g} {stop:.6g} 0 {2 * STEP:.4g}",
-        f"meas tran sign_top find v(sign_c) at={stop - 10e-12:.6g}",
-        "set top_sign = \"$&sign_top\"",
-        "setplot const",
-        "alterparam vdiff = $&bottom",
-        "reset",
-        f"tran {2 * STEP:.4g} {stop:.6g} 0 {2 * STEP:.4g}",
-        f"meas tran sign_bottom find v(sign_c) at={stop - 10e-12:.6g}",
-        "set bottom_sign = \"$&sign_bottom\"",
-        "setplot const",
-        f"while trial < {SEARCH_STEPS}",
-        "  alterparam vdiff = $&guess",
-        "  reset",
-        f"  tran {2 * STEP:.4g} {stop:.6g} 0 {2 * STEP:.4g}",
-        f"  meas tran decision find v(sign_c) at={stop - 10e-12:.6g}",
-        f"  if decision > {setup.vdd / 2}",
-        "    setplot const",
-        "    let guess = guess - span",
-        "  else",
-        "    setplot const",
-        "    let guess = guess + span",
-        "  end",
-        "  let span = span / 2",
-        "  let trial = trial + 1",
-        "end",
-        "echo search_sign_top = $top_sign",
-        "echo search_sign_bottom = $bottom_sign",
-        "echo search_offset = $&guess",
+        f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+        "set filetype=binary",
+        "write trackers.raw v(offa) v(offb) v(sign_c) v(sign_e) v(gate)",
         ".endc",
         ".end",
     ]
@@ -175,158 +166,100 @@ def offset_deck(setup, aperture):
 
 # MEASUREMENTS
 
-def pulse_centres(time, pulse, level):
-    """Midpoint of each whole pulse, between its rising and falling crossings of level."""
-    rises = wave.crossings(time, pulse, level, "rise")
-    falls = wave.crossings(time, pulse, level, "fall")
-    centres = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            centres.append(0.5 * (rise + later[0]))
-    if not centres:
-        raise wave.MeasureError("no whole pulse")
-    return np.array(centres)
+def conduction_centroid(time, current, start, stop, quiet):
+    """Time centroid of current above its quiet level between start and stop.
+
+    quiet is a (from, to) window in which the pair is off; its mean is taken away first."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or not np.all(np.isfinite(current)):
+        raise wave.MeasureError("time and current must be finite and of equal length")
+    calm = (time >= quiet[0]) & (time <= quiet[1])
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(calm) < 2 or np.count_nonzero(inside) < 3:
+        raise wave.MeasureError("no samples in the quiet or the conduction window")
+    excess = current[inside] - np.mean(current[calm])
+    span = time[inside]
+    charge = np.trapezoid(excess, span)
+    if np.max(excess) < LEAST_CONDUCTION or charge < 0.05 * np.trapezoid(np.abs(excess), span):
+        raise wave.MeasureError("no conduction above the quiet level")
+    return float(np.trapezoid(excess * span, span) / charge)
 
 
-def nearest_rising_crossing(crossings, instant):
-    if len(crossings) == 0:
-        raise wave.MeasureError("the tank has no rising crossing")
-    return crossings[np.argmin(np.abs(crossings - instant))]
+def pair_current(data):
+    """Current from tp to tn through the core; ngspice counts source current into the + node."""
+    return 0.5 * (data["i(vtn)"] - data["i(vtp)"])
 
 
-def fit_aperture(phases, held, frequency):
-    """Aperture delay from held values at known tank phases.
+def tracker_result(time, offset, decision, gate, vdd, first_step):
+    """Final offset of a successive-approximation tracker, in seconds, and the decisions it took.
 
-    phases[k] is the pulse centre minus the nearest rising zero crossing of the tank, and
-    held[k] = G sin(2 pi f (phases[k] + delay)). Returns (delay, G, rms misfit)."""
-    phases = np.asarray(phases, dtype=float)
-    held = np.asarray(held, dtype=float)
-    if phases.shape != held.shape or phases.ndim != 1:
-        raise wave.MeasureError("phases and held values must be one-dimensional and equal in length")
-    if len(phases) < 4:
-        raise wave.MeasureError("fewer than four held values")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(held))):
-        raise wave.MeasureError("held values or phases are not finite")
-    omega = 2 * math.pi * frequency
-    angles = np.mod(omega * phases, 2 * math.pi)
-    if np.ptp(np.sort(angles)) < math.pi:
-        raise wave.MeasureError("the held values cover less than half a tank period")
-    basis = np.column_stack([np.sin(omega * phases), np.cos(omega * phases)])
-    (a, b), *_ = np.linalg.lstsq(basis, held, rcond=None)
-    gain = math.hypot(a, b)
-    if gain <= 0:
-        raise wave.MeasureError("held values do not follow the tank")
-    misfit = float(np.sqrt(np.mean((basis @ np.array([a, b]) - held) ** 2)))
-    delay = math.atan2(b, a) / omega
-    return delay, gain, misfit
+    The decision is read at the middle of each update; the tracker must have taken both decisions,
+    or the null lies outside its reach, and its final step must be below a hundredth of the first."""
+    time = np.asarray(time, dtype=float)
+    rises = wave.crossings(time, gate, 0.5, "rise")
+    falls = wave.crossings(time, gate, 0.5, "fall")
+    if len(rises) < 2 or len(falls) < len(rises):
+        raise wave.MeasureError("the tracker's update gate did not run")
+    middles = 0.5 * (rises + falls[:len(rises)])
+    decisions = np.interp(middles, time, decision) > vdd / 2
+    if decisions.all() or not decisions.any():
+        raise wave.MeasureError("the tracker took one decision only: the null lies outside its reach")
+    if first_step / 2 ** (len(rises) - 1) > first_step / 100:
+        raise wave.MeasureError("too few tracker steps for the resolution")
+    return float(np.asarray(offset, dtype=float)[-1] * OFFSET_SCALE), decisions
 
 
-def held_values(time, hold_p, hold_n, clock, centres, level):
-    """Differential held value just before the comparator clock falls after each pulse centre."""
-    falls = wave.crossings(time, clock, level, "fall")
-    values = []
-    for centre in centres:
-        later = falls[falls > centre]
-        if not len(later):
-            raise wave.MeasureError("no comparator clock after a pulse")
-        instant = later[0] - READ_MARGIN
-        values.append(np.interp(instant, time, hold_p) - np.interp(instant, time, hold_n))
-    return np.array(values)
+# RUNS
+
+def conduction(setup):
+    """The pair's conduction centroid and the pulse's half-height width from the held-tank run."""
+    kit.run(conduction_deck(setup), setup.workdir, "conduction")
+    data = raw.read(setup.workdir / "conduction.raw")
+    rises = wave.crossings(data["time"], data["v(injp)"], setup.vdd / 2, "rise")
+    falls = wave.crossings(data["time"], data["v(injp)"], setup.vdd / 2, "fall")
+    if len(rises) != 1 or len(falls) != 1:
+        raise DetectorError(f"{len(rises)} pulse starts and {len(falls)} ends on injp, one of each expected")
+    rise = rises[0]
+    centroid = conduction_centroid(data["time"], pair_current(data), rise - CONDUCTION_BEFORE,
+                                   rise + CONDUCTION_AFTER, (rise + QUIET[0], rise + QUIET[1]))
+    return centroid, float(falls[0] - rise)
 
 
-def analyse_skew(data, tank_hz, vdd):
-    time = data["time"]
-    level = vdd / 2
-    centres = pulse_centres(time, data["v(injp)"], level)
-    settled = centres > FIRST_EDGE + SETTLE_CYCLES / REFERENCE_HZ
-    complete = centres < time[-1] - SIGN_DELAY - 0.2e-9
-    centres = centres[settled & complete]
-    if len(centres) < SWEEP - 1:
-        raise wave.MeasureError(f"only {len(centres)} injection pulses after settling")
-    tank = data["v(tp)"] - data["v(tn)"]
-    rising = wave.crossings(time, tank, 0.0, "rise")
-    phases = np.array([centre - nearest_rising_crossing(rising, centre) for centre in centres])
-
-    results = {}
-    for name in ("c", "e"):
-        held = held_values(time, data[f"v(xs{name}.hp)"], data[f"v(xs{name}.hn)"],
-                           data[f"v(xs{name}.ckd)"], centres, level)
-        delay, gain, misfit = fit_aperture(phases, held, tank_hz)
-        if misfit > FIT_RESIDUAL * gain:
-            raise wave.MeasureError(f"sampler {name}: held values misfit {misfit:.3g} V of {gain:.3g} V")
-        signs = np.array([np.interp(centre + delay + SIGN_DELAY, time, data[f"v(sign_{name})"])
-                          for centre in centres])
-        checked = np.abs(held) > DECISION_MARGIN
-        wrong = np.count_nonzero((signs[checked] > level) != (held[checked] > 0))
-        results[name] = dict(delay=delay, gain=gain, wrong=wrong, checked=int(np.count_nonzero(checked)))
-    latency = float(np.mean(centres - (FIRST_EDGE + np.round((centres - FIRST_EDGE) * REFERENCE_HZ)
-                                       / REFERENCE_HZ)))
-    results["pulse"] = pulse_shape(time, data["v(injp)"], centres, level)
-    return results, latency
-
-
-def pulse_shape(time, pulse, centres, level):
-    """Mean width at level and mean peak of the pulses around the given centres."""
-    rises = wave.crossings(time, pulse, level, "rise")
-    falls = wave.crossings(time, pulse, level, "fall")
-    widths, peaks = [], []
-    for centre in centres:
-        before = rises[rises < centre]
-        after = falls[falls > centre]
-        if not len(before) or not len(after):
-            raise wave.MeasureError("pulse without both edges")
-        widths.append(after[0] - before[-1])
-        inside = (time >= before[-1]) & (time <= after[0])
-        peaks.append(np.max(pulse[inside]))
-    return dict(width=float(np.mean(widths)), peak=float(np.mean(peaks)))
-
-
-def offset_to_time(offset_volts):
-    return offset_volts / SLOPE_V_PER_S
+def nulls(setup, centroid):
+    """Offsets of the tank crossing from the centroid at which each decision flips."""
+    kit.run(tracker_deck(setup, centroid), setup.workdir, "trackers")
+    data = raw.read(setup.workdir / "trackers.raw")
+    found = {}
+    for decision, (tank, _, first_step) in TRACKERS.items():
+        found[decision] = tracker_result(data["time"], data[f"v(off{tank})"], data[f"v({decision})"],
+                                         data["v(gate)"], setup.vdd, first_step)
+    return found
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None, help="typ, slow or fast (outside signoff)")
     arguments = parser.parse_args()
     setup = kit.Setup(BENCH, arguments.corner)
+    begun = clock.time()
 
-    # SKEW
-    deck, tank_hz = skew_deck(setup)
-    log = kit.run(deck, setup.workdir, "skew")
-    values = kit.measures(log)
-    data = raw.read(setup.workdir / "skew.raw")
-    results, latency = analyse_skew(data, tank_hz, setup.vdd)
-    wrong = results["c"]["wrong"] + results["e"]["wrong"]
-
-    # OFFSET
-    aperture = FIRST_EDGE + latency + results["c"]["delay"]
-    log = kit.run(offset_deck(setup, aperture), setup.workdir, "offset")
-    found = kit.measures(log)
-    for name in ("search_sign_top", "search_sign_bottom", "search_offset"):
-        if name not in found:
-            raise DetectorError(f"offset search printed no {name}")
-    if found["search_sign_top"] < setup.vdd / 2 or found["search_sign_bottom"] > setup.vdd / 2:
-        raise DetectorError(f"sampler does not resolve +/-{SEARCH_SPAN} V: offset outside the search")
+    centroid, width = conduction(setup)
+    found = nulls(setup, centroid)
+    offset, centre_decisions = found["sign_c"]
+    early, early_decisions = found["sign_e"]
 
     print(f"corner = {setup.corner}")
     print(f"seed = {setup.seed or 'none'}")
     print("source = schematic")
-    print(f"offset_mv = {found['search_offset'] * 1e3:.4f}")
-    print(f"offset_ps = {offset_to_time(found['search_offset']) * 1e12:.4f}")
-    print(f"skew_ps = {results['c']['delay'] * 1e12:.3f}")
-    print(f"early_ps = {(results['c']['delay'] - results['e']['delay']) * 1e12:.3f}")
-    print(f"held_gain = {results['c']['gain'] / (2 * TANK_PEAK):.3f}")
-    print(f"pulse_latency_ps = {latency * 1e12:.1f}")
-    print(f"pulse_width_ps = {results['pulse']['width'] * 1e12:.1f}")
-    print(f"pulse_peak_v = {results['pulse']['peak']:.3f}")
-    print(f"decision_errors = {wrong}")
-    print(f"inj_power_mw = {-values['inj_current'] * setup.vdd * 1e3:.3f}")
-    print(f"sampler_power_mw = {-values['sampler_current'] * setup.vdd * 1e3 / 2:.3f}")
-    if wrong:
-        print(f"detector bench failed: {wrong} decisions disagree with the held value", file=sys.stderr)
-        return 1
+    print(f"centroid_after_edge_ps = {(centroid - FIRST_EDGE) * 1e12:.2f}")
+    print(f"pulse_width_ps = {width * 1e12:.1f}")
+    print("tracker decisions, centre " + "".join(str(int(value)) for value in centre_decisions)
+          + ", early " + "".join(str(int(value)) for value in early_decisions))
+    print(f"offset_ps = {offset * 1e12:.4f}")
+    print(f"early_periods = {-early * TANK_HZ:.4f}")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
+    print(f"wall_s = {clock.time() - begun:.0f}")
     return 0
 
 

@@ -1,212 +1,325 @@
 #!/usr/bin/env python3
-"""Injection strength: tank correction against pulse phase, and beta from small offsets."""
+"""Injection strength in periodic lock: beta, constant kick and the window detector's null."""
 
 import argparse
 import math
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
 
-from measure import kit, raw, wave  # noqa: E402
+import toplevel  # noqa: E402
+from measure import kit, lock, raw, wave  # noqa: E402
 
 BENCH = "injection"
-STEP = 0.78e-12
-NOMINAL_PERIOD = 1 / 6.4e9
-CODE = 32
-VT = 0.6
+DIVIDE = 16
+REFERENCE_HZ = 400e6
+REFERENCE = 1 / REFERENCE_HZ
+TARGET_HZ = DIVIDE * REFERENCE_HZ
+STEP = 0.78e-12                # 200 points a tank cycle, as in the loop bench
+STEP_COARSE = 3.1e-12          # 50 points a cycle, only while the amplitude loop settles
+REFERENCE_DELAY = 0.5e-9       # first rising reference edge, as toplevel.deck places it
 
-# PULSE PLAN
-# Two identical oscillators run side by side from the same start, so the undisturbed one
-# gives the crossings that the injected one would have had. Only the second gets pulses.
-SETTLE = 20e-9                 # the tank amplitude settles in about 6 ns
-PULSES = 16
-SPACING = 5e-9                 # the envelope recovers in about 2 ns
-GOLDEN = (math.sqrt(5) - 1) / 2
-REFERENCE_HIGH = 1.25e-9
+# RUN PLAN
+# Probe runs at the coarse step settle the amplitude loop from the operating point and give the
+# free-running frequency at three tuning voltages, carried to the fine step through trap's period
+# error (within 0.002 % of a fine-step run at typical). A parabola through them gives the free-running
+# frequency at any tuning voltage between. Each lock run starts from the middle probe's loop state
+# and is injected from its first reference edge for LOCK_CYCLES.
+PROBE_STOP = 150e-9
+PROBE_WINDOW = 20e-9
+PROBE_VT = (0.45, 0.6, 0.75)
+LOCK_CYCLES = 60
+SETTLED_CYCLES = 8             # the last cycles, averaged
+SETTLE_TOLERANCE = 0.15e-12    # their two halves agree this closely
+SLIP_LIMIT = 1.0 / 8           # of a tank period, every cycle of the settled record
+DETUNINGS = (-2.5e-12, -1.75e-12, -1.0e-12, -0.25e-12)   # tank lag a reference cycle, free running
+CODE_GUESS = {"typ": 27, "slow": 23, "fast": 31}
+VT_RANGE = PROBE_VT[0], PROBE_VT[-1]
+BAND_STEP = 2.7e-3
 
-# CROSSING WINDOWS, in tank cycles around each pulse
-BEFORE = 3
-AFTER_SKIP = 2
-AFTER = 4
+# DETECTOR READ
+HELD_LEAD = 5e-12              # hold nodes read this long before sck_c rises
 
-# BETA
-BETA_OFFSET = 5e-12
-BETA_WINDOW = 12e-12           # offsets used for the local fit
-BETA_POINTS = 3
-
-
-def reference_edges():
-    """Rising edges spread over the tank period by a golden-ratio sequence of extra delays."""
-    return [SETTLE + index * SPACING + ((index * GOLDEN) % 1.0) * NOMINAL_PERIOD
-            for index in range(PULSES)]
-
-
-def reference_source(edges, vdd):
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge - 25e-12:.6g} 0", f"{edge + 25e-12:.6g} {vdd}",
-                   f"{edge + REFERENCE_HIGH - 25e-12:.6g} {vdd}", f"{edge + REFERENCE_HIGH + 25e-12:.6g} 0"]
-    return "vref refs 0 pwl(" + " ".join(points) + ")"
+TOP = {"cp_lpf": "cp_hold", "tspc_div8": "tspc_div8_model", "tspc_div4": "tspc_div4_model"}
+AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)")
+SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.xvco.xcore.injg)", "v(xdut.hp)",
+         "v(xdut.hn)", "v(xdut.sck_c)", *AMPLITUDE_NODES]
 
 
-def oscillator(name, enable, setup):
-    bank = " ".join(f"bank{index}" for index in range(5, -1, -1))
-    return [
-        f"* OSCILLATOR {name.upper()}",
-        f"xbias_{name} ib1_{name} ib2_{name} ibd_{name} ibb_{name} ibc_{name} vb_{name} vmid_{name} vdd 0 vbias",
-        f"xdiode_{name} ibc_{name} ibc_{name} 0 0 sg13_lv_nmos w=2u l=1u  ; the pump's bias diode",
-        f"xdiv_{name} tp_{name} tn_{name} ibd_{name} q_{name} qb_{name} vdd 0 div2_cml",
-        f"xbuf_{name} tp_{name} tn_{name} ibb_{name} op_{name} on_{name} vdd 0 outbuf",
-        f"cq_{name} q_{name} 0 10f",
-        f"cqb_{name} qb_{name} 0 10f",
-        f"cop_{name} op_{name} 0 60f",
-        f"con_{name} on_{name} 0 60f",
-        f"xvco_{name} tp_{name} tn_{name} vt {bank} injp_{name} vb_{name} ib1_{name} ib2_{name} vdd 0 vco",
-        f"cwtp_{name} tp_{name} 0 48f  ; divider, samplers and buffer, 80 um each",
-        f"cwtn_{name} tn_{name} 0 48f",
-        f"xinj_{name} ref en_{name} injp_{name} sckc_{name} scke_{name} refo_{name} vdd 0 inj",
-        f"cwinjp_{name} injp_{name} 0 3f",
-        f"cwsckc_{name} sckc_{name} 0 6f",
-        f"cwscke_{name} scke_{name} 0 6f",
-        f"crefo_{name} refo_{name} 0 55f  ; route and tspc_div4",
-        f"xsc_{name} tp_{name} tn_{name} sckc_{name} sc_{name} scb_{name} vdd 0 sampler",
-        f"xse_{name} tp_{name} tn_{name} scke_{name} se_{name} seb_{name} vdd 0 sampler",
-        f"csc_{name} sc_{name} 0 50f",
-        f"cse_{name} se_{name} 0 50f",
-        f"ven_{name} ens_{name} 0 {setup.vdd if enable else 0}",
-        f"ren_{name} ens_{name} en_{name} 1k",
-        f"cwen_{name} en_{name} 0 45f",
-        "",
-    ]
-
-
-def bank(setup):
-    lines = [f"* BANK CODE {CODE}, static logic levels through 1 kohm"]
-    for index in range(5, -1, -1):
-        level = setup.vdd * ((CODE >> index) & 1)
-        lines += [f"vbank{index} banks{index} 0 {level}", f"rbank{index} banks{index} bank{index} 1k"]
-    return lines + [""]
-
-
-def deck(setup, edges):
-    stop = edges[-1] + SPACING
-    lines = [
-        "injection strength",
-        setup.source(),
-        f".include {kit.level('vco')}",
-        ".option method=trap",
-        "vdd vdd 0 {vdd}",
-        f"vvt vt 0 {VT}",
-        reference_source(edges, setup.vdd),
-        "rref refs ref 50",
-        "",
-    ]
-    lines += bank(setup) + oscillator("a", False, setup) + oscillator("b", True, setup)
-    lines += [
-        f".ic v(tp_a)={setup.vdd + 0.5e-3} v(tn_a)={setup.vdd - 0.5e-3} "
-        f"v(tp_b)={setup.vdd + 0.5e-3} v(tn_b)={setup.vdd - 0.5e-3}",
-        ".control",
-        "save v(tp_a) v(tn_a) v(tp_b) v(tn_b) v(injp_b) v(injp_a)",
-        f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
-        "set filetype=binary",
-        "write injection.raw v(tp_a) v(tn_a) v(tp_b) v(tn_b) v(injp_b) v(injp_a)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+class InjectionError(RuntimeError):
+    pass
 
 
 # MEASUREMENTS
 
-def unwrapped_shift(undisturbed, disturbed, period):
-    """Time shift of each disturbed crossing against the undisturbed crossing it belongs to.
-
-    The shift is followed from crossing to crossing, so it may grow past half a period."""
-    undisturbed = np.asarray(undisturbed, dtype=float)
-    disturbed = np.asarray(disturbed, dtype=float)
-    if len(undisturbed) < 2 or len(disturbed) < 2:
-        raise wave.MeasureError("too few crossings")
-    shifts = []
-    previous = 0.0
-    for instant in disturbed:
-        expected = instant - previous
-        index = np.argmin(np.abs(undisturbed - expected))
-        shift = instant - undisturbed[index]
-        if abs(shift - previous) > period / 2:
-            raise wave.MeasureError("crossing shift jumps by more than half a period")
-        shifts.append(shift)
-        previous = shift
-    return np.array(shifts)
+def detuning(free_hz, reference_hz=REFERENCE_HZ, divide=DIVIDE):
+    """Lag that the free-running tank gathers over one reference cycle, in seconds
+    (positive when the tank is slower than divide times the reference)."""
+    if free_hz <= 0 or reference_hz <= 0:
+        raise wave.MeasureError("frequencies must be positive")
+    return divide / free_hz - 1 / reference_hz
 
 
-def corrections(crossings_a, crossings_b, centres, period):
-    """For each pulse centre: (offset, correction, phase).
+def injection_fit(detunings, errors):
+    """beta and kick from the periodic lock at several detunings.
 
-    offset is the undisturbed zero crossing (either direction) nearest the pulse minus the pulse
-    centre, so a late tank has a positive offset; correction is how far the crossings moved
-    earlier across the pulse; phase is the pulse centre after the undisturbed rising crossing, in
-    periods. crossings_a and crossings_b are dicts of 'rise' and 'fall' crossing arrays."""
-    rises_b = np.asarray(crossings_b["rise"], dtype=float)
-    shifts = unwrapped_shift(crossings_a["rise"], rises_b, period)
-    both_a = np.sort(np.concatenate([crossings_a["rise"], crossings_a["fall"]]))
-    results = []
-    for centre in centres:
-        before = np.nonzero(rises_b < centre - period / 2)[0][-BEFORE:]
-        after = np.nonzero(rises_b > centre + period / 2)[0][AFTER_SKIP:AFTER_SKIP + AFTER]
-        if len(before) < BEFORE or len(after) < AFTER:
-            raise wave.MeasureError("too few tank cycles around a pulse")
-        shift_before = float(np.mean(shifts[before]))
-        shift_after = float(np.mean(shifts[after]))
-        nearest = both_a[np.argmin(np.abs(both_a + shift_before - centre))] + shift_before
-        rising = np.asarray(crossings_a["rise"]) + shift_before
-        last_rise = rising[rising <= centre]
-        if not len(last_rise):
-            raise wave.MeasureError("no rising crossing before a pulse")
-        phase = (centre - last_rise[-1]) / period
-        results.append((nearest - centre, shift_before - shift_after, phase))
-    return results
+    In lock the pulse moves a tank that is late by e earlier by beta e and later by a constant kick
+    k, so a free-running lag d is held where d = beta e - k. Returns (beta, kick, rms misfit)."""
+    detunings = np.asarray(detunings, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if detunings.shape != errors.shape or detunings.ndim != 1:
+        raise wave.MeasureError("detunings and errors must be one-dimensional and equal in length")
+    if len(errors) < 3:
+        raise wave.MeasureError("fewer than three locked detunings")
+    if not (np.all(np.isfinite(detunings)) and np.all(np.isfinite(errors))):
+        raise wave.MeasureError("detunings or errors are not finite")
+    if np.ptp(errors) < 1e-12:
+        raise wave.MeasureError("locked phase errors span less than 1 ps")
+    slope, intercept = np.polyfit(errors, detunings, 1)
+    if slope <= 0:
+        raise wave.MeasureError("a slower tank did not lock later: no injection")
+    misfit = float(np.sqrt(np.mean((slope * errors + intercept - detunings) ** 2)))
+    return float(slope), float(-intercept), misfit
 
 
-def beta_fit(offsets, corrections_, window=BETA_WINDOW):
-    """Slope of correction against offset through the points within the window, and the offset of zero correction."""
-    offsets = np.asarray(offsets, dtype=float)
-    corrections_ = np.asarray(corrections_, dtype=float)
-    if offsets.shape != corrections_.shape:
-        raise wave.MeasureError("offsets and corrections differ in length")
-    near = np.abs(offsets) <= window
-    if np.count_nonzero(near) < BETA_POINTS:
-        raise wave.MeasureError(f"only {np.count_nonzero(near)} pulses within {window * 1e12:.0f} ps of a crossing")
-    if np.ptp(offsets[near]) < window / 2:
-        raise wave.MeasureError("pulses near a crossing are too close together for a slope")
-    slope, intercept = np.polyfit(offsets[near], corrections_[near], 1)
+def null_error(errors, held):
+    """Phase error at which the window detector's held difference is zero, from a line through
+    the locked points. The null may lie at most one span of the points outside them."""
+    errors = np.asarray(errors, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if errors.shape != held.shape or len(errors) < 2:
+        raise wave.MeasureError("need at least two locked points with a held value each")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(held))):
+        raise wave.MeasureError("errors or held values are not finite")
+    span = np.ptp(errors)
+    if span <= 0:
+        raise wave.MeasureError("the locked points share one phase error")
+    slope, intercept = np.polyfit(errors, held, 1)
     if slope == 0:
-        raise wave.MeasureError("correction does not depend on offset")
-    return float(slope), float(-intercept / slope)
+        raise wave.MeasureError("the held difference does not depend on the phase error")
+    null = -intercept / slope
+    if not errors.min() - span <= null <= errors.max() + span:
+        raise wave.MeasureError(f"detector null {null * 1e12:.2f} ps lies far outside the locked points")
+    return float(null), float(slope)
 
 
-def analyse(data, vdd):
-    time = data["time"]
-    tank_a = data["v(tp_a)"] - data["v(tn_a)"]
-    tank_b = data["v(tp_b)"] - data["v(tn_b)"]
-    if np.max(np.abs(data["v(injp_a)"])) > 0.1 * vdd:
-        raise wave.MeasureError("the undisturbed oscillator was injected")
-    measured = time > SETTLE / 2
-    _, amplitudes = wave.envelope(time[measured], tank_a[measured])
-    if len(amplitudes) < 10 or np.median(amplitudes) < 0.2:
-        raise wave.MeasureError("the tank does not oscillate")
-    period = 1 / wave.frequency(time, tank_a, start=SETTLE / 2)
-    crossings_a = {edge: wave.crossings(time, tank_a, 0.0, edge) for edge in ("rise", "fall")}
-    crossings_b = {edge: wave.crossings(time, tank_b, 0.0, edge) for edge in ("rise", "fall")}
-    rises = wave.crossings(time, data["v(injp_b)"], vdd / 2, "rise")
-    falls = wave.crossings(time, data["v(injp_b)"], vdd / 2, "fall")
-    centres = [0.5 * (rise + falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
-    if len(centres) != PULSES:
-        raise wave.MeasureError(f"{len(centres)} injection pulses seen, {PULSES} applied")
-    table = corrections(crossings_a, crossings_b, centres, period)
-    return table, period, float(np.median(amplitudes))
+def settled_mean(errors, count=SETTLED_CYCLES, tolerance=SETTLE_TOLERANCE, limit=None):
+    """Mean of the last count cycles, which must agree between their two halves and, with a
+    limit, stay within +/- limit."""
+    errors = np.asarray(errors, dtype=float)
+    if count < 2 or len(errors) < count:
+        raise wave.MeasureError(f"fewer than {count} cycles to average")
+    last = errors[-count:]
+    if not np.all(np.isfinite(last)):
+        raise wave.MeasureError("phase errors are not finite")
+    half = count // 2
+    drift = abs(last[half:].mean() - last[:half].mean())
+    if drift > tolerance:
+        raise wave.MeasureError(f"phase error still moving by {drift * 1e12:.3f} ps at the end")
+    if limit is not None and np.any(np.abs(last) > limit):
+        raise wave.MeasureError("the tank slips against the reference")
+    return float(last.mean())
+
+
+def held_values(time, hold_p, hold_n, clock_signal, centres, level):
+    """hp - hn just before the comparator clock rises after each pulse centre."""
+    rises = wave.crossings(time, clock_signal, level, "rise")
+    values = []
+    for centre in centres:
+        later = rises[rises > centre]
+        if not len(later):
+            raise wave.MeasureError("no comparator clock after a pulse")
+        instant = later[0] - HELD_LEAD
+        values.append(np.interp(instant, time, hold_p) - np.interp(instant, time, hold_n))
+    return np.array(values)
+
+
+def amplitude_dip(time, diff, centres, period):
+    """Share of the tank's amplitude lost at each pulse: the smallest cycle amplitude in the two
+    tank cycles after the pulse against the mean of the three cycles ending one cycle before it."""
+    mids, amplitudes = wave.envelope(time, diff)
+    dips = []
+    for centre in centres:
+        before = amplitudes[(mids > centre - 4 * period) & (mids < centre - period)]
+        after = amplitudes[(mids > centre) & (mids < centre + 2.5 * period)]
+        if len(before) < 2 or len(after) < 1:
+            raise wave.MeasureError("too few tank cycles around a pulse")
+        dips.append(1 - after.min() / before.mean())
+    return np.array(dips)
+
+
+def pulse_widths(time, pulse, level):
+    """Width of each whole pulse at level."""
+    rises = wave.crossings(time, pulse, level, "rise")
+    falls = wave.crossings(time, pulse, level, "fall")
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if not widths:
+        raise wave.MeasureError("no whole pulse")
+    return np.array(widths)
+
+
+def sawtooth_spur_dbc(sawtooth, carrier_hz=TARGET_HZ):
+    """Sideband of a phase sawtooth of the given peak-to-peak size, against the carrier."""
+    if sawtooth == 0:
+        raise wave.MeasureError("no sawtooth, no spur to estimate")
+    return 20 * math.log10(carrier_hz * abs(sawtooth))
+
+
+# RUNS
+
+def deck(setup, code, vt, enable_at, stop, tstart, initial, step=STEP):
+    models = toplevel.variant("injection_top", TOP, {"cp_hold": f"vhold={vt:.6f}"})
+    return toplevel.deck(setup, "injection_top", code, enable_at, stop, step, models=models,
+                         tstart=tstart, saved=SAVED, initial=initial, reference_delay=REFERENCE_DELAY,
+                         title="* injection strength in periodic lock")
+
+
+def simulate(setup, name, **arguments):
+    folder = setup.workdir / name
+    kit.run(deck(setup, **arguments), folder, name)
+    return raw.read(folder / "run.raw")
+
+
+def tank(data):
+    return data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"]
+
+
+def free_frequency(data, stop, window):
+    time, diff = tank(data)
+    _, amplitudes = wave.envelope(time[time > stop - window], diff[time > stop - window])
+    if len(amplitudes) < 8 or np.median(amplitudes) < 0.2:
+        raise InjectionError("the tank does not oscillate while free running")
+    return wave.frequency(time, diff, start=stop - window, stop=stop), float(np.median(amplitudes))
+
+
+def probe(setup, code, vt):
+    """Free run from the operating point: frequency, amplitude and the amplitude loop's state."""
+    data = simulate(setup, f"probe_c{code}_{vt:.3f}", code=code, vt=vt, enable_at=1.0,
+                    stop=PROBE_STOP, tstart=PROBE_STOP - PROBE_WINDOW, initial={}, step=STEP_COARSE)
+    frequency, amplitude = free_frequency(data, PROBE_STOP, PROBE_WINDOW)
+    frequency = wave.trap_simulated(wave.trap_corrected(frequency, STEP_COARSE), STEP)
+    state = {node: float(data[node][-1]) for node in AMPLITUDE_NODES}
+    return frequency, amplitude, state
+
+
+def lock_run(setup, code, vt, state, free):
+    """Injection every reference cycle from the first edge: settled phase error, held difference and
+    the pulse's figures. free is the tank's free-running frequency at this vt."""
+    enable_at = REFERENCE_DELAY + 0.25 * REFERENCE
+    stop = enable_at + (LOCK_CYCLES + 0.5) * REFERENCE
+    name = f"lock_c{code}_{vt:.4f}"
+    data = simulate(setup, name, code=code, vt=vt, enable_at=enable_at, stop=stop,
+                    tstart=stop - (SETTLED_CYCLES + 3) * REFERENCE, initial=state)
+    time, diff = tank(data)
+    period = 1 / TARGET_HZ
+    vdd = setup.vdd
+    centres = lock.pulse_centres(time, data["v(xdut.injp)"], vdd / 2)
+    if len(centres) < SETTLED_CYCLES + 2:
+        raise InjectionError(f"{name}: only {len(centres)} injection pulses in the saved record")
+    zero = wave.crossings(time, diff, 0.0, "both", hysteresis=0.05)
+    before, after = lock.phase_errors(centres, zero, period)
+    errors = 0.5 * (before[:-1] + after[1:])
+    error = settled_mean(errors, limit=SLIP_LIMIT * period)
+    settled = centres[-SETTLED_CYCLES - 1:-1]
+    held = held_values(time, data["v(xdut.hp)"], data["v(xdut.hn)"], data["v(xdut.sck_c)"], settled, vdd / 2)
+    injg = data["v(xdut.xvco.xcore.injg)"]
+    lifts = [injg[(time > centre - period) & (time < centre + period)].max() - vdd for centre in settled]
+    _, lock_amplitudes = wave.envelope(time, diff)
+    return dict(vt=vt, free=free, detuning=detuning(free), error=error, errors=errors,
+                held=float(np.mean(held)), lift=float(np.mean(lifts)),
+                width=float(np.mean(pulse_widths(time, data["v(xdut.injp)"], vdd / 2))),
+                dip=float(np.mean(amplitude_dip(time, diff, settled, period))),
+                amplitude=float(np.median(lock_amplitudes)))
+
+
+def free_curve(voltages, frequencies):
+    """Free-running frequency against vt, a parabola through three probes; returns a function that
+    refuses a vt outside the probes."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.shape != (3,) or frequencies.shape != (3,):
+        raise wave.MeasureError("the free-running curve needs three probes")
+    if np.any(np.diff(voltages) <= 0):
+        raise wave.MeasureError("probe voltages must rise")
+    if np.any(np.diff(frequencies) >= 0):
+        raise wave.MeasureError("the free-running frequency does not fall as vt rises")
+    coefficients = np.polyfit(voltages, frequencies, 2)
+
+    def frequency(vt):
+        if not voltages[0] <= vt <= voltages[-1]:
+            raise wave.MeasureError(f"vt {vt:.3f} V outside the probes")
+        return float(np.polyval(coefficients, vt))
+
+    return frequency
+
+
+def solve_vt(curve, wanted, low, high, steps=60):
+    """The vt at which a falling curve gives the wanted frequency, by bisection."""
+    if not curve(high) <= wanted <= curve(low):
+        raise wave.MeasureError(f"{wanted / 1e9:.5f} GHz is outside the probed range")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if curve(middle) > wanted:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def plan(setup, report):
+    """Band code, the free-running curve and the tuning voltage of each detuning, from the probes."""
+    code = CODE_GUESS.get(setup.corner, CODE_GUESS["typ"])
+    for attempt in range(3):
+        with ThreadPoolExecutor(len(PROBE_VT)) as pool:
+            results = list(pool.map(lambda vt: probe(setup, code, vt), PROBE_VT))
+        frequencies = [result[0] for result in results]
+        state = results[1][2]
+        report(f"probe, code {code}: " + ", ".join(f"{f / 1e9:.5f} GHz at {vt} V" for vt, f in zip(PROBE_VT, frequencies))
+               + f", amplitude {results[1][1]:.3f} V")
+        curve = free_curve(PROBE_VT, frequencies)
+        wanted = [DIVIDE / (REFERENCE + lag) for lag in DETUNINGS]
+        if all(curve(VT_RANGE[1]) <= frequency <= curve(VT_RANGE[0]) for frequency in wanted):
+            voltages = [solve_vt(curve, frequency, *VT_RANGE) for frequency in wanted]
+            gain = (frequencies[-1] - frequencies[0]) / (PROBE_VT[-1] - PROBE_VT[0])
+            return code, curve, voltages, state, gain
+        code = min(max(code + round(math.log(frequencies[1] / TARGET_HZ) / BAND_STEP), 0), 63)
+    raise InjectionError("no band code puts the detunings inside the probed tuning range")
+
+
+def measure(setup, report=print):
+    """Every figure of the bench at the setup's corner, as a dict; the model bench calls this."""
+    code, curve, voltages, state, gain = plan(setup, report)
+    with ThreadPoolExecutor(len(voltages)) as pool:
+        futures = [pool.submit(lock_run, setup, code, vt, state, curve(vt)) for vt in voltages]
+    runs = []
+    for vt, future in zip(voltages, futures):
+        try:
+            runs.append(future.result())
+        except wave.MeasureError as error:
+            report(f"vt {vt:.4f} V: not locked ({error}); left out of the fit")
+    for run in runs:
+        report(f"vt {run['vt']:.4f} V: free {run['free'] / 1e9:.5f} GHz, lag {run['detuning'] * 1e12:+.3f} ps "
+               f"a cycle, locked phase error {run['error'] * 1e12:+.3f} ps, held {run['held'] * 1e3:+.2f} mV, "
+               f"amplitude {run['amplitude']:.3f} V locked")
+    beta, kick, misfit = injection_fit([run["detuning"] for run in runs], [run["error"] for run in runs])
+    null, gain_v_per_s = null_error([run["error"] for run in runs], [run["held"] for run in runs])
+    sawtooth = kick - beta * null
+    return dict(code=code, gain=gain, runs=runs, beta=beta, kick=kick, misfit=misfit, null=null,
+                detector_gain=gain_v_per_s, sawtooth=sawtooth, spur=sawtooth_spur_dbc(sawtooth),
+                lift=float(np.mean([run["lift"] for run in runs])),
+                width=float(np.mean([run["width"] for run in runs])),
+                dip=float(np.mean([run["dip"] for run in runs])))
 
 
 def main():
@@ -214,31 +327,31 @@ def main():
     parser.add_argument("--corner", default=None, help="typ, slow or fast (outside signoff)")
     arguments = parser.parse_args()
     setup = kit.Setup(BENCH, arguments.corner)
-
-    edges = reference_edges()
-    kit.run(deck(setup, edges), setup.workdir, "injection")
-    data = raw.read(setup.workdir / "injection.raw")
-    table, period, amplitude = analyse(data, setup.vdd)
-    offsets = [row[0] for row in table]
-    moved = [row[1] for row in table]
-    beta, zero = beta_fit(offsets, moved)
-
+    begun = clock.time()
+    print(f"injection bench at {setup.corner}: schematic with estimated wire loads, real injector", flush=True)
+    result = measure(setup, lambda text: print(text, flush=True))
     print(f"corner = {setup.corner}")
     print("source = schematic")
-    print(f"beta = {beta:.4f}")
-    print(f"beta_correction_ps = {beta * BETA_OFFSET * 1e12:.4f}")
-    print(f"zero_correction_offset_ps = {zero * 1e12:.3f}")
-    print(f"tank_frequency_ghz = {1e-9 / period:.5f}")
-    print(f"tank_amplitude_v = {amplitude:.4f}")
-    print("beta_phase_table: phase (periods after the rising crossing), offset_ps, correction_ps")
-    for offset, correction, phase in sorted(table, key=lambda row: row[2]):
-        print(f"beta_phase_table = {phase:.4f} {offset * 1e12:.3f} {correction * 1e12:.4f}")
+    print(f"band_code = {result['code']}")
+    print(f"kvco_mhz_per_v = {result['gain'] / 1e6:.1f}")
+    print(f"beta = {result['beta']:.4f}")
+    print(f"kick_ps = {result['kick'] * 1e12:.3f}")
+    print(f"fit_misfit_ps = {result['misfit'] * 1e12:.3f}")
+    print(f"null_ps = {result['null'] * 1e12:.3f}")
+    print(f"detector_mv_per_ps = {result['detector_gain'] * 1e-9:.3f}")
+    print(f"sawtooth_ps = {result['sawtooth'] * 1e12:.3f}")
+    print(f"sawtooth_spur_dbc = {result['spur']:.2f}")
+    print(f"gate_lift_v = {result['lift']:.3f}")
+    print(f"pulse_width_ps = {result['width'] * 1e12:.1f}")
+    print(f"amplitude_dip_pct = {result['dip'] * 100:.2f}")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
+    print(f"wall_s = {clock.time() - begun:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (kit.SimulationError, raw.RawError, wave.MeasureError, KeyError) as error:
+    except (kit.SimulationError, raw.RawError, wave.MeasureError, InjectionError, toplevel.TopError) as error:
         print(f"injection bench failed: {error}", file=sys.stderr)
         sys.exit(1)

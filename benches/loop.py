@@ -4,7 +4,7 @@
 One transistor run from a phase error to settled tracking takes over 30 minutes a corner, so two
 runs serve in its place, and each figure names its run:
 - settling: the oscillator and the dividers are models fitted at this corner to the transistor
-  oscillator; the injector, samplers, pump, bias and buffer are transistors;
+  oscillator; the injector, detectors, pump, bias and buffer are transistors;
 - transistors: every block on transistors, started at the fitted tuning voltage with injection on,
   judged over its last ten reference cycles."""
 
@@ -19,15 +19,15 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
 
+import toplevel  # noqa: E402
 from measure import kit, lock, raw, wave  # noqa: E402
 
 DIVIDE = 16
 REFERENCE_HZ = 400e6
 REFERENCE = 1 / REFERENCE_HZ
 TARGET_HZ = DIVIDE * REFERENCE_HZ
-STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-MODELS = HERE / "behavioural"
 
 # STEPS
 # Every run that reads frequency or phase takes the fine step. Trap lengthens a period by about
@@ -38,24 +38,24 @@ STEP_COARSE = 3.1e-12          # 50 points a cycle, only while the amplitude loo
 # RUN LENGTHS
 REFERENCE_DELAY = 0.5e-9       # first rising reference edge
 NEVER = 1.0                    # an enable time after every run
-FIT_SETTLE = 80e-9             # transistor oscillator, coarse, amplitude loop settling from its preset
-AMPLITUDE_PRESET = {"v(xdut.xvco.vgb)": 0.99, "v(xdut.xvco.va)": 0.71}   # settled values at typical
+FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop settling from the operating point
+AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)")
 FIT_MEASURE = 12e-9            # last part of that run, read for frequency and amplitude
 MODEL_RUN = 20e-9
 PRELUDE = 12e-9                # model tank free run before injection is enabled
-SETTLE_CYCLES = 75             # settling run, reference cycles after the first pulse
-AGREEMENT_CYCLES = 110         # the same for the start 0.02 % away, which slews further
+SETTLE_CYCLES = 130            # settling run, reference cycles after the first pulse
+AGREEMENT_CYCLES = 160         # the same for the start 0.02 % away, which slews further
 TRANSISTOR_CYCLES = 60         # transistor run, reference cycles in all
 JUDGED = 10                    # of which the last ten are judged
-WINDOW = 16                    # reference cycles a settling window
+WINDOW = 32                    # reference cycles a settling window, about one limit cycle of the bang-bang loop
 
 # SETTLING TEST
 ERROR_TOLERANCE = 0.2e-12      # consecutive window means agree to 0.2 ps
-VT_TOLERANCE = 1e-3            # vt moves at most 1 mV over a settled window
+VT_TOLERANCE = 1e-3            # consecutive window means of vt agree to 1 mV
 SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 
 # PRESETS
-CODE_GUESS = 28
+CODE_GUESS = 27
 BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
 VT_LOW, VT_HIGH = 0.5, 0.7
 STARTS = ((0.2, 0.5e-4), (0.3, 0.5e-4))   # (phase after a rising crossing, frequency offset)
@@ -72,60 +72,12 @@ class LoopError(RuntimeError):
 
 # NETLISTS
 
-def bits(code):
-    if not 0 <= code < 64:
-        raise LoopError(f"band code {code} outside 0 to 63")
-    return {f"b{index}": (code >> index) & 1 for index in range(6)}
-
-
-def driver(net, level, vdd, step_at=None):
-    """Logic net driven by a kit inverter, held at level or stepping to it at step_at."""
-    if step_at is None:
-        source = f"vdrv_{net} {net}_in 0 {vdd * (1 - level):.4f}"
-    else:
-        start, end = vdd * level, vdd * (1 - level)
-        source = (f"vdrv_{net} {net}_in 0 pwl(0 {start:.4f} {step_at:.5e} {start:.4f} "
-                  f"{step_at + 30e-12:.5e} {end:.4f})")
-    return f"{source}\nxdrv_{net} {net} {net}_in vdd 0 sg13g2_inv_1"
-
-
-def variant(name, replace):
-    """The product's top level under another name, with some instances' cells replaced."""
-    text = kit.level("altinject").read_text()
-    body = text[text.index(".subckt altinject"):text.index(".ends altinject")]
-    lines = []
-    for line in body.splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith("x") and fields[-1] in replace:
-            fields[-1] = replace[fields[-1]]
-            line = " ".join(fields)
-        lines.append(line)
-    return "\n".join(lines).replace(".subckt altinject", f".subckt {name}", 1) + f"\n.ends {name}\n"
-
-
-def injection_section():
-    """The devices under the injection header of vco_core, as drawn there."""
-    lines = (kit.ROOT / "cells" / "vco_core.spice").read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.upper().startswith("* INJECTION")]
-    if len(starts) != 1:
-        raise LoopError("vco_core has no single injection section")
-    section = []
-    for line in lines[starts[0] + 1:]:
-        if line.startswith("* ") and line[2:].strip().isupper():
-            break
-        if line.lower().startswith("x"):
-            section.append(line.split(";")[0].rstrip())
-    if not section:
-        raise LoopError("vco_core's injection section holds no device")
-    return section
-
-
 def oscillator_model(params):
     """Fitted stand-in for the vco level: the coil model, a fixed and a tuned capacitance, a limiting
-    negative conductance and the core's own injection pair."""
-    pair = injection_section()
+    negative conductance and the core's own injection pair and window switches."""
+    pair = toplevel.injection_network()
     return "\n".join([
-        ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib1 ib2 vdd vss",
+        ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib1 ib2 vdd vss",
         "xcoil tp tn vdd coil_pi",
         f"cfix_p tp vss {params['c0']:.6e}",
         f"cfix_n tn vss {params['c0']:.6e}",
@@ -139,45 +91,19 @@ def oscillator_model(params):
         ".ends vco_model", ""])
 
 
-def deck(setup, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
-         reference_delay=REFERENCE_DELAY):
-    """A closed-loop deck around one top level. The reference runs from reference_delay, so the
-    samplers load the tank as they do in lock; injection and the pump are enabled at enable_at.
-    A 1 mV imbalance starts the tank."""
-    vdd = setup.vdd
-    lines = [f"* altinject loop, {top}", setup.source(),
-             f".include {kit.level('vco')}", f".include {kit.level('altinject')}",
-             f".include {STDCELL}", f".include {MODELS / 'dividers.spice'}",
-             f".include {MODELS / 'fit_stubs.spice'}", models,
-             f"vdd vdd 0 {vdd}",
-             f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
-             "rref ref_src ref 50"]
-    logic = dict(bits(code), pre=0, acq=0, up_acq=0, dn_acq=0)
-    lines += [driver(net, level, vdd) for net, level in logic.items()]
-    lines.append(driver("inj_en", 1, vdd, step_at=enable_at))
-    lines.append(driver("cp_en", 1, vdd, step_at=enable_at))
-    ports = "ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c sign_e d16 d4 refo vdd 0"
-    lines.append(f"xdut {ports} {top}")
-    lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
-    lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in ("sign_c", "sign_e", "d16", "d4", "refo")]
-    initial = {"v(xdut.tp)": vdd + 0.5e-3, "v(xdut.tn)": vdd - 0.5e-3}
-    if "vco_model" not in models:
-        initial.update(AMPLITUDE_PRESET)
+def simulate(setup, name, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
+             reference_delay=REFERENCE_DELAY, initial=None):
+    """One run around a variant of the top level; vt and the filter node start at vt0 unless the
+    variant holds vt itself."""
+    values = dict(initial or {})
     if top != "fit_top":
-        initial.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
-    lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial.items()))
-    lines.append(".option method=trap")
-    lines.append(f".save {' '.join(saved)}")
-    lines.append(f".tran {step:.4e} {stop:.6e} {tstart:.6e} {step:.4e}")
-    lines.append(".control\nrun\nset filetype=binary\nwrite loop.raw\n.endc\n.end\n")
-    return "\n".join(lines)
-
-
-def simulate(setup, name, **arguments):
+        values.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
     folder = setup.workdir / name
     begun = clock.time()
-    kit.run(deck(setup, **arguments), folder, name)
-    return raw.read(folder / "loop.raw"), clock.time() - begun
+    text = toplevel.deck(setup, top, code, enable_at, stop, step, models=models, tstart=tstart, saved=saved,
+                         reference_delay=reference_delay, initial=values, title=f"* altinject loop, {top}")
+    kit.run(text, folder, name)
+    return raw.read(folder / "run.raw"), clock.time() - begun
 
 
 def tank(data):
@@ -195,17 +121,20 @@ SETTLING_TOP = {"vco": "vco_model", "div2_cml": "div2_model", "tspc_div8": "tspc
 
 
 def free_run(setup, name, code, vt, model, settle):
-    """Free-running tank at a held vt: (frequency, differential amplitude, seconds).
+    """Free-running tank at a held vt: (frequency, differential amplitude, seconds, end state of the
+    amplitude loop).
 
     The transistor oscillator settles its amplitude loop at the coarse step, and its frequency is
     carried over to the fine step through trap's period error; the model settles at once and runs
     at the fine step."""
-    top = variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP).replace(" cp_hold", f" cp_hold vhold={vt:.6f}")
+    top = toplevel.variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP, {"cp_hold": f"vhold={vt:.6f}"})
     stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
     window = FIT_MEASURE if settle else MODEL_RUN / 2
+    saved = ["v(xdut.tp)", "v(xdut.tn)"] + ([] if model else list(AMPLITUDE_NODES))
     data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, enable_at=NEVER,
                              stop=stop, step=step, models=model + "\n" + top, tstart=stop - window,
-                             saved=["v(xdut.tp)", "v(xdut.tn)"])
+                             saved=saved)
+    state = {} if model else {node: float(data[node][-1]) for node in AMPLITUDE_NODES}
     time, diff = tank(data)
     _, amplitudes = wave.envelope(time, diff)
     if len(amplitudes) < 8 or np.median(amplitudes) < 0.1:
@@ -214,17 +143,18 @@ def free_run(setup, name, code, vt, model, settle):
     frequency = wave.frequency(time, diff)
     if step != STEP_FINE:
         frequency = wave.trap_simulated(wave.trap_corrected(frequency, step), STEP_FINE)
-    return frequency, float(np.median(amplitudes)), seconds
+    return frequency, float(np.median(amplitudes)), seconds, state
 
 
 def fit(setup, report):
-    """Band code, the transistor oscillator's frequency against vt, and the model fitted to it."""
+    """Band code, the transistor oscillator's frequency against vt, the model fitted to it, and the
+    amplitude loop's settled state."""
     code = CODE_GUESS
     for attempt in range(3):
         with ThreadPoolExecutor(2) as pool:
             futures = [pool.submit(free_run, setup, f"fit{attempt}_{index}", code, vt, "", True)
                        for index, vt in enumerate((VT_LOW, VT_HIGH))]
-            (f_low, a_low, s_low), (f_high, a_high, s_high) = [future.result() for future in futures]
+            (f_low, a_low, s_low, state), (f_high, a_high, s_high, _) = [future.result() for future in futures]
         report(f"transistor oscillator, code {code}: {f_low / 1e9:.5f} GHz at {VT_LOW} V, "
                f"{f_high / 1e9:.5f} GHz at {VT_HIGH} V, {a_low:.3f} V differential amplitude "
                f"({s_low:.0f} s, {s_high:.0f} s)")
@@ -247,7 +177,7 @@ def fit(setup, report):
         with ThreadPoolExecutor(2) as pool:
             futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False)
                        for index, vt in enumerate((VT_LOW, VT_HIGH))]
-            (m_low, ma_low, _), (m_high, _, _) = [future.result() for future in futures]
+            (m_low, ma_low, _, _), (m_high, _, _, _) = [future.result() for future in futures]
         error = max(abs(m_low / f_low - 1), abs(m_high / f_high - 1))
         report(f"model {attempt}: {m_low / 1e9:.5f} and {m_high / 1e9:.5f} GHz, amplitude {ma_low:.3f} V, "
                f"largest frequency error {error * 100:.4f} %")
@@ -262,7 +192,7 @@ def fit(setup, report):
         params["i0"] *= amplitude / ma_low
     else:
         raise LoopError("the oscillator model did not fit in four tries")
-    return code, gain, f_low, params
+    return code, gain, f_low, params, state
 
 
 def vt_for(offset, f_low, gain):
@@ -276,7 +206,7 @@ def place(setup, name, code, vt, phase, models):
     rising tank crossing.
 
     The prelude runs with the reference on and injection off, so the settling run repeats it up to
-    its enable time. Moving the reference by a fraction of a tank period moves the samplers' load
+    its enable time. Moving the reference by a fraction of a tank period moves the detectors' load
     on the tank by as much, which shifts the tank's phase at the enable time by a few ps at most;
     the settling run measures the phase error it really starts from."""
     data, seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=NEVER,
@@ -302,23 +232,23 @@ def injection_latency(setup, name):
     """Reference 50 % edge to injection pulse centre, from the injector alone with its real load."""
     folder = setup.workdir / f"{name}_latency"
     vdd = setup.vdd
-    pair = [".subckt injection_load tp tn injp vdd vss", *injection_section(), ".ends injection_load",
-            "xload tank_p tank_n injp vdd 0 injection_load"]
+    pair = [".subckt injection_load tp tn injp hp hn vdd vss", *toplevel.injection_network(),
+            ".ends injection_load", "xload tank_p tank_n injp hp hn vdd 0 injection_load"]
     text = "\n".join([
-        "* injector latency", setup.source(), f".include {STDCELL}",
+        "* injector latency", setup.source(), f".include {toplevel.STDCELL}",
         f"vdd vdd 0 {vdd}",
         f"vref ref_src 0 pulse(0 {vdd} 1n 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
         "rref ref_src ref 50",
-        driver("inj_en", 1, vdd),
+        toplevel.driver("inj_en", 1, vdd),
         "xinj ref inj_en injp sck_c sck_e refo vdd 0 inj",
         *pair,
         f"vtank_p tank_p 0 {vdd}", f"vtank_n tank_n 0 {vdd}",
         "cw_injp injp 0 3f",
         ".option method=trap", ".save v(ref) v(injp)",
         f".tran {STEP_FINE:.4e} 4n 0 {STEP_FINE:.4e}",
-        ".control\nrun\nset filetype=binary\nwrite loop.raw\n.endc\n.end\n"])
+        ".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n"])
     kit.run(text, folder, "latency")
-    data = raw.read(folder / "loop.raw")
+    data = raw.read(folder / "run.raw")
     edges = wave.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     centres = lock.pulse_centres(data["time"], data["v(injp)"])
     return float(centres[0] - edges[0])
@@ -377,6 +307,18 @@ def analyse(data, enable_at, vdd, judged=None):
     )
 
 
+def pump_direction_right(before, vt_first, vt_last, gain):
+    """Whether vt moved so as to pull the tank toward the pulses: an early tank (negative phase
+    before the pulse, on average) must be slowed down, a late one sped up."""
+    before = np.asarray(before, dtype=float)
+    if not len(before) or not np.all(np.isfinite(before)) or gain == 0:
+        raise LoopError("no phase record or no oscillator gain to judge the pump's direction by")
+    if vt_last == vt_first:
+        return False
+    slower = (vt_last > vt_first) == (gain < 0)
+    return bool(slower == (float(np.mean(before)) < 0))
+
+
 def settling_run(setup, index, code, vt, phase, models, report, cycles=SETTLE_CYCLES):
     name = f"settle{index + 1}"
     delay, enable_at, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
@@ -388,13 +330,14 @@ def settling_run(setup, index, code, vt, phase, models, report, cycles=SETTLE_CY
     return result
 
 
-def transistor_run(setup, code, vt, report):
-    """Every block on transistors: from zero swing with injection on, the last ten cycles judged."""
+def transistor_run(setup, code, vt, state, report):
+    """Every block on transistors: from zero swing with injection on and the amplitude loop preset to
+    its free-running state, the last ten cycles judged."""
     enable_at = REFERENCE_DELAY + 0.25 * REFERENCE
     stop = enable_at + (TRANSISTOR_CYCLES + 0.5) * REFERENCE
     data, seconds = simulate(setup, "transistors", top="altinject", code=code, vt0=vt,
                              enable_at=enable_at, stop=stop, step=STEP_FINE,
-                             tstart=stop - (JUDGED + 3) * REFERENCE)
+                             tstart=stop - (JUDGED + 3) * REFERENCE, initial=state)
     result = analyse(data, enable_at, setup.vdd, judged=JUDGED)
     result.update(seconds=seconds)
     return result
@@ -418,17 +361,17 @@ def main():
         print(text, flush=True)
 
     report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
-    code, gain, f_low, params = fit(setup, report)
+    code, gain, f_low, params, state = fit(setup, report)
     report(f"band code {code}, transistor oscillator gain {gain / 1e6:.1f} MHz/V, model "
            f"c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, i0 {params['i0'] * 1e3:.3f} mA")
-    models = oscillator_model(params) + variant("settling_top", SETTLING_TOP)
+    models = oscillator_model(params) + toplevel.variant("settling_top", SETTLING_TOP)
 
     starts = list(STARTS) + ([AGREEMENT_START] if args.agreement else [])
     with ThreadPoolExecutor(len(starts) + 1) as pool:
         settling = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, report,
                                 AGREEMENT_CYCLES if args.agreement else SETTLE_CYCLES)
                     for index, (phase, offset) in enumerate(starts)]
-        transistors = pool.submit(transistor_run, setup, code, vt_for(TRANSISTOR_OFFSET, f_low, gain), report)
+        transistors = pool.submit(transistor_run, setup, code, vt_for(TRANSISTOR_OFFSET, f_low, gain), state, report)
         settling = [future.result() for future in settling]
         transistors = transistors.result()
 
@@ -455,23 +398,22 @@ def main():
     # TRANSISTOR RUN
     t = transistors
     vt_first, vt_last = t["window_vt"]
-    rising = vt_last > vt_first
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
     report(f"transistor run: last {JUDGED} cycles, tank cycles a reference cycle "
            f"{sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, tank phase before each pulse "
            f"{np.array2string(t['window_before'] * 1e12, precision=2)} ps, early decisions "
            f"{t['window_early'].astype(int).tolist()}, vt {vt_first:.5f} to {vt_last:.5f} V, "
            f"phase error {t['phase_error'] * 1e12:.3f} ps, {t['seconds']:.0f} s")
-    # Preset fast by 0.01 %, so the tank runs early and the pump must raise vt. Each decision must
-    # also match the measured phase wherever that is clear of the samplers' offset.
+    # The pump must slow an early tank and speed up a late one, and each decision must match the
+    # measured phase wherever that is clear of the detectors' offset.
     clear = np.abs(t["window_before"]) > 0.3e-12
     matches = t["window_early"][clear] == (t["window_before"][clear] < 0)
     report(f"transistor run: {int(matches.sum())} of {int(clear.sum())} clear decisions match the tank's phase")
-    right_sign = rising and bool(np.all(matches))
+    right_sign = pump_direction_right(t["window_before"], vt_first, vt_last, gain) and bool(np.all(matches))
 
     locked = settled and same_way and counts_ok and right_sign
     print("figures: locked from both runs; phase_error_ps from the settling run (fitted oscillator model, "
-          "transistor injector, samplers and pump); spur, power, swing and duty from the transistor run")
+          "transistor injector, detectors and pump); spur, power, swing and duty from the transistor run")
     print(f"locked = {int(locked)}")
     # Phase error, spur and power are defined in lock; out of lock they are printed under other
     # names, for information only.

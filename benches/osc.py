@@ -28,7 +28,7 @@ FREQUENCY_WINDOW = 5e-9
 SCALE_POINTS = [(0, TUNE_LOW), (0, TUNE_HIGH), (CODES - 1, TUNE_LOW), (CODES - 1, TUNE_HIGH)]
 AC_GRID = (5.0e9, 8.0e9, 5)  # start, stop, points; the two inner points are read
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
-TANK_INSTANCES = ("xvco", "xdiv", "xsample_c", "xsample_e", "xbuf")
+TANK_INSTANCES = ("xvco", "xdiv", "xdetect", "xsample_e", "xbuf")
 
 
 # ---------------------------------------------------------------- DECKS
@@ -51,7 +51,7 @@ rtune tune_in vt 1k
 rinj injp 0 1k ; injection off
 
 * OSCILLATOR AND BIAS
-xvco tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib_amp1 ib_amp2 vdd_core 0 vco
+xvco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib_amp1 ib_amp2 vdd_core 0 vco
 xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb vmid vdd 0 vbias
 rcp ib_cp 0 10k ; stands in for the pump's bias diode
 
@@ -59,9 +59,9 @@ rcp ib_cp 0 10k ; stands in for the pump's bias diode
 xdiv tp tn ib_div q qb vdd 0 div2_cml
 cq q 0 5f ; tspc_div8 clock input
 cqb qb 0 5f
-xsample_c tp tn sck_c sign_c sign_cb vdd 0 sampler
+xdetect hp hn sck_c sign_c sign_cb vdd 0 detector
 xsample_e tp tn sck_e sign_e sign_eb vdd 0 sampler
-rsck_c sck_c 0 1k ; samplers idle, sampling clocks low
+rsck_c sck_c 0 1k ; detectors idle, clocks low
 rsck_e sck_e 0 1k
 csign_c sign_c 0 45f ; route to cp_lpf
 csign_e sign_e 0 45f
@@ -70,9 +70,11 @@ cop op 0 60f
 con on 0 60f
 
 * WIRE LOADS
-* tank to divider, both samplers and buffer, 80 um each at 0.15 fF/um
-cw_tp tp 0 48f
-cw_tn tn 0 48f
+* tank to divider, early sampler and buffer, 80 um each at 0.15 fF/um
+cw_tp tp 0 36f
+cw_tn tn 0 36f
+chp hp 0 4.5f ; hold nodes to the centre detector, 30 um
+chn hn 0 4.5f
 """
 
 

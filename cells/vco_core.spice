@@ -1,4 +1,4 @@
-.subckt vco_core tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp vdd vss
+.subckt vco_core tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss
 
 * CROSS-COUPLED PAIR
 xmp tp gp vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; narrowest pair that holds 1.2 V differential at the loop's 1.0 V bias
@@ -12,8 +12,22 @@ xrgn vgb gn vss rppd w=0.5u l=9.6u                            ; as xrgp
 xcf tp tn cap_cmim w=11.7u l=11.7u                            ; 207 fF differential, puts code 32 near 6.4 GHz
 
 * INJECTION PAIR
-xip tp injp vss vss sg13_hv_nmos w=48u l=0.45u ng=24          ; 100 ohm in triode at vgs = vdd, but it saturates at the zero crossing, so beta is only about 0.03
-xin tn injp vss vss sg13_hv_nmos w=48u l=0.45u ng=24          ; matched to xip
+* Across the tank, so at the zero crossing, where both nodes sit near vdd, the pair is a
+* differential short in deep triode. Its gates rest at vdd and the pulse lifts them by about vdd.
+xip tp injg tn vss sg13_hv_nmos w=50u l=0.45u ng=10           ; 100 um in all, about 200 ohm across the tank at a 1.0 V lift
+xin tn injg tp vss sg13_hv_nmos w=50u l=0.45u ng=10           ; mirror of xip, so neither tank node is the source
+xcinj injp injg cap_cmim w=34u l=34u                          ; 1.7 pF, eight times the lifted pair's gate, lift 0.93 of the pulse
+xrinj vdd injg vss rppd w=2u l=5.6u                           ; 750 ohm, 1.4 ns with xcinj, 3 % droop over a 40 ps pulse
+
+* WINDOW SWITCHES
+* Same gate node as the pair, so each hold node integrates its tank node over the pair's own
+* conduction window. The detector's input, about 31 fF, is most of the hold capacitance.
+xwp tp injg hp vss sg13_hv_nmos w=10u l=0.45u ng=5            ; about 1.7 kohm at a 1.06 V lift, Rs Ch of 85 ps, 2.5 pulse widths
+xwn tn injg hn vss sg13_hv_nmos w=10u l=0.45u ng=5            ; as xwp
+xchp hp vss cap_cmim w=2.6u l=2.6u                            ; 10 fF, with the detector's input and the route about 50 fF of hold
+xchn hn vss cap_cmim w=2.6u l=2.6u                            ; as xchp
+xrhp vdd hp vss rppd w=0.5u l=96u                             ; 50 kohm, holds the idle node at vdd
+xrhn vdd hn vss rppd w=0.5u l=96u                             ; as xrhp
 
 * AMPLITUDE DETECTOR
 xdp tn tp vh vss sg13_hv_nmos w=2u l=0.45u                    ; samples tn at its trough, 2 fF on the tank

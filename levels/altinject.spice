@@ -1,15 +1,15 @@
-* altinject top level: oscillator, bias, injector, samplers, pump, dividers and buffer
+* altinject top level: oscillator, bias, injector, detectors, pump, dividers and buffer
 
 .subckt altinject ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq
 + sign_c sign_e d16 d4 refo vdd vss
 
 * OSCILLATOR AND BIAS
-xvco tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib_amp1 ib_amp2 vdd vss vco
+xvco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib_amp1 ib_amp2 vdd vss vco
 xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb vmid vdd vss vbias
 
 * INJECTION AND TRACKING
 xinj ref inj_en injp sck_c sck_e refo vdd vss inj
-xsample_c tp tn sck_c sign_c sign_cb vdd vss sampler
+xdetect hp hn sck_c sign_c sign_cb vdd vss detector
 xsample_e tp tn sck_e sign_e sign_eb vdd vss sampler
 xpump sign_c sign_e up_acq dn_acq acq cp_en pre vmid ib_cp vt vdd vss cp_lpf
 
@@ -20,9 +20,12 @@ xdiv4 refo d4 vdd vss tspc_div4
 xbuf tp tn ib_buf op on vdd vss outbuf
 
 * WIRE LOADS
-* tank to divider, both samplers and buffer, 80 um each at 0.15 fF/um
-cw_tp tp vss 48f
-cw_tn tn vss 48f
+* tank to divider, early sampler and buffer, 80 um each at 0.15 fF/um
+cw_tp tp vss 36f
+cw_tn tn vss 36f
+* hold nodes to the centre detector beside the core, 30 um
+cw_hp hp vss 4.5f
+cw_hn hn vss 4.5f
 * injector to injection pair 20 um, sampling clocks 40 um
 cw_injp injp vss 3f
 cw_sck_c sck_c vss 6f

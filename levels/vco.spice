@@ -1,10 +1,10 @@
 * AMPLITUDE LOOP LEVEL
 .include afl.spice
 
-.subckt vco tp tn vt b5 b4 b3 b2 b1 b0 injp vb ib1 ib2 vdd vss
+.subckt vco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib1 ib2 vdd vss
 
 * CORE, COIL AND AMPLITUDE LOOP
-xcore tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp vdd vss vco_core
+xcore tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss vco_core
 xcoil tp tn vdd coil_pi
 xafl va vb vgb ib1 ib2 vdd vss afl
 

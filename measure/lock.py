@@ -68,8 +68,10 @@ def settle_index(error, vt, early, window, error_tolerance, vt_tolerance, limit)
     """First cycle from which every later window of cycles passes the settling test, or None.
 
     A window ending at cycle m passes when its mean phase error is within error_tolerance of the
-    previous window's, every error in it is within +/- limit, vt moved at most vt_tolerance over it,
-    and the bang-bang decisions in it took both signs."""
+    previous window's, every error in it is within +/- limit, its mean vt is within vt_tolerance of
+    the previous window's, and the bang-bang decisions in it took both signs. Means rather than
+    spans are compared, because a bang-bang loop settles into a limit cycle, whose vt sweeps a few
+    pump steps up and down around a steady mean."""
     error = np.asarray(error, dtype=float)
     vt = np.asarray(vt, dtype=float)
     early = np.asarray(early, dtype=bool)
@@ -85,7 +87,7 @@ def settle_index(error, vt, early, window, error_tolerance, vt_tolerance, limit)
         passes[end - 1] = (
             abs(error[current].mean() - error[previous].mean()) <= error_tolerance
             and np.all(np.abs(error[current]) <= limit)
-            and abs(vt[end - 1] - vt[end - window]) <= vt_tolerance
+            and abs(vt[current].mean() - vt[previous].mean()) <= vt_tolerance
             and early[current].any() and (~early[current]).any()
         )
     if not passes[-1]:

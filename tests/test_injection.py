@@ -12,113 +12,168 @@ from measure import wave  # noqa: E402
 PERIOD = 1 / 6.4e9
 
 
-def tank_crossings(count, start=0.0):
-    rises = start + np.arange(count) * PERIOD
-    return {"rise": rises, "fall": rises + PERIOD / 2}
+# DETUNING
+
+def test_slow_tank_lags_and_fast_tank_gains():
+    assert injection.detuning(6.4e9 * (1 - 1e-3)) == pytest.approx(2.5e-9 * 1e-3 / (1 - 1e-3), rel=1e-9)
+    assert injection.detuning(6.4e9 * (1 + 1e-3)) == pytest.approx(-2.5e-9 * 1e-3 / (1 + 1e-3), rel=1e-9)
+    assert injection.detuning(6.4e9) == pytest.approx(0, abs=1e-20)
 
 
-def disturbed(crossings, pulses):
-    """Crossings after each (time, correction) pulse move earlier by the correction."""
-    moved = {}
-    for edge, times in crossings.items():
-        times = times.copy()
-        for instant, correction in pulses:
-            times[times > instant + PERIOD / 2] -= correction
-        moved[edge] = times
-    return moved
-
-
-# CROSSING SHIFTS
-
-def test_shift_is_followed_past_half_a_period():
-    undisturbed = np.arange(60) * PERIOD
-    steps = np.where(np.arange(60) >= 20, 0.3 * PERIOD, 0) + np.where(np.arange(60) >= 40, 0.3 * PERIOD, 0)
-    shifts = injection.unwrapped_shift(undisturbed, undisturbed + steps, PERIOD)
-    assert shifts[10] == pytest.approx(0)
-    assert shifts[30] == pytest.approx(0.3 * PERIOD)
-    assert shifts[50] == pytest.approx(0.6 * PERIOD)
-
-
-def test_shift_that_jumps_half_a_period_is_an_error():
-    undisturbed = np.arange(40) * PERIOD
-    moved = undisturbed + np.where(np.arange(40) >= 20, 0.55 * PERIOD, 0)
+def test_detuning_of_no_frequency_fails():
     with pytest.raises(wave.MeasureError):
-        injection.unwrapped_shift(undisturbed, moved, PERIOD)
+        injection.detuning(0.0)
 
 
-# CORRECTION AGAINST PHASE
+# BETA AND KICK
 
-def test_late_tank_moves_earlier_with_positive_offset_and_correction():
-    crossings = tank_crossings(200)
-    centre = 100 * PERIOD - 5e-12          # pulse 5 ps before a rising crossing: tank late
-    moved = disturbed(crossings, [(centre, 1.25e-12)])
-    [(offset, correction, phase)] = injection.corrections(crossings, moved, [centre], PERIOD)
-    assert offset == pytest.approx(5e-12, abs=1e-16)
-    assert correction == pytest.approx(1.25e-12, abs=1e-16)
-    assert phase == pytest.approx(1 - 5e-12 / PERIOD, abs=1e-9)
+def locked_points(beta, kick, errors):
+    errors = np.asarray(errors)
+    return beta * errors - kick, errors
 
 
-def test_early_tank_and_falling_crossing():
-    crossings = tank_crossings(200)
-    centre = 100.5 * PERIOD + 5e-12        # pulse 5 ps after a falling crossing: tank early
-    moved = disturbed(crossings, [(centre, -1.25e-12)])
-    [(offset, correction, phase)] = injection.corrections(crossings, moved, [centre], PERIOD)
-    assert offset == pytest.approx(-5e-12, abs=1e-16)
-    assert correction == pytest.approx(-1.25e-12, abs=1e-16)
-    assert phase == pytest.approx(0.5 + 5e-12 / PERIOD, abs=1e-9)
+def test_beta_and_kick_of_a_known_line():
+    detunings, errors = locked_points(0.22, 1.1e-12, [-1e-12, 2e-12, 6e-12])
+    beta, kick, misfit = injection.injection_fit(detunings, errors)
+    assert beta == pytest.approx(0.22, rel=1e-9)
+    assert kick == pytest.approx(1.1e-12, rel=1e-9)
+    assert misfit == pytest.approx(0, abs=1e-18)
 
 
-def test_second_pulse_is_measured_from_the_state_left_by_the_first():
-    crossings = tank_crossings(300)
-    first, second = 100 * PERIOD - 5e-12, 200 * PERIOD + 10e-12
-    moved = disturbed(crossings, [(first, 1.25e-12), (second, -2.5e-12)])
-    rows = injection.corrections(crossings, moved, [first, second], PERIOD)
-    assert rows[1][0] == pytest.approx(-10e-12 - 1.25e-12, abs=1e-16)
-    assert rows[1][1] == pytest.approx(-2.5e-12, abs=1e-16)
+def test_beta_does_not_depend_on_the_order_of_the_points():
+    detunings, errors = locked_points(0.3, -0.4e-12, [5e-12, -2e-12, 1e-12])
+    forward = injection.injection_fit(detunings, errors)
+    backward = injection.injection_fit(detunings[::-1], errors[::-1])
+    assert forward[0] == pytest.approx(backward[0]) and forward[1] == pytest.approx(backward[1])
+    assert forward[1] == pytest.approx(-0.4e-12, rel=1e-9)
 
 
-def test_pulse_at_the_end_of_the_record_is_an_error():
-    crossings = tank_crossings(50)
+def test_two_points_or_a_falling_line_fail():
     with pytest.raises(wave.MeasureError):
-        injection.corrections(crossings, crossings, [49 * PERIOD], PERIOD)
-
-
-# BETA
-
-@pytest.mark.parametrize("beta", [0.25, 0.5])
-def test_beta_is_the_slope_near_the_crossing(beta):
-    offsets = np.array([-11, -7, -2, 3, 8, 40, -60]) * 1e-12
-    corrections = beta * (offsets - 1e-12)
-    corrections[-2:] = 0.0                  # far from the crossing, ignored
-    slope, zero = injection.beta_fit(offsets, corrections)
-    assert slope == pytest.approx(beta, rel=1e-9)
-    assert zero == pytest.approx(1e-12, abs=1e-18)
-
-
-def test_beta_does_not_depend_on_the_order_of_pulses():
-    offsets = np.array([-9, -4, 2, 6, 11]) * 1e-12
-    corrections = 0.3 * offsets
-    forward = injection.beta_fit(offsets, corrections)[0]
-    backward = injection.beta_fit(offsets[::-1], corrections[::-1])[0]
-    assert forward == pytest.approx(backward, rel=1e-12)
-
-
-@pytest.mark.parametrize("offsets, corrections", [
-    (np.array([-30e-12, 1e-12, 40e-12]), np.zeros(3)),
-    (np.array([1e-12, 1.5e-12, 2e-12]), np.array([0.3e-12, 0.4e-12, 0.5e-12])),
-    (np.array([-9e-12, 0, 9e-12]), np.zeros(2)),
-])
-def test_beta_refuses_too_few_or_garbled_points(offsets, corrections):
+        injection.injection_fit([0.0, 1e-12], [0.0, 4e-12])
+    detunings, errors = locked_points(-0.2, 0.0, [0.0, 3e-12, 6e-12])
     with pytest.raises(wave.MeasureError):
-        injection.beta_fit(offsets, corrections)
+        injection.injection_fit(detunings, errors)
 
 
-# PULSE PLAN
+def test_garbled_points_fail():
+    with pytest.raises(wave.MeasureError):
+        injection.injection_fit([0.0, 1e-12, float("nan")], [0.0, 4e-12, 8e-12])
+    with pytest.raises(wave.MeasureError):
+        injection.injection_fit([0.0, 1e-12, 2e-12], [0.0, 4e-12])
+    with pytest.raises(wave.MeasureError):
+        injection.injection_fit([0.0, 1e-13, 2e-13], [1e-12, 1.2e-12, 1.4e-12])
 
-def test_reference_edges_spread_over_the_tank_period():
-    edges = np.array(injection.reference_edges())
-    extra = (edges - injection.SETTLE) % injection.SPACING
-    gaps = np.diff(np.sort(extra))
-    assert len(edges) == injection.PULSES
-    assert extra.max() < injection.NOMINAL_PERIOD
-    assert gaps.min() > injection.NOMINAL_PERIOD / (3 * injection.PULSES)
+
+# DETECTOR NULL
+
+def test_null_of_a_known_line():
+    errors = np.array([-1e-12, 4e-12, 12e-12])
+    held = 10e9 * (errors - 0.6e-12)          # 10 mV/ps, null at 0.6 ps
+    null, slope = injection.null_error(errors, held)
+    assert null == pytest.approx(0.6e-12, rel=1e-9)
+    assert slope == pytest.approx(10e9, rel=1e-9)
+
+
+def test_null_keeps_its_sign_with_a_falling_detector():
+    errors = np.array([-1e-12, 4e-12, 12e-12])
+    null, slope = injection.null_error(errors, -10e9 * (errors + 0.6e-12))
+    assert null == pytest.approx(-0.6e-12, rel=1e-9)
+    assert slope < 0
+
+
+def test_null_far_outside_the_points_fails():
+    errors = np.array([1e-12, 2e-12, 3e-12])
+    with pytest.raises(wave.MeasureError):
+        injection.null_error(errors, 10e9 * (errors + 20e-12))
+    with pytest.raises(wave.MeasureError):
+        injection.null_error(errors, np.zeros(3))
+    with pytest.raises(wave.MeasureError):
+        injection.null_error(errors[:1], errors[:1])
+
+
+# SETTLING
+
+def test_settled_mean_of_a_flat_end():
+    errors = np.concatenate([np.linspace(10e-12, 2e-12, 20), np.full(8, 2e-12)])
+    assert injection.settled_mean(errors) == pytest.approx(2e-12)
+
+
+def test_moving_end_or_slip_fails():
+    with pytest.raises(wave.MeasureError):
+        injection.settled_mean(np.linspace(10e-12, 2e-12, 20))
+    slipping = np.full(10, 2e-12)
+    slipping[-1] = 30e-12
+    with pytest.raises(wave.MeasureError):
+        injection.settled_mean(slipping, tolerance=1.0, limit=PERIOD / 8)
+    with pytest.raises(wave.MeasureError):
+        injection.settled_mean(np.full(5, 1e-12))
+
+
+# HOLD NODES, AMPLITUDE AND PULSE
+
+def test_held_value_is_read_before_the_clock_rises():
+    time = np.linspace(0, 3e-9, 3001)
+    clock = np.where((time > 1.2e-9) & (time < 2.2e-9), 1.2, 0.0)
+    hold_p = np.where(time < 1.1e-9, 1.2, 1.23)
+    hold_n = np.where(time < 1.1e-9, 1.2, 1.19)
+    hold_p = np.where(time > 1.5e-9, 1.2, hold_p)       # reset after the decision
+    held = injection.held_values(time, hold_p, hold_n, clock, [1.0e-9], 0.6)
+    assert held[0] == pytest.approx(0.04, abs=1e-6)
+    swapped = injection.held_values(time, hold_n, hold_p, clock, [1.0e-9], 0.6)
+    assert swapped[0] == pytest.approx(-0.04, abs=1e-6)
+
+
+def test_held_value_without_a_clock_fails():
+    time = np.linspace(0, 3e-9, 301)
+    with pytest.raises(wave.MeasureError):
+        injection.held_values(time, time, time, np.zeros_like(time), [1e-9], 0.6)
+
+
+def test_amplitude_dip_of_a_known_notch():
+    time = np.arange(0, 6e-9, PERIOD / 400)
+    amplitude = np.where((time > 3e-9) & (time < 3e-9 + 2 * PERIOD), 0.9, 1.0)
+    diff = amplitude * np.sin(2 * np.pi * time / PERIOD + 0.3)
+    dips = injection.amplitude_dip(time, diff, [3e-9], PERIOD)
+    assert dips[0] == pytest.approx(0.1, abs=0.01)
+
+
+def test_pulse_width_at_half_height():
+    time = np.linspace(0, 2e-9, 20001)
+    pulse = np.where((time > 0.5e-9) & (time < 0.535e-9), 1.2, 0.0)
+    widths = injection.pulse_widths(time, pulse, 0.6)
+    assert widths[0] == pytest.approx(35e-12, abs=0.2e-12)
+    with pytest.raises(wave.MeasureError):
+        injection.pulse_widths(time, np.zeros_like(time), 0.6)
+
+
+def test_spur_of_a_sawtooth():
+    assert injection.sawtooth_spur_dbc(1.5625e-12) == pytest.approx(-40.0, abs=0.01)
+    assert injection.sawtooth_spur_dbc(-0.88e-12) == pytest.approx(-45.0, abs=0.05)
+    with pytest.raises(wave.MeasureError):
+        injection.sawtooth_spur_dbc(0.0)
+
+
+# FREE-RUNNING CURVE
+
+def test_free_curve_passes_its_probes_and_solves_back():
+    voltages = [0.45, 0.6, 0.75]
+    frequencies = [6.45e9, 6.42e9, 6.38e9]
+    curve = injection.free_curve(voltages, frequencies)
+    for vt, frequency in zip(voltages, frequencies):
+        assert curve(vt) == pytest.approx(frequency, rel=1e-12)
+    vt = injection.solve_vt(curve, 6.40e9, 0.45, 0.75)
+    assert curve(vt) == pytest.approx(6.40e9, rel=1e-9)
+    assert 0.6 < vt < 0.75
+
+
+def test_free_curve_refuses_rising_or_short_probes_and_far_voltages():
+    with pytest.raises(wave.MeasureError):
+        injection.free_curve([0.45, 0.6, 0.75], [6.38e9, 6.42e9, 6.45e9])
+    with pytest.raises(wave.MeasureError):
+        injection.free_curve([0.45, 0.75], [6.45e9, 6.38e9])
+    curve = injection.free_curve([0.45, 0.6, 0.75], [6.45e9, 6.42e9, 6.38e9])
+    with pytest.raises(wave.MeasureError):
+        curve(0.8)
+    with pytest.raises(wave.MeasureError):
+        injection.solve_vt(curve, 6.5e9, 0.45, 0.75)

@@ -78,7 +78,8 @@ def dithering(count, settle):
 def test_settle_index_finds_the_end_of_the_ramp():
     error, vt, early = dithering(200, 60)
     index = lock.settle_index(error, vt, early, 16, 0.2e-12, 1e-3, 20e-12)
-    assert 60 <= index <= 80
+    # both windows compared must lie past the ramp
+    assert 60 + 16 <= index <= 60 + 2 * 16
 
 
 def test_settle_index_none_when_vt_still_ramps():
@@ -98,3 +99,27 @@ def test_settle_rejects_short_or_unequal_records():
     error, vt, early = dithering(100, 5)
     with pytest.raises(MeasureError):
         lock.settle_index(error, vt[:-1], early, 16, 0.2e-12, 1e-3, 20e-12)
+
+
+def limit_cycle(count, settle, period=40, swing=0.8e-3, slope=1e-3):
+    """vt ramps until settle, then sweeps a triangle of +/- swing with the given period; the
+    decisions flip at the triangle's turning points and the error follows vt a little."""
+    cycles = np.arange(count)
+    phase = (cycles - settle) % period / period
+    triangle = swing * (4 * np.abs(phase - 0.5) - 1)
+    vt = np.where(cycles < settle, 0.6 + slope * (cycles - settle), 0.6 + triangle)
+    early = np.where(cycles < settle, True, phase < 0.5)
+    error = np.where(cycles < settle, 10e-12 * np.exp(-(cycles - settle + 60) / 10), 0.3e-12 * triangle / swing)
+    return error, vt, early
+
+
+def test_settle_index_accepts_a_slow_limit_cycle():
+    error, vt, early = limit_cycle(200, 60)
+    index = lock.settle_index(error, vt, early, 32, 0.2e-12, 1e-3, 20e-12)
+    assert index is not None and 60 <= index <= 130
+
+
+def test_settle_index_rejects_a_limit_cycle_that_still_drifts():
+    error, vt, early = limit_cycle(200, 60)
+    drifting = vt + 0.1e-3 * np.arange(200)
+    assert lock.settle_index(error, drifting, early, 32, 0.2e-12, 1e-3, 20e-12) is None

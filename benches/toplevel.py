@@ -1,0 +1,108 @@
+"""Decks around the altinject top level, shared by the injection and loop benches."""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+if str(HERE.parent) not in sys.path:
+    sys.path.insert(0, str(HERE.parent))
+
+from measure import kit  # noqa: E402
+
+STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+BEHAVIOURAL = HERE / "behavioural"
+PORTS = "ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c sign_e d16 d4 refo vdd 0"
+LOGIC_LOADS = ("sign_c", "sign_e", "d16", "d4", "refo")
+INJECTION_SECTIONS = ("INJECTION PAIR", "WINDOW SWITCHES")
+
+
+class TopError(RuntimeError):
+    pass
+
+
+def bits(code):
+    if not 0 <= code < 64:
+        raise TopError(f"band code {code} outside 0 to 63")
+    return {f"b{index}": (code >> index) & 1 for index in range(6)}
+
+
+def driver(net, level, vdd, step_at=None):
+    """Logic net driven by a kit inverter, held at level or stepping to it at step_at."""
+    if step_at is None:
+        source = f"vdrv_{net} {net}_in 0 {vdd * (1 - level):.4f}"
+    else:
+        start, end = vdd * level, vdd * (1 - level)
+        source = (f"vdrv_{net} {net}_in 0 pwl(0 {start:.4f} {step_at:.9e} {start:.4f} "
+                  f"{step_at + 30e-12:.9e} {end:.4f})")
+    return f"{source}\nxdrv_{net} {net} {net}_in vdd 0 sg13g2_inv_1"
+
+
+def variant(name, replace, parameters=None):
+    """The product's top level under another name, with some instances' cells replaced.
+
+    parameters maps a replacement cell to the instance parameters it is given."""
+    parameters = parameters or {}
+    text = kit.level("altinject").read_text()
+    body = text[text.index(".subckt altinject"):text.index(".ends altinject")]
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x") and fields[-1] in replace:
+            fields[-1] = replace[fields[-1]]
+            if fields[-1] in parameters:
+                fields.append(parameters[fields[-1]])
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines).replace(".subckt altinject", f".subckt {name}", 1) + f"\n.ends {name}\n"
+
+
+def injection_network():
+    """The devices of vco_core's injection pair and window switches, as drawn there."""
+    lines = (kit.ROOT / "cells" / "vco_core.spice").read_text().splitlines()
+    devices = []
+    for title in INJECTION_SECTIONS:
+        starts = [index for index, line in enumerate(lines) if line.strip().upper() == f"* {title}"]
+        if len(starts) != 1:
+            raise TopError(f"vco_core has no single section {title}")
+        found = 0
+        for line in lines[starts[0] + 1:]:
+            if line.startswith("* ") and line[2:].strip().isupper():
+                break
+            if line.lower().startswith("x"):
+                devices.append(line.split(";")[0].rstrip())
+                found += 1
+        if not found:
+            raise TopError(f"vco_core's section {title} holds no device")
+    return devices
+
+
+def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(),
+         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None):
+    """A deck around one variant of the top level. The reference runs from reference_delay, so
+    the detectors load the tank as they do in lock; inj_en and cp_en step high at enable_at.
+    initial holds .ic values; a 1 mV imbalance starts the tank."""
+    vdd = setup.vdd
+    period = 1 / reference_hz
+    lines = [title or f"* altinject, {top}", setup.source(),
+             f".include {kit.level('vco')}", f".include {kit.level('altinject')}",
+             f".include {STDCELL}", f".include {BEHAVIOURAL / 'dividers.spice'}",
+             f".include {BEHAVIOURAL / 'fit_stubs.spice'}", models,
+             f"vdd vdd 0 {vdd}",
+             f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+             "rref ref_src ref 50"]
+    logic = dict(bits(code), pre=0, acq=0, up_acq=0, dn_acq=0)
+    lines += [driver(net, level, vdd) for net, level in logic.items()]
+    lines.append(driver("inj_en", 1, vdd, step_at=enable_at))
+    lines.append(driver("cp_en", 1, vdd, step_at=enable_at))
+    lines.append(f"xdut {PORTS} {top}")
+    lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
+    lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in LOGIC_LOADS]
+    values = {"v(xdut.tp)": vdd + 0.5e-3, "v(xdut.tn)": vdd - 0.5e-3}
+    values.update(initial or {})
+    lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in values.items()))
+    lines.append(".option method=trap")
+    if saved:
+        lines.append(f".save {' '.join(saved)}")
+    lines.append(f".tran {step:.4e} {stop:.6e} {tstart:.6e} {step:.4e}")
+    lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n")
+    return "\n".join(lines)

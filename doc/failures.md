@@ -45,26 +45,38 @@ corner named.
   at ss, 100 C and bcs passives was 392 mVpp. 250 ohm loads give 456 mVpp there.
 
 ## Injection strength
-- **The injection pair to vss gives almost no injection.** The plan puts two thick-oxide NMOS from
-  `tp` and `tn` to vss with their gates on the pulse. At the zero crossing both tank nodes sit near
-  vdd, so both devices are in saturation (Vds of 1.2 V against an overdrive of about 0.5 V) and
-  draw the same current. They pull the common mode down by about 50 mV and do not short the tank
-  differentially. The injection bench measured beta = 0.031 at typical against the 0.25 planned.
-  In a settling run of the loop (fitted oscillator model, transistor injector and samplers,
-  typical) a 17 ps phase error moved by about 0.1 ps a pulse. Part of the 0.15 % offset at which
-  that run slipped was a bench fault (the fit held the reference low, below). With it fixed the
-  tank no longer slips within 75 cycles, but only the bang-bang pump pulls it, and the phase
-  error is still drifting at the end (3.9 and 2.9 ps from the two starts). Not fixed, so the loop
-  does not lock.
-- **Proposed fix, not adopted.** An NMOS pair across the tank, one device from `tp` to `tn` and
-  one from `tn` to `tp`, with the gates AC-coupled from the pulse and biased at vdd, so the gates
-  swing from vdd toward twice vdd. At the crossing Vds is near zero and Vgs near vdd, so the pair
-  is a true differential short. On the oscillator model with an ideal 35 ps pulse into 0.8 pF of
-  coupling and 100 um of total width, beta was about 0.32 from offsets of 5 and 20 ps, with an
-  offset-independent kick of about 2 ps a pulse. Driven by the first-cut injector through 1 pF,
-  the injector's output reached only 0.72 V, the gates 1.92 V and beta about 0.06. Scaling only
-  the injector's last stage by two or three made the pulse collapse. The change alters the
-  architecture, so it waits for its own review before it goes into `vco_core`.
+- **The injection pair to vss gives almost no injection.** The first cut put two thick-oxide NMOS
+  from `tp` and `tn` to vss with their gates on the pulse. At the zero crossing both tank nodes
+  sit near vdd, so both devices are in saturation (Vds of 1.2 V against an overdrive of about
+  0.5 V) and draw the same current. They pulled the common mode down by about 50 mV and did not
+  short the tank differentially: beta = 0.031 at typical against 0.25, and the loop did not lock.
+  Fixed by the pair across the tank below.
+- **Pair across the tank.** Two thick-oxide NMOS, one from `tp` to `tn` and one from `tn` to `tp`,
+  with their gates on `injg`, which rests at vdd through rppd and is lifted by the pulse through
+  cap_cmim. A first trial on the `vco` level alone (typical, code 30, 100 um in all, 1.2 pF
+  coupling, an ideal 35 ps pulse at half height with 12 ps edges) locked with beta about 0.21 and
+  a constant kick of about 3 ps, from the locked phase error at two tuning voltages against the
+  free-running frequency there.
+- **Most of the kick comes from the core.** The same injection network on a linear tank (the coil
+  model, a fixed capacitance and a tanh limiter) gave beta 0.27 and a kick of 0.4 ps. Two
+  oscillators side by side, one pulsed every 5 ns, showed about 1 ps of delay within a cycle of
+  a pulse at the crossing and a further 1.5 to 2 ps over the next 3 ns, decaying with about 1 ns,
+  the amplitude's recovery. The core turns the pulse's amplitude dip into phase.
+- **Spur, attempt 1: gate-bias network of the pair.** Suspecting the 4.3 ns time constant of the
+  5 kohm gate resistors and the 600 fF coupling, the resistors were cut to 1.5 kohm. The tail
+  after a pulse was unchanged, so the gate network is not its cause. Reverted.
+- **Spur, attempt 2: narrower pulse.** With an ideal pulse on the `vco` level (1.7 pF coupling),
+  35, 30 and 25 ps at half height gave beta 0.237, 0.212 and 0.164 and kicks of 2.82, 2.15 and
+  1.57 ps. The kick falls faster than beta, but at 30 ps, the narrowest the plan allows at
+  typical, the sawtooth at the detector's null is still about 1.8 ps. The injector's pulse was
+  cut from 40 to 34 ps at typical.
+- **Spur, attempt 3: cross-coupling capacitors.** 600 fF to 1.2 pF (code 26 to stay in range)
+  gave beta 0.21 and a kick of 3.8 ps, worse. Reverted. A 150 um pair moved the band out of the
+  hold range at the same code and was not compared.
+- **Lift below 0.9 vdd.** With 1.2 pF the divider of the coupling and the lifted pair's gate
+  capped the lift at about 0.92 of a full-swing step, and a 40 ps pulse reached 0.903 vdd at
+  typical and 0.88 to 0.90 at slow and fast. The coupling went to 1.7 pF, but the narrower 34 ps
+  pulse peaks at 0.955 vdd, so the lift is 0.88 vdd at typical. Not fixed.
 
 ## Injector and samplers
 - **Pulse generator and driver chain.** A single NAND pulse generator followed by a fanout-4
@@ -89,6 +101,82 @@ corner named.
   the skew still spreads by about 1.8 ps sigma, beyond the 1.5 ps budget. Not fixed.
 - **Offset search state.** In the detector bench's ngspice search every `tran` opened a new plot
   and the `let` vectors stayed in the old one. The search state now lives in the `const` plot.
+
+## Injector, second cut (driving the pair across the tank)
+- **Series-PMOS NOR output.** Each um of stacked pull-up costs four of gate. At 2 x 150 um with
+  real edges the pulse collapsed to 14 ps and 0.6 V, and even ideal 25 ps edges gave only 0.93 vdd
+  at 40 ps. Replaced by a NAND that forms the pulse on `pg` and drives one 110 um PMOS.
+- **Single-finger wide devices.** At ng=1 the drain capacitance made a 150 um stage reach only
+  0.95 V in 96 ps. With 2 um fingers the same stage gives 1.2 V in 65 ps, so every wide device
+  uses 2 um fingers.
+- **Edges one stage apart.** With both NAND inputs one stage from `t1` they were only about 25 ps
+  apart and the pulse was 14 ps. The late edge is now four skewed stages from `t1`.
+- **Overshoot of x.** When `pg` rose at the pulse end, the channel charge of the NAND's top device
+  pushed x to 1.38 V. A wider pull-up on x cut the largest thin-oxide stress in the cell to
+  1.32 V at typical and 1.39 V at fast. Moving y next to `pg` instead moved the stress to
+  `pg` against `gm` (1.40 to 1.48 V) and was reverted.
+- **Floating `gm`.** While y is low, the falling x pulled `gm` to -0.16 V, 1.42 V below `pg` at
+  fast. Two weak holders fixed it.
+- **Latch kick.** The clocked gates kicked the enable latch's node to 1.39 V across its inverter at
+  fast. A 10 fF cap damps it.
+- **Miller bumps at fast.** The skewed stages' small holding devices let outputs bump 0.07 to
+  0.13 V past the 1.26 V rails at fast, so several logic devices in the injector see up to
+  1.39 V. No device of the injector touches the tank. Not fixed.
+- **`sck_c` delay spread.** A delay of gates or of rppd and cap_cmim moves with the corner (the
+  wcs and bcs passives move R and C together), so `sck_c` rises 96, 130 and 173 ps after the pulse
+  at fast, typical and slow. Its timing is not critical, so it is centred at typical.
+- **Early edge.** Taken three stages after the reference receiver, the early aperture sat only
+  0.151 of a tank period before the conduction centroid at typical once the pulse was 34 ps, with
+  fast about a quarter lower. One stage from the receiver put it at 0.40, and a weak 0.6 um
+  pull-down moved it past the centroid. A 1.2 um pull-down gives 0.233 at typical.
+
+## Centre detector
+- **Preamplifier gain too low.** One resistor-loaded thick-oxide stage gave a gain of about 1.3 by
+  the time `sck` rose. Two stages with their offsets stored during the hold reset reach about 3.4,
+  still too little against the comparator's own offset of about 10 mV.
+- **Comparator gates driven through caps.** The comparator's kick moved its floating gates by 0.3
+  to 0.4 V and left a decision-dependent memory of several mV. The offset is now stored at stage
+  2's input, and stage 2 drives the comparator directly.
+- **Integrating stage 2 drifted.** With current-source loads, any residue after the offset was
+  stored kept integrating until the decision. Resistor loads instead.
+- **Comparator reset too early.** A window shorter than the comparator needed left the latch
+  unchanged and split the mismatch offsets into two clusters. The comparator's window (about
+  0.5 ns) is now separate from the earlier start of the hold reset.
+- **Slow hold reset.** A NAND driving 2 x 16 um thick-oxide gates left 4 mV of residue; an
+  inverter chain fixed it. The larger switch then kicked the hold nodes up 0.17 V on release,
+  which 18 fF caps from the inverted reset drive cancel. That raised the input to 31 fF a side.
+- **Stacked nodes past the rails.** The NOR latch's inner nodes reached 1.41 V and NAND inner
+  nodes -0.19 V. A latch without stacks, and the later-falling input at the top of each NAND,
+  fixed it.
+- **Mirror ratio off by five.** A single 30 um finger against a 4 um diode had a different
+  threshold. Mirror fingers now match the diode's width.
+- **Latch loading gave memory.** Driving the latch's pull-ups straight from the comparator outputs
+  loaded them by the held state (1.5 mV of memory). Inverters now sit between.
+- **Not fixed.** Over 30 mismatch samples at typical the detector's own bench gives a 3 sigma
+  offset of 10.0 mV against 3 mV planned; it draws 0.26 mW against 0.1 mW; at slow the decision
+  takes 724 ps and the reset leaves 2.25 mV; at fast ordinary logic nodes overshoot vdd by about
+  0.1 V (1.365 V across a thin-oxide device). The hold gain was raised to carry the offset
+  instead (below).
+- **Hold gain too low.** With 4 um window switches and 32 fF of hold capacitance plus the
+  detector's 31 fF, R_s C_h was about ten pulse widths, and the hold nodes moved only about
+  4 mV/ps. The switches went to 10 um and the core's hold capacitors to 10 fF, which gives about
+  11 mV/ps, so 10 mV of detector offset is about 0.9 ps.
+
+## Detector bench
+- **Single trials from the operating point.** A binary search of the tank's phase with one
+  reference edge a trial found the null 15 ps early. The centre detector stores its offset only
+  during the hold reset after a decision, so a first decision from the operating point has no
+  stored offset. The bench now runs successive-approximation trackers over eleven cycles in one
+  transient.
+- **Conduction current rang.** Ideal sources straight on the tank nodes made trap ring in their
+  currents, and the centroid came out 7 ps late. The tank is now driven through 5 ohm, and the
+  current is taken above its level in a quiet window before the pulse.
+- **Phase steps while the hold nodes float.** A tracker step jumps the stiff tank's phase. Made
+  while the hold nodes idled, the jump disturbed them before the next window. Steps are now made
+  while the detector holds them in reset.
+- **Memory after a large input.** After a first step of 8 ps (about 90 mV on the hold nodes) the
+  next decision came out the wrong way, and every corner converged on the first step's point. The
+  tracker now starts near the stiff tank's null with a first step of 3 ps.
 
 ## Oscillator core
 - **Pair of 60 and 80 um died under the amplitude loop.** Once the loop pulled vgb toward 1.0 V
