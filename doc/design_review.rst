@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was read before design work by reviewers who had only the requirements and the plan.
-Each finding below was shown with a failing case, recomputed, and fixed in the plan before any
-circuit was drawn. The last column names the test or run that covers it now, or says plainly
-that it is still open.
+Each finding R1 to R9 was shown with a failing case, recomputed, and fixed in the plan before any
+circuit was drawn. R10 to R24 came after the first loop ran on transistors, from a second reading
+of the plan with the measured figures and from the review of the proposed injection pair below.
+The last column names the test or run that covers each now, or says plainly that it is still
+open.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +24,8 @@ that it is still open.
      - blocks lock and the jitter-transfer bandwidth
      - Two thick-oxide NMOS from ``tp`` and ``tn`` to ``vss``, gates together on ``injp``, so Vgs
        is the full supply at the crossing (about 100 ohm on, beta near 0.25 with a 35 ps pulse).
-     - ``benches/injection.py`` (``make injection``) prints beta from a 5 ps offset and the
-       correction against pulse phase. It measured 0.031 at typical, so this fix does not hold
-       (R10). Other corners: not run.
+     - Superseded by R10: the first injection bench measured beta = 0.031 with this pair, and the
+       pair now sits across the tank with its gates lifted above vdd.
    * - R2
      - A differential short makes both zero crossings stable. At the falling crossing a single
        sampler reads an early tank as late and pumps the wrong way in about half of all lock-ins.
@@ -45,10 +46,11 @@ that it is still open.
      - A bare StrongARM samples about half its integration time after its clock, and that delay
        moves by 1.7 times at slow, giving 6.6 ps of phase error against 3 ps.
      - blocks the phase error row
-     - A track-and-hold ahead of the StrongARM, its switch and driver replicating the injection
-       pair's, timed at the pulse centre.
-     - ``benches/detector.py`` (signoff bench ``detector``) prints the aperture to pulse-centre
-       skew. Every corner: open until the detector bench runs there in CI.
+     - First a track-and-hold ahead of the StrongARM with a replica clock; under mismatch that
+       replica moved 3.1 ps sigma (R13), so the centre decision now integrates the tank through
+       window switches on the pair's own gate node, and the comparator's timing no longer matters.
+     - Covered by R13: the detector bench measures the centre detector's null against the pair's
+       conduction centroid, with mismatch.
    * - R5
      - A 150-cycle loop run ended before the tracking loop settled, so phase error and spur
        reported the preset, not the loop.
@@ -56,9 +58,11 @@ that it is still open.
      - Run until a settling test passes, or use the two-run form where a corner would take over
        30 minutes. Each figure names its run.
      - Loop bench: the settling run has a settling test (``measure/lock.py``, with tests) and
-       reports the cycle at which it passed. ``make loop-agreement`` adds a start with a preset
-       0.02 % away from the first and prints ``start_agreement_ps`` against 0.2 ps. It is not run
-       in CI, and it has not been run yet, because the loop does not lock (R10).
+       reports the cycle at which it passed. The bang-bang loop settles into a slow limit cycle
+       (about 40 reference cycles, vt sweeping about 1.5 mV), so the test compares the means of
+       consecutive 32-cycle windows rather than the span inside one. ``make loop-agreement``
+       adds a start with a preset 0.02 % away from the first and prints ``start_agreement_ps``
+       against 0.2 ps. It is not run in CI and has not been run yet.
    * - R6
      - With the reference stopped the logic freezes with ``locked`` high, and with the
        oscillator stopped every count reads exact.
@@ -80,9 +84,9 @@ that it is still open.
      - breaks the CI time
      - Bands from the tank's capacitance per code at both tuning ends, scaled by transients at
        four codes. The two-run loop form.
-     - The osc and loop benches print ``cpu_s``, and the detector bench does not yet. The loop
-       bench uses the two-run form (settling with the fitted oscillator model, ten judged cycles
-       on transistors alone). The full transient band sweep is not a make target yet.
+     - The osc, detector, injection and loop benches print ``cpu_s``. The loop bench uses the
+       two-run form (settling with the fitted oscillator model, ten judged cycles on transistors
+       alone). The full transient band sweep is not a make target yet.
    * - R9
      - AC coupling alone did not keep thin oxide under 1.32 V: a varactor gate near 1.0 V on a
        tank node reaches about 1.6 V to bulk.
@@ -94,23 +98,119 @@ that it is still open.
    * - R10
      - Found in simulation after R1 was built. At the zero crossing both tank nodes sit near vdd,
        so the R1 pair has Vds of about 1.2 V against an overdrive of about 0.5 V. Both devices
-       saturate, draw equal currents and only dip the common mode by about 50 mV. The injection
-       bench measured beta = 0.031 at typical. In the loop's settling run only the bang-bang pump
-       pulls the tank, and after 75 reference cycles its phase error is still drifting.
+       saturate, draw equal currents and only dip the common mode by about 50 mV (beta = 0.031 at
+       typical), and the loop did not lock.
      - blocks lock at every corner, jitter-transfer bandwidth, phase error
-     - Proposed, not adopted: a pair across the tank (``tp`` to ``tn`` and ``tn`` to ``tp``)
-       whose gates are AC-coupled from the pulse and biased at vdd, so the gates swing toward
-       twice vdd and the pair is a true differential short at the crossing. It changes the
-       architecture, so it is being reviewed before it is built.
-     - Open. The loop bench prints ``locked = 0``, and ``lock_typ`` is on the pending list.
+     - The pair sits across the tank (``tp`` to ``tn`` and ``tn`` to ``tp``), its gates on
+       ``injg``, coupled from the injector through 1.7 pF and resting at vdd through rppd, so the
+       pulse lifts them by about vdd and the pair is a differential short in deep triode at the
+       crossing.
+     - ``make injection`` (periodic lock at four detunings) and the loop bench, which locks at
+       typical (``lock_typ``). Figures by corner in the README.
+   * - R11
+     - At power-up the amplitude detector's hold capacitor starts at 0 V and the detector pair
+       charges it only to vdd less a threshold, so ``vgb`` starts low with the pair off; a bench
+       started from the operating point hides it.
+     - blocks start-up at slow
+     - A weak pull-up lifts the hold node to vdd (167 kohm through the detector's divider, in the
+       first cut already). The osc bench is to start from a 20 ns supply ramp with every
+       capacitor discharged and time the settling from the supply's 95 % point.
+     - Pending: the osc bench still starts from the operating point with 1 mV of imbalance.
+   * - R12
+     - A short across the tank leaves a kick that does not depend on the phase error. In lock the
+       tank drifts by it every cycle, a sawtooth whose sideband is 20 log10(f_out dt).
+     - blocks spur
+     - A pulse of 30 to 40 ps at half height at typical, and the sawtooth k - beta e_null at most
+       1.0 ps at every corner with the null inside the phase-error budget.
+     - ``make injection`` measures beta, the kick and the null in periodic lock; the loop's
+       transistor run reads the spur. At typical the sawtooth is 1.57 ps (about -40 dBc), most of
+       it amplitude turned into phase in the core; three attempts are recorded in the failure
+       notes. Pending.
+   * - R13
+     - The replica clock of the first cut's centre sampler moved its aperture by 3.1 ps sigma
+       under mismatch, and the detector row counted only the comparator's offset.
+     - blocks phase error
+     - Window switches on ``injg`` pass ``tp`` and ``tn`` onto hold nodes, so the centre decision
+       integrates the tank over the pair's own conduction window; no replica driver.
+     - Detector bench (``detector_offset``): mismatch on the injector, the window switches, the
+       pair and both comparators together over 30 samples; the null against the pair's
+       conduction centroid.
+   * - R14
+     - At fast the amplitude loop settles the tank 21 % above typical, and at slow the tank does
+       not start; the core and its loop draw 9.8 mW against 5.4 mW planned.
+     - blocks osc_amplitude, osc_settle, thin_oxide_stress, power
+     - Redesign of the pair, its coupling and the loop's reference and gain.
+     - Pending: the osc bench at every corner.
+   * - R15
+     - The first cut's early edge spread from 0.15 to 0.41 of a tank period over corners.
+     - blocks lock at every corner
+     - The early edge falls 0.12 to 0.43 of a tank period before the conduction centroid at every
+       corner, and acquisition hands over close to the null.
+     - Detector bench prints ``early_periods`` (0.233, 0.262 and 0.194 at typical, slow and fast).
+   * - R16
+     - The varactor covers the search residual with little to spare, and a lock at -40 C warmed to
+       100 C runs the tuning voltage to the pump's limit.
+     - breaks tracking in use
+     - The osc bench prints the drift of a fixed code over temperature and supply, and the
+       varactor covers the residual plus that drift in both directions, within 5 %.
+     - Pending: the drift figure is not built.
+   * - R17
+     - A window of 160 reference/4 cycles makes one count coarser than half the smallest band step.
+     - breaks a requirement of the logic
+     - Both edges of ``clk_d16`` counted over 512 reference cycles, one count 0.098 %.
+     - Pending: the logic is not built.
+   * - R18
+     - Lock needed four exact counts, which a locked loop whose counter gate sits on a ``clk_d16``
+       edge does not give.
+     - blocks coldstart
+     - Lock windows accept a count error of one, with no quadrant wrap across the four.
+     - Pending: the logic is not built.
+   * - R19
+     - The loop bench ran at typical only, so lock and the rows read in lock had no slow or fast
+       figure.
+     - blocks lock_corners
+     - The loop bench at every corner within its CPU budget.
+     - Pending: the loop bench fails at slow and fast with a plain message.
+   * - R20
+     - A small window switch on a large hold capacitance moves the hold nodes a few mV/ps, so a
+       comparator with 30 mV of offset spreads the null by 6 to 9 ps.
+     - blocks detector_offset, phase_error
+     - R_s C_h near three pulse widths and a preamplifier with its offset stored.
+     - The injection bench reads 13.2 mV/ps at the hold nodes at typical (10 um switches, about
+       50 fF). The detector's own bench gives 10 mV 3 sigma; the detector bench carries both.
+   * - R21
+     - The window detector nulls the pair's net charge, which need not fall on the tank's crossing.
+     - blocks phase error
+     - The null's place is budgeted with the spur.
+     - ``make injection`` prints ``null_ps`` (0.98 ps at typical); the loop bench reads the phase
+       error.
+   * - R22
+     - No delay of gates holds the early edge between 0.15 and 0.35 of a period, and acquisition
+       stops with the tank about 20 ps from the null, where the early sign can be misread.
+     - blocks lock_corners, coldstart
+     - The early edge within 0.12 to 0.43 of a period; the logic steps on by about half the hold
+       range after the last wrap.
+     - The detector bench prints the early edge; the logic part is pending (not built).
+   * - R23
+     - The measured blocks add up to 16.8 mW at typical with the new injector and the logic.
+     - blocks power, power_total_mw
+     - A budget from measured blocks, the core with its loop at 8.5 mW.
+     - The loop's transistor run draws 15.38 mW at typical in lock, without the logic, and the
+       core with its loop 9.69 mW in the osc bench at typical. Pending for ``power_total_mw``.
+   * - R24
+     - The loop bench took about an hour of CPU at typical, so three corners exceed the CI budget.
+     - breaks the CI time
+     - The loop bench within 20 CPU minutes a corner.
+     - Pending: the loop bench now takes about 2.3 CPU hours at typical.
 
 Review of the proposed injection pair
 -------------------------------------
 
 The pair across the tank proposed under R10 was reviewed in the same way, by a reviewer who had
 only the requirements, the plan and the finding. The numbers are hand calculations and two short
-schematic runs of the pair alone at typical, slow and fast, not loop results. Each fault below
-must be closed before the change goes into ``vco_core``.
+schematic runs of the pair alone at typical, slow and fast, not loop results. The plan took the
+pair in with the changes under R12, R13 and R20, and the last column now says where each fault
+stands.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +229,9 @@ must be closed before the change goes into ``vco_core``.
      - blocks spur, or phase error
      - Report the kick at every corner with the real injector, keep it within 0.7 ps, and
        explain the part beyond the finite short.
-     - open
+     - Measured (R12): 1.73 ps at typical with the real injector. The same network on a linear
+       tank with an ideal pulse kicked about 0.4 ps; the rest is amplitude turned into phase in
+       the core. Open.
    * - J2
      - With its source near vdd the pair's threshold is near 0.85 V, so its on resistance is steep
        in the gate lift (71, 168, 431 ohm and 31.7 kohm at 1.2, 1.0, 0.9 and 0.72 V). A fixed
@@ -138,7 +240,8 @@ must be closed before the change goes into ``vco_core``.
      - blocks jtf_bandwidth and lock
      - An injector that reaches full swing at every corner with a width that tracks process, and
        beta measured at every corner and crossing.
-     - open
+     - The new injector swings rail to rail at every corner with a 1.7 pF coupling; beta by corner
+       is in the README. The crossings are not run. Open while beta misses 0.18 to 0.40.
    * - J3
      - The sampler no longer replicates the injection switch (R4). The pair conducts only above
        67 to 83 % of the pulse height, and the sampler's thin-oxide switch and quarter-size clock
@@ -146,7 +249,7 @@ must be closed before the change goes into ``vco_core``.
      - blocks phase error
      - Replicate the coupling capacitor, the biased thick-oxide gate and the new driver in the
        sampler clock path, and print the skew against the pair's conduction centroid.
-     - open
+     - Closed by R13: the centre decision takes its window from ``injg`` itself.
    * - J4
      - The short takes about 11 % of the tank's energy a pulse, 5.5 % of amplitude, with about
        0.5 ns of recovery. Each AM sideband is then about -43 dBc at the tank against -48 dBc
@@ -154,7 +257,8 @@ must be closed before the change goes into ``vco_core``.
      - breaks the spur budget
      - Read the spur at the output with AM counted in the loop run, and the settled amplitude with
        injection on.
-     - open
+     - The loop's transistor run reads the spur at the output; the injection bench prints the dip
+       (1.9 % at typical) and the locked amplitude. Open with the spur.
 
 Stress (gate at most 2.40 V at fast), idle leakage at the troughs (about 0.14 mW at fast, minor),
 start-up with injection off and the gate-bias recovery were checked and found sound. Peaking,

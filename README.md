@@ -3,23 +3,27 @@
 altinject is a 6.4 GHz injection-locked clock multiplier for the transmit clock of a 12.8 Gb/s
 half-rate serial link, on IHP SG13G2 at 1.2 V. It multiplies a 392 to 408 MHz reference by 16
 into a differential clock of 6.272 to 6.528 GHz. A Class-C LC oscillator with no tail device is
-realigned at every rising reference edge by a short pulse on an NMOS pair that pulls both tank
-nodes toward ground, and an amplitude feedback loop sets the pair's gate bias, which forces
-start-up at every corner and holds the pair at the edge of triode. A slow tracking loop, driven
-by two samplers and a bang-bang charge pump, keeps the free-running frequency on 16 times the
-reference so that each realignment stays small.
+realigned at every rising reference edge by a short pulse on a thick-oxide NMOS pair across the
+tank. The pair's gates rest at vdd and are lifted by about vdd through a coupling capacitor, so
+at the zero crossing, where both tank nodes sit near vdd, the pair is a differential short. An
+amplitude feedback loop sets the cross-coupled pair's gate bias, which forces start-up and holds
+the pair at the edge of triode. A slow tracking loop keeps the free-running frequency on 16 times
+the reference so that each realignment stays small. Its centre detector integrates the tank
+through two window switches on the pair's own lifted gate node, so it judges the phase over the
+injection's conduction window, and an early sampler tells the two crossings apart.
 
 ```
-                      +---------------------------- vco ----------------------------+
- ref --50R--> inj --injp------> injection pair   Class-C pair   bank b[5:0]         |
-               |  \            varactor (vt)     coil_pi        amplitude detector  |
-               |   sck_c, sck_e                      |  va              ^ vgb       |
-               |      |                              |  +---> afl ------+           |
-               |      v                              +------------------------------+
-               |   sampler x2 (tp, tn) --sign_c, sign_e--> cp_lpf --vt--^     |  tp, tn
-               |                                                              |
-             refo --> tspc_div4 --> d4 (logic clock)      div2_cml --> tspc_div8 --> d16
-                                                           outbuf --> op, on (60 fF each)
+                      +----------------------------- vco -----------------------------+
+ ref --50R--> inj --injp--> 1.7 pF --injg--> pair across the tank, window switches     |
+               |  \                           Class-C pair, bank b[5:0], varactor (vt)  |
+               |   sck_c, sck_e               coil_pi, amplitude detector --va--> afl   |
+               |      |                                  ^ vgb <----------------+       |
+               |      |                       hp, hn     +-----------------------------+
+               |      +--> detector (hp, hn) --sign_c--+         |  tp, tn
+               |      +--> sampler (tp, tn)  --sign_e--+-> cp_lpf --vt--^
+               |                                                 |
+             refo --> tspc_div4 --> d4 (logic clock)   div2_cml --> tspc_div8 --> d16
+                                                       outbuf --> op, on (60 fF each)
    vbias: bias currents, vb (vdd less one threshold), vmid (tuning preset)
 ```
 
@@ -31,71 +35,74 @@ real-number model and the drawn oscillator core are not built yet (see below).
 ## Results
 
 Figures are from the schematic with estimated wire loads, at the typical corner (tt, 1.2 V,
-27 C), unless the table says otherwise. Each names the run that made it.
+27 C), unless the table says otherwise. Each names the run that made it. Runs named `make X` were
+run once outside CI on this revision; `signoff run` figures come from CI.
 
-The loop does not lock yet. The injection pair that the plan sized for a beta of 0.25 saturates
-at the tank's zero crossing and only dips the common mode, so beta is about 0.03 (design review
-R10). A pair across the tank with boosted gates is proposed and has been reviewed, and its open
-faults are listed in the design review. Until it is built, every figure defined in lock stays open.
+The loop locks at typical. In the loop bench's settling runs (fitted oscillator model,
+transistor injector, detectors and pump) both phase starts settle with `vt` moving the same way,
+and in its transistor run the divided output counts exactly 16 tank cycles a reference cycle and
+every early/late decision has the sign of the measured phase.
 
-| figure | value | limit | run, source |
+| figure | value | limit or target | run, source |
 |---|---|---|---|
-| output range reached by the bands | 5.809 to 7.052 GHz | 6.272 to 6.528 GHz | `signoff run`, bench `osc` at typ, schematic |
-| smallest band overlap | 3.69 band steps | at least 0.25 | same |
-| oscillator gain at code 32 | -123.8 MHz/V | | same |
-| settled tank amplitude | 1.227 V differential peak | | same |
-| settling from zero swing | 108 ns | at most 300 ns | same |
-| thin-oxide stress, largest pair of terminals | 1.259 V | at most 1.32 V | same |
-| core and amplitude loop power | 9.76 mW | | same |
-| oscillator at slow | no start-up | starts at every corner | bench `osc` at slow, schematic |
-| oscillator at fast | 1.49 V, 21 % above typical, 1.43 V stress | within 15 %, 1.32 V | bench `osc` at fast, schematic |
-| sampler offset, 3 sigma over 30 mismatch samples | 2.08 ps (mean 0.08 ps) | at most 3 ps | bench `detector` at typ, schematic |
-| aperture to pulse-centre skew | -0.45, +0.41, +0.33 ps at typ, slow, fast | 1.5 ps budget | `benches/detector.py`, schematic, no mismatch |
-| aperture skew under mismatch | sigma 3.1 ps over 30 samples | 1.5 ps budget | bench `detector` at typ, schematic |
-| injection strength beta | 0.031 | about 0.25 | `benches/injection.py` at typ, schematic |
-| closed loop | not locked (`locked = 0`); after 75 reference cycles both settling starts are still moving, at 3.9 and 2.9 ps of phase error | locked | bench `loop` at typ, settling run (fitted oscillator model, transistor injector, samplers and pump) |
-| early/late decisions against the tank's phase | 9 of 10 match, the other at the slip | | bench `loop` at typ, transistor run |
-| tank cycles a reference cycle, d16 edges | 16 in each of the last 10 cycles, 10 edges | 16 | bench `loop` at typ, transistor run |
-| output swing and duty cycle | 563 mVpp, 50.03 % | at least 400 mV, 48 to 52 % | bench `loop` at typ, transistor run, out of lock |
-| supply power, every analog block | 15.15 mW | at most 16 mW in lock | bench `loop` at typ, transistor run, out of lock (printed as `unlocked_power_mw`) |
-| CPU time of the loop bench at typ | 3660 s (1571 s of wall time on 8 cores) | | bench `loop` at typ |
+| closed loop | `locked = 1`: settled at cycles 92 and 90 of 130 from 0.12 and 0.04 of a period | locked | `make loop`, settling runs (fitted oscillator) and transistor run |
+| static phase error | 0.037 ps | at most 3 ps | `make loop`, settling run (fitted oscillator model) |
+| tank phase in the transistor run | 3.8 ps early of the pulses after 60 cycles, still pulled toward the null | | `make loop`, transistor run |
+| reference spur | -36.6 dBc with the tank 3.9 ps off the null | at most -40 dBc | `make loop`, transistor run |
+| supply power, every analog block, in lock | 15.38 mW | at most 16 mW | `make loop`, transistor run |
+| output swing and duty cycle | 570 mVpp, 49.99 % | at least 400 mV, 48 to 52 % | `make loop`, transistor run |
+| oscillator gain at the locked code (27) | -145.8 MHz/V | | `make loop`, fit |
+| CPU time of the loop bench | 8170 s (3227 s of wall time, shared with other runs) | | `make loop` |
+| injection strength beta | 0.173 | 0.18 to 0.40 | `make injection`, periodic lock at three detunings, transistors |
+| constant kick k | 1.73 ps | | same |
+| window detector's null against the tank's crossing | 0.98 ps (tank late) | within 1.9 ps | same |
+| sawtooth k - beta e_null and its sideband | 1.57 ps, about -40.0 dBc | at most 1.0 ps | same |
+| hold-node gain, gate lift, pulse width, amplitude dip | 13.2 mV/ps, 1.074 V (0.895 vdd), 32.2 ps, 1.9 % | lift at least 0.9 vdd, pulse 30 to 40 ps | same |
+| output range reached by the bands | 5.783 to 7.002 GHz | 6.272 to 6.528 GHz | `make osc`, schematic |
+| smallest band overlap | 3.67 band steps | at least 0.25 | same |
+| settled tank amplitude, settling from zero swing | 1.231 V differential peak, 110 ns | at most 300 ns | same |
+| thin-oxide stress, largest pair of terminals | 1.255 V | at most 1.32 V | same |
+| core and amplitude loop power | 9.69 mW | 8.5 mW planned | same |
 
-The power of every analog block at typical, from each block's own bench (schematic), adds up to
-about 15.4 mW against the 16 mW limit, and the loop's transistor run draws 15.15 mW out of lock.
-The core and its amplitude loop take 9.8 mW of it, against 5.4 mW planned. Power in lock is not
-measured because the loop does not lock.
+The spur is read in the transistor run, whose tank after 60 cycles still sits 3.9 ps early of
+the pulses, because the bang-bang tracking loop moves `vt` by about 0.08 mV a cycle. There the
+sawtooth is about k + 0.173 x 3.9 = 2.4 ps. At the detector's null the injection bench predicts
+1.57 ps, about -40 dBc, still short of the 1.0 ps that the budget allows for -44 dBc. Most of the
+kick is the core turning the pulse's amplitude dip into phase (see the failure notes); it stays
+open with the core's redesign.
+
+The power of every analog block at typical, from each block's own bench (schematic):
 
 | block | power at typ | bench |
 |---|---|---|
-| vco_core, coil, amplitude loop | 9.76 mW | `osc` |
-| vbias with its five outputs | 0.24 mW | `benches/blocks/vbias.py` |
-| inj | 0.78 mW | `benches/detector.py` |
-| sampler, each of two | 0.04 mW | `benches/detector.py` |
-| cp_lpf | 0.09 mW | `benches/blocks/cp_lpf.py` |
-| div2_cml | 1.51 mW | `benches/blocks/dividers.py` |
-| tspc_div8 | 0.15 mW | `benches/blocks/dividers.py` |
-| tspc_div4 | 0.02 mW | `benches/blocks/dividers.py` |
-| outbuf | 2.82 mW | `benches/blocks/outbuf.py` |
-
-The block benches also give the output buffer's swing (634 mVpp at typ, 456 mVpp at its worst
-corner, duty cycle 49.97 to 49.99 %), the pump's currents (0.47 to 0.49 uA, 4 % up/down
-mismatch at typ, 32 mV/us and 0.6 mV steps) and the dividers' ranges (div2_cml divides up to
-7.8 GHz at slow and 11 GHz at typ). The datasheet (`doc/datasheet.md`) has the ports and the
-block figures.
+| vco_core, coil, amplitude loop | 9.69 mW | `make osc` |
+| vbias with its five outputs | 0.24 mW | `benches/blocks/vbias.py` (first cut) |
+| inj | 1.07 mW | `benches/blocks/inj.py` |
+| detector | 0.26 mW | `benches/blocks/detector_cell.py` |
+| sampler (early) | 0.04 mW | first-cut detector bench |
+| cp_lpf | 0.09 mW | `benches/blocks/cp_lpf.py` (first cut) |
+| div2_cml | 1.51 mW | `benches/blocks/dividers.py` (first cut) |
+| tspc_div8 | 0.15 mW | same |
+| tspc_div4 | 0.02 mW | same |
+| outbuf | 2.82 mW | `benches/blocks/outbuf.py` (first cut) |
 
 ## Plots
 
-`doc/plots/tuning_typ.png` shows the tank frequency of every band at both ends of the tuning
-range, at typical, from the osc bench's band table (schematic). `doc/plots/settling_typ.png`
-shows the loop's settling run at typical. Both are generated by the scripts beside them
-(`tuning.py` and `settling.py`) from the benches' logs of the `signoff run` that the table above
-names.
+`doc/plots/settling_typ.png` shows the loop's two settling runs at typical: the phase error
+falls to the detector's null within about 40 cycles, and `vt` then sweeps about 1.5 mV in the
+bang-bang loop's limit cycle. `doc/plots/tuning_typ.png` shows the tank frequency of every band
+at both ends of the tuning range at typical. Both are generated by the scripts beside them
+(`settling.py` and `tuning.py`) from the logs of the `make loop` and `make osc` runs that the
+table names.
 
 ## Open items
 
 Everything the specification asks for that is not met or not built yet is listed, with its
 reason, in `signoff/pending`, which CI prints. That includes the logic, the model, the drawn
-`vco_core`, the four planted faults and every row not yet met at every corner.
+`vco_core`, the four planted faults and every row not yet met at every corner. Of the plan's
+injection targets, beta (0.173 at typical against 0.18), the sawtooth (1.57 ps against 1.0 ps),
+the gate lift (0.895 vdd against 0.9) and the centre detector's own offset and power (10 mV
+3 sigma and 0.26 mW against 3 mV and 0.1 mW) are missed, each recorded in `doc/failures.md`.
 
 ## Use
 
@@ -107,7 +114,8 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make test` | the project's own unit tests, then the whole `signoff run signoff/altinject.toml` |
 
 Other targets run one bench at one corner while designing: `make osc`, `make detector`,
-`make injection`, each with `CORNER=typ|slow|fast`.
+`make injection` (about 1.8 CPU hours a corner) and `make blocks`, each with
+`CORNER=typ|slow|fast`.
 
 The project needs these tools, which the `chip` machine carries: ngspice 45 with the PDK's
 OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
@@ -122,7 +130,7 @@ everything that failed is on the pending list.
 |---|---|
 | `cells/` | leaf cells, one SPICE subcircuit a file |
 | `levels/` | `vco`, `afl` and `altinject` levels with wire loads |
-| `benches/` | signoff benches (`osc.py`, `detector.py`, `loop.py`) and own benches (`injection.py`) |
+| `benches/` | signoff benches (`osc.py`, `detector.py`, `loop.py`), the injection bench (`injection.py`) and the decks around the top level that they share (`toplevel.py`) |
 | `benches/blocks/` | block testbenches used while designing |
 | `benches/behavioural/` | models used only by benches (the loop's fitted oscillator and dividers) |
 | `measure/` | waveform and lock measurements shared by the benches |
