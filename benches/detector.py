@@ -3,7 +3,9 @@
 injection pair's conduction centroid."""
 
 import argparse
+import copy
 import math
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -22,7 +24,7 @@ TANK_PERIOD = 1 / TANK_HZ
 TANK_PEAK = 0.6                # per node, 1.2 V differential peak
 TANK_PROBE = 10e-3             # per node, for the conduction run
 SOURCE_OHMS = 5.0
-STEP = 0.78e-12
+STEP = 1.56e-12               # 100 points a tank cycle; the tank is a source, so trap adds no phase error
 FIRST_EDGE = 0.5e-9
 
 # CONDUCTION CENTROID
@@ -40,21 +42,26 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # NULL TRACKERS
 # Two stiff tanks at exactly 16 times the reference: tank A feeds the core's injection pair and
 # window switches, tank B the early sampler. Each tank's phase is the voltage on a bench node
-# (1 V for OFFSET_SCALE), moved once a reference cycle by a successive approximation on its
-# decision: a step of half the previous one, up when the decision is high. The first WARM_UP
-# cycles only bring the detector's offset storage into its periodic state (at slow one cycle was
-# not enough), so the steps start after the decision that follows them. A step jumps the tank's phase, so it is made while the hold nodes are held in
-# reset and the early sampler is holding: a jump while they float disturbed the next decision.
+# (1 V for OFFSET_SCALE), moved once a reference cycle on its decision, up when the decision is
+# high: first a successive approximation, each step half the one before, then a dither of
+# DITHER steps, whose mean position over the last AVERAGED cycles is the null. A detector that
+# has just seen a large input decides the next small one with some memory, so the fine part is
+# left to the dither, whose inputs stay small. The first WARM_UP cycles only bring the detector's
+# offset storage into its periodic state (at slow one cycle was not enough). A step jumps the
+# tank's phase, so it is made while the hold nodes are held in reset and the early sampler is
+# holding: a jump while they float disturbed the next decision.
 OFFSET_SCALE = 100e-12
-SEARCH_STEPS = 10
+SEARCH_STEPS = 5
+DITHER_STEPS = 12
+AVERAGED = 8
 WARM_UP = 2
 UPDATE_AT = 1.05e-9            # after each reference edge, once both decisions have settled
 UPDATE_WIDTH = 80e-12
 TRACKER_FARADS = 1e-12
 TRACKERS = {
-    # decision: (tank, start offset from the centroid, first step)
-    "sign_c": ("a", -8e-12, 3e-12),
-    "sign_e": ("b", -0.25 * TANK_PERIOD, 0.1 * TANK_PERIOD),
+    # decision: (tank, start offset from the centroid, first step, dither step)
+    "sign_c": ("a", -8e-12, 3e-12, 0.1e-12),
+    "sign_e": ("b", -0.25 * TANK_PERIOD, 0.1 * TANK_PERIOD, 0.2e-12),
 }
 
 
@@ -127,17 +134,17 @@ def conduction_deck(setup):
 
 def tracker_deck(setup, centroid):
     """Both trackers in one run; their offsets are read at the end."""
-    cycles = SEARCH_STEPS + WARM_UP
+    cycles = WARM_UP + SEARCH_STEPS + DITHER_STEPS
     stop = FIRST_EDGE + cycles * REFERENCE + 0.1e-9
     first_update = FIRST_EDGE + WARM_UP * REFERENCE + UPDATE_AT
     lines = ["detector null trackers"] + common(setup)
     initial = []
-    for decision, (tank, start, first_step) in TRACKERS.items():
+    for decision, (tank, start, first_step, dither) in TRACKERS.items():
         node = f"off{tank}"
         phase = f"2*pi*{TANK_HZ:.8g}*(time - {centroid:.6e} - v({node})*{OFFSET_SCALE:.3g})"
         positive, negative = ("tp", "tn") if tank == "a" else ("tpb", "tnb")
-        # current that moves the offset by the step in UPDATE_WIDTH
-        amps = first_step / OFFSET_SCALE * TRACKER_FARADS / UPDATE_WIDTH
+        # current that moves the offset by a step in UPDATE_WIDTH
+        amps = TRACKER_FARADS / (OFFSET_SCALE * UPDATE_WIDTH)
         lines += [
             f"* TANK {tank.upper()} AND ITS TRACKER ({decision})",
             f"b{positive} {positive}s 0 v = v(vdd) + {TANK_PEAK} * sin({phase})",
@@ -146,7 +153,8 @@ def tracker_deck(setup, centroid):
             f"r{negative} {negative}s {negative} {SOURCE_OHMS}",
             f"c{node} {node} 0 {TRACKER_FARADS:.3g}",
             f"b{node} 0 {node} i = v(gate) * {amps:.6g} * tanh(40 * (v({decision}) - v(vdd) / 2))"
-            f" * exp(-(time - {first_update:.6e}) * {math.log(2) / REFERENCE:.6g})",
+            f" * max({first_step:.4e} * exp(-(time - {first_update:.6e}) * {math.log(2) / REFERENCE:.6g}),"
+            f" {dither:.4e})",
             "",
         ]
         initial.append(f"v({node})={start / OFFSET_SCALE:.6g}")
@@ -191,23 +199,24 @@ def pair_current(data):
     return 0.5 * (data["i(vtn)"] - data["i(vtp)"])
 
 
-def tracker_result(time, offset, decision, gate, vdd, first_step):
-    """Final offset of a successive-approximation tracker, in seconds, and the decisions it took.
+def tracker_result(time, offset, decision, gate, vdd, averaged=AVERAGED):
+    """Null of a tracker that ends in a dither, in seconds, and the decisions it took.
 
-    The decision is read at the middle of each update; the tracker must have taken both decisions,
-    or the null lies outside its reach, and its final step must be below a hundredth of the first."""
+    Decisions and positions are read at the middle of each update. The null is the mean position
+    over the last `averaged` updates, which must have taken both decisions, or the tracker is still
+    sliding toward a null outside its reach."""
     time = np.asarray(time, dtype=float)
     rises = wave.crossings(time, gate, 0.5, "rise")
     falls = wave.crossings(time, gate, 0.5, "fall")
-    if len(rises) < 2 or len(falls) < len(rises):
-        raise wave.MeasureError("the tracker's update gate did not run")
+    if len(rises) < averaged + 1 or len(falls) < len(rises):
+        raise wave.MeasureError("the tracker's update gate did not run through the dither")
     middles = 0.5 * (rises + falls[:len(rises)])
     decisions = np.interp(middles, time, decision) > vdd / 2
-    if decisions.all() or not decisions.any():
-        raise wave.MeasureError("the tracker took one decision only: the null lies outside its reach")
-    if first_step / 2 ** (len(rises) - 1) > first_step / 100:
-        raise wave.MeasureError("too few tracker steps for the resolution")
-    return float(np.asarray(offset, dtype=float)[-1] * OFFSET_SCALE), decisions
+    positions = np.interp(rises, time, np.asarray(offset, dtype=float)) * OFFSET_SCALE
+    last = decisions[-averaged:]
+    if last.all() or not last.any():
+        raise wave.MeasureError("the tracker took one decision only in its dither: the null lies outside its reach")
+    return float(np.mean(positions[-averaged:])), decisions
 
 
 # RUNS
@@ -231,10 +240,38 @@ def nulls(setup, centroid):
     kit.run(tracker_deck(setup, centroid), setup.workdir, "trackers")
     data = raw.read(setup.workdir / "trackers.raw")
     found = {}
-    for decision, (tank, _, first_step) in TRACKERS.items():
+    for decision, (tank, *_) in TRACKERS.items():
         found[decision] = tracker_result(data["time"], data[f"v(off{tank})"], data[f"v({decision})"],
-                                         data["v(gate)"], setup.vdd, first_step)
+                                         data["v(gate)"], setup.vdd)
     return found
+
+
+def without_mismatch(header):
+    """The same corner's header with every mismatch library swapped for its nominal one and the
+    seed dropped."""
+    if not re.search(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", header, re.M):
+        raise DetectorError("a mismatch run whose header loads no mismatch library")
+    lines = [re.sub(r"_mismatch(\s*)$", r"\1", line) for line in header.splitlines()
+             if not re.match(r"\s*\.option\s+seed\s*=", line, re.I)]
+    return "\n".join(lines) + "\n"
+
+
+def nominal_setup(setup):
+    """A setup for the same corner without mismatch, in a folder of its own."""
+    nominal = copy.copy(setup)
+    nominal.workdir = setup.workdir / "nominal"
+    nominal.workdir.mkdir(parents=True, exist_ok=True)
+    nominal.header = nominal.workdir / "header.spice"
+    nominal.header.write_text(without_mismatch(setup.header.read_text()))
+    return nominal
+
+
+def null_against_centroid(setup):
+    """Centre null and early aperture against the conduction centroid, with the run's figures."""
+    centroid, width = conduction(setup)
+    found = nulls(setup, centroid)
+    return dict(centroid=centroid, width=width, null=found["sign_c"][0], centre=found["sign_c"][1],
+                early=found["sign_e"][0], early_decisions=found["sign_e"][1])
 
 
 def main():
@@ -244,20 +281,24 @@ def main():
     setup = kit.Setup(BENCH, arguments.corner)
     begun = clock.time()
 
-    centroid, width = conduction(setup)
-    found = nulls(setup, centroid)
-    offset, centre_decisions = found["sign_c"]
-    early, early_decisions = found["sign_e"]
+    # The stiff tank keeps its full slope through the window, so its null sits several ps before
+    # the centroid, where the tank in lock (make injection) puts it about 1 ps after the crossing.
+    # The loop run carries that systematic part; this bench gives what mismatch adds to it, against
+    # the same circuit without mismatch.
+    found = null_against_centroid(setup)
+    reference = null_against_centroid(nominal_setup(setup)) if setup.seed else found
 
     print(f"corner = {setup.corner}")
     print(f"seed = {setup.seed or 'none'}")
     print("source = schematic")
-    print(f"centroid_after_edge_ps = {(centroid - FIRST_EDGE) * 1e12:.2f}")
-    print(f"pulse_width_ps = {width * 1e12:.1f}")
-    print("tracker decisions, centre " + "".join(str(int(value)) for value in centre_decisions)
-          + ", early " + "".join(str(int(value)) for value in early_decisions))
-    print(f"offset_ps = {offset * 1e12:.4f}")
-    print(f"early_periods = {-early * TANK_HZ:.4f}")
+    print(f"centroid_after_edge_ps = {(found['centroid'] - FIRST_EDGE) * 1e12:.2f}")
+    print(f"pulse_width_ps = {found['width'] * 1e12:.1f}")
+    print("tracker decisions, centre " + "".join(str(int(value)) for value in found["centre"])
+          + ", early " + "".join(str(int(value)) for value in found["early_decisions"]))
+    print(f"stiff_null_ps = {found['null'] * 1e12:.4f}")
+    print(f"nominal_null_ps = {reference['null'] * 1e12:.4f}")
+    print(f"offset_ps = {(found['null'] - reference['null']) * 1e12:.4f}")
+    print(f"early_periods = {-found['early'] * TANK_HZ:.4f}")
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
     return 0

@@ -66,37 +66,86 @@ def test_pair_current_runs_from_tp_to_tn():
 
 # TRACKER
 
-def tracker_record(decisions, final_volts, updates=None):
-    """Gate pulses once a cycle, a decision held through each, and the offset node's last value."""
-    updates = len(decisions) if updates is None else updates
+def tracker_record(decisions, positions):
+    """Gate pulses once a cycle, a decision held through each, and the offset node stepping to the
+    next position right after each gate opens."""
+    updates = len(decisions)
     time = np.arange(0.0, (updates + 1) * 2.5e-9, 1e-12)
     gate = np.zeros_like(time)
     decision = np.zeros_like(time)
+    offset = np.full_like(time, positions[0] / detector.OFFSET_SCALE)
     for index in range(updates):
-        start = 1.7e-9 + index * 2.5e-9
-        gate[(time >= start) & (time < start + 0.1e-9)] = 1.0
+        start = 1.05e-9 + index * 2.5e-9
+        gate[(time >= start) & (time < start + 0.08e-9)] = 1.0
         decision[(time >= start - 0.5e-9) & (time < start + 0.3e-9)] = VDD * decisions[index]
-    offset = np.full_like(time, final_volts)
+        offset[time >= start + 0.02e-9] = positions[index + 1] / detector.OFFSET_SCALE
     return time, offset, decision, gate
 
 
-def test_tracker_gives_its_final_offset_and_decisions():
-    time, offset, decision, gate = tracker_record([0, 1, 0, 1, 1, 0, 0, 1, 0, 1], -0.059)
-    found, decisions = detector.tracker_result(time, offset, decision, gate, VDD, 8e-12)
-    assert found == pytest.approx(-5.9e-12, abs=1e-16)
-    assert decisions.astype(int).tolist() == [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+def dithered(null, step=0.1e-12, coarse=(-8e-12, -11e-12, -9.5e-12), cycles=12):
+    positions = list(coarse)
+    decisions = []
+    for _ in range(cycles + 5 - len(coarse) + 1):
+        up = positions[-1] < null
+        decisions.append(up)
+        positions.append(positions[-1] + (step if up else -step))
+    return decisions[:cycles + 5 - len(coarse) + 1], positions
 
 
-def test_tracker_that_never_changes_its_decision_fails():
-    for level in (0, 1):
-        time, offset, decision, gate = tracker_record([level] * 10, 0.16)
-        with pytest.raises(MeasureError):
-            detector.tracker_result(time, offset, decision, gate, VDD, 8e-12)
+def test_dither_mean_finds_the_null_within_a_step():
+    decisions, positions = dithered(-9.23e-12)
+    time, offset, decision, gate = tracker_record(decisions, positions)
+    found, taken = detector.tracker_result(time, offset, decision, gate, VDD)
+    assert found == pytest.approx(-9.23e-12, abs=0.1e-12)
+    assert taken.astype(int).tolist() == [int(value) for value in decisions]
 
 
-def test_tracker_with_too_few_steps_or_no_gate_fails():
-    time, offset, decision, gate = tracker_record([0, 1, 0], 0.01)
+def test_dither_null_keeps_its_sign():
+    decisions, positions = dithered(9.4e-12, coarse=(8e-12, 11e-12, 9.5e-12))
+    time, offset, decision, gate = tracker_record(decisions, positions)
+    found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
+    assert found == pytest.approx(9.4e-12, abs=0.1e-12)
+
+
+def test_tracker_still_sliding_fails():
+    decisions, positions = dithered(-30e-12)
+    time, offset, decision, gate = tracker_record(decisions, positions)
     with pytest.raises(MeasureError):
-        detector.tracker_result(time, offset, decision, gate, VDD, 8e-12)
+        detector.tracker_result(time, offset, decision, gate, VDD)
+
+
+def test_tracker_with_too_few_updates_or_no_gate_fails():
+    decisions, positions = dithered(-9.23e-12)
+    time, offset, decision, gate = tracker_record(decisions[:5], positions[:6])
     with pytest.raises(MeasureError):
-        detector.tracker_result(time, offset, decision, np.zeros_like(gate), VDD, 8e-12)
+        detector.tracker_result(time, offset, decision, gate, VDD)
+    time, offset, decision, gate = tracker_record(decisions, positions)
+    with pytest.raises(MeasureError):
+        detector.tracker_result(time, offset, decision, np.zeros_like(gate), VDD)
+
+
+# NOMINAL HEADER
+
+MISMATCH_HEADER = """* typ sample 8
+.lib /pdk/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /pdk/models/cornerMOShv.lib mos_tt_mismatch
+.lib /pdk/models/cornerRES.lib res_typ_mismatch
+.lib /pdk/models/cornerDIO.lib dio_tt
+.option seed=8
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_nominal_header_drops_mismatch_and_seed_only():
+    nominal = detector.without_mismatch(MISMATCH_HEADER)
+    assert "_mismatch" not in nominal and "seed" not in nominal
+    assert ".lib /pdk/models/cornerMOShv.lib mos_tt\n" in nominal
+    assert ".lib /pdk/models/cornerRES.lib res_typ\n" in nominal
+    assert ".lib /pdk/models/cornerDIO.lib dio_tt\n" in nominal
+    assert ".temp 27" in nominal and ".param vdd=1.2" in nominal
+
+
+def test_header_without_mismatch_libraries_fails():
+    with pytest.raises(detector.DetectorError):
+        detector.without_mismatch(detector.without_mismatch(MISMATCH_HEADER))

@@ -175,8 +175,17 @@ corner named.
   while the hold nodes idled, the jump disturbed them before the next window. Steps are now made
   while the detector holds them in reset.
 - **Memory after a large input.** After a first step of 8 ps (about 90 mV on the hold nodes) the
-  next decision came out the wrong way, and every corner converged on the first step's point. The
-  tracker now starts near the stiff tank's null with a first step of 3 ps.
+  next decision came out the wrong way, and every corner converged on the first step's point.
+  With a first step of 3 ps the 30 mismatch samples still piled up on the search's early points
+  (seven of them on one 0.02 ps interval), a spread of 1.42 ps sigma that was the search's, not
+  the circuit's. The search now stops after five halvings and hands over to a dither of 0.1 ps
+  steps, whose inputs stay near 1 mV, and the null is its mean position over eight cycles.
+- **Systematic null counted as offset.** The stiff tank keeps its full slope through the window,
+  so its null sits about 8.7 ps before the conduction centroid at typical, where the tank in lock
+  puts it 1 ps after the crossing (injection bench). Signoff holds mean plus and minus three
+  sigma to the row, so that systematic part failed it. Each mismatch sample now also runs the
+  same circuit without mismatch and prints the shift that mismatch makes; the loop run carries
+  the systematic part.
 
 ## Oscillator core
 - **Pair of 60 and 80 um died under the amplitude loop.** Once the loop pulled vgb toward 1.0 V
