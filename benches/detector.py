@@ -222,7 +222,8 @@ def tracker_result(time, offset, decision, gate, vdd, averaged=AVERAGED):
 # RUNS
 
 def conduction(setup):
-    """The pair's conduction centroid and the pulse's half-height width from the held-tank run."""
+    """The pair's conduction centroid, the pulse's half-height width and the pulse's centre on
+    injp, from the held-tank run."""
     kit.run(conduction_deck(setup), setup.workdir, "conduction")
     data = raw.read(setup.workdir / "conduction.raw")
     rises = wave.crossings(data["time"], data["v(injp)"], setup.vdd / 2, "rise")
@@ -232,7 +233,7 @@ def conduction(setup):
     rise = rises[0]
     centroid = conduction_centroid(data["time"], pair_current(data), rise - CONDUCTION_BEFORE,
                                    rise + CONDUCTION_AFTER, (rise + QUIET[0], rise + QUIET[1]))
-    return centroid, float(falls[0] - rise)
+    return centroid, float(falls[0] - rise), float(0.5 * (rise + falls[0]))
 
 
 def nulls(setup, centroid):
@@ -268,7 +269,7 @@ def nominal_setup(setup):
 
 def null_against_centroid(setup):
     """Centre null and early aperture against the conduction centroid, with the run's figures."""
-    centroid, width = conduction(setup)
+    centroid, width, _ = conduction(setup)
     found = nulls(setup, centroid)
     return dict(centroid=centroid, width=width, null=found["sign_c"][0], centre=found["sign_c"][1],
                 early=found["sign_e"][0], early_decisions=found["sign_e"][1])

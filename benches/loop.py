@@ -21,6 +21,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
+import detector  # noqa: E402
 import toplevel  # noqa: E402
 from measure import kit, lock, raw, wave  # noqa: E402
 
@@ -362,6 +363,11 @@ def main():
 
     report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
     code, gain, f_low, params, state = fit(setup, report)
+    # Phase errors are taken against the pulse's centre on injp; the injection acts at the pair's
+    # conduction centroid, which comes later, so the static phase error is read against that.
+    centroid, _, pulse_centre = detector.conduction(setup)
+    lag = centroid - pulse_centre
+    report(f"conduction centroid {lag * 1e12:.2f} ps after the pulse's centre on injp (detector bench's held-tank run)")
     report(f"band code {code}, transistor oscillator gain {gain / 1e6:.1f} MHz/V, model "
            f"c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, i0 {params['i0'] * 1e3:.3f} mA")
     models = oscillator_model(params) + toplevel.variant("settling_top", SETTLING_TOP)
@@ -413,15 +419,17 @@ def main():
 
     locked = settled and same_way and counts_ok and right_sign
     print("figures: locked from both runs; phase_error_ps from the settling run (fitted oscillator model, "
-          "transistor injector, detectors and pump); spur, power, swing and duty from the transistor run")
+          "transistor injector, detectors and pump), against the pair's conduction centroid; spur, power, "
+          "swing and duty from the transistor run")
     print(f"locked = {int(locked)}")
     # Phase error, spur and power are defined in lock; out of lock they are printed under other
     # names, for information only.
     prefix = "" if locked else "unlocked_"
     if not locked:
         print("not in lock: phase_error_ps, spur_dbc and power_mw are not given")
-    print(f"{prefix}phase_error_ps = {abs(wave.worst([r['phase_error'] for r in settling])) * 1e12:.4f}")
-    print(f"{prefix}transistor_phase_error_ps = {t['phase_error'] * 1e12:.4f}")
+    print(f"{prefix}phase_error_ps = {abs(wave.worst([r['phase_error'] - lag for r in settling])) * 1e12:.4f}")
+    print(f"{prefix}transistor_phase_error_ps = {(t['phase_error'] - lag) * 1e12:.4f}")
+    print(f"centroid_after_pulse_centre_ps = {lag * 1e12:.3f}")
     if agreement is not None:
         print(f"{prefix}start_agreement_ps = {agreement * 1e12:.4f}")
     print(f"{prefix}spur_dbc = {t['spur']:.2f}")

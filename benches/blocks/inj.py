@@ -231,7 +231,7 @@ def run_corner(corner):
     figures["power_mw"] = -kit.measures(log)["inj_current"] * vdd * 1e3
 
     # CENTROID AND EARLY APERTURE, as the detector bench measures them
-    centroid, _ = detector.conduction(setup)
+    centroid, _, _ = detector.conduction(setup)
     early, _ = detector.nulls(setup, centroid)["sign_e"]
     figures["conduction_centroid_ps"] = (centroid - detector.FIRST_EDGE) * 1e12
     figures["early_ps"] = -early * 1e12

@@ -162,6 +162,26 @@ corner named.
   4 mV/ps. The switches went to 10 um and the core's hold capacitors to 10 fF, which gives about
   11 mV/ps, so 10 mV of detector offset is about 0.9 ps.
 
+## Detector null and offset
+- **Null early of the conduction centroid.** A window switch conducts harder while it pulls its
+  hold node down (its source is then the tank node, below vdd) than while it pulls it up (its
+  source is then the hold node, at vdd). Both hold nodes get a strong pull-down, one before the
+  crossing and one after, and the injection gate rises more slowly than it falls, so the two only
+  balance with the tank crossing early of the window. The pair does not rectify that way, because
+  its source is always the lower tank node. On the detector bench's stiff tank the null sits
+  8.5 ps before the pair's conduction centroid; in lock on the transistor core (injection bench)
+  the hold nodes balance 1 ps after the pulse's centre on `injp`, which is 3.8 ps before the
+  centroid; in the loop's settling run the tank settles 3.7 ps early of the centroid. The loop
+  bench first read its phase error against the pulse's centre on `injp` (0.037 ps), which hid
+  this; it now reads it against the centroid. Not fixed: the static phase error row stays open.
+- **Offset over 30 samples.** Against the same circuit without mismatch, the centre null spreads
+  1.36 ps sigma (mean less and plus 3 sigma: -4.30 and +3.83 ps against 3 ps). With mismatch left
+  in one cell at a time, the injector, the core (window switches, hold capacitors, pair) and the
+  detector cell each moved it by 0.1 to 0.7 ps in the two samples tried. Its own bench gives the
+  detector cell 10 mV 3 sigma, which is about 0.9 ps at 11 mV/ps, and a 10 mV shift of one window
+  switch's gate moves the null 0.58 ps. Not fixed; the row is open again, because the first cut's
+  sampler that met it (2.08 ps) is no longer the centre decision.
+
 ## Detector bench
 - **Single trials from the operating point.** A binary search of the tank's phase with one
   reference edge a trial found the null 15 ps early. The centre detector stores its offset only
