@@ -41,35 +41,52 @@ run once outside CI on this revision; `signoff run` figures come from CI.
 The loop locks at typical. In the loop bench's settling runs (fitted oscillator model,
 transistor injector, detectors and pump) both phase starts settle with `vt` moving the same way,
 and in its transistor run the divided output counts exactly 16 tank cycles a reference cycle and
-every early/late decision has the sign of the measured phase.
+every early/late decision has the sign of the measured phase. It does not yet meet the static
+phase error: the centre detector's null sits early of the pair's conduction centroid (see below).
 
 | figure | value | limit or target | run, source |
 |---|---|---|---|
 | closed loop | `locked = 1`: settled at cycles 92 and 90 of 130 from 0.12 and 0.04 of a period | locked | `make loop`, settling runs (fitted oscillator) and transistor run |
-| static phase error | 0.037 ps | at most 3 ps | `make loop`, settling run (fitted oscillator model) |
-| tank phase in the transistor run | 3.8 ps early of the pulses after 60 cycles, still pulled toward the null | | `make loop`, transistor run |
+| static phase error against the pair's conduction centroid | about 3.7 ps (tank early); 0.037 ps against the pulse's centre on `injp`, which the centroid follows by 3.76 ps | at most 3 ps | `make loop`, settling run (fitted oscillator model) |
+| tank phase in the transistor run | 3.8 ps early of the pulse's centre after 60 cycles, still pulled by the tracking loop | | `make loop`, transistor run |
 | reference spur | -36.6 dBc with the tank 3.9 ps off the null | at most -40 dBc | `make loop`, transistor run |
 | supply power, every analog block, in lock | 15.38 mW | at most 16 mW | `make loop`, transistor run |
 | output swing and duty cycle | 570 mVpp, 49.99 % | at least 400 mV, 48 to 52 % | `make loop`, transistor run |
 | oscillator gain at the locked code (27) | -145.8 MHz/V | | `make loop`, fit |
 | CPU time of the loop bench | 8170 s (3227 s of wall time, shared with other runs) | | `make loop` |
-| injection strength beta | 0.173 | 0.18 to 0.40 | `make injection`, periodic lock at three detunings, transistors |
-| constant kick k | 1.73 ps | | same |
-| window detector's null against the tank's crossing | 0.98 ps (tank late) | within 1.9 ps | same |
-| sawtooth k - beta e_null and its sideband | 1.57 ps, about -40.0 dBc | at most 1.0 ps | same |
-| hold-node gain, gate lift, pulse width, amplitude dip | 13.2 mV/ps, 1.074 V (0.895 vdd), 32.2 ps, 1.9 % | lift at least 0.9 vdd, pulse 30 to 40 ps | same |
-| output range reached by the bands | 5.783 to 7.002 GHz | 6.272 to 6.528 GHz | `make osc`, schematic |
-| smallest band overlap | 3.67 band steps | at least 0.25 | same |
-| settled tank amplitude, settling from zero swing | 1.231 V differential peak, 110 ns | at most 300 ns | same |
-| thin-oxide stress, largest pair of terminals | 1.255 V | at most 1.32 V | same |
-| core and amplitude loop power | 9.69 mW | 8.5 mW planned | same |
+| centre detector offset, 30 mismatch samples | -4.30 and +3.83 ps (mean less and plus 3 sigma), sigma 1.36 ps | at most 3 ps | `signoff sim ... detector`, typ, stiff tank, against the same circuit without mismatch |
+| early edge before the conduction centroid | 0.234, 0.262 and 0.194 of a tank period at typ, slow and fast | 0.12 to 0.43 | `make detector` at each corner |
 
-The spur is read in the transistor run, whose tank after 60 cycles still sits 3.9 ps early of
-the pulses, because the bang-bang tracking loop moves `vt` by about 0.08 mV a cycle. There the
-sawtooth is about k + 0.173 x 3.9 = 2.4 ps. At the detector's null the injection bench predicts
-1.57 ps, about -40 dBc, still short of the 1.0 ps that the budget allows for -44 dBc. Most of the
-kick is the core turning the pulse's amplitude dip into phase (see the failure notes); it stays
-open with the core's redesign.
+Injection in periodic lock, with the real injector, from `make injection` at each corner
+(schematic). The bench locks the tank at four detunings of its free-running frequency and fits
+the lag a cycle against the settled phase error; the phase error is read against the pulse's
+centre on `injp`.
+
+| corner | beta | kick k | window null e_null | sawtooth k - beta e_null | lift, width, dip | CPU |
+|---|---|---|---|---|---|---|
+| typ | 0.173 | 1.73 ps | 0.98 ps (tank late) | 1.57 ps, about -40.0 dBc | 1.074 V (0.895 vdd), 32.2 ps, 1.9 % | 6520 s |
+| slow | not measured: the tank does not start at slow (design review R14) | | | | | |
+| fast | not measured: of four detunings one locked within 60 cycles, at -14.7 ps with 1.50 V of amplitude, 31 % above typical (R14) | | | | | |
+| target | 0.18 to 0.40 | | within 1.9 ps | at most 1.0 ps | lift at least 0.9 vdd, pulse 30 to 40 ps at typ | |
+
+The oscillator at typical, from `make osc` (schematic):
+
+| figure | value | limit |
+|---|---|---|
+| output range reached by the bands | 5.783 to 7.002 GHz | 6.272 to 6.528 GHz |
+| smallest band overlap | 3.67 band steps | at least 0.25 |
+| settled tank amplitude, settling from zero swing | 1.231 V differential peak, 110 ns | at most 300 ns |
+| thin-oxide stress, largest pair of terminals | 1.255 V | at most 1.32 V |
+| core and amplitude loop power | 9.69 mW | 8.5 mW planned |
+
+Two findings set the next work. First, the kick: the same injection network on a linear tank
+kicks about 0.4 ps, so most of the 1.73 ps is the core turning the pulse's amplitude dip into
+phase, which the core's redesign has to cut (three attempts in `doc/failures.md`). Second, the
+null: a window switch conducts harder while it pulls its hold node down than while it pulls it
+up, so the centre detector balances with the tank crossing early of the pair's conduction
+centroid, 3.7 ps in the loop. The spur is read in the transistor run, whose tank after 60 cycles
+still sits 3.9 ps early of the pulses, because the bang-bang tracking loop moves `vt` by about
+0.08 mV a cycle; there the sawtooth is about k + 0.173 x 3.9 = 2.4 ps.
 
 The power of every analog block at typical, from each block's own bench (schematic):
 
@@ -103,6 +120,8 @@ reason, in `signoff/pending`, which CI prints. That includes the logic, the mode
 injection targets, beta (0.173 at typical against 0.18), the sawtooth (1.57 ps against 1.0 ps),
 the gate lift (0.895 vdd against 0.9) and the centre detector's own offset and power (10 mV
 3 sigma and 0.26 mW against 3 mV and 0.1 mW) are missed, each recorded in `doc/failures.md`.
+The injector's logic overshoots the rails at fast (up to 1.39 V across a thin-oxide device, none
+of them on the tank), and so does the detector's (1.365 V).
 
 ## Use
 
