@@ -148,6 +148,19 @@ def missed_targets(figures, targets):
     return missed
 
 
+def report(bench, setup, figures, targets):
+    """Prints a block bench's figures and the targets they miss, and returns how many they miss."""
+    print(f"{bench} bench, corner {setup.corner}, run folder {setup.workdir}")
+    print("all figures from the schematic (SG13G2 transistors, no extraction)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    missed = missed_targets(figures, targets)
+    print(f"targets_missed = {len(missed)}")
+    for name in missed:
+        print(f"missed target: {name} = {figures[name]:.6g}, target {targets[name]}")
+    return len(missed)
+
+
 def mismatch_pct(up, down):
     """Largest |up - down| against their mean over matched points, in %."""
     up = np.asarray(up, dtype=float)
@@ -396,14 +409,7 @@ def main(argv=None):
     except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"{BENCH} bench, corner {setup.corner}, run folder {setup.workdir}")
-    print("all figures from the schematic (SG13G2 transistors, no extraction)")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    missed = missed_targets(figures, TARGETS)
-    print(f"targets_missed = {len(missed)}")
-    for name in missed:
-        print(f"missed target: {name} = {figures[name]:.6g}, target {TARGETS[name]}")
+    report(BENCH, setup, figures, TARGETS)
     return 0
 
 

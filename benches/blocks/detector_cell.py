@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
 
 from measure import kit, raw, wave  # noqa: E402
 from benches import osc  # noqa: E402
-from benches.blocks.cp_lpf import missed_targets  # noqa: E402
+from benches.blocks.cp_lpf import report  # noqa: E402
 from benches.blocks.outbuf import input_capacitance, mean_current  # noqa: E402
 
 BENCH = "detector_cell"
@@ -510,15 +510,9 @@ def main(argv=None):
     except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"{BENCH} bench, corner {setup.corner}, seed {setup.seed or 'none'}, run folder {setup.workdir}")
-    print("all figures from the schematic (SG13G2 transistors, no extraction)")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print(f"seed {setup.seed or 'none'}")
+    report(BENCH, setup, figures, TARGETS)
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
-    missed = missed_targets(figures, TARGETS)
-    print(f"targets_missed = {len(missed)}")
-    for name in missed:
-        print(f"missed target: {name} = {figures[name]:.6g}, target {TARGETS[name]}")
     return 0
 
 

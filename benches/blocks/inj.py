@@ -14,7 +14,7 @@ for folder in (ROOT, ROOT / "benches"):
 
 import detector  # noqa: E402
 import osc  # noqa: E402
-from benches.blocks.cp_lpf import missed_targets  # noqa: E402
+from benches.blocks.cp_lpf import report  # noqa: E402
 from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "inj"
@@ -253,16 +253,8 @@ def main(argv=None):
     except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"{BENCH} bench, corner {setup.corner}, run folder {setup.workdir}")
-    print("all figures from the schematic (SG13G2 transistors, no extraction)")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(BENCH, setup, figures, dict(TARGETS, **(TYPICAL_TARGETS if setup.corner == "typ" else {})))
     print(f"largest thin-oxide stress in {stressed}")
-    targets = dict(TARGETS, **(TYPICAL_TARGETS if setup.corner == "typ" else {}))
-    missed = missed_targets(figures, targets)
-    print(f"targets_missed = {len(missed)}")
-    for name in missed:
-        print(f"missed target: {name} = {figures[name]:.6g}, target {targets[name]}")
     print(f"cpu_s = {kit.cpu_seconds():.1f}")
     return 0
 

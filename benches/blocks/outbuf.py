@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import kit, raw, wave  # noqa: E402
-from benches.blocks.cp_lpf import CROSSINGS, crossing_setup, missed_targets  # noqa: E402
+from benches.blocks.cp_lpf import CROSSINGS, crossing_setup, report  # noqa: E402
 
 BENCH = "outbuf"
 FREQUENCIES = {"low": 6.272e9, "high": 6.528e9}
@@ -182,14 +182,7 @@ def main(argv=None):
     except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"{BENCH} bench, corner {setup.corner}, run folder {setup.workdir}")
-    print("all figures from the schematic (SG13G2 transistors, no extraction)")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    missed = missed_targets(figures, TARGETS)
-    print(f"targets_missed = {len(missed)}")
-    for name in missed:
-        print(f"missed target: {name} = {figures[name]:.6g}, target {TARGETS[name]}")
+    report(BENCH, setup, figures, TARGETS)
     return 0
 
 
