@@ -44,7 +44,7 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # window switches, tank B the early sampler. Each tank's phase is the voltage on a bench node
 # (1 V for OFFSET_SCALE), moved once a reference cycle on its decision, up when the decision is
 # high: first a successive approximation, each step half the one before, then a dither of
-# DITHER steps, whose mean position over the last AVERAGED cycles is the null. A detector that
+# DITHER_STEPS fixed steps, whose mean position over the last AVERAGED cycles is the null. A detector that
 # has just seen a large input decides the next small one with some memory, so the fine part is
 # left to the dither, whose inputs stay small. The first WARM_UP cycles only bring the detector's
 # offset storage into its periodic state (at slow one cycle was not enough). A step jumps the
@@ -282,10 +282,9 @@ def main():
     setup = kit.Setup(BENCH, arguments.corner)
     begun = clock.time()
 
-    # The stiff tank keeps its full slope through the window, so its null sits several ps before
-    # the centroid, where the tank in lock (make injection) puts it about 1 ps after the crossing.
-    # The loop run carries that systematic part; this bench gives what mismatch adds to it, against
-    # the same circuit without mismatch.
+    # The stiff tank keeps its full slope through the window, so its null sits further before the
+    # centroid than a tank in lock puts it (make injection). The loop run carries that systematic
+    # part; this bench gives what mismatch adds to it, against the same circuit without mismatch.
     found = null_against_centroid(setup)
     reference = null_against_centroid(nominal_setup(setup)) if setup.seed else found
 
