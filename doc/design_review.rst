@@ -140,7 +140,9 @@ open.
        not start; the core and its loop draw 9.8 mW against 5.4 mW planned.
      - blocks osc_amplitude, osc_settle, thin_oxide_stress, power
      - Redesign of the pair, its coupling and the loop's reference and gain.
-     - Pending: the osc bench at every corner.
+     - Pending: the osc bench at every corner. With the injection pair and window switches in the
+       core (``make osc`` at slow and fast on 9f05055) slow still does not start, fast is not
+       settled at the end of the record and stresses outbuf's input device to 1.40 V.
    * - R15
      - The first cut's early edge spread from 0.15 to 0.41 of a tank period over corners.
      - blocks lock at every corner

@@ -65,8 +65,8 @@ centre on `injp`.
 | corner | beta | kick k | window null e_null | sawtooth k - beta e_null | lift, width, dip | CPU |
 |---|---|---|---|---|---|---|
 | typ | 0.173 | 1.73 ps | 0.98 ps (tank late) | 1.57 ps, about -40.0 dBc | 1.074 V (0.895 vdd), 32.2 ps, 1.9 % | 6520 s |
-| slow | not measured: the tank does not start at slow (design review R14) | | | | | |
-| fast | not measured: of four detunings one locked within 60 cycles, at -14.7 ps with 1.50 V of amplitude, 31 % above typical (R14) | | | | | |
+| slow | not measured: the tank does not start at slow (`make osc CORNER=slow` on 9f05055; design review R14) | | | | | |
+| fast | not measured: of four detunings one locked within 60 cycles, at -14.7 ps (lag -0.25 ps a cycle, amplitude 1.50 V, 22 % above typical); at the other three the phase error still moved by 4.2, 8.4 and 13.2 ps over the last cycles (`make injection CORNER=fast` on 9f05055; fast amplitude, design review R14) | | | | | |
 | target | 0.18 to 0.40 | | within 1.9 ps | at most 1.0 ps | lift at least 0.9 vdd, pulse 30 to 40 ps at typ | |
 
 The oscillator at typical, from `make osc` (schematic):

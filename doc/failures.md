@@ -231,6 +231,12 @@ corner named.
   starts but only reaches 0.97 V of amplitude because vgb stays at its rail. Not fixed.
 - **Amplitude 21 % high at fast.** The tank settles at about 1.49 V differential against 1.23 V at
   typical, and outbuf's input device then sees 1.43 V. Not fixed.
+  With the injection pair and window switches in the core (`make osc CORNER=fast` on 9f05055) the
+  start-up record ends before the tank settles, outbuf's input device sees 1.40 V, and the
+  injection bench's free-running probes settle at 1.61 to 1.64 V. In periodic lock at fast only
+  the smallest of four detunings held (-14.7 ps); at the other three the phase error still moved
+  by 4 to 13 ps at the end, so beta and the kick are not measured at fast. At slow the tank still
+  does not start (2.3 pV at the end of the record). Both wait for the core's redesign.
 
 ## Amplitude loop and bias
 - **Cascode gate bias too low.** The first weak diode put the op-amp's cascode gates at 0.11 V,
