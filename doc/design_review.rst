@@ -203,7 +203,8 @@ open.
      - The loop bench took about an hour of CPU at typical, so three corners exceed the CI budget.
      - breaks the CI time
      - The loop bench within 20 CPU minutes a corner.
-     - Pending: the loop bench now takes about 2.3 CPU hours at typical.
+     - Pending: the loop bench took 6499 CPU s at typical in CI on cc7b603, and the whole
+       signoff run about 4.0 CPU hours.
 
 Review of the proposed injection pair
 -------------------------------------

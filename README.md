@@ -53,7 +53,7 @@ phase error: the centre detector's null sits early of the pair's conduction cent
 | supply power, every analog block, in lock | 15.38 mW | at most 16 mW | `make loop`, transistor run |
 | output swing and duty cycle | 570 mVpp, 49.99 % | at least 400 mV, 48 to 52 % | `make loop`, transistor run |
 | oscillator gain at the locked code (27) | -145.8 MHz/V | | `make loop`, fit |
-| CPU time of the loop bench | 8170 s (3227 s of wall time, shared with other runs) | | `make loop` |
+| CPU time of the loop bench | 8170 s (3227 s of wall time, shared with other runs); 6499 s in CI | at most 20 CPU minutes a corner (missed) | `make loop`; `signoff run` in CI on cc7b603 |
 | centre detector offset, 30 mismatch samples | -4.30 and +3.83 ps (mean less and plus 3 sigma), sigma 1.36 ps | at most 3 ps | `signoff sim ... detector`, typ, stiff tank, against the same circuit without mismatch |
 | early edge before the conduction centroid | 0.234, 0.262 and 0.194 of a tank period at typ, slow and fast | 0.12 to 0.43 | `make detector` at each corner |
 
@@ -142,6 +142,10 @@ project's sign-off command. `signoff run` compares the project's copy of the loc
 itself, runs every bench at the typical, slow and fast corners and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
+
+The whole `signoff run` is to stay within 3 CPU hours. In CI on cc7b603 it took about 4.0
+CPU hours (the loop bench 6499 s at typical, the detector's 30 mismatch samples about 5650 s,
+the osc bench 567 to 842 s a corner); this is missed and listed as `review_R24_cpu_budget`.
 
 ## Layout of the repository
 
