@@ -329,21 +329,26 @@ def trial(vdd, value, stop, rise):
     ]
 
 
+def stepped_input_deck(setup, levels, title, stop, probes, name):
+    """One differential input level (hp - hn about vdd) a cycle; saves and writes the probes."""
+    vdd = setup.vdd
+    cycles = len(levels)
+    windows = [input_window(cycle) for cycle in range(cycles)]
+    lines = common(setup, cycles, title)
+    lines += input_path("in", windows, stepped([vdd + level / 2 for level in levels]),
+                        stepped([vdd - level / 2 for level in levels]))
+    lines += ["", ".control", f"save {probes}",
+              f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+              "set filetype=binary", f"write {name}.raw {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def timing_deck(setup, after_low, after_high):
     """Three decisions: far below, then 2 mV over the threshold that follows a low decision,
     then 2 mV under the one that follows a high decision."""
-    vdd = setup.vdd
     levels = [-10 * OVERDRIVE, after_low + OVERDRIVE, after_high - OVERDRIVE]
-    cycles = len(levels)
-    stop = rises(cycles)[-1] + SETTLE + 0.3e-9
-    windows = [input_window(cycle) for cycle in range(cycles)]
-    lines = common(setup, cycles, "decision time")
-    lines += input_path("in", windows, stepped([vdd + level / 2 for level in levels]),
-                        stepped([vdd - level / 2 for level in levels]))
-    lines += ["", ".control", "save v(sck) v(sign)",
-              f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
-              "set filetype=binary", "write timing.raw v(sck) v(sign)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    stop = rises(len(levels))[-1] + SETTLE + 0.3e-9
+    return stepped_input_deck(setup, levels, "decision time", stop, "v(sck) v(sign)", "timing")
 
 
 def large_deck(setup):
@@ -366,17 +371,9 @@ def large_deck(setup):
 
 def power_deck(setup):
     """Small inputs of alternating sign, so the outputs switch every cycle."""
-    vdd = setup.vdd
     levels = [POWER_INPUT * (1 if cycle % 2 else -1) for cycle in range(POWER_CYCLES)]
     stop = rises(POWER_CYCLES)[-1] + PERIOD - SCK_HIGH + 0.2e-9
-    windows = [input_window(cycle) for cycle in range(POWER_CYCLES)]
-    lines = common(setup, POWER_CYCLES, "power")
-    lines += input_path("in", windows, stepped([vdd + level / 2 for level in levels]),
-                        stepped([vdd - level / 2 for level in levels]))
-    lines += ["", ".control", "save v(sign) i(vddc)",
-              f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
-              "set filetype=binary", "write power.raw v(sign) i(vddc)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return stepped_input_deck(setup, levels, "power", stop, "v(sign) i(vddc)", "power")
 
 
 def input_deck(setup):
