@@ -21,10 +21,22 @@ TUNE_START = 0.6  # tuning preset
 START_CODE = 32
 CODES = 64
 STEP = 3.1e-12
-START_STOP = 320e-9
+RAMP = 20e-9  # supply ramp at power-up
+SUPPLY_UP = 0.95 * RAMP  # settling is timed from here
+SEED_PERIOD = 4e-9
 AVERAGE_WINDOW = 20e-9
+START_STOP = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
 FREQUENCY_STOP = 40e-9
 FREQUENCY_WINDOW = 5e-9
+DRIFT_STOP = 80e-9
+DRIFT_RECORD = 20e-9  # the gate bias is watched over this, the frequency over its last 5 ns
+KICK_CURRENT = 24e-3  # 0.6 pC in 25 ps, about 1 V differential on the tank
+DRIFT_TARGET = 6.4e9
+DRIFT_NOMINAL = (27, 1.2)
+DRIFT_POINTS = [(-40, 1.14), (-40, 1.26), (100, 1.14), (100, 1.26)]
+COUNT_PCT = 100 / 1024  # one count of the band search
+OUTPUT_RANGE = (6.272e9, 6.528e9)
+SPAN_LIMIT_PCT = 5.0
 SCALE_POINTS = [(0, TUNE_LOW), (0, TUNE_HIGH), (CODES - 1, TUNE_LOW), (CODES - 1, TUNE_HIGH)]
 AC_GRID = (5.0e9, 8.0e9, 5)  # start, stop, points; the two inner points are read
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -33,20 +45,30 @@ TANK_INSTANCES = ("xvco", "xdiv", "xdetect", "xsample_e", "xbuf")
 
 # ---------------------------------------------------------------- DECKS
 
-def testbench(setup, code=START_CODE, tune=TUNE_START):
-    bits = "".join(f"vbit{k} bit{k}_in 0 {{bit{k}*vdd}}\nrbit{k} bit{k}_in b{k} 1k\n" for k in range(6))
+def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, ramp=False):
+    """Oscillator with its loads at one code and tuning voltage. supply and temp override the
+    corner's values, and ramp brings every source that follows the supply up from 0 V over RAMP."""
+    level = "{vdd}" if supply is None else f"{supply:g}"
+
+    def source(value):
+        return f"pwl(0 0 {RAMP:g} {{{value}}})" if ramp else f"{{{value}}}"
+
+    bits = "".join(f"vbit{k} bit{k}_in 0 {source(f'bit{k}*supply')}\nrbit{k} bit{k}_in b{k} 1k\n"
+                   for k in range(6))
     values = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(6))
+    temperature = "" if temp is None else f".temp {temp:g}\n"
     return f"""osc testbench
 {setup.source()}.include {kit.level("vco")}
+{temperature}.param supply={level}
 .param {values} tune={tune}
 
 * SUPPLIES
 * The vco level has its own source so that its power can be read alone.
-vdd vdd 0 {{vdd}}
-vcore vdd_core 0 {{vdd}}
+vdd vdd 0 {source("supply")}
+vcore vdd_core 0 {source("supply")}
 
 * CONTROLS
-{bits}vtune tune_in 0 {{tune}}
+{bits}vtune tune_in 0 {source("tune")}
 rtune tune_in vt 1k
 rinj injp 0 1k ; injection off
 
@@ -79,16 +101,27 @@ chn hn 0 4.5f
 
 
 def startup_deck(setup):
-    return testbench(setup) + f"""
-* 1 mV differential imbalance on the DC operating point
-.ic v(tp)={{vdd+0.5m}} v(tn)={{vdd-0.5m}}
+    return testbench(setup, ramp=True) + f"""
+* IMBALANCE
+* A 0.5 mV square wave in series with each half of the coil, opposite on the two halves,
+* steps the tank's differential rest point by exactly 1 mV every {SEED_PERIOD / 2 * 1e9:g} ns. An initial
+* condition would ring down long before the loop lifts the pair's gates, and an exactly
+* symmetric tank never starts, so the step repeats for the whole record. A copy of the coil,
+* driven at one end, carries the series source's current, which is put into tp and taken from tn.
+vseed seed 0 pulse(0 0.5m 0 1p 1p {SEED_PERIOD / 2:g} {SEED_PERIOD:g})
+xcoil_seed seed 0 seed_ct coil_pi
+vseed_sense seed_ct 0 0
+fseed_p 0 tp vseed_sense 1
+fseed_n tn 0 vseed_sense 1
+
+* Every capacitor starts discharged, bias block and detector hold included.
 .option method=trap
-.tran {STEP} {START_STOP} 0 {STEP}
+.tran {STEP} {START_STOP} 0 {STEP} uic
 .control
-save v(tp) v(tn) v(xvco.va) v(xvco.vgb) i(vcore)
+save v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) i(vcore)
 run
 set filetype=binary
-write start.raw v(tp) v(tn) v(xvco.va) v(xvco.vgb) i(vcore)
+write start.raw v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) i(vcore)
 .endc
 .end
 """
@@ -110,14 +143,37 @@ write steady.raw
 """
 
 
+def drift_deck(setup, code, tune, preset, supply=None, temp=None):
+    return testbench(setup, code, tune, supply, temp) + f"""
+* Amplitude loop and detector hold preset to their settled values from the start-up run.
+* A 20 ps differential current pulse starts the tank near its settled swing.
+.ic v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f} v(xvco.xcore.vh)={preset["vh"]:.4f}
+ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
+.option method=trap
+.tran {STEP} {DRIFT_STOP} {DRIFT_STOP - DRIFT_RECORD} {STEP}
+.control
+save v(tp) v(tn) v(xvco.vgb)
+run
+set filetype=binary
+write drift.raw v(tp) v(tn) v(xvco.vgb)
+.endc
+.end
+"""
+
+
+AC_TUNES = (("lo", TUNE_LOW), ("mid", TUNE_START), ("hi", TUNE_HIGH))
+
+
 def ac_deck(setup, vgb):
+    # Sources are altered in place. Alterparam needs a reset, which nearly doubles the time of
+    # each sweep.
     start, stop, points = AC_GRID
     grid = np.linspace(start, stop, points)
     lines = []
     for code in range(CODES):
-        for end, tune in (("lo", TUNE_LOW), ("hi", TUNE_HIGH)):
-            lines += [f"alterparam bit{k} = {(code >> k) & 1}" for k in range(6)]
-            lines += [f"alterparam tune = {tune}", "reset",
+        for end, tune in AC_TUNES:
+            lines += [f"alter vbit{k} dc = {((code >> k) & 1) * setup.vdd:g}" for k in range(6)]
+            lines += [f"alter vtune dc = {tune}",
                       f"ac lin {points} {start} {stop}",
                       "let susceptance = imag(0.5 / (v(tp) - v(tn)))",
                       f"meas ac b1_{code}_{end} find susceptance at={grid[1]}",
@@ -168,14 +224,14 @@ def resonance(omega1, b1, omega2, b2):
     return float(np.sqrt(inverse_inductance / capacitance) / (2 * np.pi)), float(capacitance)
 
 
-def ac_bands(values, frequencies=None):
-    """Resonance of every code at both tuning ends from the AC measures: {(code, end): (f, C)}."""
+def ac_bands(values, frequencies=None, ends=("lo", "hi")):
+    """Resonance of every code at each tuning point from the AC measures: {(code, end): (f, C)}."""
     start, stop, points = AC_GRID if frequencies is None else frequencies
     grid = np.linspace(start, stop, points)
     omega1, omega2 = 2 * np.pi * grid[1], 2 * np.pi * grid[-2]
     bands = {}
     for code in range(CODES):
-        for end in ("lo", "hi"):
+        for end in ends:
             keys = (f"b1_{code}_{end}", f"b2_{code}_{end}")
             if any(key not in values for key in keys):
                 raise wave.MeasureError(f"no susceptance for code {code} at the {end} tuning end")
@@ -229,9 +285,10 @@ def band_figures(bands):
                 overlap_min=float(overlap.min()), worst_pair=int(np.argmin(overlap)), table=table)
 
 
-def startup_figures(time_axis, difference, typical, band=AMPLITUDE_BAND, window=AVERAGE_WINDOW):
-    """Settling time of the differential amplitude into typical * (1 +/- band), and the settled
-    amplitude's distance from typical in per cent."""
+def startup_figures(time_axis, difference, typical, reference=0.0, band=AMPLITUDE_BAND,
+                    window=AVERAGE_WINDOW):
+    """Settling time of the differential amplitude into typical * (1 +/- band), counted from
+    reference, and the settled amplitude's distance from typical in per cent."""
     mids, amplitudes = wave.envelope(time_axis, difference)
     if len(mids) < 10:
         raise wave.MeasureError("the tank did not oscillate")
@@ -239,8 +296,69 @@ def startup_figures(time_axis, difference, typical, band=AMPLITUDE_BAND, window=
     settled = float(np.mean(amplitudes[late]))
     if settled < 0.5 * typical:
         raise wave.MeasureError(f"the oscillator did not start: {settled:.3g} V at the end of the record")
-    settle = wave.settle_time(mids, amplitudes, typical, band)
+    settle = wave.settle_time(mids, amplitudes, typical, band) - reference
+    if settle < 0:
+        raise wave.MeasureError("the amplitude is in its band before the reference time")
     return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
+
+
+def drift_point(time_axis, difference, bias, window=FREQUENCY_WINDOW, step=STEP):
+    """Frequency (trap-corrected) and amplitude over the record's last window, the gate bias
+    there, and how far the bias moved from the record's start to that window."""
+    time_axis, bias = np.asarray(time_axis, dtype=float), np.asarray(bias, dtype=float)
+    if bias.shape != time_axis.shape:
+        raise wave.MeasureError("gate bias and time differ in length")
+    last = time_axis >= time_axis[-1] - window
+    _, amplitudes = wave.envelope(time_axis[last], np.asarray(difference)[last])
+    if len(amplitudes) < 10:
+        raise wave.MeasureError("the tank does not oscillate at the end of the record")
+    if np.mean(amplitudes) < 0.5 * TYPICAL_AMPLITUDE:
+        raise wave.MeasureError(f"the tank does not hold its swing ({np.mean(amplitudes):.3g} V at the end)")
+    frequency = wave.trap_corrected(wave.frequency(time_axis[last], np.asarray(difference)[last]), step)
+    settled = float(np.mean(bias[last]))
+    return dict(frequency=frequency, amplitude=float(np.mean(amplitudes)), bias=settled,
+                bias_move=settled - float(bias[0]))
+
+
+def drift_figures(nominal, points):
+    """Distance of each point's frequency from nominal in per cent, and the largest magnitude."""
+    if nominal <= 0 or not points:
+        raise wave.MeasureError("drift needs a nominal frequency and at least one point")
+    each = {key: 100 * (frequency / nominal - 1) for key, frequency in points.items()}
+    worst = wave.worst(each.items(), key=lambda item: abs(item[1]))
+    return dict(each=each, drift_pct=abs(worst[1]), worst=worst[0])
+
+
+def band_step_in_range(table, low=OUTPUT_RANGE[0], high=OUTPUT_RANGE[1]):
+    """Largest step in per cent between adjacent bands where either band reaches into low..high."""
+    steps = [row["step_pct"] for row, lower in zip(table[:-1], table[1:])
+             if (row["f_bottom"] <= high and row["f_top"] >= low)
+             or (lower["f_bottom"] <= high and lower["f_top"] >= low)]
+    if not steps or not np.all(np.isfinite(steps)):
+        raise wave.MeasureError("no band reaches the output range")
+    return float(max(steps))
+
+
+def varactor_cover(preset, ends, step_pct, drift_pct, count_pct=COUNT_PCT):
+    """Tuning reach of one code from its preset frequency, against the search residual (half a
+    band step and one count) plus the drift. ends are the frequencies at the two tuning ends."""
+    if len(ends) != 2 or preset <= 0:
+        raise wave.MeasureError("cover needs the preset frequency and both tuning ends")
+    top, bottom = max(ends), min(ends)
+    if not bottom < preset < top:
+        raise wave.MeasureError("the preset frequency is not inside the tuning range")
+    up = 100 * (top / preset - 1)
+    down = 100 * (1 - bottom / preset)
+    need = step_pct / 2 + count_pct + drift_pct
+    span = 100 * (top - bottom) / preset
+    return dict(up=up, down=down, need=need, span=span,
+                covered=up >= need and down >= need, span_ok=span <= SPAN_LIMIT_PCT)
+
+
+def nearest_code(frequencies, target=DRIFT_TARGET):
+    if not frequencies:
+        raise wave.MeasureError("no frequencies to pick a code from")
+    return min(frequencies, key=lambda code: (abs(frequencies[code] - target), code))
 
 
 def netlist_lines(text):
@@ -389,9 +507,11 @@ def run_startup(setup):
     late = time_axis >= time_axis[-1] - AVERAGE_WINDOW
     figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3),
                    vgb=float(np.mean(vectors["v(xvco.vgb)"][late])),
-                   va=float(np.mean(vectors["v(xvco.va)"][late])))
+                   va=float(np.mean(vectors["v(xvco.va)"][late])),
+                   vh=float(np.mean(vectors["v(xvco.xcore.vh)"][late])))
     try:
-        figures.update(startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE))
+        figures.update(startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE,
+                                       SUPPLY_UP))
     except wave.MeasureError as error:
         figures["error"] = str(error)
     return figures
@@ -399,7 +519,7 @@ def run_startup(setup):
 
 def run_ac(setup, vgb):
     log = kit.run(ac_deck(setup, vgb), setup.workdir, "bands_ac")
-    return ac_bands(kit.measures(log))
+    return ac_bands(kit.measures(log), ends=[end for end, _ in AC_TUNES])
 
 
 def run_steady(setup, code, tune, preset, devices):
@@ -416,6 +536,37 @@ def run_steady(setup, code, tune, preset, devices):
     worst = {name: stress(members, vectors) for name, members in groups.items()}
     path.unlink()
     return frequency, worst
+
+
+def run_drift_point(setup, name, code, tune, preset, supply=None, temp=None):
+    """Frequency and amplitude at the end of a run with the amplitude loop running, and how far
+    the gate bias moved over the record."""
+    log = kit.run(drift_deck(setup, code, tune, preset, supply, temp), setup.workdir, name)
+    if temp is not None:
+        found = re.findall(r"analysis at TEMP = ([-+\d.eE]+)", log)
+        if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
+            raise wave.MeasureError(f"{name}: ran at {found} C, not at {temp} C")
+    path = setup.workdir / f"{name}.raw"
+    (setup.workdir / "drift.raw").replace(path)
+    vectors = raw.read(path)
+    path.unlink()
+    return drift_point(vectors["time"], vectors["v(tp)"] - vectors["v(tn)"], vectors["v(xvco.vgb)"])
+
+
+def run_drift(setup, code, start):
+    """Fixed code at the tuning preset over temperature and supply, and at its tuning ends, as
+    {(temp, supply, tune): figures, or the reason the run gave none}."""
+    temp, supply = DRIFT_NOMINAL
+    runs = [(temp, supply, TUNE_START), (temp, supply, TUNE_LOW), (temp, supply, TUNE_HIGH)]
+    runs += [(temp, supply, TUNE_START) for temp, supply in DRIFT_POINTS]
+    results = {}
+    for temp, supply, tune in runs:
+        try:
+            results[(temp, supply, tune)] = run_drift_point(setup, f"drift_{temp}_{supply}_{tune}", code,
+                                                            tune, start, supply, temp)
+        except wave.MeasureError as error:
+            results[(temp, supply, tune)] = str(error)
+    return results
 
 
 def main():
@@ -448,6 +599,7 @@ def main():
     print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V")
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")
+    bands = None
     if len(measured) == len(SCALE_POINTS):
         scaled = scale_bands({key: value[0] for key, value in bands_ac.items()}, measured)
         bands = band_figures({code: (scaled[(code, "lo")], scaled[(code, "hi")]) for code in range(CODES)})
@@ -475,9 +627,66 @@ def main():
         print(f"settle_ns = {start['settle'] * 1e9:.1f}")
         print(f"amp_dev_pct = {start['deviation_pct']:.2f}")
     print(f"power_core_mw = {start['power_mw']:.3f}")
+
+    # DRIFT OF A FIXED CODE
+    if setup.process == "tt":
+        try:
+            failures += print_drift(setup, bands_ac, scaled if bands else None, bands, start)
+        except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
+            failures.append(f"drift: {error}")
+
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     if failures:
         raise wave.MeasureError("; ".join(failures))
+
+
+def print_drift(setup, bands_ac, scaled, bands, start):
+    if bands is None or "error" in start:
+        return ["drift: needs the band table and a started tank at the nominal point"]
+    preset = {}
+    for code in range(CODES):
+        ratio = 0.5 * sum(scaled[(code, end)] / bands_ac[(code, end)][0] for end in ("lo", "hi"))
+        preset[code] = bands_ac[(code, "mid")][0] * ratio
+    code = nearest_code(preset)
+    results = run_drift(setup, code, start)
+
+    print(f"drift method: transients of {DRIFT_STOP * 1e9:g} ns with the amplitude loop running from the"
+          f" start-up run's settled state, frequency over the last {FREQUENCY_WINDOW * 1e9:g} ns at"
+          f" {1 / (STEP * DRIFT_TARGET):.0f} points a cycle, trap-corrected")
+    print(f"drift code {code}: {preset[code] / 1e9:.4f} GHz at {TUNE_START} V from the scaled AC table")
+    nominal = results[(*DRIFT_NOMINAL, TUNE_START)]
+    failures = []
+    for (temp, supply, tune), point in results.items():
+        label = f"{temp:g} C {supply:g} V {tune:g} V tune"
+        if isinstance(point, str):
+            failures.append(f"drift at {label}: {point}")
+            print(f"drift {label}: no figure, {point}")
+            continue
+        distance = ""
+        if tune == TUNE_START and not isinstance(nominal, str):
+            distance = f" {100 * (point['frequency'] / nominal['frequency'] - 1):+.3f} %,"
+        print(f"drift {label}: {point['frequency'] / 1e9:.4f} GHz,{distance}"
+              f" amplitude {point['amplitude']:.3f} V, gate bias {point['bias']:.4f} V,"
+              f" moved {point['bias_move'] * 1e3:+.1f} mV over the last {DRIFT_RECORD * 1e9:g} ns")
+    if failures:
+        return failures
+
+    temp, supply = DRIFT_NOMINAL
+    drift = drift_figures(nominal["frequency"],
+                          {key: results[(*key, TUNE_START)]["frequency"] for key in DRIFT_POINTS})
+    ends = [results[(temp, supply, tune)]["frequency"] for tune in (TUNE_LOW, TUNE_HIGH)]
+    step = band_step_in_range(bands["table"])
+    cover = varactor_cover(nominal["frequency"], ends, step, drift["drift_pct"])
+    print(f"largest band step in the output range {step:.3f} %")
+    print(f"largest drift at {drift['worst'][0]:g} C {drift['worst'][1]:g} V")
+    print(f"drift_pct = {drift['drift_pct']:.3f}")
+    print(f"varactor_up_pct = {cover['up']:.3f}")
+    print(f"varactor_down_pct = {cover['down']:.3f}")
+    print(f"varactor_need_pct = {cover['need']:.3f}")
+    print(f"varactor_span_pct = {cover['span']:.3f}")
+    print(f"varactor covers the search residual plus the drift both ways: {'yes' if cover['covered'] else 'no'}")
+    print(f"varactor span within {SPAN_LIMIT_PCT:g} %: {'yes' if cover['span_ok'] else 'no'}")
+    return []
 
 
 if __name__ == "__main__":

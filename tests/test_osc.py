@@ -211,3 +211,168 @@ def test_garbled_netlists_fail():
         osc.subcircuits(".subckt leaf a b\nxm a b a 0 sg13_lv_nmos\n")
     with pytest.raises(wave.MeasureError):
         osc.thin_oxide_devices(["xt tp tn top"], osc.subcircuits(NETLIST))
+
+
+# START-UP FROM THE SUPPLY RAMP
+
+def test_settle_time_counts_from_the_reference():
+    time, value = growing_sine(1.2, 150e-9)
+    early = osc.startup_figures(time, value, 1.2)
+    late = osc.startup_figures(time, value, 1.2, reference=19e-9)
+    assert late["settle"] == pytest.approx(early["settle"] - 19e-9, abs=1e-12)
+    assert late["settle"] == pytest.approx(50e-9 * np.log(1 / 0.15) - 19e-9, abs=0.5e-9)
+
+
+def test_settle_time_of_a_delayed_start():
+    time, value = growing_sine(1.2, 150e-9, stop=500e-9)
+    delay = int(round(100e-9 / (time[1] - time[0])))
+    delayed = np.concatenate([np.zeros(delay), value[:-delay]])
+    figures = osc.startup_figures(time, delayed, 1.2, reference=19e-9)
+    assert figures["settle"] == pytest.approx(100e-9 + 50e-9 * np.log(1 / 0.15) - 19e-9, abs=0.5e-9)
+
+
+def test_settled_before_the_reference_fails():
+    time, value = growing_sine(1.2, 30e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.startup_figures(time, value, 1.2, reference=200e-9)
+
+
+# DRIFT POINT
+
+def drift_record(amplitude=1.2, frequency=6.4e9, bias_start=0.90, bias_end=0.91, stop=20e-9):
+    time = np.arange(0.0, stop, osc.STEP)
+    simulated = wave.trap_simulated(frequency, osc.STEP)
+    value = amplitude * np.sin(2 * np.pi * simulated * time)
+    return time, value, np.linspace(bias_start, bias_end, len(time))
+
+
+def test_drift_point_reads_the_last_window():
+    time, value, bias = drift_record()
+    value = np.where(time < 10e-9, 0.5 * value, value)  # smaller swing early on is ignored
+    point = osc.drift_point(time, value, bias)
+    assert point["frequency"] == pytest.approx(6.4e9, rel=2e-5)
+    assert point["amplitude"] == pytest.approx(1.2, rel=2e-3)
+    assert point["bias"] == pytest.approx(0.90 + 0.01 * 17.5 / 20, abs=1e-4)
+    assert point["bias_move"] == pytest.approx(0.01 * 17.5 / 20, abs=1e-4)
+
+
+def test_drift_point_bias_move_has_its_sign():
+    time, value, bias = drift_record(bias_start=0.95, bias_end=0.93)
+    assert osc.drift_point(time, value, bias)["bias_move"] == pytest.approx(-0.02 * 17.5 / 20, abs=1e-4)
+
+
+def test_drift_point_frequency_is_trap_corrected():
+    time = np.arange(0.0, 20e-9, osc.STEP)
+    value = 1.2 * np.sin(2 * np.pi * 6.4e9 * time)
+    assert osc.drift_point(time, value, np.full_like(time, 0.9))["frequency"] > 6.4e9 * 1.001
+
+
+def test_drift_point_without_swing_or_with_garbled_input_fails():
+    time, value, bias = drift_record(amplitude=0.2)
+    with pytest.raises(wave.MeasureError):
+        osc.drift_point(time, value, bias)
+    time, value, bias = drift_record()
+    with pytest.raises(wave.MeasureError):
+        osc.drift_point(time, value, bias[:-5])
+
+
+# DRIFT AND VARACTOR COVER
+
+def test_drift_takes_the_largest_distance_in_either_order():
+    points = {(-40, 1.14): 6.40e9 * 1.002, (100, 1.26): 6.40e9 * 0.995, (-40, 1.26): 6.40e9 * 1.001}
+    figures = osc.drift_figures(6.4e9, points)
+    assert figures["drift_pct"] == pytest.approx(0.5)
+    assert figures["worst"] == (100, 1.26)
+    assert figures["each"][(-40, 1.14)] == pytest.approx(0.2)
+    reversed_points = dict(reversed(list(points.items())))
+    assert osc.drift_figures(6.4e9, reversed_points)["drift_pct"] == pytest.approx(0.5)
+    points[(100, 1.26)] = 6.40e9 * 0.999
+    assert osc.drift_figures(6.4e9, points)["drift_pct"] == pytest.approx(0.2)
+    assert osc.drift_figures(6.4e9, points)["worst"] == (-40, 1.14)
+
+
+def test_drift_without_points_fails():
+    with pytest.raises(wave.MeasureError):
+        osc.drift_figures(6.4e9, {})
+    with pytest.raises(wave.MeasureError):
+        osc.drift_figures(0.0, {(27, 1.2): 6.4e9})
+
+
+def test_cover_reach_both_ways_and_span():
+    cover = osc.varactor_cover(6.4e9, [6.4e9 * 1.012, 6.4e9 * 0.985], step_pct=0.3, drift_pct=0.4)
+    assert cover["up"] == pytest.approx(1.2)
+    assert cover["down"] == pytest.approx(1.5)
+    assert cover["need"] == pytest.approx(0.15 + 100 / 1024 + 0.4)
+    assert cover["span"] == pytest.approx(2.7)
+    assert cover["covered"] and cover["span_ok"]
+    swapped = osc.varactor_cover(6.4e9, [6.4e9 * 0.985, 6.4e9 * 1.012], step_pct=0.3, drift_pct=0.4)
+    assert swapped == cover
+
+
+def test_cover_fails_on_the_short_side():
+    up_short = osc.varactor_cover(6.4e9, [6.4e9 * 1.004, 6.4e9 * 0.98], step_pct=0.3, drift_pct=0.4)
+    assert up_short["up"] == pytest.approx(0.4)
+    assert not up_short["covered"]
+    down_short = osc.varactor_cover(6.4e9, [6.4e9 * 1.02, 6.4e9 * 0.996], step_pct=0.3, drift_pct=0.4)
+    assert not down_short["covered"]
+    wide = osc.varactor_cover(6.4e9, [6.4e9 * 1.03, 6.4e9 * 0.97], step_pct=0.3, drift_pct=0.4)
+    assert wide["covered"] and not wide["span_ok"]
+
+
+def test_cover_with_the_preset_outside_the_tuning_range_fails():
+    with pytest.raises(wave.MeasureError):
+        osc.varactor_cover(6.4e9, [6.5e9, 6.45e9], step_pct=0.3, drift_pct=0.4)
+    with pytest.raises(wave.MeasureError):
+        osc.varactor_cover(6.4e9, [6.5e9], step_pct=0.3, drift_pct=0.4)
+
+
+def test_largest_step_only_where_the_bands_reach_the_output_range():
+    bands = {code: (6.60e9 - code * 30e6, 6.55e9 - code * 30e6) for code in range(14)}
+    bands[3] = (bands[3][0] - 10e6, bands[3][1] - 10e6)  # larger step 2-3 inside the range
+    bands[13] = (bands[13][0] - 15e6, bands[13][1] - 15e6)  # larger step 12-13, below the range
+    table = osc.band_figures(bands)["table"]
+    step = osc.band_step_in_range(table)
+    assert step == pytest.approx(table[2]["step_pct"])
+    assert step < table[12]["step_pct"]
+    with pytest.raises(wave.MeasureError):
+        osc.band_step_in_range(table, 5.0e9, 5.1e9)
+
+
+def test_nearest_code_to_the_target():
+    frequencies = {code: 7.0e9 - 20e6 * code for code in range(64)}
+    assert osc.nearest_code(frequencies) == 30
+    frequencies[30], frequencies[31] = 6.3985e9, 6.401e9
+    assert osc.nearest_code(frequencies) == 31
+    with pytest.raises(wave.MeasureError):
+        osc.nearest_code({})
+
+
+# DECKS
+
+class FakeSetup:
+    def source(self):
+        return ".include header.spice\n.include cells.spice\n"
+
+
+def deck_lines(deck):
+    return [line for line in deck.splitlines() if line and not line.startswith("*")]
+
+
+def test_power_up_ramps_every_supply_following_source_from_zero():
+    lines = deck_lines(osc.startup_deck(FakeSetup()))
+    ramped = [line.split()[0] for line in lines if "pwl(0 0 2e-08 " in line]
+    assert sorted(ramped) == sorted([f"vbit{k}" for k in range(6)] + ["vdd", "vcore", "vtune"])
+    assert not any(line.startswith(".ic") for line in lines)
+    assert any(line.startswith(".tran") and line.endswith(" uic") for line in lines)
+    assert osc.START_STOP >= osc.SUPPLY_UP + 300e-9 + osc.AVERAGE_WINDOW
+
+
+def test_drift_deck_sets_temperature_and_supply_after_the_header():
+    preset = dict(vgb=0.95, va=0.7, vh=0.63)
+    lines = deck_lines(osc.drift_deck(FakeSetup(), 27, 0.6, preset, supply=1.14, temp=-40))
+    assert lines.index(".temp -40") > lines.index(".include header.spice")
+    assert ".param supply=1.14" in lines
+    assert sum(line.startswith(".temp") for line in lines) == 1
+    nominal = deck_lines(osc.drift_deck(FakeSetup(), 27, 0.6, preset))
+    assert not any(line.startswith(".temp") for line in nominal)
+    assert ".param supply={vdd}" in nominal
