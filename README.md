@@ -75,7 +75,7 @@ The oscillator at typical, from `make osc` (schematic):
 |---|---|---|
 | output range reached by the bands | 5.783 to 7.002 GHz | 6.272 to 6.528 GHz |
 | smallest band overlap | 3.67 band steps | at least 0.25 |
-| settled tank amplitude, settling from zero swing | 1.231 V differential peak, 110 ns | at most 300 ns |
+| tank amplitude at the end of the power-up record, settling from the supply's 95 % point | 1.283 V differential peak, 290.8 ns | at most 300 ns |
 | thin-oxide stress, largest pair of terminals | 1.255 V | at most 1.32 V |
 | core and amplitude loop power | 9.69 mW | 8.5 mW planned |
 
