@@ -238,6 +238,52 @@ corner named.
   by 4 to 13 ps at the end, so beta and the kick are not measured at fast. At slow the tank still
   does not start (2.3 pV at the end of the record). Both wait for the core's redesign.
 
+The attempts below aim at start-up at slow, the fast amplitude and the typical power together.
+Each was run from a 20 ns supply ramp with every capacitor discharged and 1 mV on `tp`, at
+50 points a cycle, on the osc bench's testbench (schematic, cells as on fae6e92 with the changes
+named). Amplitudes are differential peak.
+
+- **Attempt 1 (this issue): integrating loop with a 200 um pair.** 200 um pair, 2 pF coupling,
+  hold capacitor to vdd, integrating subtractor (50 kohm and 2 pF in the feedback), 15 kohm
+  low-pass. At slow the tank did not start within 340 ns, because vgb rose at 2.5 mV/ns and
+  reached only 1.01 V at 300 ns. At typical the amplitude was still moving at the end (1.24 to
+  1.46 V in the last 40 ns) at 15.2 mW. At fast the loop cycled (0.04 V at 150 ns, 1.5 V later)
+  at 17.3 mW. The wide pair's class-AB current alone rules it out for power.
+- **Attempt 2 (this issue): 1.5 nH coil, no fixed capacitor.** Coil at 0.75 nH a side with
+  2.55 ohm (Q 11), `xcf` removed, 120 um pair, integrator with 100 kohm to the reference and
+  1 pF, proportional gains of 1.5, 3 and 4. At slow the tank started at about 280 ns and settled
+  at 1.36 V with vgb at its 1.11 V rail (261 ns from the supply's 95 % point). At typical and
+  fast every gain cycled on and off. The tank now has no stable branch below about 1.9 V: it
+  starts near vgb = 1.0 V, jumps to 2.0 V, and collapses when vgb falls below about 0.8 V. A
+  160 um pair at slow settled at 1.47 V (11.5 mW) and started no earlier.
+- **Attempt 3 (this issue): integrator on the present core.** 1.0 nH, 120 um pair, hold
+  capacitor to vdd, integrator (100 kohm, 1 pF, proportional gain 2), 20 kohm and 0.5 pF
+  low-pass. Slow did not start (vgb 1.07 V at 300 ns, 6.3 mW of pair current with no swing).
+  Typical rang between 0.70 and 1.48 V at the end of the record, fast between 0.11 and 1.96 V.
+  A 160 um pair with 0.8 pF coupling did not start at slow within 340 ns either.
+- **Attempt 4 (this issue): integrator behind the original low-pass.** With the 40 kohm and 1 pF
+  low-pass kept, and 2 pF or 4 pF in the integrator, the start moved to about 280 ns at typical
+  and the record ended at 1.63 V, still settling. Fast cycled in both.
+- **Attempt 5 (this issue): hold capacitor to vdd on the proportional loop.** The hold node then
+  rises with the supply, so va starts at vdd and the loop cannot wind the wrong way. The start
+  did not move (1.64 V, 254 ns from 95 % at typical, against 257 ns with the capacitor to vss),
+  because the loop's own delays below dominate.
+
+What the attempts measured:
+- The op-amps do not follow their inputs for about 120 ns after the ramp. Their bias currents
+  come from vbias, whose `vb` overshoots to 0.61 V at 50 ns and settles at 0.44 V near 110 ns.
+  With ideal ramped bias currents the same `afl` level reaches its rail at 65 ns. After that the
+  40 kohm low-pass into the pair's gate network still needs about 100 ns to bring vgb to 1.0 V.
+  Start-up within 300 ns at slow needs both delays cut.
+- The tank's differential loss at 6.4 GHz, code 32, pair gates at 0 V (AC, `vgb` held) is
+  3.50 mS at slow, 3.35 mS at typical and 3.26 mS at fast. The coil alone is 2.26 mS (442 ohm),
+  the varactor 0.24 mS and the bank at code 32 0.23 mS. The idle injection pair and window
+  switches add 0.01 mS at rest, so they are not the small-signal cause. Their conduction at the
+  troughs was not measured.
+- The 120 um pair gives -3.27 mS at vgb = 1.09 V at slow (net +0.22 mS, no start) and -3.96 mS at
+  1.0 V at typical. With 6.3 mW of idle current at slow it already runs at low gm per current,
+  so more width buys start-up at slow at the price of class-AB current at typical.
+
 ## Amplitude loop and bias
 - **Cascode gate bias too low.** The first weak diode put the op-amp's cascode gates at 0.11 V,
   the cascodes went into triode and the gain was -2 dB. A cascode replica under a 30 kohm drop
@@ -260,6 +306,13 @@ corner named.
   2 x 9 kohm.
 - **Loop rang at fast.** With a 20 kohm low-pass resistor and the core's gate network the loop
   rang for about four cycles at fast. The resistor is now 40 kohm.
+- **Integrating subtractor (this issue).** The subtractor's feedback resistor was replaced by a
+  resistor and capacitor in series, with the reference taken from `vb` and vdd through two
+  resistors so that the settled va sits 0.63 of the way from vdd to `vb`. The op-amp then holds
+  va at that level whatever the pair's strength. On the present core it rang or cycled at typical
+  and fast with every gain and time constant tried (attempts 1, 3 and 4 under the oscillator
+  core), because the tank starts at a higher vgb than the one at which it collapses, so the
+  integrator overshoots the start and undershoots the collapse. The proportional loop was kept.
 
 ## Loop bench
 - **Whole transistor loop too slow for one run.** The full deck (about 400 PSP devices) takes
