@@ -278,8 +278,13 @@ What the attempts measured:
 - The tank's differential loss at 6.4 GHz, code 32, pair gates at 0 V (AC, `vgb` held) is
   3.50 mS at slow, 3.35 mS at typical and 3.26 mS at fast. The coil alone is 2.26 mS (442 ohm),
   the varactor 0.24 mS and the bank at code 32 0.23 mS. The idle injection pair and window
-  switches add 0.01 mS at rest, so they are not the small-signal cause. Their conduction at the
-  troughs was not measured.
+  switches add 0.01 mS at rest, so they are not the small-signal cause. At the troughs they do
+  conduct: with vgb held and the loop open, removing them raises the settled amplitude from
+  1.65 to 1.73 V at fast (vgb 0.85 V) and from 1.31 to 1.32 V at typical (vgb 1.0 V), and the
+  core's power moves by 0.3 and 0.04 mW. They trim the fast amplitude by about 5 % and are not
+  a cause of the typical power.
+- The osc bench on the unchanged core (fae6e92) also reads 1.327 V on the largest bank switch
+  (`xsw5`, gate to bulk) at fast, above 1.32 V, besides outbuf's 1.403 V.
 - The 120 um pair gives -3.27 mS at vgb = 1.09 V at slow (net +0.22 mS, no start) and -3.96 mS at
   1.0 V at typical. With 6.3 mW of idle current at slow it already runs at low gm per current,
   so more width buys start-up at slow at the price of class-AB current at typical.
