@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typ
 CONFIG = signoff/altinject.toml
 
-.PHONY: setup loop loop-agreement osc detector injection blocks unit signoff test clean
+.PHONY: setup loop loop-agreement osc drift detector injection blocks unit signoff test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,6 +15,9 @@ loop-agreement: setup
 
 osc: setup
 	$(PYTHON) benches/osc.py --corner $(CORNER)
+
+drift: setup
+	$(PYTHON) benches/osc.py --corner typ --drift
 
 detector: setup
 	$(PYTHON) benches/detector.py --corner $(CORNER)

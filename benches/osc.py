@@ -161,17 +161,18 @@ write drift.raw v(tp) v(tn) v(xvco.vgb)
 """
 
 
+AC_ENDS = (("lo", TUNE_LOW), ("hi", TUNE_HIGH))
 AC_TUNES = (("lo", TUNE_LOW), ("mid", TUNE_START), ("hi", TUNE_HIGH))
 
 
-def ac_deck(setup, vgb):
+def ac_deck(setup, vgb, tunes=AC_ENDS):
     # Sources are altered in place. Alterparam needs a reset, which nearly doubles the time of
     # each sweep.
     start, stop, points = AC_GRID
     grid = np.linspace(start, stop, points)
     lines = []
     for code in range(CODES):
-        for end, tune in AC_TUNES:
+        for end, tune in tunes:
             lines += [f"alter vbit{k} dc = {((code >> k) & 1) * setup.vdd:g}" for k in range(6)]
             lines += [f"alter vtune dc = {tune}",
                       f"ac lin {points} {start} {stop}",
@@ -517,9 +518,9 @@ def run_startup(setup):
     return figures
 
 
-def run_ac(setup, vgb):
-    log = kit.run(ac_deck(setup, vgb), setup.workdir, "bands_ac")
-    return ac_bands(kit.measures(log), ends=[end for end, _ in AC_TUNES])
+def run_ac(setup, vgb, tunes=AC_ENDS):
+    log = kit.run(ac_deck(setup, vgb, tunes), setup.workdir, "bands_ac")
+    return ac_bands(kit.measures(log), ends=[end for end, _ in tunes])
 
 
 def run_steady(setup, code, tune, preset, devices):
@@ -572,12 +573,16 @@ def run_drift(setup, code, start):
 def main():
     parser = argparse.ArgumentParser(description="oscillator testbench")
     parser.add_argument("--corner", default=None, help="typ, slow or fast outside signoff")
+    parser.add_argument("--drift", action="store_true",
+                        help="also run a fixed code over temperature and supply (typical process only)")
     arguments = parser.parse_args()
     setup = kit.Setup(BENCH, arguments.corner)
+    if arguments.drift and setup.process != "tt":
+        raise wave.MeasureError("the drift runs are made at typical process only")
 
     coil = kit.measures(kit.run(coil_deck(setup), setup.workdir, "coil"))
     start = run_startup(setup)
-    bands_ac = run_ac(setup, start["vgb"])
+    bands_ac = run_ac(setup, start["vgb"], AC_TUNES if arguments.drift else AC_ENDS)
 
     definitions = subcircuits(read_netlist(setup.netlist) + read_netlist(kit.level("vco")))
     top = [line for line in netlist_lines(testbench(setup)) if line.split()[0] in TANK_INSTANCES]
@@ -629,7 +634,8 @@ def main():
     print(f"power_core_mw = {start['power_mw']:.3f}")
 
     # DRIFT OF A FIXED CODE
-    if setup.process == "tt":
+    # About 600 CPU s at typical, more than the sign-off budget leaves, so it is `make drift`.
+    if arguments.drift:
         try:
             failures += print_drift(setup, bands_ac, scaled if bands else None, bands, start)
         except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
