@@ -313,7 +313,7 @@ def analyse(data, enable_at, vdd, judged=None):
         settled=settled, cycles=len(cycles), error=error, vt=vt, early=early, before=before,
         initial_error=float(before[0]), phase_error=float(np.mean(error[last])),
         vt_start=float(vt[0]), vt_end=float(vt[-1]), window_vt=(float(vt[last][0]), float(vt[last][-1])),
-        window_early=early[last], window_before=before[last], rising=bool(locked_rising),
+        window_early=early[last], window_before=before[last], rising=bool(locked_rising), centres=centres,
         tank_counts=lock.cycle_counts(rising, centres[-count - 1:]),
     )
     if "v(op)" not in data:
@@ -373,7 +373,10 @@ def settling_run(setup, index, code, vt, phase, models, cycles=SETTLE_CYCLES):
             enable_at + (2 * WINDOW + 2.5) * REFERENCE, CHECK_CYCLES * REFERENCE, stop)
     if result["settled"] is None and result["cycles"] < cycles:
         raise LoopError(f"{name}: the run ended after {result['cycles']} of {cycles} cycles")
-    result.update(free=frequency, vt0=vt, latency=latency,
+    # The injector's latency in the loop, from its source edge, differs by tens of ps from the
+    # injector bench's, which only places the start; the transistor run places its pulses by this one.
+    result.update(free=frequency, vt0=vt, bench_latency=latency,
+                  latency=float(np.median((result["centres"][-WINDOW:] - delay) % REFERENCE)),
                   end={node: float(data[node][-1]) for node in ("v(xdut.vt)", "v(xdut.xpump.fc)")})
     return result
 
