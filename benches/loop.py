@@ -152,7 +152,10 @@ def free_run(setup, name, code, vt, model, settle):
     time, diff = tank(data)
     _, amplitudes = wave.envelope(time, diff)
     if len(amplitudes) < 8 or np.median(amplitudes) < 0.1:
-        raise LoopError(f"{name}: the tank does not oscillate")
+        kind = "model" if model else "transistor"
+        raise LoopError(f"{name}: the {kind} oscillator does not oscillate at code {code} and vt {vt:.3f} V "
+                        f"({len(amplitudes)} cycles, median amplitude "
+                        f"{np.median(amplitudes) if len(amplitudes) else 0:.3f} V)")
     # Every figure is what trap shows at the fine step, the step of the settling and transistor runs.
     frequency = wave.frequency(time, diff)
     if step != STEP_FINE:
@@ -365,10 +368,16 @@ def settling_run(setup, index, code, vt, phase, models, cycles=SETTLE_CYCLES):
     text = toplevel.deck(setup, "settling_top", code, enable_at, stop, STEP_FINE, models=models,
                          saved=SETTLING_SAVED, reference_delay=delay,
                          initial={"v(xdut.vt)": vt, "v(xdut.xpump.fc)": vt},
-                         title="* altinject loop, settling_top")
+                         title="* altinject loop, settling_top", batch=False)
+    def judge(record):
+        try:
+            return analyse(record, enable_at, setup.vdd)
+        except wave.MeasureError as error:
+            raise LoopError(f"{name}: {error}") from error
+
     with kit.Session(text, setup.workdir / name, stop, name) as session:
         data, result = run_until(
-            session, lambda record: analyse(record, enable_at, setup.vdd),
+            session, judge,
             lambda result: result["settled"] is not None or result["cycles"] >= cycles,
             enable_at + (2 * WINDOW + 2.5) * REFERENCE, CHECK_CYCLES * REFERENCE, stop)
     if result["settled"] is None and result["cycles"] < cycles:
@@ -424,7 +433,10 @@ def transistor_run(setup, code, settled, amplitude_state, amplitude, latency):
     data, _ = simulate(setup, "transistors", top="altinject", code=code, vt0=None, enable_at=enable_at,
                        stop=stop, step=STEP_FINE, tstart=enable_at - REFERENCE / 8,
                        reference_delay=delay, initial=initial)
-    result = analyse(data, enable_at, vdd, judged=JUDGED)
+    try:
+        result = analyse(data, enable_at, vdd, judged=JUDGED)
+    except wave.MeasureError as error:
+        raise LoopError(f"transistor run: {error}") from error
     result.update(start_error=settled["phase_error"], start_vt=settled["end"]["v(xdut.vt)"], kick=swing)
     return result
 

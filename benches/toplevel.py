@@ -77,10 +77,11 @@ def injection_network():
 
 
 def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(),
-         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None):
+         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None, batch=True):
     """A deck around one variant of the top level. The reference runs from reference_delay, so
     the detectors load the tank as they do in lock; inj_en and cp_en step high at enable_at.
-    initial holds .ic values; a 1 mV imbalance starts the tank."""
+    initial holds .ic values; a 1 mV imbalance starts the tank. A deck for a paused run (batch
+    False) has no control section, because ngspice runs that section before it reads a pipe."""
     vdd = setup.vdd
     period = 1 / reference_hz
     lines = [title or f"* altinject, {top}", setup.source(),
@@ -104,5 +105,7 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
     if saved:
         lines.append(f".save {' '.join(saved)}")
     lines.append(f".tran {step:.4e} {stop:.6e} {tstart:.6e} {step:.4e}")
-    lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n")
+    if batch:
+        lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc")
+    lines.append(".end\n")
     return "\n".join(lines)

@@ -197,6 +197,9 @@ class Session:
     is complete. poll is the wait between looks for that file, in seconds."""
 
     def __init__(self, deck, workdir, stop, name="deck", poll=0.2):
+        # ngspice runs a deck's control section before it reads the pipe, whole
+        if re.search(r"^\s*\.control", deck, re.I | re.M):
+            raise SimulationError(f"{name}: a paused run's deck must have no control section")
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))

@@ -68,10 +68,8 @@ def test_placed_pulse_sits_the_phase_error_before_a_crossing():
     for error in (3e-12, -3e-12, 0.0):
         delay = loop.placed_delay(1.0e-9, period, error, 4.3e-9, 0.21e-9)
         centre = delay + loop.REFERENCE + 0.21e-9
-        offset = (1.0e-9 - centre) % period
-        assert min(offset, period - offset) == pytest.approx(abs(error), abs=1e-16)
-        assert ((1.0e-9 - centre - error) / period) % 1 == pytest.approx(0, abs=1e-6) or \
-            ((1.0e-9 - centre - error) / period) % 1 == pytest.approx(1, abs=1e-6)
+        turns = (1.0e-9 - centre - error) / period
+        assert turns == pytest.approx(round(turns), abs=1e-6)
         assert 4.3e-9 <= delay < 4.3e-9 + period
 
 

@@ -54,3 +54,9 @@ def test_every_run_books_its_own_cpu_time(tmp_path):
     kit.run(RC.replace(".end", ".control\nrun\n.endc\n.end"), tmp_path / "batch", "rc")
     assert set(kit.RUNS) == {"paused/rc", "batch/rc"}
     assert kit.RUNS["paused/rc"] > 3 * kit.RUNS["batch/rc"] > 0
+
+
+def test_a_deck_with_its_own_control_section_is_refused(tmp_path):
+    deck = RC.replace(".end", ".control\nrun\n.endc\n.end")
+    with pytest.raises(kit.SimulationError):
+        kit.Session(deck, tmp_path, stop=6e-9, name="batch")
