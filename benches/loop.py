@@ -45,7 +45,8 @@ NEVER = 1.0                    # an enable time after every run
 FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop settling from the operating point
 AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)")
 FIT_MEASURE = 12e-9            # last part of that run, read for frequency and amplitude
-MODEL_RUN = 20e-9
+MODEL_RUN = 12.5e-9            # model tank, started with its coil current at full swing
+MODEL_MEASURE = 5e-9           # whole reference cycles, whose detector load modulates the tank
 PRELUDE = 12e-9                # model tank free run before injection is enabled
 SETTLE_CYCLES = 130            # settling run, most reference cycles after the first pulse
 AGREEMENT_CYCLES = 160         # the same for the start 0.02 % away, which slews further
@@ -134,20 +135,24 @@ SETTLING_TOP = {"vco": "vco_model", "div2_cml": "div2_model", "tspc_div8": "tspc
                 "tspc_div4": "tspc_div4_model"}
 
 
-def free_run(setup, name, code, vt, model, settle):
+def free_run(setup, name, code, vt, model, settle, amplitude=None):
     """Free-running tank at a held vt: (frequency, differential amplitude, CPU seconds, end state of the
     amplitude loop).
 
     The transistor oscillator settles its amplitude loop at the coarse step, and its frequency is
-    carried over to the fine step through trap's period error; the model settles at once and runs
-    at the fine step."""
+    carried over to the fine step through trap's period error; the model starts with its coil
+    current at the given amplitude, settles within a few ns and runs at the fine step."""
     top = toplevel.variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP, {"cp_hold": f"vhold={vt:.6f}"})
     stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
-    window = FIT_MEASURE if settle else MODEL_RUN / 2
+    window = FIT_MEASURE if settle else MODEL_MEASURE
     saved = ["v(xdut.tp)", "v(xdut.tn)"] + ([] if model else list(AMPLITUDE_NODES))
+    initial = None
+    if amplitude:
+        swing = kick(amplitude)
+        initial = {"v(xdut.tp)": setup.vdd + swing / 2, "v(xdut.tn)": setup.vdd - swing / 2}
     data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, enable_at=NEVER,
                              stop=stop, step=step, models=model + "\n" + top, tstart=stop - window,
-                             saved=saved)
+                             saved=saved, initial=initial)
     state = {} if model else {node: float(data[node][-1]) for node in AMPLITUDE_NODES}
     time, diff = tank(data)
     _, amplitudes = wave.envelope(time, diff)
@@ -192,7 +197,7 @@ def fit(setup, report):
     for attempt in range(4):
         models = oscillator_model(params)
         with ThreadPoolExecutor(2) as pool:
-            futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False)
+            futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False, amplitude)
                        for index, vt in enumerate((VT_LOW, VT_HIGH))]
             (m_low, ma_low, _, _), (m_high, _, _, _) = [future.result() for future in futures]
         error = max(abs(m_low / f_low - 1), abs(m_high / f_high - 1))
@@ -529,7 +534,9 @@ def measure(setup, args, runs):
         agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
         report(f"presets 0.02 % apart agree within {agreement * 1e12:.3f} ps (design review R5 asks for 0.2 ps)")
     if not settled:
-        raise LoopError("a settling run reached its cycle limit without passing the settling test")
+        print("locked = 0")
+        print(f"unlocked_phase_error_ps = {abs(wave.worst([r['phase_error'] - lag for r in settling])) * 1e12:.4f}")
+        raise LoopError(f"a settling run reached its limit of {limit} cycles without passing the settling test")
 
     # TRANSISTOR RUN
     t = runs["transistors"] = transistor_run(setup, code, settling[0], state, amplitude, settling[0]["latency"])
