@@ -115,7 +115,10 @@ open.
      - A weak pull-up lifts the hold node to vdd (167 kohm through the detector's divider, in the
        first cut already). The osc bench is to start from a 20 ns supply ramp with every
        capacitor discharged and time the settling from the supply's 95 % point.
-     - Pending: the osc bench still starts from the operating point with 1 mV of imbalance.
+     - The osc bench starts from a 20 ns ramp of every supply-following source with ``uic``, and a
+       1 mV differential step on the coil repeated every 2 ns seeds the tank. At typical the tank
+       starts about 230 ns in and settles 290.8 ns after the supply's 95 % point
+       (``python3 benches/osc.py --corner typ`` on 9d2120b). Slow does not start; see R14.
    * - R12
      - A short across the tank leaves a kick that does not depend on the phase error. In lock the
        tank drifts by it every cycle, a sawtooth whose sideband is 20 log10(f_out dt).
@@ -140,9 +143,12 @@ open.
        not start; the core and its loop draw 9.8 mW against 5.4 mW planned.
      - blocks osc_amplitude, osc_settle, thin_oxide_stress, power
      - Redesign of the pair, its coupling and the loop's reference and gain.
-     - Pending: the osc bench at every corner. With the injection pair and window switches in the
-       core (``make osc`` at slow and fast on 9f05055) slow still does not start, fast is not
-       settled at the end of the record and stresses outbuf's input device to 1.40 V.
+     - Pending: the osc bench at every corner. Slow still does not start, fast settles about 22 %
+       high and stresses outbuf's input device to 1.40 V and the largest bank switch to 1.327 V,
+       and the core with its loop draws 9.69 mW at typical (``make osc`` at each corner on
+       fae6e92). Five attempts from a power-up ramp (a 200 um pair, a 1.5 nH coil, integrating
+       subtractors, the hold capacitor to vdd) are in the failure notes with their figures; none
+       beat the first cut.
    * - R15
      - The first cut's early edge spread from 0.15 to 0.41 of a tank period over corners.
      - blocks lock at every corner
@@ -155,7 +161,11 @@ open.
      - breaks tracking in use
      - The osc bench prints the drift of a fixed code over temperature and supply, and the
        varactor covers the residual plus that drift in both directions, within 5 %.
-     - Pending: the drift figure is not built.
+     - ``make drift`` (the osc bench with ``--drift``, about 600 CPU s, outside the sign-off run
+       for its CPU budget) runs code 26 at the 0.6 V preset: +0.37 % at -40 C and 1.14 V, +0.73 % at
+       -40 C and 1.26 V, -0.38 % at 100 C and 1.26 V (gate bias still moving), and no figure at
+       100 C and 1.14 V, where the tank dies (R14). The varactor reaches +0.71 % and -0.77 %
+       against a need of at least 0.98 %, so it does not cover the drift. Pending.
    * - R17
      - A window of 160 reference/4 cycles makes one count coarser than half the smallest band step.
      - breaks a requirement of the logic
@@ -172,7 +182,8 @@ open.
        figure.
      - blocks lock_corners
      - The loop bench at every corner within its CPU budget.
-     - Pending: the loop bench fails at slow and fast with a plain message.
+     - The loop bench runs at every corner in the sign-off run and prints its CPU time by run;
+       figures by corner in the README. Pending while slow does not start.
    * - R20
      - A small window switch on a large hold capacitance moves the hold nodes a few mV/ps, so a
        comparator with 30 mV of offset spreads the null by 6 to 9 ps.

@@ -343,3 +343,22 @@ What the attempts measured:
   vt is now averaged over each reference period.
 - **Wall time printed as CPU time.** The loop bench's first `cpu_s` was wall time. It now adds
   the CPU time of the bench and of every simulator it ran, and prints the wall time apart.
+- **Loop bench over its CPU budget (this issue).** The settling runs now pause through a pipe and
+  stop at their settling test, the transistor run starts in the settled state with fourteen
+  cycles (ten judged), and the model-fit runs read two whole reference cycles (about 51 CPU s a
+  run against 88). A corner is still estimated at about 5350 CPU s against 1200 (scripts calling
+  the bench's functions at typical, on the commits merged as feeabcc): the settling test needs at
+  least 64 reference cycles at 15 to 19 CPU s a cycle, almost all of it in the transistor models
+  of the injector, detectors, pump and bias (42.5 s of 46.7 s in an 8 ns check), so the two starts
+  alone take about 4200 s; the transistor oscillator fit takes about 1035 s. Taking outbuf out of
+  the settling deck did not change its time. Not fixed.
+- **Transistor fit not settled (found, not fixed).** In a 150 ns copy of the fit run the
+  amplitude loop starts slewing only at about 60 ns, and between 140 and 150 ns the amplitude
+  still falls (1.278 to 1.252 V) and the frequency still rises (about 2 MHz per 10 ns). The
+  fitted frequency is therefore biased: the transistor run at the settled vt runs about 1e-3
+  fast and drifts to -9.9 ps within its fourteen cycles.
+- **Settling starts not at 0.2 and 0.3 of a period (found, not fixed).** The placement adds the
+  injector's latency measured from the reference's 50 % point (210 ps) to the reference source's
+  start, while the real latency from that point is about 234 ps, so the starts sit at about 0.12
+  and 0.04 of a period (the CI log on fae6e92 reads +0.121 and +0.036). Fixing it changes which
+  crossing the loop may lock to, so it waits for a run that can check both.
