@@ -134,7 +134,9 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 Other targets run one bench at one corner while designing: `make osc`, `make detector`,
 `make injection` (about 1.8 CPU hours a corner) and `make blocks`, each with
-`CORNER=typ|slow|fast`.
+`CORNER=typ|slow|fast`. `make drift` runs the osc bench at typical and then one fixed code
+at -40 and 100 C and at 1.14 and 1.26 V, with the varactor's reach against the search residual
+and that drift (about 600 CPU s more than the bench, so the sign-off run leaves it out).
 
 The project needs these tools, which the `chip` machine carries: ngspice 45 with the PDK's
 OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
