@@ -4,12 +4,9 @@
 One transistor run from a phase error to settled tracking takes over 30 minutes a corner, so two
 runs serve in its place, and each figure names its run:
 - settling: the oscillator and the dividers are models fitted at this corner to the transistor
-  oscillator; the injector, detectors, pump, bias and buffer are transistors. Each start runs in
-  ngspice through a pipe, paused every two reference cycles for the settling test, and stops once
-  the test passes or at its cycle limit, which fails;
-- transistors: every block on transistors, started in the settled state of the first start (vt and
-  the filter node from its end, the amplitude loop from the fit, the first pulse at its settled
-  phase), judged over its last ten of 14 reference cycles."""
+  oscillator; the injector, detectors, pump, bias and buffer are transistors;
+- transistors: every block on transistors, started at the fitted tuning voltage with injection on,
+  judged over its last ten reference cycles."""
 
 import argparse
 import math
@@ -45,15 +42,12 @@ NEVER = 1.0                    # an enable time after every run
 FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop settling from the operating point
 AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)")
 FIT_MEASURE = 12e-9            # last part of that run, read for frequency and amplitude
-MODEL_RUN = 12.5e-9            # model tank, started with its coil current at full swing
-MODEL_MEASURE = 5e-9           # whole reference cycles, whose detector load modulates the tank
+MODEL_RUN = 20e-9
 PRELUDE = 12e-9                # model tank free run before injection is enabled
-SETTLE_CYCLES = 130            # settling run, most reference cycles after the first pulse
+SETTLE_CYCLES = 130            # settling run, reference cycles after the first pulse
 AGREEMENT_CYCLES = 160         # the same for the start 0.02 % away, which slews further
-CHECK_CYCLES = 2               # settling test repeated every two reference cycles
-TRANSISTOR_PRELUDE = 4e-9      # transistor tank free run, reference still off
-TRANSISTOR_CYCLES = 16         # transistor run, injection pulses in all
-JUDGED = 10                    # of which the last ten cycles are judged
+TRANSISTOR_CYCLES = 60         # transistor run, reference cycles in all
+JUDGED = 10                    # of which the last ten are judged
 WINDOW = 32                    # reference cycles a settling window, about one limit cycle of the bang-bang loop
 
 # SETTLING TEST
@@ -71,13 +65,6 @@ TRANSISTOR_OFFSET = 1e-4
 
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
          "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)"]
-SETTLING_SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(xdut.xpump.fc)",
-                  "v(sign_c)", "v(sign_e)"]
-
-# COIL
-# Series branch of coil_pi, for the start-up kick of the transistor run
-COIL_L = 1.0e-9
-COIL_R = 3.4
 
 
 class LoopError(RuntimeError):
@@ -107,18 +94,17 @@ def oscillator_model(params):
 
 def simulate(setup, name, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
              reference_delay=REFERENCE_DELAY, initial=None):
-    """One run around a variant of the top level: (record, CPU seconds). vt and the filter node
-    start at vt0 unless the variant holds vt itself or vt0 is None."""
+    """One run around a variant of the top level; vt and the filter node start at vt0 unless the
+    variant holds vt itself."""
     values = dict(initial or {})
-    if top != "fit_top" and vt0 is not None:
+    if top != "fit_top":
         values.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
     folder = setup.workdir / name
+    begun = clock.time()
     text = toplevel.deck(setup, top, code, enable_at, stop, step, models=models, tstart=tstart, saved=saved,
                          reference_delay=reference_delay, initial=values, title=f"* altinject loop, {top}")
     kit.run(text, folder, name)
-    data = raw.read(folder / "run.raw")
-    (folder / "run.raw").unlink()
-    return data, kit.RUNS[f"{name}/{name}"]
+    return raw.read(folder / "run.raw"), clock.time() - begun
 
 
 def tank(data):
@@ -135,32 +121,25 @@ SETTLING_TOP = {"vco": "vco_model", "div2_cml": "div2_model", "tspc_div8": "tspc
                 "tspc_div4": "tspc_div4_model"}
 
 
-def free_run(setup, name, code, vt, model, settle, amplitude=None):
-    """Free-running tank at a held vt: (frequency, differential amplitude, CPU seconds, end state of the
+def free_run(setup, name, code, vt, model, settle):
+    """Free-running tank at a held vt: (frequency, differential amplitude, seconds, end state of the
     amplitude loop).
 
     The transistor oscillator settles its amplitude loop at the coarse step, and its frequency is
-    carried over to the fine step through trap's period error; the model starts with its coil
-    current at the given amplitude, settles within a few ns and runs at the fine step."""
+    carried over to the fine step through trap's period error; the model settles at once and runs
+    at the fine step."""
     top = toplevel.variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP, {"cp_hold": f"vhold={vt:.6f}"})
     stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
-    window = FIT_MEASURE if settle else MODEL_MEASURE
+    window = FIT_MEASURE if settle else MODEL_RUN / 2
     saved = ["v(xdut.tp)", "v(xdut.tn)"] + ([] if model else list(AMPLITUDE_NODES))
-    initial = None
-    if amplitude:
-        swing = kick(amplitude)
-        initial = {"v(xdut.tp)": setup.vdd + swing / 2, "v(xdut.tn)": setup.vdd - swing / 2}
     data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, enable_at=NEVER,
                              stop=stop, step=step, models=model + "\n" + top, tstart=stop - window,
-                             saved=saved, initial=initial)
+                             saved=saved)
     state = {} if model else {node: float(data[node][-1]) for node in AMPLITUDE_NODES}
     time, diff = tank(data)
     _, amplitudes = wave.envelope(time, diff)
     if len(amplitudes) < 8 or np.median(amplitudes) < 0.1:
-        kind = "model" if model else "transistor"
-        raise LoopError(f"{name}: the {kind} oscillator does not oscillate at code {code} and vt {vt:.3f} V "
-                        f"({len(amplitudes)} cycles, median amplitude "
-                        f"{np.median(amplitudes) if len(amplitudes) else 0:.3f} V)")
+        raise LoopError(f"{name}: the tank does not oscillate")
     # Every figure is what trap shows at the fine step, the step of the settling and transistor runs.
     frequency = wave.frequency(time, diff)
     if step != STEP_FINE:
@@ -197,7 +176,7 @@ def fit(setup, report):
     for attempt in range(4):
         models = oscillator_model(params)
         with ThreadPoolExecutor(2) as pool:
-            futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False, amplitude)
+            futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False)
                        for index, vt in enumerate((VT_LOW, VT_HIGH))]
             (m_low, ma_low, _, _), (m_high, _, _, _) = [future.result() for future in futures]
         error = max(abs(m_low / f_low - 1), abs(m_high / f_high - 1))
@@ -214,7 +193,7 @@ def fit(setup, report):
         params["i0"] *= amplitude / ma_low
     else:
         raise LoopError("the oscillator model did not fit in four tries")
-    return code, gain, f_low, params, state, amplitude
+    return code, gain, f_low, params, state
 
 
 def vt_for(offset, f_low, gain):
@@ -231,9 +210,9 @@ def place(setup, name, code, vt, phase, models):
     its enable time. Moving the reference by a fraction of a tank period moves the detectors' load
     on the tank by as much, which shifts the tank's phase at the enable time by a few ps at most;
     the settling run measures the phase error it really starts from."""
-    data, _ = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=NEVER,
-                       stop=PRELUDE, step=STEP_FINE, models=models, tstart=PRELUDE / 2,
-                       saved=["v(xdut.tp)", "v(xdut.tn)"])
+    data, seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=NEVER,
+                             stop=PRELUDE, step=STEP_FINE, models=models, tstart=PRELUDE / 2,
+                             saved=["v(xdut.tp)", "v(xdut.tn)"])
     time, diff = tank(data)
     rises = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
     if len(rises) < 8:
@@ -247,7 +226,7 @@ def place(setup, name, code, vt, phase, models):
     centre = edge + latency
     wanted = first + phase * period
     shift = (wanted - centre) % period
-    return REFERENCE_DELAY + shift, enable_at, 1 / period, latency
+    return REFERENCE_DELAY + shift, enable_at, 1 / period, seconds
 
 
 def injection_latency(setup, name):
@@ -285,8 +264,7 @@ def cycle_means(time, value, centres):
 
 
 def analyse(data, enable_at, vdd, judged=None):
-    """Per-cycle phase error, vt and decisions, the settling test, counts and, where the outputs
-    were saved, the output figures."""
+    """Per-cycle phase error, vt and decisions, the settling test, counts and output figures."""
     time, diff = tank(data)
     period = 1 / TARGET_HZ
     centres = lock.pulse_centres(time, data["v(xdut.injp)"])
@@ -304,40 +282,30 @@ def analyse(data, enable_at, vdd, judged=None):
     sign_e = np.interp(reading, time, data["v(sign_e)"]) > vdd / 2
     early = sign_c ^ sign_e
     count = judged or WINDOW
-    if len(cycles) < count:
-        raise LoopError(f"{len(cycles)} reference cycles recorded, {count} needed")
     settled = None
-    if judged is None and len(cycles) >= 2 * WINDOW:
+    if judged is None:
         settled = lock.settle_index(error, vt, early, WINDOW, ERROR_TOLERANCE, VT_TOLERANCE, SLIP_LIMIT * period)
 
-    # edge the tank locks to, the one nearest the last pulse
-    rising = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
-    falling = wave.crossings(time, diff, 0.0, "fall", hysteresis=0.05)
-    locked_rising = np.min(np.abs(rising - cycles[-1])) < np.min(np.abs(falling - cycles[-1]))
-
     start, stop = centres[-count - 1], centres[-1]
-    last = slice(len(cycles) - count, len(cycles))
-    result = dict(
-        settled=settled, cycles=len(cycles), error=error, vt=vt, early=early, before=before,
-        initial_error=float(before[0]), phase_error=float(np.mean(error[last])),
-        vt_start=float(vt[0]), vt_end=float(vt[-1]), window_vt=(float(vt[last][0]), float(vt[last][-1])),
-        window_early=early[last], window_before=before[last], rising=bool(locked_rising), centres=centres,
-        tank_counts=lock.cycle_counts(rising, centres[-count - 1:]),
-    )
-    if "v(op)" not in data:
-        return result
+    rising = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
+    tank_counts = lock.cycle_counts(rising, centres[-count - 1:])
     d16_edges = wave.crossings(time, data["v(d16)"], vdd / 2, "rise")
+    d16_count = int(np.count_nonzero((d16_edges >= start) & (d16_edges < stop)))
     inside = (time >= start) & (time <= stop)
     output = data["v(op)"] - data["v(on)"]
     power = -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (stop - start) * vdd
-    result.update(
-        d16_count=int(np.count_nonzero((d16_edges >= start) & (d16_edges < stop))),
+    last = slice(len(cycles) - count, len(cycles))
+    return dict(
+        settled=settled, cycles=len(cycles), error=error, vt=vt, early=early, before=before,
+        initial_error=float(before[0]), phase_error=float(np.mean(error[last])),
+        vt_start=float(vt[0]), vt_end=float(vt[-1]), window_vt=(float(vt[last][0]), float(vt[last][-1])),
+        window_early=early[last], window_before=before[last],
+        tank_counts=tank_counts, d16_count=d16_count,
         spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, start, stop),
         swing=float(output[inside].max() - output[inside].min()),
         duty=wave.duty_cycle(time[inside], output[inside]),
         power=float(power),
     )
-    return result
 
 
 def pump_direction_right(before, vt_first, vt_last, gain):
@@ -352,127 +320,28 @@ def pump_direction_right(before, vt_first, vt_last, gain):
     return bool(slower == (float(np.mean(before)) < 0))
 
 
-def run_until(session, judge, done, first, step, stop):
-    """Advance a paused run to first, then by step up to stop, judging the record at each pause
-    until done says so. Returns the last record and its judgement."""
-    until = first
-    while True:
-        data = session.advance(min(until, stop))
-        result = judge(data)
-        if done(result) or until >= stop:
-            return data, result
-        until += step
-
-
-def settling_run(setup, index, code, vt, phase, models, cycles=SETTLE_CYCLES):
-    """Injection and tracking from a placed phase error, paused every few cycles for the settling
-    test, and stopped once it passes or after cycles reference cycles."""
+def settling_run(setup, index, code, vt, phase, models, report, cycles=SETTLE_CYCLES):
     name = f"settle{index + 1}"
-    delay, enable_at, frequency, latency = place(setup, f"{name}_place", code, vt, phase, models)
-    stop = enable_at + (cycles + 2.5) * REFERENCE
-    text = toplevel.deck(setup, "settling_top", code, enable_at, stop, STEP_FINE, models=models,
-                         saved=SETTLING_SAVED, reference_delay=delay,
-                         initial={"v(xdut.vt)": vt, "v(xdut.xpump.fc)": vt},
-                         title="* altinject loop, settling_top", batch=False)
-    def judge(record):
-        try:
-            return analyse(record, enable_at, setup.vdd)
-        except wave.MeasureError as error:
-            raise LoopError(f"{name}: {error}") from error
-
-    with kit.Session(text, setup.workdir / name, stop, name) as session:
-        data, result = run_until(
-            session, judge,
-            lambda result: result["settled"] is not None or result["cycles"] >= cycles,
-            enable_at + (2 * WINDOW + 2.5) * REFERENCE, CHECK_CYCLES * REFERENCE, stop)
-    if result["settled"] is None and result["cycles"] < cycles:
-        raise LoopError(f"{name}: the run ended after {result['cycles']} of {cycles} cycles")
-    # The injector's latency in the loop, from its source edge, differs by tens of ps from the
-    # injector bench's, which only places the start; the transistor run places its pulses by this one.
-    result.update(free=frequency, vt0=vt, bench_latency=latency,
-                  latency=float(np.median((result["centres"][-WINDOW:] - delay) % REFERENCE)),
-                  end={node: float(data[node][-1]) for node in ("v(xdut.vt)", "v(xdut.xpump.fc)")})
+    delay, enable_at, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
+    stop = enable_at + (cycles + 2) * REFERENCE
+    data, run_seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=enable_at,
+                                 stop=stop, step=STEP_FINE, models=models, reference_delay=delay)
+    result = analyse(data, enable_at, setup.vdd)
+    result.update(seconds=seconds + run_seconds, free=frequency, vt0=vt)
     return result
 
 
-def placed_delay(crossing, period, phase_error, earliest, latency):
-    """First reference edge, no earlier than earliest, that puts the centre of the pulse one
-    reference cycle later phase_error before a crossing of the tank, whose crossings fall at
-    crossing plus whole periods."""
-    centre = earliest + REFERENCE + latency
-    return earliest + (crossing - phase_error - centre) % period
-
-
-def kick(amplitude):
-    """Differential start voltage that puts the coil's current near its peak at full amplitude, so
-    the transistor tank starts near its settled swing instead of growing from 1 mV for 20 ns."""
-    return amplitude * COIL_R / (2 * math.pi * TARGET_HZ * COIL_L)
-
-
-def transistor_run(setup, code, settled, amplitude_state, amplitude, latency):
-    """Every block on transistors, started in the settled state: vt and the filter node from the
-    settling run's end, the amplitude loop from the fit, and the first pulse placed at the settled
-    phase of the tank's crossing. A prelude with the reference still off finds the tank's phase;
-    the main run repeats it exactly, because the reference source is flat until its first edge."""
-    vdd = setup.vdd
-    swing = kick(amplitude)
-    initial = dict(amplitude_state, **settled["end"])
-    initial.update({"v(xdut.tp)": vdd + swing / 2, "v(xdut.tn)": vdd - swing / 2})
-    first_edge = TRANSISTOR_PRELUDE + REFERENCE / 8
-
-    # PRELUDE
-    data, _ = simulate(setup, "transistors_prelude", top="altinject", code=code, vt0=None,
-                       enable_at=NEVER, stop=TRANSISTOR_PRELUDE, step=STEP_FINE,
-                       tstart=TRANSISTOR_PRELUDE / 2, saved=["v(xdut.tp)", "v(xdut.tn)"],
-                       reference_delay=NEVER, initial=initial)
-    time, diff = tank(data)
-    _, amplitudes = wave.envelope(time, diff)
-    if len(amplitudes) < 8 or np.median(amplitudes) < 0.5 * amplitude:
-        raise LoopError("transistor run: the tank does not oscillate at the end of its prelude")
-    edges = wave.crossings(time, diff, 0.0, "rise" if settled["rising"] else "fall", hysteresis=0.05)
-    period, first = np.polyfit(np.arange(len(edges)), edges, 1)
-
-    delay = placed_delay(first, period, settled["phase_error"], first_edge, latency)
-    enable_at = delay + REFERENCE / 4
+def transistor_run(setup, code, vt, state, report):
+    """Every block on transistors: from zero swing with injection on and the amplitude loop preset to
+    its free-running state, the last ten cycles judged."""
+    enable_at = REFERENCE_DELAY + 0.25 * REFERENCE
     stop = enable_at + (TRANSISTOR_CYCLES + 0.5) * REFERENCE
-    data, _ = simulate(setup, "transistors", top="altinject", code=code, vt0=None, enable_at=enable_at,
-                       stop=stop, step=STEP_FINE, tstart=enable_at - REFERENCE / 8,
-                       reference_delay=delay, initial=initial)
-    try:
-        result = analyse(data, enable_at, vdd, judged=JUDGED)
-    except wave.MeasureError as error:
-        raise LoopError(f"transistor run: {error}") from error
-    result.update(start_error=settled["phase_error"], start_vt=settled["end"]["v(xdut.vt)"], kick=swing)
+    data, seconds = simulate(setup, "transistors", top="altinject", code=code, vt0=vt,
+                             enable_at=enable_at, stop=stop, step=STEP_FINE,
+                             tstart=stop - (JUDGED + 3) * REFERENCE, initial=state)
+    result = analyse(data, enable_at, setup.vdd, judged=JUDGED)
+    result.update(seconds=seconds)
     return result
-
-
-def cpu_breakdown(settling, transistors):
-    """CPU seconds of each run group, from the simulators' own usage, and cycles where they count."""
-    groups = [("oscillator fit, transistors", ("fit",)), ("oscillator fit, model", ("model",)),
-              ("conduction centroid", ("conduction",))]
-    groups += [(f"settling start {index + 1}", (f"settle{index + 1}",)) for index in range(len(settling))]
-    groups += [("transistor run", ("transistors",))]
-    lines, booked = [], 0.0
-    for label, prefixes in groups:
-        runs = {key: seconds for key, seconds in kit.RUNS.items()
-                if any(key.split("/")[0].startswith(prefix) or key.split("/")[-1].startswith(prefix)
-                       for prefix in prefixes)}
-        if not runs:
-            continue
-        booked += sum(runs.values())
-        detail = ", ".join(f"{key} {seconds:.0f}" for key, seconds in sorted(runs.items()))
-        lines.append(f"cpu {label}: {sum(runs.values()):.0f} s ({detail})")
-    for index, result in enumerate(settling):
-        run = kit.RUNS.get(f"settle{index + 1}/settle{index + 1}")
-        if result and run:
-            lines.append(f"cpu settling start {index + 1}: {result['cycles']} reference cycles, "
-                         f"{run / result['cycles']:.1f} s a cycle")
-    if transistors and kit.RUNS.get("transistors/transistors"):
-        lines.append(f"cpu transistor run: {transistors['cycles'] + 2} injection pulses, "
-                     f"{kit.RUNS['transistors/transistors'] / (TRANSISTOR_CYCLES + 0.5):.1f} s a reference cycle")
-    rest = kit.cpu_seconds() - sum(kit.RUNS.values())
-    lines.append(f"cpu script and other runs: {rest:.0f} s")
-    return lines
 
 
 def main():
@@ -483,22 +352,17 @@ def main():
     args = parser.parse_args()
     setup = kit.Setup("loop", args.corner)
     begun = clock.time()
-    runs = dict(settling=[], transistors=None)
-    try:
-        return measure(setup, args, runs)
-    finally:
-        for line in cpu_breakdown(runs["settling"], runs["transistors"]):
-            print(line)
-        print(f"cpu_s = {kit.cpu_seconds():.0f}")
-        print(f"wall_s = {clock.time() - begun:.0f}")
+    if setup.inside_signoff and setup.corner != "typ":
+        print(f"loop bench not run at {setup.corner}: in CI it runs at typical only for now, because one corner "
+              f"takes about 100 CPU minutes; lock at slow and fast is open (make loop CORNER={setup.corner})",
+              file=sys.stderr)
+        return 1
 
-
-def measure(setup, args, runs):
     def report(text):
         print(text, flush=True)
 
     report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
-    code, gain, f_low, params, state, amplitude = fit(setup, report)
+    code, gain, f_low, params, state = fit(setup, report)
     # Phase errors are taken against the pulse's centre on injp; the injection acts at the pair's
     # conduction centroid, which comes later, so the static phase error is read against that.
     centroid, _, pulse_centre = detector.conduction(setup)
@@ -508,20 +372,23 @@ def measure(setup, args, runs):
            f"c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, i0 {params['i0'] * 1e3:.3f} mA")
     models = oscillator_model(params) + toplevel.variant("settling_top", SETTLING_TOP)
 
-    # SETTLING RUN
     starts = list(STARTS) + ([AGREEMENT_START] if args.agreement else [])
-    limit = AGREEMENT_CYCLES if args.agreement else SETTLE_CYCLES
-    with ThreadPoolExecutor(2) as pool:
-        futures = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, limit)
-                   for index, (phase, offset) in enumerate(starts)]
-        settling = runs["settling"] = [future.result() for future in futures]
+    with ThreadPoolExecutor(len(starts) + 1) as pool:
+        settling = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, report,
+                                AGREEMENT_CYCLES if args.agreement else SETTLE_CYCLES)
+                    for index, (phase, offset) in enumerate(starts)]
+        transistors = pool.submit(transistor_run, setup, code, vt_for(TRANSISTOR_OFFSET, f_low, gain), state, report)
+        settling = [future.result() for future in settling]
+        transistors = transistors.result()
+
+    # SETTLING RUN
     period_ps = 1e12 / TARGET_HZ
     for index, ((phase, offset), result) in enumerate(zip(starts, settling)):
         report(f"settling start {index + 1}: preset {offset * 100:+.3f} % (free run {result['free'] / 1e9:.5f} GHz, "
                f"vt {result['vt0']:.4f} V), initial phase error {result['initial_error'] * 1e12:.2f} ps "
                f"({result['initial_error'] * 1e12 / period_ps:+.3f} of a period), vt {result['vt_start']:.4f} to "
-               f"{result['vt_end']:.4f} V, settled at cycle {result['settled']} of {result['cycles']} "
-               f"(at most {limit}), phase error {result['phase_error'] * 1e12:.3f} ps")
+               f"{result['vt_end']:.4f} V, settled at cycle {result['settled']} of {result['cycles']}, "
+               f"phase error {result['phase_error'] * 1e12:.3f} ps, {result['seconds']:.0f} s")
         for cycle in range(0, result["cycles"], 5):
             report(f"  cycle {cycle:4d}  error {result['error'][cycle] * 1e12:8.3f} ps  "
                    f"vt {result['vt'][cycle]:.5f} V  early {int(result['early'][cycle])}")
@@ -533,23 +400,16 @@ def measure(setup, args, runs):
     if args.agreement:
         agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
         report(f"presets 0.02 % apart agree within {agreement * 1e12:.3f} ps (design review R5 asks for 0.2 ps)")
-    if not settled:
-        print("locked = 0")
-        print(f"unlocked_phase_error_ps = {abs(wave.worst([r['phase_error'] - lag for r in settling])) * 1e12:.4f}")
-        raise LoopError(f"a settling run reached its limit of {limit} cycles without passing the settling test")
 
     # TRANSISTOR RUN
-    t = runs["transistors"] = transistor_run(setup, code, settling[0], state, amplitude, settling[0]["latency"])
+    t = transistors
     vt_first, vt_last = t["window_vt"]
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
-    report(f"transistor run: started at vt {t['start_vt']:.5f} V and the settled phase error "
-           f"{t['start_error'] * 1e12:.3f} ps of settling start 1, {t['kick'] * 1e3:.0f} mV start kick, "
-           f"tank phase before each pulse {np.array2string(t['before'] * 1e12, precision=2)} ps")
-    report(f"transistor run: last {JUDGED} of {t['cycles']} cycles, tank cycles a reference cycle "
+    report(f"transistor run: last {JUDGED} cycles, tank cycles a reference cycle "
            f"{sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, tank phase before each pulse "
            f"{np.array2string(t['window_before'] * 1e12, precision=2)} ps, early decisions "
            f"{t['window_early'].astype(int).tolist()}, vt {vt_first:.5f} to {vt_last:.5f} V, "
-           f"phase error {t['phase_error'] * 1e12:.3f} ps")
+           f"phase error {t['phase_error'] * 1e12:.3f} ps, {t['seconds']:.0f} s")
     # The pump must slow an early tank and speed up a late one, and each decision must match the
     # measured phase wherever that is clear of the detectors' offset.
     clear = np.abs(t["window_before"]) > 0.3e-12
@@ -558,7 +418,7 @@ def measure(setup, args, runs):
     right_sign = pump_direction_right(t["window_before"], vt_first, vt_last, gain) and bool(np.all(matches))
 
     locked = settled and same_way and counts_ok and right_sign
-    print("figures: locked from both runs; phase_error_ps from the settling runs (fitted oscillator model, "
+    print("figures: locked from both runs; phase_error_ps from the settling run (fitted oscillator model, "
           "transistor injector, detectors and pump), against the pair's conduction centroid; spur, power, "
           "swing and duty from the transistor run")
     print(f"locked = {int(locked)}")
@@ -577,12 +437,14 @@ def measure(setup, args, runs):
     print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
     print(f"out_duty_pct = {t['duty'] * 100:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"cpu_s = {kit.cpu_seconds():.0f}")
+    print(f"wall_s = {clock.time() - begun:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (kit.SimulationError, wave.MeasureError, LoopError, raw.RawError, toplevel.TopError) as error:
+    except (kit.SimulationError, wave.MeasureError, LoopError, raw.RawError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,11 +77,10 @@ def injection_network():
 
 
 def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(),
-         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None, batch=True):
+         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None):
     """A deck around one variant of the top level. The reference runs from reference_delay, so
     the detectors load the tank as they do in lock; inj_en and cp_en step high at enable_at.
-    initial holds .ic values; a 1 mV imbalance starts the tank. A deck for a paused run (batch
-    False) has no control section, because ngspice runs that section before it reads a pipe."""
+    initial holds .ic values; a 1 mV imbalance starts the tank."""
     vdd = setup.vdd
     period = 1 / reference_hz
     lines = [title or f"* altinject, {top}", setup.source(),
@@ -105,7 +104,5 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
     if saved:
         lines.append(f".save {' '.join(saved)}")
     lines.append(f".tran {step:.4e} {stop:.6e} {tstart:.6e} {step:.4e}")
-    if batch:
-        lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc")
-    lines.append(".end\n")
+    lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n")
     return "\n".join(lines)

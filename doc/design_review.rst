@@ -182,8 +182,10 @@ open.
        figure.
      - blocks lock_corners
      - The loop bench at every corner within its CPU budget.
-     - The loop bench runs at every corner in the sign-off run and prints its CPU time by run;
-       figures by corner in the README. Pending while slow does not start.
+     - Pending: the loop bench runs at typical only in the sign-off run and fails at slow and fast
+       with a plain message. A version that runs every corner, with settling runs that stop at
+       their test and a short transistor run, is on the branch ``loop-budget``; no full run of it
+       had finished when this was written, so it is not merged.
    * - R20
      - A small window switch on a large hold capacitance moves the hold nodes a few mV/ps, so a
        comparator with 30 mV of offset spreads the null by 6 to 9 ps.

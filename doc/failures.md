@@ -347,11 +347,17 @@ What the attempts measured:
   stop at their settling test, the transistor run starts in the settled state with fourteen
   cycles (ten judged), and the model-fit runs read two whole reference cycles (about 51 CPU s a
   run against 88). A corner is still estimated at about 5350 CPU s against 1200 (scripts calling
-  the bench's functions at typical, on the commits merged as feeabcc): the settling test needs at
+  the bench's functions at typical, on the branch `loop-budget`): the settling test needs at
   least 64 reference cycles at 15 to 19 CPU s a cycle, almost all of it in the transistor models
   of the injector, detectors, pump and bias (42.5 s of 46.7 s in an 8 ns check), so the two starts
   alone take about 4200 s; the transistor oscillator fit takes about 1035 s. Taking outbuf out of
   the settling deck did not change its time. Not fixed.
+- **Paused record ran out of memory (this issue).** The first whole run of that version at
+  typical was killed for memory at the settling runs' third pause: a bare `write` in a piped
+  ngspice run writes every node whatever the deck's `.save` says, 2.6 GB a pause, and both
+  settling runs read theirs at once. The pauses now write only the listed vectors (branch
+  `loop-budget`). With no whole run finished, the branch is not merged and the sign-off run keeps
+  the typical-only loop bench.
 - **Transistor fit not settled (found, not fixed).** In a 150 ns copy of the fit run the
   amplitude loop starts slewing only at about 60 ns, and between 140 and 150 ns the amplitude
   still falls (1.278 to 1.252 V) and the frequency still rises (about 2 MHz per 10 ns). The
