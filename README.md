@@ -69,15 +69,24 @@ centre on `injp`.
 | fast | not measured: of four detunings one locked within 60 cycles, at -14.7 ps (lag -0.25 ps a cycle, amplitude 1.50 V, 22 % above typical); at the other three the phase error still moved by 4.2, 8.4 and 13.2 ps over the last cycles (`make injection CORNER=fast` on 9f05055; fast amplitude, design review R14) | | | | | |
 | target | 0.18 to 0.40 | | within 1.9 ps | at most 1.0 ps | lift at least 0.9 vdd, pulse 30 to 40 ps at typ | |
 
-The oscillator at typical, from `make osc` (schematic):
+The oscillator at typical, from `python3 benches/osc.py --corner typ` on 9d2120b (schematic;
+the same bench as `make osc`, with the drift runs that are now `make drift`). The start-up run
+begins from a 20 ns supply ramp with every capacitor discharged.
 
 | figure | value | limit |
 |---|---|---|
-| output range reached by the bands | 5.783 to 7.002 GHz | 6.272 to 6.528 GHz |
-| smallest band overlap | 3.67 band steps | at least 0.25 |
-| tank amplitude at the end of the power-up record, settling from the supply's 95 % point | 1.283 V differential peak, 290.8 ns | at most 300 ns |
-| thin-oxide stress, largest pair of terminals | 1.255 V | at most 1.32 V |
-| core and amplitude loop power | 9.69 mW | 8.5 mW planned |
+| output range reached by the bands | 5.784 to 7.004 GHz | 6.272 to 6.528 GHz |
+| smallest band overlap | 3.72 band steps | at least 0.25 |
+| settling from the supply's 95 % point into 15 % of 1.23 V | 290.8 ns (the tank starts about 230 ns in) | at most 300 ns |
+| tank amplitude over the last 20 ns of the 338 ns record, still ringing down | 1.283 V differential peak | within 15 % of typical |
+| thin-oxide stress, largest pair of terminals | 1.248 V (outbuf's input device) | at most 1.32 V |
+| core and amplitude loop power over the same 20 ns | 10.05 mW (9.69 mW settled, `make osc` on fae6e92) | 8.5 mW planned |
+
+At slow the tank does not start and at fast it settles about 22 % high (`make osc` on fae6e92).
+Thirteen attempts at the core and its amplitude loop are recorded in `doc/failures.md`. A
+start-up pull-up on the pair's gate bias (attempt 6) brings the typical start from the ramp to
+190 ns without moving the settled point; it sits on the branch `afl-startup` until the loop has
+been run on it.
 
 Two findings set the next work. First, the kick: the same injection network on a linear tank
 kicks about 0.4 ps, so most of the 1.73 ps is the core turning the pulse's amplitude dip into
