@@ -269,6 +269,47 @@ named). Amplitudes are differential peak.
   did not move (1.64 V, 254 ns from 95 % at typical, against 257 ns with the capacitor to vss),
   because the loop's own delays below dominate.
 
+The next attempts ran on the same ramp at 400 ns with the cells as on d58d389 plus the changes
+named. Figures are schematic, amplitudes differential peak, and settle times are measured from
+the supply's 95 % point into +-15 % of 1.23 V. The reference ramp on d58d389 at typical settles
+in 334 ns at 1.231 V, vgb 0.989 V, 9.69 mW and 6.294 GHz (code 32, vt 0.6 V).
+
+- **Attempt 6 (this issue): start-up pull-up on vgb, on the branch `afl-startup`.** A PMOS
+  pulls vgb to vdd while va sits within about 0.4 V of vdd, which is only the case with no swing, and lets go at the first
+  swing. At typical the tank starts near 140 ns and settles in 190 ns. The settled point does
+  not move (1.231 V, vgb 0.989 V, 9.70 mW, 6.2935 GHz), nor does it at fast (1.498 V, vgb 0.829
+  V, 10.92 mW against 10.91 mW). The start-up overshoot grows, from 1.62 to 1.79 V at typical
+  and from 2.04 to 2.21 V at fast (2.45 V on a tank node against 2.28 V), because vgb is at vdd
+  when the tank starts. At slow the tank still does not start with vgb at vdd (1.14 V). The
+  pull-up does not depend on vbias, so the loop's start delays no longer matter for the start.
+  It is not merged yet, because the loop bench has not been run on it.
+- **Attempt 7 (this issue): 1.2 pF coupling with 2.5 kohm gate resistors.** With the pull-up,
+  xcf cut to 196 fF. Slow starts between 250 and 300 ns and holds 0.87 V with vgb at vdd, so the
+  pull-up never lets go. Typical settles at 1.238 V with vgb 0.969 V and 10.22 mW, 0.49 % low in
+  frequency. Fast rises to 1.53 V and 12.06 mW.
+- **Attempt 8 (this issue): 1.2 pF coupling with the 5 kohm gate resistors kept.** xcf at 190 fF
+  brings the frequency back within 0.11 %. Slow starts between 250 and 300 ns and holds 0.93 V,
+  so the smaller resistors of attempt 7 cost 0.06 V there. Typical settles at 1.249 V with vgb
+  0.960 V and 10.07 mW, above the 9.7 mW ceiling for this change.
+- **Attempt 9 (this issue): 1.0 pF coupling, 5 kohm gate resistors.** xcf at 194 fF. Slow starts
+  near 300 ns and holds 0.88 V with vgb at vdd. Typical settles in 208 ns at 1.246 V with vgb
+  0.967 V and 9.97 mW, 0.06 % high in frequency.
+- **Attempt 10 (this issue): 140 um pair, 600 fF coupling.** Slow barely starts (16 mV at
+  400 ns). Typical settles at 1.249 V, vgb 0.977 V, 10.60 mW, 1.6 % low in frequency.
+- **Attempt 11 (this issue): 180 um pair, 1.5 pF coupling, slow only.** Slow settles in 217 ns
+  at 1.094 V, inside the band, but at 13.4 mW and 5.64 GHz. This sets the size of the change
+  that the slow corner needs on the present tank.
+- **Attempt 12 (this issue): 20 kohm gate resistors.** Slow does not start with vgb at vdd.
+- **Attempt 13 (this issue): weaker start-up pull-up.** With the pull-up at 1 um / 1 um, vgb
+  rises at a few mV/ns and the tank starts nearer its own threshold. The fast overshoot falls to
+  2.07 V, but typical settles only in 245 ns. The 4 um pull-up was kept for the margin at
+  typical.
+- **vbias start (this issue).** Alone from the same ramp at typical, the output currents reach
+  95 % at 200 ns. Kick devices four times wider changed nothing, and four times stronger
+  start-up pull-ups as well brought it to about 180 ns. The tail is the Vgs/R reference's own
+  settling on the 0.65 pF of mirror gates at `pc` after its kick ends, so vbias was left as it
+  is. The pull-up of attempt 6 removes it from the start path.
+
 What the attempts measured:
 - The op-amps do not follow their inputs for about 120 ns after the ramp. Their bias currents
   come from vbias, whose `vb` overshoots to 0.61 V at 50 ns and settles at 0.44 V near 110 ns.
