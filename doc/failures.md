@@ -274,15 +274,15 @@ named. Figures are schematic, amplitudes differential peak, and settle times are
 the supply's 95 % point into +-15 % of 1.23 V. The reference ramp on d58d389 at typical settles
 in 334 ns at 1.231 V, vgb 0.989 V, 9.69 mW and 6.294 GHz (code 32, vt 0.6 V).
 
-- **Attempt 6 (this issue): start-up pull-up on vgb, on the branch `afl-startup`.** A PMOS
-  pulls vgb to vdd while va sits within about 0.4 V of vdd, which is only the case with no swing, and lets go at the first
-  swing. At typical the tank starts near 140 ns and settles in 190 ns. The settled point does
-  not move (1.231 V, vgb 0.989 V, 9.70 mW, 6.2935 GHz), nor does it at fast (1.498 V, vgb 0.829
-  V, 10.92 mW against 10.91 mW). The start-up overshoot grows, from 1.62 to 1.79 V at typical
-  and from 2.04 to 2.21 V at fast (2.45 V on a tank node against 2.28 V), because vgb is at vdd
-  when the tank starts. At slow the tank still does not start with vgb at vdd (1.14 V). The
-  pull-up does not depend on vbias, so the loop's start delays no longer matter for the start.
-  It is not merged yet, because the loop bench has not been run on it.
+- **Attempt 6 (this issue): start-up pull-up on vgb, on the branch `afl-startup`.** A PMOS pulls
+  vgb to vdd while va sits within about 0.4 V of vdd, which is only the case with no swing, and
+  lets go at the first swing. At typical the tank starts near 140 ns and settles in 190 ns. The
+  settled point does not move (1.231 V, vgb 0.989 V, 9.70 mW, 6.2935 GHz), nor does it at fast
+  (1.498 V, vgb 0.829 V, 10.92 mW against 10.91 mW). The start-up overshoot grows, from 1.62 to
+  1.79 V at typical and from 2.04 to 2.21 V at fast (2.45 V on a tank node against 2.28 V),
+  because vgb is at vdd when the tank starts. At slow the tank still does not start with vgb at
+  vdd (1.14 V). The pull-up does not depend on vbias, so the loop's start delays no longer matter
+  for the start. It is not merged yet, because the loop bench has not been run on it.
 - **Attempt 7 (this issue): 1.2 pF coupling with 2.5 kohm gate resistors.** With the pull-up,
   xcf cut to 196 fF. Slow starts between 250 and 300 ns and holds 0.87 V with vgb at vdd, so the
   pull-up never lets go. Typical settles at 1.238 V with vgb 0.969 V and 10.22 mW, 0.49 % low in
