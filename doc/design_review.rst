@@ -211,13 +211,16 @@ open.
      - blocks power, power_total_mw
      - A budget from measured blocks, the core with its loop at 8.5 mW.
      - The loop's transistor run draws 15.38 mW at typical in lock, without the logic, and the
-       core with its loop 9.69 mW in the osc bench at typical. Pending for ``power_total_mw``.
+       core with its loop 9.69 mW settled in the osc bench at typical (``make osc`` on fae6e92),
+       10.05 mW at the end of the power-up record in CI on 6de7df6, still ringing down. Thirteen
+       attempts at the core are in the failure notes. Pending for ``power_total_mw``.
    * - R24
      - The loop bench took about an hour of CPU at typical, so three corners exceed the CI budget.
      - breaks the CI time
      - The loop bench within 20 CPU minutes a corner.
-     - Pending: the loop bench took 6499 CPU s at typical in CI on cc7b603, and the whole
-       signoff run about 4.0 CPU hours.
+     - Pending: the loop bench took 7074 CPU s at typical in CI on 6de7df6, and the whole
+       signoff run about 4.3 CPU hours. The budget version on the branch ``loop-budget`` took
+       5324 CPU s at typical outside CI.
 
 Review of the proposed injection pair
 -------------------------------------

@@ -154,9 +154,14 @@ itself, runs every bench at the typical, slow and fast corners and holds each fi
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
-The whole `signoff run` is to stay within 3 CPU hours. In CI on cc7b603 it took about 4.0
-CPU hours (the loop bench 6499 s at typical, the detector's 30 mismatch samples about 5650 s,
-the osc bench 567 to 842 s a corner); this is missed and listed as `review_R24_cpu_budget`.
+The whole `signoff run` is to stay within 3 CPU hours. In CI on 6de7df6 it took about 4.3
+CPU hours (the loop bench 7074 s at typical, the detector's 30 mismatch samples about 6200 s,
+the osc bench 719, 548 and 803 s at typical, slow and fast); this is missed and listed as
+`review_R24_cpu_budget`. The branch `loop-budget` holds a loop bench whose settling runs stop at
+their test and whose transistor run is fourteen cycles; together with `afl-startup` it locked at
+typical outside CI in 5324 CPU s (`python3 benches/loop.py --corner typ` on f82c4e0, branch
+`verified-typ`), still over 20 CPU minutes a corner, and it has not yet run at slow, at fast or
+in CI.
 
 ## Layout of the repository
 
