@@ -330,6 +330,13 @@ What the attempts measured:
   1.0 V at typical. With 6.3 mW of idle current at slow it already runs at low gm per current,
   so more width buys start-up at slow at the price of class-AB current at typical.
 
+- **Tank dies at 100 C and 1.14 V at typical process (this issue).** In the drift runs
+  (`python3 benches/osc.py --corner typ` on 9d2120b, now `make drift`) the fixed code started
+  from the typical loop state loses its swing at 100 C and 1.14 V: the loop's output sits at its
+  1.11 V rail, and in a 200 ns run the tank restarts only after about 140 ns. It is the slow
+  corner's start-up fault (attempts 1 to 13 above) showing at typical process, so the drift has
+  no figure there and the varactor's cover (R16) cannot be judged. Not fixed.
+
 ## Amplitude loop and bias
 - **Cascode gate bias too low.** The first weak diode put the op-amp's cascode gates at 0.11 V,
   the cascodes went into triode and the gain was -2 dB. A cascode replica under a 30 kohm drop
