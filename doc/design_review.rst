@@ -146,9 +146,10 @@ open.
      - Pending: the osc bench at every corner. Slow still does not start, fast settles about 22 %
        high and stresses outbuf's input device to 1.40 V and the largest bank switch to 1.327 V,
        and the core with its loop draws 9.69 mW at typical (``make osc`` at each corner on
-       fae6e92). Five attempts from a power-up ramp (a 200 um pair, a 1.5 nH coil, integrating
-       subtractors, the hold capacitor to vdd) are in the failure notes with their figures; none
-       beat the first cut.
+       fae6e92). Thirteen attempts from a power-up ramp (a wider pair, a 1.5 nH coil, integrating
+       subtractors, the hold capacitor to vdd, larger coupling, a start-up pull-up) are in the
+       failure notes with their figures; only the pull-up (branch ``afl-startup``) improved on the
+       first cut, at typical only.
    * - R15
      - The first cut's early edge spread from 0.15 to 0.41 of a tank period over corners.
      - blocks lock at every corner
@@ -184,8 +185,10 @@ open.
      - The loop bench at every corner within its CPU budget.
      - Pending: the loop bench runs at typical only in the sign-off run and fails at slow and fast
        with a plain message. A version that runs every corner, with settling runs that stop at
-       their test and a short transistor run, is on the branch ``loop-budget``; no full run of it
-       had finished when this was written, so it is not merged.
+       their test and a short transistor run, is on the branch ``loop-budget``. Together with
+       ``afl-startup`` it locked at typical outside CI (``python3 benches/loop.py --corner typ`` on
+       f82c4e0, branch ``verified-typ``); it is not merged because it has not run at slow, at fast
+       or in CI.
    * - R20
      - A small window switch on a large hold capacitance moves the hold nodes a few mV/ps, so a
        comparator with 30 mV of offset spreads the null by 6 to 9 ps.

@@ -404,8 +404,9 @@ What the attempts measured:
   typical was killed for memory at the settling runs' third pause: a bare `write` in a piped
   ngspice run writes every node whatever the deck's `.save` says, 2.6 GB a pause, and both
   settling runs read theirs at once. The pauses now write only the listed vectors (branch
-  `loop-budget`). With no whole run finished, the branch is not merged and the sign-off run keeps
-  the typical-only loop bench.
+  `loop-budget`). A whole run at typical, merged with `afl-startup`, then locked in 5324 CPU s
+  (branch `verified-typ`, f82c4e0); the branch is not merged because it has not run at slow, at
+  fast or in CI, and the sign-off run keeps the typical-only loop bench.
 - **Transistor fit not settled (found, not fixed).** In a 150 ns copy of the fit run the
   amplitude loop starts slewing only at about 60 ns, and between 140 and 150 ns the amplitude
   still falls (1.278 to 1.252 V) and the frequency still rises (about 2 MHz per 10 ns). The
