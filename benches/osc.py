@@ -26,7 +26,8 @@ SUPPLY_UP = 0.95 * RAMP  # settling is timed from here
 SEED_PERIOD = 4e-9
 AVERAGE_WINDOW = 20e-9
 START_STOP = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
-FREQUENCY_STOP = 40e-9
+START_VECTORS = "v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) v(xvco.xafl.sd) i(vcore)"
+STEADY_STOP = 8e-9  # the kick has settled out within 3 ns
 FREQUENCY_WINDOW = 5e-9
 DRIFT_STOP = 80e-9
 DRIFT_RECORD = 20e-9  # the gate bias is watched over this, the frequency over its last 5 ns
@@ -118,44 +119,31 @@ fseed_n tn 0 vseed_sense 1
 .option method=trap
 .tran {STEP} {START_STOP} 0 {STEP} uic
 .control
-save v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) i(vcore)
+save {START_VECTORS}
 run
 set filetype=binary
-write start.raw v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) i(vcore)
+write start.raw {START_VECTORS}
 .endc
 .end
 """
 
 
-def frequency_deck(setup, code, tune, preset):
-    start = FREQUENCY_STOP - FREQUENCY_WINDOW
-    return testbench(setup, code, tune) + f"""
-* Loop bias preset to its settled value, so only the tank has to start
-.ic v(tp)={{vdd+0.5m}} v(tn)={{vdd-0.5m}} v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f}
-.option method=trap
-.tran {STEP} {FREQUENCY_STOP} {start} {STEP}
-.control
-run
-set filetype=binary
-write steady.raw
-.endc
-.end
-"""
-
-
-def drift_deck(setup, code, tune, preset, supply=None, temp=None):
+def preset_deck(setup, name, code, tune, preset, stop, record, vectors, supply=None, temp=None):
+    """Transient from the start-up run's settled loop state, kept over its last record seconds
+    in name.raw with only the given vectors."""
+    saved = " ".join(vectors)
     return testbench(setup, code, tune, supply, temp) + f"""
 * Amplitude loop and detector hold preset to their settled values from the start-up run.
 * A 20 ps differential current pulse starts the tank near its settled swing.
 .ic v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f} v(xvco.xcore.vh)={preset["vh"]:.4f}
 ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
-.tran {STEP} {DRIFT_STOP} {DRIFT_STOP - DRIFT_RECORD} {STEP}
+.tran {STEP} {stop:g} {stop - record:g} {STEP}
 .control
-save v(tp) v(tn) v(xvco.vgb)
+save {saved}
 run
 set filetype=binary
-write drift.raw v(tp) v(tn) v(xvco.vgb)
+write {name}.raw {saved}
 .endc
 .end
 """
@@ -165,7 +153,26 @@ AC_ENDS = (("lo", TUNE_LOW), ("hi", TUNE_HIGH))
 AC_TUNES = (("lo", TUNE_LOW), ("mid", TUNE_START), ("hi", TUNE_HIGH))
 
 
-def ac_deck(setup, vgb, tunes=AC_ENDS):
+def held_bias(vgb):
+    return f"""
+* Pair gate bias held at its settled value, differential test current into the tank
+vhold xvco.vgb 0 {vgb:.4f}
+itest_p 0 tp dc 0 ac 0.5
+itest_n 0 tn dc 0 ac -0.5
+"""
+
+
+def operating_point_deck(setup, vgb):
+    return testbench(setup) + held_bias(vgb) + """.control
+op
+set filetype=binary
+write bands_op.raw
+.endc
+.end
+"""
+
+
+def ac_deck(setup, vgb, tunes=AC_ENDS, guess=()):
     # Sources are altered in place. Alterparam needs a reset, which nearly doubles the time of
     # each sweep.
     start, stop, points = AC_GRID
@@ -180,12 +187,11 @@ def ac_deck(setup, vgb, tunes=AC_ENDS):
                       f"meas ac b1_{code}_{end} find susceptance at={grid[1]}",
                       f"meas ac b2_{code}_{end} find susceptance at={grid[-2]}"]
     control = "\n".join(lines)
-    return testbench(setup) + f"""
-* Pair gate bias held at its settled value, differential test current into the tank
-vhold xvco.vgb 0 {vgb:.4f}
-itest_p 0 tp dc 0 ac 0.5
-itest_n 0 tn dc 0 ac -0.5
-.control
+    nodesets = "".join(f"{line}\n" for line in guess)
+    return testbench(setup) + held_bias(vgb) + f"""
+* Every sweep's operating point starts from the solution at the start code. Without that
+* guess each one falls back to gmin stepping, which more than triples the deck's CPU time.
+{nodesets}.control
 {control}
 .endc
 .end
@@ -303,7 +309,7 @@ def startup_figures(time_axis, difference, typical, reference=0.0, band=AMPLITUD
     return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
 
 
-def drift_point(time_axis, difference, bias, window=FREQUENCY_WINDOW, step=STEP):
+def record_point(time_axis, difference, bias, window=FREQUENCY_WINDOW, step=STEP):
     """Frequency (trap-corrected) and amplitude over the record's last window, the gate bias
     there, and how far the bias moved from the record's start to that window."""
     time_axis, bias = np.asarray(time_axis, dtype=float), np.asarray(bias, dtype=float)
@@ -468,6 +474,31 @@ def thin_oxide_devices(instances, definitions, tank=("tp", "tn")):
     return found
 
 
+def stress_vectors(devices, tank=("tp", "tn"), extra=()):
+    """Vectors a record must keep to read the stress of devices and the tank's swing."""
+    if not devices:
+        raise wave.MeasureError("no thin-oxide device to check")
+    nodes = set(tank) | set(extra)
+    nodes.update(node for _, _, terminals in devices for node in terminals if node != "0")
+    return [f"v({node})" for node in sorted(nodes)]
+
+
+def nodeset_lines(vectors):
+    """.nodeset lines from an operating point's node voltages, internal device nodes left out."""
+    lines = []
+    for key, value in vectors.items():
+        match = re.fullmatch(r"v\(([\w.]+)\)", key)
+        if match is None:
+            continue
+        value = np.ravel(value)
+        if value.size != 1 or not np.isfinite(value[0]):
+            raise wave.MeasureError(f"{key} is not one finite operating-point value")
+        lines.append(f".nodeset v({match.group(1)})={value[0]:.9g}")
+    if not lines:
+        raise wave.MeasureError("no node voltage in the operating point")
+    return lines
+
+
 def node_voltage(vectors, node):
     if node == "0":
         return None
@@ -499,6 +530,14 @@ def stress(devices, vectors):
     return worst
 
 
+def stress_by_block(devices, vectors):
+    """stress() of the devices of each top-level instance, keyed by the instance."""
+    groups = {}
+    for device in devices:
+        groups.setdefault(device[0].split(".")[0], []).append(device)
+    return {name: stress(members, vectors) for name, members in groups.items()}
+
+
 # ---------------------------------------------------------------- RUNS
 
 def run_startup(setup):
@@ -509,7 +548,8 @@ def run_startup(setup):
     figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3),
                    vgb=float(np.mean(vectors["v(xvco.vgb)"][late])),
                    va=float(np.mean(vectors["v(xvco.va)"][late])),
-                   vh=float(np.mean(vectors["v(xvco.xcore.vh)"][late])))
+                   vh=float(np.mean(vectors["v(xvco.xcore.vh)"][late])),
+                   pull_up_gate=float(np.mean(vectors["v(xvco.xafl.sd)"][late])))
     try:
         figures.update(startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE,
                                        SUPPLY_UP))
@@ -518,40 +558,45 @@ def run_startup(setup):
     return figures
 
 
+def run_record(setup, name, deck):
+    """Run a deck that writes name.raw; its log and vectors, the raw file removed."""
+    path = setup.workdir / f"{name}.raw"
+    path.unlink(missing_ok=True)
+    log = kit.run(deck, setup.workdir, name)
+    vectors = raw.read(path)
+    path.unlink()
+    return log, vectors
+
+
 def run_ac(setup, vgb, tunes=AC_ENDS):
-    log = kit.run(ac_deck(setup, vgb, tunes), setup.workdir, "bands_ac")
+    _, solution = run_record(setup, "bands_op", operating_point_deck(setup, vgb))
+    log = kit.run(ac_deck(setup, vgb, tunes, nodeset_lines(solution)), setup.workdir, "bands_ac")
     return ac_bands(kit.measures(log), ends=[end for end, _ in tunes])
 
 
 def run_steady(setup, code, tune, preset, devices):
+    """Frequency, swing and gate bias of one scaling transient, and the stress of each block."""
+    # The record ends long before the loop settles at codes 0 and 63, which takes about 100 ns,
+    # so each is read at the start code's gate bias and the swing that bias gives there.
     name = f"steady_{code}_{'lo' if tune == TUNE_LOW else 'hi'}"
-    kit.run(frequency_deck(setup, code, tune, preset), setup.workdir, name)
-    path = setup.workdir / f"{name}.raw"
-    (setup.workdir / "steady.raw").replace(path)
-    vectors = raw.read(path)
-    time_axis = vectors["time"]
-    frequency = wave.trap_corrected(wave.frequency(time_axis, vectors["v(tp)"] - vectors["v(tn)"]), STEP)
-    groups = {}
-    for device in devices:
-        groups.setdefault(device[0].split(".")[0], []).append(device)
-    worst = {name: stress(members, vectors) for name, members in groups.items()}
-    path.unlink()
-    return frequency, worst
+    vectors = stress_vectors(devices, extra=["xvco.vgb"])
+    _, record = run_record(setup, name, preset_deck(setup, name, code, tune, preset, STEADY_STOP,
+                                                    FREQUENCY_WINDOW, vectors))
+    point = record_point(record["time"], record["v(tp)"] - record["v(tn)"], record["v(xvco.vgb)"])
+    return point, stress_by_block(devices, record)
 
 
 def run_drift_point(setup, name, code, tune, preset, supply=None, temp=None):
     """Frequency and amplitude at the end of a run with the amplitude loop running, and how far
     the gate bias moved over the record."""
-    log = kit.run(drift_deck(setup, code, tune, preset, supply, temp), setup.workdir, name)
+    deck = preset_deck(setup, name, code, tune, preset, DRIFT_STOP, DRIFT_RECORD,
+                       ["v(tp)", "v(tn)", "v(xvco.vgb)"], supply, temp)
+    log, record = run_record(setup, name, deck)
     if temp is not None:
         found = re.findall(r"analysis at TEMP = ([-+\d.eE]+)", log)
         if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
             raise wave.MeasureError(f"{name}: ran at {found} C, not at {temp} C")
-    path = setup.workdir / f"{name}.raw"
-    (setup.workdir / "drift.raw").replace(path)
-    vectors = raw.read(path)
-    path.unlink()
-    return drift_point(vectors["time"], vectors["v(tp)"] - vectors["v(tn)"], vectors["v(xvco.vgb)"])
+    return record_point(record["time"], record["v(tp)"] - record["v(tn)"], record["v(xvco.vgb)"])
 
 
 def run_drift(setup, code, start):
@@ -590,20 +635,36 @@ def main():
 
     failures = [f"start-up: {start['error']}"] if "error" in start else []
     measured = {}
+    points = {}
     worst_by_block = {}
     for code, tune in SCALE_POINTS:
         end = "lo" if tune == TUNE_LOW else "hi"
         try:
-            measured[(code, end)], block_worst = run_steady(setup, code, tune, start, devices)
+            points[(code, end)], block_worst = run_steady(setup, code, tune, start, devices)
+            measured[(code, end)] = points[(code, end)]["frequency"]
             for name, value in block_worst.items():
                 worst_by_block[name] = max(worst_by_block.get(name, value), value)
         except wave.MeasureError as error:
             failures.append(f"steady run at code {code}, tune {tune}: {error}")
 
     print(f"osc bench, corner {setup.corner}: every figure below comes from the schematic")
-    print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V")
+    print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V,"
+          f" start-up pull-up gate {start['pull_up_gate']:.3f} V (over the record's last"
+          f" {AVERAGE_WINDOW * 1e9:g} ns)")
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")
+    if points:
+        print(f"scaling transients: {STEADY_STOP * 1e9:g} ns from the start-up run's settled loop state"
+              f" and a kick, frequency and stress over the last {FREQUENCY_WINDOW * 1e9:g} ns")
+    for (code, end), point in sorted(points.items()):
+        ratio = point["frequency"] / bands_ac[(code, end)][0]
+        print(f"transient code {code} tune {TUNE_LOW if end == 'lo' else TUNE_HIGH}:"
+              f" {point['frequency'] / 1e9:.4f} GHz, {ratio:.4f} of the AC resonance,"
+              f" amplitude {point['amplitude']:.3f} V, gate bias {point['bias']:.4f} V")
+    share = "" if len(points) == len(SCALE_POINTS) else f" (from {len(points)} of {len(SCALE_POINTS)} transients)"
+    for name, (value, device, terminals) in sorted(worst_by_block.items()):
+        print(f"thin-oxide stress in {name}: {value:.4f} V, {device} terminals {terminals}{share}")
+
     bands = None
     if len(measured) == len(SCALE_POINTS):
         scaled = scale_bands({key: value[0] for key, value in bands_ac.items()}, measured)
@@ -615,12 +676,6 @@ def main():
             capacitance = bands_ac[(row["code"], "lo")][1] * 1e15
             print(f"{row['code']:4d}  {row['f_top'] / 1e9:13.4f}  {row['f_bottom'] / 1e9:13.4f}"
                   f"  {row['step_pct']:8.3f}  {row['overlap']:13.2f}  {capacitance:17.1f}")
-        for (code, end), frequency in sorted(measured.items()):
-            ratio = frequency / bands_ac[(code, end)][0]
-            print(f"transient code {code} tune {TUNE_LOW if end == 'lo' else TUNE_HIGH}:"
-                  f" {frequency / 1e9:.4f} GHz, {ratio:.4f} of the AC resonance")
-        for name, (value, device, terminals) in sorted(worst_by_block.items()):
-            print(f"thin-oxide stress in {name}: {value:.4f} V, {device} terminals {terminals}")
         worst = max(worst_by_block.values())
         print(f"f_low_ghz = {bands['f_low'] / 1e9:.4f}")
         print(f"f_high_ghz = {bands['f_high'] / 1e9:.4f}")

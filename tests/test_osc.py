@@ -199,6 +199,33 @@ def test_worst_pair_found_in_either_order():
     assert (path, terminals) == ("xt.xl2.xm", "gs")
 
 
+def test_stress_by_block_keeps_each_blocks_worst():
+    definitions = osc.subcircuits(NETLIST)
+    devices = osc.thin_oxide_devices(["xa tp tn 0 top", "xb tn tp 0 leaf"], definitions)
+    time = np.linspace(0, 1e-9, 101)
+    vectors = {"v(tp)": np.full_like(time, 0.6), "v(tn)": np.full_like(time, 0.2),
+               "v(xa.xl1.mid)": np.full_like(time, -0.3), "v(xa.xl2.mid)": np.full_like(time, 0.5),
+               "v(xa.coupled)": np.full_like(time, 0.4), "v(xb.mid)": np.full_like(time, -0.5)}
+    worst = osc.stress_by_block(devices, vectors)
+    assert sorted(worst) == ["xa", "xb"]
+    assert worst["xa"][0] == pytest.approx(0.9)
+    assert worst["xa"][1:] == ("xa.xl1.xm", "ds")
+    assert worst["xb"][0] == pytest.approx(1.1)
+    assert worst["xb"][1:] == ("xb.xm", "gs")
+    vectors["v(xa.xl2.mid)"] = np.full_like(time, -0.6)
+    worst = osc.stress_by_block(devices, vectors)
+    assert worst["xa"][0] == pytest.approx(1.2)
+    assert worst["xa"][1:] == ("xa.xl2.xm", "gs")
+
+
+def test_stress_vectors_name_every_terminal_once():
+    devices = osc.thin_oxide_devices(["xt tp tn 0 top"], osc.subcircuits(NETLIST))
+    assert osc.stress_vectors(devices, extra=["xvco.vgb"]) == [
+        "v(tn)", "v(tp)", "v(xt.coupled)", "v(xt.xl1.mid)", "v(xt.xl2.mid)", "v(xvco.vgb)"]
+    with pytest.raises(wave.MeasureError):
+        osc.stress_vectors([])
+
+
 def test_stress_fails_on_a_missing_node():
     devices = osc.thin_oxide_devices(["xt tp tn 0 top"], osc.subcircuits(NETLIST))
     time = np.linspace(0, 1e-9, 11)
@@ -237,7 +264,7 @@ def test_settled_before_the_reference_fails():
         osc.startup_figures(time, value, 1.2, reference=200e-9)
 
 
-# DRIFT POINT
+# POINT AT THE END OF A RECORD
 
 def drift_record(amplitude=1.2, frequency=6.4e9, bias_start=0.90, bias_end=0.91, stop=20e-9):
     time = np.arange(0.0, stop, osc.STEP)
@@ -246,34 +273,34 @@ def drift_record(amplitude=1.2, frequency=6.4e9, bias_start=0.90, bias_end=0.91,
     return time, value, np.linspace(bias_start, bias_end, len(time))
 
 
-def test_drift_point_reads_the_last_window():
+def test_record_point_reads_the_last_window():
     time, value, bias = drift_record()
     value = np.where(time < 10e-9, 0.5 * value, value)  # smaller swing early on is ignored
-    point = osc.drift_point(time, value, bias)
+    point = osc.record_point(time, value, bias)
     assert point["frequency"] == pytest.approx(6.4e9, rel=2e-5)
     assert point["amplitude"] == pytest.approx(1.2, rel=2e-3)
     assert point["bias"] == pytest.approx(0.90 + 0.01 * 17.5 / 20, abs=1e-4)
     assert point["bias_move"] == pytest.approx(0.01 * 17.5 / 20, abs=1e-4)
 
 
-def test_drift_point_bias_move_has_its_sign():
+def test_record_point_bias_move_has_its_sign():
     time, value, bias = drift_record(bias_start=0.95, bias_end=0.93)
-    assert osc.drift_point(time, value, bias)["bias_move"] == pytest.approx(-0.02 * 17.5 / 20, abs=1e-4)
+    assert osc.record_point(time, value, bias)["bias_move"] == pytest.approx(-0.02 * 17.5 / 20, abs=1e-4)
 
 
-def test_drift_point_frequency_is_trap_corrected():
+def test_record_point_frequency_is_trap_corrected():
     time = np.arange(0.0, 20e-9, osc.STEP)
     value = 1.2 * np.sin(2 * np.pi * 6.4e9 * time)
-    assert osc.drift_point(time, value, np.full_like(time, 0.9))["frequency"] > 6.4e9 * 1.001
+    assert osc.record_point(time, value, np.full_like(time, 0.9))["frequency"] > 6.4e9 * 1.001
 
 
-def test_drift_point_without_swing_or_with_garbled_input_fails():
+def test_record_point_without_swing_or_with_garbled_input_fails():
     time, value, bias = drift_record(amplitude=0.2)
     with pytest.raises(wave.MeasureError):
-        osc.drift_point(time, value, bias)
+        osc.record_point(time, value, bias)
     time, value, bias = drift_record()
     with pytest.raises(wave.MeasureError):
-        osc.drift_point(time, value, bias[:-5])
+        osc.record_point(time, value, bias[:-5])
 
 
 # DRIFT AND VARACTOR COVER
@@ -350,6 +377,8 @@ def test_nearest_code_to_the_target():
 # DECKS
 
 class FakeSetup:
+    vdd = 1.2
+
     def source(self):
         return ".include header.spice\n.include cells.spice\n"
 
@@ -365,14 +394,69 @@ def test_power_up_ramps_every_supply_following_source_from_zero():
     assert not any(line.startswith(".ic") for line in lines)
     assert any(line.startswith(".tran") and line.endswith(" uic") for line in lines)
     assert osc.START_STOP >= osc.SUPPLY_UP + 300e-9 + osc.AVERAGE_WINDOW
+    assert f"save {osc.START_VECTORS}" in lines
+    assert f"write start.raw {osc.START_VECTORS}" in lines
+    assert "v(xvco.xafl.sd)" in osc.START_VECTORS.split()
 
 
-def test_drift_deck_sets_temperature_and_supply_after_the_header():
-    preset = dict(vgb=0.95, va=0.7, vh=0.63)
-    lines = deck_lines(osc.drift_deck(FakeSetup(), 27, 0.6, preset, supply=1.14, temp=-40))
+PRESET = dict(vgb=0.95, va=0.7, vh=0.63)
+
+
+def test_preset_deck_sets_temperature_and_supply_after_the_header():
+    vectors = ["v(tp)", "v(tn)"]
+    lines = deck_lines(osc.preset_deck(FakeSetup(), "drift", 27, 0.6, PRESET, 80e-9, 20e-9, vectors,
+                                       supply=1.14, temp=-40))
     assert lines.index(".temp -40") > lines.index(".include header.spice")
     assert ".param supply=1.14" in lines
     assert sum(line.startswith(".temp") for line in lines) == 1
-    nominal = deck_lines(osc.drift_deck(FakeSetup(), 27, 0.6, preset))
+    nominal = deck_lines(osc.preset_deck(FakeSetup(), "drift", 27, 0.6, PRESET, 80e-9, 20e-9, vectors))
     assert not any(line.startswith(".temp") for line in nominal)
     assert ".param supply={vdd}" in nominal
+
+
+def test_preset_deck_starts_from_the_loop_state_and_keeps_the_record():
+    vectors = ["v(tp)", "v(tn)", "v(xvco.vgb)"]
+    lines = deck_lines(osc.preset_deck(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 10e-9, 5e-9, vectors))
+    assert ".ic v(xvco.vgb)=0.9500 v(xvco.va)=0.7000 v(xvco.xcore.vh)=0.6300" in lines
+    assert ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 tune=0.25" in lines
+    assert f".tran {osc.STEP} 1e-08 5e-09 {osc.STEP}" in lines
+    assert "save v(tp) v(tn) v(xvco.vgb)" in lines
+    assert "write steady_0_lo.raw v(tp) v(tn) v(xvco.vgb)" in lines
+    kick = [line for line in lines if line.startswith("ikick")]
+    assert kick == [f"ikick tn tp pulse(0 {osc.KICK_CURRENT:g} 0 5p 5p 20p 1)"]
+    late = deck_lines(osc.preset_deck(FakeSetup(), "drift", 63, 0.95, PRESET, 80e-9, 20e-9, vectors))
+    assert f".tran {osc.STEP} 8e-08 6e-08 {osc.STEP}" in late
+    assert ".param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=1 tune=0.95" in late
+
+
+def test_steady_record_is_past_the_kick():
+    assert osc.STEADY_STOP - osc.FREQUENCY_WINDOW >= 3e-9
+
+
+# OPERATING-POINT GUESS FOR THE AC SWEEPS
+
+def test_nodesets_from_an_operating_point():
+    solution = {"v(tp)": np.array([1.2]), "v(xvco.vgb)": np.array([0.98765432101]),
+                "v(n.xbias.xmc1.nsg13_lv_nmos#gp)": np.array([0.3]), "i(vcore)": np.array([-8e-3])}
+    assert osc.nodeset_lines(solution) == [".nodeset v(tp)=1.2", ".nodeset v(xvco.vgb)=0.987654321"]
+
+
+def test_nodesets_from_a_garbled_operating_point_fail():
+    with pytest.raises(wave.MeasureError):
+        osc.nodeset_lines({"i(vcore)": np.array([-8e-3])})
+    with pytest.raises(wave.MeasureError):
+        osc.nodeset_lines({"v(tp)": np.array([1.2, 1.1])})
+    with pytest.raises(wave.MeasureError):
+        osc.nodeset_lines({"v(tp)": np.array([np.nan])})
+
+
+def test_ac_deck_holds_the_bias_and_carries_the_guess():
+    guess = [".nodeset v(tp)=1.2", ".nodeset v(tn)=1.2"]
+    lines = deck_lines(osc.ac_deck(FakeSetup(), 0.98765, guess=guess))
+    assert "vhold xvco.vgb 0 0.9877" in lines
+    assert lines.index(".nodeset v(tn)=1.2") < lines.index(".control")
+    assert sum(line.startswith("ac lin") for line in lines) == 2 * osc.CODES
+    assert "alter vbit5 dc = 0" in lines
+    operating_point = deck_lines(osc.operating_point_deck(FakeSetup(), 0.98765))
+    assert "vhold xvco.vgb 0 0.9877" in operating_point
+    assert "write bands_op.raw" in operating_point
