@@ -5,7 +5,7 @@ One transistor run from a phase error to settled tracking takes over 30 minutes 
 runs serve in its place, and each figure names its run:
 - settling: the oscillator and the dividers are models fitted at this corner to the transistor
   oscillator; the injector, detectors, pump, bias and buffer are transistors;
-- transistors: every block on transistors, started at the fitted tuning voltage with injection on,
+- transistors: every block on transistors, started in the settled state with injection on,
   judged over its last ten reference cycles."""
 
 import argparse
@@ -31,40 +31,119 @@ REFERENCE = 1 / REFERENCE_HZ
 TARGET_HZ = DIVIDE * REFERENCE_HZ
 
 # STEPS
-# Every run that reads frequency or phase takes the fine step. Trap lengthens a period by about
-# (w h)^2 / 12, 0.13 % at 50 points a cycle, which is more than the hold range.
-STEP_FINE = 0.78e-12           # 200 points a tank cycle
-STEP_COARSE = 3.1e-12          # 50 points a cycle, only while the amplitude loop settles
+# Trap lengthens a period by about (w h)^2 / 12, 0.13 % at 50 points a cycle, which is more than
+# the hold range. Every frequency that presets a run is carried to that run's own step.
+STEP_FINE = 0.78e-12           # 200 points a tank cycle: the transistor run, where spur and phase are read
+STEP_SETTLE = 3.125e-12        # 50 points: the model's fit, the probe and the settling runs
+STEP_COARSE = 3.125e-12        # 50 points: the transistor oscillator's fit, frequency and amplitude only
 
-# RUN LENGTHS
+# TIMES
+# Every run kicks its tank near the settled swing and holds injection off until the reference
+# edge FIRST_PULSE, so the tank's phase at the first pulse is set by the kick's time.
 REFERENCE_DELAY = 0.5e-9       # first rising reference edge
-NEVER = 1.0                    # an enable time after every run
-FIT_SETTLE = 150e-9            # transistor oscillator, coarse, amplitude loop settling from the operating point
-AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)")
-FIT_MEASURE = 12e-9            # last part of that run, read for frequency and amplitude
-MODEL_RUN = 20e-9
-PRELUDE = 12e-9                # model tank free run before injection is enabled
-SETTLE_CYCLES = 130            # settling run, reference cycles after the first pulse
-AGREEMENT_CYCLES = 160         # the same for the start 0.02 % away, which slews further
-TRANSISTOR_CYCLES = 60         # transistor run, reference cycles in all
-JUDGED = 10                    # of which the last ten are judged
-WINDOW = 32                    # reference cycles a settling window, about one limit cycle of the bang-bang loop
+NEVER = 1e-6                   # an enable time after every run
+KICK_EARLIEST = 0.1e-9
+KICK_CURRENT = 24e-3           # 0.48 pC, about 1 V of differential swing
+KICK_WIDTH = 20e-12
+FIRST_PULSE = 1
+FIRST_EDGE = REFERENCE_DELAY + FIRST_PULSE * REFERENCE
+ENABLE_AT = FIRST_EDGE - 0.6 * REFERENCE   # while the reference is high before that edge
+PHASE_LEAD = 1.2e-9            # crossings read for the tank's phase, this long before the first edge
 
-# SETTLING TEST
+# AMPLITUDE LOOP STATE AND OSCILLATOR FIT
+# The pair's gate bias is held by a source while the tank settles from a kick; the amplitude
+# loop's equilibrium is where the subtractor would give the held bias back. Its output at the
+# operating point, with va preset, carries the op-amps' offsets; from there it moves by twice va.
+# Holding the bias at that equilibrium is the loop's settled state, so the run that meets it
+# gives the oscillator's frequency, amplitude and kick phase at that tuning voltage.
+FORCED_STOP = 10e-9
+FORCED_FIRST = {"typ": (0.81, 0.83), "slow": (0.92, 1.0), "fast": (0.65, 0.67)}   # of vdd
+FORCED_TOLERANCE = 15e-3       # V of residual, about 1 mV of gate bias
+FORCED_BRACKET = 3e-3          # V of gate bias between two live runs either side of the equilibrium
+FORCED_RUNS = 4
+# The detector's hold node follows a falling trough within a few ns but a rising one only through
+# its 167 kohm pull-up, so the forced runs place the equilibrium to a few mV of gate bias, and the
+# loop closed from there settles in tens of ns only from below. The first fit run therefore
+# starts FIT_BELOW under the estimate and runs FIT_SETTLE; the second steps vt from its end state
+# and gives the gain. Its loop is still moving at the end, so the frequency change between its
+# last two windows, four times over (the plates recover with about 15 ns), must stay under
+# GAIN_TOLERANCE of the step's frequency change.
+FIT_BELOW = 2e-3
+FIT_SETTLE = 48e-9
+FIT_STOP = 40e-9
+GAIN_TOLERANCE = 0.1
+DEAD = 0.1                     # V differential, a tank that did not hold the kick
+STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)"}
+# The detector's hold node starts above its settled level, because the detector pulls it down
+# within a few ns but only its 167 kohm pull-up lifts it (83 ns).
+HOLD_START = 0.55              # V below vdd, with nothing carried; the hold settles about 0.56 to 0.67 V below
+HOLD_ABOVE = 0.02              # V above the carried level
+# The core's bias nets and the AC-coupled inputs on the tank settle over 10 to 20 ns under a
+# large swing (the varactor's plates move by about 15 mV), so every run starts them where the
+# nearest live run left them, and kicks the tank to that run's swing.
+CARRIED = ([f"v(xdut.xvco.xcore.{node})" for node in toplevel.internal_nodes("vco_core")]
+           + [f"v(xdut.xsample_e.{node})" for node in ("ap", "an", "hp", "hn")]
+           + [f"v(xdut.xdiv2.{node})" for node in ("ckp", "ckn")]
+           + [f"v(xdut.xbuf.{node})" for node in ("gp", "gn", "vcm")])
+SUBTRACTOR = "v(xdut.xvco.xafl.vout)"
+SUBTRACTOR_GAIN = 2.0
+# These runs, and the model's fit, hold the reference high. A clocked early sampler pulls a
+# free-running tank by up to about 150 ppm at the beat of the tank against the reference's
+# harmonics, and its kicks at the reference rate step the phase, so a window's frequency moved by
+# about 80 ppm from one window to the next. Transistor and model tank are fitted under the same
+# held load; in the settling and transistor runs the clocked sampler acts on both alike, and the
+# probe finds the resting vt with it.
+FIT_REFERENCE_HZ = None
+FIT_WINDOW = 4e-9              # each of the last two, their change is the settling figure
+FIT_DRIFT_LIMIT = 2e-5         # relative frequency change between the two windows
+VT_LOW, VT_HIGH = 0.6, 0.68     # the fit's two tuning voltages, the first near the typical operating point
+VT_NEEDED = (0.45, 0.75)       # a code whose target lies outside this is not kept
+CODE_GUESS = {"typ": 27, "slow": 23, "fast": 31}
+NOMINAL_GAIN = -140e6          # Hz/V, only to pick the next code to try
+BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
+CODE_TRIES = 3
+
+# MODEL FIT
+MODEL_STOP = 8e-9
+MODEL_WINDOW = 4e-9
+MODEL_TOLERANCE = 2e-5
+# first guess, the values fitted at typical
+MODEL_GUESS = {"c0": 1.0883e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
+
+# PROBE
+# One run of the settling deck with the pump held shows where the tracking loop will rest: the tank
+# settles where the injection alone holds it, and on its way there the early/late decision turns at
+# the null. The resting vt follows from the injection's strength and the oscillator's gain, and both
+# settling runs start PRESET_STEP above it, so vt must fall in both. The hold nodes, read just before
+# the centre detector's clock, are printed beside it: at typical they crossed 0.5 ps later than the
+# loop came to rest.
+PROBE_CYCLES = 14
+PROBE_START = -4e-12           # the probe's tank meets the first pulse this late, so its decay passes the null
+HELD_LEAD = 5e-12              # hold nodes read this long before sck_c rises
+PRESET_STEP = 1.0e-3
+PROBES = 2
+
+# SETTLING RUNS
+STARTS = (0.2, 0.3)            # pulse centroid after a rising tank crossing, in periods
+AGREEMENT = 2e-4               # relative frequency between the presets of the agreement run
+START_LIMITS = (0.15, 0.35)
+SETTLE_LEAST = 24              # reference cycles before the first look
+SETTLE_PAUSE = 4               # cycles between looks
+SETTLE_MOST = 112              # cycles; a run not settled by then fails
+CONFIRM = 4                    # cycles that must pass after the settling point
+WINDOW_TIME_CONSTANTS = 3.0    # settling window in injection time constants
+WINDOW_LEAST = 8
 ERROR_TOLERANCE = 0.2e-12      # consecutive window means agree to 0.2 ps
 VT_TOLERANCE = 1e-3            # consecutive window means of vt agree to 1 mV
 SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 
-# PRESETS
-CODE_GUESS = 27
-BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
-VT_LOW, VT_HIGH = 0.5, 0.7
-STARTS = ((0.2, 0.5e-4), (0.3, 0.5e-4))   # (phase after a rising crossing, frequency offset)
-AGREEMENT_START = (0.2, -1.5e-4)          # 0.02 % from the first start
-TRANSISTOR_OFFSET = 1e-4
+# TRANSISTOR RUN
+TRANSISTOR_CYCLES = 11
+JUDGED = 10
 
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
          "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)"]
+SETTLE_SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(sign_c)", "v(sign_e)"]
 
 
 class LoopError(RuntimeError):
@@ -92,153 +171,331 @@ def oscillator_model(params):
         ".ends vco_model", ""])
 
 
-def simulate(setup, name, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
-             reference_delay=REFERENCE_DELAY, initial=None):
-    """One run around a variant of the top level; vt and the filter node start at vt0 unless the
+def kick(at, scale=1.0):
+    """Differential current pulse into the tank at time at."""
+    return (f"ikick xdut.tn xdut.tp pulse(0 {KICK_CURRENT * scale:.5e} {at:.6e} 5p 5p "
+            f"{KICK_WIDTH - 5e-12:.4e} 1)")
+
+
+def settings(setup, name, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
+             initial=None, control=True, reference_hz=REFERENCE_HZ, pump_at=None):
+    """Deck around a variant of the top level; vt and the filter node start at vt0 unless the
     variant holds vt itself."""
     values = dict(initial or {})
     if top != "fit_top":
         values.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
+    return toplevel.deck(setup, top, code, enable_at, stop, step, models=models, tstart=tstart, saved=saved,
+                         reference_delay=REFERENCE_DELAY, reference_hz=reference_hz, initial=values,
+                         title=f"* altinject loop, {name}", control=control, pump_at=pump_at)
+
+
+def simulate(setup, name, *args, **kwargs):
     folder = setup.workdir / name
-    begun = clock.time()
-    text = toplevel.deck(setup, top, code, enable_at, stop, step, models=models, tstart=tstart, saved=saved,
-                         reference_delay=reference_delay, initial=values, title=f"* altinject loop, {top}")
+    text = settings(setup, name, *args, **kwargs)
     kit.run(text, folder, name)
-    return raw.read(folder / "run.raw"), clock.time() - begun
+    return raw.read(folder / "run.raw")
 
 
 def tank(data):
     return data["time"], data["v(xdut.tp)"] - data["v(xdut.tn)"]
 
 
-# OSCILLATOR FIT
+# AMPLITUDE LOOP STATE AND OSCILLATOR FIT
 
-# The injector stays in, with injection off, because its driver's hold on the injection pair's
-# gates moves the tank frequency by about 0.2 %.
 FIT_TOP = {"cp_lpf": "cp_hold", "tspc_div8": "tspc_div8_model", "tspc_div4": "tspc_div4_model"}
 MODEL_FIT_TOP = dict(FIT_TOP, vco="vco_model", div2_cml="div2_model")
 SETTLING_TOP = {"vco": "vco_model", "div2_cml": "div2_model", "tspc_div8": "tspc_div8_model",
                 "tspc_div4": "tspc_div4_model"}
 
 
-def free_run(setup, name, code, vt, model, settle):
-    """Free-running tank at a held vt: (frequency, differential amplitude, seconds, end state of the
-    amplitude loop).
+def fit_top(vt, model=""):
+    # The injector stays in, with injection off, because its driver's hold on the injection pair's
+    # gates moves the tank frequency by about 0.2 %.
+    return model + "\n" + toplevel.variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP,
+                                           {"cp_hold": f"vhold={vt:.6f}"})
 
-    The transistor oscillator settles its amplitude loop at the coarse step, and its frequency is
-    carried over to the fine step through trap's period error; the model settles at once and runs
-    at the fine step."""
-    top = toplevel.variant("fit_top", MODEL_FIT_TOP if model else FIT_TOP, {"cp_hold": f"vhold={vt:.6f}"})
-    stop, step = (FIT_SETTLE, STEP_COARSE) if settle else (MODEL_RUN, STEP_FINE)
-    window = FIT_MEASURE if settle else MODEL_RUN / 2
-    saved = ["v(xdut.tp)", "v(xdut.tn)"] + ([] if model else list(AMPLITUDE_NODES))
-    data, seconds = simulate(setup, name, top="fit_top", code=code, vt0=vt, enable_at=NEVER,
-                             stop=stop, step=step, models=model + "\n" + top, tstart=stop - window,
-                             saved=saved)
-    state = {} if model else {node: float(data[node][-1]) for node in AMPLITUDE_NODES}
+
+def kick_phase(time, diff, kicked_at, first_edge=FIRST_EDGE):
+    """Tank phase after a kick at kicked_at, in cycles (0 to 1), as the crossings before the first
+    reference edge show it, and the period there."""
+    rises = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
+    share, period = lock.phase_after_rise(rises, kicked_at, first_edge - PHASE_LEAD, first_edge)
+    return float((1.0 - share) % 1.0), period
+
+
+def hold_preset(vdd, hold):
+    """Detector hold node and va at the operating point for a hold node preset to hold."""
+    return {STATE_NODES["vh"]: hold, STATE_NODES["va"]: hold + 0.12 * (vdd - hold)}
+
+
+def forced_run(setup, name, code, vt, bias, nearest=None, stop=FORCED_STOP):
+    """The transistor oscillator with its gate bias held: settled amplitude, the detector's output,
+    the residual of the amplitude loop's equation at this bias, and the frequency over the last
+    two windows."""
+    saved = ["v(xdut.tp)", "v(xdut.tn)", SUBTRACTOR, *STATE_NODES.values(), *CARRIED]
+    initial, scale = {}, 1.0
+    hold = setup.vdd - HOLD_START
+    if nearest:
+        initial.update(nearest["carried"])
+        hold = min(hold, nearest["vh"] + HOLD_ABOVE)
+        scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
+    initial.update(hold_preset(setup.vdd, hold))
+    models = fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {bias:.5f}\n" + kick(KICK_EARLIEST, scale)
+    data = simulate(setup, name, "fit_top", code, vt, NEVER, stop, STEP_COARSE,
+                    models=models, saved=saved, initial=initial, reference_hz=FIT_REFERENCE_HZ)
     time, diff = tank(data)
-    _, amplitudes = wave.envelope(time, diff)
-    if len(amplitudes) < 8 or np.median(amplitudes) < 0.1:
-        raise LoopError(f"{name}: the tank does not oscillate")
-    # Every figure is what trap shows at the fine step, the step of the settling and transistor runs.
-    frequency = wave.frequency(time, diff)
-    if step != STEP_FINE:
-        frequency = wave.trap_simulated(wave.trap_corrected(frequency, step), STEP_FINE)
-    return frequency, float(np.median(amplitudes)), seconds, state
+    mids, amplitudes = wave.envelope(time, diff)
+    alive = len(amplitudes) > 8 and float(np.mean(amplitudes[-4:])) > DEAD
+    width = FIT_WINDOW
+    last = time >= stop - width
+    va = float(np.mean(data[STATE_NODES["va"]][last]))
+    result = dict(bias=bias, vt=vt, alive=alive, va=va, vh=float(np.mean(data[STATE_NODES["vh"]][last])),
+                  scale=scale, carried_from=nearest is not None,
+                  amplitude=float(np.mean(amplitudes[mids >= stop - width])) if alive else 0.0)
+    result["residual"] = (float(data[SUBTRACTOR][0]) + SUBTRACTOR_GAIN * (va - initial[STATE_NODES["va"]])
+                          - bias)
+    if alive:
+        previous = wave.frequency(time, diff, start=stop - 2 * width, stop=stop - width)
+        frequency = wave.frequency(time, diff, start=stop - width)
+        result.update(frequency=wave.trap_corrected(frequency, STEP_COARSE), drift=frequency / previous - 1,
+                      window=width, kicked=float(np.mean(amplitudes[:2])),
+                      theta=kick_phase(time, diff, KICK_EARLIEST)[0],
+                      carried={node: float(np.mean(data[node][last])) for node in CARRIED})
+    return result
+
+
+def next_bias(points, vdd):
+    """The next gate bias to try, or None once the equilibrium is found.
+
+    points are forced runs; the residual falls as the bias rises. The two live runs nearest the
+    equilibrium give a secant step, runs that started from an earlier run's state first, because
+    the hold node of a run started from nothing may not have settled. A dead tank reads a large
+    positive residual, so its side of a bracket is bisected."""
+    live = sorted((p for p in points if p["alive"]),
+                  key=lambda p: (not p.get("carried_from", True), abs(p["residual"])))
+    if any(abs(p["residual"]) < FORCED_TOLERANCE for p in live):
+        return None
+    above = sorted((p for p in points if p["residual"] > 0), key=lambda p: p["bias"])
+    below = sorted((p for p in points if p["residual"] <= 0), key=lambda p: p["bias"])
+    if above and below and above[-1]["alive"] and below[0]["bias"] - above[-1]["bias"] < FORCED_BRACKET:
+        return None
+    guess = None
+    if len(live) >= 2 and live[0]["residual"] != live[1]["residual"]:
+        first, second = live[0], live[1]
+        guess = first["bias"] - first["residual"] * (second["bias"] - first["bias"]) / (second["residual"] - first["residual"])
+    if above and below:
+        low, high = above[-1]["bias"], below[0]["bias"]
+        if guess is None or not low < guess < high or not above[-1]["alive"]:
+            guess = 0.5 * (low + high)
+        return guess
+    if not below:
+        highest = max(p["bias"] for p in points)
+        if highest >= vdd - 1e-6:
+            return "dead" if not live else "rail"
+        return min(guess if guess is not None and guess > highest else highest + 0.08, vdd)
+    lowest = min(p["bias"] for p in points)
+    return guess if guess is not None and guess < lowest else lowest - 0.08
+
+
+def equilibrium(points):
+    """Gate bias at the amplitude loop's equilibrium and the live run nearest it: between the two
+    live runs that bracket it most closely, or at a run that meets it."""
+    above = [p for p in points if p["alive"] and p["residual"] > 0]
+    below = [p for p in points if p["alive"] and p["residual"] <= 0]
+    if above and below:
+        low = max(above, key=lambda p: p["bias"])
+        high = min(below, key=lambda p: p["bias"])
+        if high["bias"] > low["bias"]:
+            share = low["residual"] / (low["residual"] - high["residual"])
+            bias = low["bias"] + share * (high["bias"] - low["bias"])
+            return bias, min((low, high), key=lambda p: abs(p["bias"] - bias))
+    met = [p for p in points if p["alive"] and abs(p["residual"]) < FORCED_TOLERANCE]
+    if not met:
+        raise LoopError("no forced run met or bracketed the amplitude loop's equilibrium")
+    nearest = min(met, key=lambda p: abs(p["residual"]))
+    return nearest["bias"], nearest
+
+
+def amplitude_state(setup, code, vt, report):
+    """Forced runs at one tuning voltage until two live runs bracket the amplitude loop's
+    equilibrium closely or one meets it; the estimate, and the live run nearest it."""
+    tag = f"forced_{code}"
+    with ThreadPoolExecutor(2) as pool:
+        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, item[1] * setup.vdd),
+                               enumerate(FORCED_FIRST[setup.corner])))
+    while len(points) < FORCED_RUNS:
+        bias = next_bias(points, setup.vdd)
+        if bias is None:
+            break
+        if bias == "dead":
+            raise LoopError(f"the tank does not hold a kick with the pair's gate bias at the supply "
+                            f"({setup.vdd} V)")
+        if bias == "rail":
+            raise LoopError("the amplitude loop would rest at its rail: the tank is too weak at this corner")
+        live = [point for point in points if point["alive"]]
+        nearest = min(live, key=lambda point: abs(point["bias"] - bias)) if live else None
+        points.append(forced_run(setup, f"{tag}_{len(points)}", code, vt, bias, nearest))
+    for point in points:
+        report(f"  gate bias held at {point['bias']:.4f} V: amplitude {point['amplitude']:.3f} V, "
+               f"va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
+    bias, nearest = equilibrium(points)
+    report(f"  amplitude loop equilibrium near {bias:.4f} V")
+    return bias, nearest
+
+
+def closed_fit_run(setup, name, code, vt, initial, stop, kick_scale):
+    """The transistor oscillator with its amplitude loop closed from the preset initial:
+    frequency (continuous) over the last window, its change from the window before,
+    the kick phase, and the state that the loop ends in."""
+    saved = ["v(xdut.tp)", "v(xdut.tn)", *STATE_NODES.values(), *CARRIED]
+    data = simulate(setup, name, "fit_top", code, vt, NEVER, stop, STEP_COARSE,
+                    models=fit_top(vt) + "\n" + kick(KICK_EARLIEST, kick_scale), saved=saved, initial=initial,
+                    reference_hz=FIT_REFERENCE_HZ)
+    time, diff = tank(data)
+    mids, amplitudes = wave.envelope(time, diff)
+    if len(amplitudes) < 8 or np.mean(amplitudes[-4:]) < DEAD:
+        raise LoopError(f"{name}: the tank does not oscillate with the amplitude loop closed")
+    width = FIT_WINDOW
+    previous = wave.frequency(time, diff, start=stop - 2 * width, stop=stop - width)
+    frequency = wave.frequency(time, diff, start=stop - width)
+    last = time >= stop - width
+    end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
+    return dict(vt=vt, frequency=wave.trap_corrected(frequency, STEP_COARSE), drift=frequency / previous - 1,
+                window=width, amplitude=float(np.mean(amplitudes[mids >= stop - width])),
+                theta=kick_phase(time, diff, KICK_EARLIEST)[0], end=end, stop=stop,
+                vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 
 
 def fit(setup, report):
-    """Band code, the transistor oscillator's frequency against vt, the model fitted to it, and the
-    amplitude loop's settled state."""
-    code = CODE_GUESS
-    for attempt in range(3):
-        with ThreadPoolExecutor(2) as pool:
-            futures = [pool.submit(free_run, setup, f"fit{attempt}_{index}", code, vt, "", True)
-                       for index, vt in enumerate((VT_LOW, VT_HIGH))]
-            (f_low, a_low, s_low, state), (f_high, a_high, s_high, _) = [future.result() for future in futures]
-        report(f"transistor oscillator, code {code}: {f_low / 1e9:.5f} GHz at {VT_LOW} V, "
-               f"{f_high / 1e9:.5f} GHz at {VT_HIGH} V, {a_low:.3f} V differential amplitude "
-               f"({s_low:.0f} s, {s_high:.0f} s)")
-        gain = (f_high - f_low) / (VT_HIGH - VT_LOW)
-        if gain >= 0:
-            raise LoopError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not negative")
-        needed = VT_LOW + (TARGET_HZ - f_low) / gain
-        if 0.35 <= needed <= 0.85 or attempt == 2:
+    """Band code, the amplitude loop's settled state at two tuning voltages, and the transistor
+    oscillator's frequency there with its settling figure."""
+    code = CODE_GUESS[setup.corner]
+    for attempt in range(CODE_TRIES):
+        report(f"amplitude loop equilibrium, code {code}, vt {VT_LOW} V (gate bias held, "
+               f"{1 / (STEP_COARSE * TARGET_HZ):.0f} points a cycle):")
+        bias, nearest = amplitude_state(setup, code, VT_LOW, report)
+        needed = VT_LOW + (TARGET_HZ - nearest["frequency"]) / NOMINAL_GAIN
+        if VT_NEEDED[0] <= needed <= VT_NEEDED[1] or attempt == CODE_TRIES - 1:
             break
-        centre = 0.5 * (f_low + f_high)
-        code = min(max(code + round(math.log(centre / TARGET_HZ) / BAND_STEP), 0), 63)
+        code = min(max(code + round(math.log(nearest["frequency"] / TARGET_HZ) / BAND_STEP), 0), 63)
+
+    # The forced runs' short records leave the varactor's plates well off their level after the
+    # kick (50 mV, 12 ns to recover through 50 kohm), so the first fit run starts every other node
+    # from the operating point.
+    scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
+    initial = {STATE_NODES["vgb"]: bias - FIT_BELOW}
+    initial.update(hold_preset(setup.vdd, nearest["vh"] + HOLD_ABOVE))
+    first = closed_fit_run(setup, "fit_settle", code, VT_LOW, initial, FIT_SETTLE, scale)
+    second = closed_fit_run(setup, "fit_step", code, VT_HIGH, first["end"], FIT_STOP, scale)
+    states = [first, second]
+    for state in states:
+        report(f"transistor oscillator, code {code}, vt {state['vt']} V, amplitude loop closed for "
+               f"{state['stop'] * 1e9:g} ns: {state['frequency'] / 1e9:.5f} GHz (continuous), amplitude "
+               f"{state['amplitude']:.3f} V, gate bias {state['end'][STATE_NODES['vgb']]:.4f} V (moved "
+               f"{state['vgb_move'] * 1e3:+.2f} mV), frequency change between its last two windows of "
+               f"{state['window'] * 1e9:.2f} ns {state['drift'] * 1e6:+.2f} ppm (bound {FIT_DRIFT_LIMIT * 1e6:g} ppm)")
+    print(f"fit_drift_ppm = {abs(first['drift']) * 1e6:.2f}")
+    if abs(first["drift"]) > FIT_DRIFT_LIMIT:
+        raise LoopError(f"the transistor oscillator's fit has not settled: {first['drift'] * 1e6:+.1f} ppm between "
+                        f"its last two windows against {FIT_DRIFT_LIMIT * 1e6:g} ppm")
+    gain = (second["frequency"] - first["frequency"]) / (VT_HIGH - VT_LOW)
+    unsettled = 4 * abs(second["drift"]) * second["frequency"] / abs(second["frequency"] - first["frequency"])
+    report(f"oscillator gain {gain / 1e6:.1f} MHz/V, the step run's remaining movement about "
+           f"{unsettled * 100:.1f} % of the step (bound {GAIN_TOLERANCE * 100:g} %)")
+    if unsettled > GAIN_TOLERANCE:
+        raise LoopError(f"the step run moves too much to read the gain: {unsettled * 100:.1f} % of the step")
+    if gain >= 0:
+        raise LoopError(f"oscillator gain {gain / 1e6:.1f} MHz/V is not negative")
+    needed = VT_LOW + (TARGET_HZ - first["frequency"]) / gain
     if not 0.25 <= needed <= 0.95:
         raise LoopError(f"code {code} needs vt {needed:.3f} V, outside the pump's range")
-    targets = {VT_LOW: f_low, VT_HIGH: f_high}
-    amplitude = 0.5 * (a_low + a_high)
+    thetas = np.exp(2j * np.pi * np.array([state["theta"] for state in states]))
+    return dict(code=code, gain=gain, f_low=first["frequency"], f_high=second["frequency"], states=states,
+                theta=float(np.angle(np.mean(thetas)) / (2 * np.pi) % 1.0),
+                amplitude=0.5 * (first["amplitude"] + second["amplitude"]), kick_scale=scale)
 
-    params = {"c0": 1.1e-12, "cv": 0.06e-12, "i0": amplitude / 442 * math.pi / 4 * 1.2}
+
+def settled_state(oscillator, vt):
+    """Every preset node at vt, between the states that the fit's two runs ended in."""
+    low, high = oscillator["states"]
+    share = (vt - VT_LOW) / (VT_HIGH - VT_LOW)
+    return {node: low["end"][node] + share * (high["end"][node] - low["end"][node]) for node in low["end"]}
+
+
+def frequency_at(vt, oscillator, step):
+    """Free-running frequency at vt as a run at this step shows it."""
+    true = oscillator["f_low"] + oscillator["gain"] * (vt - VT_LOW)
+    return wave.trap_simulated(true, step)
+
+
+def vt_for(offset, oscillator, step):
+    """vt at which a run at this step shows the target frequency times (1 + offset)."""
+    wanted = wave.trap_corrected(TARGET_HZ * (1 + offset), step)
+    return VT_LOW + (wanted - oscillator["f_low"]) / oscillator["gain"]
+
+
+def carried_vt(vt, oscillator, step, to_step):
+    """vt that gives a run at to_step the free-running detuning that vt gives a run at step."""
+    return vt_for(frequency_at(vt, oscillator, step) / TARGET_HZ - 1, oscillator, to_step)
+
+
+# MODEL FIT
+
+def model_run(setup, name, code, vt, models, kick_scale):
+    data = simulate(setup, name, "fit_top", code, vt, NEVER, MODEL_STOP, STEP_SETTLE,
+                    models=fit_top(vt, models) + "\n" + kick(KICK_EARLIEST, kick_scale),
+                    saved=["v(xdut.tp)", "v(xdut.tn)"], reference_hz=FIT_REFERENCE_HZ)
+    time, diff = tank(data)
+    last = time >= MODEL_STOP - MODEL_WINDOW
+    _, amplitudes = wave.envelope(time[last], diff[last])
+    if len(amplitudes) < 8 or np.median(amplitudes) < DEAD:
+        raise LoopError(f"{name}: the model tank does not oscillate")
+    theta, _ = kick_phase(time, diff, KICK_EARLIEST)
+    return wave.frequency(time[last], diff[last]), float(np.median(amplitudes)), theta
+
+
+def fit_model(setup, oscillator, report):
+    """Model parameters whose tank, at the settling step, shows the transistor oscillator's
+    frequency at both fit points and its amplitude; and the model's kick phase."""
+    targets = {vt: frequency_at(vt, oscillator, STEP_SETTLE) for vt in (VT_LOW, VT_HIGH)}
+    amplitude = oscillator["amplitude"]
+    params = {"c0": MODEL_GUESS["c0"], "cv": MODEL_GUESS["cv"], "i0": MODEL_GUESS["i0_per_volt"] * amplitude}
     for attempt in range(4):
         models = oscillator_model(params)
         with ThreadPoolExecutor(2) as pool:
-            futures = [pool.submit(free_run, setup, f"model{attempt}_{index}", code, vt, models, False)
-                       for index, vt in enumerate((VT_LOW, VT_HIGH))]
-            (m_low, ma_low, _, _), (m_high, _, _, _) = [future.result() for future in futures]
-        error = max(abs(m_low / f_low - 1), abs(m_high / f_high - 1))
-        report(f"model {attempt}: {m_low / 1e9:.5f} and {m_high / 1e9:.5f} GHz, amplitude {ma_low:.3f} V, "
+            (m_low, a_low, theta), (m_high, _, _) = pool.map(
+                lambda item: model_run(setup, f"model{attempt}_{item[0]}", oscillator["code"], item[1], models,
+                                       oscillator["kick_scale"]),
+                enumerate((VT_LOW, VT_HIGH)))
+        error = max(abs(m_low / targets[VT_LOW] - 1), abs(m_high / targets[VT_HIGH] - 1))
+        report(f"model {attempt}: {m_low / 1e9:.5f} and {m_high / 1e9:.5f} GHz, amplitude {a_low:.3f} V, "
                f"largest frequency error {error * 100:.4f} %")
-        if error < 2e-5 and abs(ma_low / amplitude - 1) < 0.05:
-            break
+        if error < MODEL_TOLERANCE and abs(a_low / amplitude - 1) < 0.05:
+            return params, theta
         # 1/f^2 is linear in the tank capacitance: solve for the parasitic part and the gain
         x_low, x_high = m_low ** -2, m_high ** -2
         scale = (x_high - x_low) / (params["cv"] * (VT_HIGH - VT_LOW))
         parasitic = x_low / scale - params["c0"]
         params["c0"] = targets[VT_LOW] ** -2 / scale - parasitic
         params["cv"] = (targets[VT_HIGH] ** -2 - targets[VT_LOW] ** -2) / (scale * (VT_HIGH - VT_LOW))
-        params["i0"] *= amplitude / ma_low
-    else:
-        raise LoopError("the oscillator model did not fit in four tries")
-    return code, gain, f_low, params, state
+        params["i0"] *= amplitude / a_low
+    raise LoopError("the oscillator model did not fit in four tries")
 
 
-def vt_for(offset, f_low, gain):
-    return VT_LOW + (TARGET_HZ * (1 + offset) - f_low) / gain
-
-
-# SETTLING RUN
-
-def place(setup, name, code, vt, phase, models):
-    """Reference delay and enable time that put the first pulse centre phase * period after a
-    rising tank crossing.
-
-    The prelude runs with the reference on and injection off, so the settling run repeats it up to
-    its enable time. Moving the reference by a fraction of a tank period moves the detectors' load
-    on the tank by as much, which shifts the tank's phase at the enable time by a few ps at most;
-    the settling run measures the phase error it really starts from."""
-    data, seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=NEVER,
-                             stop=PRELUDE, step=STEP_FINE, models=models, tstart=PRELUDE / 2,
-                             saved=["v(xdut.tp)", "v(xdut.tn)"])
-    time, diff = tank(data)
-    rises = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
-    if len(rises) < 8:
-        raise LoopError(f"{name}: the tank is not oscillating at the end of the prelude")
-    period, first = np.polyfit(np.arange(len(rises)), rises, 1)
-    latency = injection_latency(setup, name)
-    # injection is enabled while the reference is high; the first pulse follows the next rising edge
-    edges = REFERENCE_DELAY + REFERENCE * np.arange(int(2 * PRELUDE / REFERENCE) + 4)
-    enable_at = PRELUDE - REFERENCE / 4
-    edge = edges[edges > enable_at + 0.5 * REFERENCE][0]
-    centre = edge + latency
-    wanted = first + phase * period
-    shift = (wanted - centre) % period
-    return REFERENCE_DELAY + shift, enable_at, 1 / period, seconds
-
+# PLACEMENT
 
 def injection_latency(setup, name):
-    """Reference 50 % edge to injection pulse centre, from the injector alone with its real load."""
-    folder = setup.workdir / f"{name}_latency"
+    """Start of the reference source's rising edge to the injection pulse's centre, from the
+    injector alone with its real load."""
+    folder = setup.workdir / name
     vdd = setup.vdd
+    source_start = 1e-9
     pair = [".subckt injection_load tp tn injp hp hn vdd vss", *toplevel.injection_network(),
             ".ends injection_load", "xload tank_p tank_n injp hp hn vdd 0 injection_load"]
     text = "\n".join([
         "* injector latency", setup.source(), f".include {toplevel.STDCELL}",
         f"vdd vdd 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {vdd} 1n 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
+        f"vref ref_src 0 pulse(0 {vdd} {source_start:.3e} 50p 50p {REFERENCE / 2 - 50e-12:.6e} {REFERENCE:.6e})",
         "rref ref_src ref 50",
         toplevel.driver("inj_en", 1, vdd),
         "xinj ref inj_en injp sck_c sck_e refo vdd 0 inj",
@@ -250,10 +507,21 @@ def injection_latency(setup, name):
         ".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n"])
     kit.run(text, folder, "latency")
     data = raw.read(folder / "run.raw")
-    edges = wave.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
     centres = lock.pulse_centres(data["time"], data["v(injp)"])
-    return float(centres[0] - edges[0])
+    return float(centres[0] - source_start)
 
+
+def kick_time(theta, frequency, crossing):
+    """Kick time that puts a rising tank crossing at crossing, for a tank whose rising crossings
+    follow a kick at K at K + (theta + n) / frequency; the earliest at or after KICK_EARLIEST."""
+    if not 0 <= theta < 1 or frequency <= 0:
+        raise LoopError("kick phase must lie in 0 to 1 and the frequency be positive")
+    period = 1 / frequency
+    offset = (crossing - KICK_EARLIEST - theta * period) % period
+    return KICK_EARLIEST + offset
+
+
+# SETTLING RUN
 
 def cycle_means(time, value, centres):
     """Mean of value over one reference period around each centre, which removes the tank-rate
@@ -263,49 +531,198 @@ def cycle_means(time, value, centres):
     return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
 
 
-def analyse(data, enable_at, vdd, judged=None):
-    """Per-cycle phase error, vt and decisions, the settling test, counts and output figures."""
+def cycles(data, vdd):
+    """Per-cycle phase error against each pulse's centre on injp, vt and early/late decisions."""
     time, diff = tank(data)
     period = 1 / TARGET_HZ
     centres = lock.pulse_centres(time, data["v(xdut.injp)"])
-    centres = centres[centres > enable_at]
+    centres = centres[centres > ENABLE_AT]
     zero = wave.crossings(time, diff, 0.0, "both", hysteresis=0.05)
     before, after = lock.phase_errors(centres, zero, period)
     # cycle k is pulse k+1: its crossing seen from before the pulse and from after it
     error = 0.5 * (before[:-1] + after[1:])
-    before = before[:-1]
-    cycles = centres[1:-1]
-    vt = cycle_means(time, data["v(xdut.vt)"], cycles)
+    middles = centres[1:-1]
+    vt = cycle_means(time, data["v(xdut.vt)"], middles)
     # decisions are read at the reference's falling edge, half a cycle after each pulse
-    reading = cycles + 0.5 * REFERENCE
+    reading = middles + 0.5 * REFERENCE
     sign_c = np.interp(reading, time, data["v(sign_c)"]) > vdd / 2
     sign_e = np.interp(reading, time, data["v(sign_e)"]) > vdd / 2
-    early = sign_c ^ sign_e
-    count = judged or WINDOW
-    settled = None
-    if judged is None:
-        settled = lock.settle_index(error, vt, early, WINDOW, ERROR_TOLERANCE, VT_TOLERANCE, SLIP_LIMIT * period)
+    rises = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
+    return dict(centres=centres, error=error, before=before[:-1], vt=vt, early=sign_c ^ sign_e, rises=rises)
 
-    start, stop = centres[-count - 1], centres[-1]
-    rising = wave.crossings(time, diff, 0.0, "rise", hysteresis=0.05)
-    tank_counts = lock.cycle_counts(rising, centres[-count - 1:])
-    d16_edges = wave.crossings(time, data["v(d16)"], vdd / 2, "rise")
-    d16_count = int(np.count_nonzero((d16_edges >= start) & (d16_edges < stop)))
-    inside = (time >= start) & (time <= stop)
+
+def settle_window(tau):
+    """Settling window in cycles, from the injection's time constant."""
+    if not tau > 0:
+        raise LoopError("the injection time constant must be positive")
+    return max(WINDOW_LEAST, int(math.ceil(WINDOW_TIME_CONSTANTS * tau)))
+
+
+def settling_test(record, window):
+    """The settling point of the record so far, or None."""
+    if len(record["error"]) < 2 * window:
+        return None
+    settled = lock.settle_index(record["error"], record["vt"], record["early"], window, ERROR_TOLERANCE,
+                                VT_TOLERANCE, SLIP_LIMIT / TARGET_HZ)
+    if settled is not None and settled > len(record["error"]) - CONFIRM:
+        return None
+    return settled
+
+
+def held_nodes(data, centres):
+    """hp - hn just before the centre detector's clock after each pulse centre."""
+    time = data["time"]
+    clocks = wave.crossings(time, data["v(xdut.sck_c)"], 0.5 * float(np.max(data["v(xdut.sck_c)"])), "rise")
+    found = []
+    for centre in centres:
+        after = clocks[clocks > centre]
+        if not len(after) or after[0] - centre > REFERENCE / 2:
+            raise LoopError(f"no detector clock within half a cycle of the pulse at {centre:.4e} s")
+        moment = after[0] - HELD_LEAD
+        found.append(np.interp(moment, time, data["v(xdut.hp)"]) - np.interp(moment, time, data["v(xdut.hn)"]))
+    return np.array(found)
+
+
+def detector_null(errors, held):
+    """Phase error at which the hold nodes cross, from a straight line through (error, hp - hn)."""
+    errors = np.asarray(errors, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if errors.shape != held.shape or len(errors) < 4 or not np.all(np.isfinite(errors) & np.isfinite(held)):
+        raise LoopError("the null needs at least four finite (phase error, hold difference) pairs")
+    if np.ptp(errors) < 1e-12:
+        raise LoopError("the phase errors span under 1 ps, too little to fit the detector's slope")
+    slope, intercept = np.polyfit(errors, held, 1)
+    if abs(slope) * np.ptp(errors) < 4 * np.std(held - (slope * errors + intercept)):
+        raise LoopError("the hold difference does not follow the phase error")
+    return float(-intercept / slope), float(slope)
+
+
+def decision_null(errors, early):
+    """Phase error at which the early/late decision turns, midway between the two cycles either
+    side of the one turn in a record whose phase error moves one way."""
+    errors = np.asarray(errors, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    if errors.shape != early.shape or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise LoopError("the decision null needs equal, finite records of phase error and decision")
+    turns = np.nonzero(early[1:] != early[:-1])[0]
+    if len(turns) != 1:
+        raise LoopError(f"the early/late decision turned {len(turns)} times, once expected")
+    index = int(turns[0])
+    before, after = errors[index], errors[index + 1]
+    if early[index] == (before > after):
+        raise LoopError("the decision turned the wrong way for the way the phase error moved")
+    return float(0.5 * (before + after))
+
+
+def held_phase(error, spacing=2):
+    """Where a phase error decaying geometrically with the pump held will come to rest, from its
+    last three values spacing cycles apart (Aitken's extrapolation)."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 2 * spacing + 1 or not np.all(np.isfinite(error)):
+        raise LoopError("too short or unreadable a phase record to extrapolate")
+    first, second, third = error[-1 - 2 * spacing], error[-1 - spacing], error[-1]
+    step, last = second - first, third - second
+    if step == 0 or not 0 < last / step < 1:
+        raise LoopError("the held phase error does not decay geometrically")
+    ratio = last / step
+    return float(third + last * ratio / (1 - ratio))
+
+
+def resting_vt(vt, held_error, null, tau, oscillator, step):
+    """vt at which the injection alone would hold the tank at the detector's null.
+
+    In lock the tank that lags d a cycle when free is held where beta e = d + k, so moving vt moves
+    the held phase by (dd/dvt) / beta."""
+    if tau <= 0:
+        raise LoopError("the injection time constant must be positive")
+    beta = 1 - math.exp(-1 / tau)
+    frequency = frequency_at(vt, oscillator, step)
+    lag_per_volt = -DIVIDE * oscillator["gain"] / frequency ** 2
+    return vt + (null - held_error) * beta / lag_per_volt
+
+
+def probe_run(setup, name, oscillator, models, latency, theta, vt):
+    frequency = frequency_at(vt, oscillator, STEP_SETTLE)
+    kicked = kick_time(theta, frequency, FIRST_EDGE + latency + PROBE_START)
+    stop = FIRST_EDGE + (PROBE_CYCLES + 2) * REFERENCE
+    saved = SETTLE_SAVED + ["v(xdut.hp)", "v(xdut.hn)", "v(xdut.sck_c)"]
+    data = simulate(setup, name, "settling_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE,
+                    models=models + "\n" + kick(kicked, oscillator["kick_scale"]), saved=saved, pump_at=NEVER)
+    record = cycles(data, setup.vdd)
+    held = held_nodes(data, record["centres"][1:-1])
+    held_error = held_phase(record["error"])
+    tau = lock.decay_cycles(record["error"], held_error)
+    crossing, slope = detector_null(record["error"], held)
+    null = decision_null(record["error"], record["early"])
+    rest = resting_vt(vt, held_error, null, tau, oscillator, STEP_SETTLE)
+    return dict(vt=vt, held_error=held_error, tau=tau, null=null, crossing=crossing, slope=slope, rest=rest)
+
+
+def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, theta, window):
+    name = f"settle{index + 1}"
+    frequency = frequency_at(vt, oscillator, STEP_SETTLE)
+    centroid = FIRST_EDGE + latency + lag
+    kicked = kick_time(theta, frequency, centroid - phase / frequency)
+    stop = FIRST_EDGE + (SETTLE_MOST + 2) * REFERENCE
+    text = settings(setup, name, "settling_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE,
+                    models=models + "\n" + kick(kicked, oscillator["kick_scale"]), saved=SETTLE_SAVED,
+                    control=False)
+    run = kit.PausedRun(text, setup.workdir / name, name, SETTLE_SAVED)
+    try:
+        reached = SETTLE_LEAST
+        while True:
+            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
+            record = cycles(data, setup.vdd)
+            settled = settling_test(record, window)
+            if settled is not None or reached >= SETTLE_MOST:
+                break
+            reached += SETTLE_PAUSE
+    finally:
+        run.close()
+    start, _ = lock.phase_after_rise(record["rises"], record["centres"][0] + lag, FIRST_EDGE - PHASE_LEAD,
+                                     FIRST_EDGE)
+    count = len(record["error"])
+    last = slice(count - window, count)
+    return dict(name=name, vt0=vt, free=frequency, start=start, settled=settled, window=window,
+                cycles=count, error=record["error"], vt=record["vt"], early=record["early"],
+                phase_error=float(np.mean(record["error"][last])), vt_start=float(record["vt"][0]),
+                vt_end=float(np.mean(record["vt"][last])), kicked=kicked)
+
+
+# TRANSISTOR RUN
+
+def transistor_run(setup, oscillator, vt, error, lag, latency):
+    """Every block on transistors, kicked so that the tank meets the first pulse at the settled
+    phase error, the amplitude loop preset to its settled state; the last cycles judged."""
+    frequency = frequency_at(vt, oscillator, STEP_FINE)
+    centre = FIRST_EDGE + latency
+    kicked = kick_time(oscillator["theta"], frequency, centre + error)
+    stop = FIRST_EDGE + (TRANSISTOR_CYCLES + 1.5) * REFERENCE
+    data = simulate(setup, "transistors", "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
+                    models=kick(kicked, oscillator["kick_scale"]), tstart=FIRST_EDGE - PHASE_LEAD,
+                    initial=settled_state(oscillator, vt))
+    record = cycles(data, setup.vdd)
+    time, diff = tank(data)
+    centres = record["centres"]
+    start, _ = lock.phase_after_rise(record["rises"], centres[0] + lag, FIRST_EDGE - PHASE_LEAD, FIRST_EDGE)
+    count = JUDGED
+    first, last = centres[-count - 1], centres[-1]
+    tank_counts = lock.cycle_counts(record["rises"], centres[-count - 1:])
+    d16_edges = wave.crossings(time, data["v(d16)"], setup.vdd / 2, "rise")
+    d16_count = int(np.count_nonzero((d16_edges >= first) & (d16_edges < last)))
+    inside = (time >= first) & (time <= last)
     output = data["v(op)"] - data["v(on)"]
-    power = -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (stop - start) * vdd
-    last = slice(len(cycles) - count, len(cycles))
-    return dict(
-        settled=settled, cycles=len(cycles), error=error, vt=vt, early=early, before=before,
-        initial_error=float(before[0]), phase_error=float(np.mean(error[last])),
-        vt_start=float(vt[0]), vt_end=float(vt[-1]), window_vt=(float(vt[last][0]), float(vt[last][-1])),
-        window_early=early[last], window_before=before[last],
-        tank_counts=tank_counts, d16_count=d16_count,
-        spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, start, stop),
-        swing=float(output[inside].max() - output[inside].min()),
-        duty=wave.duty_cycle(time[inside], output[inside]),
-        power=float(power),
-    )
+    power = -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (last - first) * setup.vdd
+    judged = slice(len(record["error"]) - count, len(record["error"]))
+    before = record["before"][judged]
+    drift = np.polyfit(np.arange(count), record["error"][judged], 1)[0]
+    return dict(start=start, kicked=kicked, error=record["error"], before=before, early=record["early"][judged],
+                vt=(float(record["vt"][judged][0]), float(record["vt"][judged][-1])),
+                phase_error=float(np.mean(record["error"][judged])), drift=float(drift),
+                tank_counts=tank_counts, d16_count=d16_count,
+                spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, first, last),
+                swing=float(output[inside].max() - output[inside].min()),
+                duty=wave.duty_cycle(time[inside], output[inside]), power=float(power))
 
 
 def pump_direction_right(before, vt_first, vt_last, gain):
@@ -320,105 +737,109 @@ def pump_direction_right(before, vt_first, vt_last, gain):
     return bool(slower == (float(np.mean(before)) < 0))
 
 
-def settling_run(setup, index, code, vt, phase, models, report, cycles=SETTLE_CYCLES):
-    name = f"settle{index + 1}"
-    delay, enable_at, frequency, seconds = place(setup, f"{name}_place", code, vt, phase, models)
-    stop = enable_at + (cycles + 2) * REFERENCE
-    data, run_seconds = simulate(setup, name, top="settling_top", code=code, vt0=vt, enable_at=enable_at,
-                                 stop=stop, step=STEP_FINE, models=models, reference_delay=delay)
-    result = analyse(data, enable_at, setup.vdd)
-    result.update(seconds=seconds + run_seconds, free=frequency, vt0=vt)
-    return result
-
-
-def transistor_run(setup, code, vt, state, report):
-    """Every block on transistors: from zero swing with injection on and the amplitude loop preset to
-    its free-running state, the last ten cycles judged."""
-    enable_at = REFERENCE_DELAY + 0.25 * REFERENCE
-    stop = enable_at + (TRANSISTOR_CYCLES + 0.5) * REFERENCE
-    data, seconds = simulate(setup, "transistors", top="altinject", code=code, vt0=vt,
-                             enable_at=enable_at, stop=stop, step=STEP_FINE,
-                             tstart=stop - (JUDGED + 3) * REFERENCE, initial=state)
-    result = analyse(data, enable_at, setup.vdd, judged=JUDGED)
-    result.update(seconds=seconds)
-    return result
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--agreement", action="store_true",
-                        help="add a start 0.02 %% away from the first and compare their settled phase errors")
+                        help="add a start preset 0.02 %% away from the first and compare their settled phase errors")
     args = parser.parse_args()
     setup = kit.Setup("loop", args.corner)
     begun = clock.time()
-    if setup.inside_signoff and setup.corner != "typ":
-        print(f"loop bench not run at {setup.corner}: in CI it runs at typical only for now, because one corner "
-              f"takes about 100 CPU minutes; lock at slow and fast is open (make loop CORNER={setup.corner})",
-              file=sys.stderr)
-        return 1
 
     def report(text):
         print(text, flush=True)
 
     report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
-    code, gain, f_low, params, state = fit(setup, report)
-    # Phase errors are taken against the pulse's centre on injp; the injection acts at the pair's
-    # conduction centroid, which comes later, so the static phase error is read against that.
+
+    # PLACEMENT FIGURES
     centroid, _, pulse_centre = detector.conduction(setup)
     lag = centroid - pulse_centre
-    report(f"conduction centroid {lag * 1e12:.2f} ps after the pulse's centre on injp (detector bench's held-tank run)")
-    report(f"band code {code}, transistor oscillator gain {gain / 1e6:.1f} MHz/V, model "
-           f"c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, i0 {params['i0'] * 1e3:.3f} mA")
+    latency = injection_latency(setup, "latency")
+    report(f"injector latency {latency * 1e12:.1f} ps from the reference source's edge to the pulse's centre "
+           f"on injp; conduction centroid {lag * 1e12:.2f} ps after that centre (held-tank run)")
+
+    # OSCILLATOR AND MODEL
+    oscillator = fit(setup, report)
+    report(f"band code {oscillator['code']}, transistor oscillator gain {oscillator['gain'] / 1e6:.1f} MHz/V, "
+           f"kick phase {oscillator['theta']:.3f} of a cycle")
+    params, theta_model = fit_model(setup, oscillator, report)
+    report(f"model c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, "
+           f"i0 {params['i0'] * 1e3:.3f} mA, kick phase {theta_model:.3f} of a cycle")
     models = oscillator_model(params) + toplevel.variant("settling_top", SETTLING_TOP)
 
-    starts = list(STARTS) + ([AGREEMENT_START] if args.agreement else [])
-    with ThreadPoolExecutor(len(starts) + 1) as pool:
-        settling = [pool.submit(settling_run, setup, index, code, vt_for(offset, f_low, gain), phase, models, report,
-                                AGREEMENT_CYCLES if args.agreement else SETTLE_CYCLES)
-                    for index, (phase, offset) in enumerate(starts)]
-        transistors = pool.submit(transistor_run, setup, code, vt_for(TRANSISTOR_OFFSET, f_low, gain), state, report)
-        settling = [future.result() for future in settling]
-        transistors = transistors.result()
+    # PROBES
+    # The injection's phase response bends over the several ps between the held phase at zero
+    # detuning and the null, so a second probe at the first one's estimate refines it.
+    vt = vt_for(0.0, oscillator, STEP_SETTLE)
+    for index in range(PROBES):
+        probe = probe_run(setup, f"probe{index + 1}", oscillator, models, latency, theta_model, vt)
+        report(f"probe {index + 1}, pump held at vt {probe['vt']:.5f} V: tank held {probe['held_error'] * 1e12:+.3f} "
+               f"ps from the pulse's centre, injection time constant {probe['tau']:.2f} cycles, decisions turn at "
+               f"{probe['null'] * 1e12:+.3f} ps (hold nodes cross at {probe['crossing'] * 1e12:+.3f} ps, "
+               f"{probe['slope'] * 1e-9:.2f} mV/ps), so vt rests near {probe['rest']:.5f} V")
+        vt = probe["rest"]
+    window = settle_window(probe["tau"])
+    print(f"injection_time_constant_cycles = {probe['tau']:.3f}")
+    report(f"settling window {window} cycles, {WINDOW_TIME_CONSTANTS:g} injection time constants")
 
-    # SETTLING RUN
-    period_ps = 1e12 / TARGET_HZ
-    for index, ((phase, offset), result) in enumerate(zip(starts, settling)):
-        report(f"settling start {index + 1}: preset {offset * 100:+.3f} % (free run {result['free'] / 1e9:.5f} GHz, "
-               f"vt {result['vt0']:.4f} V), initial phase error {result['initial_error'] * 1e12:.2f} ps "
-               f"({result['initial_error'] * 1e12 / period_ps:+.3f} of a period), vt {result['vt_start']:.4f} to "
-               f"{result['vt_end']:.4f} V, settled at cycle {result['settled']} of {result['cycles']}, "
-               f"phase error {result['phase_error'] * 1e12:.3f} ps, {result['seconds']:.0f} s")
-        for cycle in range(0, result["cycles"], 5):
-            report(f"  cycle {cycle:4d}  error {result['error'][cycle] * 1e12:8.3f} ps  "
-                   f"vt {result['vt'][cycle]:.5f} V  early {int(result['early'][cycle])}")
-    settled = all(result["settled"] is not None for result in settling)
-    directions = [np.sign(result["vt_end"] - result["vt_start"]) for result in settling[:2]]
-    same_way = directions[0] == directions[1] != 0
-    report(f"both phase starts settled: {settled}; vt moved the same way: {same_way}")
+    # SETTLING RUNS
+    preset = probe["rest"] + PRESET_STEP
+    starts = [(phase, preset) for phase in STARTS]
+    if args.agreement:
+        starts.append((STARTS[0], preset + AGREEMENT * TARGET_HZ / abs(oscillator["gain"])))
+    with ThreadPoolExecutor(len(starts)) as pool:
+        settling = list(pool.map(
+            lambda item: settling_run(setup, item[0], oscillator, models, item[1][0], item[1][1], lag, latency,
+                                      theta_model, window),
+            enumerate(starts)))
     agreement = None
     if args.agreement:
         agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
-        report(f"presets 0.02 % apart agree within {agreement * 1e12:.3f} ps (design review R5 asks for 0.2 ps)")
+        report(f"presets 0.02 % apart settle within {agreement * 1e12:.3f} ps of each other (design review R5 "
+               f"asks for 0.2 ps)")
+        settling = settling[:2]
+    for (phase, _), result in zip(starts, settling):
+        report(f"{result['name']}: preset vt {result['vt0']:.5f} V, start "
+               f"{result['start']:.3f} of a period after a rising crossing (placed at {phase}), vt "
+               f"{result['vt_start']:.4f} to {result['vt_end']:.4f} V, settled at cycle {result['settled']} "
+               f"of {result['cycles']}, phase error {result['phase_error'] * 1e12:.3f} ps against the pulse's "
+               f"centre")
+        for index in range(0, result["cycles"], 4):
+            report(f"  cycle {index:4d}  error {result['error'][index] * 1e12:8.3f} ps  "
+                   f"vt {result['vt'][index]:.5f} V  early {int(result['early'][index])}")
+    starts_inside = all(START_LIMITS[0] <= result["start"] <= START_LIMITS[1] for result in settling)
+    settled = all(result["settled"] is not None for result in settling)
+    directions = [np.sign(result["vt_end"] - result["vt_start"]) for result in settling]
+    same_way = directions[0] == directions[1] != 0
+    report(f"starts inside {START_LIMITS[0]} to {START_LIMITS[1]} of a period: {starts_inside}; both settled: "
+           f"{settled}; vt moved the same way: {same_way}")
+    for index, result in enumerate(settling):
+        print(f"start{index + 1}_periods = {result['start']:.4f}")
 
     # TRANSISTOR RUN
-    t = transistors
-    vt_first, vt_last = t["window_vt"]
+    vt_settled = carried_vt(float(np.mean([result["vt_end"] for result in settling])), oscillator, STEP_SETTLE,
+                            STEP_FINE)
+    error_settled = float(np.mean([result["phase_error"] for result in settling]))
+    t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency)
+    vt_first, vt_last = t["vt"]
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
+    report(f"transistor run: started at vt {vt_settled:.5f} V, {t['start']:.3f} of a period after a rising "
+           f"crossing, phase error each cycle {np.array2string(t['error'] * 1e12, precision=2)} ps, "
+           f"drift over the judged cycles {t['drift'] * 1e12:+.3f} ps a cycle")
     report(f"transistor run: last {JUDGED} cycles, tank cycles a reference cycle "
            f"{sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, tank phase before each pulse "
-           f"{np.array2string(t['window_before'] * 1e12, precision=2)} ps, early decisions "
-           f"{t['window_early'].astype(int).tolist()}, vt {vt_first:.5f} to {vt_last:.5f} V, "
-           f"phase error {t['phase_error'] * 1e12:.3f} ps, {t['seconds']:.0f} s")
+           f"{np.array2string(t['before'] * 1e12, precision=2)} ps, early decisions "
+           f"{t['early'].astype(int).tolist()}, vt {vt_first:.5f} to {vt_last:.5f} V, "
+           f"phase error {t['phase_error'] * 1e12:.3f} ps")
     # The pump must slow an early tank and speed up a late one, and each decision must match the
     # measured phase wherever that is clear of the detectors' offset.
-    clear = np.abs(t["window_before"]) > 0.3e-12
-    matches = t["window_early"][clear] == (t["window_before"][clear] < 0)
+    clear = np.abs(t["before"]) > 0.3e-12
+    matches = t["early"][clear] == (t["before"][clear] < 0)
     report(f"transistor run: {int(matches.sum())} of {int(clear.sum())} clear decisions match the tank's phase")
-    right_sign = pump_direction_right(t["window_before"], vt_first, vt_last, gain) and bool(np.all(matches))
+    right_sign = pump_direction_right(t["before"], vt_first, vt_last, oscillator["gain"]) and bool(np.all(matches))
 
-    locked = settled and same_way and counts_ok and right_sign
-    print("figures: locked from both runs; phase_error_ps from the settling run (fitted oscillator model, "
+    locked = starts_inside and settled and same_way and counts_ok and right_sign
+    print("figures: locked from both runs; phase_error_ps from the settling runs (fitted oscillator model, "
           "transistor injector, detectors and pump), against the pair's conduction centroid; spur, power, "
           "swing and duty from the transistor run")
     print(f"locked = {int(locked)}")
@@ -429,17 +850,18 @@ def main():
         print("not in lock: phase_error_ps, spur_dbc and power_mw are not given")
     print(f"{prefix}phase_error_ps = {abs(wave.worst([r['phase_error'] - lag for r in settling])) * 1e12:.4f}")
     print(f"{prefix}transistor_phase_error_ps = {(t['phase_error'] - lag) * 1e12:.4f}")
-    print(f"centroid_after_pulse_centre_ps = {lag * 1e12:.3f}")
+    print(f"transistor_drift_ps_per_cycle = {t['drift'] * 1e12:.4f}")
     if agreement is not None:
         print(f"{prefix}start_agreement_ps = {agreement * 1e12:.4f}")
+    print(f"centroid_after_pulse_centre_ps = {lag * 1e12:.3f}")
     print(f"{prefix}spur_dbc = {t['spur']:.2f}")
     print(f"{prefix}power_mw = {t['power'] * 1e3:.3f}")
     print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
     print(f"out_duty_pct = {t['duty'] * 100:.2f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {oscillator['gain'] / 1e6:.1f}")
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
-    return 0
+    return 0 if starts_inside else 1
 
 
 if __name__ == "__main__":
@@ -447,4 +869,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (kit.SimulationError, wave.MeasureError, LoopError, raw.RawError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {kit.cpu_seconds():.0f}")
         sys.exit(1)

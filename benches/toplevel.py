@@ -76,24 +76,47 @@ def injection_network():
     return devices
 
 
+def internal_nodes(cell):
+    """Nets of a leaf cell that are not its ports, as its instance lines name them."""
+    lines = (kit.ROOT / "cells" / f"{cell}.spice").read_text().lower().splitlines()
+    heads = [line.split() for line in lines if line.startswith(".subckt")]
+    if len(heads) != 1 or heads[0][1] != cell:
+        raise TopError(f"cells/{cell}.spice holds no single .subckt {cell}")
+    ports = set(heads[0][2:])
+    found = []
+    for line in lines:
+        fields = [field for field in line.split(";")[0].split() if "=" not in field]
+        if not fields or not fields[0].startswith("x"):
+            continue
+        for node in fields[1:-1]:
+            if node not in ports and node not in found:
+                found.append(node)
+    return found
+
+
 def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(),
-         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None):
+         reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None, control=True, pump_at=None):
     """A deck around one variant of the top level. The reference runs from reference_delay, so
-    the detectors load the tank as they do in lock; inj_en and cp_en step high at enable_at.
-    initial holds .ic values; a 1 mV imbalance starts the tank."""
+    the detectors load the tank as they do in lock; with reference_hz None it is held high.
+    inj_en steps high at enable_at and cp_en at pump_at (by default with it). initial holds .ic
+    values; a 1 mV imbalance starts the tank. Without control the deck is left for a paused run
+    to drive."""
     vdd = setup.vdd
-    period = 1 / reference_hz
+    if reference_hz is None:
+        reference = f"vref ref_src 0 {vdd}"
+    else:
+        period = 1 / reference_hz
+        reference = f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
     lines = [title or f"* altinject, {top}", setup.source(),
              f".include {kit.level('vco')}", f".include {kit.level('altinject')}",
              f".include {STDCELL}", f".include {BEHAVIOURAL / 'dividers.spice'}",
              f".include {BEHAVIOURAL / 'fit_stubs.spice'}", models,
              f"vdd vdd 0 {vdd}",
-             f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
-             "rref ref_src ref 50"]
+             reference, "rref ref_src ref 50"]
     logic = dict(bits(code), pre=0, acq=0, up_acq=0, dn_acq=0)
     lines += [driver(net, level, vdd) for net, level in logic.items()]
     lines.append(driver("inj_en", 1, vdd, step_at=enable_at))
-    lines.append(driver("cp_en", 1, vdd, step_at=enable_at))
+    lines.append(driver("cp_en", 1, vdd, step_at=enable_at if pump_at is None else pump_at))
     lines.append(f"xdut {PORTS} {top}")
     lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
     lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in LOGIC_LOADS]
@@ -104,5 +127,7 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
     if saved:
         lines.append(f".save {' '.join(saved)}")
     lines.append(f".tran {step:.4e} {stop:.6e} {tstart:.6e} {step:.4e}")
-    lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n")
+    if control:
+        lines.append(".control\nrun\nset filetype=binary\nwrite run.raw\n.endc")
+    lines.append(".end\n")
     return "\n".join(lines)

@@ -6,6 +6,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+from . import raw
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -120,6 +122,76 @@ def run(deck, workdir, name="deck", timeout=None):
     if problems:
         raise SimulationError(f"{name}: " + "; ".join(problems[:5]) + f" (log {log_path})")
     return log
+
+
+class PausedRun:
+    """One transient driven through ngspice's pipe mode and paused at chosen times, so a bench can
+    read the record so far and decide whether to go on.
+
+    The deck must hold its .tran line and no control section. Each pause writes only the named
+    vectors: in pipe mode a bare write saves every node whatever the deck's .save says."""
+
+    def __init__(self, deck, workdir, name, vectors):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        (self.workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+        self.name = name
+        self.vectors = list(vectors)
+        self.pauses = 0
+        self.log = []
+        self.closed = False
+        (self.workdir / f"{name}.sp").write_text(deck)
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", f"{name}.sp"], cwd=self.workdir, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self._send("set filetype=binary")
+
+    def _send(self, *commands):
+        self.process.stdin.write("".join(command + "\n" for command in commands))
+        self.process.stdin.flush()
+
+    def _wait(self, tag):
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice ended before {tag!r} (log {self.log_path})")
+            self.log.append(line)
+            if line.strip() == tag:
+                return
+
+    @property
+    def log_path(self):
+        return self.workdir / f"{self.name}.log"
+
+    def advance(self, until):
+        """Run on to simulated time until (or to the end of the .tran) and return the record."""
+        self.pauses += 1
+        tag = f"PAUSED {self.pauses}"
+        path = f"{self.name}_pause.raw"
+        start = len(self.log)
+        self._send("delete all", f"stop when time > {until:.9e}", "run" if self.pauses == 1 else "resume",
+                   f"write {path} {' '.join(self.vectors)}", f"echo {tag}")
+        self._wait(tag)
+        problems = [line for line in check_log("".join(self.log[start:]))
+                    if "simulation interrupted" not in line.lower()]
+        if problems:
+            self.close()
+            raise SimulationError(f"{self.name}: " + "; ".join(problems[:5]) + f" (log {self.log_path})")
+        return raw.read(self.workdir / path)
+
+    def close(self):
+        if self.closed:
+            return
+        self.closed = True
+        if self.process.poll() is None:
+            try:
+                self._send("quit")
+            except OSError:
+                pass
+        rest, _ = self.process.communicate()
+        self.log.append(rest or "")
+        self.log_path.write_text("".join(self.log))
 
 
 ERROR_PATTERNS = [

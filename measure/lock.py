@@ -96,3 +96,48 @@ def settle_index(error, vt, early, window, error_tolerance, vt_tolerance, limit)
     if len(failing) == 0:
         return 2 * window - 1
     return int(2 * window - 1 + failing[-1] + 1)
+
+
+def crossing_line(rises, start, stop):
+    """Straight line through the rising crossings inside start..stop: (time of the first, period)."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if len(inside) < 4:
+        raise MeasureError(f"fewer than four rising crossings between {start:.4e} and {stop:.4e} s")
+    period, first = np.polyfit(np.arange(len(inside)), inside, 1)
+    if period <= 0 or np.any(np.abs(np.diff(inside) - period) > 0.05 * period):
+        raise MeasureError("rising crossings not evenly spaced")
+    return float(first), float(period)
+
+
+def phase_after_rise(rises, moment, start, stop):
+    """Share of a period, 0 to 1, by which moment follows the last rising crossing of the line
+    fitted to the rising crossings inside start..stop; and that line's period."""
+    first, period = crossing_line(rises, start, stop)
+    return float(((moment - first) / period) % 1.0), period
+
+
+def decay_cycles(error, final, upper=15e-12, lower=1e-12):
+    """Time constant, in cycles, of a phase error decaying toward final.
+
+    Fitted to the log of the distance from final over the cycles from the first one inside upper
+    to the last one above lower, where the correction is close to linear and clear of the
+    bang-bang loop's dither."""
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or not np.all(np.isfinite(error)) or not np.isfinite(final):
+        raise MeasureError("phase errors must be finite")
+    distance = np.abs(error - final)
+    inside = np.nonzero(distance <= upper)[0]
+    if not len(inside):
+        raise MeasureError("the phase error never comes within the fitted range")
+    above = np.nonzero(distance[inside[0]:] > lower)[0]
+    if not len(above):
+        raise MeasureError("the phase error is inside the dither from the start of the fit")
+    cycles = np.arange(inside[0], inside[0] + above[-1] + 1)
+    cycles = cycles[distance[cycles] > lower]
+    if len(cycles) < 4:
+        raise MeasureError("fewer than four cycles to fit the decay to")
+    slope = np.polyfit(cycles, np.log(distance[cycles]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the phase error does not decay")
+    return float(-1.0 / slope)

@@ -123,3 +123,66 @@ def test_settle_index_rejects_a_limit_cycle_that_still_drifts():
     error, vt, early = limit_cycle(200, 60)
     drifting = vt + 0.1e-3 * np.arange(200)
     assert lock.settle_index(error, drifting, early, 32, 0.2e-12, 1e-3, 20e-12) is None
+
+
+# CROSSING LINE AND START PHASE
+
+def rising(first, period, count):
+    return first + period * np.arange(count)
+
+
+def test_phase_after_rise_of_a_known_line():
+    rises = rising(1.000e-9, OSC, 20)
+    share, period = lock.phase_after_rise(rises, 1.000e-9 + 6.2 * OSC, 0, 5e-9)
+    assert period == pytest.approx(OSC, rel=1e-9)
+    assert share == pytest.approx(0.2, abs=1e-6)
+
+
+def test_phase_after_rise_tells_early_from_late():
+    rises = rising(1.0e-9, OSC, 20)
+    early, _ = lock.phase_after_rise(rises, 1.0e-9 + 8 * OSC - 0.3 * OSC, 0, 5e-9)
+    late, _ = lock.phase_after_rise(rises, 1.0e-9 + 8 * OSC + 0.3 * OSC, 0, 5e-9)
+    assert early == pytest.approx(0.7, abs=1e-6)
+    assert late == pytest.approx(0.3, abs=1e-6)
+
+
+def test_phase_after_rise_extrapolates_past_the_window():
+    rises = rising(1.0e-9, OSC, 40)
+    share, _ = lock.phase_after_rise(rises, rises[30] + 0.25 * OSC, rises[2], rises[10])
+    assert share == pytest.approx(0.25, abs=1e-6)
+
+
+def test_phase_after_rise_needs_even_crossings():
+    with pytest.raises(MeasureError):
+        lock.phase_after_rise(rising(1e-9, OSC, 3), 2e-9, 0, 5e-9)
+    uneven = rising(1e-9, OSC, 12)
+    uneven[5] += 0.3 * OSC
+    with pytest.raises(MeasureError):
+        lock.phase_after_rise(uneven, 2e-9, 0, 5e-9)
+
+
+# DECAY OF THE PHASE ERROR
+
+def test_decay_cycles_of_a_known_exponential():
+    beta = 0.18
+    cycles = np.arange(60)
+    error = 1e-12 + 40e-12 * (1 - beta) ** cycles
+    expected = -1 / np.log(1 - beta)
+    assert lock.decay_cycles(error, 1e-12) == pytest.approx(expected, rel=0.01)
+
+
+def test_decay_cycles_of_a_negative_start_and_a_stronger_injection():
+    beta = 0.36
+    error = -2e-12 - 30e-12 * (1 - beta) ** np.arange(50)
+    assert lock.decay_cycles(error, -2e-12) == pytest.approx(-1 / np.log(1 - beta), rel=0.01)
+
+
+def test_decay_cycles_rejects_growth_and_short_or_bad_records():
+    with pytest.raises(MeasureError):
+        lock.decay_cycles(1e-12 * 1.1 ** np.arange(30), 0.0)
+    with pytest.raises(MeasureError):
+        lock.decay_cycles(np.full(30, 0.1e-12), 0.0)
+    with pytest.raises(MeasureError):
+        lock.decay_cycles(np.array([5e-12, 2e-12, 1.5e-12]), 0.0)
+    with pytest.raises(MeasureError):
+        lock.decay_cycles(np.array([5e-12, np.nan, 1.5e-12, 1e-12, 0.5e-12]), 0.0)

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -33,3 +34,192 @@ def test_missing_record_fails():
         loop.pump_direction_right([], 0.6, 0.61, GAIN)
     with pytest.raises(loop.LoopError):
         loop.pump_direction_right([float("nan")], 0.6, 0.61, GAIN)
+
+
+# KICK PLACEMENT
+
+def test_kick_time_puts_the_crossing_where_asked():
+    frequency = 6.4e9
+    period = 1 / frequency
+    for theta in (0.1, 0.75):
+        crossing = 3.2e-9
+        kicked = loop.kick_time(theta, frequency, crossing)
+        assert loop.KICK_EARLIEST <= kicked < loop.KICK_EARLIEST + period
+        cycles = (crossing - kicked) / period - theta
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_kick_time_moves_with_the_crossing_not_against_it():
+    frequency = 6.4e9
+    period = 1 / frequency
+    early = loop.kick_time(0.3, frequency, 3.2e-9)
+    late = loop.kick_time(0.3, frequency, 3.2e-9 + 0.2 * period)
+    assert (late - early) % period == pytest.approx(0.2 * period, abs=1e-15)
+
+
+def test_kick_time_rejects_a_phase_outside_a_cycle():
+    with pytest.raises(loop.LoopError):
+        loop.kick_time(1.2, 6.4e9, 3e-9)
+    with pytest.raises(loop.LoopError):
+        loop.kick_time(0.2, 0.0, 3e-9)
+
+
+# AMPLITUDE LOOP EQUILIBRIUM
+
+def point(bias, residual, alive=True, amplitude=1.2):
+    return dict(bias=bias, residual=residual, alive=alive, amplitude=amplitude if alive else 0.0,
+                va=0.7 + residual / 2, vh=0.6, frequency=6.4e9, kicked=0.8)
+
+
+def test_next_bias_interpolates_between_live_runs():
+    points = [point(0.9, 0.04), point(1.0, -0.06)]
+    assert loop.next_bias(points, 1.2) == pytest.approx(0.94)
+    assert loop.next_bias(list(reversed(points)), 1.2) == pytest.approx(0.94)
+
+
+def test_next_bias_bisects_toward_a_dead_tank():
+    points = [point(0.84, 0.9, alive=False), point(0.98, -0.05)]
+    assert loop.next_bias(points, 1.2) == pytest.approx(0.91)
+
+
+def test_next_bias_steps_out_of_a_one_sided_pair():
+    assert loop.next_bias([point(0.84, -0.05), point(0.98, -0.2)], 1.26) == pytest.approx(0.84 - 0.05 * 0.14 / 0.15)
+    assert loop.next_bias([point(0.84, 0.9, alive=False), point(0.98, 0.8, alive=False)], 1.2) == pytest.approx(1.06)
+
+
+def test_next_bias_says_dead_or_rail_at_the_supply():
+    assert loop.next_bias([point(1.14, 0.9, alive=False)], 1.14) == "dead"
+    assert loop.next_bias([point(1.14, 0.2)], 1.14) == "rail"
+
+
+def test_next_bias_takes_the_secant_of_the_two_nearest_live_runs():
+    points = [point(0.96, 0.2), point(0.99, -0.07), point(0.985, -0.02)]
+    assert loop.next_bias(points, 1.2) == pytest.approx(0.985 - 0.02 * 0.005 / 0.05)
+
+
+def test_next_bias_stops_on_a_narrow_bracket():
+    assert loop.next_bias([point(0.9835, 0.007), point(0.9841, -0.009)], 1.2) is None
+
+
+def test_next_bias_stops_at_the_equilibrium():
+    assert loop.next_bias([point(0.9, 0.04), point(0.99, 0.002)], 1.2) is None
+    assert loop.next_bias([point(0.9, 0.04), point(0.99, -0.002)], 1.2) is None
+
+
+def test_equilibrium_between_the_closest_live_bracket():
+    points = [point(0.9, 0.04), point(0.985, -0.006), point(0.98, 0.024), point(0.8, 0.002, alive=False)]
+    bias, nearest = loop.equilibrium(points)
+    assert bias == pytest.approx(0.98 + 0.024 * 0.005 / 0.03)
+    assert nearest["bias"] == pytest.approx(0.985)
+    bias, _ = loop.equilibrium(list(reversed(points)))
+    assert bias == pytest.approx(0.984)
+
+
+def test_equilibrium_at_a_lone_run_that_meets_it():
+    bias, nearest = loop.equilibrium([point(0.98, 0.006), point(0.8, 0.5, alive=False)])
+    assert bias == pytest.approx(0.98)
+    assert nearest["bias"] == pytest.approx(0.98)
+
+
+def test_equilibrium_needs_a_bracket_or_a_run_that_meets_it():
+    with pytest.raises(loop.LoopError):
+        loop.equilibrium([point(0.8, 0.9, alive=False)])
+    with pytest.raises(loop.LoopError):
+        loop.equilibrium([point(0.9, 0.04), point(0.95, 0.02)])
+
+
+# RESTING VT FROM THE PROBE
+
+OSCILLATOR = {"f_low": 6.4e9, "gain": -146e6}
+
+
+def test_a_late_tank_rests_at_a_lower_vt_on_a_falling_curve():
+    tau = -1 / np.log(1 - 0.2)
+    rest = loop.resting_vt(0.6, 2e-12, 0.0, tau, OSCILLATOR, 0.78e-12)
+    lag_per_volt = 16 * 146e6 / 6.4e9 ** 2
+    assert rest == pytest.approx(0.6 - 2e-12 * 0.2 / lag_per_volt, abs=2e-5)
+    assert rest < 0.6
+    early = loop.resting_vt(0.6, -2e-12, 0.0, tau, OSCILLATOR, 0.78e-12)
+    assert early > 0.6
+
+
+def test_a_stronger_injection_moves_vt_further():
+    weak = loop.resting_vt(0.6, 2e-12, 0.0, -1 / np.log(1 - 0.2), OSCILLATOR, 0.78e-12)
+    strong = loop.resting_vt(0.6, 2e-12, 0.0, -1 / np.log(1 - 0.4), OSCILLATOR, 0.78e-12)
+    assert 0.6 - strong == pytest.approx(2 * (0.6 - weak), rel=0.01)
+
+
+def test_resting_vt_needs_a_positive_time_constant():
+    with pytest.raises(loop.LoopError):
+        loop.resting_vt(0.6, 2e-12, 0.0, 0.0, OSCILLATOR, 0.78e-12)
+
+
+# DETECTOR NULL
+
+def test_detector_null_of_a_known_line():
+    errors = np.array([6e-12, 4e-12, 2.5e-12, 1.5e-12, 1e-12, 0.8e-12])
+    held = 11e9 * (errors - 0.7e-12)
+    null, slope = loop.detector_null(errors, held)
+    assert null == pytest.approx(0.7e-12, abs=1e-15)
+    assert slope == pytest.approx(11e9)
+    null, _ = loop.detector_null(errors, -held)
+    assert null == pytest.approx(0.7e-12, abs=1e-15)
+
+
+def test_detector_null_rejects_a_narrow_or_scattered_record():
+    with pytest.raises(loop.LoopError):
+        loop.detector_null(np.array([1e-12, 1.1e-12, 1.2e-12, 1.3e-12]), np.array([1e-3, 2e-3, 3e-3, 4e-3]))
+    with pytest.raises(loop.LoopError):
+        loop.detector_null(np.linspace(0, 6e-12, 8), np.array([1, -1, 1, -1, 1, -1, 1, -1]) * 1e-2)
+    with pytest.raises(loop.LoopError):
+        loop.detector_null(np.array([1e-12, 2e-12, 3e-12]), np.array([1e-3, 2e-3, 3e-3]))
+
+
+def test_carried_vt_keeps_the_detuning_across_steps():
+    fine = loop.carried_vt(0.6, OSCILLATOR, 3.125e-12, 0.78e-12)
+    coarse_offset = loop.frequency_at(0.6, OSCILLATOR, 3.125e-12) / loop.TARGET_HZ - 1
+    fine_offset = loop.frequency_at(fine, OSCILLATOR, 0.78e-12) / loop.TARGET_HZ - 1
+    assert fine_offset == pytest.approx(coarse_offset, abs=1e-9)
+    # trap runs slow at the coarse step, so the same detuning needs a higher vt at the fine step
+    assert fine > 0.6
+    assert loop.carried_vt(0.6, OSCILLATOR, 0.78e-12, 0.78e-12) == pytest.approx(0.6)
+
+
+# HELD PHASE
+
+def test_held_phase_of_a_geometric_decay():
+    cycles = np.arange(14)
+    error = 1.3e-12 + 6e-12 * 0.84 ** cycles
+    assert loop.held_phase(error) == pytest.approx(1.3e-12, abs=1e-16)
+    assert loop.held_phase(-error) == pytest.approx(-1.3e-12, abs=1e-16)
+    assert loop.held_phase(0.5e-12 - 6e-12 * 0.7 ** cycles) == pytest.approx(0.5e-12, abs=1e-16)
+
+
+def test_held_phase_rejects_growth_ringing_and_short_records():
+    cycles = np.arange(14)
+    with pytest.raises(loop.LoopError):
+        loop.held_phase(1e-12 * 1.1 ** cycles)
+    with pytest.raises(loop.LoopError):
+        loop.held_phase(1e-12 * np.cos(np.pi * cycles / 2 + 0.3))
+    with pytest.raises(loop.LoopError):
+        loop.held_phase(np.array([1e-12, 2e-12]))
+
+
+# DECISION NULL
+
+def test_decision_null_between_the_cycles_either_side_of_the_turn():
+    errors = np.array([-4.0, -2.5, -1.2, -0.3, 0.4, 0.9, 1.2]) * 1e-12
+    early = errors < -0.1e-12
+    assert loop.decision_null(errors, early) == pytest.approx(0.05e-12)
+    falling = -errors
+    assert loop.decision_null(falling, falling < 0.1e-12) == pytest.approx(-0.05e-12)
+
+
+def test_decision_null_needs_one_turn_the_right_way():
+    errors = np.array([-4.0, -2.5, -1.2, -0.3, 0.4, 0.9]) * 1e-12
+    with pytest.raises(loop.LoopError):
+        loop.decision_null(errors, np.ones(6, dtype=bool))
+    with pytest.raises(loop.LoopError):
+        loop.decision_null(errors, np.array([1, 0, 1, 0, 0, 0], dtype=bool))
+    with pytest.raises(loop.LoopError):
+        loop.decision_null(errors, errors > -0.1e-12)

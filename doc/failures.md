@@ -206,6 +206,43 @@ corner named.
   sigma to the row, so that systematic part failed it. Each mismatch sample now also runs the
   same circuit without mismatch and prints the shift that mismatch makes; the loop run carries
   the systematic part.
+- **Halving search against the detector's memory.** The centre detector decides as if 0.39 of the
+  previous cycle's offset were taken from the present one; this reproduces every decision of the
+  nominal typical run and of two mismatch samples. With steps halving from 3 ps, a decision right
+  after a large step went the wrong way and the rest of the search could not undo it; one sample
+  was still climbing at its 17th and last update. The search now shrinks by 1.5 from 2 ps, and the
+  null is the mean of the shortest run of the last two or four updates that went up as often as
+  down.
+- **Decisions read a cycle late at slow.** Updates at 1.05 ns read decisions that settle at 1.2 to
+  1.5 ns at slow. Updates now come at 1.55 ns. At slow the centre tracker still does not settle
+  (memory 0.54 or more); the early sampler settles at 0.275 of a period.
+- **Coarser step.** 4.68 ps (33 points a tank cycle) moved the nominal typical null by 0.05 ps and
+  fast by under 0.001 ps; 6.24 ps cost no less CPU time.
+- **Shared nominal record.** To avoid running the circuit without mismatch in each of the 30
+  samples, a first version filed that run's result in a folder beside the runs' own, under a lock,
+  for the others to read. Benches here share no results between runs and write no cache, so it was
+  removed. Each seeded run now copies the cells it uses with `mm_ok=0` on every kit device and
+  runs that copy of the whole bench circuit beside its own, in the same two transients; `offset_ps`
+  is the difference of the two nulls, each against its own copy's centroid. With `mm_ok=0` the
+  kit's resistors sit at the centre of their mismatch distribution, not at the nominal library
+  (0.007 ps of centroid at typical). A seeded run costs about 65 CPU s against 23 to 27 s for an
+  unseeded one, so the whole bench (three corners and 30 samples) comes to about 2000 CPU s
+  against the plan's 1200. Cutting it further would take fewer updates, a shorter warm-up or a
+  larger step, each of which the runs above showed to move the null. Not fixed.
+
+## Oscillator bench
+- **Under its CPU share.** The bench took 719, 548 and 803 CPU s at typical, slow and fast in CI.
+  The AC sweep now starts every code's operating point from one solved at the start code
+  (`.nodeset`), which takes its deck from 101 to about 22 CPU s with every susceptance within
+  3.5e-7; the four scaling transients start from the start-up run's loop state with a kick and
+  stop at 8 ns instead of running 40 ns from 1 mV. It measured 585, 403 and 578 CPU s at typical,
+  slow and fast (scratch runs outside CI). The start-up record alone takes 333 to 505 CPU s.
+- **Short scaling transients read a pessimistic band.** Neither the old 40 ns runs nor the new
+  8 ns runs reach the amplitude loop's settled state at codes 0 and 63, which takes about 100 ns.
+  The new runs read each code at the start code's gate bias, so at typical f_high moved from
+  7.0020 to 6.9878 GHz, overlap_min from 3.684 to 3.326, the stress from 1.2554 to 1.2811 V and
+  f_low from 5.7826 to 5.7868 GHz, each toward the pessimistic side. 160 ns runs settle at
+  7.0147 GHz (code 0, vt 0.25 V) and 5.7826 GHz (code 63, vt 0.95 V).
 
 ## Oscillator core
 - **Pair of 60 and 80 um died under the amplitude loop.** Once the loop pulled vgb toward 1.0 V
@@ -243,28 +280,28 @@ Each was run from a 20 ns supply ramp with every capacitor discharged and 1 mV o
 50 points a cycle, on the osc bench's testbench (schematic, cells as on fae6e92 with the changes
 named). Amplitudes are differential peak.
 
-- **Attempt 1 (this issue): integrating loop with a 200 um pair.** 200 um pair, 2 pF coupling,
+- **Core attempt 1: integrating loop with a 200 um pair.** 200 um pair, 2 pF coupling,
   hold capacitor to vdd, integrating subtractor (50 kohm and 2 pF in the feedback), 15 kohm
   low-pass. At slow the tank did not start within 340 ns, because vgb rose at 2.5 mV/ns and
   reached only 1.01 V at 300 ns. At typical the amplitude was still moving at the end (1.24 to
   1.46 V in the last 40 ns) at 15.2 mW. At fast the loop cycled (0.04 V at 150 ns, 1.5 V later)
   at 17.3 mW. The wide pair's class-AB current alone rules it out for power.
-- **Attempt 2 (this issue): 1.5 nH coil, no fixed capacitor.** Coil at 0.75 nH a side with
+- **Core attempt 2: 1.5 nH coil, no fixed capacitor.** Coil at 0.75 nH a side with
   2.55 ohm (Q 11), `xcf` removed, 120 um pair, integrator with 100 kohm to the reference and
   1 pF, proportional gains of 1.5, 3 and 4. At slow the tank started at about 280 ns and settled
   at 1.36 V with vgb at its 1.11 V rail (261 ns from the supply's 95 % point). At typical and
   fast every gain cycled on and off. The tank now has no stable branch below about 1.9 V: it
   starts near vgb = 1.0 V, jumps to 2.0 V, and collapses when vgb falls below about 0.8 V. A
   160 um pair at slow settled at 1.47 V (11.5 mW) and started no earlier.
-- **Attempt 3 (this issue): integrator on the present core.** 1.0 nH, 120 um pair, hold
+- **Core attempt 3: integrator on the present core.** 1.0 nH, 120 um pair, hold
   capacitor to vdd, integrator (100 kohm, 1 pF, proportional gain 2), 20 kohm and 0.5 pF
   low-pass. Slow did not start (vgb 1.07 V at 300 ns, 6.3 mW of pair current with no swing).
   Typical rang between 0.70 and 1.48 V at the end of the record, fast between 0.11 and 1.96 V.
   A 160 um pair with 0.8 pF coupling did not start at slow within 340 ns either.
-- **Attempt 4 (this issue): integrator behind the original low-pass.** With the 40 kohm and 1 pF
+- **Core attempt 4: integrator behind the original low-pass.** With the 40 kohm and 1 pF
   low-pass kept, and 2 pF or 4 pF in the integrator, the start moved to about 280 ns at typical
   and the record ended at 1.63 V, still settling. Fast cycled in both.
-- **Attempt 5 (this issue): hold capacitor to vdd on the proportional loop.** The hold node then
+- **Core attempt 5: hold capacitor to vdd on the proportional loop.** The hold node then
   rises with the supply, so va starts at vdd and the loop cannot wind the wrong way. The start
   did not move (1.64 V, 254 ns from 95 % at typical, against 257 ns with the capacitor to vss),
   because the loop's own delays below dominate.
@@ -274,7 +311,7 @@ named. Figures are schematic, amplitudes differential peak, and settle times are
 the supply's 95 % point into +-15 % of 1.23 V. The reference ramp on d58d389 at typical settles
 in 334 ns at 1.231 V, vgb 0.989 V, 9.69 mW and 6.294 GHz (code 32, vt 0.6 V).
 
-- **Attempt 6 (this issue): start-up pull-up on vgb, on the branch `afl-startup`.** A PMOS pulls
+- **Core attempt 6: start-up pull-up on vgb.** A PMOS pulls
   vgb to vdd while va sits within about 0.4 V of vdd, which is only the case with no swing, and
   lets go at the first swing. At typical the tank starts near 140 ns and settles in 190 ns. The
   settled point does not move (1.231 V, vgb 0.989 V, 9.70 mW, 6.2935 GHz), nor does it at fast
@@ -282,29 +319,30 @@ in 334 ns at 1.231 V, vgb 0.989 V, 9.69 mW and 6.294 GHz (code 32, vt 0.6 V).
   1.79 V at typical and from 2.04 to 2.21 V at fast (2.45 V on a tank node against 2.28 V),
   because vgb is at vdd when the tank starts. At slow the tank still does not start with vgb at
   vdd (1.14 V). The pull-up does not depend on vbias, so the loop's start delays no longer matter
-  for the start. It is not merged yet, because the loop bench has not been run on it.
-- **Attempt 7 (this issue): 1.2 pF coupling with 2.5 kohm gate resistors.** With the pull-up,
+  for the start. That trial lived on a branch that was lost; the pull-up was rebuilt on main in
+  the `afl` level (below, under Amplitude loop and bias).
+- **Core attempt 7: 1.2 pF coupling with 2.5 kohm gate resistors.** With the pull-up,
   xcf cut to 196 fF. Slow starts between 250 and 300 ns and holds 0.87 V with vgb at vdd, so the
   pull-up never lets go. Typical settles at 1.238 V with vgb 0.969 V and 10.22 mW, 0.49 % low in
   frequency. Fast rises to 1.53 V and 12.06 mW.
-- **Attempt 8 (this issue): 1.2 pF coupling with the 5 kohm gate resistors kept.** xcf at 190 fF
+- **Core attempt 8: 1.2 pF coupling with the 5 kohm gate resistors kept.** xcf at 190 fF
   brings the frequency back within 0.11 %. Slow starts between 250 and 300 ns and holds 0.93 V,
   so the smaller resistors of attempt 7 cost 0.06 V there. Typical settles at 1.249 V with vgb
   0.960 V and 10.07 mW, above the 9.7 mW ceiling for this change.
-- **Attempt 9 (this issue): 1.0 pF coupling, 5 kohm gate resistors.** xcf at 194 fF. Slow starts
+- **Core attempt 9: 1.0 pF coupling, 5 kohm gate resistors.** xcf at 194 fF. Slow starts
   near 300 ns and holds 0.88 V with vgb at vdd. Typical settles in 208 ns at 1.246 V with vgb
   0.967 V and 9.97 mW, 0.06 % high in frequency.
-- **Attempt 10 (this issue): 140 um pair, 600 fF coupling.** Slow barely starts (16 mV at
+- **Core attempt 10: 140 um pair, 600 fF coupling.** Slow barely starts (16 mV at
   400 ns). Typical settles at 1.249 V, vgb 0.977 V, 10.60 mW, 1.6 % low in frequency.
-- **Attempt 11 (this issue): 180 um pair, 1.5 pF coupling, slow only.** Slow settles in 217 ns
+- **Core attempt 11: 180 um pair, 1.5 pF coupling, slow only.** Slow settles in 217 ns
   at 1.094 V, inside the band, but at 13.4 mW and 5.64 GHz. This sets the size of the change
   that the slow corner needs on the present tank.
-- **Attempt 12 (this issue): 20 kohm gate resistors.** Slow does not start with vgb at vdd.
-- **Attempt 13 (this issue): weaker start-up pull-up.** With the pull-up at 1 um / 1 um, vgb
+- **Core attempt 12: 20 kohm gate resistors.** Slow does not start with vgb at vdd.
+- **Core attempt 13: weaker start-up pull-up.** With the pull-up at 1 um / 1 um, vgb
   rises at a few mV/ns and the tank starts nearer its own threshold. The fast overshoot falls to
   2.07 V, but typical settles only in 245 ns. The 4 um pull-up was kept for the margin at
   typical.
-- **vbias start (this issue).** Alone from the same ramp at typical, the output currents reach
+- **vbias start.** Alone from the same ramp at typical, the output currents reach
   95 % at 200 ns. Kick devices four times wider changed nothing, and four times stronger
   start-up pull-ups as well brought it to about 180 ns. The tail is the Vgs/R reference's own
   settling on the 0.65 pF of mirror gates at `pc` after its kick ends, so vbias was left as it
@@ -330,7 +368,7 @@ What the attempts measured:
   1.0 V at typical. With 6.3 mW of idle current at slow it already runs at low gm per current,
   so more width buys start-up at slow at the price of class-AB current at typical.
 
-- **Tank dies at 100 C and 1.14 V at typical process (this issue).** In the drift runs
+- **Tank dies at 100 C and 1.14 V at typical process.** In the drift runs
   (`python3 benches/osc.py --corner typ` on 9d2120b, now `make drift`) the fixed code started
   from the typical loop state loses its swing at 100 C and 1.14 V: the loop's output sits at its
   1.11 V rail, and in a 200 ns run the tank restarts only after about 140 ns. It is the slow
@@ -359,13 +397,24 @@ What the attempts measured:
   2 x 9 kohm.
 - **Loop rang at fast.** With a 20 kohm low-pass resistor and the core's gate network the loop
   rang for about four cycles at fast. The resistor is now 40 kohm.
-- **Integrating subtractor (this issue).** The subtractor's feedback resistor was replaced by a
+- **Integrating subtractor.** The subtractor's feedback resistor was replaced by a
   resistor and capacitor in series, with the reference taken from `vb` and vdd through two
   resistors so that the settled va sits 0.63 of the way from vdd to `vb`. The op-amp then holds
   va at that level whatever the pair's strength. On the present core it rang or cycled at typical
   and fast with every gain and time constant tried (attempts 1, 3 and 4 under the oscillator
   core), because the tank starts at a higher vgb than the one at which it collapses, so the
   integrator overshoots the start and undershoots the collapse. The proportional loop was kept.
+
+- **Start-up pull-up rebuilt.** A thick-oxide sense device on `va` with 100 kohm to vdd drives the
+  gate of a 4u/1u PMOS from vdd to `vgb`. With the sense device at 1u/0.45u its gate rested at
+  0.961 V in the settled state at typical, and the PMOS leaked about 0.14 uA into `vgb`, which then
+  sat 5.6 mV above the subtractor's output (osc bench at typical, scratch run). At fast a DC sweep
+  put 2.9 uA through that pull-up at `va` = 0.7 V. A 1u/1u sense device passes under 0.1 nA at the
+  settled 0.7 V and trips between 0.8 and 0.9 V at every corner (DC sweep of the three devices
+  alone, typ, slow and fast). With it the osc bench at typical settles in 188.2 ns from the
+  supply's 95 % point (290.8 ns without the pull-up), at 1.2301 V, `vgb` 0.989 V and 9.691 mW, as
+  before; the start-up overshoot is 1.681 V differential and 2.03 V on a tank node. Slow still
+  does not start.
 
 ## Loop bench
 - **Whole transistor loop too slow for one run.** The full deck (about 400 PSP devices) takes
@@ -391,29 +440,67 @@ What the attempts measured:
   vt is now averaged over each reference period.
 - **Wall time printed as CPU time.** The loop bench's first `cpu_s` was wall time. It now adds
   the CPU time of the bench and of every simulator it ran, and prints the wall time apart.
-- **Loop bench over its CPU budget (this issue).** The settling runs now pause through a pipe and
-  stop at their settling test, the transistor run starts in the settled state with fourteen
-  cycles (ten judged), and the model-fit runs read two whole reference cycles (about 51 CPU s a
-  run against 88). A corner is still estimated at about 5350 CPU s against 1200 (scripts calling
-  the bench's functions at typical, on the branch `loop-budget`): the settling test needs at
-  least 64 reference cycles at 15 to 19 CPU s a cycle, almost all of it in the transistor models
-  of the injector, detectors, pump and bias (42.5 s of 46.7 s in an 8 ns check), so the two starts
-  alone take about 4200 s; the transistor oscillator fit takes about 1035 s. Taking outbuf out of
-  the settling deck did not change its time. Not fixed.
-- **Paused record ran out of memory (this issue).** The first whole run of that version at
-  typical was killed for memory at the settling runs' third pause: a bare `write` in a piped
-  ngspice run writes every node whatever the deck's `.save` says, 2.6 GB a pause, and both
-  settling runs read theirs at once. The pauses now write only the listed vectors (branch
-  `loop-budget`). A whole run at typical, merged with `afl-startup`, then locked in 5324 CPU s
-  (branch `verified-typ`, f82c4e0); the branch is not merged because it has not run at slow, at
-  fast or in CI, and the sign-off run keeps the typical-only loop bench.
-- **Transistor fit not settled (found, not fixed).** In a 150 ns copy of the fit run the
-  amplitude loop starts slewing only at about 60 ns, and between 140 and 150 ns the amplitude
-  still falls (1.278 to 1.252 V) and the frequency still rises (about 2 MHz per 10 ns). The
-  fitted frequency is therefore biased: the transistor run at the settled vt runs about 1e-3
-  fast and drifts to -9.9 ps within its fourteen cycles.
-- **Settling starts not at 0.2 and 0.3 of a period (found, not fixed).** The placement adds the
-  injector's latency measured from the reference's 50 % point (210 ps) to the reference source's
-  start, while the real latency from that point is about 234 ps, so the starts sit at about 0.12
-  and 0.04 of a period (the CI log on fae6e92 reads +0.121 and +0.036). Fixing it changes which
-  crossing the loop may lock to, so it waits for a run that can check both.
+- **Loop bench over its CPU budget, attempt 1.** The settling runs paused through a pipe and
+  stopped at their settling test, the transistor run started in the settled state with fourteen
+  cycles (ten judged), and the model-fit runs read two whole reference cycles. A corner was still
+  estimated at about 5350 CPU s against the plan's 1500 (at typical, on a branch that was lost):
+  the settling test needed at least 64 reference cycles at 15 to 19 CPU s a cycle, almost all of
+  it in the transistor models of the injector, detectors, pump and bias (42.5 s of 46.7 s in an
+  8 ns check), and the transistor oscillator fit took about 1035 s. Taking outbuf out of the
+  settling deck did not change its time.
+- **Paused record ran out of memory.** A bare `write` in a piped ngspice run writes every node
+  whatever the deck's `.save` says, 2.6 GB a pause. The pauses write only the listed vectors
+  (`measure.kit.PausedRun`).
+- **Transistor fit not settled.** In a 150 ns copy of the old fit run the amplitude loop started
+  slewing only at about 60 ns, and between 140 and 150 ns the amplitude still fell (1.278 to
+  1.252 V) and the frequency still rose (about 2 MHz per 10 ns), so the transistor run drifted to
+  -9.9 ps within its fourteen cycles. Fixed as below.
+- **Settling starts not at 0.2 and 0.3 of a period.** The placement added the injector's latency
+  measured from the reference's 50 % point (210 ps) to the reference source's start, while the
+  latency from the source's edge is 235.1 ps at typical, so the starts sat at 0.12 and 0.04 of a
+  period. The latency is now measured from the source's edge, the start is set by the time of the
+  kick that starts the tank, and each start is read back from the run.
+
+The second attempt at the loop bench's CPU share rebuilt the bench. What each step met:
+
+- **The amplitude loop's state by holding the gate bias.** With `vgb` held by a source and the tank
+  kicked near its swing, the tank settles in about 10 ns; the loop's equilibrium is where the
+  subtractor would give the held bias back (its output at the operating point with `va` preset,
+  plus twice the change of `va`). The detector's hold node follows a falling trough within a few ns
+  but a rising one only through its 167 kohm pull-up, so in 10 to 14 ns runs `va` was still a few
+  mV off and the residual moved by 20 to 40 mV between runs a few mV of bias apart. Secant steps
+  on it wandered (six and seven runs without meeting 4 mV). The forced runs now only bracket the
+  equilibrium (two to four runs), and the fit closes the loop.
+- **Closed loop from the estimate.** From 10 mV above its equilibrium the loop took about 45 ns to
+  settle at typical, and from above it settles through the hold node's slow rise. The fit run now
+  starts 2 mV below the estimate and runs 48 ns; at typical it ends 2.7 mV below where it started
+  and its frequency changed 11 ppm between its last two 4 ns windows (bound 20 ppm). The second
+  fit point steps vt from 0.6 to 0.68 V from that run's end state for 40 ns; its loop is still
+  moving (42 ppm between its last windows), which is about 9 % of the step's frequency change,
+  under the 10 % that the gain may carry.
+- **The early sampler pulls a free-running tank.** With the reference running the frequency over
+  2 ns windows moved by about 150 ppm at the beat against the reference's sixteenth harmonic, and
+  over 4 ns windows of whole beats (reference at 416 MHz) still by about 80 ppm, because the
+  sampler's kicks at the reference rate step the phase. The fit and the model's fit now hold the
+  reference high; both tanks then see the same static load.
+- **Varactor plates disturbed by the kick.** The kick moves the varactor's AC-coupled plates by
+  about 50 mV, and they recover through 50 kohm with about 15 ns; carried into the fit run, that
+  offset made its frequency drift about 30 ppm a window at 60 ns. The fit run now starts those
+  nodes from the operating point.
+- **The probe.** With the reference held in the fit, the model tank in the clocked settling deck
+  is held 7.66 ps late at the fitted zero-detuning vt (typical), about 480 ppm of detuning. One
+  probe's straight-line estimate of the resting vt (0.54817 V) was 6 mV above where both settling
+  runs then slewed to (0.5422 V), and neither settled within 112 cycles. A second probe now starts
+  from the first one's estimate.
+- **Windup during pull-in.** From a start at 0.2 of a period the pump runs one way for the whole
+  pull-in (about 25 cycles), which moves vt by about 2.9 mV at typical, and the loop then takes
+  about 35 cycles to unwind at 0.08 mV a cycle. A settling run therefore takes about 70 cycles
+  however well vt is preset, and the settling window, three injection time constants (17 cycles
+  at typical), cannot be shortened much below the bang-bang loop's limit cycle (about 16 cycles).
+  A time constant fitted to the settling run itself took in that slow unwinding (43.8 cycles); the
+  window now comes from the probe, where the pump is held.
+- **Steps a cycle.** One transistor fit at typical, the model refitted at each step, start 0.2:
+  the settling run settled at cycles 71, 70 and 67 at 50, 100 and 200 points a tank cycle, with
+  phase errors of 0.080, 0.092 and 0.038 ps against the pulse's centre and 4.7, 9.3 and 20 CPU s a
+  reference cycle (scratch runs of the settling run). The settling runs and the probe take 50
+  points a cycle; the transistor run, where the spur is read, keeps 200.
