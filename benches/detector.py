@@ -474,8 +474,16 @@ def tracked_nulls(setup, centroids, step):
                     data["time"], data[f"v(off{tank}{copy})"], data[f"v({decision}{copy})"], data["v(gate)"],
                     setup.vdd)
             except wave.MeasureError as error:
-                raise wave.MeasureError(named(copy, f"{decision}: {error}")) from None
+                found[copy][decision] = wave.MeasureError(named(copy, f"{decision}: {error}"))
     return found
+
+
+def settled(found, decision):
+    """A tracker's null and decisions, or the error that it ended in."""
+    result = found[decision]
+    if isinstance(result, wave.MeasureError):
+        raise result
+    return result
 
 
 def conduction(setup, step=STEP):
@@ -486,12 +494,15 @@ def conduction(setup, step=STEP):
 
 def nulls(setup, centroid, step=STEP):
     """Offsets of the tank crossing from the centroid at which each decision flips."""
-    return tracked_nulls(setup, {"": centroid}, step)[""]
+    found = tracked_nulls(setup, {"": centroid}, step)[""]
+    return {decision: settled(found, decision) for decision in found}
 
 
 def decisions_text(found):
-    return "".join(str(int(value)) for value in found["sign_c"][1]) + ", early " \
-        + "".join(str(int(value)) for value in found["sign_e"][1])
+    def text(decision):
+        result = found[decision]
+        return "none" if isinstance(result, wave.MeasureError) else "".join(str(int(value)) for value in result[1])
+    return text("sign_c") + ", early " + text("sign_e")
 
 
 def main():
@@ -525,10 +536,16 @@ def main():
     if len(copies) == 2:
         print(f"nominal_centroid_after_edge_ps = {(pulses[NOMINAL][0] - FIRST_EDGE) * 1e12:.2f}")
         print("nominal tracker decisions, centre " + decisions_text(reference))
-    print(f"stiff_null_ps = {own['sign_c'][0] * 1e12:.4f}")
-    print(f"nominal_null_ps = {reference['sign_c'][0] * 1e12:.4f}")
-    print(f"offset_ps = {(own['sign_c'][0] - reference['sign_c'][0]) * 1e12:.4f}")
-    print(f"early_periods = {-own['sign_e'][0] * TANK_HZ:.4f}")
+    centre, nominal = settled(own, "sign_c")[0], settled(reference, "sign_c")[0]
+    print(f"stiff_null_ps = {centre * 1e12:.4f}")
+    print(f"nominal_null_ps = {nominal * 1e12:.4f}")
+    print(f"offset_ps = {(centre - nominal) * 1e12:.4f}")
+    # A seeded run is there for the centre detector's offset; the early sampler's tracker has fewer
+    # updates than some samples need to turn, and its aperture is measured without mismatch.
+    if setup.seed and isinstance(own["sign_e"], wave.MeasureError):
+        print(f"early tracker not settled, so early_periods is not given: {own['sign_e']}")
+    else:
+        print(f"early_periods = {-settled(own, 'sign_e')[0] * TANK_HZ:.4f}")
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
     return 0
@@ -539,4 +556,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (kit.SimulationError, raw.RawError, wave.MeasureError, DetectorError, KeyError, OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {kit.cpu_seconds():.0f}")
         sys.exit(1)

@@ -5,8 +5,8 @@ One transistor run from a phase error to settled tracking takes over 30 minutes 
 runs serve in its place, and each figure names its run:
 - settling: the oscillator and the dividers are models fitted at this corner to the transistor
   oscillator; the injector, detectors, pump, bias and buffer are transistors;
-- transistors: every block on transistors, started in the settled state with injection on,
-  judged over its last ten reference cycles."""
+- transistors: every block on transistors, started at the settling runs' resting vt and phase with
+  injection on, judged over its last ten reference cycles."""
 
 import argparse
 import math
@@ -54,8 +54,6 @@ PHASE_LEAD = 1.2e-9            # crossings read for the tank's phase, this long 
 # The pair's gate bias is held by a source while the tank settles from a kick; the amplitude
 # loop's equilibrium is where the subtractor would give the held bias back. Its output at the
 # operating point, with va preset, carries the op-amps' offsets; from there it moves by twice va.
-# Holding the bias at that equilibrium is the loop's settled state, so the run that meets it
-# gives the oscillator's frequency, amplitude and kick phase at that tuning voltage.
 FORCED_STOP = 10e-9
 FORCED_FIRST = {"typ": (0.81, 0.83), "slow": (0.92, 1.0), "fast": (0.65, 0.67)}   # of vdd
 FORCED_TOLERANCE = 15e-3       # V of residual, about 1 mV of gate bias
@@ -71,6 +69,8 @@ FORCED_RUNS = 4
 FIT_BELOW = 2e-3
 FIT_SETTLE = 48e-9
 FIT_STOP = 40e-9
+FIT_EXTEND = 12e-9             # a fit run still moving at its stop runs on by this
+FIT_LONGEST = 96e-9
 GAIN_TOLERANCE = 0.1
 DEAD = 0.1                     # V differential, a tank that did not hold the kick
 STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)"}
@@ -79,8 +79,8 @@ STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut
 HOLD_START = 0.55              # V below vdd, with nothing carried; the hold settles about 0.56 to 0.67 V below
 HOLD_ABOVE = 0.02              # V above the carried level
 # The core's bias nets and the AC-coupled inputs on the tank settle over 10 to 20 ns under a
-# large swing (the varactor's plates move by about 15 mV), so every run starts them where the
-# nearest live run left them, and kicks the tank to that run's swing.
+# large swing (the varactor's plates move by about 15 mV), so each forced run after the first two
+# starts them where the nearest live run left them, and kicks the tank to that run's swing.
 CARRIED = ([f"v(xdut.xvco.xcore.{node})" for node in toplevel.internal_nodes("vco_core")]
            + [f"v(xdut.xsample_e.{node})" for node in ("ap", "an", "hp", "hn")]
            + [f"v(xdut.xdiv2.{node})" for node in ("ckp", "ckn")]
@@ -96,7 +96,7 @@ SUBTRACTOR_GAIN = 2.0
 FIT_REFERENCE_HZ = None
 FIT_WINDOW = 4e-9              # each of the last two, their change is the settling figure
 FIT_DRIFT_LIMIT = 2e-5         # relative frequency change between the two windows
-VT_LOW, VT_HIGH = 0.6, 0.68     # the fit's two tuning voltages, the first near the typical operating point
+VT_LOW, VT_HIGH = 0.6, 0.68    # the fit's two tuning voltages, the first near the typical operating point
 VT_NEEDED = (0.45, 0.75)       # a code whose target lies outside this is not kept
 CODE_GUESS = {"typ": 27, "slow": 23, "fast": 31}
 NOMINAL_GAIN = -140e6          # Hz/V, only to pick the next code to try
@@ -112,13 +112,14 @@ MODEL_GUESS = {"c0": 1.0883e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
 
 # PROBE
 # One run of the settling deck with the pump held shows where the tracking loop will rest: the tank
-# settles where the injection alone holds it, and on its way there the early/late decision turns at
-# the null. The resting vt follows from the injection's strength and the oscillator's gain, and both
-# settling runs start PRESET_STEP above it, so vt must fall in both. The hold nodes, read just before
-# the centre detector's clock, are printed beside it: at typical they crossed 0.5 ps later than the
-# loop came to rest.
+# settles where the injection alone holds it, and on its way there the centre detector's hold nodes,
+# read just before its clock, cross at the null. The resting vt follows from the injection's
+# strength and the oscillator's gain, and both settling runs start PRESET_STEP above it, so vt must
+# fall in both. At typical the loop came to rest about 0.5 ps before the hold nodes' crossing (the
+# comparator's own offset), and where the decisions turned is printed beside it, but the decay
+# steps by up to 2 ps a cycle where it passes the null, too coarse to place the null by.
 PROBE_CYCLES = 14
-PROBE_START = -4e-12           # the probe's tank meets the first pulse this late, so its decay passes the null
+PROBE_START = -10e-12          # the probe's tank meets the first pulse 10 ps early, so its decay passes the null
 HELD_LEAD = 5e-12              # hold nodes read this long before sck_c rises
 PRESET_STEP = 1.0e-3
 PROBES = 2
@@ -228,10 +229,9 @@ def hold_preset(vdd, hold):
     return {STATE_NODES["vh"]: hold, STATE_NODES["va"]: hold + 0.12 * (vdd - hold)}
 
 
-def forced_run(setup, name, code, vt, bias, nearest=None, stop=FORCED_STOP):
-    """The transistor oscillator with its gate bias held: settled amplitude, the detector's output,
-    the residual of the amplitude loop's equation at this bias, and the frequency over the last
-    two windows."""
+def forced_run(setup, name, code, vt, bias, nearest=None):
+    """The transistor oscillator with its gate bias held: amplitude, the detector's output and the
+    residual of the amplitude loop's equation at this bias, and the frequency over the last window."""
     saved = ["v(xdut.tp)", "v(xdut.tn)", SUBTRACTOR, *STATE_NODES.values(), *CARRIED]
     initial, scale = {}, 1.0
     hold = setup.vdd - HOLD_START
@@ -241,25 +241,22 @@ def forced_run(setup, name, code, vt, bias, nearest=None, stop=FORCED_STOP):
         scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
     initial.update(hold_preset(setup.vdd, hold))
     models = fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {bias:.5f}\n" + kick(KICK_EARLIEST, scale)
-    data = simulate(setup, name, "fit_top", code, vt, NEVER, stop, STEP_COARSE,
+    data = simulate(setup, name, "fit_top", code, vt, NEVER, FORCED_STOP, STEP_COARSE,
                     models=models, saved=saved, initial=initial, reference_hz=FIT_REFERENCE_HZ)
     time, diff = tank(data)
     mids, amplitudes = wave.envelope(time, diff)
     alive = len(amplitudes) > 8 and float(np.mean(amplitudes[-4:])) > DEAD
-    width = FIT_WINDOW
-    last = time >= stop - width
+    start = FORCED_STOP - FIT_WINDOW
+    last = time >= start
     va = float(np.mean(data[STATE_NODES["va"]][last]))
     result = dict(bias=bias, vt=vt, alive=alive, va=va, vh=float(np.mean(data[STATE_NODES["vh"]][last])),
                   scale=scale, carried_from=nearest is not None,
-                  amplitude=float(np.mean(amplitudes[mids >= stop - width])) if alive else 0.0)
+                  amplitude=float(np.mean(amplitudes[mids >= start])) if alive else 0.0)
     result["residual"] = (float(data[SUBTRACTOR][0]) + SUBTRACTOR_GAIN * (va - initial[STATE_NODES["va"]])
                           - bias)
     if alive:
-        previous = wave.frequency(time, diff, start=stop - 2 * width, stop=stop - width)
-        frequency = wave.frequency(time, diff, start=stop - width)
-        result.update(frequency=wave.trap_corrected(frequency, STEP_COARSE), drift=frequency / previous - 1,
-                      window=width, kicked=float(np.mean(amplitudes[:2])),
-                      theta=kick_phase(time, diff, KICK_EARLIEST)[0],
+        result.update(frequency=wave.trap_corrected(wave.frequency(time, diff, start=start), STEP_COARSE),
+                      kicked=float(np.mean(amplitudes[:2])),
                       carried={node: float(np.mean(data[node][last])) for node in CARRIED})
     return result
 
@@ -269,14 +266,14 @@ def next_bias(points, vdd):
 
     points are forced runs; the residual falls as the bias rises. The two live runs nearest the
     equilibrium give a secant step, runs that started from an earlier run's state first, because
-    the hold node of a run started from nothing may not have settled. A dead tank reads a large
-    positive residual, so its side of a bracket is bisected."""
+    the hold node of a run started from nothing may not have settled. A dead tank needs more bias,
+    whatever its residual, so its side of a bracket is bisected."""
     live = sorted((p for p in points if p["alive"]),
                   key=lambda p: (not p.get("carried_from", True), abs(p["residual"])))
     if any(abs(p["residual"]) < FORCED_TOLERANCE for p in live):
         return None
-    above = sorted((p for p in points if p["residual"] > 0), key=lambda p: p["bias"])
-    below = sorted((p for p in points if p["residual"] <= 0), key=lambda p: p["bias"])
+    above = sorted((p for p in points if not p["alive"] or p["residual"] > 0), key=lambda p: p["bias"])
+    below = sorted((p for p in points if p["alive"] and p["residual"] <= 0), key=lambda p: p["bias"])
     if above and below and above[-1]["alive"] and below[0]["bias"] - above[-1]["bias"] < FORCED_BRACKET:
         return None
     guess = None
@@ -311,7 +308,14 @@ def equilibrium(points):
             return bias, min((low, high), key=lambda p: abs(p["bias"] - bias))
     met = [p for p in points if p["alive"] and abs(p["residual"]) < FORCED_TOLERANCE]
     if not met:
-        raise LoopError("no forced run met or bracketed the amplitude loop's equilibrium")
+        live = [p for p in points if p["alive"]]
+        holds = ""
+        if live:
+            lowest = min(live, key=lambda p: p["bias"])
+            dead = [p["bias"] for p in points if not p["alive"] and p["bias"] < lowest["bias"]]
+            holds = (f"; the tank held a kick at {lowest['bias']:.4f} V with {lowest['amplitude']:.3f} V of swing"
+                     + (f" and died at {max(dead):.4f} V" if dead else ""))
+        raise LoopError(f"no forced run met or bracketed the amplitude loop's equilibrium{holds}")
     nearest = min(met, key=lambda p: abs(p["residual"]))
     return nearest["bias"], nearest
 
@@ -343,26 +347,41 @@ def amplitude_state(setup, code, vt, report):
     return bias, nearest
 
 
-def closed_fit_run(setup, name, code, vt, initial, stop, kick_scale):
-    """The transistor oscillator with its amplitude loop closed from the preset initial:
-    frequency (continuous) over the last window, its change from the window before,
-    the kick phase, and the state that the loop ends in."""
-    saved = ["v(xdut.tp)", "v(xdut.tn)", *STATE_NODES.values(), *CARRIED]
-    data = simulate(setup, name, "fit_top", code, vt, NEVER, stop, STEP_COARSE,
-                    models=fit_top(vt) + "\n" + kick(KICK_EARLIEST, kick_scale), saved=saved, initial=initial,
-                    reference_hz=FIT_REFERENCE_HZ)
+def fit_record(data, stop):
+    """Frequency (continuous) over the window ending at stop, its change from the window before,
+    the amplitude there and the kick phase, from a fit run's record."""
     time, diff = tank(data)
     mids, amplitudes = wave.envelope(time, diff)
     if len(amplitudes) < 8 or np.mean(amplitudes[-4:]) < DEAD:
-        raise LoopError(f"{name}: the tank does not oscillate with the amplitude loop closed")
-    width = FIT_WINDOW
-    previous = wave.frequency(time, diff, start=stop - 2 * width, stop=stop - width)
-    frequency = wave.frequency(time, diff, start=stop - width)
-    last = time >= stop - width
+        raise LoopError("the tank does not oscillate with the amplitude loop closed")
+    previous = wave.frequency(time, diff, start=stop - 2 * FIT_WINDOW, stop=stop - FIT_WINDOW)
+    frequency = wave.frequency(time, diff, start=stop - FIT_WINDOW)
+    return dict(frequency=wave.trap_corrected(frequency, STEP_COARSE), drift=frequency / previous - 1,
+                amplitude=float(np.mean(amplitudes[mids >= stop - FIT_WINDOW])),
+                theta=kick_phase(time, diff, KICK_EARLIEST)[0])
+
+
+def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bound):
+    """The transistor oscillator with its amplitude loop closed from the preset initial, run to
+    stop and then on by FIT_EXTEND until the frequency change between its last two windows is
+    within bound or the run reaches longest; its figures and the state that the loop ends in."""
+    saved = ["v(xdut.tp)", "v(xdut.tn)", *STATE_NODES.values(), *CARRIED]
+    text = settings(setup, name, "fit_top", code, vt, NEVER, longest, STEP_COARSE,
+                    models=fit_top(vt) + "\n" + kick(KICK_EARLIEST, kick_scale), saved=saved, initial=initial,
+                    reference_hz=FIT_REFERENCE_HZ, control=False)
+    run = kit.PausedRun(text, setup.workdir / name, name, saved)
+    try:
+        while True:
+            data = run.advance(stop)
+            figures = fit_record(data, stop)
+            if abs(figures["drift"]) <= bound or stop + FIT_EXTEND > longest + 1e-15:
+                break
+            stop += FIT_EXTEND
+    finally:
+        run.close()
+    last = data["time"] >= stop - FIT_WINDOW
     end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
-    return dict(vt=vt, frequency=wave.trap_corrected(frequency, STEP_COARSE), drift=frequency / previous - 1,
-                window=width, amplitude=float(np.mean(amplitudes[mids >= stop - width])),
-                theta=kick_phase(time, diff, KICK_EARLIEST)[0], end=end, stop=stop,
+    return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop,
                 vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 
 
@@ -385,8 +404,11 @@ def fit(setup, report):
     scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
     initial = {STATE_NODES["vgb"]: bias - FIT_BELOW}
     initial.update(hold_preset(setup.vdd, nearest["vh"] + HOLD_ABOVE))
-    first = closed_fit_run(setup, "fit_settle", code, VT_LOW, initial, FIT_SETTLE, scale)
-    second = closed_fit_run(setup, "fit_step", code, VT_HIGH, first["end"], FIT_STOP, scale)
+    first = closed_fit_run(setup, "fit_settle", code, VT_LOW, initial, FIT_SETTLE, FIT_LONGEST, scale,
+                           FIT_DRIFT_LIMIT)
+    second = closed_fit_run(setup, "fit_step", code, VT_HIGH, first["end"], FIT_STOP, FIT_LONGEST, scale,
+                            GAIN_TOLERANCE * abs(first["frequency"] - frequency_guess(first, NOMINAL_GAIN))
+                            / first["frequency"] / 4)
     states = [first, second]
     for state in states:
         report(f"transistor oscillator, code {code}, vt {state['vt']} V, amplitude loop closed for "
@@ -413,6 +435,11 @@ def fit(setup, report):
     return dict(code=code, gain=gain, f_low=first["frequency"], f_high=second["frequency"], states=states,
                 theta=float(np.angle(np.mean(thetas)) / (2 * np.pi) % 1.0),
                 amplitude=0.5 * (first["amplitude"] + second["amplitude"]), kick_scale=scale)
+
+
+def frequency_guess(state, gain):
+    """Frequency at VT_HIGH from the fit's first point along gain, only to bound the second run."""
+    return state["frequency"] + gain * (VT_HIGH - VT_LOW)
 
 
 def settled_state(oscillator, vt):
@@ -652,10 +679,13 @@ def probe_run(setup, name, oscillator, models, latency, theta, vt):
     held = held_nodes(data, record["centres"][1:-1])
     held_error = held_phase(record["error"])
     tau = lock.decay_cycles(record["error"], held_error)
-    crossing, slope = detector_null(record["error"], held)
-    null = decision_null(record["error"], record["early"])
+    null, slope = detector_null(record["error"], held)
+    try:
+        turn = decision_null(record["error"], record["early"])
+    except LoopError:
+        turn = None
     rest = resting_vt(vt, held_error, null, tau, oscillator, STEP_SETTLE)
-    return dict(vt=vt, held_error=held_error, tau=tau, null=null, crossing=crossing, slope=slope, rest=rest)
+    return dict(vt=vt, held_error=held_error, tau=tau, null=null, turn=turn, slope=slope, rest=rest)
 
 
 def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, theta, window):
@@ -774,9 +804,10 @@ def main():
     for index in range(PROBES):
         probe = probe_run(setup, f"probe{index + 1}", oscillator, models, latency, theta_model, vt)
         report(f"probe {index + 1}, pump held at vt {probe['vt']:.5f} V: tank held {probe['held_error'] * 1e12:+.3f} "
-               f"ps from the pulse's centre, injection time constant {probe['tau']:.2f} cycles, decisions turn at "
-               f"{probe['null'] * 1e12:+.3f} ps (hold nodes cross at {probe['crossing'] * 1e12:+.3f} ps, "
-               f"{probe['slope'] * 1e-9:.2f} mV/ps), so vt rests near {probe['rest']:.5f} V")
+               f"ps from the pulse's centre, injection time constant {probe['tau']:.2f} cycles, hold nodes cross at "
+               f"{probe['null'] * 1e12:+.3f} ps ({probe['slope'] * 1e-9:.2f} mV/ps; decisions turn "
+               + ("nowhere in the record" if probe["turn"] is None else f"near {probe['turn'] * 1e12:+.2f} ps")
+               + f"), so vt rests near {probe['rest']:.5f} V")
         vt = probe["rest"]
     window = settle_window(probe["tau"])
     print(f"injection_time_constant_cycles = {probe['tau']:.3f}")

@@ -223,3 +223,10 @@ def test_decision_null_needs_one_turn_the_right_way():
         loop.decision_null(errors, np.array([1, 0, 1, 0, 0, 0], dtype=bool))
     with pytest.raises(loop.LoopError):
         loop.decision_null(errors, errors > -0.1e-12)
+
+
+def test_a_dead_tank_needs_more_bias_whatever_its_residual():
+    points = [point(1.0488, -0.012, alive=False), point(1.14, -0.084)]
+    assert loop.next_bias(points, 1.14) == pytest.approx(0.5 * (1.0488 + 1.14))
+    with pytest.raises(loop.LoopError, match="held a kick at 1.1400 V"):
+        loop.equilibrium(points)

@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-START = re.compile(r"^settling start (\d+): preset ([-+\d.]+) %")
+START = re.compile(r"^settle(\d+): preset vt ([\d.]+) V, start ([\d.]+) of a period")
 CYCLE = re.compile(r"^\s+cycle\s+(\d+)\s+error\s+([-\d.]+) ps\s+vt ([\d.]+) V")
 
 
@@ -19,7 +19,7 @@ def starts(text):
     for line in text.splitlines():
         match = START.match(line)
         if match:
-            current = f"start {match.group(1)}, preset {match.group(2)} %"
+            current = f"run {match.group(1)}, start {match.group(3)} of a period"
             found[current] = []
             continue
         match = CYCLE.match(line)

@@ -51,8 +51,10 @@ oscillator's frequency falls as `vt` rises.
 | outbuf | two CML stages, AC-coupled, 375 and 250 ohm loads | 634 mVpp, 2.82 mW |
 
 The `afl` level (`levels/afl.spice`) holds a unity-gain buffer, the subtractor giving
-1.95 `va` - 1.95 `vb` with 100 kohm resistors, and a 40 kohm, 1 pF low-pass onto `vgb`. The
-`vco` level holds the core, the coil, the amplitude loop and the wire loads.
+1.95 `va` - 1.95 `vb` with 100 kohm resistors, a 40 kohm, 1 pF low-pass onto `vgb`, and a
+start-up pull-up: a thick-oxide device senses `va`, which sits near vdd only with no swing, and
+turns on a 4u/1u PMOS that holds `vgb` at vdd until the first swing. The `vco` level holds the
+core, the coil, the amplitude loop and the wire loads.
 
 ## Benches
 
@@ -61,8 +63,8 @@ The `afl` level (`levels/afl.spice`) holds a unity-gain buffer, the subtractor g
 | osc | `make osc CORNER=typ` | bands from the tank's admittance at every code and both tuning ends, scaled by four transients; start-up and settling from zero swing; stress over every thin-oxide terminal pair on or beside the tank |
 | detector | `make detector` | the centre detector's null and the early aperture against the pair's conduction centroid, by successive-approximation trackers on a stiff tank |
 | injection | `make injection` | beta, the constant kick and the window detector's null in periodic lock at four detunings |
-| loop | `make loop` | the oscillator fitted at the corner, settling runs from 0.2 and 0.3 of a period, ten judged cycles on transistors |
-| loop with agreement | `make loop-agreement` | adds a start 0.02 % away and compares the settled phase errors |
+| loop | `make loop` | the transistor oscillator fitted at the amplitude loop's equilibrium, the model fitted to it, two probes with the pump held for the resting `vt`, settling runs from 0.2 and 0.3 of a period that stop at their test, and a transistor run of eleven cycles, ten judged |
+| loop with agreement | `make loop-agreement` | adds a start preset 0.02 % away and compares the settled phase errors |
 | blocks | `make blocks CORNER=typ` | each block on its own with its real source and load |
 
 The osc, detector, injection and loop benches print their CPU time as `cpu_s`.
