@@ -5,8 +5,9 @@ The plan was read before design work by reviewers who had only the requirements 
 Each finding R1 to R9 was shown with a failing case, recomputed, and fixed in the plan before any
 circuit was drawn. R10 to R24 came after the first loop ran on transistors, from a second reading
 of the plan with the measured figures and from the review of the proposed injection pair below.
-The last column names the test or run that covers each now, or says plainly that it is still
-open.
+R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25, R29 to R34 and R36 to
+R43 concern the high-swing core, which is not built yet; they are not in this table. The last
+column names the test or run that covers each now, or says plainly that it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -183,12 +184,10 @@ open.
        figure.
      - blocks lock_corners
      - The loop bench at every corner within its CPU budget.
-     - Pending: the loop bench runs at typical only in the sign-off run and fails at slow and fast
-       with a plain message. A version that runs every corner, with settling runs that stop at
-       their test and a short transistor run, is on the branch ``loop-budget``. Together with
-       ``afl-startup`` it locked at typical outside CI (``python3 benches/loop.py --corner typ`` on
-       f82c4e0, branch ``verified-typ``); it is not merged because it has not run at slow, at fast
-       or in CI.
+     - The loop bench runs at typical, slow and fast in the sign-off run. In CI on 0928abc it
+       locked at typical and fast; at slow it stops in its oscillator fit and says why (the tank
+       holds only 0.417 V of swing at 1.094 V of gate bias and dies below). ``lock_corners`` stays
+       pending until the core serves slow.
    * - R20
      - A small window switch on a large hold capacitance moves the hold nodes a few mV/ps, so a
        comparator with 30 mV of offset spreads the null by 6 to 9 ps.
@@ -221,9 +220,47 @@ open.
      - The loop bench took about an hour of CPU at typical, so three corners exceed the CI budget.
      - breaks the CI time
      - The loop bench within 20 CPU minutes a corner.
-     - Pending: the loop bench took 7074 CPU s at typical in CI on 6de7df6, and the whole
-       signoff run about 4.3 CPU hours. The budget version on the branch ``loop-budget`` took
-       5324 CPU s at typical outside CI.
+     - Superseded by R28 and R35: in CI on 0928abc the loop bench took 1662, 1807 and 79 CPU s at
+       typical, fast and slow, and the whole sign-off run 6638 CPU s.
+   * - R26
+     - The loop bench's settling runs started at 0.12 and 0.04 of a period, not 0.2 and 0.3, because
+       the start was placed with the injector's latency measured from the reference's 50 % point
+       (210 ps) instead of from the source's edge (235 ps).
+     - lock figures not what the plan asks
+     - The latency is measured at each corner from the reference source's edge, each start is set
+       by the time of the kick that starts the tank, and its phase against the pair's conduction
+       centroid is read back from the run; a start outside 0.15 to 0.35 of a period fails the bench.
+     - The loop bench prints ``start1_periods`` and ``start2_periods``: 0.182 and 0.289 at typical,
+       0.180 and 0.290 at fast (CI on 0928abc). At slow the bench stops before its settling runs.
+   * - R27
+     - The transistor oscillator's fit was read before its amplitude loop settled, so the transistor
+       run judged its correction on a drifting tank.
+     - lock figures not honest
+     - The fit finds the amplitude loop's equilibrium with the gate bias held, closes the loop from
+       just below it with the reference held high and runs on until its frequency changes under
+       20 ppm between its last two 4 ns windows; the transistor run prints its phase drift.
+     - The loop bench prints ``fit_drift_ppm``: 11.0 at typical and 15.3 at fast (CI on
+       0928abc). The transistor run still drifts (``transistor_drift_ps_per_cycle`` -0.23 and
+       -0.81), because the fitted model kicks about 0.4 ps a pulse where the core kicks 1.73 ps;
+       open with the model.
+   * - R28
+     - The whole sign-off run took about 4.3 CPU hours with the loop at typical alone, over 120
+       minutes on a 2-core machine.
+     - breaks CI on a small machine
+     - The whole run within 3 CPU hours with the loop at every corner, each bench printing its CPU
+       time and CI the sum.
+     - CI on 0928abc: 6638 CPU s in all (``measure/cpu.py`` sums the ``cpu_s`` lines that every
+       bench run prints), with the loop at every corner.
+   * - R35
+     - The plan's CPU shares did not follow the measured times.
+     - breaks CI on a small machine
+     - Shares: osc 600 s a corner, detector 1200 s, loop 1500 s a corner, model 500 s a corner,
+       jitter 600 s, logic 120 s, flow 600 s. The loop's settling runs at 50 points a cycle,
+       preset by two probes with the pump held, paused at a test three injection time constants
+       wide; one transistor run of eleven cycles at 200 points.
+     - CI on 0928abc: osc 485, 372 and 533 s (met); detector 1700 s over 30 samples and loop 1662
+       and 1807 s at typical and fast (both missed, pending as ``review_R35_cpu_shares``, two
+       attempts at the loop's share in the failure notes).
 
 Review of the proposed injection pair
 -------------------------------------

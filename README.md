@@ -29,79 +29,94 @@ injection's conduction window, and an early sampler tells the two crossings apar
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices, one file a cell in
 `cells/`. The levels above them (`levels/vco.spice`, `levels/afl.spice`,
-`levels/altinject.spice`) hold the wiring and the estimated wire loads. The logic, the
+`levels/altinject.spice`) hold the wiring and the estimated wire loads; the `afl` level also
+holds a start-up pull-up that keeps `vgb` at vdd until the tank swings. The logic, the
 real-number model and the drawn oscillator core are not built yet (see below).
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, at the typical corner (tt, 1.2 V,
-27 C), unless the table says otherwise. Each names the run that made it. Runs named `make X` were
-run once outside CI on this revision; `signoff run` figures come from CI.
+Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 0928abc
+(a clean clone, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
+1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
+best-case passives.
 
-The loop locks at typical. In the loop bench's settling runs (fitted oscillator model,
-transistor injector, detectors and pump) both phase starts settle with `vt` moving the same way,
-and in its transistor run the divided output counts exactly 16 tank cycles a reference cycle and
-every early/late decision has the sign of the measured phase. It does not yet meet the static
-phase error: the centre detector's null sits early of the pair's conduction centroid (see below).
+The loop locks at typical and fast. Its bench first fits the transistor oscillator at the
+amplitude loop's equilibrium and the oscillator model to it, finds the tracking loop's resting
+`vt` with two probes that hold the pump, and then runs two settling runs (fitted oscillator and
+dividers, every other block on transistors) from 0.2 and 0.3 of a period against the pair's
+conduction centroid, which stop once their settling test passes. A transistor run of eleven
+cycles then checks the count and the sign of each correction on transistors alone. At slow the
+bench stops in its oscillator fit, because the first-cut core does not hold a kick at the
+amplitude loop's target there.
 
-| figure | value | limit or target | run, source |
-|---|---|---|---|
-| closed loop | `locked = 1`: settled at cycles 92 and 90 of 130 from 0.12 and 0.04 of a period | locked | `make loop`, settling runs (fitted oscillator) and transistor run |
-| static phase error against the pair's conduction centroid | about 3.7 ps (tank early); 0.037 ps against the pulse's centre on `injp`, which the centroid follows by 3.76 ps | at most 3 ps | `make loop`, settling run (fitted oscillator model) |
-| tank phase in the transistor run | 3.8 ps early of the pulse's centre after 60 cycles, still pulled by the tracking loop | | `make loop`, transistor run |
-| reference spur | -36.6 dBc with the tank 3.9 ps off the null | at most -40 dBc | `make loop`, transistor run |
-| supply power, every analog block, in lock | 15.38 mW | at most 16 mW | `make loop`, transistor run |
-| output swing and duty cycle | 570 mVpp, 49.99 % | at least 400 mV, 48 to 52 % | `make loop`, transistor run |
-| oscillator gain at the locked code (27) | -145.8 MHz/V | | `make loop`, fit |
-| CPU time of the loop bench | 8170 s (3227 s of wall time, shared with other runs); 6499 s in CI | at most 20 CPU minutes a corner (missed) | `make loop`; `signoff run` in CI on cc7b603 |
-| centre detector offset, 30 mismatch samples | -4.30 and +3.83 ps (mean less and plus 3 sigma), sigma 1.36 ps | at most 3 ps | `signoff sim ... detector`, typ, stiff tank, against the same circuit without mismatch |
-| early edge before the conduction centroid | 0.234, 0.262 and 0.194 of a tank period at typ, slow and fast | 0.12 to 0.43 | `make detector` at each corner |
+| figure | typ | fast | slow | limit | run, source |
+|---|---|---|---|---|---|
+| closed loop | `locked = 1` | `locked = 1` | not run: the tank holds 0.417 V of swing at 1.094 V of gate bias and dies below | locked at every corner | loop bench, both runs |
+| settling starts, measured | 0.182 and 0.289 of a period | 0.180 and 0.290 | | 0.15 to 0.35 | loop bench, settling runs |
+| settled at cycle | 98 of 104 and 68 of 72 | 72 of 76 and 49 of 56 | | | same, window of three injection time constants (19 and 14 cycles) |
+| static phase error against the pair's conduction centroid | 3.74 ps (tank early) | 4.25 ps | | at most 3 ps | loop bench, settling runs (fitted oscillator model) |
+| transistor oscillator fit, frequency change over its last 4 ns | 11.0 ppm | 15.3 ppm | | at most 20 ppm | loop bench, fit |
+| oscillator gain at the locked code | -153.2 MHz/V (code 27) | -137.8 MHz/V (code 42) | | | loop bench, fit |
+| tank drift in the transistor run | -0.23 ps a cycle | -0.81 ps a cycle | | | loop bench, transistor run |
+| reference spur | -35.93 dBc | -32.13 dBc | | at most -40 dBc | loop bench, transistor run |
+| supply power, every analog block, in lock | 15.142 mW | 18.178 mW | | at most 16 mW at typical | loop bench, transistor run |
+| output swing and duty cycle | 565.6 mVpp, 50.03 % | 608.6 mVpp, 50.09 % | | at least 400 mV, 48 to 52 % | loop bench, transistor run |
+
+In the transistor run the tank drifts away from the settling runs' resting phase (to -6.4 ps of
+the pulse's centre at typical and -13.5 ps at fast), with every decision early and `vt` rising,
+because the fitted model kicks about 0.4 ps a pulse where the transistor core kicks 1.73 ps. The
+spur is read in that drifting state, not in a settled loop.
+
+The oscillator, from the osc bench in the same CI run. The start-up run begins from a 20 ns
+supply ramp with every capacitor discharged; the start-up pull-up on `vgb` holds the pair's gate
+bias at vdd until the first swing.
+
+| figure | typ | fast | slow | limit |
+|---|---|---|---|---|
+| output range reached by the bands | 5.787 to 6.988 GHz | 6.008 to 7.223 GHz | no figure, the tank does not start | 6.272 to 6.528 GHz |
+| smallest band overlap | 3.33 band steps | 3.51 | | at least 0.25 |
+| settling from the supply's 95 % point into 15 % of 1.23 V | 188.2 ns | not settled at the end of the record, near 1.50 V | does not start (0.64 mV) | at most 300 ns |
+| settled differential amplitude | 1.2301 V | near 1.50 V (+22 %) | | within 15 % of typical |
+| thin-oxide stress, largest pair of terminals | 1.281 V (outbuf's input device) | 1.413 V (outbuf), 1.304 V (largest bank switch) | | at most 1.32 V |
+| core and amplitude loop power | 9.691 mW | 10.910 mW | 7.601 mW, no swing | 8.5 mW planned |
+
+The band figures come from short scaling transients at the start code's gate bias, which read
+the ends of the range slightly pessimistically (failure notes). Thirteen attempts at the first-cut
+core are recorded in `doc/failures.md`; the core that serves every corner is not built yet.
+
+The centre detector's offset over the 30 mismatch samples of the same CI run: 29 give a figure,
+whose mean is -0.29 ps and sigma 1.36 ps (read from their logs), so the mean less and plus
+3 sigma are about -4.36 and +3.77 ps against 3 ps. Each sample runs a copy of the circuit with
+mismatch switched off (`mm_ok=0`) in its own transients and takes its offset against it. Sample
+28's centre tracker did not settle, so signoff gives the row no statistic. The early edge sits
+0.234 and 0.197 of a tank period before the conduction centroid at typical and fast (`python3
+benches/detector.py --corner typ` and `--corner fast`, outside CI; target 0.12 to 0.43). At slow
+the bench fails because its centre tracker does not settle; its early tracker ends at 0.275.
 
 Injection in periodic lock, with the real injector, from `make injection` at each corner
-(schematic). The bench locks the tank at four detunings of its free-running frequency and fits
-the lag a cycle against the settled phase error; the phase error is read against the pulse's
-centre on `injp`.
+(schematic, on 9f05055, before the start-up pull-up). The bench locks the tank at four detunings
+of its free-running frequency and fits the lag a cycle against the settled phase error; the phase
+error is read against the pulse's centre on `injp`.
 
 | corner | beta | kick k | window null e_null | sawtooth k - beta e_null | lift, width, dip | CPU |
 |---|---|---|---|---|---|---|
 | typ | 0.173 | 1.73 ps | 0.98 ps (tank late) | 1.57 ps, about -40.0 dBc | 1.074 V (0.895 vdd), 32.2 ps, 1.9 % | 6520 s |
-| slow | not measured: the tank does not start at slow (`make osc CORNER=slow` on 9f05055; design review R14) | | | | | |
-| fast | not measured: of four detunings one locked within 60 cycles, at -14.7 ps (lag -0.25 ps a cycle, amplitude 1.50 V, 22 % above typical); at the other three the phase error still moved by 4.2, 8.4 and 13.2 ps over the last cycles (`make injection CORNER=fast` on 9f05055; fast amplitude, design review R14) | | | | | |
+| slow | not measured: the tank does not start at slow (design review R14) | | | | | |
+| fast | not measured: of four detunings one locked within 60 cycles, at -14.7 ps (lag -0.25 ps a cycle, amplitude 1.50 V, 22 % above typical); at the other three the phase error still moved by 4.2, 8.4 and 13.2 ps over the last cycles (fast amplitude, design review R14) | | | | | |
 | target | 0.18 to 0.40 | | within 1.9 ps | at most 1.0 ps | lift at least 0.9 vdd, pulse 30 to 40 ps at typ | |
-
-The oscillator at typical, from `python3 benches/osc.py --corner typ` on 9d2120b (schematic;
-the same bench as `make osc`, with the drift runs that are now `make drift`). The start-up run
-begins from a 20 ns supply ramp with every capacitor discharged.
-
-| figure | value | limit |
-|---|---|---|
-| output range reached by the bands | 5.784 to 7.004 GHz | 6.272 to 6.528 GHz |
-| smallest band overlap | 3.72 band steps | at least 0.25 |
-| settling from the supply's 95 % point into 15 % of 1.23 V | 290.8 ns (the tank starts about 230 ns in) | at most 300 ns |
-| tank amplitude over the last 20 ns of the 338 ns record, still ringing down | 1.283 V differential peak | within 15 % of typical |
-| thin-oxide stress, largest pair of terminals | 1.248 V (outbuf's input device) | at most 1.32 V |
-| core and amplitude loop power over the same 20 ns | 10.05 mW (9.69 mW settled, `make osc` on fae6e92) | 8.5 mW planned |
-
-At slow the tank does not start and at fast it settles about 22 % high (`make osc` on fae6e92).
-Thirteen attempts at the core and its amplitude loop are recorded in `doc/failures.md`. A
-start-up pull-up on the pair's gate bias (attempt 6) brings the typical start from the ramp to
-190 ns without moving the settled point; it sits on the branch `afl-startup` until the loop has
-been run on it.
 
 Two findings set the next work. First, the kick: the same injection network on a linear tank
 kicks about 0.4 ps, so most of the 1.73 ps is the core turning the pulse's amplitude dip into
-phase, which the core's redesign has to cut (three attempts in `doc/failures.md`). Second, the
-null: a window switch conducts harder while it pulls its hold node down than while it pulls it
-up, so the centre detector balances with the tank crossing early of the pair's conduction
-centroid, 3.7 ps in the loop. The spur is read in the transistor run, whose tank after 60 cycles
-still sits 3.9 ps early of the pulses, because the bang-bang tracking loop moves `vt` by about
-0.08 mV a cycle; there the sawtooth is about k + 0.173 x 3.9 = 2.4 ps.
+phase, which the core's redesign has to cut, and which the loop's model does not yet carry.
+Second, the null: a window switch conducts harder while it pulls its hold node down than while it
+pulls it up, so the centre detector balances with the tank crossing early of the pair's
+conduction centroid, 3.74 ps at typical in the loop.
 
 The power of every analog block at typical, from each block's own bench (schematic):
 
 | block | power at typ | bench |
 |---|---|---|
-| vco_core, coil, amplitude loop | 9.69 mW | `make osc` |
+| vco_core, coil, amplitude loop | 9.69 mW | osc bench, CI on 0928abc |
 | vbias with its five outputs | 0.24 mW | `benches/blocks/vbias.py` (first cut) |
 | inj | 1.07 mW | `benches/blocks/inj.py` |
 | detector | 0.26 mW | `benches/blocks/detector_cell.py` |
@@ -112,25 +127,43 @@ The power of every analog block at typical, from each block's own bench (schemat
 | tspc_div4 | 0.02 mW | same |
 | outbuf | 2.82 mW | `benches/blocks/outbuf.py` (first cut) |
 
+## CPU time
+
+Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 0928abc, on 8 cores:
+
+| bench | typ | fast | slow | in all | share |
+|---|---|---|---|---|---|
+| osc | 485 s | 533 s | 372 s | 1390 s | 600 s a corner (met) |
+| detector | 30 mismatch samples at typical, about 57 s each | | | 1700 s | 1200 s (missed) |
+| loop | 1662 s | 1807 s | 79 s (stops in its fit) | 3548 s | 1500 s a corner (missed) |
+| model, jitter, logic, flow | not built | | | 0 s | 2820 s in all |
+| whole sign-off run | | | | 6638 s | 10,800 s |
+
+The detector's samples each run a copy of the circuit without mismatch beside their own, and
+the loop's settling runs need 70 to 100 reference cycles at about 4.7 CPU s a cycle, because the
+pump winds up during pull-in; both misses are listed as `review_R35_cpu_shares`, and the
+measurements behind them are in `doc/failures.md`.
+
 ## Plots
 
-`doc/plots/settling_typ.png` shows the loop's two settling runs at typical: the phase error
-falls to the detector's null within about 40 cycles, and `vt` then sweeps about 1.5 mV in the
-bang-bang loop's limit cycle. `doc/plots/tuning_typ.png` shows the tank frequency of every band
-at both ends of the tuning range at typical. Both are generated by the scripts beside them
-(`settling.py` and `tuning.py`) from the logs of the `make loop` and `make osc` runs that the
-table names.
+`doc/plots/settling_typ.png` shows the loop's two settling runs at typical: the phase error falls
+to the detector's null within about 25 cycles, while the pump winds `vt` up or down, and `vt`
+then unwinds at about 0.08 mV a cycle into the bang-bang loop's limit cycle.
+`doc/plots/tuning_typ.png` shows the tank frequency of every band at both ends of the tuning range
+at typical. Both are generated by the scripts beside them (`settling.py` and `tuning.py`) from the
+logs of the loop and osc benches at typical in CI on 0928abc.
 
 ## Open items
 
 Everything the specification asks for that is not met or not built yet is listed, with its
 reason, in `signoff/pending`, which CI prints. That includes the logic, the model, the drawn
-`vco_core`, the four planted faults and every row not yet met at every corner. Of the plan's
-injection targets, beta (0.173 at typical against 0.18), the sawtooth (1.57 ps against 1.0 ps),
-the gate lift (0.895 vdd against 0.9) and the centre detector's own offset and power (10 mV
-3 sigma and 0.26 mW against 3 mV and 0.1 mW) are missed, each recorded in `doc/failures.md`.
-The injector's logic overshoots the rails at fast (up to 1.39 V across a thin-oxide device, none
-of them on the tank), and so does the detector's (1.365 V).
+`vco_core`, the four planted faults, every row not yet met at every corner and the two CPU shares
+missed. Of the plan's injection targets, beta (0.173 at typical against 0.18), the sawtooth
+(1.57 ps against 1.0 ps), the gate lift (0.895 vdd against 0.9) and the centre detector's own
+offset and power (10 mV 3 sigma and 0.26 mW against 3 mV and 0.1 mW) are missed, each recorded
+in `doc/failures.md`. The injector's logic overshoots the rails at fast (up to 1.39 V across a
+thin-oxide device, none of them on the tank), and so does the detector's (1.365 V).
 
 ## Use
 
@@ -143,9 +176,11 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 Other targets run one bench at one corner while designing: `make osc`, `make detector`,
 `make injection` (about 1.8 CPU hours a corner) and `make blocks`, each with
-`CORNER=typ|slow|fast`. `make drift` runs the osc bench at typical and then one fixed code
-at -40 and 100 C and at 1.14 and 1.26 V, with the varactor's reach against the search residual
-and that drift (about 600 CPU s more than the bench, so the sign-off run leaves it out).
+`CORNER=typ|slow|fast`. `make loop-agreement` adds a settling run preset 0.02 % away from the
+first and prints how far their settled phase errors differ (design review R5; not run yet).
+`make drift` runs the osc bench at typical and then one fixed code at -40 and 100 C and at 1.14
+and 1.26 V, with the varactor's reach against the search residual and that drift (about 600 CPU s
+more than the bench, so the sign-off run leaves it out).
 
 The project needs these tools, which the `chip` machine carries: ngspice 45 with the PDK's
 OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
@@ -153,15 +188,6 @@ project's sign-off command. `signoff run` compares the project's copy of the loc
 itself, runs every bench at the typical, slow and fast corners and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
-
-The whole `signoff run` is to stay within 3 CPU hours. In CI on 6de7df6 it took about 4.3
-CPU hours (the loop bench 7074 s at typical, the detector's 30 mismatch samples about 6200 s,
-the osc bench 719, 548 and 803 s at typical, slow and fast); this is missed and listed as
-`review_R24_cpu_budget`. The branch `loop-budget` holds a loop bench whose settling runs stop at
-their test and whose transistor run is fourteen cycles; together with `afl-startup` it locked at
-typical outside CI in 5324 CPU s (`python3 benches/loop.py --corner typ` on f82c4e0, branch
-`verified-typ`), still over 20 CPU minutes a corner, and it has not yet run at slow, at fast or
-in CI.
 
 ## Layout of the repository
 

@@ -229,6 +229,14 @@ corner named.
   unseeded one, so the whole bench (three corners and 30 samples) comes to about 2000 CPU s
   against the plan's 1200. Cutting it further would take fewer updates, a shorter warm-up or a
   larger step, each of which the runs above showed to move the null. Not fixed.
+- **Early tracker short of updates.** In the first sign-off run of this version 6 of the 30
+  samples failed because the early sampler's tracker went the same way in its last four updates.
+  A seeded run exists for the centre detector's offset, so it now prints that offset and says that
+  the early tracker did not settle; unseeded runs still fail on it.
+- **A centre tracker still sliding (found, not fixed).** Sample 14 (seed 14) took the decisions
+  010000100001: the tracker moved down four steps for every step up, and the rule that takes the
+  shortest balanced run of the last updates accepted the last two. Such a sample's offset is the
+  tracker's reach, not its null.
 
 ## Oscillator bench
 - **Under its CPU share.** The bench took 719, 548 and 803 CPU s at typical, slow and fast in CI.
@@ -504,3 +512,34 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   phase errors of 0.080, 0.092 and 0.038 ps against the pulse's centre and 4.7, 9.3 and 20 CPU s a
   reference cycle (scratch runs of the settling run). The settling runs and the probe take 50
   points a cycle; the transistor run, where the spur is read, keeps 200.
+- **Null from where the decisions turn.** Placing the null where the early/late decision turns in
+  the probe's record came out 1.6 ps early of where the hold nodes cross at typical, because the
+  decay passes the null in steps of up to 2 ps a cycle; and a second probe started near the
+  resting vt may come to rest on one side of the null without a turn at all (the first sign-off
+  run of this version failed there). The null is taken where the hold nodes cross, and the turn
+  is printed beside it.
+- **First sign-off run of this version (CI on 4bfe928, SIGNOFF FAIL).** At typical the probe had
+  started 4 ps early, but by its first recorded cycle the tank already sat 0.17 ps late of the
+  pulse's centre, so its record never crossed the null; probes now start 10 ps early. At slow a
+  dead tank read a negative residual, because its hold node had been preset low, and the search
+  took it for the low side of the equilibrium; a dead tank now always counts as needing more
+  bias. At fast the fit run changed 31.5 ppm between its last windows at 48 ns; fit runs are now
+  paused and run on by 12 ns until they settle (96 ns at most).
+- **The model lacks the core's kick.** In the transistor run the tank drifts away from the phase
+  that the settling runs rest at: at typical from -2.3 to -6.4 ps of the pulse's centre over
+  eleven cycles (0.23 ps a cycle over the judged ten), at fast to -13.5 ps (0.81 ps a cycle),
+  with every decision early and vt rising. The fitted model kicks about 0.4 ps a pulse, the
+  transistor core 1.73 ps at typical (injection bench), so at the model's resting vt the
+  transistor tank lags by that much more each pulse and is held several ps early. The spur read
+  there is of that drifting state, not of a settled loop. Not fixed: the model needs the core's
+  amplitude-to-phase conversion, which a later fit of the model to the injection bench gives.
+- **Loop bench CPU, attempt 2.** At typical 1774 CPU s and at fast 1963 CPU s (two runs side by
+  side, `python3 benches/loop.py --corner typ` and `--corner fast` on 0928abc), against 1500. At
+  typical the transistor oscillator's fit takes about 380 s (four forced runs, 48 and 40 ns of
+  closed loop), the model's fit about 50 s, the two probes about 140 s, the settling runs 98 and
+  68 cycles at about 4.7 s a cycle (about 780 s), and the transistor run eleven cycles and its
+  lead-in at about 27 s a cycle (about 330 s). The settling runs are long because of the windup,
+  and the first also because the probes place the resting vt only to about 2 mV. At slow the
+  bench stops after four forced runs (about 100 s), because the tank does not hold a kick at the
+  amplitude loop's target there. Not met.
+
