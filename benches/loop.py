@@ -381,7 +381,7 @@ def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bo
         run.close()
     last = data["time"] >= stop - FIT_WINDOW
     end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
-    return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop,
+    return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop, bound=bound,
                 vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 
 
@@ -415,7 +415,7 @@ def fit(setup, report):
                f"{state['stop'] * 1e9:g} ns: {state['frequency'] / 1e9:.5f} GHz (continuous), amplitude "
                f"{state['amplitude']:.3f} V, gate bias {state['end'][STATE_NODES['vgb']]:.4f} V (moved "
                f"{state['vgb_move'] * 1e3:+.2f} mV), frequency change between its last two windows of "
-               f"{state['window'] * 1e9:.2f} ns {state['drift'] * 1e6:+.2f} ppm (bound {FIT_DRIFT_LIMIT * 1e6:g} ppm)")
+               f"{state['window'] * 1e9:.2f} ns {state['drift'] * 1e6:+.2f} ppm (run on to {state['bound'] * 1e6:.0f} ppm)")
     print(f"fit_drift_ppm = {abs(first['drift']) * 1e6:.2f}")
     if abs(first["drift"]) > FIT_DRIFT_LIMIT:
         raise LoopError(f"the transistor oscillator's fit has not settled: {first['drift'] * 1e6:+.1f} ppm between "
