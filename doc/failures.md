@@ -229,6 +229,10 @@ corner named.
   unseeded one, so the whole bench (three corners and 30 samples) comes to about 2000 CPU s
   against the plan's 1200. Cutting it further would take fewer updates, a shorter warm-up or a
   larger step, each of which the runs above showed to move the null. Not fixed.
+- **Detector bench CPU, attempt 1.** The cheaper schedule above with the copy without mismatch in
+  each seeded run: 1700 CPU s over the 30 samples in CI on 0928abc (54 to 88 s a sample), against
+  the plan's 1200 s. The copy doubles the devices in every transient, and the row locks 30 samples.
+  Not met.
 - **Early tracker short of updates.** In the first sign-off run of this version 6 of the 30
   samples failed because the early sampler's tracker went the same way in its last four updates.
   A seeded run exists for the centre detector's offset, so it now prints that offset and says that
