@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typ
 CONFIG = signoff/altinject.toml
 
-.PHONY: setup loop loop-agreement osc drift detector injection blocks unit signoff test clean
+.PHONY: setup loop loop-agreement osc drift detector injection blocks logic params unit signoff test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -28,6 +28,12 @@ injection: setup
 blocks: setup
 	for block in div2_cml tspc_div8 tspc_div4; do $(PYTHON) benches/blocks/dividers.py $$block --corner $(CORNER) || exit 1; done
 	for bench in cp_lpf outbuf opamp_rr vbias afl inj detector_cell; do $(PYTHON) benches/blocks/$$bench.py --corner $(CORNER) || exit 1; done
+
+logic:
+	$(PYTHON) benches/logic.py
+
+params:
+	$(PYTHON) model/default_params.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

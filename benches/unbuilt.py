@@ -6,8 +6,7 @@ import sys
 REASONS = {
     "model": "the real-number model and its block fits are not built yet",
     "jitter": "the jitter budget (.noise at the cycle's bias points and the impulse sensitivity run) is not built yet",
-    "logic": "the SystemVerilog logic and its self-checking bench are not built yet",
-    "flow": "the logic is not built yet, so the stock flow has nothing to place and route",
+    "flow": "the stock flow on altinject_ctrl is not set up yet",
 }
 
 if len(sys.argv) != 2 or sys.argv[1] not in REASONS:

@@ -1,0 +1,388 @@
+// Self-checking testbench: altinject_ctrl closed around the block models, one case a run.
+`timescale 1ps/1fs
+module logic_tb;
+  // STIMULUS
+  real    ref_hz;
+  logic   ref_clk = 1'b0;
+  logic   ref_run = 1'b1;
+  logic   power = 1'b0;
+  logic   osc_stop = 1'b0;
+  logic   rst_n;
+  logic   sclk = 1'b0, cs_n, mosi = 1'b0;
+  int     slip_edges = 0;
+  logic   slip_evt = 1'b0;
+
+  // NETS
+  logic [5:0] band;
+  logic inj_en, cp_en, pre, acq, up_acq, dn_acq, locked, lol, cal_fail, miso;
+  logic sign_c, sign_e, d16, d16_gate, lg;
+  logic kick_evt, pulse_evt, running, changed;
+  real  vt, kick, theta, phase, stamp, freq;
+
+  altinject_ctrl dut (
+    .rst_n, .refo(ref_clk), .clk_lg(lg), .clk_d16(d16_gate), .sign_c, .sign_e,
+    .band, .inj_en, .cp_en, .pre, .acq, .up_acq, .dn_acq, .locked, .lol, .cal_fail,
+    .sclk, .cs_n, .mosi, .miso
+  );
+
+  osc_model       u_osc   (.power, .stop(osc_stop), .band, .vt, .kick, .kick_evt,
+                           .phase, .stamp, .freq, .running, .changed);
+  injection_model u_inj   (.ref_clk, .inj_en, .phase, .stamp, .freq, .running,
+                           .kick, .kick_evt, .theta, .pulse_evt);
+  window_detector u_win   (.theta, .freq, .pulse_evt, .sign_c);
+  early_sampler   u_early (.theta, .freq, .pulse_evt, .sign_e);
+  pump_filter     u_pump  (.sc(sign_c), .se(sign_e), .up_acq, .dn_acq, .acq, .cp_en, .pre, .vt);
+  tank_divider    u_div16 (.phase, .stamp, .freq, .running, .changed, .d16);
+  counter_gate    u_gate  (.d16, .slip_edges, .slip_evt, .d16_gate);
+  ref_divider     u_div4  (.ref_clk, .lg);
+
+  // REFERENCE
+  always begin
+    if (ref_run) begin
+      ref_clk = 1'b1;
+      #(0.5e12 / ref_hz);
+      ref_clk = 1'b0;
+      #(0.5e12 / ref_hz);
+    end else
+      #1000;
+  end
+
+  // RECORD
+  real    t_locked, t_lol;
+  logic   inj_seen, locked_seen, lol_seen;
+  int     failed;
+  string  name;
+
+  initial begin
+    t_locked    = -1.0;
+    t_lol       = -1.0;
+    inj_seen    = 1'b0;
+    locked_seen = 1'b0;
+    lol_seen    = 1'b0;
+    failed      = 0;
+  end
+
+  always @(posedge locked) if (t_locked < 0) begin t_locked = $realtime; locked_seen = 1'b1; end
+  always @(posedge lol) if (t_lol < 0) begin t_lol = $realtime; lol_seen = 1'b1; end
+  always @(posedge inj_en) inj_seen = 1'b1;
+
+  function automatic real us(input real t);
+    return t * 1e-6;
+  endfunction
+
+  task automatic check(input logic ok, input string what);
+    if (ok !== 1'b1) begin
+      failed++;
+      $display("check failed: %s: %s at %.3f us", name, what, us($realtime));
+    end
+  endtask
+
+  // SPI HOST, mode 0, 10 MHz
+  task automatic spi(input logic read, input logic [6:0] address, input logic [31:0] data,
+                     output logic [31:0] got);
+    logic [39:0] frame;
+    frame = {read, address, data};
+    got   = '0;
+    cs_n  = 1'b0;
+    #50000;
+    for (int i = 39; i >= 0; i--) begin
+      mosi = frame[i];
+      #50000 sclk = 1'b1;
+      if (i < 32) got[i] = miso;
+      #50000 sclk = 1'b0;
+    end
+    #50000 cs_n = 1'b1;
+    #100000;
+  endtask
+
+  task automatic write_reg(input logic [6:0] address, input logic [31:0] data);
+    logic [31:0] unused;
+    spi(1'b0, address, data, unused);
+  endtask
+
+  task automatic read_reg(input logic [6:0] address, output logic [31:0] data);
+    spi(1'b1, address, 32'd0, data);
+  endtask
+
+  // HELPERS
+  localparam logic [31:0] CTRL_RESET = 32'h0000_0101;
+  localparam logic [31:0] CFG_RESET  = 32'h1C80_0D57;
+
+  // Reset is asserted with the supply, so every domain resets before its clock runs.
+  task automatic power_up();
+    #1 rst_n = 1'b0;
+    cs_n = 1'b1;
+    #10000 power = 1'b1;
+    #40000 rst_n = 1'b1;
+  endtask
+
+  task automatic wait_locked(input real limit_us);
+    fork
+      wait (locked === 1'b1);
+      #(limit_us * 1e6);
+    join_any
+    disable fork;
+  endtask
+
+  function automatic real band_freq(input int code);
+    return u_osc.band_hz[code < 0 ? 0 : code > 63 ? 63 : code];
+  endfunction
+
+  // Bound of the search: half the larger step beside the code plus one count.
+  function automatic real search_bound(input int code);
+    real step;
+    step = code == 0 ? band_freq(0) - band_freq(1)
+         : code == 63 ? band_freq(62) - band_freq(63)
+         : ((band_freq(code - 1) - band_freq(code)) > (band_freq(code) - band_freq(code + 1))
+            ? band_freq(code - 1) - band_freq(code) : band_freq(code) - band_freq(code + 1));
+    return 0.5 * step + 16.0 * ref_hz / 1024.0;
+  endfunction
+
+  task automatic check_cold(input real limit_us);
+    real target;
+    target = 16.0 * ref_hz;
+    check(locked_seen && us(t_locked) <= limit_us, $sformatf("locked within %.0f us", limit_us));
+    check($abs(band_freq(band) - target) <= search_bound(band),
+          $sformatf("band %0d at %.4f %% from the target within half a step and a count",
+                    band, 100.0 * (band_freq(band) - target) / target));
+  endtask
+
+  task automatic hold_lock(input real span_us);
+    logic lost;
+    lost = 1'b0;
+    fork
+      @(negedge locked) lost = 1'b1;
+      @(posedge lol) lost = 1'b1;
+      #(span_us * 1e6);
+    join_any
+    disable fork;
+    check(!lost && locked === 1'b1 && lol === 1'b0, $sformatf("lock held for %.0f us", span_us));
+  endtask
+
+  // Lead of the nearer tank crossing on the centroid at the last pulse, ps.
+  function automatic real lead_ps();
+    return (theta - $floor(2.0 * theta + 0.5) / 2.0) / freq * 1e12;
+  endfunction
+
+  // CASES
+  initial begin : cases
+    logic [31:0] value, previous;
+    real target, limit_us;
+
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME");
+    if (!$value$plusargs("ref_hz=%f", ref_hz)) ref_hz = 400e6;
+    limit_us = 20.0;
+
+    if (name == "cold_392" || name == "cold_400" || name == "cold_408" || name == "midway") begin
+      power_up();
+      wait_locked(40.0);
+      check_cold(limit_us);
+      $display("result %s: ref %.3f MHz, locked at %.2f us, band %0d, vt %.3f V",
+               name, ref_hz * 1e-6, us(t_locked), band, vt);
+      hold_lock(2.0);
+    end
+
+    else if (name == "out_of_reach") begin
+      power_up();
+      fork
+        wait (cal_fail === 1'b1);
+        #60e6;
+      join_any
+      disable fork;
+      check(cal_fail === 1'b1, "cal_fail set");
+      check(!inj_seen, "injection never enabled");
+      check(!locked_seen, "never locked");
+      read_reg(7'd2, value);
+      check(value[17:16] == 2'd2 && value[2] == 1'b1, $sformatf("STATUS shows three tries and cal_fail (0x%08x)", value));
+      #2e6;
+      check(inj_en === 1'b0 && pre === 1'b1 && cal_fail === 1'b1, "injection stays off");
+      $display("result %s: ref %.3f MHz, cal_fail at %.2f us, band %0d", name, ref_hz * 1e-6, us($realtime), band);
+    end
+
+    else if (name == "ref_stops" || name == "osc_stops") begin
+      power_up();
+      wait_locked(40.0);
+      check(locked_seen, "locked before the stop");
+      #1e6;
+      if (name == "ref_stops") ref_run = 1'b0;
+      else osc_stop = 1'b1;
+      #1e6;
+      check(locked === 1'b0, "locked cleared");
+      check(inj_en === 1'b0 && cp_en === 1'b0, "inj_en and cp_en dropped");
+      check(pre === 1'b1, "pre asserted");
+      check(lol === 1'b1, "lol set");
+      if (name == "osc_stops") begin
+        read_reg(7'd3, value);
+        check(value[16] == 1'b0, $sformatf("FCOUNT shows no self-test pass (0x%08x)", value));
+        read_reg(7'd2, value);
+        check(value[14] == 1'b0, "STATUS shows the oscillator stopped");
+      end else begin
+        ref_run = 1'b1;
+        #2e6;
+        check(inj_en === 1'b0 && pre === 1'b1 && lol === 1'b1, "held off with lol after the reference returns");
+        read_reg(7'd2, value);
+        check(value[1] == 1'b1 && value[13] == 1'b1, $sformatf("STATUS shows lol and the reference alive (0x%08x)", value));
+      end
+      $display("result %s: locked at %.2f us, stopped at %.2f us", name, us(t_locked), us(t_locked) + 1.0);
+    end
+
+    else if (name == "gate_jitter") begin : gate_jitter
+      // Place clk_d16 at the counter so that its rising edge meets the gate's launching edge
+      // of clk_lg, once acquisition has set the tank's phase.
+      real d16_at, lg_at, period;
+      power_up();
+      wait (acq === 1'b1);
+      @(negedge acq);
+      @(posedge lg) lg_at = $realtime;
+      @(posedge d16) d16_at = $realtime;
+      period = 1e12 / ref_hz;
+      u_gate.skew = (period - (d16_at - lg_at)) * 1e-12;
+      while (u_gate.skew < 0.0) u_gate.skew = u_gate.skew + period * 1e-12;
+      wait_locked(40.0);
+      check_cold(limit_us);
+      $display("result %s: gate skew %.1f ps, jitter %.1f ps rms, locked at %.2f us",
+               name, u_gate.skew * 1e12, u_gate.jitter * 1e12, us(t_locked));
+      hold_lock(3.0);
+    end
+
+    else if (name == "phase_slip" || name == "recalibrate") begin
+      if (name == "recalibrate") begin
+        power_up();
+        write_reg(7'd0, CTRL_RESET | 32'd2);
+      end else
+        power_up();
+      wait_locked(40.0);
+      check(locked_seen, "locked before the slip");
+      #1e6;
+      ref_hz = ref_hz * 1.005;
+      #0.3e6;
+      ref_hz = ref_hz / 1.005;
+      #0.5e6;
+      check(lol === 1'b1, "lol set by the slip");
+      if (name == "recalibrate") begin
+        check(dut.state == 4'd2 || dut.state == 4'd1, "recalibration started");
+        t_locked = -1.0;
+        wait_locked(25.0);
+        check(locked === 1'b1, "locked again after recalibration");
+      end else begin
+        wait_locked(10.0);
+        #3e6;
+        check(lol === 1'b1, "lol sticky");
+        read_reg(7'd4, value);
+        check(value[31:24] >= 8'd1, $sformatf("PHMON counts the wraps (0x%08x)", value));
+      end
+      read_reg(7'd2, value);
+      check(value[1] == 1'b1, $sformatf("STATUS shows lol (0x%08x)", value));
+      $display("result %s: locked at %.2f us, lol at %.2f us, locked at the end %0d",
+               name, us(t_locked), us(t_lol), locked);
+    end
+
+    else if (name == "lead_012" || name == "lag_012" || name == "lead_043" || name == "lag_043") begin : handover
+      // The target sits 0.7 of a step below code 26, so 26 leaves the tank leading and 27 lagging.
+      int code;
+      real handover_ps;
+      code   = name.substr(0, 2) == "lea" ? 26 : 27;
+      target = band_freq(26) - 0.7 * (band_freq(26) - band_freq(27));
+      ref_hz = target / 16.0;
+      power_up();
+      write_reg(7'd0, (CTRL_RESET & ~32'h1f8) | 32'd4 | (32'(code) << 3) | (32'd1 << 13));
+      wait (acq === 1'b1);
+      @(negedge acq);
+      handover_ps = lead_ps();
+      wait_locked(20.0);
+      check(locked_seen, "locked");
+      $display("result %s: early edge %.2f of a period, free-running %+.3f %%, lead at hand-over %+.1f ps, locked at %.2f us",
+               name, u_early.early, 100.0 * (band_freq(code) - target) / target, handover_ps, us(t_locked));
+      hold_lock(4.0);
+      $display("result %s: lead in lock %+.2f ps", name, lead_ps());
+    end
+
+    else if (name == "slip_one" || name == "slip_two") begin
+      power_up();
+      wait_locked(40.0);
+      #1e6;
+      slip_edges = name == "slip_one" ? 1 : 2;
+      slip_evt = !slip_evt;
+      #1.5e6;
+      if (name == "slip_one") check(lol === 1'b0 && locked === 1'b1, "a count error of one is accepted");
+      else check(lol === 1'b1, "a count error of two sets lol");
+      $display("result %s: lol %0d, locked %0d", name, lol, locked);
+    end
+
+    else if (name == "reset_in_search") begin
+      power_up();
+      #4e6;
+      check(dut.state == 4'd2, "searching when reset is asserted");
+      rst_n = 1'b0;
+      #1000;
+      check(inj_en === 1'b0 && cp_en === 1'b0 && pre === 1'b1 && locked === 1'b0
+            && lol === 1'b0 && cal_fail === 1'b0 && band == 6'd32, "outputs at their reset values");
+      #200000 rst_n = 1'b1;
+      t_locked = -1.0;
+      locked_seen = 1'b0;
+      begin : released_block
+        real released;
+        released = $realtime;
+        wait_locked(40.0);
+        check(locked_seen && us(t_locked - released) <= limit_us, "locked within 20 us of the release");
+        $display("result %s: locked %.2f us after the release", name, us(t_locked - released));
+      end
+    end
+
+    else if (name == "registers") begin
+      power_up();
+      read_reg(7'd0, value);
+      check(value == CTRL_RESET, $sformatf("CTRL reset value (0x%08x)", value));
+      read_reg(7'd1, value);
+      check(value == CFG_RESET, $sformatf("CFG reset value (0x%08x)", value));
+      write_reg(7'd0, 32'h0000_0ff6);
+      read_reg(7'd0, value);
+      check(value == 32'h0000_0ff6, $sformatf("CTRL reads back (0x%08x)", value));
+      write_reg(7'd1, 32'h2345_6789);
+      read_reg(7'd1, value);
+      check(value == 32'h2345_6789, $sformatf("CFG reads back (0x%08x)", value));
+      #1e6;
+      read_reg(7'd2, value);
+      check(value[6:3] == 4'd0 && value[12:7] == 6'd62, $sformatf("STATUS shows idle and the band override (0x%08x)", value));
+      check(band == 6'd62 && inj_en === 1'b1 && cp_en === 1'b0, "overrides reach the outputs");
+      for (int address = 2; address <= 4; address++) begin
+        read_reg(address[6:0], previous);
+        write_reg(address[6:0], ~previous);
+        read_reg(address[6:0], value);
+        check(value == previous, $sformatf("register %0d is read-only", address));
+      end
+      write_reg(7'd1, CFG_RESET);
+      write_reg(7'd0, CTRL_RESET | (32'd1 << 13));
+      read_reg(7'd0, value);
+      check(value == CTRL_RESET, $sformatf("restart reads back as zero (0x%08x)", value));
+      wait_locked(40.0);
+      check(locked_seen, "locked after the restart");
+      #1e6;
+      read_reg(7'd3, value);
+      check(value[16] == 1'b1 && value[20:17] == 4'd5 && value[15:0] >= 16'd255 && value[15:0] <= 16'd257,
+            $sformatf("FCOUNT shows a passing lock window (0x%08x)", value));
+      read_reg(7'd4, value);
+      check(value[23:16] == 8'd0, $sformatf("PHMON shows no wraps in lock (0x%08x)", value));
+      read_reg(7'd2, value);
+      check(value[0] == 1'b1 && value[6:3] == 4'd5 && value[13] && value[14],
+            $sformatf("STATUS shows lock and both clocks alive (0x%08x)", value));
+      $display("result %s: locked at %.2f us after the restart", name, us(t_locked));
+    end
+
+    else
+      $fatal(1, "logic_tb: unknown case %s", name);
+
+    $display("checks failed %0d", failed);
+    $display("case %s: %s", name, failed == 0 ? "pass" : "miss");
+    $finish;
+  end
+
+  // Hard stop, so that a case that hangs still ends.
+  initial begin
+    #200e6;
+    $display("check failed: %s: simulation limit of 200 us reached", name);
+    $display("checks failed %0d", failed + 1);
+    $display("case %s: miss", name);
+    $finish;
+  end
+endmodule

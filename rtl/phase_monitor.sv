@@ -1,0 +1,78 @@
+// Phase monitor: early/late sum and wrap count over windows of reference cycles, with its alarm.
+module phase_monitor (
+  input  logic        clk_ref,
+  input  logic        rst_ref_n,
+  input  logic        clk_lg,
+  input  logic        rst_lg_n,
+  input  logic        run,               // tracking or locked, synchronised to clk_ref
+  input  logic        early,
+  input  logic        wrap,
+  input  logic [3:0]  win_log2,          // window of 4 * 2**win_log2 reference cycles
+  input  logic [3:0]  sum_limit,         // alarm at |sum| >= 8 * sum_limit
+  input  logic [3:0]  wrap_limit,        // alarm at wraps >= wrap_limit in a window, 0 turns it off
+  input  logic        clear,             // clk_lg: clears the alarm
+  output logic [31:0] phmon,             // clk_lg: {wraps since reset, wraps, sum}
+  output logic        alarm              // clk_lg, sticky
+);
+  // WINDOWS, clk_ref
+  logic signed [15:0] acc, sum;
+  logic [7:0]         wrap_acc, wraps, wraps_total;
+  logic [17:0]        cycle, last;
+  logic               window_tog;
+
+  assign last = (18'd4 << win_log2) - 18'd1;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      acc         <= '0;
+      wrap_acc    <= '0;
+      cycle       <= '0;
+      sum         <= '0;
+      wraps       <= '0;
+      wraps_total <= '0;
+      window_tog  <= 1'b0;
+    end else if (!run) begin
+      acc      <= '0;
+      wrap_acc <= '0;
+      cycle    <= '0;
+    end else begin
+      if (wrap && wraps_total != 8'hff) wraps_total <= wraps_total + 8'd1;
+      if (cycle == last) begin
+        sum        <= acc + (early ? 16'sd1 : -16'sd1);
+        wraps      <= (wrap && wrap_acc != 8'hff) ? wrap_acc + 8'd1 : wrap_acc;
+        window_tog <= !window_tog;
+        acc        <= '0;
+        wrap_acc   <= '0;
+        cycle      <= '0;
+      end else begin
+        acc   <= acc + (early ? 16'sd1 : -16'sd1);
+        if (wrap && wrap_acc != 8'hff) wrap_acc <= wrap_acc + 8'd1;
+        cycle <= cycle + 18'd1;
+      end
+    end
+
+  // CAPTURE AND ALARM, clk_lg
+  // sum and wraps hold still for a whole window after the toggle, so they are read as they stand.
+  logic        tog_lg, tog_last;
+  logic [15:0] magnitude;
+
+  sync_bit u_tog_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(window_tog), .q(tog_lg));
+
+  assign magnitude = phmon[15] ? -phmon[15:0] : phmon[15:0];
+
+  always_ff @(posedge clk_lg or negedge rst_lg_n)
+    if (!rst_lg_n) begin
+      tog_last <= 1'b0;
+      phmon    <= '0;
+      alarm    <= 1'b0;
+    end else begin
+      tog_last <= tog_lg;
+      if (tog_lg != tog_last) phmon <= {wraps_total, wraps, sum};
+      if (clear)
+        alarm <= 1'b0;
+      else if (magnitude >= {9'd0, sum_limit, 3'd0} && sum_limit != 0)
+        alarm <= 1'b1;
+      else if (phmon[23:16] >= {4'd0, wrap_limit} && wrap_limit != 0)
+        alarm <= 1'b1;
+    end
+endmodule

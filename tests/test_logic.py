@@ -1,0 +1,83 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import logic  # noqa: E402
+
+
+PASSING = """result cold_392: ref 392.000 MHz, locked at 12.16 us, band 33, vt 0.586 V
+checks failed 0
+case cold_392: pass
+logic_tb.sv:376: $finish called
+"""
+
+
+def test_parameter_file():
+    values = logic.read_params("# note\nbeta 0.25\n\nkvco_hz_per_v -1.21e8\n")
+    assert values == {"beta": 0.25, "kvco_hz_per_v": -1.21e8}
+
+
+@pytest.mark.parametrize("text", ["beta\n", "beta 0.2 0.3\n", "beta high\n"])
+def test_garbled_parameter_line_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.read_params(text)
+
+
+def test_passing_case():
+    passed, failed, notes = logic.case_result("cold_392", PASSING)
+    assert passed and failed == 0
+    assert notes == ["result cold_392: ref 392.000 MHz, locked at 12.16 us, band 33, vt 0.586 V"]
+
+
+def test_missed_case_counts_its_checks():
+    output = "check failed: midway: locked within 20 us at 40.1 us\ncheck failed: midway: band\nchecks failed 2\ncase midway: miss\n"
+    passed, failed, notes = logic.case_result("midway", output)
+    assert not passed and failed == 2
+    assert len(notes) == 2
+
+
+def test_model_assertion_counts_as_a_failure():
+    output = PASSING.replace("checks failed 0", "ERROR: model/osc_model.sv:35: osc_model: frequency\nchecks failed 0")
+    passed, failed, _ = logic.case_result("cold_392", output)
+    assert not passed and failed == 1
+
+
+@pytest.mark.parametrize("output", [
+    "",                                                   # crashed before its verdict
+    "checks failed 0\n",                                  # no verdict
+    PASSING.replace("case cold_392", "case cold_400"),    # another case's verdict
+    PASSING + "checks failed 0\ncase cold_392: pass\n",   # two verdicts
+    "checks failed 0\ncase cold_392: miss\n",             # a miss with no failed check
+])
+def test_run_without_a_clean_verdict_fails(output):
+    with pytest.raises(logic.LogicError):
+        logic.case_result("cold_392", output)
+
+
+def test_reset_test_count():
+    assert logic.reset_result("unknown output: band[0]\nunknown outputs 1\n") == 1
+    assert logic.reset_result("reset test: 417 samples\nunknown outputs 0\n") == 0
+
+
+@pytest.mark.parametrize("output", ["", "reset test: 417 samples\n",
+                                    "ERROR: reset_tb.sv:3: x\nunknown outputs 0\n"])
+def test_reset_test_without_its_count_fails(output):
+    with pytest.raises(logic.LogicError):
+        logic.reset_result(output)
+
+
+def test_midway_reference_sits_between_its_codes(tmp_path):
+    values = {"band_hz.30": 6.4e9, "band_hz.31": 6.3e9, "early_periods": 0.25}
+    arguments = logic.case_arguments("midway", tmp_path, values)
+    assert "+ref_hz=396875000" in arguments
+    assert "+case=midway" in arguments
+
+
+def test_case_overrides_reach_its_parameter_file(tmp_path):
+    values = {"early_periods": 0.25, "beta": 0.2}
+    logic.case_arguments("lag_043", tmp_path, values)
+    written = logic.read_params((tmp_path / "lag_043.params").read_text())
+    assert written == {"early_periods": 0.43, "beta": 0.2}
