@@ -42,7 +42,10 @@ column names the test or run that covers each now, or says plainly that it is st
      - blocks cold start
      - An acquisition step before injection: the samplers' quadrant forms a rotational frequency
        detector in the logic, stepping the pump until the beat is below 0.05 %.
-     - Open: needs the logic and the model (model cold start at slow, midway between bands).
+     - Logic bench (``make logic``, the block models at their default parameters): the cases
+       ``cold_392``, ``cold_400``, ``cold_408`` and ``midway`` acquire through the frequency
+       detector and hold lock for 2 us, and ``lead_012`` to ``lag_043`` start 0.22 % fast and
+       0.09 % slow of the target. The model cold start at slow waits for the model bench.
    * - R4
      - A bare StrongARM samples about half its integration time after its clock, and that delay
        moves by 1.7 times at slow, giving 6.6 ps of phase error against 3 ps.
@@ -70,15 +73,20 @@ column names the test or run that covers each now, or says plainly that it is st
      - wrong status and self-test
      - A watchdog in ``clk_d16``, a per-window done toggle from the counter, three tries before
        ``cal_fail``.
-     - Open: the logic is not built.
+     - Logic bench: ``ref_stops`` and ``osc_stops`` check that ``locked`` clears, ``inj_en`` and
+       ``cp_en`` drop and ``pre`` rises within 1 us, and that FCOUNT shows no self-test pass with
+       the oscillator stopped; ``out_of_reach`` checks ``cal_fail`` after three tries with
+       injection never enabled.
    * - R7
      - One count over 160 windows was coarser than half the smallest band step, and lock
        qualification was missing from the cold-start budget.
      - blocks cold start
      - Bank steps of 0.23 to 0.32 % against one count of 0.156 %, lock qualified on four short
        windows, budget 15.2 us at 392 MHz.
-     - The osc bench prints the band table with the step of every code. Cold start is open
-       until the model exists.
+     - The osc bench prints the band table with the step of every code. The logic bench's
+       ``cold_392`` and ``cold_408`` check the chosen code against half a step and one count and
+       print the time to ``locked`` (12.16 us at 392 MHz on the default parameters). The model's
+       cold start at every corner is open until the model bench exists.
    * - R8
      - At the step a spur needs, the loop run is 20 to 50 minutes a corner, and 128 settled
        transients a corner in the oscillator bench cost 1.3 to 3.2 CPU hours.
@@ -172,13 +180,17 @@ column names the test or run that covers each now, or says plainly that it is st
      - A window of 160 reference/4 cycles makes one count coarser than half the smallest band step.
      - breaks a requirement of the logic
      - Both edges of ``clk_d16`` counted over 512 reference cycles, one count 0.098 %.
-     - Pending: the logic is not built.
+     - Logic bench, case ``midway``: the target halfway between codes 30 and 31; the chosen code
+       must lie within half a step and one count of it.
    * - R18
      - Lock needed four exact counts, which a locked loop whose counter gate sits on a ``clk_d16``
        edge does not give.
      - blocks coldstart
      - Lock windows accept a count error of one, with no quadrant wrap across the four.
-     - Pending: the logic is not built.
+     - Logic bench, case ``gate_jitter``: ``clk_d16`` placed on the gate's launching edge with
+       3 ps rms of jitter, so that 5 of 12 lock windows read one count off; lock within 20 us
+       and held for 3 us. Cases ``slip_one`` and ``slip_two`` check that one extra edge is
+       accepted and two set ``lol``.
    * - R19
      - The loop bench ran at typical only, so lock and the rows read in lock had no slow or fast
        figure.
@@ -207,7 +219,10 @@ column names the test or run that covers each now, or says plainly that it is st
      - blocks lock_corners, coldstart
      - The early edge within 0.12 to 0.43 of a period; the logic steps on by about half the hold
        range after the last wrap.
-     - The detector bench prints the early edge; the logic part is pending (not built).
+     - The detector bench prints the early edge. Logic bench, cases ``lead_012``, ``lag_012``,
+       ``lead_043`` and ``lag_043``: the early edge at 0.12 and 0.43 of a period, acquisition
+       from a tank 0.22 % fast and 0.09 % slow, lock held for 4 us. With the hand-over steps set
+       to zero, ``lead_012`` and ``lag_043`` lose lock (run on a copy, not kept as a case).
    * - R23
      - The measured blocks add up to 16.8 mW at typical with the new injector and the logic.
      - blocks power, power_total_mw

@@ -66,6 +66,15 @@ module logic_tb;
   always @(posedge lol) if (t_lol < 0) begin t_lol = $realtime; lol_seen = 1'b1; end
   always @(posedge inj_en) inj_seen = 1'b1;
 
+  // Lock windows read while tracking, and those one count off the exact 256.
+  int windows = 0, windows_off = 0;
+
+  always @(posedge dut.count_done)
+    if (dut.track && !dut.searching) begin
+      windows++;
+      if (dut.count == 16'd255 || dut.count == 16'd257) windows_off++;
+    end
+
   function automatic real us(input real t);
     return t * 1e-6;
   endfunction
@@ -240,9 +249,10 @@ module logic_tb;
       while (u_gate.skew < 0.0) u_gate.skew = u_gate.skew + period * 1e-12;
       wait_locked(40.0);
       check_cold(limit_us);
-      $display("result %s: gate skew %.1f ps, jitter %.1f ps rms, locked at %.2f us",
-               name, u_gate.skew * 1e12, u_gate.jitter * 1e12, us(t_locked));
       hold_lock(3.0);
+      check(windows_off > 0, "some lock windows read one count off, so the gate meets the edge");
+      $display("result %s: gate skew %.1f ps, jitter %.1f ps rms, locked at %.2f us, %0d of %0d lock windows one count off",
+               name, u_gate.skew * 1e12, u_gate.jitter * 1e12, us(t_locked), windows_off, windows);
     end
 
     else if (name == "phase_slip" || name == "recalibrate") begin
@@ -273,6 +283,7 @@ module logic_tb;
       end
       read_reg(7'd2, value);
       check(value[1] == 1'b1, $sformatf("STATUS shows lol (0x%08x)", value));
+      check(value[15] == 1'b1, $sformatf("STATUS shows the phase monitor's alarm (0x%08x)", value));
       $display("result %s: locked at %.2f us, lol at %.2f us, locked at the end %0d",
                name, us(t_locked), us(t_lol), locked);
     end

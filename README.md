@@ -30,8 +30,12 @@ injection's conduction window, and an early sampler tells the two crossings apar
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices, one file a cell in
 `cells/`. The levels above them (`levels/vco.spice`, `levels/afl.spice`,
 `levels/altinject.spice`) hold the wiring and the estimated wire loads; the `afl` level also
-holds a start-up pull-up that keeps `vgb` at vdd until the tank swings. The logic, the
-real-number model and the drawn oscillator core are not built yet (see below).
+holds a start-up pull-up that keeps `vgb` at vdd until the tank swings. The control logic,
+`altinject_ctrl`, is synthesisable SystemVerilog in `rtl/`, and real-number SystemVerilog models
+of the blocks that it closes its loops around are in `model/`; its ports, sequence and registers
+are tabled in the datasheet (`doc/datasheet.md`, sections Control logic and Registers). The
+models' fits to the transistor benches and the drawn oscillator core are not built yet (see
+below).
 
 ## Results
 
@@ -137,7 +141,8 @@ Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of ever
 | osc | 485 s | 533 s | 372 s | 1390 s | 600 s a corner (met) |
 | detector | 30 mismatch samples at typical, about 57 s each | | | 1700 s | 1200 s (missed) |
 | loop | 1662 s | 1807 s | 79 s (stops in its fit) | 3548 s | 1500 s a corner (missed) |
-| model, jitter, logic, flow | not built | | | 0 s | 2820 s in all |
+| logic | 18 cases and the reset test, no corners | | | 8.9 s (`make logic`, outside CI) | 120 s |
+| model, jitter, flow | not built | | | 0 s | 2700 s in all |
 | whole sign-off run | | | | 6638 s | 10,800 s |
 
 The detector's samples each run a copy of the circuit without mismatch beside their own, and
@@ -157,8 +162,8 @@ logs of the loop and osc benches at typical in CI on 0928abc.
 ## Open items
 
 Everything the specification asks for that is not met or not built yet is listed, with its
-reason, in `signoff/pending`, which CI prints. That includes the logic, the model, the drawn
-`vco_core`, the four planted faults, every row not yet met at every corner and the two CPU shares
+reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
+the drawn `vco_core`, the three planted faults still to build, every row not yet met at every corner and the two CPU shares
 missed. Of the plan's injection targets, beta (0.173 at typical against 0.18), the sawtooth
 (1.57 ps against 1.0 ps), the gate lift (0.895 vdd against 0.9) and the centre detector's own
 offset and power (10 mV 3 sigma and 0.26 mW against 3 mV and 0.1 mW) are missed, each recorded
@@ -174,6 +179,12 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make loop` | runs the closed loop at typical (`CORNER=slow` or `fast` for the others) and prints its figures |
 | `make test` | the project's own unit tests, then the whole `signoff run signoff/altinject.toml` |
 
+`make logic` runs the logic bench: `altinject_ctrl` around the block models in Icarus, a case a
+run, and the reset test; it prints each case's result, then `cases`, `failures` and
+`unknown_outputs` (datasheet, section Logic bench). Its planted fault,
+`tests/faults/lock_accepts_two.patch`, makes the lock detector accept a count error of two, which
+the case `slip_two` must catch. `make params` rewrites `model/default.params` from its generator.
+
 Other targets run one bench at one corner while designing: `make osc`, `make detector`,
 `make injection` (about 1.8 CPU hours a corner) and `make blocks`, each with
 `CORNER=typ|slow|fast`. `make loop-agreement` adds a settling run preset 0.02 % away from the
@@ -183,8 +194,8 @@ and 1.26 V, with the varactor's reach against the search residual and that drift
 more than the bench, so the sign-off run leaves it out).
 
 The project needs these tools, which the `chip` machine carries: ngspice 45 with the PDK's
-OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the
-project's sign-off command. `signoff run` compares the project's copy of the locked limits
+OSDI models, the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog` with
+`-g2012`), Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff run` compares the project's copy of the locked limits
 itself, runs every bench at the typical, slow and fast corners and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -198,7 +209,10 @@ everything that failed is on the pending list.
 | `benches/` | signoff benches (`osc.py`, `detector.py`, `loop.py`), the injection bench (`injection.py`) and the decks around the top level that they share (`toplevel.py`) |
 | `benches/blocks/` | block testbenches used while designing |
 | `benches/behavioural/` | models used only by benches (the loop's fitted oscillator and dividers) |
+| `benches/logic/` | the logic's self-checking testbench and its reset test |
+| `rtl/` | `altinject_ctrl` and its modules, one a file |
+| `model/` | real-number block models, one a file, their parameter reader and default parameters |
 | `measure/` | waveform and lock measurements shared by the benches |
-| `tests/` | unit tests of every measurement, on synthetic signals |
+| `tests/` | unit tests of every measurement, on synthetic signals; `tests/faults/` holds the planted faults |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures |

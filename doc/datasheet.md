@@ -6,9 +6,11 @@ device sets its own gate bias through an amplitude feedback loop, a pulse at eve
 reference edge shorts its tank through a thick-oxide pair with lifted gates and so realigns it,
 and a bang-bang tracking loop keeps its free-running frequency on 16 times the reference.
 
-Every figure here is from the schematic with estimated wire loads and names the run that made
-it. Nothing is extracted yet, and the logic and the real-number model are not built. The loop
-locks at typical; the README's table gives the figures in lock.
+Every analog figure here is from the schematic with estimated wire loads and names the run that
+made it. Nothing is extracted yet. The control logic is built and runs in its testbench around
+real-number block models at their default parameters; the models are not yet fitted to the
+transistor benches. The loop locks at typical and fast; the README's table gives the figures in
+lock.
 
 ## Top level
 
@@ -68,3 +70,86 @@ core, the coil, the amplitude loop and the wire loads.
 | blocks | `make blocks CORNER=typ` | each block on its own with its real source and load |
 
 The osc, detector, injection and loop benches print their CPU time as `cpu_s`.
+
+## Control logic
+
+`rtl/altinject_ctrl.sv`, synthesisable SystemVerilog, one module a file in `rtl/`.
+
+| port | direction | clock | meaning |
+|---|---|---|---|
+| rst_n | in | | asynchronous reset, released on each clock's second edge |
+| refo | in | | buffered reference; its falling edge is `clk_ref`, which retimes the signs |
+| clk_lg | in | | reference / 4 (`d4`), clocks the sequencer, lock detector and registers |
+| clk_d16 | in | | oscillator / 16 (`d16`), clocks the frequency counter (both edges) and the watchdog |
+| sign_c, sign_e | in | clk_ref | centre detector and early sampler decisions |
+| band[5:0] | out | clk_lg | bank code |
+| inj_en, cp_en, pre, acq | out | clk_lg | injection on, pump on, tuning preset, pump driven by the frequency detector |
+| up_acq, dn_acq | out | clk_ref | pump steps during acquisition; `up_acq` raises `vt`, which lowers the frequency |
+| locked, lol, cal_fail | out | clk_lg | status, also in STATUS; `lol` is sticky |
+| sclk, cs_n, mosi | in | sclk | SPI, mode 0, up to 10 MHz |
+| miso | out | sclk | SPI data, 0 while `cs_n` is high |
+
+Either watchdog (the reference stopped, seen in `clk_d16`, or the oscillator stopped, seen as a
+count window with no done toggle) clears `locked`, drops `inj_en`, `cp_en` and `acq` and raises
+`pre` at once, without waiting for `clk_lg`.
+
+### Sequence
+
+| state | code | inj_en | cp_en | pre | acq | leaves when |
+|---|---|---|---|---|---|---|
+| idle | 0 | 0 | 0 | 1 | 0 | enable is set |
+| power-up wait | 1 | 0 | 0 | 1 | 0 | 32 `clk_lg` cycles have passed |
+| band search | 2 | 0 | 0 | 1 | 0 | seven count windows of 128 `clk_lg` cycles: six approximation steps from the top bit and the other neighbour of the crossing; the nearer code is kept, and a count error above the search tolerance fails the try |
+| acquisition | 3 | 1 | 1 | 0 | 1 | no wrap for 128 reference cycles and the hand-over steps done; 4096 `clk_lg` cycles fail the try |
+| tracking | 4 | 1 | 1 | 0 | 0 | four lock windows in a row within the lock tolerance and no wrap; a bad window or a wrap returns to acquisition, the fourth such return fails the try |
+| locked | 5 | 1 | 1 | 0 | 0 | a window off by more than the lock tolerance, or a wrap: `lol`, then a new search if auto-recalibration is on, else tracking |
+| hold | 6 | 0 | 0 | 1 | 0 | a watchdog fired in acquisition, tracking or lock; `lol` is set, and a new search starts when both clocks run, if auto-recalibration is on |
+| cal_fail | 7 | 0 | 0 | 1 | 0 | the third failed try; restart or enable clears it |
+
+A wrap is half a cycle of slip: two quadrant steps of (`sign_c`, `sign_e`) in the same direction.
+Each wrap in acquisition sets the pump's direction against the rotation and reloads the hand-over
+count, so after the last wrap the pump goes on by that many reference cycles, about half the hold
+range, before it stops.
+
+### Registers
+
+SPI frames are 40 bits, most significant first: a read bit (1 to read), a 7-bit address and 32
+data bits. A write takes effect on the 40th rising edge of `sclk`; read data leaves `miso` from
+the 9th. CTRL and CFG are held in the `sclk` domain and copied whole into `clk_lg` after each
+write. STATUS, FCOUNT and PHMON are copied from `clk_lg` and hold still while `cs_n` is low, so
+they read without the reference. The CFG fields that `clk_ref` uses (hand-over steps, lock
+window) cross unsynchronised and must be written with enable at 0.
+
+| address | register | access | reset | fields |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0x00000101 | [0] enable, [1] auto-recalibrate, [2] band override, [8:3] band value, [9] injection override, [10] injection value, [11] pump override, [12] pump value, [13] restart (reads 0) |
+| 1 | CFG | rw | 0x1C800D57 | [3:0] search window, log2 `clk_lg` cycles (7), [7:4] lock window, log2 `clk_lg` cycles (5), [9:8] lock tolerance in counts (1), [13:10] search tolerance in counts (3), [23:14] hand-over pump steps (512), [27:24] early/late alarm at an absolute sum of 8 times this a window (12), [31:28] wrap alarm at this many wraps a window, 0 off (1) |
+| 2 | STATUS | ro | live | [0] locked, [1] lol (sticky), [2] cal_fail, [6:3] state, [12:7] band, [13] reference alive, [14] oscillator alive, [15] phase alarm (sticky), [17:16] failed tries |
+| 3 | FCOUNT | ro | 0 | [15:0] last count of `clk_d16` half periods, [16] self-test pass (within the lock tolerance of 8 counts a `clk_lg` cycle), [20:17] that window's log2 length |
+| 4 | PHMON | ro | 0 | [15:0] early/late sum over the last lock window in reference cycles (signed), [23:16] wraps in it, [31:24] wraps since reset |
+
+Restart and enable clear `lol`, `cal_fail` and the tries; restart also clears the phase alarm.
+
+### Logic bench
+
+`make logic` compiles the logic with the block models and runs each case in Icarus, then the
+reset test, which checks every output of `altinject_ctrl` at each edge of the three clocks from
+reset until the search starts. The models (`model/`, one block a file) read their parameters
+from a file of `name value` lines; `model/default.params`, written by
+`model/default_params.py`, holds defaults at typical taken from the block benches. Times below
+are from the model at these defaults (`make logic`), not from transistors.
+
+| case | what it checks | result |
+|---|---|---|
+| cold_392, cold_400, cold_408 | cold start at each reference: chosen code within half a step and one count, `locked` within 20 us, held for 2 us | locked at 12.16, 15.25 and 11.69 us |
+| midway | target halfway between codes 30 and 31 | code 31, locked at 15.44 us |
+| out_of_reach | 460 MHz: `cal_fail` after three tries, injection never on | `cal_fail` at 32.69 us |
+| ref_stops, osc_stops | a clock stops in lock: `locked` clears, `inj_en` and `cp_en` drop, `pre` rises, `lol` set | both pass |
+| gate_jitter | `clk_d16` on the gate's launching edge with 3 ps rms jitter | 5 of 12 lock windows one count off, locked at 12.16 us |
+| phase_slip, recalibrate | a 0.5 % reference step for 0.3 us in lock: `lol` sticky, wraps counted, phase alarm; with auto-recalibration a new search and lock | both pass |
+| lead_012, lag_012, lead_043, lag_043 | early edge at 0.12 and 0.43 of a period, acquisition from 0.22 % fast and 0.09 % slow | hand-over within 1.7 ps of the crossing, lock held for 4 us |
+| slip_one, slip_two | one and two extra `clk_d16` edges in lock | one accepted, two set `lol` |
+| reset_in_search | reset mid-search: outputs at their reset values, a new lock within 20 us | locked 15.20 us after release |
+| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, restart | pass |
+| reset test | no unknown output from reset to the search | 0 unknown |
+

@@ -547,3 +547,31 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   bench stops after four forced runs (about 100 s), because the tank does not hold a kick at the
   amplitude loop's target there. Not met.
 
+
+## Control logic and its bench
+
+- **A wrap read from one boundary.** The first frequency detector took every change of the early
+  sign as a wrap. With the early edge at 0.12 of a period, a tank held at the edge of the hold
+  range (an eighth of a period from a crossing) sits on the early sampler's boundary, so the
+  early sign flipped every few cycles, each flip was read as a wrap in the opposite direction, and
+  acquisition stepped the pump up and down without end (`lead_012`, a tank 0.217 % fast). Fixed:
+  a wrap is now two quadrant steps in the same direction, half a cycle of slip, so a phase that
+  sits on any one boundary never makes one.
+- **The divider model repeated an edge.** A pulse that stepped the tank's phase back across a
+  `d16` edge that had just fired made the model book that edge again, so lock windows read 331
+  and 384 counts against 256, and tracking fell back to acquisition every window (`lag_012`).
+  Fixed: the edge index restarts only when the tank starts.
+- **The pump model drove the wrong way.** It read the early/late XOR from a net that had not yet
+  taken its new inputs when the pump's process ran, so in tracking it pumped on the previous
+  cycle's sign and pushed the tank out of lock 0.3 us after `locked` rose (`cold_400`). Fixed:
+  the XOR is taken inside the pump's process.
+- **Resets in simulation.** The testbench first held `rst_n` low from time 0 by its declaration,
+  which makes no edge, so the `clk_d16` flops, whose clock starts only with the tank, never
+  reset and the counter read X. The first SPI frame was lost the same way, because its frame
+  reset (`rst_n` and `cs_n` together) met the same time-0 race. The benches now drive reset low
+  as an edge after time 0. The logic resets asynchronously, so this concerns the benches alone.
+- **The hand-over matters.** On a copy with the hand-over steps set to 0 in CFG's reset value,
+  `lead_012` and `lag_043` lost lock after acquisition (the tank at the edge of the hold range,
+  where the XOR misreads it at that end of the early edge's range), and `cold_400` did not lock
+  within 40 us (`python3 benches/logic.py` on the copy). The default of 512 steps brings the tank
+  to within 1.7 ps of its crossing in all four cases.
