@@ -32,7 +32,7 @@ CASES = {
     "osc_stops": (400e6, {}),
     "gate_jitter": (392e6, {"gate_jitter_s": 3e-12}),
     "phase_slip": (400e6, {}),
-    "recalibrate": (400e6, {}),
+    "recalibrate": (392e6, {}),
     "lead_012": (None, {"early_periods": 0.12}),
     "lag_012": (None, {"early_periods": 0.12}),
     "lead_043": (None, {"early_periods": 0.43}),

@@ -31,6 +31,9 @@ module altinject_ctrl (
   reset_sync u_rst_lg  (.clk(clk_lg),  .rst_n(rst_n), .rst_sync_n(rst_lg_n));
   reset_sync u_rst_d16 (.clk(clk_d16), .rst_n(rst_n), .rst_sync_n(rst_d16_n));
 
+  logic lg_tog, ref_dead, ref_dead_lg;
+  logic seq_inj, seq_cp, seq_pre, seq_locked, seq_lol, seq_cal_fail;
+
   // REGISTERS
   logic [31:0] ctrl, cfg, status, fcount, phmon;
   logic        restart;
@@ -60,12 +63,11 @@ module altinject_ctrl (
   spi_regs u_regs (
     .rst_n, .sclk, .cs_n, .mosi, .miso,
     .clk_lg, .rst_lg_n,
-    .status, .fcount, .phmon,
+    .status, .fcount, .phmon, .ref_dead,
     .ctrl, .cfg, .restart
   );
 
   // WATCHDOG
-  logic lg_tog, ref_dead, ref_dead_lg;
 
   always_ff @(posedge clk_lg or negedge rst_lg_n)
     if (!rst_lg_n) lg_tog <= 1'b0;
@@ -75,6 +77,7 @@ module altinject_ctrl (
   sync_bit u_ref_dead_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(ref_dead), .q(ref_dead_lg));
 
   // COUNTER
+  logic [3:0]  state;
   logic        count_start, count_done, count_dead, count_busy;
   logic [15:0] count;
   logic [3:0]  count_log2;
@@ -97,9 +100,9 @@ module altinject_ctrl (
 
   band_search u_search (
     .clk(clk_lg), .rst_n(rst_lg_n),
-    .start(search_start), .target(16'd8 << search_log2),
+    .start(search_start), .abort(state == 4'd0), .target(16'd8 << search_log2),
     .code(search_code),
-    .count_start(search_count_start), .count_done(count_done && searching), .count,
+    .count_start(search_count_start), .count_busy, .count_done(count_done && searching), .count,
     .done(search_done), .error(search_error)
   );
 
@@ -123,7 +126,7 @@ module altinject_ctrl (
   phase_monitor u_monitor (
     .clk_ref, .rst_ref_n, .clk_lg, .rst_lg_n,
     .run(track_ref), .early, .wrap, .win_log2(lock_log2),
-    .sum_limit, .wrap_limit, .clear(restart),
+    .sum_limit, .wrap_limit, .arm(seq_locked), .clear(restart || !enable),
     .phmon, .alarm(phase_alarm)
   );
 
@@ -146,9 +149,7 @@ module altinject_ctrl (
   );
 
   // SEQUENCER
-  logic [3:0] state;
   logic [1:0] tries;
-  logic       seq_inj, seq_cp, seq_pre, seq_locked, seq_lol, seq_cal_fail;
 
   sequencer u_seq (
     .clk(clk_lg), .rst_n(rst_lg_n),

@@ -5,9 +5,11 @@ module band_search #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        abort,              // back to idle, code kept
   input  logic [15:0] target,             // exact count of the window
   output logic [5:0]  code,               // code on the bank
   output logic        count_start,
+  input  logic        count_busy,
   input  logic        count_done,
   input  logic [15:0] count,
   output logic        done,               // one cycle, code and error valid
@@ -42,7 +44,8 @@ module band_search #(
     end else begin
       count_start <= 1'b0;
       done        <= 1'b0;
-      case (state)
+      if (abort) state <= IDLE;
+      else case (state)
         IDLE:
           if (start) begin
             kept      <= '0;
@@ -51,12 +54,14 @@ module band_search #(
             timer     <= 4'(SETTLE - 1);
             state     <= SETTLE_WAIT;
           end
+        // A window still running (a lock window left from before the search) ends first, so
+        // the count read next is this code's.
         SETTLE_WAIT, FINAL_WAIT:
-          if (timer == 0) begin
+          if (timer == 0 && !count_busy) begin
             count_start <= 1'b1;
             if (state == SETTLE_WAIT) state <= COUNT;
             else                      state <= FINAL_COUNT;
-          end else
+          end else if (timer != 0)
             timer <= timer - 4'd1;
         COUNT:
           if (count_done) begin

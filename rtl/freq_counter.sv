@@ -42,16 +42,18 @@ module freq_counter #(
       case (state)
         IDLE:
           if (start) begin
-            gate     <= 1'b1;
-            timer    <= (16'd1 << win_log2) - 16'd1;
-            done_ref <= done_tog_lg;
-            state    <= GATE;
+            gate  <= 1'b1;
+            timer <= (16'd1 << win_log2) - 16'd1;
+            state <= GATE;
           end
+        // The toggle is taken as the gate falls, so that a late toggle of an earlier window,
+        // after clk_d16 paused, is not read as this one's.
         GATE:
           if (timer == 0) begin
-            gate  <= 1'b0;
-            timer <= 16'(DONE_TIMEOUT);
-            state <= WAIT;
+            gate     <= 1'b0;
+            timer    <= 16'(DONE_TIMEOUT);
+            done_ref <= done_tog_lg;
+            state    <= WAIT;
           end else
             timer <= timer - 16'd1;
         default:

@@ -10,7 +10,8 @@ module phase_monitor (
   input  logic [3:0]  win_log2,          // window of 4 * 2**win_log2 reference cycles
   input  logic [3:0]  sum_limit,         // alarm at |sum| >= 8 * sum_limit
   input  logic [3:0]  wrap_limit,        // alarm at wraps >= wrap_limit in a window, 0 turns it off
-  input  logic        clear,             // clk_lg: clears the alarm
+  input  logic        arm,               // clk_lg: locked; the alarm counts from the first lock
+  input  logic        clear,             // clk_lg: clears and disarms the alarm
   output logic [31:0] phmon,             // clk_lg: {wraps since reset, wraps, sum}
   output logic        alarm              // clk_lg, sticky
 );
@@ -18,7 +19,7 @@ module phase_monitor (
   logic signed [15:0] acc, sum;
   logic [7:0]         wrap_acc, wraps, wraps_total;
   logic [17:0]        cycle, last;
-  logic               window_tog;
+  logic               window_tog, run_last;
 
   assign last = (18'd4 << win_log2) - 18'd1;
 
@@ -31,11 +32,20 @@ module phase_monitor (
       wraps       <= '0;
       wraps_total <= '0;
       window_tog  <= 1'b0;
+      run_last    <= 1'b0;
     end else if (!run) begin
+      // The window cut short by leaving tracking is still reported, with the slips that ended it.
+      run_last <= 1'b0;
+      if (run_last) begin
+        sum        <= acc;
+        wraps      <= wrap_acc;
+        window_tog <= !window_tog;
+      end
       acc      <= '0;
       wrap_acc <= '0;
       cycle    <= '0;
     end else begin
+      run_last <= 1'b1;
       if (wrap && wraps_total != 8'hff) wraps_total <= wraps_total + 8'd1;
       if (cycle == last) begin
         sum        <= acc + (early ? 16'sd1 : -16'sd1);
@@ -52,27 +62,33 @@ module phase_monitor (
     end
 
   // CAPTURE AND ALARM, clk_lg
-  // sum and wraps hold still for a whole window after the toggle, so they are read as they stand.
-  logic        tog_lg, tog_last;
+  // sum and wraps hold still until the next window ends, so they are read as they stand.
+  logic        tog_lg, tog_last, armed;
   logic [15:0] magnitude;
+  logic        over;
 
   sync_bit u_tog_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(window_tog), .q(tog_lg));
 
-  assign magnitude = phmon[15] ? -phmon[15:0] : phmon[15:0];
+  // Each window is judged once, as it is taken.
+  assign magnitude = sum[15] ? -sum : sum;
+  assign over      = (sum_limit != 0 && magnitude >= {9'd0, sum_limit, 3'd0})
+                  || (wrap_limit != 0 && wraps >= {4'd0, wrap_limit});
 
   always_ff @(posedge clk_lg or negedge rst_lg_n)
     if (!rst_lg_n) begin
       tog_last <= 1'b0;
       phmon    <= '0;
+      armed    <= 1'b0;
       alarm    <= 1'b0;
     end else begin
       tog_last <= tog_lg;
-      if (tog_lg != tog_last) phmon <= {wraps_total, wraps, sum};
-      if (clear)
+      if (clear) begin
+        armed <= 1'b0;
         alarm <= 1'b0;
-      else if (magnitude >= {9'd0, sum_limit, 3'd0} && sum_limit != 0)
-        alarm <= 1'b1;
-      else if (phmon[23:16] >= {4'd0, wrap_limit} && wrap_limit != 0)
-        alarm <= 1'b1;
+      end else begin
+        if (arm) armed <= 1'b1;
+        if (tog_lg != tog_last && (armed || arm) && over) alarm <= 1'b1;
+      end
+      if (tog_lg != tog_last) phmon <= {wraps_total, wraps, sum};
     end
 endmodule

@@ -24,8 +24,8 @@ module sequencer #(
   input  logic       osc_dead,           // last count window had no done toggle
   input  logic       ref_dead,           // synchronised from the watchdog
   output logic [3:0] state_code,
-  output logic [1:0] tries,
-  output logic       run_windows,        // lock windows run
+  output logic [1:0] tries,              // failed tries since the last lock
+  output logic       run_windows,        // lock windows run, so both watchdogs stay current
   output logic       track,              // tracking or locked, for the lock detector
   output logic       inj_en,
   output logic       cp_en,
@@ -56,7 +56,7 @@ module sequencer #(
   assign state_code  = state;
   assign watchdog    = osc_dead || ref_dead;
   assign track       = state == TRACK || state == LOCKED;
-  assign run_windows = state == ACQUIRE || track || state == HOLD;
+  assign run_windows = state != SEARCH;
 
   always_comb begin
     inj_en   = state == ACQUIRE || track;
@@ -136,8 +136,9 @@ module sequencer #(
               state <= HOLD;
               lol   <= 1'b1;
             end else if (qualified) begin
-              state <= LOCKED;
-              tries <= '0;
+              state   <= LOCKED;
+              tries   <= '0;
+              retries <= '0;
             end else if (bad && !fail_now) begin
               retries <= retries + 3'd1;
               state   <= ACQUIRE;
@@ -169,9 +170,9 @@ module sequencer #(
         endcase
 
         if (fail_now) begin
+          tries <= tries + 2'd1;
           if (tries == 2'(TRIES - 1)) state <= FAIL;
           else begin
-            tries        <= tries + 2'd1;
             search_start <= !band_override;
             if (band_override) state <= ACQUIRE;
             else               state <= SEARCH;

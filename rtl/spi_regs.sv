@@ -10,6 +10,7 @@ module spi_regs (
   input  logic [31:0] status,             // clk_lg
   input  logic [31:0] fcount,             // clk_lg
   input  logic [31:0] phmon,              // clk_lg
+  input  logic        ref_dead,           // clk_d16: the reference watchdog
   output logic [31:0] ctrl,               // clk_lg copy
   output logic [31:0] cfg,                // clk_lg copy
   output logic        restart             // clk_lg, one cycle
@@ -27,8 +28,9 @@ module spi_regs (
   logic [31:0] shift_out;
   logic [39:0] frame;
   logic [31:0] ctrl_spi, cfg_spi;
-  logic        write_tog, restart_tog;
-  logic [31:0] status_hold, fcount_hold, phmon_hold;
+  logic [1:0]  restarts;
+  logic [31:0] status_hold, fcount_hold, phmon_hold, status_read;
+  logic        ref_dead_spi;
 
   assign frame_rst_n = rst_n && !cs_n;
   assign frame       = {shift_in, mosi};
@@ -46,24 +48,32 @@ module spi_regs (
   // Write on the last rising edge of a write frame.
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n) begin
-      ctrl_spi    <= CTRL_RESET;
-      cfg_spi     <= CFG_RESET;
-      write_tog   <= 1'b0;
-      restart_tog <= 1'b0;
+      ctrl_spi <= CTRL_RESET;
+      cfg_spi  <= CFG_RESET;
+      restarts <= '0;
     end else if (!cs_n && bit_count == 6'd39 && !frame[39]) begin
       case (frame[38:32])
         7'd0: begin
-          ctrl_spi  <= frame[31:0] & ~(32'd1 << RESTART);
-          write_tog <= !write_tog;
-          if (frame[RESTART]) restart_tog <= !restart_tog;
+          ctrl_spi <= frame[31:0] & ~(32'd1 << RESTART);
+          if (frame[RESTART]) restarts <= restarts + 2'd1;
         end
-        7'd1: begin
-          cfg_spi   <= frame[31:0];
-          write_tog <= !write_tog;
-        end
+        7'd1:    cfg_spi <= frame[31:0];
         default: ;
       endcase
     end
+
+  // STATUS cannot follow a stopped reference, whose clk_lg has stopped too, so the watchdog
+  // reaches it here: it is synchronised by the command byte's edges.
+  sync_bit u_dead_sync (.clk(sclk), .rst_n(rst_n), .d(ref_dead), .q(ref_dead_spi));
+
+  always_comb begin
+    status_read = status_hold;
+    if (ref_dead_spi) begin
+      status_read[0]  = 1'b0;
+      status_read[1]  = 1'b1;
+      status_read[13] = 1'b0;
+    end
+  end
 
   // Read data is loaded on the falling edge after the command byte.
   always_ff @(negedge sclk or negedge frame_rst_n)
@@ -73,7 +83,7 @@ module spi_regs (
       case (shift_in[6:0])
         7'd0:    shift_out <= ctrl_spi;
         7'd1:    shift_out <= cfg_spi;
-        7'd2:    shift_out <= status_hold;
+        7'd2:    shift_out <= status_read;
         7'd3:    shift_out <= fcount_hold;
         7'd4:    shift_out <= phmon_hold;
         default: shift_out <= '0;
@@ -82,33 +92,29 @@ module spi_regs (
       shift_out <= {shift_out[30:0], 1'b0};
 
   // REGISTERS, clk_lg
-  // ctrl_spi and cfg_spi change only at the end of a frame, so each is copied whole once the
-  // write toggle has crossed. The read copies hold still while cs_n is low.
-  logic write_lg, write_last, restart_lg, restart_last, cs_lg;
+  // ctrl_spi, cfg_spi and the restart count change only on the last edge of a frame, so they
+  // are copied whole in every clk_lg cycle between frames. The read copies hold still in a frame.
+  logic       cs_lg;
+  logic [1:0] restarts_lg;
 
-  sync_bit u_write_sync   (.clk(clk_lg), .rst_n(rst_lg_n), .d(write_tog),   .q(write_lg));
-  sync_bit u_restart_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(restart_tog), .q(restart_lg));
-  sync_bit u_cs_sync      (.clk(clk_lg), .rst_n(rst_lg_n), .d(!cs_n),       .q(cs_lg));
+  sync_bit u_cs_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(!cs_n), .q(cs_lg));
 
   always_ff @(posedge clk_lg or negedge rst_lg_n)
     if (!rst_lg_n) begin
-      write_last   <= 1'b0;
-      restart_last <= 1'b0;
-      restart      <= 1'b0;
-      ctrl         <= CTRL_RESET;
-      cfg          <= CFG_RESET;
-      status_hold  <= '0;
-      fcount_hold  <= '0;
-      phmon_hold   <= '0;
+      restarts_lg <= '0;
+      restart     <= 1'b0;
+      ctrl        <= CTRL_RESET;
+      cfg         <= CFG_RESET;
+      status_hold <= '0;
+      fcount_hold <= '0;
+      phmon_hold  <= '0;
     end else begin
-      write_last   <= write_lg;
-      restart_last <= restart_lg;
-      restart      <= restart_lg != restart_last;
-      if (write_lg != write_last) begin
-        ctrl <= ctrl_spi;
-        cfg  <= cfg_spi;
-      end
+      restart <= 1'b0;
       if (!cs_lg) begin
+        ctrl        <= ctrl_spi;
+        cfg         <= cfg_spi;
+        restarts_lg <= restarts;
+        restart     <= restarts != restarts_lg;
         status_hold <= status;
         fcount_hold <= fcount;
         phmon_hold  <= phmon;

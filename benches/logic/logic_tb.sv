@@ -147,13 +147,23 @@ module logic_tb;
     return 0.5 * step + 16.0 * ref_hz / 1024.0;
   endfunction
 
-  task automatic check_cold(input real limit_us);
-    real target;
-    target = 16.0 * ref_hz;
-    check(locked_seen && us(t_locked) <= limit_us, $sformatf("locked within %.0f us", limit_us));
+  // The nearest code, or one that the counter cannot tell from it: within one count more.
+  task automatic check_band();
+    real target, nearest;
+    target  = 16.0 * ref_hz;
+    nearest = $abs(band_freq(0) - target);
+    for (int code = 1; code < 64; code++)
+      if ($abs(band_freq(code) - target) < nearest) nearest = $abs(band_freq(code) - target);
     check($abs(band_freq(band) - target) <= search_bound(band),
           $sformatf("band %0d at %.4f %% from the target within half a step and a count",
                     band, 100.0 * (band_freq(band) - target) / target));
+    check($abs(band_freq(band) - target) <= nearest + target / 1024.0,
+          $sformatf("band %0d the nearest code to within one count", band));
+  endtask
+
+  task automatic check_cold(input real limit_us);
+    check(locked_seen && us(t_locked) <= limit_us, $sformatf("locked within %.0f us", limit_us));
+    check_band();
   endtask
 
   task automatic hold_lock(input real span_us);
@@ -166,6 +176,7 @@ module logic_tb;
     join_any
     disable fork;
     check(!lost && locked === 1'b1 && lol === 1'b0, $sformatf("lock held for %.0f us", span_us));
+    check(dut.phase_alarm === 1'b0, "no phase alarm in lock");
   endtask
 
   // Lead of the nearer tank crossing on the centroid at the last pulse, ps.
@@ -199,13 +210,14 @@ module logic_tb;
       join_any
       disable fork;
       check(cal_fail === 1'b1, "cal_fail set");
+      t_lol = $realtime;
       check(!inj_seen, "injection never enabled");
       check(!locked_seen, "never locked");
       read_reg(7'd2, value);
-      check(value[17:16] == 2'd2 && value[2] == 1'b1, $sformatf("STATUS shows three tries and cal_fail (0x%08x)", value));
+      check(value[17:16] == 2'd3 && value[2] == 1'b1, $sformatf("STATUS shows three tries and cal_fail (0x%08x)", value));
       #2e6;
       check(inj_en === 1'b0 && pre === 1'b1 && cal_fail === 1'b1, "injection stays off");
-      $display("result %s: ref %.3f MHz, cal_fail at %.2f us, band %0d", name, ref_hz * 1e-6, us($realtime), band);
+      $display("result %s: ref %.3f MHz, cal_fail at %.2f us, band %0d", name, ref_hz * 1e-6, us(t_lol), band);
     end
 
     else if (name == "ref_stops" || name == "osc_stops") begin
@@ -220,6 +232,11 @@ module logic_tb;
       check(inj_en === 1'b0 && cp_en === 1'b0, "inj_en and cp_en dropped");
       check(pre === 1'b1, "pre asserted");
       check(lol === 1'b1, "lol set");
+      if (name == "ref_stops") begin
+        read_reg(7'd2, value);
+        check(value[0] == 1'b0 && value[1] == 1'b1 && value[13] == 1'b0,
+              $sformatf("STATUS shows no lock, lol and the reference stopped while it is stopped (0x%08x)", value));
+      end
       if (name == "osc_stops") begin
         read_reg(7'd3, value);
         check(value[16] == 1'b0, $sformatf("FCOUNT shows no self-test pass (0x%08x)", value));
@@ -274,6 +291,7 @@ module logic_tb;
         t_locked = -1.0;
         wait_locked(25.0);
         check(locked === 1'b1, "locked again after recalibration");
+        check_band();
       end else begin
         wait_locked(10.0);
         #3e6;
@@ -302,6 +320,7 @@ module logic_tb;
       handover_ps = lead_ps();
       wait_locked(20.0);
       check(locked_seen, "locked");
+      check($abs(handover_ps) <= 5.0, $sformatf("handed over within 5 ps of a crossing (%.1f ps)", handover_ps));
       $display("result %s: early edge %.2f of a period, free-running %+.3f %%, lead at hand-over %+.1f ps, locked at %.2f us",
                name, u_early.early, 100.0 * (band_freq(code) - target) / target, handover_ps, us(t_locked));
       hold_lock(4.0);
@@ -356,18 +375,32 @@ module logic_tb;
       read_reg(7'd2, value);
       check(value[6:3] == 4'd0 && value[12:7] == 6'd62, $sformatf("STATUS shows idle and the band override (0x%08x)", value));
       check(band == 6'd62 && inj_en === 1'b1 && cp_en === 1'b0, "overrides reach the outputs");
+      // FCOUNT keeps counting while idle, so it is only required to ignore the write.
       for (int address = 2; address <= 4; address++) begin
         read_reg(address[6:0], previous);
         write_reg(address[6:0], ~previous);
         read_reg(address[6:0], value);
-        check(value == previous, $sformatf("register %0d is read-only", address));
+        check(value != ~previous && (address == 3 || value == previous),
+              $sformatf("register %0d is read-only (0x%08x, then 0x%08x)", address, previous, value));
       end
       write_reg(7'd1, CFG_RESET);
-      write_reg(7'd0, CTRL_RESET | (32'd1 << 13));
-      read_reg(7'd0, value);
-      check(value == CTRL_RESET, $sformatf("restart reads back as zero (0x%08x)", value));
+      write_reg(7'd0, CTRL_RESET);
       wait_locked(40.0);
-      check(locked_seen, "locked after the restart");
+      check(locked_seen, "locked once enabled");
+      #1e6;
+      begin : restart_alone
+        real restarted;
+        write_reg(7'd0, CTRL_RESET | (32'd1 << 13));
+        restarted = $realtime;
+        check(locked === 1'b0 && (dut.state == 4'd1 || dut.state == 4'd2), "restart alone starts a new search");
+        read_reg(7'd0, value);
+        check(value == CTRL_RESET, $sformatf("restart reads back as zero (0x%08x)", value));
+        t_locked = -1.0;
+        locked_seen = 1'b0;
+        wait_locked(40.0);
+        check(locked_seen, "locked after the restart");
+        $display("result %s: locked %.2f us after the restart", name, us(t_locked - restarted));
+      end
       #1e6;
       read_reg(7'd3, value);
       check(value[16] == 1'b1 && value[20:17] == 4'd5 && value[15:0] >= 16'd255 && value[15:0] <= 16'd257,
@@ -377,7 +410,6 @@ module logic_tb;
       read_reg(7'd2, value);
       check(value[0] == 1'b1 && value[6:3] == 4'd5 && value[13] && value[14],
             $sformatf("STATUS shows lock and both clocks alive (0x%08x)", value));
-      $display("result %s: locked at %.2f us after the restart", name, us(t_locked));
     end
 
     else

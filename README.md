@@ -141,7 +141,7 @@ Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of ever
 | osc | 485 s | 533 s | 372 s | 1390 s | 600 s a corner (met) |
 | detector | 30 mismatch samples at typical, about 57 s each | | | 1700 s | 1200 s (missed) |
 | loop | 1662 s | 1807 s | 79 s (stops in its fit) | 3548 s | 1500 s a corner (missed) |
-| logic | 18 cases and the reset test, no corners | | | 8.9 s (`make logic`, outside CI) | 120 s |
+| logic | 18 cases and the reset test, no corners | | | 12.6 s (`make logic`, outside CI) | 120 s |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
 | whole sign-off run | | | | 6638 s | 10,800 s |
 

@@ -89,9 +89,11 @@ The osc, detector, injection and loop benches print their CPU time as `cpu_s`.
 | sclk, cs_n, mosi | in | sclk | SPI, mode 0, up to 10 MHz |
 | miso | out | sclk | SPI data, 0 while `cs_n` is high |
 
-Either watchdog (the reference stopped, seen in `clk_d16`, or the oscillator stopped, seen as a
-count window with no done toggle) clears `locked`, drops `inj_en`, `cp_en` and `acq` and raises
-`pre` at once, without waiting for `clk_lg`.
+Either watchdog clears `locked`, drops `inj_en`, `cp_en` and `acq` and raises `pre`. The
+reference watchdog runs in `clk_d16` and acts about 80 ns after the last `clk_lg` edge, without
+waiting for `clk_lg`. A stopped oscillator is seen when the running count window gets no done
+toggle, within 48 `clk_lg` cycles. Count windows run in every state but the band search, so
+both watchdogs and FCOUNT stay current.
 
 ### Sequence
 
@@ -114,21 +116,25 @@ range, before it stops.
 ### Registers
 
 SPI frames are 40 bits, most significant first: a read bit (1 to read), a 7-bit address and 32
-data bits. A write takes effect on the 40th rising edge of `sclk`; read data leaves `miso` from
-the 9th. CTRL and CFG are held in the `sclk` domain and copied whole into `clk_lg` after each
-write. STATUS, FCOUNT and PHMON are copied from `clk_lg` and hold still while `cs_n` is low, so
-they read without the reference. The CFG fields that `clk_ref` uses (hand-over steps, lock
-window) cross unsynchronised and must be written with enable at 0.
+data bits. A write is taken on the 40th rising edge of `sclk` and reaches the logic once `cs_n`
+is high again: CTRL, CFG and a count of restarts are held in the `sclk` domain and copied whole
+into `clk_lg` in every cycle between frames. Read data leaves `miso` from the 9th rising edge.
+STATUS, FCOUNT and PHMON are copied from `clk_lg` between frames and hold still while `cs_n` is
+low. With the reference stopped they hold their last values, except that the reference
+watchdog, synchronised by the command byte, forces STATUS to show no lock, `lol` and the
+reference stopped. The CFG fields that `clk_ref` uses (hand-over steps, lock window) cross
+unsynchronised and must be written with enable at 0.
 
 | address | register | access | reset | fields |
 |---|---|---|---|---|
 | 0 | CTRL | rw | 0x00000101 | [0] enable, [1] auto-recalibrate, [2] band override, [8:3] band value, [9] injection override, [10] injection value, [11] pump override, [12] pump value, [13] restart (reads 0) |
 | 1 | CFG | rw | 0x1C800D57 | [3:0] search window, log2 `clk_lg` cycles (7), [7:4] lock window, log2 `clk_lg` cycles (5), [9:8] lock tolerance in counts (1), [13:10] search tolerance in counts (3), [23:14] hand-over pump steps (512), [27:24] early/late alarm at an absolute sum of 8 times this a window (12), [31:28] wrap alarm at this many wraps a window, 0 off (1) |
-| 2 | STATUS | ro | live | [0] locked, [1] lol (sticky), [2] cal_fail, [6:3] state, [12:7] band, [13] reference alive, [14] oscillator alive, [15] phase alarm (sticky), [17:16] failed tries |
+| 2 | STATUS | ro | live | [0] locked, [1] lol (sticky), [2] cal_fail, [6:3] state, [12:7] band, [13] reference alive, [14] oscillator alive, [15] phase alarm (sticky), [17:16] failed tries since the last lock (3 with `cal_fail`) |
 | 3 | FCOUNT | ro | 0 | [15:0] last count of `clk_d16` half periods, [16] self-test pass (within the lock tolerance of 8 counts a `clk_lg` cycle), [20:17] that window's log2 length |
-| 4 | PHMON | ro | 0 | [15:0] early/late sum over the last lock window in reference cycles (signed), [23:16] wraps in it, [31:24] wraps since reset |
+| 4 | PHMON | ro | 0 | [15:0] early/late sum over the last lock window in reference cycles (signed), [23:16] wraps in it, [31:24] wraps since reset; a window cut short by leaving tracking is reported as it stands |
 
-Restart and enable clear `lol`, `cal_fail` and the tries; restart also clears the phase alarm.
+Restart and enable clear `lol`, `cal_fail` and the tries. The phase alarm is armed by the first
+lock after a restart or enable, which clear and disarm it, and judges each window once.
 
 ### Logic bench
 
@@ -141,15 +147,15 @@ are from the model at these defaults (`make logic`), not from transistors.
 
 | case | what it checks | result |
 |---|---|---|
-| cold_392, cold_400, cold_408 | cold start at each reference: chosen code within half a step and one count, `locked` within 20 us, held for 2 us | locked at 12.16, 15.25 and 11.69 us |
+| cold_392, cold_400, cold_408 | cold start at each reference: chosen code the nearest to within one count and within half a step and one count, `locked` within 20 us, held for 2 us with no phase alarm | locked at 12.16, 15.25 and 11.69 us |
 | midway | target halfway between codes 30 and 31 | code 31, locked at 15.44 us |
-| out_of_reach | 460 MHz: `cal_fail` after three tries, injection never on | `cal_fail` at 32.69 us |
-| ref_stops, osc_stops | a clock stops in lock: `locked` clears, `inj_en` and `cp_en` drop, `pre` rises, `lol` set | both pass |
+| out_of_reach | 460 MHz: `cal_fail` after three tries, injection never on, STATUS shows three tries | `cal_fail` at 26.49 us |
+| ref_stops, osc_stops | a clock stops in lock: `locked` clears, `inj_en` and `cp_en` drop, `pre` rises, `lol` set; STATUS read while the reference is stopped, FCOUNT with no self-test pass while the oscillator is | both pass |
 | gate_jitter | `clk_d16` on the gate's launching edge with 3 ps rms jitter | 5 of 12 lock windows one count off, locked at 12.16 us |
-| phase_slip, recalibrate | a 0.5 % reference step for 0.3 us in lock: `lol` sticky, wraps counted, phase alarm; with auto-recalibration a new search and lock | both pass |
-| lead_012, lag_012, lead_043, lag_043 | early edge at 0.12 and 0.43 of a period, acquisition from 0.22 % fast and 0.09 % slow | hand-over within 1.7 ps of the crossing, lock held for 4 us |
+| phase_slip, recalibrate | a 0.5 % reference step for 0.3 us in lock: `lol` sticky, wraps counted, phase alarm; with auto-recalibration (at 392 MHz, where the search's first bit is kept) a new search, the nearest code and lock | both pass |
+| lead_012, lag_012, lead_043, lag_043 | early edge at 0.12 and 0.43 of a period, acquisition from 0.22 % fast and 0.09 % slow, hand-over within 5 ps of a crossing | hand-over within 1.7 ps, lock held for 4 us |
 | slip_one, slip_two | one and two extra `clk_d16` edges in lock | one accepted, two set `lol` |
 | reset_in_search | reset mid-search: outputs at their reset values, a new lock within 20 us | locked 15.20 us after release |
-| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, restart | pass |
+| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, enable, then restart alone in lock | locked 15.11 us after the restart |
 | reset test | no unknown output from reset to the search | 0 unknown |
 

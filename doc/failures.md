@@ -575,3 +575,20 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   where the XOR misreads it at that end of the early edge's range), and `cold_400` did not lock
   within 40 us (`python3 benches/logic.py` on the copy). The default of 512 steps brings the tank
   to within 1.7 ps of its crossing in all four cases.
+- **Faults found by reading the logic against its bench.** A review of the first version, with
+  a simulation for each case, found these, all fixed: a new search (after recalibration, a hold
+  or a failed try) took the count of a lock window still running for its first bit, because its
+  one-cycle start was dropped by a busy counter (the search now waits for an idle counter);
+  restart in mid-search left the band search running (it now aborts in idle); STATUS showed
+  lock while the reference was stopped, because its copy is taken in `clk_lg` (the watchdog now
+  reaches the read path through `sclk`); the phase alarm tripped in every cold start on the
+  pull-in after hand-over (it is now armed by the first lock and judges each window once, so
+  restart can clear it); two writes while `clk_lg` was stopped cancelled their toggle (CTRL and
+  CFG are now copied in every cycle between frames, restarts as a count); acquisition retries
+  added up over separate locks (cleared on lock); a late done toggle after a `clk_d16` pause put
+  the counter one window out of step (the toggle is now taken as the gate falls); PHMON dropped
+  the window cut short by leaving tracking (now reported); a stale oscillator-dead flag survived
+  idle (count windows now run in every state but the search); STATUS counted two tries at
+  `cal_fail` (now three). The bench's band check allowed the far neighbour and now requires the
+  nearest code to within one count, and the cases `ref_stops`, `registers`, `recalibrate` and the
+  four hand-over cases gained the checks that would have caught these.
