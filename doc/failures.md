@@ -575,8 +575,8 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   where the XOR misreads it at that end of the early edge's range), and `cold_400` did not lock
   within 40 us (`python3 benches/logic.py` on the copy). The default of 512 steps brings the tank
   to within 1.7 ps of its crossing in all four cases.
-- **Faults found by reading the logic against its bench.** A review of the first version, with
-  a simulation for each case, found these, all fixed: a new search (after recalibration, a hold
+- **Faults found by reading the logic against its bench.** A review of the first version found
+  these (all but two shown by simulation, the two stale-flag cases by reading), all fixed: a new search (after recalibration, a hold
   or a failed try) took the count of a lock window still running for its first bit, because its
   one-cycle start was dropped by a busy counter (the search now waits for an idle counter);
   restart in mid-search left the band search running (it now aborts in idle); STATUS showed
