@@ -43,6 +43,9 @@ CASES = {
     "registers": (400e6, {}),
 }
 
+# Cases that also write a trace of vt, frequency and state every 20 ns, for the cold-start plot.
+TRACED = ("cold_392",)
+
 # The target of the midway case: halfway between these two codes of the parameter file.
 MIDWAY_CODES = (30, 31)
 
@@ -128,6 +131,8 @@ def case_arguments(name, workdir, defaults):
         reference = (low + high) / 2 / 16
     if reference is not None:
         arguments.append(f"+ref_hz={reference:.9g}")
+    if name in TRACED:
+        arguments.append(f"+trace={workdir / (name + '.trace')}")
     return arguments
 
 

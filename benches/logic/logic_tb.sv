@@ -66,6 +66,22 @@ module logic_tb;
   always @(posedge lol) if (t_lol < 0) begin t_lol = $realtime; lol_seen = 1'b1; end
   always @(posedge inj_en) inj_seen = 1'b1;
 
+  // TRACE, every 20 ns: time, vt, tank against 16 times the reference, state
+  initial begin : trace
+    string path;
+    integer fd;
+    if ($value$plusargs("trace=%s", path)) begin
+      fd = $fopen(path, "w");
+      if (fd == 0) $fatal(1, "logic_tb: cannot write %s", path);
+      $fdisplay(fd, "# time_us vt_v offset_ppm state locked");
+      forever begin
+        #20000;
+        $fdisplay(fd, "%.3f %.5f %.1f %0d %0d", us($realtime), vt,
+                  running ? (freq / (16.0 * ref_hz) - 1.0) * 1e6 : 0.0, dut.state, locked);
+      end
+    end
+  end
+
   // Lock windows read while tracking, and those one count off the exact 256.
   int windows = 0, windows_off = 0;
 
