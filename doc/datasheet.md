@@ -106,7 +106,7 @@ both watchdogs and FCOUNT stay current.
 | tracking | 4 | 1 | 1 | 0 | 0 | four lock windows in a row within the lock tolerance and no wrap; a bad window or a wrap returns to acquisition, the fourth such return fails the try |
 | locked | 5 | 1 | 1 | 0 | 0 | a window off by more than the lock tolerance, or a wrap: `lol`, then a new search if auto-recalibration is on, else tracking |
 | hold | 6 | 0 | 0 | 1 | 0 | a watchdog fired in acquisition, tracking or lock; `lol` is set, and a new search starts when both clocks run, if auto-recalibration is on |
-| cal_fail | 7 | 0 | 0 | 1 | 0 | the third failed try; restart or enable clears it |
+| cal_fail | 7 | 0 | 0 | 1 | 0 | the third failed try; a restart, or enable cleared and set again, leaves it |
 
 A wrap is half a cycle of slip: two quadrant steps of (`sign_c`, `sign_e`) in the same direction.
 Each wrap in acquisition sets the pump's direction against the rotation and reloads the hand-over
