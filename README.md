@@ -134,16 +134,18 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 0928abc, on 8 cores:
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on c4fcc64, on 8 cores (a clean
+clone, 31 minutes of wall time). The figures of the osc and loop runs at typical and fast and of
+one detector sample, compared line by line, are the same as on 0928abc:
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 485 s | 533 s | 372 s | 1390 s | 600 s a corner (met) |
-| detector | 30 mismatch samples at typical, about 57 s each | | | 1700 s | 1200 s (missed) |
-| loop | 1662 s | 1807 s | 79 s (stops in its fit) | 3548 s | 1500 s a corner (missed) |
-| logic | 18 cases and the reset test, no corners | | | 12.6 s (`make logic`, outside CI) | 120 s |
+| osc | 506 s | 562 s | 379 s | 1447 s | 600 s a corner (met) |
+| detector | 30 mismatch samples at typical, 53 to 66 s each | | | 1757 s | 1200 s (missed) |
+| loop | 1706 s | 1835 s | 92 s (stops in its fit) | 3633 s | 1500 s a corner (missed) |
+| logic | 18 cases and the reset test, no corners | | | 9 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 6638 s | 10,800 s |
+| whole sign-off run | | | | 6846 s | 10,800 s |
 
 The detector's samples each run a copy of the circuit without mismatch beside their own, and
 the loop's settling runs need 70 to 100 reference cycles at about 4.7 CPU s a cycle, because the
