@@ -32,17 +32,22 @@ module tank_divider (
     return stamp + (8.0 * edge_index + offset - phase) / freq * 1e12;
   endfunction
 
+  // A phase step can put the next crossing in the past; it then fires at once.
+  task automatic book_next();
+    booking = booking + 1;
+    fired <= #(crossing_time(next_edge) > $realtime ? crossing_time(next_edge) - $realtime : 0.0) booking;
+  endtask
+
   // Every renewal of the tank's state books the next edge again from the new state.
   // A pulse can step the phase back across an edge that has already fired, so the edge count
   // restarts only with the tank.
   logic was_running = 1'b0;
 
   always @(changed) begin
-    booking = booking + 1;
     if (running && !was_running) next_edge = $rtoi($floor((phase - offset) / 8.0)) + 1;
     was_running = running;
-    if (running)
-      fired <= #(crossing_time(next_edge) > $realtime ? crossing_time(next_edge) - $realtime : 0.0) booking;
+    if (running) book_next();
+    else booking = booking + 1;
   end
 
   always @(fired)
@@ -50,7 +55,6 @@ module tank_divider (
       level = !level;
       d16 <= #(delay * 1e12) level;
       next_edge = next_edge + 1;
-      booking = booking + 1;
-      fired <= #(crossing_time(next_edge) - $realtime) booking;
+      book_next();
     end
 endmodule

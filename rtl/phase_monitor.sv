@@ -16,12 +16,14 @@ module phase_monitor (
   output logic        alarm              // clk_lg, sticky
 );
   // WINDOWS, clk_ref
-  logic signed [15:0] acc, sum;
-  logic [7:0]         wrap_acc, wraps, wraps_total;
+  logic signed [15:0] acc, acc_next, sum;
+  logic [7:0]         wrap_acc, wrap_next, wraps, wraps_total;
   logic [17:0]        cycle, last;
   logic               window_tog, run_last;
 
-  assign last = (18'd4 << win_log2) - 18'd1;
+  assign last      = (18'd4 << win_log2) - 18'd1;
+  assign acc_next  = acc + (early ? 16'sd1 : -16'sd1);
+  assign wrap_next = (wrap && wrap_acc != 8'hff) ? wrap_acc + 8'd1 : wrap_acc;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -48,16 +50,16 @@ module phase_monitor (
       run_last <= 1'b1;
       if (wrap && wraps_total != 8'hff) wraps_total <= wraps_total + 8'd1;
       if (cycle == last) begin
-        sum        <= acc + (early ? 16'sd1 : -16'sd1);
-        wraps      <= (wrap && wrap_acc != 8'hff) ? wrap_acc + 8'd1 : wrap_acc;
+        sum        <= acc_next;
+        wraps      <= wrap_next;
         window_tog <= !window_tog;
         acc        <= '0;
         wrap_acc   <= '0;
         cycle      <= '0;
       end else begin
-        acc   <= acc + (early ? 16'sd1 : -16'sd1);
-        if (wrap && wrap_acc != 8'hff) wrap_acc <= wrap_acc + 8'd1;
-        cycle <= cycle + 18'd1;
+        acc      <= acc_next;
+        wrap_acc <= wrap_next;
+        cycle    <= cycle + 18'd1;
       end
     end
 

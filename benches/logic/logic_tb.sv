@@ -289,11 +289,8 @@ module logic_tb;
     end
 
     else if (name == "phase_slip" || name == "recalibrate") begin
-      if (name == "recalibrate") begin
-        power_up();
-        write_reg(7'd0, CTRL_RESET | 32'd2);
-      end else
-        power_up();
+      power_up();
+      if (name == "recalibrate") write_reg(7'd0, CTRL_RESET | 32'd2);
       wait_locked(40.0);
       check(locked_seen, "locked before the slip");
       #1e6;
