@@ -12,12 +12,12 @@ module phase_monitor (
   input  logic [3:0]  wrap_limit,        // alarm at wraps >= wrap_limit in a window, 0 turns it off
   input  logic        arm,               // clk_lg: locked; the alarm counts from the first lock
   input  logic        clear,             // clk_lg: clears and disarms the alarm
-  output logic [31:0] phmon,             // clk_lg: {wraps since reset, wraps, sum}
+  output logic [31:0] phmon,             // clk_lg: {wraps since reset at the window's end, wraps, sum}
   output logic        alarm              // clk_lg, sticky
 );
   // WINDOWS, clk_ref
   logic signed [15:0] acc, acc_next, sum;
-  logic [7:0]         wrap_acc, wrap_next, wraps, wraps_total;
+  logic [7:0]         wrap_acc, wrap_next, wraps, wraps_total, wraps_taken;
   logic [17:0]        cycle, last;
   logic               window_tog, run_last;
 
@@ -33,15 +33,17 @@ module phase_monitor (
       sum         <= '0;
       wraps       <= '0;
       wraps_total <= '0;
+      wraps_taken <= '0;
       window_tog  <= 1'b0;
       run_last    <= 1'b0;
     end else if (!run) begin
       // The window cut short by leaving tracking is still reported, with the slips that ended it.
       run_last <= 1'b0;
       if (run_last) begin
-        sum        <= acc;
-        wraps      <= wrap_acc;
-        window_tog <= !window_tog;
+        sum         <= acc;
+        wraps       <= wrap_acc;
+        wraps_taken <= wraps_total;
+        window_tog  <= !window_tog;
       end
       acc      <= '0;
       wrap_acc <= '0;
@@ -50,9 +52,10 @@ module phase_monitor (
       run_last <= 1'b1;
       if (wrap && wraps_total != 8'hff) wraps_total <= wraps_total + 8'd1;
       if (cycle == last) begin
-        sum        <= acc_next;
-        wraps      <= wrap_next;
-        window_tog <= !window_tog;
+        sum         <= acc_next;
+        wraps       <= wrap_next;
+        wraps_taken <= (wrap && wraps_total != 8'hff) ? wraps_total + 8'd1 : wraps_total;
+        window_tog  <= !window_tog;
         acc        <= '0;
         wrap_acc   <= '0;
         cycle      <= '0;
@@ -91,6 +94,6 @@ module phase_monitor (
         if (arm) armed <= 1'b1;
         if (tog_lg != tog_last && (armed || arm) && over) alarm <= 1'b1;
       end
-      if (tog_lg != tog_last) phmon <= {wraps_total, wraps, sum};
+      if (tog_lg != tog_last) phmon <= {wraps_taken, wraps, sum};
     end
 endmodule

@@ -131,7 +131,7 @@ unsynchronised and must be written with enable at 0.
 | 1 | CFG | rw | 0x1C800D57 | [3:0] search window, log2 `clk_lg` cycles (7), [7:4] lock window, log2 `clk_lg` cycles (5), [9:8] lock tolerance in counts (1), [13:10] search tolerance in counts (3), [23:14] hand-over pump steps (512), [27:24] early/late alarm at an absolute sum of 8 times this a window (12), [31:28] wrap alarm at this many wraps a window, 0 off (1) |
 | 2 | STATUS | ro | live | [0] locked, [1] lol (sticky), [2] cal_fail, [6:3] state, [12:7] band, [13] reference alive, [14] oscillator alive, [15] phase alarm (sticky), [17:16] failed tries since the last lock (3 with `cal_fail`) |
 | 3 | FCOUNT | ro | 0 | [15:0] last count of `clk_d16` half periods, [16] self-test pass (within the lock tolerance of 8 counts a `clk_lg` cycle), [20:17] that window's log2 length |
-| 4 | PHMON | ro | 0 | [15:0] early/late sum over the last lock window in reference cycles (signed), [23:16] wraps in it, [31:24] wraps since reset; a window cut short by leaving tracking is reported as it stands |
+| 4 | PHMON | ro | 0 | [15:0] early/late sum over the last lock window in reference cycles (signed), [23:16] wraps in it, [31:24] wraps since reset, up to that window's end; a window cut short by leaving tracking is reported as it stands |
 
 Restart and enable clear `lol`, `cal_fail` and the tries. The phase alarm is armed by the first
 lock after a restart or enable, which clear and disarm it, and judges each window once.
