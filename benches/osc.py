@@ -25,8 +25,15 @@ RAMP = 20e-9  # supply ramp at power-up
 SUPPLY_UP = 0.95 * RAMP  # settling is timed from here
 SEED_PERIOD = 4e-9
 AVERAGE_WINDOW = 20e-9
-START_STOP = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
-START_VECTORS = "v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) v(xvco.xafl.sd) i(vcore)"
+START_SETTLED = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
+# The amplitude loop's reference steps once the start-up has been read, and the record runs on.
+REFERENCE_STEP = 10e-3  # V on vb
+STEP_AT = START_SETTLED
+STEP_RECORD = 200e-9
+STEP_BAND = 0.1
+START_STOP = STEP_AT + STEP_RECORD
+START_VECTORS = ("v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.vls) v(xvco.xafl.vclamp) v(xvco.xafl.vint)"
+                 " v(xvco.xcore.vh) v(xvco.xafl.sd) i(vcore)")
 STEADY_STOP = 8e-9  # the kick has settled out within 3 ns
 FREQUENCY_WINDOW = 5e-9
 DRIFT_STOP = 80e-9
@@ -46,9 +53,10 @@ TANK_INSTANCES = ("xvco", "xdiv", "xdetect", "xsample_e", "xbuf")
 
 # ---------------------------------------------------------------- DECKS
 
-def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, ramp=False):
+def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, ramp=False, step=False):
     """Oscillator with its loads at one code and tuning voltage. supply and temp override the
-    corner's values, and ramp brings every source that follows the supply up from 0 V over RAMP."""
+    corner's values, ramp brings every source that follows the supply up from 0 V over RAMP, and
+    step raises the amplitude loop's reference by REFERENCE_STEP at STEP_AT."""
     level = "{vdd}" if supply is None else f"{supply:g}"
 
     def source(value):
@@ -58,6 +66,7 @@ def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, r
                    for k in range(6))
     values = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(6))
     temperature = "" if temp is None else f".temp {temp:g}\n"
+    reference = (f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 1e-9:g} {REFERENCE_STEP:g})" if step else "0")
     return f"""osc testbench
 {setup.source()}.include {kit.level("vco")}
 {temperature}.param supply={level}
@@ -75,7 +84,8 @@ rinj injp 0 1k ; injection off
 
 * OSCILLATOR AND BIAS
 xvco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib_amp1 ib_amp2 vdd_core 0 vco
-xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb vmid vdd 0 vbias
+xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb_bias vmid vdd 0 vbias
+vreference vb vb_bias {reference} ; amplitude loop's reference step
 rcp ib_cp 0 10k ; stands in for the pump's bias diode
 
 * NEXT STAGES
@@ -102,7 +112,7 @@ chn hn 0 4.5f
 
 
 def startup_deck(setup):
-    return testbench(setup, ramp=True) + f"""
+    return testbench(setup, ramp=True, step=True) + f"""
 * IMBALANCE
 * A 0.5 mV square wave in series with each half of the coil, opposite on the two halves,
 * steps the tank's differential rest point by exactly 1 mV every {SEED_PERIOD / 2 * 1e9:g} ns. An initial
@@ -136,6 +146,7 @@ def preset_deck(setup, name, code, tune, preset, stop, record, vectors, supply=N
 * Amplitude loop and detector hold preset to their settled values from the start-up run.
 * A 20 ps differential current pulse starts the tank near its settled swing.
 .ic v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f} v(xvco.xcore.vh)={preset["vh"]:.4f}
++ v(xvco.xafl.vint)={preset["vint"]:.4f} v(xvco.vls)={preset["vls"]:.4f}
 ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
 .tran {STEP} {stop:g} {stop - record:g} {STEP}
@@ -307,6 +318,33 @@ def startup_figures(time_axis, difference, typical, reference=0.0, band=AMPLITUD
     if settle < 0:
         raise wave.MeasureError("the amplitude is in its band before the reference time")
     return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
+
+
+def step_response(mids, amplitudes, step_at, window=AVERAGE_WINDOW, band=STEP_BAND):
+    """Amplitude response to a step of the loop's reference at step_at: the change from the
+    window before the step to the record's last window, the largest excursion past the final
+    value against the change in per cent, and the time after the step from which the amplitude
+    stays within band of the change around its final value."""
+    mids, amplitudes = np.asarray(mids, dtype=float), np.asarray(amplitudes, dtype=float)
+    if mids.shape != amplitudes.shape or len(mids) < 10:
+        raise wave.MeasureError("no amplitude record around the reference step")
+    before = (mids >= step_at - window) & (mids < step_at)
+    final = mids >= mids[-1] - window
+    after = mids >= step_at
+    if not before.any() or not final.any() or final[before].any() or mids[-1] - step_at < 2 * window:
+        raise wave.MeasureError("the record does not hold a window before the step and one after it")
+    initial, settled = float(np.mean(amplitudes[before])), float(np.mean(amplitudes[final]))
+    change = settled - initial
+    if abs(change) < 1e-3:
+        raise wave.MeasureError(f"the reference step moved the amplitude by only {change * 1e3:.2f} mV")
+    overshoot = max(0.0, float(np.max((amplitudes[after] - settled) * np.sign(change))))
+    outside = np.abs(amplitudes[after] - settled) > band * abs(change)
+    times = mids[after]
+    settle = 0.0 if not outside.any() else float(times[np.nonzero(outside)[0][-1]] - step_at)
+    if outside[-1]:
+        raise wave.MeasureError("the amplitude has not settled at the end of the step's record")
+    return dict(initial=initial, final=settled, change=change, overshoot_pct=100 * overshoot / abs(change),
+                settle=settle)
 
 
 def record_point(time_axis, difference, bias, window=FREQUENCY_WINDOW, step=STEP):
@@ -541,20 +579,26 @@ def stress_by_block(devices, vectors):
 # ---------------------------------------------------------------- RUNS
 
 def run_startup(setup):
+    """Start-up from the supply ramp, the settled loop state before the reference step, and the
+    step's response."""
     kit.run(startup_deck(setup), setup.workdir, "start")
     vectors = raw.read(setup.workdir / "start.raw")
     time_axis = vectors["time"]
-    late = time_axis >= time_axis[-1] - AVERAGE_WINDOW
-    figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3),
-                   vgb=float(np.mean(vectors["v(xvco.vgb)"][late])),
-                   va=float(np.mean(vectors["v(xvco.va)"][late])),
-                   vh=float(np.mean(vectors["v(xvco.xcore.vh)"][late])),
-                   pull_up_gate=float(np.mean(vectors["v(xvco.xafl.sd)"][late])))
+    late = (time_axis >= START_SETTLED - AVERAGE_WINDOW) & (time_axis <= START_SETTLED)
+    start = time_axis <= START_SETTLED
+    figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3))
+    for name, node in (("vgb", "xvco.vgb"), ("va", "xvco.va"), ("vh", "xvco.xcore.vh"), ("vls", "xvco.vls"),
+                       ("clamp", "xvco.xafl.vclamp"), ("vint", "xvco.xafl.vint"), ("pull_up_gate", "xvco.xafl.sd")):
+        figures[name] = float(np.mean(vectors[f"v({node})"][late]))
+    difference = vectors["v(tp)"] - vectors["v(tn)"]
     try:
-        figures.update(startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE,
-                                       SUPPLY_UP))
+        figures.update(startup_figures(time_axis[start], difference[start], TYPICAL_AMPLITUDE, SUPPLY_UP))
     except wave.MeasureError as error:
         figures["error"] = str(error)
+    try:
+        figures["step"] = step_response(*wave.envelope(time_axis, difference), STEP_AT)
+    except wave.MeasureError as error:
+        figures["step_error"] = str(error)
     return figures
 
 
@@ -648,9 +692,21 @@ def main():
             failures.append(f"steady run at code {code}, tune {tune}: {error}")
 
     print(f"osc bench, corner {setup.corner}: every figure below comes from the schematic")
-    print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V,"
-          f" start-up pull-up gate {start['pull_up_gate']:.3f} V (over the record's last"
-          f" {AVERAGE_WINDOW * 1e9:g} ns)")
+    print(f"amplitude loop over the {AVERAGE_WINDOW * 1e9:g} ns before the reference step: detector output"
+          f" {start['va']:.4f} V, integrator {start['vint']:.4f} V, start-up pull-up gate {start['pull_up_gate']:.3f} V")
+    print(f"vgb_v = {start['vgb']:.4f}")
+    print(f"vgb_clamp_v = {start['clamp']:.4f}")
+    print(f"vgb_above_clamp_mv = {(start['vgb'] - start['clamp']) * 1e3:.1f}")
+    print(f"vgb_below_rail_mv = {(setup.vdd - start['vgb']) * 1e3:.1f}")
+    print(f"loss_drive_v = {start['vls']:.4f}")
+    if "step" in start:
+        step = start["step"]
+        print(f"reference step of {REFERENCE_STEP * 1e3:g} mV on vb at {STEP_AT * 1e9:g} ns: amplitude"
+              f" {step['initial']:.4f} to {step['final']:.4f} V")
+        print(f"ref_step_overshoot_pct = {step['overshoot_pct']:.1f}")
+        print(f"ref_step_settle_ns = {step['settle'] * 1e9:.1f}")
+    else:
+        failures.append(f"reference step: {start['step_error']}")
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")
     if points:

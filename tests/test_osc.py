@@ -399,7 +399,7 @@ def test_power_up_ramps_every_supply_following_source_from_zero():
     assert "v(xvco.xafl.sd)" in osc.START_VECTORS.split()
 
 
-PRESET = dict(vgb=0.95, va=0.7, vh=0.63)
+PRESET = dict(vgb=0.95, va=0.7, vh=0.63, vint=0.91, vls=0.02)
 
 
 def test_preset_deck_sets_temperature_and_supply_after_the_header():
@@ -460,3 +460,42 @@ def test_ac_deck_holds_the_bias_and_carries_the_guess():
     operating_point = deck_lines(osc.operating_point_deck(FakeSetup(), 0.98765))
     assert "vhold xvco.vgb 0 0.9877" in operating_point
     assert "write bands_op.raw" in operating_point
+
+
+# REFERENCE STEP
+
+def envelope_record(response, step_at=400e-9, stop=600e-9, period=156e-12):
+    mids = np.arange(100e-9, stop, period)
+    return mids, np.array([response(t - step_at) for t in mids])
+
+
+def test_step_of_a_first_order_loop():
+    tau = 20e-9
+    mids, amplitudes = envelope_record(lambda t: 1.5 if t < 0 else 1.5 + 0.05 * (1 - np.exp(-t / tau)))
+    figures = osc.step_response(mids, amplitudes, 400e-9)
+    assert figures["change"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["overshoot_pct"] < 0.1
+    assert figures["settle"] == pytest.approx(tau * np.log(10), rel=0.02)
+
+
+def test_step_overshoot_of_a_ringing_loop_either_way():
+    for sign in (1, -1):
+        def ringing(t):
+            if t < 0:
+                return 1.5
+            return 1.5 + sign * 0.04 * (1 - np.exp(-t / 30e-9) * np.cos(2 * np.pi * t / 60e-9))
+        figures = osc.step_response(*envelope_record(ringing), 400e-9)
+        assert np.sign(figures["change"]) == sign
+        peak = max(np.exp(-t / 30e-9) * -np.cos(2 * np.pi * t / 60e-9) for t in np.arange(0, 200e-9, 0.1e-9))
+        assert figures["overshoot_pct"] == pytest.approx(100 * peak, rel=0.05)
+        assert figures["settle"] > 50e-9
+
+
+def test_step_without_a_record_either_side_fails():
+    mids, amplitudes = envelope_record(lambda t: 1.5 + 0.05 * (t >= 0), stop=410e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.step_response(mids, amplitudes, 400e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.step_response(*envelope_record(lambda t: 1.5), 400e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.step_response(mids[:5], amplitudes[:5], 400e-9)
