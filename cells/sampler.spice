@@ -1,14 +1,23 @@
 .subckt sampler inp inn sck sign signb vdd vss
 
 * INPUT COUPLING
-* The tank swings 0.6 to 1.8 V, so thin oxide only sees it through cmim. Switch charge injection
-* pulls the coupled node about 0.1 V below the 0.5 V divider, to near 0.4 V.
-xccp inp ap cap_cmim w=2.8u l=2.8u  ; 12 fF, 0.3 of the tank swing reaches the hold node
-xccn inn an cap_cmim w=2.8u l=2.8u  ; as xccp
-xrbt vdd vcm vss rppd w=0.5u l=96u  ; divider top, 50 kohm
-xrbb vcm vss vss rppd w=0.5u l=70u  ; divider bottom, 36 kohm, vcm 0.5 V
-xrbp vcm ap vss rppd w=0.5u l=96u  ; 50 kohm, high-pass corner near 70 MHz
-xrbn vcm an vss rppd w=0.5u l=96u  ; as xrbp
+* A capacitive divider passes about 0.6 of the tank swing (0.57 at fast, where a tank node spans
+* 0.32 to 2.2 V), so the coupled node stays within -0.03 to 1.05 V.
+xccp inp ap cap_cmim w=2.3u l=2.3u  ; 8 fF, with xcsp about 0.6 of the tank swing, 5 to 6.5 fF on the tank
+xccn inn an cap_cmim w=2.3u l=2.3u  ; as xccp
+xcsp ap vss cap_cmim w=1.4u l=1.4u  ; 3 fF, fixes the division while the switch is open
+xcsn an vss cap_cmim w=1.4u l=1.4u  ; as xcsp
+xrbp vcm ap vss rppd w=0.5u l=96u   ; 50 kohm, high-pass corner near 300 MHz
+xrbn vcm an vss rppd w=0.5u l=96u   ; as xrbp
+
+* INPUT BIAS
+* The switch's turn-off on the slow sck edge moves the aperture by about 0.2 ps/mV of bias. A
+* fixed 0.5 V divider put it 10 ps earlier at slow than the first cut on the 1.2 V tank, and
+* the early edge's trim has only a few ps at slow and fast. The bias therefore follows the supply
+* less one PMOS threshold: 0.44 V at slow, 0.48 V typical, 0.54 V at fast, under the 0.65 V rule.
+xbd bt bt vdd vdd sg13_lv_pmos w=4u l=0.5u  ; diode at about 10 uA, moderate inversion
+xrbt bt vcm vss rppd w=0.5u l=32u   ; 17 kohm, top of the divider, vcm at 0.73 of bt
+xrbb vcm vss vss rppd w=0.5u l=86u  ; 45 kohm, bottom of the divider
 
 * TRACK AND HOLD
 xswp ap sck hp vss sg13_lv_nmos w=6u l=0.13u ng=2  ; about 200 ohm at the crossing, 3.5 ps with the hold node

@@ -140,3 +140,20 @@ def test_failure_inside_required_span_raises():
         division.passing_range([5.8e9, 7.0e9], [True, True], 5.8e9, 7.2e9)
     with pytest.raises(MeasureError):
         division.passing_range([5.8e9, 7.2e9], [True], 5.8e9, 7.2e9)
+
+
+# CELL DEVICES
+def test_thin_oxide_devices_of_the_divider():
+    import dividers
+    from measure import kit
+    devices = dividers.thin_oxide_devices(kit.leaf_cells())
+    paths = {path for path, _, _ in devices}
+    assert {"xdut.xc1d", "xdut.xm1dp", "xdut.xnqp"} <= paths
+    assert all(model.startswith("sg13_lv_") for _, model, _ in devices)
+
+
+def test_thin_oxide_devices_need_one():
+    import dividers
+    text = ".subckt div2_cml tp tn ib q qb vdd vss\nxc tp ckp cap_cmim w=3u l=3u\n.ends div2_cml\n"
+    with pytest.raises(MeasureError):
+        dividers.thin_oxide_devices(text)

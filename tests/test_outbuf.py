@@ -86,3 +86,46 @@ def test_input_capacitance_from_ac_print():
     assert outbuf.input_capacitance(log, FREQUENCY) == pytest.approx(20e-15, rel=1e-5)
     with pytest.raises(MeasureError):
         outbuf.input_capacitance("garbled\n", FREQUENCY)
+
+
+def test_input_conductance_from_ac_print():
+    assert outbuf.input_conductance("iin_real = -4.3e-05\n") == pytest.approx(43e-6)
+    with pytest.raises(MeasureError):
+        outbuf.input_conductance("iin_imag = 1e-4\n")
+
+
+# CELL DEVICES
+def test_worst_pair_names_device_and_terminals():
+    time = np.linspace(0.0, 1e-9, 101)
+    devices = {"a": ("d", "g", "s", "0"), "b": ("d2", "g", "s", "0")}
+    voltages = {"d": np.full_like(time, 1.2), "g": np.full_like(time, 0.1),
+                "s": np.full_like(time, 0.1), "d2": np.full_like(time, 1.3), "0": np.zeros_like(time)}
+    assert outbuf.worst_pair(voltages, devices) == (pytest.approx(1.3), "b", "db")
+    with pytest.raises(MeasureError):
+        outbuf.worst_pair({"d": time}, devices)
+
+
+def test_thin_oxide_devices_of_a_cell():
+    text = (".subckt outbuf tp tn ib op on vdd vss\n"
+            "xc tp gp cap_cmim w=4u l=4u\n"
+            "xm on gp t vss sg13_lv_nmos w=1u l=0.13u\n"
+            "xt t ib vss vss sg13_lv_nmos w=1u l=0.26u\n"
+            "xh op tn t vss sg13_hv_nmos w=1u l=0.45u\n"
+            ".ends outbuf\n")
+    assert outbuf.thin_oxide_devices(text) == {"x1.xm": ("on", "x1.gp", "x1.t", "0"),
+                                               "x1.xt": ("x1.t", "ib", "0", "0")}
+    assert set(outbuf.beside_tank(text)) == {"x1.xm"}
+
+
+def test_thin_oxide_devices_need_one():
+    text = ".subckt outbuf tp tn ib op on vdd vss\nxh op tn t vss sg13_hv_nmos w=1u l=0.45u\n.ends outbuf\n"
+    with pytest.raises(MeasureError):
+        outbuf.thin_oxide_devices(text)
+    with pytest.raises(MeasureError):
+        outbuf.beside_tank(text)
+
+
+def test_tank_peak_by_process():
+    assert outbuf.tank_peak("ff") == pytest.approx(0.95)
+    with pytest.raises(MeasureError):
+        outbuf.tank_peak("sf")

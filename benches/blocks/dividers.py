@@ -13,10 +13,13 @@ for path in (ROOT, Path(__file__).resolve().parent):
         sys.path.insert(0, str(path))
 
 from measure import kit, raw, wave  # noqa: E402
+from benches import osc  # noqa: E402
 import division  # noqa: E402
 
-TANK_AMPLITUDE = {"tt": 0.6, "ss": 0.42, "ff": 0.6}  # single-ended peak, 30 % lower on slow devices
+# Single-ended peak, half the high-swing core's differential peak: 1.55 V typical, 1.3 V slow, 1.9 V fast
+TANK_AMPLITUDE = {"tt": 0.775, "ss": 0.65, "ff": 0.95}
 TANK_RESISTANCE = 220
+STRESS_LIMIT = 1.32      # V across any two terminals of a thin-oxide device on or beside the tank
 WIRE_TANK = "12f"        # 80 um at 0.15 fF/um
 WIRE_LOGIC = "45f"       # 300 um at 0.15 fF/um
 LOGIC_INPUT = "10f"
@@ -62,7 +65,7 @@ def netlist(block, setup, frequency):
         lines.append("iib vdd_logic ib 20u")
         lines.append(tank_source(setup, 2 * frequency if block == "tspc_div8" else frequency))
     if block == "div2_cml":
-        lines += ["xdut tp tn ib q qb vdd_dut 0 div2_cml",
+        lines += [DUT,
                   "xnext q d16 vdd_next 0 tspc_div8",
                   f"cd16 d16 0 {WIRE_LOGIC}",
                   f"cd16in d16 0 {LOGIC_INPUT}",
@@ -150,9 +153,11 @@ def main_run(block, setup, spec):
     start = settle_margin(block, frequency)
     stop = start + (periods + 3) * output_period
     probes = ()
+    devices = []
     if block == "div2_cml":
-        probes = ("v(xdut.ckp)", "v(xdut.ckn)", "v(xdut.s1d)", "v(xdut.s1h)", "v(xdut.s2d)", "v(xdut.s2h)",
-                  "v(qb)")
+        devices = thin_oxide_devices(setup.netlist.read_text())
+        probes = tuple(sorted({f"v({node})" for _, _, nodes in devices for node in nodes if node != "0"}
+                              | {"v(xdut.ckp)", "v(xdut.ckn)", "v(qb)"}))
     if block == "tspc_div8":
         probes = ("v(tp)", "v(tn)")
     run = Run(block, setup, frequency, stop, f"{block}_main", probes)
@@ -166,28 +171,43 @@ def main_run(block, setup, spec):
     figures["duty"] = wave.duty_cycle(run.time[window], run.waves[run.output_node][window], setup.vdd / 2)
     if block == "div2_cml":
         figures["duty_qb"] = wave.duty_cycle(run.time[window], run.waves["v(qb)"][window], setup.vdd / 2)
-        figures.update(stress(run, window))
+        figures.update(stress(run, window, devices, setup.netlist.read_text()))
     if block == "tspc_div8":
         tank = division.rising_edges(run.time, run.waves["v(tp)"] - run.waves["v(tn)"], 0.0, EDGE_HYSTERESIS)
         figures["chain_ratio"] = division.division_ratio(tank, output_edges, periods, start)
     return figures
 
 
-def stress(run, window):
-    """Clock gate bias and the largest voltage across any two terminals of the tank-coupled switches."""
+DUT = "xdut tp tn ib q qb vdd_dut 0 div2_cml"
+
+
+def thin_oxide_devices(netlist_text, instance=DUT):
+    """Every thin-oxide device of the cell, as (path, model, nodes)."""
+    devices = [device for device in osc.leaf_devices([instance], osc.subcircuits(netlist_text))
+               if device[1] in osc.THIN_OXIDE]
+    if not devices:
+        raise wave.MeasureError("no thin-oxide device in the cell")
+    return devices
+
+
+def stress(run, window, devices, netlist_text):
+    """Clock gate bias and the largest voltage across any two terminals of the thin-oxide devices,
+    over the whole cell and over those on or beside the tank (the 1.32 V limit)."""
     waves = {name: values[window] for name, values in run.waves.items()}
-    pairs = {"v(xdut.ckp)": ("v(xdut.s1d)", "v(xdut.s2h)"), "v(xdut.ckn)": ("v(xdut.s1h)", "v(xdut.s2d)")}
-    worst = 0.0
-    for gate, drains in pairs.items():
-        worst = max(worst, np.max(np.abs(waves[gate])))  # gate to source and bulk, both on vss
-        for drain in drains:
-            worst = max(worst, np.max(np.abs(waves[gate] - waves[drain])), np.max(np.abs(waves[drain])))
+    waves["v(vdd_dut)"] = np.full(np.count_nonzero(window), run.vdd)
+    worst, path, pair = osc.stress(devices, waves)
+    tank = osc.thin_oxide_devices([DUT], osc.subcircuits(netlist_text))
+    if not tank:
+        raise wave.MeasureError("no thin-oxide device on or beside the tank")
+    tank_worst, tank_path, tank_pair = osc.stress(tank, waves)
     bias = max(np.mean(waves["v(xdut.ckp)"]), np.mean(waves["v(xdut.ckn)"]))
-    return {"vbias_v": float(bias), "vstress_lv_v": float(worst)}
+    return {"vbias_v": float(bias), "vstress_lv_v": worst, "vstress_device": f"{path} {pair}",
+            "vstress_tank_v": tank_worst, "vstress_tank_device": f"{tank_path} {tank_pair}"}
 
 
 def input_capacitance(setup):
-    """Small-signal load of one div2_cml input on the tank at 6.4 GHz, the other input held."""
+    """Small-signal capacitance and conductance of one div2_cml input on the tank at 6.4 GHz, in fF
+    and uS, the other input held."""
     deck = f"""* div2_cml input capacitance
 {setup.source()}
 vdut vdd_dut 0 {{vdd}}
@@ -198,14 +218,15 @@ xdut tp tn ib q qb vdd_dut 0 div2_cml
 .control
 ac lin 1 6.4e9 6.4e9
 let cin = -imag(i(vtp)) / (2 * pi * 6.4e9)
-print cin
+let gin = -real(i(vtp))
+print cin gin
 .endc
 .end
 """
     values = kit.measures(kit.run(deck, setup.workdir, "div2_cml_cin"))
-    if "cin" not in values:
-        raise kit.SimulationError("input capacitance was not printed")
-    return values["cin"] * 1e15
+    if "cin" not in values or "gin" not in values:
+        raise kit.SimulationError("input capacitance or conductance was not printed")
+    return values["cin"] * 1e15, values["gin"] * 1e6
 
 
 def sweep(block, setup, spec):
@@ -239,7 +260,7 @@ def main():
         print(f"{arguments.block} bench, corner {setup.corner}, every figure from the schematic")
         figures = main_run(arguments.block, setup, spec)
         if arguments.block == "div2_cml":
-            figures["cin_ff"] = input_capacitance(setup)
+            figures["cin_ff"], figures["gin_us"] = input_capacitance(setup)
         if not arguments.no_sweep:
             low, high = sweep(arguments.block, setup, spec)
             figures["f_min_ghz"] = low / 1e9
@@ -248,7 +269,7 @@ def main():
         print(f"{arguments.block} bench failed: {error}")
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value}" if isinstance(value, str) else f"{name} = {value:.4g}")
     if arguments.no_sweep:
         print("f_min_ghz and f_max_ghz: not measured (--no-sweep)")
     elif arguments.ends:
@@ -260,6 +281,10 @@ def main():
             print("f_max_ghz is the highest tested point, so the true limit may be higher")
     if figures["ratio"] != spec["ratio"]:
         print(f"{arguments.block} bench failed: ratio {figures['ratio']:.4g}, {spec['ratio']} expected")
+        return 1
+    if arguments.block == "div2_cml" and figures["vstress_tank_v"] > STRESS_LIMIT:
+        print(f"{arguments.block} bench failed: {figures['vstress_tank_v']:.4g} V on "
+              f"{figures['vstress_tank_device']}, over {STRESS_LIMIT} V")
         return 1
     return 0
 

@@ -13,30 +13,23 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import kit, raw, wave  # noqa: E402
+from benches import osc  # noqa: E402
 from benches.blocks.cp_lpf import CROSSINGS, crossing_setup, report  # noqa: E402
 
 BENCH = "outbuf"
 FREQUENCIES = {"low": 6.272e9, "high": 6.528e9}
-TANK_PEAK = 0.6  # a side, 1.2 V differential peak
+# Tank a side, half the differential peak of the high-swing core: 1.55 V typical, 1.3 V slow, 1.9 V fast
+TANK_PEAK = {"tt": 0.775, "ss": 0.65, "ff": 0.95}
 TANK_SOURCE = 220.0
+INSTANCE = "x1 tp tn ib op on vdd 0 outbuf"
 SETTLE_CYCLES = 40  # about three time constants of the input coupling
 MEASURE_CYCLES = 12
 TARGETS = {  # figure: (lowest, highest)
     "swing_min_mvpp": (400.0, None),
     "duty_worst_pct": (48.0, 52.0),
     "vstress_lv_v": (None, 1.32),
+    "vstress_tank_v": (None, 1.32),
 }
-
-# Thin-oxide devices of the cell as (drain, gate, source, bulk)
-DEVICES = {
-    "xm1p": ("x1.n1", "x1.gp", "x1.t1", "0"),
-    "xm1n": ("x1.p1", "x1.gn", "x1.t1", "0"),
-    "xm2p": ("on", "x1.p1", "x1.t2", "0"),
-    "xm2n": ("op", "x1.n1", "x1.t2", "0"),
-    "xt1": ("x1.t1", "ib", "0", "0"),
-    "xt2": ("x1.t2", "ib", "0", "0"),
-}
-
 
 # ---------------------------------------------------------------- MEASUREMENT
 
@@ -70,7 +63,7 @@ def mean_current(time, current, start, stop):
     return float(np.trapezoid(np.asarray(current)[inside], span_time) / (span_time[-1] - span_time[0]))
 
 
-def oxide_stress(voltages, devices=DEVICES):
+def oxide_stress(voltages, devices):
     """Largest voltage between any two terminals of any listed device, bulk included."""
     worst = 0.0
     for terminals in devices.values():
@@ -79,6 +72,47 @@ def oxide_stress(voltages, devices=DEVICES):
                 raise wave.MeasureError(f"no waveform for {first} or {second}")
             worst = max(worst, float(np.max(np.abs(voltages[first] - voltages[second]))))
     return worst
+
+
+def thin_oxide_devices(netlist_text, instance=INSTANCE):
+    """Every thin-oxide device of the cell as {path: (drain, gate, source, bulk)}."""
+    definitions = osc.subcircuits(netlist_text)
+    devices = {path: tuple(nodes) for path, model, nodes in osc.leaf_devices([instance], definitions)
+               if model in osc.THIN_OXIDE}
+    if not devices:
+        raise wave.MeasureError("no thin-oxide device in the cell")
+    return devices
+
+
+def beside_tank(netlist_text, instance=INSTANCE):
+    """Thin-oxide devices with a terminal on a tank node or on a node a capacitor couples to one."""
+    devices = {path: tuple(nodes) for path, _, nodes in
+               osc.thin_oxide_devices([instance], osc.subcircuits(netlist_text))}
+    if not devices:
+        raise wave.MeasureError("no thin-oxide device on or beside the tank")
+    return devices
+
+
+def worst_pair(voltages, devices):
+    """Device and terminal pair of the largest voltage, as (volts, path, pair)."""
+    labels = "dgsb"
+    worst = (-1.0, "", "")
+    for path, terminals in devices.items():
+        for (first, a), (second, b) in itertools.combinations(zip(labels, terminals), 2):
+            if a not in voltages or b not in voltages:
+                raise wave.MeasureError(f"no waveform for {a} or {b}")
+            value = float(np.max(np.abs(voltages[a] - voltages[b])))
+            if value > worst[0]:
+                worst = (value, path, first + second)
+    if worst[0] < 0:
+        raise wave.MeasureError("no device to check")
+    return worst
+
+
+def tank_peak(process):
+    if process not in TANK_PEAK:
+        raise wave.MeasureError(f"no tank amplitude for process {process!r}")
+    return TANK_PEAK[process]
 
 
 def input_capacitance(log, frequency):
@@ -97,23 +131,23 @@ def common(setup):
         "vdd vdd 0 {vdd}",
         "* 20 uA bias current, standing for the vbias output",
         "iib vdd ib dc 20u",
-        "x1 tp tn ib op on vdd 0 outbuf",
+        INSTANCE,
         "* 80 um of wire from the tank, 60 fF clock load a side",
         "cwp tp 0 12f", "cwn tn 0 12f",
         "clp op 0 60f", "cln on 0 60f",
     ]) + "\n"
 
 
-def tran_deck(setup, frequency):
+def tran_deck(setup, frequency, peak, devices):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES + 1) / frequency
-    nodes = sorted({node for terminals in DEVICES.values() for node in terminals if node != "0"})
-    saved = " ".join(f"v({node})" for node in nodes + ["tp", "tn"])
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    saved = " ".join(f"v({node})" for node in sorted(set(nodes) | {"tp", "tn", "op", "on"}))
     return "\n".join([
         f"* {BENCH} transient at {frequency / 1e9:.3f} GHz",
         common(setup),
         "* tank as a differential sine through its own impedance",
-        f"vsp sp 0 sin({setup.vdd} {TANK_PEAK} {frequency:.6g} 0 0 0)",
-        f"vsn sn 0 sin({setup.vdd} {-TANK_PEAK} {frequency:.6g} 0 0 0)",
+        f"vsp sp 0 sin({setup.vdd} {peak} {frequency:.6g} 0 0 0)",
+        f"vsn sn 0 sin({setup.vdd} {-peak} {frequency:.6g} 0 0 0)",
         f"rsp sp tp {TANK_SOURCE}",
         f"rsn sn tn {TANK_SOURCE}",
         ".option method=trap",
@@ -125,6 +159,14 @@ def tran_deck(setup, frequency):
     ]) + "\n"
 
 
+def input_conductance(log):
+    """Input conductance of tp, the loss the cell puts on a tank node, from the same ac run."""
+    values = kit.measures(log)
+    if "iin_real" not in values:
+        raise wave.MeasureError("ac run printed no input current")
+    return -values["iin_real"]
+
+
 def ac_deck(setup, frequency):
     return "\n".join([
         f"* {BENCH} input load",
@@ -134,7 +176,8 @@ def ac_deck(setup, frequency):
         f".ac lin 1 {frequency:.6g} {frequency:.6g}",
         ".control", "run",
         "let iin_imag = imag(i(vtp))",
-        "print iin_imag",
+        "let iin_real = real(i(vtp))",
+        "print iin_imag iin_real",
         ".endc", ".end",
     ]) + "\n"
 
@@ -143,10 +186,14 @@ def ac_deck(setup, frequency):
 
 def run_corner(corner):
     setup = crossing_setup(BENCH, corner) if corner in CROSSINGS else kit.Setup(BENCH, corner)
-    figures = {}
-    swings, duties, powers, stresses = [], [], [], []
+    process = CROSSINGS[corner]["process"] if corner in CROSSINGS else setup.process
+    peak = tank_peak(process)
+    devices = thin_oxide_devices(setup.netlist.read_text())
+    tank_devices = beside_tank(setup.netlist.read_text())
+    figures = {"tank_peak_v": 2 * peak}
+    swings, duties, powers, stresses, stresses_tank, worst = [], [], [], [], [], (-1.0, "", "")
     for name, frequency in FREQUENCIES.items():
-        kit.run(tran_deck(setup, frequency), setup.workdir, f"tran_{name}")
+        kit.run(tran_deck(setup, frequency, peak, devices), setup.workdir, f"tran_{name}")
         data = raw.read(setup.workdir / "tran.raw")
         time = data["time"]
         start = SETTLE_CYCLES / frequency
@@ -158,7 +205,9 @@ def run_corner(corner):
         figures[f"power_{name}_mw"] = current * setup.vdd * 1e3
         voltages = {node[2:-1]: value for node, value in data.items() if node.startswith("v(")}
         voltages["0"] = np.zeros_like(time)
-        figures[f"vstress_lv_{name}_v"] = oxide_stress(voltages)
+        figures[f"vstress_lv_{name}_v"] = oxide_stress(voltages, devices)
+        stresses_tank.append(oxide_stress(voltages, tank_devices))
+        worst = max(worst, worst_pair(voltages, devices))
         swings.append(figures[f"swing_{name}_mvpp"])
         duties.append(figures[f"duty_{name}_pct"])
         powers.append(figures[f"power_{name}_mw"])
@@ -167,10 +216,12 @@ def run_corner(corner):
     figures["duty_worst_pct"] = wave.worst(duties, key=lambda value: abs(value - 50.0))
     figures["power_mw"] = max(powers)
     figures["vstress_lv_v"] = max(stresses)
+    figures["vstress_tank_v"] = max(stresses_tank)
 
     log = kit.run(ac_deck(setup, 6.4e9), setup.workdir, "ac")
     figures["cin_ff"] = input_capacitance(log, 6.4e9) * 1e15
-    return setup, figures
+    figures["gin_us"] = input_conductance(log) * 1e6
+    return setup, figures, worst
 
 
 def main(argv=None):
@@ -178,11 +229,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ", choices=sorted(kit.CORNERS) + sorted(CROSSINGS))
     args = parser.parse_args(argv)
     try:
-        setup, figures = run_corner(args.corner)
+        setup, figures, worst = run_corner(args.corner)
     except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
     report(BENCH, setup, figures, TARGETS)
+    print(f"vstress_lv_worst = {worst[0]:.4g} V on {worst[1]}, terminals {worst[2]}")
     return 0
 
 

@@ -592,3 +592,58 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   `cal_fail` (now three). The bench's band check allowed the far neighbour and now requires the
   nearest code to within one count, and the cases `ref_stops`, `registers`, `recalibrate` and the
   four hand-over cases gained the checks that would have caught these.
+
+## Loads on the high-swing tank
+Figures are from the block benches with the tank-like source (1.55, 1.3 and 1.9 V differential
+peak at typ, slow and fast) unless a run says otherwise.
+- **Buffer gate overstressed.** The first cut's 100 fF coupling passed 0.9 of the swing onto gates
+  biased at half the supply: 1.472 V gate to bulk on `xm1n` (outbuf bench, fast), and 2.98 mW at
+  typical. The buffer is now one stage whose 10 um pair takes the tank through a 4.4 um cap_cmim,
+  so the cap and the gate divide the swing to about 0.65: 1.27 V worst (drain to bulk at vdd),
+  1.44 mW at typical.
+- **Buffer tail in triode.** With an 8 um pair the tail node sat at 0.03 to 0.14 V, the tail ran in
+  triode, and the swing at ss, 100 C with bcs resistors was 399 mVpp (outbuf bench, slow_bcs). A
+  10 um pair lowers the gate-source drop and gives 457 mVpp there. A 12 um pair gave 507 mVpp but
+  23.4 fF on the tank against the first cut's 22.7 fF (typ), so we kept 10 um (21.7 fF).
+- **Divider latch over vdd.** Attenuating the clock coupling (97 fF down to 4.3 and 3.5 um caps)
+  cured the clock gates, but the latch nodes still reached 1.34 V, drain to bulk on `xm1dp`
+  (div2_cml bench, fast, --no-sweep). Narrower clock switches (6 um) made it 1.37 V. The tailless
+  switches' sources jump by about 0.4 V in 30 ps and kick the latch output through the next
+  latch's data pair. Both latches now return to vdd through a shared resistor with 200 fF, so
+  they rest below vdd: 1.25 V peak.
+- **Latch resistor too large.** At 150 ohm the divider failed at 7.2 GHz at ss, 100 C with bcs
+  resistors (div2_cml bench, slow_fast_passives). 95 ohm and a 4 um coupling cap divide up to
+  7.8 GHz at every corner and crossing.
+- **qb from a second small inverter on mp.** Dropping the qb converter (160 uA) and driving qb
+  from a 0.5u/1u inverter on `mp` gave qb a duty of 0.17 at slow (div2_cml bench, slow,
+  --no-sweep), because mp's edges are slow. qb is now an inverter on q; it has no load on the chip.
+- **qb over vdd.** A 1u/2u qb inverter put 1.326 V drain to source on `xnqn` (div2_cml bench,
+  fast) as q's edge coupled through its gate. 0.5u/1u gives 1.31 V at most.
+- **Sampler aperture moved with the swing.** The first-cut sampler stood the stress on its tank
+  side (1.295 V, gate to bulk of `xswp`, fast), but its coupled node reached -0.2 V and its
+  aperture moved from -34.5 to -21.8 ps at fast and from -40.5 to -34.0 ps at typical (sampler
+  bench with 48 phases, first-cut cell, 1.2 V against the new tank). The early edge has only a
+  few ps of margin at slow and fast (23 and 64 ps against 0.12 and 0.43 of a period).
+- **Sampler bias from a fixed divider.** An 8 fF and 3 fF divider on the 0.5 V bias put the
+  aperture 10 ps earlier than the first cut at slow; a 0.44 V bias put it 9 to 12 ps later at
+  every corner (sampler bench, typ, slow, fast). The switch turns off on the slow sck edge, so the
+  bias moves the aperture by about 0.2 ps/mV, and slow and fast need biases 40 and 60 mV either
+  side of typical. The bias is now 0.73 of vdd less a PMOS diode: the aperture is within -2 to
+  +3 ps of the first cut at every corner.
+- **Aperture fit with an even phase count.** With 48 sampling phases two samples sat within 1 mV
+  of zero at both crossings, and no single offset explained both, so the fit showed one error at
+  slow (sampler bench, slow). The walk now has 47 phases, and a decision within 2 ps of a
+  crossing is not an error.
+- **Sampler latch pull-ups swapped.** Putting the feedback device at vdd in the NOR latch raised
+  its mid node to 1.47 V and moved the aperture 7 ps at slow (sampler bench, slow, fast). Reverted.
+- **Sampler logic over 1.32 V, not fixed.** Inside the comparator and NOR latch, away from the
+  tank, floating nodes are kicked above vdd: 1.448 V drain to source on `xq2p` and 1.367 V on the
+  input pair's drain to bulk at fast, 1.375 V at typical. The first cut shows the same on the
+  1.2 V tank (1.447 V at fast). The devices on the tank side stay at 1.29 V.
+- **Injector bench on the 1.2 V detector tank.** The injector bench reads the early aperture
+  through the detector bench's trackers, whose tank is still 1.2 V. There the new sampler looks
+  3.5 ps earlier than the first cut (-45.4 against -41.9 ps, sampler bench at 1.2 V, typ), and
+  the early tracker ran out of reach (injector bench, typ). With that tank at 1.55 V the bench
+  reads an early edge of 35.5 ps, 0.227 of a period (scratch run, typ). At 1.3 and 1.9 V the
+  centre tracker ran out of reach at slow and fast, so the detector bench's tank has to follow
+  the core's amplitude together with the centre detector. Not fixed here.
