@@ -32,7 +32,7 @@ REFERENCE_DELAY = 0.5e-9       # first rising reference edge, as toplevel.deck p
 # error (within 0.002 % of a fine-step run at typical). A parabola through them gives the free-running
 # frequency at any tuning voltage between. Each lock run starts from the middle probe's loop state
 # and is injected from its first reference edge for LOCK_CYCLES.
-PROBE_STOP = 150e-9
+PROBE_STOP = 350e-9
 PROBE_WINDOW = 20e-9
 PROBE_VT = (0.45, 0.6, 0.75)
 LOCK_CYCLES = 60
@@ -48,7 +48,9 @@ BAND_STEP = 2.7e-3
 HELD_LEAD = 5e-12              # hold nodes read this long before sck_c rises
 
 TOP = {"cp_lpf": "cp_hold", "tspc_div8": "tspc_div8_model", "tspc_div4": "tspc_div4_model"}
-AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)")
+AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)", "v(xdut.xvco.vls)",
+                   "v(xdut.xvco.xafl.vint)", "v(xdut.xvco.xafl.nz)", "v(xdut.xvco.xafl.nv)",
+                   "v(xdut.xvco.xafl.sd)", "v(xdut.xvco.xafl.sdb)")
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.xvco.xcore.injg)", "v(xdut.hp)",
          "v(xdut.hn)", "v(xdut.sck_c)", *AMPLITUDE_NODES]
 
@@ -204,9 +206,12 @@ def free_frequency(data, stop, window):
 
 
 def probe(setup, code, vt):
-    """Free run from the operating point: frequency, amplitude and the amplitude loop's state."""
+    """Free run from the amplitude loop's own start, with its latch set and the detector reading
+    no swing: frequency, amplitude and the loop's state at the end."""
+    start = {"v(xdut.xvco.xafl.sd)": 0.0, "v(xdut.xvco.xafl.sdb)": setup.vdd,
+             "v(xdut.xvco.va)": setup.vdd, "v(xdut.xvco.xcore.vh)": setup.vdd}
     data = simulate(setup, f"probe_c{code}_{vt:.3f}", code=code, vt=vt, enable_at=1.0,
-                    stop=PROBE_STOP, tstart=PROBE_STOP - PROBE_WINDOW, initial={}, step=STEP_COARSE)
+                    stop=PROBE_STOP, tstart=PROBE_STOP - PROBE_WINDOW, initial=start, step=STEP_COARSE)
     frequency, amplitude = free_frequency(data, PROBE_STOP, PROBE_WINDOW)
     frequency = wave.trap_simulated(wave.trap_corrected(frequency, STEP_COARSE), STEP)
     state = {node: float(data[node][-1]) for node in AMPLITUDE_NODES}

@@ -51,14 +51,18 @@ ENABLE_AT = FIRST_EDGE - 0.6 * REFERENCE   # while the reference is high before 
 PHASE_LEAD = 1.2e-9            # crossings read for the tank's phase, this long before the first edge
 
 # AMPLITUDE LOOP STATE AND OSCILLATOR FIT
-# The pair's gate bias is held by a source while the tank settles from a kick; the amplitude
-# loop's equilibrium is where the subtractor would give the held bias back. Its output at the
-# operating point, with va preset, carries the op-amps' offsets; from there it moves by twice va.
+# The amplitude loop's actuators are held by sources while the tank settles from a kick, and its
+# equilibrium is where the detector's output meets the integrator's reference. One setting u
+# stands for both actuators: above the clamp it is the pair's gate bias with the loss off, and
+# below the clamp the gate bias sits on the clamp and the loss drive rises from LOSS_START by
+# LOSS_SLOPE per volt of u under the clamp, so the amplitude falls with u everywhere.
 FORCED_STOP = 10e-9
-FORCED_FIRST = {"typ": (0.81, 0.83), "slow": (0.92, 1.0), "fast": (0.65, 0.67)}   # of vdd
-FORCED_TOLERANCE = 15e-3       # V of residual, about 1 mV of gate bias
-FORCED_BRACKET = 3e-3          # V of gate bias between two live runs either side of the equilibrium
+FORCED_FIRST = {"typ": (0.75, 0.77), "slow": (0.93, 0.97), "fast": (0.60, 0.62)}   # of vdd
+FORCED_TOLERANCE = 4e-3        # V of residual at va
+FORCED_BRACKET = 3e-3          # V of u between two live runs either side of the equilibrium
 FORCED_RUNS = 4
+LOSS_START = 0.6               # V, below the loss switch's threshold at every corner
+LOSS_SLOPE = 5.0               # V of loss drive per V of u under the clamp
 # The detector's hold node follows a falling trough within a few ns but a rising one only through
 # its 167 kohm pull-up, so the forced runs place the equilibrium to a few mV of gate bias, and the
 # loop closed from there settles in tens of ns only from below. The first fit run therefore
@@ -73,7 +77,13 @@ FIT_EXTEND = 12e-9             # a fit run still moving at its stop runs on by t
 FIT_LONGEST = 96e-9
 GAIN_TOLERANCE = 0.1
 DEAD = 0.1                     # V differential, a tank that did not hold the kick
-STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)"}
+STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)",
+               "vls": "v(xdut.xvco.vls)", "vint": "v(xdut.xvco.xafl.vint)", "zero": "v(xdut.xvco.xafl.nz)",
+               "valve": "v(xdut.xvco.xafl.nv)"}
+REFERENCE_NODE = "v(xdut.xvco.xafl.vref)"
+CLAMP_NODE = "v(xdut.xvco.xafl.vclamp)"
+# The start-up latch stays released in every run, which starts past the start-up.
+RELEASED = {"v(xdut.xvco.xafl.sd)": None, "v(xdut.xvco.xafl.sdb)": 0.0}
 # The detector's hold node starts above its settled level, because the detector pulls it down
 # within a few ns but only its 167 kohm pull-up lifts it (83 ns).
 HOLD_START = 0.55              # V below vdd, with nothing carried; the hold settles about 0.56 to 0.67 V below
@@ -85,8 +95,6 @@ CARRIED = ([f"v(xdut.xvco.xcore.{node})" for node in toplevel.internal_nodes("vc
            + [f"v(xdut.xsample_e.{node})" for node in ("ap", "an", "hp", "hn")]
            + [f"v(xdut.xdiv2.{node})" for node in ("ckp", "ckn")]
            + [f"v(xdut.xbuf.{node})" for node in ("gp", "gn", "vcm")])
-SUBTRACTOR = "v(xdut.xvco.xafl.vout)"
-SUBTRACTOR_GAIN = 2.0
 # These runs, and the model's fit, hold the reference high. A clocked early sampler pulls a
 # free-running tank by up to about 150 ppm at the beat of the tank against the reference's
 # harmonics, and its kicks at the reference rate step the phase, so a window's frequency moved by
@@ -229,10 +237,28 @@ def hold_preset(vdd, hold):
     return {STATE_NODES["vh"]: hold, STATE_NODES["va"]: hold + 0.12 * (vdd - hold)}
 
 
-def forced_run(setup, name, code, vt, bias, nearest=None):
-    """The transistor oscillator with its gate bias held: amplitude, the detector's output and the
-    residual of the amplitude loop's equation at this bias, and the frequency over the last window."""
-    saved = ["v(xdut.tp)", "v(xdut.tn)", SUBTRACTOR, *STATE_NODES.values(), *CARRIED]
+def actuators(u, clamp, vdd):
+    """Gate bias and loss drive that the setting u stands for."""
+    if u >= clamp:
+        return u, 0.0
+    return clamp, min(vdd, LOSS_START + LOSS_SLOPE * (clamp - u))
+
+
+def loop_preset(u, clamp, vdd):
+    """Amplitude loop nodes for a settled loop at setting u: the integrator and its zero at the
+    gate bias, the valve integrator's input at the clamp, and the start-up latch released."""
+    vgb, vls = actuators(u, clamp, vdd)
+    preset = {STATE_NODES["vgb"]: vgb, STATE_NODES["vint"]: vgb, STATE_NODES["zero"]: vgb,
+              STATE_NODES["vls"]: vls, STATE_NODES["valve"]: clamp}
+    preset.update({node: vdd if value is None else value for node, value in RELEASED.items()})
+    return preset
+
+
+def forced_run(setup, name, code, vt, u, clamp, nearest=None):
+    """The transistor oscillator with its actuators held at setting u: amplitude, the detector's
+    output and its distance from the integrator's reference, and the frequency over the last
+    window. clamp is None for a first run, which reads it."""
+    saved = ["v(xdut.tp)", "v(xdut.tn)", REFERENCE_NODE, CLAMP_NODE, *STATE_NODES.values(), *CARRIED]
     initial, scale = {}, 1.0
     hold = setup.vdd - HOLD_START
     if nearest:
@@ -240,7 +266,9 @@ def forced_run(setup, name, code, vt, bias, nearest=None):
         hold = min(hold, nearest["vh"] + HOLD_ABOVE)
         scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
     initial.update(hold_preset(setup.vdd, hold))
-    models = fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {bias:.5f}\n" + kick(KICK_EARLIEST, scale)
+    vgb, vls = actuators(u, u if clamp is None else clamp, setup.vdd)
+    models = (fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {vgb:.5f}\nvforce_loss xdut.xvco.vls 0 {vls:.5f}\n"
+              + kick(KICK_EARLIEST, scale))
     data = simulate(setup, name, "fit_top", code, vt, NEVER, FORCED_STOP, STEP_COARSE,
                     models=models, saved=saved, initial=initial, reference_hz=FIT_REFERENCE_HZ)
     time, diff = tank(data)
@@ -249,11 +277,12 @@ def forced_run(setup, name, code, vt, bias, nearest=None):
     start = FORCED_STOP - FIT_WINDOW
     last = time >= start
     va = float(np.mean(data[STATE_NODES["va"]][last]))
-    result = dict(bias=bias, vt=vt, alive=alive, va=va, vh=float(np.mean(data[STATE_NODES["vh"]][last])),
-                  scale=scale, carried_from=nearest is not None,
-                  amplitude=float(np.mean(amplitudes[mids >= start])) if alive else 0.0)
-    result["residual"] = (float(data[SUBTRACTOR][0]) + SUBTRACTOR_GAIN * (va - initial[STATE_NODES["va"]])
-                          - bias)
+    # The clamp is read at the operating point, before a clamp switch can share its charge with
+    # the held gate bias.
+    result = dict(bias=u, vgb=vgb, vls=vls, vt=vt, alive=alive, va=va, clamp=float(data[CLAMP_NODE][0]),
+                  vh=float(np.mean(data[STATE_NODES["vh"]][last])), scale=scale, carried_from=nearest is not None,
+                  amplitude=float(np.mean(amplitudes[mids >= start])) if alive else 0.0,
+                  residual=va - float(np.mean(data[REFERENCE_NODE][last])))
     if alive:
         result.update(frequency=wave.trap_corrected(wave.frequency(time, diff, start=start), STEP_COARSE),
                       kicked=float(np.mean(amplitudes[:2])),
@@ -261,7 +290,7 @@ def forced_run(setup, name, code, vt, bias, nearest=None):
     return result
 
 
-def next_bias(points, vdd):
+def next_bias(points, vdd, floor=-np.inf):
     """The next gate bias to try, or None once the equilibrium is found.
 
     points are forced runs; the residual falls as the bias rises. The two live runs nearest the
@@ -291,7 +320,9 @@ def next_bias(points, vdd):
             return "dead" if not live else "rail"
         return min(guess if guess is not None and guess > highest else highest + 0.08, vdd)
     lowest = min(p["bias"] for p in points)
-    return guess if guess is not None and guess < lowest else lowest - 0.08
+    if lowest <= floor + 1e-6:
+        return "loss"
+    return max(guess if guess is not None and guess < lowest else lowest - 0.08, floor)
 
 
 def equilibrium(points):
@@ -325,26 +356,33 @@ def amplitude_state(setup, code, vt, report):
     equilibrium closely or one meets it; the estimate, and the live run nearest it."""
     tag = f"forced_{code}"
     with ThreadPoolExecutor(2) as pool:
-        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, item[1] * setup.vdd),
+        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, item[1] * setup.vdd, None),
                                enumerate(FORCED_FIRST[setup.corner])))
+    clamp = points[0]["clamp"]
+    if any(point["bias"] < clamp for point in points):
+        raise LoopError(f"a first forced setting lies under the clamp at {clamp:.4f} V")
     while len(points) < FORCED_RUNS:
-        bias = next_bias(points, setup.vdd)
+        bias = next_bias(points, setup.vdd, clamp - (setup.vdd - LOSS_START) / LOSS_SLOPE)
         if bias is None:
             break
         if bias == "dead":
             raise LoopError(f"the tank does not hold a kick with the pair's gate bias at the supply "
                             f"({setup.vdd} V)")
+        if bias == "loss":
+            raise LoopError("the tank stays above its target with the loss drive at the supply")
         if bias == "rail":
             raise LoopError("the amplitude loop would rest at its rail: the tank is too weak at this corner")
         live = [point for point in points if point["alive"]]
         nearest = min(live, key=lambda point: abs(point["bias"] - bias)) if live else None
-        points.append(forced_run(setup, f"{tag}_{len(points)}", code, vt, bias, nearest))
+        points.append(forced_run(setup, f"{tag}_{len(points)}", code, vt, bias, clamp, nearest))
+    report(f"  clamp {clamp:.4f} V")
     for point in points:
-        report(f"  gate bias held at {point['bias']:.4f} V: amplitude {point['amplitude']:.3f} V, "
-               f"va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
+        report(f"  gate bias held at {point['vgb']:.4f} V, loss drive {point['vls']:.4f} V: amplitude "
+               f"{point['amplitude']:.3f} V, va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
     bias, nearest = equilibrium(points)
-    report(f"  amplitude loop equilibrium near {bias:.4f} V")
-    return bias, nearest
+    vgb, vls = actuators(bias, clamp, setup.vdd)
+    report(f"  amplitude loop equilibrium near gate bias {vgb:.4f} V, loss drive {vls:.4f} V")
+    return bias, clamp, nearest
 
 
 def fit_record(data, stop):
@@ -381,6 +419,7 @@ def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bo
         run.close()
     last = data["time"] >= stop - FIT_WINDOW
     end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
+    end.update({node: setup.vdd if value is None else value for node, value in RELEASED.items()})
     return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop, bound=bound,
                 vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 
@@ -392,7 +431,7 @@ def fit(setup, report):
     for attempt in range(CODE_TRIES):
         report(f"amplitude loop equilibrium, code {code}, vt {VT_LOW} V (gate bias held, "
                f"{1 / (STEP_COARSE * TARGET_HZ):.0f} points a cycle):")
-        bias, nearest = amplitude_state(setup, code, VT_LOW, report)
+        bias, clamp, nearest = amplitude_state(setup, code, VT_LOW, report)
         needed = VT_LOW + (TARGET_HZ - nearest["frequency"]) / NOMINAL_GAIN
         if VT_NEEDED[0] <= needed <= VT_NEEDED[1] or attempt == CODE_TRIES - 1:
             break
@@ -402,7 +441,7 @@ def fit(setup, report):
     # kick (50 mV, 12 ns to recover through 50 kohm), so the first fit run starts every other node
     # from the operating point.
     scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
-    initial = {STATE_NODES["vgb"]: bias - FIT_BELOW}
+    initial = loop_preset(bias - FIT_BELOW, clamp, setup.vdd)
     initial.update(hold_preset(setup.vdd, nearest["vh"] + HOLD_ABOVE))
     first = closed_fit_run(setup, "fit_settle", code, VT_LOW, initial, FIT_SETTLE, FIT_LONGEST, scale,
                            FIT_DRIFT_LIMIT)

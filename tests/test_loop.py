@@ -97,6 +97,17 @@ def test_next_bias_takes_the_secant_of_the_two_nearest_live_runs():
     assert loop.next_bias(points, 1.2) == pytest.approx(0.985 - 0.02 * 0.005 / 0.05)
 
 
+def test_next_bias_steps_into_the_loss_and_stops_at_its_end():
+    assert loop.next_bias([point(0.84, -0.05), point(0.98, -0.2)], 1.26, floor=0.8) == pytest.approx(0.8)
+    assert loop.next_bias([point(0.8, -0.05), point(0.84, -0.2)], 1.26, floor=0.8) == "loss"
+
+
+def test_actuators_put_the_gate_on_the_clamp_below_it():
+    assert loop.actuators(0.9, 0.8, 1.2) == (0.9, 0.0)
+    assert loop.actuators(0.78, 0.8, 1.2) == pytest.approx((0.8, loop.LOSS_START + 0.02 * loop.LOSS_SLOPE))
+    assert loop.actuators(0.5, 0.8, 1.2) == (0.8, 1.2)
+
+
 def test_next_bias_stops_on_a_narrow_bracket():
     assert loop.next_bias([point(0.9835, 0.007), point(0.9841, -0.009)], 1.2) is None
 
@@ -116,7 +127,7 @@ def test_equilibrium_between_the_closest_live_bracket():
 
 
 def test_equilibrium_at_a_lone_run_that_meets_it():
-    bias, nearest = loop.equilibrium([point(0.98, 0.006), point(0.8, 0.5, alive=False)])
+    bias, nearest = loop.equilibrium([point(0.98, 0.002), point(0.8, 0.5, alive=False)])
     assert bias == pytest.approx(0.98)
     assert nearest["bias"] == pytest.approx(0.98)
 
