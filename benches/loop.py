@@ -57,11 +57,12 @@ PHASE_LEAD = 1.2e-9            # crossings read for the tank's phase, this long 
 # below the clamp the gate bias sits on the clamp and the loss drive rises from LOSS_START by
 # LOSS_SLOPE per volt of u under the clamp, so the amplitude falls with u everywhere.
 FORCED_STOP = 10e-9
-FORCED_FIRST = {"typ": (0.75, 0.77), "slow": (0.93, 0.97), "fast": (0.60, 0.62)}   # of vdd
+FORCED_FIRST = {"typ": (-0.04, 0.0), "slow": (0.10, 0.13), "fast": (-0.10, -0.06)}   # V of u from the clamp
 FORCED_TOLERANCE = 4e-3        # V of residual at va
 FORCED_BRACKET = 3e-3          # V of u between two live runs either side of the equilibrium
-FORCED_RUNS = 4
-LOSS_START = 0.6               # V, below the loss switch's threshold at every corner
+FORCED_RUNS = 5
+CLAMP_STOP = 20e-12            # a run this short reads the clamp at its operating point
+LOSS_START = 0.0               # V, the loss drive rises from 0 V as u falls under the clamp
 LOSS_SLOPE = 5.0               # V of loss drive per V of u under the clamp
 # The detector's hold node follows a falling trough within a few ns but a rising one only through
 # its 167 kohm pull-up, so the forced runs place the equilibrium to a few mV of gate bias, and the
@@ -254,11 +255,21 @@ def loop_preset(u, clamp, vdd):
     return preset
 
 
+def clamp_level(setup, code, vt):
+    """The clamp at the operating point, with the gate bias held at the supply and the loss off,
+    so that no clamp switch conducts."""
+    models = fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {setup.vdd:.5f}\nvforce_loss xdut.xvco.vls 0 0\n"
+    data = simulate(setup, f"clamp_{code}", "fit_top", code, vt, NEVER, CLAMP_STOP, STEP_COARSE, models=models,
+                    saved=[CLAMP_NODE], initial=hold_preset(setup.vdd, setup.vdd - HOLD_START),
+                    reference_hz=FIT_REFERENCE_HZ)
+    return float(data[CLAMP_NODE][0])
+
+
 def forced_run(setup, name, code, vt, u, clamp, nearest=None):
     """The transistor oscillator with its actuators held at setting u: amplitude, the detector's
     output and its distance from the integrator's reference, and the frequency over the last
-    window. clamp is None for a first run, which reads it."""
-    saved = ["v(xdut.tp)", "v(xdut.tn)", REFERENCE_NODE, CLAMP_NODE, *STATE_NODES.values(), *CARRIED]
+    window."""
+    saved = ["v(xdut.tp)", "v(xdut.tn)", REFERENCE_NODE, *STATE_NODES.values(), *CARRIED]
     initial, scale = {}, 1.0
     hold = setup.vdd - HOLD_START
     if nearest:
@@ -266,7 +277,7 @@ def forced_run(setup, name, code, vt, u, clamp, nearest=None):
         hold = min(hold, nearest["vh"] + HOLD_ABOVE)
         scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
     initial.update(hold_preset(setup.vdd, hold))
-    vgb, vls = actuators(u, u if clamp is None else clamp, setup.vdd)
+    vgb, vls = actuators(u, clamp, setup.vdd)
     models = (fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {vgb:.5f}\nvforce_loss xdut.xvco.vls 0 {vls:.5f}\n"
               + kick(KICK_EARLIEST, scale))
     data = simulate(setup, name, "fit_top", code, vt, NEVER, FORCED_STOP, STEP_COARSE,
@@ -277,9 +288,7 @@ def forced_run(setup, name, code, vt, u, clamp, nearest=None):
     start = FORCED_STOP - FIT_WINDOW
     last = time >= start
     va = float(np.mean(data[STATE_NODES["va"]][last]))
-    # The clamp is read at the operating point, before a clamp switch can share its charge with
-    # the held gate bias.
-    result = dict(bias=u, vgb=vgb, vls=vls, vt=vt, alive=alive, va=va, clamp=float(data[CLAMP_NODE][0]),
+    result = dict(bias=u, vgb=vgb, vls=vls, vt=vt, alive=alive, va=va,
                   vh=float(np.mean(data[STATE_NODES["vh"]][last])), scale=scale, carried_from=nearest is not None,
                   amplitude=float(np.mean(amplitudes[mids >= start])) if alive else 0.0,
                   residual=va - float(np.mean(data[REFERENCE_NODE][last])))
@@ -355,12 +364,10 @@ def amplitude_state(setup, code, vt, report):
     """Forced runs at one tuning voltage until two live runs bracket the amplitude loop's
     equilibrium closely or one meets it; the estimate, and the live run nearest it."""
     tag = f"forced_{code}"
+    clamp = clamp_level(setup, code, vt)
     with ThreadPoolExecutor(2) as pool:
-        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, item[1] * setup.vdd, None),
+        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, clamp + item[1], clamp),
                                enumerate(FORCED_FIRST[setup.corner])))
-    clamp = points[0]["clamp"]
-    if any(point["bias"] < clamp for point in points):
-        raise LoopError(f"a first forced setting lies under the clamp at {clamp:.4f} V")
     while len(points) < FORCED_RUNS:
         bias = next_bias(points, setup.vdd, clamp - (setup.vdd - LOSS_START) / LOSS_SLOPE)
         if bias is None:
