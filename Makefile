@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typ
 CONFIG = signoff/altinject.toml
 
-.PHONY: setup loop loop-agreement osc drift detector injection blocks logic params unit signoff test clean
+.PHONY: setup loop loop-agreement osc ampmap drift detector injection blocks logic params unit signoff test clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,6 +15,9 @@ loop-agreement: setup
 
 osc: setup
 	$(PYTHON) benches/osc.py --corner $(CORNER)
+
+ampmap: setup
+	status=0; for corner in typ slow fast; do $(PYTHON) benches/ampmap.py --corner $$corner || status=1; done; exit $$status
 
 drift: setup
 	$(PYTHON) benches/osc.py --corner typ --drift

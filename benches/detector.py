@@ -276,7 +276,7 @@ def circuit(copy=""):
         f"cwsckc{copy} sck_c{copy} 0 6f",
         f"cwscke{copy} sck_e{copy} 0 6f",
         f"crefo{copy} refo{copy} 0 55f  ; route and tspc_div4",
-        f"xcore{copy} tp{copy} tn{copy} vgb{copy} va{copy} vt{copy} 0 0 0 0 0 0 injp{copy} hp{copy} hn{copy} vdd 0"
+        f"xcore{copy} tp{copy} tn{copy} vgb{copy} 0 va{copy} vt{copy} 0 0 0 0 0 0 injp{copy} hp{copy} hn{copy} vdd 0"
         f" vco_core{copy}",
         f"vvgb{copy} vgb{copy} 0 0.6",
         f"vvt{copy} vt{copy} 0 0.6",

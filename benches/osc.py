@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "osc"
-TYPICAL_AMPLITUDE = 1.23  # settled differential peak amplitude at typical, V
+TYPICAL_AMPLITUDE = 1.65  # amplitude loop target at typical, differential peak, V; slow holds about 1.53 V on its rail
 AMPLITUDE_BAND = 0.15
 TUNE_LOW = 0.25
 TUNE_HIGH = 0.95
@@ -26,7 +26,8 @@ SUPPLY_UP = 0.95 * RAMP  # settling is timed from here
 SEED_PERIOD = 4e-9
 AVERAGE_WINDOW = 20e-9
 START_STOP = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
-START_VECTORS = "v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.xcore.vh) v(xvco.xafl.sd) i(vcore)"
+START_VECTORS = ("v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.vls) v(xvco.xcore.vh) v(xvco.xafl.sd)"
+                 " v(xvco.xafl.vclamp) v(xvco.xafl.vint) i(vcore)")
 STEADY_STOP = 8e-9  # the kick has settled out within 3 ns
 FREQUENCY_WINDOW = 5e-9
 DRIFT_STOP = 80e-9
@@ -136,6 +137,7 @@ def preset_deck(setup, name, code, tune, preset, stop, record, vectors, supply=N
 * Amplitude loop and detector hold preset to their settled values from the start-up run.
 * A 20 ps differential current pulse starts the tank near its settled swing.
 .ic v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f} v(xvco.xcore.vh)={preset["vh"]:.4f}
++ v(xvco.vls)={preset["vls"]:.4f} v(xvco.xafl.vint)={preset["vint"]:.4f}
 ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
 .tran {STEP} {stop:g} {stop - record:g} {STEP}
@@ -153,17 +155,19 @@ AC_ENDS = (("lo", TUNE_LOW), ("hi", TUNE_HIGH))
 AC_TUNES = (("lo", TUNE_LOW), ("mid", TUNE_START), ("hi", TUNE_HIGH))
 
 
-def held_bias(vgb):
+def held_bias(vgb, vls=0.0):
     return f"""
-* Pair gate bias held at its settled value, differential test current into the tank
+* Pair gate bias and loss actuator held at their settled values, differential test current
+* into the tank
 vhold xvco.vgb 0 {vgb:.4f}
+vhold_loss xvco.vls 0 {vls:.4f}
 itest_p 0 tp dc 0 ac 0.5
 itest_n 0 tn dc 0 ac -0.5
 """
 
 
-def operating_point_deck(setup, vgb):
-    return testbench(setup) + held_bias(vgb) + """.control
+def operating_point_deck(setup, vgb, vls=0.0):
+    return testbench(setup) + held_bias(vgb, vls) + """.control
 op
 set filetype=binary
 write bands_op.raw
@@ -172,7 +176,7 @@ write bands_op.raw
 """
 
 
-def ac_deck(setup, vgb, tunes=AC_ENDS, guess=()):
+def ac_deck(setup, vgb, tunes=AC_ENDS, guess=(), vls=0.0):
     # Sources are altered in place. Alterparam needs a reset, which nearly doubles the time of
     # each sweep.
     start, stop, points = AC_GRID
@@ -188,7 +192,7 @@ def ac_deck(setup, vgb, tunes=AC_ENDS, guess=()):
                       f"meas ac b2_{code}_{end} find susceptance at={grid[-2]}"]
     control = "\n".join(lines)
     nodesets = "".join(f"{line}\n" for line in guess)
-    return testbench(setup) + held_bias(vgb) + f"""
+    return testbench(setup) + held_bias(vgb, vls) + f"""
 * Every sweep's operating point starts from the solution at the start code. Without that
 * guess each one falls back to gmin stepping, which more than triples the deck's CPU time.
 {nodesets}.control
@@ -549,6 +553,9 @@ def run_startup(setup):
                    vgb=float(np.mean(vectors["v(xvco.vgb)"][late])),
                    va=float(np.mean(vectors["v(xvco.va)"][late])),
                    vh=float(np.mean(vectors["v(xvco.xcore.vh)"][late])),
+                   vls=float(np.mean(vectors["v(xvco.vls)"][late])),
+                   vint=float(np.mean(vectors["v(xvco.xafl.vint)"][late])),
+                   clamp=float(np.mean(vectors["v(xvco.xafl.vclamp)"][late])),
                    pull_up_gate=float(np.mean(vectors["v(xvco.xafl.sd)"][late])))
     try:
         figures.update(startup_figures(time_axis, vectors["v(tp)"] - vectors["v(tn)"], TYPICAL_AMPLITUDE,
@@ -568,9 +575,9 @@ def run_record(setup, name, deck):
     return log, vectors
 
 
-def run_ac(setup, vgb, tunes=AC_ENDS):
-    _, solution = run_record(setup, "bands_op", operating_point_deck(setup, vgb))
-    log = kit.run(ac_deck(setup, vgb, tunes, nodeset_lines(solution)), setup.workdir, "bands_ac")
+def run_ac(setup, vgb, tunes=AC_ENDS, vls=0.0):
+    _, solution = run_record(setup, "bands_op", operating_point_deck(setup, vgb, vls))
+    log = kit.run(ac_deck(setup, vgb, tunes, nodeset_lines(solution), vls), setup.workdir, "bands_ac")
     return ac_bands(kit.measures(log), ends=[end for end, _ in tunes])
 
 
@@ -627,7 +634,7 @@ def main():
 
     coil = kit.measures(kit.run(coil_deck(setup), setup.workdir, "coil"))
     start = run_startup(setup)
-    bands_ac = run_ac(setup, start["vgb"], AC_TUNES if arguments.drift else AC_ENDS)
+    bands_ac = run_ac(setup, start["vgb"], AC_TUNES if arguments.drift else AC_ENDS, start["vls"])
 
     definitions = subcircuits(read_netlist(setup.netlist) + read_netlist(kit.level("vco")))
     top = [line for line in netlist_lines(testbench(setup)) if line.split()[0] in TANK_INSTANCES]
@@ -651,6 +658,8 @@ def main():
     print(f"settled gate bias {start['vgb']:.3f} V, detector output {start['va']:.3f} V,"
           f" start-up pull-up gate {start['pull_up_gate']:.3f} V (over the record's last"
           f" {AVERAGE_WINDOW * 1e9:g} ns)")
+    print(f"clamp {start['clamp']:.3f} V, integrator output {start['vint']:.3f} V,"
+          f" loss actuator's gate {start['vls']:.3f} V, gate bias {start['vgb'] - setup.vdd:+.3f} V from vdd")
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")
     if points:

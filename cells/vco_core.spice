@@ -1,7 +1,7 @@
-.subckt vco_core tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss
+.subckt vco_core tp tn vgb vls va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss
 
 * CROSS-COUPLED PAIR
-xmp tp gp vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; narrowest pair that holds 1.2 V differential at the loop's 1.0 V bias
+xmp tp gp vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; narrowest pair that holds 0.9 of the target at slow on the 1.5 nH tank
 xmn tn gn vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; matched to xmp
 xccp tn gp cap_cmim w=20u l=20u                               ; 600 fF, 3x the gate, passes 0.8 of the swing
 xccn tp gn cap_cmim w=20u l=20u                               ; as xccp
@@ -9,7 +9,19 @@ xrgp vgb gp vss rppd w=0.5u l=9.6u                            ; 5 kohm, 3 ns wit
 xrgn vgb gn vss rppd w=0.5u l=9.6u                            ; as xrgp
 
 * FIXED TANK CAPACITANCE
-xcf tp tn cap_cmim w=11.7u l=11.7u                            ; 207 fF differential, puts code 32 near 6.4 GHz
+xcf tp tn cap_cmim w=3.8u l=3.8u                              ; 22 fF differential, puts code 32 near 6.4 GHz
+
+* LOSS ACTUATOR
+* A bank-like bit whose switch the amplitude loop drives partly on at the strong corners. The
+* thick switch at vls = vdd still sits above the resistance of peak loss, 1 / (w C) of the
+* branch, so the loss rises with vls over the whole range and the loop cannot pass the peak.
+* A thick NMOS straight across the tank was tried and dropped: its gate overdrive at a trough
+* is about half the amplitude less its threshold, near zero at the target amplitude.
+xlcp tp lsp cap_cmim w=9.9u l=9.9u                            ; 150 fF, lifts fast's loss enough to bring 2.1 V down to the target
+xlcn tn lsn cap_cmim w=9.9u l=9.9u                            ; as xlcp
+xlsw lsp vls lsn vss sg13_hv_nmos w=8u l=0.45u ng=2           ; about 400 ohm at vls = vdd at fast, above the peak-loss 330 ohm
+xlrp lsp vss vss rppd w=0.5u l=96u                            ; 50 kohm, plates rest at 0 V
+xlrn lsn vss vss rppd w=0.5u l=96u                            ; as xlrp
 
 * INJECTION PAIR
 * Across the tank, so at the zero crossing, where both nodes sit near vdd, the pair is a
@@ -32,92 +44,108 @@ xrhn vdd hn vss rppd w=0.5u l=96u                             ; as xrhp
 * AMPLITUDE DETECTOR
 xdp tn tp vh vss sg13_hv_nmos w=2u l=0.45u                    ; samples tn at its trough, 2 fF on the tank
 xdn tp tn vh vss sg13_hv_nmos w=2u l=0.45u                    ; as xdp, samples tp at its trough
-xch vh vss cap_cmim w=18.2u l=18.2u                           ; 0.5 pF hold, ripple under 1 mV
+xch vh vdd cap_cmim w=18.2u l=18.2u                           ; 0.5 pF hold to vdd, so va follows the supply ramp and reads no swing at once
 xrdb vh va vss rppd w=0.5u l=38.5u                            ; 20 kohm, with xrdt lifts va by 0.12 of vdd - vh
 xrdt vdd va vss rppd w=0.5u l=283u                            ; 147 kohm, also pulls va to vdd with no swing
 
 * VARACTOR
-* Plates sit at vlow, so a tank-coupled terminal stays well under the thin-oxide limit.
-xcvp tp vcp cap_cmim w=11.4u l=11.4u                          ; 200 fF, 3x the varactor, plate swing under 0.45 V
-xcvn tn vcn cap_cmim w=11.4u l=11.4u                          ; as xcvp
+* Plates sit at vlow, about 0.35 V, and the coupling passes about 0.6 of the node's swing at
+* the varactor's largest capacitance, so gate to plate stays under 1.2 V at vt = 0.95 V and a
+* tank node of 0.4 to 2.15 V.
+xcvp tp vcp cap_cmim w=8.5u l=8.5u                            ; 110 fF, 1.5x the varactor's largest capacitance
+xcvn tn vcn cap_cmim w=8.5u l=8.5u                            ; as xcvp
 xvp vcp vt vcp vss sg13_lv_nmos w=10u l=0.5u ng=5 rfmode=1    ; 15 to 72 fF over vt, about 20 fF differential of tuning
 xvn vcn vt vcn vss sg13_lv_nmos w=10u l=0.5u ng=5 rfmode=1    ; as xvp
 xrvp vcp vlow vss rppd w=0.5u l=96u                           ; 50 kohm to vlow, 16 MHz corner with xcvp
 xrvn vcn vlow vss rppd w=0.5u l=96u                           ; as xrvp
 xrlt vdd vlow vss rppd w=0.5u l=192u                          ; 100 kohm, 10 uA divider
-xrlb vlow vss vss rppd w=0.5u l=38.5u                         ; 20 kohm, vlow at vdd / 6 puts the inversion edge mid-range
+xrlb vlow vss vss rppd w=0.5u l=77u                           ; 40 kohm, vlow near 0.35 V
 xclw vlow vss cap_cmim w=18u l=18u                            ; 0.5 pF decoupling
 
 * CAPACITOR BANK
-* Plates of an off bit sit at vdd / 2, so the coupled swing keeps them between 0.1 and 1.1 V
-* and inside the thin-oxide limit. An on bit pulls its plates to 0 V for a full gate drive.
+* Each switch is two thin-oxide devices in series, so an off switch splits the plates' swing,
+* about twice the coupled swing, between them. Plates and the middle node of an off bit sit near
+* 0.43 of vdd, so with a coupled swing of about 0.72 V a drain stays within 1.3 V of its gate at
+* 0 V and dips at most 0.25 V below the bulk. An on bit pulls every node to 0 V.
 * Each bit's capacitors are sized for a binary step against its own plate parasitics,
 * so the small bits are larger than a binary scaling of the unit.
 
 * BIT 0
-xcp0 tp plp0 cap_cmim w=2.7u l=2.7u                           ; 11.4 fF, one 3.3 fF differential step with the plate parasitics
-xcn0 tn pln0 cap_cmim w=2.7u l=2.7u                           ; as xcp0
-xsw0 plp0 b0 pln0 vss sg13_lv_nmos w=4u l=0.13u ng=1          ; 172 ohm on, branch Q about 30
+xcp0 tp plp0 cap_cmim w=2.35u l=2.35u                         ; 8.7 fF, one 2.5 fF differential step with the plate parasitics
+xcn0 tn pln0 cap_cmim w=2.35u l=2.35u                         ; as xcp0
+xsap0 plp0 b0 mid0 vss sg13_lv_nmos w=6u l=0.13u ng=1         ; 6 um, twice the single switch's resistance against 0.76 of its capacitance
+xsan0 mid0 b0 pln0 vss sg13_lv_nmos w=6u l=0.13u ng=1         ; as xsap0, the stack's second half
 xinn0 h0b b0 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp0 h0b b0 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
-xrht0 h0b h0 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
-xrhb0 h0 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
+xrht0 h0b h0 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
+xrhb0 h0 vss vss rppd w=0.5u l=144u                           ; 75 kohm, plates at 0.43 vdd off and 0 on
 xra0 plp0 h0 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb0 pln0 h0 vss rppd w=0.5u l=96u                            ; as xra0
+xrm0 mid0 h0 vss rppd w=0.5u l=96u                            ; 50 kohm, holds the stack's middle at the plate bias
 
 * BIT 1
-xcp1 tp plp1 cap_cmim w=5.1u l=2.55u                          ; 20.1 fF, 2 units of 3.3 fF differential
-xcn1 tn pln1 cap_cmim w=5.1u l=2.55u                          ; as xcp1
-xsw1 plp1 b1 pln1 vss sg13_lv_nmos w=8u l=0.13u ng=2          ; 2x the unit switch
+xcp1 tp plp1 cap_cmim w=4.45u l=2.22u                         ; 15.3 fF, 2 units
+xcn1 tn pln1 cap_cmim w=4.45u l=2.22u                         ; as xcp1
+xsap1 plp1 b1 mid1 vss sg13_lv_nmos w=12u l=0.13u ng=3        ; 2x the unit
+xsan1 mid1 b1 pln1 vss sg13_lv_nmos w=12u l=0.13u ng=3        ; as xsap1, the stack's second half
 xinn1 h1b b1 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp1 h1b b1 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
-xrht1 h1b h1 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
-xrhb1 h1 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
+xrht1 h1b h1 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
+xrhb1 h1 vss vss rppd w=0.5u l=144u                           ; 75 kohm, plates at 0.43 vdd off and 0 on
 xra1 plp1 h1 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb1 pln1 h1 vss rppd w=0.5u l=96u                            ; as xra1
+xrm1 mid1 h1 vss rppd w=0.5u l=96u                            ; 50 kohm, holds the stack's middle at the plate bias
 
 * BIT 2
-xcp2 tp plp2 cap_cmim w=4.92u l=4.92u                         ; 37.1 fF, 4 units of 3.3 fF differential
-xcn2 tn pln2 cap_cmim w=4.92u l=4.92u                         ; as xcp2
-xsw2 plp2 b2 pln2 vss sg13_lv_nmos w=16u l=0.13u ng=4         ; 4x the unit switch
+xcp2 tp plp2 cap_cmim w=4.29u l=4.29u                         ; 28.2 fF, 4 units
+xcn2 tn pln2 cap_cmim w=4.29u l=4.29u                         ; as xcp2
+xsap2 plp2 b2 mid2 vss sg13_lv_nmos w=24u l=0.13u ng=6        ; 4x the unit
+xsan2 mid2 b2 pln2 vss sg13_lv_nmos w=24u l=0.13u ng=6        ; as xsap2, the stack's second half
 xinn2 h2b b2 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp2 h2b b2 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
-xrht2 h2b h2 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
-xrhb2 h2 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
+xrht2 h2b h2 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
+xrhb2 h2 vss vss rppd w=0.5u l=144u                           ; 75 kohm, plates at 0.43 vdd off and 0 on
 xra2 plp2 h2 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb2 pln2 h2 vss rppd w=0.5u l=96u                            ; as xra2
+xrm2 mid2 h2 vss rppd w=0.5u l=96u                            ; 50 kohm, holds the stack's middle at the plate bias
 
 * BIT 3
-xcp3 tp plp3 cap_cmim w=9.62u l=4.81u                         ; 70.6 fF, 8 units of 3.3 fF differential
-xcn3 tn pln3 cap_cmim w=9.62u l=4.81u                         ; as xcp3
-xsw3 plp3 b3 pln3 vss sg13_lv_nmos w=32u l=0.13u ng=8         ; 8x the unit switch
+xcp3 tp plp3 cap_cmim w=8.39u l=4.19u                         ; 53.7 fF, 8 units
+xcn3 tn pln3 cap_cmim w=8.39u l=4.19u                         ; as xcp3
+xsap3 plp3 b3 mid3 vss sg13_lv_nmos w=48u l=0.13u ng=12       ; 8x the unit
+xsan3 mid3 b3 pln3 vss sg13_lv_nmos w=48u l=0.13u ng=12       ; as xsap3, the stack's second half
 xinn3 h3b b3 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp3 h3b b3 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
-xrht3 h3b h3 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
-xrhb3 h3 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
+xrht3 h3b h3 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
+xrhb3 h3 vss vss rppd w=0.5u l=144u                           ; 75 kohm, plates at 0.43 vdd off and 0 on
 xra3 plp3 h3 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb3 pln3 h3 vss rppd w=0.5u l=96u                            ; as xra3
+xrm3 mid3 h3 vss rppd w=0.5u l=96u                            ; 50 kohm, holds the stack's middle at the plate bias
 
 * BIT 4
-xcp4 tp plp4 cap_cmim w=9.52u l=9.52u                         ; 137.5 fF, 16 units of 3.3 fF differential
-xcn4 tn pln4 cap_cmim w=9.52u l=9.52u                         ; as xcp4
-xsw4 plp4 b4 pln4 vss sg13_lv_nmos w=64u l=0.13u ng=16        ; 16x the unit switch
+xcp4 tp plp4 cap_cmim w=8.30u l=8.30u                         ; 104.5 fF, 16 units
+xcn4 tn pln4 cap_cmim w=8.30u l=8.30u                         ; as xcp4
+xsap4 plp4 b4 mid4 vss sg13_lv_nmos w=96u l=0.13u ng=24       ; 16x the unit
+xsan4 mid4 b4 pln4 vss sg13_lv_nmos w=96u l=0.13u ng=24       ; as xsap4, the stack's second half
 xinn4 h4b b4 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp4 h4b b4 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
-xrht4 h4b h4 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
-xrhb4 h4 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
+xrht4 h4b h4 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
+xrhb4 h4 vss vss rppd w=0.5u l=144u                           ; 75 kohm, plates at 0.43 vdd off and 0 on
 xra4 plp4 h4 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb4 pln4 h4 vss rppd w=0.5u l=96u                            ; as xra4
+xrm4 mid4 h4 vss rppd w=0.5u l=96u                            ; 50 kohm, holds the stack's middle at the plate bias
 
 * BIT 5
-xcp5 tp plp5 cap_cmim w=18.95u l=9.47u                        ; 271.5 fF, 32 units of 3.3 fF differential
-xcn5 tn pln5 cap_cmim w=18.95u l=9.47u                        ; as xcp5
-xsw5 plp5 b5 pln5 vss sg13_lv_nmos w=128u l=0.13u ng=32       ; 32x the unit switch
+xcp5 tp plp5 cap_cmim w=16.52u l=8.26u                        ; 206 fF, 32 units
+xcn5 tn pln5 cap_cmim w=16.52u l=8.26u                        ; as xcp5
+xsap5 plp5 b5 mid5 vss sg13_lv_nmos w=192u l=0.13u ng=48      ; 32x the unit
+xsan5 mid5 b5 pln5 vss sg13_lv_nmos w=192u l=0.13u ng=48      ; as xsap5, the stack's second half
 xinn5 h5b b5 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp5 h5b b5 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
-xrht5 h5b h5 vss rppd w=0.5u l=192u                           ; 100 kohm, 6 uA when off, plates at vdd / 2
-xrhb5 h5 vss vss rppd w=0.5u l=192u                           ; 100 kohm, plates at 0 when on
+xrht5 h5b h5 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
+xrhb5 h5 vss vss rppd w=0.5u l=144u                           ; 75 kohm, plates at 0.43 vdd off and 0 on
 xra5 plp5 h5 vss rppd w=0.5u l=96u                            ; 50 kohm, 2 fF of parasitic on the plate
 xrb5 pln5 h5 vss rppd w=0.5u l=96u                            ; as xra5
+xrm5 mid5 h5 vss rppd w=0.5u l=96u                            ; 50 kohm, holds the stack's middle at the plate bias
 
 .ends vco_core

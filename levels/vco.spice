@@ -4,9 +4,9 @@
 .subckt vco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib1 ib2 vdd vss
 
 * CORE, COIL AND AMPLITUDE LOOP
-xcore tp tn vgb va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss vco_core
+xcore tp tn vgb vls va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss vco_core
 xcoil tp tn vdd coil_pi
-xafl va vb vgb ib1 ib2 vdd vss afl
+xafl va vb vgb vls ib1 ib2 vdd vss afl
 
 * WIRE LOADS
 * tank to coil 40 um a side, bank and tune nets 150 um, at 0.15 fF/um

@@ -399,7 +399,7 @@ def test_power_up_ramps_every_supply_following_source_from_zero():
     assert "v(xvco.xafl.sd)" in osc.START_VECTORS.split()
 
 
-PRESET = dict(vgb=0.95, va=0.7, vh=0.63)
+PRESET = dict(vgb=0.95, va=0.7, vh=0.63, vls=0.4, vint=0.96)
 
 
 def test_preset_deck_sets_temperature_and_supply_after_the_header():
@@ -418,6 +418,7 @@ def test_preset_deck_starts_from_the_loop_state_and_keeps_the_record():
     vectors = ["v(tp)", "v(tn)", "v(xvco.vgb)"]
     lines = deck_lines(osc.preset_deck(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 10e-9, 5e-9, vectors))
     assert ".ic v(xvco.vgb)=0.9500 v(xvco.va)=0.7000 v(xvco.xcore.vh)=0.6300" in lines
+    assert "+ v(xvco.vls)=0.4000 v(xvco.xafl.vint)=0.9600" in lines
     assert ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 tune=0.25" in lines
     assert f".tran {osc.STEP} 1e-08 5e-09 {osc.STEP}" in lines
     assert "save v(tp) v(tn) v(xvco.vgb)" in lines

@@ -81,7 +81,7 @@ def common(setup, enable):
         "crefo refo 0 55f  ; tspc_div4 clock input and route",
         "",
         "* CORE, the real load on injp",
-        "xcore tp tn vgb va vt 0 0 0 0 0 0 injp hp hn vddc 0 vco_core",
+        "xcore tp tn vgb 0 va vt 0 0 0 0 0 0 injp hp hn vddc 0 vco_core",
         "vvgb vgb 0 0.6",
         "vvt vt 0 0.6",
         "",

@@ -592,3 +592,56 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   `cal_fail` (now three). The bench's band check allowed the far neighbour and now requires the
   nearest code to within one count, and the cases `ref_stops`, `registers`, `recalibrate` and the
   four hand-over cases gained the checks that would have caught these.
+
+## High-swing core
+Attempts on the 1.5 nH core and the regulated amplitude loop. Amplitudes are differential peak,
+code 32, vt 0.6 V. Open-loop figures come from `benches/ampmap.py` (vgb forced, loss actuator held)
+on the worktree or a scratch copy of it; closed-loop figures from the osc bench's start-up deck
+(20 ns ramp, every capacitor discharged), read at the end of its 340 ns record.
+
+- **Attempt 1: no fixed capacitor.** With the first cut's fixed 207 fF removed and the bank scaled
+  to 0.76 of its capacitance, code 32 ran at 6.559 GHz at typical (vgb 0.92 V, 1.774 V, 9.57 mW;
+  `python3 benches/ampmap.py --corner typ --values 0.92`). A 22 fF fixed capacitor brings it to
+  6.39 to 6.46 GHz over vgb 0.85 to 0.91 V.
+- **Attempt 2: loss actuator straight across the tank.** A 20 um thick NMOS from `tp` to `tn`
+  with its gate at vdd took fast from 2.046 to 1.990 V at vgb 0.81 V (-2.7 %; scratch ampmap,
+  `--loss 1.26`). Its gate overdrive at a trough is about half the amplitude less a threshold
+  raised by the body effect, close to zero at the target, so no width brings fast down to it.
+  Dropped for the bank-like bit.
+- **Attempt 3: bank-like loss bit, 47 fF a side, 4 um thick switch.** Fast at vgb 0.81 V fell only
+  to 1.899 V with the switch fully on (-7 %), and the frequency moved from 6.513 to 6.433 GHz
+  (scratch ampmap, `--loss 1.26`). At 150 fF a side and 8 um the bit gives 1.710, 1.594 and
+  1.497 V at vls 0.9, 1.1 and 1.26 V (vgb 0.85 V, fast), rising monotonically, with the frequency
+  falling from 6.43 to 6.35 GHz; typical at vgb 0.96 V holds 1.213 V at vls 1.0 V.
+- **Attempt 4: clamp from a resistor-fed replica.** A 1 um thick diode fed from vdd through
+  12 kohm sat at 0.928, 0.961 and 0.971 V at fast, typical and slow (DC operating point): the
+  resistor's supply dependence cancels the threshold's spread. A fixed 20 uA gives 0.850, 0.958
+  and 1.060 V, against collapse biases of 0.69, 0.85 and 1.00 V, but slow has no headroom for the
+  current source above 1.0 V.
+- **Attempt 5: op-amp integrator with switched preset.** Error amplifier and PI integrator on
+  two opamp_rr, preset by forcing both plates of the integrating capacitor, a transconductor
+  lifting vint to the clamp, the valve integrator on a third opamp_rr. Slow ended at 1.05 V with
+  vls at 0.97 V, because during the preset the integrator ran open loop below the clamp and the
+  valve integrator wound the loss up; typical (1.39 to 1.78 V) and fast (1.47 to 2.05 V) cycled
+  between the pull-up and collapse, because the pull-up came back each time the amplitude fell
+  under 0.9 of the target, and the transconductor left vint 60 mV under the clamp. The
+  integrator is now a transconductor into a grounded capacitor preset by one switch, the pull-up
+  is latched, the clamp is a comparator and switch, and the valve integrator winds down while
+  the pull-up holds.
+- **Attempt 6: latch that powered up released.** With a 1 Mohm pull-up on the comparator's
+  output, that node lagged the supply ramp, the latch's set device turned on and the pull-up
+  never acted: slow did not start (0.46 mV at 340 ns), typical started only at 310 ns, and fast
+  settled at 1.495 V (-9.4 %) with vls 1.04 V, still unwinding. Every default-state node now has
+  its resistor to the rail that the ramp leaves it at, the clamp and bypass switches wait for
+  the latch, the hold capacitor of the detector goes to vdd so that `va` reads no swing from the
+  start, and the valve integrator is faster (0.2 us).
+- **Attempt 7: preset to the clamp, strong kick.** With the latch and default states fixed,
+  typical released the pull-up at 80 ns and settled within 15 % at 207 ns, but ended at 1.473 V
+  (-10.9 %) still rising at 0.4 mV/ns: the integrator (13 uS into 2 pF) was too slow to lift
+  vint over the clamp, so the valve integrator could not unwind vls (0.67 V). Fast's kick
+  (20 uA into 0.5 pF) took vls to vdd and the tank through 0.18 V at 140 ns before it recovered
+  to 1.584 V (-4.0 %) with vls still at 1.25 V. Slow started at 100 ns and reached 1.45 V on the
+  pull-up, then collapsed when the pull-up let go, because its clamp (0.978 V, the current
+  source out of headroom) and so its preset lie at its collapse bias (about 1.00 V); it was
+  restarting at 340 ns. The integrating capacitor is now 1 pF, the kick 5 uA, the clamp's
+  current source wider, and vls is held at 0 V before the op-amp's bias is up.
