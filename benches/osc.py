@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "osc"
-TYPICAL_AMPLITUDE = 1.23  # settled differential peak amplitude at typical, V
+TYPICAL_AMPLITUDE = 1.65  # amplitude loop target at typical, differential peak, V; slow holds about 1.53 V on its rail
 AMPLITUDE_BAND = 0.15
 TUNE_LOW = 0.25
 TUNE_HIGH = 0.95
@@ -164,17 +164,19 @@ AC_ENDS = (("lo", TUNE_LOW), ("hi", TUNE_HIGH))
 AC_TUNES = (("lo", TUNE_LOW), ("mid", TUNE_START), ("hi", TUNE_HIGH))
 
 
-def held_bias(vgb):
+def held_bias(vgb, vls=0.0):
     return f"""
-* Pair gate bias held at its settled value, differential test current into the tank
+* Pair gate bias and loss actuator held at their settled values, differential test current
+* into the tank
 vhold xvco.vgb 0 {vgb:.4f}
+vhold_loss xvco.vls 0 {vls:.4f}
 itest_p 0 tp dc 0 ac 0.5
 itest_n 0 tn dc 0 ac -0.5
 """
 
 
-def operating_point_deck(setup, vgb):
-    return testbench(setup) + held_bias(vgb) + """.control
+def operating_point_deck(setup, vgb, vls=0.0):
+    return testbench(setup) + held_bias(vgb, vls) + """.control
 op
 set filetype=binary
 write bands_op.raw
@@ -183,7 +185,7 @@ write bands_op.raw
 """
 
 
-def ac_deck(setup, vgb, tunes=AC_ENDS, guess=()):
+def ac_deck(setup, vgb, tunes=AC_ENDS, guess=(), vls=0.0):
     # Sources are altered in place. Alterparam needs a reset, which nearly doubles the time of
     # each sweep.
     start, stop, points = AC_GRID
@@ -199,7 +201,7 @@ def ac_deck(setup, vgb, tunes=AC_ENDS, guess=()):
                       f"meas ac b2_{code}_{end} find susceptance at={grid[-2]}"]
     control = "\n".join(lines)
     nodesets = "".join(f"{line}\n" for line in guess)
-    return testbench(setup) + held_bias(vgb) + f"""
+    return testbench(setup) + held_bias(vgb, vls) + f"""
 * Every sweep's operating point starts from the solution at the start code. Without that
 * guess each one falls back to gmin stepping, which more than triples the deck's CPU time.
 {nodesets}.control
@@ -612,9 +614,9 @@ def run_record(setup, name, deck):
     return log, vectors
 
 
-def run_ac(setup, vgb, tunes=AC_ENDS):
-    _, solution = run_record(setup, "bands_op", operating_point_deck(setup, vgb))
-    log = kit.run(ac_deck(setup, vgb, tunes, nodeset_lines(solution)), setup.workdir, "bands_ac")
+def run_ac(setup, vgb, tunes=AC_ENDS, vls=0.0):
+    _, solution = run_record(setup, "bands_op", operating_point_deck(setup, vgb, vls))
+    log = kit.run(ac_deck(setup, vgb, tunes, nodeset_lines(solution), vls), setup.workdir, "bands_ac")
     return ac_bands(kit.measures(log), ends=[end for end, _ in tunes])
 
 
@@ -671,7 +673,7 @@ def main():
 
     coil = kit.measures(kit.run(coil_deck(setup), setup.workdir, "coil"))
     start = run_startup(setup)
-    bands_ac = run_ac(setup, start["vgb"], AC_TUNES if arguments.drift else AC_ENDS)
+    bands_ac = run_ac(setup, start["vgb"], AC_TUNES if arguments.drift else AC_ENDS, start["vls"])
 
     definitions = subcircuits(read_netlist(setup.netlist) + read_netlist(kit.level("vco")))
     top = [line for line in netlist_lines(testbench(setup)) if line.split()[0] in TANK_INSTANCES]
