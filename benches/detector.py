@@ -26,7 +26,7 @@ REFERENCE_HZ = 400e6
 REFERENCE = 1 / REFERENCE_HZ
 TANK_HZ = 16 * REFERENCE_HZ
 TANK_PERIOD = 1 / TANK_HZ
-TANK_PEAK = 0.6                # per node, 1.2 V differential peak
+TANK_PEAK = 0.825              # per node, the amplitude loop's 1.65 V differential target
 TANK_PROBE = 10e-3             # per node, for the conduction run
 SOURCE_OHMS = 5.0
 # STEP, 100 points a tank cycle, serves the benches that call conduction() and nulls(). This bench

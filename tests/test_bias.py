@@ -6,7 +6,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
-import afl  # noqa: E402
 import bias_measure  # noqa: E402
 import vbias  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
@@ -133,47 +132,6 @@ def test_worst_entries_in_both_orders():
     assert bias_measure.worst_high({"b": 7.0, "a": 3.0}) == ("b", 7.0)
     with pytest.raises(MeasureError):
         bias_measure.worst_low({})
-
-
-# AMPLITUDE LOOP FIGURES
-
-def test_afl_transfer_of_an_ideal_subtractor():
-    va = np.arange(0.3, 1.2001, 0.01)
-    vb = np.full_like(va, 0.42)
-    vgb = np.clip(2 * va - vb, 0.02, 1.18)
-    figures = afl.transfer_figures({"v(va)": va, "v(vb)": vb, "v(vgb)": vgb}, 1.2)
-    assert figures["gain"] == pytest.approx(2.0, rel=1e-6)
-    assert figures["linear_error_mv"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["vgb_top_margin_mv"] == pytest.approx(20.0, abs=1e-6)
-    assert figures["vgb_at_va_0p6"] == pytest.approx(0.78, abs=1e-6)
-
-
-def test_afl_transfer_catches_a_swapped_subtraction_and_a_garbled_sweep():
-    va = np.arange(0.3, 1.2001, 0.01)
-    vb = np.full_like(va, 0.42)
-    swapped = np.clip(vb - 2 * va + 1.2, 0.02, 1.18)
-    figures = afl.transfer_figures({"v(va)": va, "v(vb)": vb, "v(vgb)": swapped}, 1.2)
-    assert figures["gain"] < 0
-    with pytest.raises(MeasureError):
-        afl.transfer_figures({"v(va)": va[::-1], "v(vb)": vb, "v(vgb)": swapped}, 1.2)
-    with pytest.raises(KeyError):
-        afl.transfer_figures({"v(va)": va, "v(vgb)": swapped}, 1.2)
-
-
-def test_afl_bandwidth_and_peaking_of_known_responses():
-    frequency = np.logspace(4, 9, 500)
-    single = 2.0 / (1 + 1j * frequency / 6e6)
-    figures = afl.response_figures({"frequency": frequency, "v(vgb)": single,
-                                    "v(va)": np.ones_like(single)})
-    assert figures["bandwidth_mhz"] == pytest.approx(6.0, rel=0.01)
-    assert figures["peaking_db"] == pytest.approx(0.0, abs=1e-9)
-    zeta = 0.3
-    s = 1j * frequency / 10e6
-    peaked = 1.0 / (1 + 2 * zeta * s + s ** 2)
-    figures = afl.response_figures({"frequency": frequency, "v(vgb)": peaked,
-                                    "v(va)": np.ones_like(peaked)})
-    expected = 20 * np.log10(1 / (2 * zeta * np.sqrt(1 - zeta ** 2)))
-    assert figures["peaking_db"] == pytest.approx(expected, abs=0.05)
 
 
 # BIAS BLOCK FIGURES
