@@ -75,7 +75,7 @@ FIT_BELOW = 2e-3
 FIT_SETTLE = 48e-9
 FIT_STOP = 40e-9
 FIT_EXTEND = 12e-9             # a fit run still moving at its stop runs on by this
-FIT_LONGEST = 96e-9
+FIT_LONGEST = 192e-9
 GAIN_TOLERANCE = 0.1
 DEAD = 0.1                     # V differential, a tank that did not hold the kick
 STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)",
@@ -116,8 +116,9 @@ CODE_TRIES = 3
 MODEL_STOP = 8e-9
 MODEL_WINDOW = 4e-9
 MODEL_TOLERANCE = 2e-5
-# first guess, the values fitted at typical
-MODEL_GUESS = {"c0": 1.0883e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
+MODEL_TRIES = 6
+# first guess: c0 scaled to the 1.5 nH tank, cv and i0 as fitted at typical on the first cut
+MODEL_GUESS = {"c0": 0.721e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
 
 # PROBE
 # One run of the settling deck with the pump held shows where the tracking loop will rest: the tank
@@ -378,7 +379,7 @@ def amplitude_state(setup, code, vt, report):
         if bias == "loss":
             raise LoopError("the tank stays above its target with the loss drive at the supply")
         if bias == "rail":
-            raise LoopError("the amplitude loop would rest at its rail: the tank is too weak at this corner")
+            break
         live = [point for point in points if point["alive"]]
         nearest = min(live, key=lambda point: abs(point["bias"] - bias)) if live else None
         points.append(forced_run(setup, f"{tag}_{len(points)}", code, vt, bias, clamp, nearest))
@@ -386,7 +387,14 @@ def amplitude_state(setup, code, vt, report):
     for point in points:
         report(f"  gate bias held at {point['vgb']:.4f} V, loss drive {point['vls']:.4f} V: amplitude "
                f"{point['amplitude']:.3f} V, va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
-    bias, nearest = equilibrium(points)
+    if next_bias(points, setup.vdd, clamp - (setup.vdd - LOSS_START) / LOSS_SLOPE) == "rail":
+        # The target lies above what the pair gives at the supply, so the integrator rests at
+        # its rail and the closed fit run settles it there.
+        nearest = max((point for point in points if point["alive"]), key=lambda point: point["bias"])
+        bias = nearest["bias"]
+        report("  the tank stays under its target with the gate bias at the supply: the amplitude loop rests at its rail")
+    else:
+        bias, nearest = equilibrium(points)
     vgb, vls = actuators(bias, clamp, setup.vdd)
     report(f"  amplitude loop equilibrium near gate bias {vgb:.4f} V, loss drive {vls:.4f} V")
     return bias, clamp, nearest
@@ -533,7 +541,7 @@ def fit_model(setup, oscillator, report):
     targets = {vt: frequency_at(vt, oscillator, STEP_SETTLE) for vt in (VT_LOW, VT_HIGH)}
     amplitude = oscillator["amplitude"]
     params = {"c0": MODEL_GUESS["c0"], "cv": MODEL_GUESS["cv"], "i0": MODEL_GUESS["i0_per_volt"] * amplitude}
-    for attempt in range(4):
+    for attempt in range(MODEL_TRIES):
         models = oscillator_model(params)
         with ThreadPoolExecutor(2) as pool:
             (m_low, a_low, theta), (m_high, _, _) = pool.map(
@@ -552,7 +560,7 @@ def fit_model(setup, oscillator, report):
         params["c0"] = targets[VT_LOW] ** -2 / scale - parasitic
         params["cv"] = (targets[VT_HIGH] ** -2 - targets[VT_LOW] ** -2) / (scale * (VT_HIGH - VT_LOW))
         params["i0"] *= amplitude / a_low
-    raise LoopError("the oscillator model did not fit in four tries")
+    raise LoopError(f"the oscillator model did not fit in {MODEL_TRIES} tries")
 
 
 # PLACEMENT
