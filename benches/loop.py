@@ -116,7 +116,7 @@ CODE_TRIES = 3
 MODEL_STOP = 8e-9
 MODEL_WINDOW = 4e-9
 MODEL_TOLERANCE = 2e-5
-MODEL_TRIES = 6
+MODEL_TRIES = 8
 # first guess: c0 scaled to the 1.5 nH tank, cv and i0 as fitted at typical on the first cut
 MODEL_GUESS = {"c0": 0.721e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
 
