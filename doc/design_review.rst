@@ -5,8 +5,9 @@ The plan was read before design work by reviewers who had only the requirements 
 Each finding R1 to R9 was shown with a failing case, recomputed, and fixed in the plan before any
 circuit was drawn. R10 to R24 came after the first loop ran on transistors, from a second reading
 of the plan with the measured figures and from the review of the proposed injection pair below.
-R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25, R29 to R34 and R36 to
-R43 concern the high-swing core, which is not built yet; they are not in this table. The last
+R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R29 to R43 came
+from the oscillator's corner runs. R30 to R34 belong to a segmented pair that was dropped before
+it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
 
 .. list-table::
@@ -276,6 +277,78 @@ column names the test or run that covers each now, or says plainly that it is st
      - CI on 0928abc: osc 485, 372 and 533 s (met); detector 1700 s over 30 samples and loop 1662
        and 1807 s at typical and fast (both missed, pending as ``review_R35_cpu_shares``, two
        attempts at the loop's share in the failure notes).
+   * - R25
+     - No width of the tail-less thick-oxide pair on the 1.0 nH tank started at slow and held fast
+       within 15 % of typical.
+     - blocks the osc rows at slow and fast
+     - A 1.5 nH coil at Q 11 with 22 fF of fixed capacitance and a 120 um pair, regulated at both
+       ends (R40).
+     - ``make ampmap`` (code 32, gate bias forced): collapse at 0.84, 0.70 and 1.00 V of gate bias
+       at typical, fast and slow, floors 1.26, 1.64 and 0.92 V. The osc bench (dev runs): typical
+       1.742 V and fast 1.856 V settled within 65 and 98 ns; slow's start-up does not settle
+       (pending, eight attempts in the failure notes).
+   * - R29
+     - The core's power budget could not be met by any width at the first cut's amplitude.
+     - blocks power
+     - Budget from the physics on the 1.5 nH core; outbuf and div2_cml on attenuating inputs.
+     - Core with its amplitude loop 10.06 mW at typical (osc bench, dev run), above the plan's
+       8.5 mW because typical rests on its clamp with the loss drive at 0.26 V; outbuf 1.44 mW and
+       div2_cml 1.16 mW (block benches). ``power`` in lock is pending until the loop bench runs
+       through on this core.
+   * - R36
+     - One low-pass for every corner rang at the weakest setting.
+     - blocks osc_amplitude at fast
+     - Integrator and zero set from the measured slope (13 uS into 60 kohm and 1 pF), and a step of
+       the reference in the osc bench.
+     - The osc bench steps ``vb`` by 10 mV after the start-up: slow settles in 147 ns with 3.4 %
+       overshoot; at typical and fast the valve integrator was still moving and the step did not
+       settle in its record (dev runs). Open.
+   * - R37
+     - Switched pair segments did not buy the slow start.
+     - blocks osc_settle at slow
+     - The 1.5 nH coil and one 120 um pair.
+     - ``make ampmap`` at slow: 1.554 V at the 1.14 V supply, 0.94 of the target; the start-up in
+       the loop still does not settle at slow (R40, R41).
+   * - R38
+     - Loads and off bank switches on a tank node swinging 0.4 to 2.15 V exceeded 1.32 V.
+     - blocks thin_oxide_stress
+     - Outbuf as one stage with a coupled, attenuated input; div2_cml's clock gates coupled;
+       the sampler behind a capacitive divider; each bank switch two thin devices in series.
+     - ``vstress_lv_v`` 1.239, 1.317 and 1.164 V at typical, fast and slow (largest bank switch at
+       typical and fast), read at ``vt`` 0.25 and 0.95 V (osc bench, dev runs).
+   * - R39
+     - The varactor's gate to plate exceeded 1.32 V at ``vt`` 0.95 V at fast.
+     - blocks thin_oxide_stress
+     - Coupling 110 fF, 1.5 times the varactor's largest capacitance, plates at 0.35 V.
+     - Read with the rest of the stress at both tuning ends: no varactor device is the worst at any
+       corner (osc bench, dev runs).
+   * - R40
+     - Unregulated, both ends kept about 2 % of margin.
+     - blocks osc_amplitude at fast and slow
+     - An integrating loop, a clamp from a thick-oxide replica, a loss bit (150 fF a side, 8 um
+       thick switch) driven by a valve-position integrator once the gate bias sits on the clamp.
+     - The osc bench prints ``vgb_v``, ``vgb_clamp_v`` and ``loss_drive_v``: typical 0.946 on 0.947 V
+       with 0.26 V, fast 0.853 on 0.855 V with 0.66 V, slow 1.028 V (0.999 V clamp, 112 mV under
+       the supply, not the 20 mV asked) (dev runs). Open at slow.
+   * - R41
+     - A slow integrator missed the 300 ns start.
+     - blocks osc_settle
+     - A latched start-up pull-up released at about 0.93 of the target, the integrator preset to
+       the clamp, a bypass above about 1.1 of the target.
+     - Typical and fast settle in 65 and 98 ns (osc bench, dev runs). At slow the preset lies on
+       the collapse bias and the tank restarts after release. Open at slow.
+   * - R42
+     - A clamp near collapse does not hold periodic lock.
+     - blocks the loop rows at fast
+     - The clamp at least 80 mV above collapse.
+     - Clamp against ``make ampmap``'s collapse: 0.947 against 0.84 V at typical, 0.855 against
+       0.70 V at fast, 0.999 against 1.00 V at slow (its current source out of headroom). Open at
+       slow; periodic lock on this core not yet measured.
+   * - R43
+     - Less linear capacitance would raise the kick.
+     - blocks spur
+     - The fixed capacitor kept at 22 fF with the bank's cap_cmim, pair at 120 um.
+     - Not measured: the injection bench has not been run on this core.
 
 Review of the proposed injection pair
 -------------------------------------
