@@ -708,3 +708,17 @@ on the worktree or a scratch copy of it; closed-loop figures from the osc bench'
   vint on a 0.999 V clamp that sits at slow's collapse bias (1.00 V in `make ampmap`). Not fixed:
   the clamp needs headroom at slow, and the valve loop more speed, or its target a little above
   the clamp so that the integrator is not held on the clamp switch.
+
+## Loop bench on the high-swing core
+
+- **Attempt 1: the fit on the new amplitude loop.** The forced runs now hold the gate bias and the
+  loss drive through one setting and stop where `va` meets the integrator's reference. They found
+  typical on its 0.959 V clamp with the loss drive near 0.49 V, fast on its 0.868 V clamp with
+  about 1.1 V, and slow under its target with the gate bias at the supply (dev runs of
+  `python3 benches/loop.py --corner typ|fast|slow`). Typical then stopped in the oscillator
+  model's fit, whose first guess was the 1.0 nH tank's, after six tries at 0.0024 % of frequency
+  error against 0.002 % (the bench now takes eight). Fast stopped because its gain step run still
+  moved 12.4 % of its step against 10 %, the valve integrator still winding the loss drive. Slow
+  stopped because the gate bias fell 92 mV from the supply to about 1.046 V in 192 ns, where the
+  integrator's output tops out, with the frequency still moving 84 ppm in 4 ns. Not fixed: the
+  valve loop needs more speed and the integrator's output more headroom at slow.
