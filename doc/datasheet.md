@@ -39,24 +39,29 @@ oscillator's frequency falls as `vt` rises.
 
 | cell | contents | notes at typ |
 |---|---|---|
-| vco_core | 120 um thick-oxide pair with 600 fF coupling, 6-bit binary cmim bank, AC-coupled MOS varactor (gate on `vt`, plates at vdd/6), 100 um thick-oxide injection pair across the tank with its gates on `injg` (1.7 pF from `injp`, 750 ohm to vdd), two 10 um window switches onto the hold nodes `hp` and `hn`, trough-sampling amplitude detector | bands 5.78 to 7.00 GHz, -121 MHz/V at code 32 (`make osc`) |
-| coil_pi | 0.5 nH and 1.70 ohm a half, 20 fF and 400 ohm to ground at each end | Q 11.03 and 1.014 nH at 6.4 GHz |
+| vco_core | 120 um thick-oxide pair with 600 fF coupling, 22 fF fixed cmim, 6-bit binary cmim bank with each switch two thin-oxide devices in series (plates and middle at 0.43 vdd when off), loss bit (150 fF a side and an 8 um thick-oxide switch driven from `vls`), MOS varactor coupled through 110 fF (gate on `vt`, plates at 0.35 V), 100 um thick-oxide injection pair across the tank with its gates on `injg` (1.7 pF from `injp`, 750 ohm to vdd), two 10 um window switches onto the hold nodes `hp` and `hn`, trough-sampling amplitude detector | bands 5.86 to 7.04 GHz, -138 MHz/V at code 32 (`make osc`) |
+| coil_pi | 0.75 nH and 2.38 ohm a half, 25 fF and 330 ohm to ground at each end | Q 11.05 and 1.539 nH at 6.4 GHz |
 | opamp_rr | complementary input pairs with tail steering, folded cascode, class-A output | 63.5 to 65.8 dB, 44 to 62 MHz, 0.12 mW |
 | vbias | beta multiplier summed with a Vgs/R reference, both with start-up | 20.3 uA an output, `vb` 0.43 V, `vmid` 0.60 V |
 | inj | reference receiver, enable latch, skewed edge stages, NAND pulse former and a 110 um / 48 um output inverter, early clock one stage from the receiver, centre clock through an RC delay | pulse 34 ps at half supply, 0.955 vdd peak, 205 ps after the edge, 1.07 mW (`benches/blocks/inj.py`) |
 | detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM on `sck_c`, thick-oxide hold reset, set/clear latch | 558 ps to decide, 10 mV 3 sigma over 30 samples, 0.26 mW (`benches/blocks/detector_cell.py`) |
-| sampler | early quadrant sampler: 12 fF coupling to a thin-oxide track-and-hold, PMOS-input StrongARM, NOR latch | decision 0.45 ns after the aperture |
+| sampler | early quadrant sampler: 8 fF coupling into an 11 fF divider biased at 0.44 to 0.54 V, thin-oxide track-and-hold, PMOS-input StrongARM, NOR latch | 0.039 mW, aperture 40.5 ps before the clock (`benches/blocks/sampler.py`) |
 | cp_lpf | XOR and mode gates, cascoded 0.48 uA bang-bang pump, 1.5 kohm and 14.3 pF filter, preset switch | 32 mV/us, 0.6 mV step, preset in 137 ns |
-| div2_cml | AC-coupled CML latches without tail, differential converter to CMOS | divides 2 to 11 GHz |
+| div2_cml | CML latches without tail, clock gates coupled through 4u x 4u cmim (0.46 to 0.53 of the swing), 95 ohm supply resistor, converter to CMOS with `qb` an inverter on `q` | divides 2 to 9.5 GHz, 1.16 mW (`benches/blocks/dividers.py`) |
 | tspc_div8 | three TSPC stages | 2 to 4.25 GHz in |
 | tspc_div4 | two TSPC stages | up to 3.2 GHz in |
-| outbuf | two CML stages, AC-coupled, 375 and 250 ohm loads | 634 mVpp, 2.82 mW |
+| outbuf | one CML stage, input coupled through 4.4u x 4.4u cmim into the pair's gates (about 0.65 of the swing), 250 ohm loads | 727 mVpp, 1.44 mW (`benches/blocks/outbuf.py`) |
 
-The `afl` level (`levels/afl.spice`) holds a unity-gain buffer, the subtractor giving
-1.95 `va` - 1.95 `vb` with 100 kohm resistors, a 40 kohm, 1 pF low-pass onto `vgb`, and a
-start-up pull-up: a thick-oxide device senses `va`, which sits near vdd only with no swing, and
-turns on a 4u/1u PMOS that holds `vgb` at vdd until the first swing. The `vco` level holds the
-core, the coil, the amplitude loop and the wire loads.
+The `afl` level (`levels/afl.spice`) regulates the amplitude at both ends. A degenerated
+transconductor compares `va` with a reference made from vdd, `vb` and ground and integrates onto
+`vint` (13 uS into 60 kohm and 1 pF), which drives `vgb` through 20 kohm. A 1 um thick-oxide
+replica of the pair at 20 uA sets the clamp `vclamp`, and a comparator connects `vgb` to it while
+`vint` sits below it. Once `vgb` is on the clamp, a valve-position integrator (an opamp_rr,
+400 kohm and 0.5 pF) raises `vls` and with it the loss bit's conductance until `vint` returns to
+the clamp. At power-up a latched comparator holds `vgb` at vdd and presets `vint` to the clamp
+until the amplitude reaches about 0.93 of the target, and above about 1.1 of the target a bypass
+connects `vgb` to the clamp. The `vco` level holds the core, the coil, the amplitude loop and the
+wire loads.
 
 ## Benches
 
