@@ -7,7 +7,8 @@ realigned at every rising reference edge by a short pulse on a thick-oxide NMOS 
 tank. The pair's gates rest at vdd and are lifted by about vdd through a coupling capacitor, so
 at the zero crossing, where both tank nodes sit near vdd, the pair is a differential short. An
 amplitude feedback loop sets the cross-coupled pair's gate bias, which forces start-up and holds
-the pair at the edge of triode. A slow tracking loop keeps the free-running frequency on 16 times
+the pair at the edge of triode, with a clamp and a loss across the tank at the strong corners.
+A slow tracking loop keeps the free-running frequency on 16 times
 the reference so that each realignment stays small. Its centre detector integrates the tank
 through two window switches on the pair's own lifted gate node, so it judges the phase over the
 injection's conduction window, and an early sampler tells the two crossings apart.
@@ -29,8 +30,9 @@ injection's conduction window, and an early sampler tells the two crossings apar
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices, one file a cell in
 `cells/`. The levels above them (`levels/vco.spice`, `levels/afl.spice`,
-`levels/altinject.spice`) hold the wiring and the estimated wire loads; the `afl` level also
-holds a start-up pull-up that keeps `vgb` at vdd until the tank swings. The control logic,
+`levels/altinject.spice`) hold the wiring and the estimated wire loads; the `afl` level holds
+the amplitude loop (integrator, replica clamp, the loss bit's valve-position drive, a latched
+start-up pull-up with preset and bypass). The control logic,
 `altinject_ctrl`, is synthesisable SystemVerilog in `rtl/`, and real-number SystemVerilog models
 of the blocks that it closes its loops around are in `model/`; its ports, sequence and registers
 are tabled in the datasheet (`doc/datasheet.md`, sections Control logic and Registers). The
@@ -71,22 +73,35 @@ the pulse's centre at typical and -13.5 ps at fast), with every decision early a
 because the fitted model kicks about 0.4 ps a pulse where the transistor core kicks 1.73 ps. The
 spur is read in that drifting state, not in a settled loop.
 
-The oscillator, from the osc bench in the same CI run. The start-up run begins from a 20 ns
-supply ramp with every capacitor discharged; the start-up pull-up on `vgb` holds the pair's gate
-bias at vdd until the first swing.
+The oscillator, from the osc bench in the same CI run (schematic). The core is the high-swing
+design: a 1.5 nH coil at Q 11, a 120 um thick-oxide pair and an amplitude loop that integrates
+onto the pair's gate bias `vgb`, clamps `vgb` from a thick-oxide replica of the pair, and turns up
+a loss bit across the tank (its drive `vls`) once `vgb` sits on the clamp. The start-up run
+begins from a 20 ns supply ramp with every capacitor discharged; the amplitude target is 1.65 V
+differential peak.
 
 | figure | typ | fast | slow | limit |
 |---|---|---|---|---|
-| output range reached by the bands | 5.787 to 6.988 GHz | 6.008 to 7.223 GHz | no figure, the tank does not start | 6.272 to 6.528 GHz |
-| smallest band overlap | 3.33 band steps | 3.51 | | at least 0.25 |
-| settling from the supply's 95 % point into 15 % of 1.23 V | 188.2 ns | not settled at the end of the record, near 1.50 V | does not start (0.64 mV) | at most 300 ns |
-| settled differential amplitude | 1.2301 V | near 1.50 V (+22 %) | | within 15 % of typical |
-| thin-oxide stress, largest pair of terminals | 1.281 V (outbuf's input device) | 1.413 V (outbuf), 1.304 V (largest bank switch) | | at most 1.32 V |
-| core and amplitude loop power | 9.691 mW | 10.910 mW | 7.601 mW, no swing | 8.5 mW planned |
+| output range reached by the bands | 5.863 to 7.042 GHz | 5.950 to 7.014 GHz | 5.743 to 6.994 GHz | 6.272 to 6.528 GHz |
+| smallest band overlap | 4.07 band steps | 4.47 | 3.40 | at least 0.25 |
+| settling from the supply's 95 % point into 15 % of 1.65 V | 64.9 ns | 97.8 ns | not settled at the end of the record | at most 300 ns |
+| settled differential amplitude | 1.742 V (+5.6 %) | 1.856 V (+12.5 %) | no figure, still rising | within 15 % of 1.65 V |
+| thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.239 V (largest bank switch, gate to bulk) | 1.317 V (same) | 1.164 V | at most 1.32 V |
+| `vgb`, its clamp, distance under the supply | 0.946 V, 0.947 V, 254 mV | 0.853 V, 0.855 V, 407 mV | 1.028 V, 0.999 V, 112 mV | clamp 80 mV above collapse; rail within 20 mV of vdd |
+| loss drive `vls` | 0.259 V | 0.663 V | 0.040 V | |
+| collapse bias and floor, `make ampmap` at code 32 | 0.84 V, 1.258 V | 0.70 V, 1.637 V | 1.00 V, 0.917 V | |
+| core and amplitude loop power | 10.057 mW | 13.007 mW | 6.862 mW, not settled | 8.5 mW planned |
+| CPU time | 738 s | 742 s | 650 s | 600 s a corner |
 
-The band figures come from short scaling transients at the start code's gate bias, which read
-the ends of the range slightly pessimistically (failure notes). Thirteen attempts at the first-cut
-core are recorded in `doc/failures.md`; the core that serves every corner is not built yet.
+The osc bench also steps the amplitude loop's reference (`vb`) by 10 mV after the start-up has
+been read. At typical and fast the step gives no figure in its 120 ns record, because the loop
+sits on its clamp and the valve integrator that drives the loss is still moving; at slow the
+figures it prints (5.9 % overshoot, 90.9 ns) ride on a start-up that has not settled and are not
+a step response. The slow corner's start fails because the clamp, whose current source has no
+headroom at 1.14 V, sits on slow's collapse bias, so the tank restarts after the start-up
+pull-up lets go; eight attempts at this core are in `doc/failures.md` (High-swing core). The
+collapse and floor figures come from `make ampmap` runs on a scratch copy of the same core, with
+the loss drive held at 0 V.
 
 The centre detector's offset over the 30 mismatch samples of the same CI run: 29 give a figure,
 whose mean is -0.29 ps and sigma 1.36 ps (read from their logs), so the mean less and plus
@@ -97,8 +112,9 @@ mismatch switched off (`mm_ok=0`) in its own transients and takes its offset aga
 benches/detector.py --corner typ` and `--corner fast`, outside CI; target 0.12 to 0.43). At slow
 the bench fails because its centre tracker does not settle; its early tracker ends at 0.275.
 
-Injection in periodic lock, with the real injector, from `make injection` at each corner
-(schematic, on 9f05055, before the start-up pull-up). The bench locks the tank at four detunings
+Injection in periodic lock on the first-cut core (1.0 nH tank), with the real injector, from
+`make injection` at each corner (schematic, on 9f05055, before the start-up pull-up). The
+injection bench has not been run on the high-swing core yet. The bench locks the tank at four detunings
 of its free-running frequency and fits the lag a cycle against the settled phase error; the phase
 error is read against the pulse's centre on `injp`.
 
@@ -120,16 +136,16 @@ The power of every analog block at typical, from each block's own bench (schemat
 
 | block | power at typ | bench |
 |---|---|---|
-| vco_core, coil, amplitude loop | 9.69 mW | osc bench, CI on 0928abc |
+| vco_core, coil, amplitude loop | 10.06 mW | osc bench, CI on cc3aa19 |
 | vbias with its five outputs | 0.24 mW | `benches/blocks/vbias.py` (first cut) |
 | inj | 1.07 mW | `benches/blocks/inj.py` |
 | detector | 0.26 mW | `benches/blocks/detector_cell.py` |
-| sampler (early) | 0.04 mW | first-cut detector bench |
+| sampler (early) | 0.04 mW | `benches/blocks/sampler.py` |
 | cp_lpf | 0.09 mW | `benches/blocks/cp_lpf.py` (first cut) |
-| div2_cml | 1.51 mW | `benches/blocks/dividers.py` (first cut) |
+| div2_cml | 1.16 mW | `benches/blocks/dividers.py` |
 | tspc_div8 | 0.15 mW | same |
 | tspc_div4 | 0.02 mW | same |
-| outbuf | 2.82 mW | `benches/blocks/outbuf.py` (first cut) |
+| outbuf | 1.44 mW | `benches/blocks/outbuf.py` |
 
 ## CPU time
 
@@ -162,9 +178,9 @@ model at its default parameters, not from transistors: the search's seven window
 acquisition (the chosen code leaves the tank 0.05 % fast, inside the hold range), then tracking
 and lock at 12.16 us. It is generated by `coldstart.py` from the trace that case `cold_392` writes
 (`build/logic/cold_392.trace` after `make logic`).
-`doc/plots/tuning_typ.png` shows the tank frequency of every band at both ends of the tuning range
-at typical. Both are generated by the scripts beside them (`settling.py` and `tuning.py`) from the
-logs of the loop and osc benches at typical in CI on 0928abc.
+`doc/plots/tuning_typ.png` shows the tank frequency of every band of the high-swing core at both
+ends of the tuning range at typical, generated by `tuning.py` from the osc bench's log at typical
+in CI on cc3aa19. `settling.py` makes the settling plot from the loop bench's log at typical.
 
 ## Open items
 
