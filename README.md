@@ -41,37 +41,25 @@ below).
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 0928abc
+Figures are from the schematic with estimated wire loads, from `signoff run` in CI on cc3aa19
 (a clean clone, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
 
-The loop locks at typical and fast. Its bench first fits the transistor oscillator at the
-amplitude loop's equilibrium and the oscillator model to it, finds the tracking loop's resting
-`vt` with two probes that hold the pump, and then runs two settling runs (fitted oscillator and
-dividers, every other block on transistors) from 0.2 and 0.3 of a period against the pair's
-conduction centroid, which stop once their settling test passes. A transistor run of eleven
-cycles then checks the count and the sign of each correction on transistors alone. At slow the
-bench stops in its oscillator fit, because the first-cut core does not hold a kick at the
-amplitude loop's target there.
+On the high-swing core the loop does not lock yet. Its bench fits the transistor oscillator at
+the amplitude loop's equilibrium (forced runs that hold the gate bias and the loss drive through
+one setting), fits the oscillator model to it, finds the tracking loop's resting `vt` with two
+probes that hold the pump, and runs two settling runs from 0.2 and 0.3 of a period against the
+pair's conduction centroid, then a transistor run of eleven cycles. The first-cut core locked at
+typical and fast (CI on 0928abc); its figures are in the failure notes.
 
 | figure | typ | fast | slow | limit | run, source |
 |---|---|---|---|---|---|
-| closed loop | `locked = 1` | `locked = 1` | not run: the tank holds 0.417 V of swing at 1.094 V of gate bias and dies below | locked at every corner | loop bench, both runs |
-| settling starts, measured | 0.182 and 0.289 of a period | 0.180 and 0.290 | | 0.15 to 0.35 | loop bench, settling runs |
-| settled at cycle | 98 of 104 and 68 of 72 | 72 of 76 and 49 of 56 | | | same, window of three injection time constants (19 and 14 cycles) |
-| static phase error against the pair's conduction centroid | 3.74 ps (tank early) | 4.25 ps | | at most 3 ps | loop bench, settling runs (fitted oscillator model) |
-| transistor oscillator fit, frequency change over its last 4 ns | 11.0 ppm | 15.3 ppm | | at most 20 ppm | loop bench, fit |
-| oscillator gain at the locked code | -153.2 MHz/V (code 27) | -137.8 MHz/V (code 42) | | | loop bench, fit |
-| tank drift in the transistor run | -0.23 ps a cycle | -0.81 ps a cycle | | | loop bench, transistor run |
-| reference spur | -35.93 dBc | -32.13 dBc | | at most -40 dBc | loop bench, transistor run |
-| supply power, every analog block, in lock | 15.142 mW | 18.178 mW | | at most 16 mW at typical | loop bench, transistor run |
-| output swing and duty cycle | 565.6 mVpp, 50.03 % | 608.6 mVpp, 50.09 % | | at least 400 mV, 48 to 52 % | loop bench, transistor run |
-
-In the transistor run the tank drifts away from the settling runs' resting phase (to -6.4 ps of
-the pulse's centre at typical and -13.5 ps at fast), with every decision early and `vt` rising,
-because the fitted model kicks about 0.4 ps a pulse where the transistor core kicks 1.73 ps. The
-spur is read in that drifting state, not in a settled loop.
+| amplitude loop in the fit | on its 0.959 V clamp, loss drive near 0.49 V | on its 0.868 V clamp, loss drive near 1.1 V | at its rail, 1.046 V and falling | | loop bench, forced runs |
+| where the bench stops | settling runs unsettled after 112 cycles, `locked = 0` | fit: gain step run still moving 12.4 % of its step | fit: 84 ppm in its last 4 ns | locked at every corner | loop bench |
+| settling starts, measured | 0.185 and 0.296 of a period | | | 0.15 to 0.35 | loop bench, settling runs |
+| injection time constant | 3.35 cycles | | | | loop bench, probe |
+| out of lock: transistor run's spur, power, swing, duty | -29.49 dBc, 14.267 mW, 767.9 mVpp, 50.03 % | | | -40 dBc, 16 mW, 400 mV, 48 to 52 % | loop bench, transistor run |
 
 The oscillator, from the osc bench in the same CI run (schematic). The core is the high-swing
 design: a 1.5 nH coil at Q 11, a 120 um thick-oxide pair and an amplitude loop that integrates
@@ -150,23 +138,21 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on c4fcc64, on 8 cores (a clean
-clone, 31 minutes of wall time). The figures of the osc and loop runs at typical and fast and of
-one detector sample, compared line by line, are the same as on 0928abc:
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on cc3aa19, on 8 cores (a clean
+clone, 34 minutes of wall time):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 506 s | 562 s | 379 s | 1447 s | 600 s a corner (met) |
-| detector | 30 mismatch samples at typical, 53 to 66 s each | | | 1757 s | 1200 s (missed) |
-| loop | 1706 s | 1835 s | 92 s (stops in its fit) | 3633 s | 1500 s a corner (missed) |
-| logic | 18 cases and the reset test, no corners | | | 9 s | 120 s (met) |
+| osc | 738 s | 742 s | 650 s | 2130 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1741 s | 1200 s (missed) |
+| loop | 2281 s | 814 s (stops in its fit) | 820 s (stops in its fit) | 3915 s | 1500 s a corner (missed at typical) |
+| logic | 18 cases and the reset test, no corners | | | 8 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 6846 s | 10,800 s |
+| whole sign-off run | | | | 7794 s | 10,800 s |
 
-The detector's samples each run a copy of the circuit without mismatch beside their own, and
-the loop's settling runs need 70 to 100 reference cycles at about 4.7 CPU s a cycle, because the
-pump winds up during pull-in; both misses are listed as `review_R35_cpu_shares`, and the
-measurements behind them are in `doc/failures.md`.
+The osc bench's record now carries the amplitude loop's reference step, the detector's samples
+each run a copy of the circuit without mismatch beside their own, and the loop's settling runs ran
+their full 112 cycles without settling; the misses are listed as `review_R35_cpu_shares`.
 
 ## Plots
 
