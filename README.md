@@ -156,7 +156,7 @@ their full 112 cycles without settling; the misses are listed as `review_R35_cpu
 
 ## Plots
 
-`doc/plots/settling_typ.png` shows the loop's two settling runs at typical: the phase error falls
+`doc/plots/settling_typ.png` shows the loop's two settling runs at typical on the first-cut core (CI on 0928abc): the phase error falls
 to the detector's null within about 25 cycles, while the pump winds `vt` up or down, and `vt`
 then unwinds at about 0.08 mV a cycle into the bang-bang loop's limit cycle.
 `doc/plots/coldstart_392.png` shows the logic bench's cold start at 392 MHz, from the real-number

@@ -722,3 +722,8 @@ on the worktree or a scratch copy of it; closed-loop figures from the osc bench'
   stopped because the gate bias fell 92 mV from the supply to about 1.046 V in 192 ns, where the
   integrator's output tops out, with the frequency still moving 84 ppm in 4 ns. Not fixed: the
   valve loop needs more speed and the integrator's output more headroom at slow.
+- **Attempt 1, in CI.** With eight tries the model fitted at typical (c0 678 fF, cv 28.1 fF/V,
+  i0 2.13 mA), and the probes put the resting `vt` near 0.451 V with an injection time constant of
+  3.35 cycles. Neither settling run passed its test in 112 cycles: `vt` was still falling (0.452
+  to 0.444 V), so the loop at typical is not locked, and the transistor run drifted to -19.2 ps
+  (CI on cc3aa19). Fast and slow stopped in their fits as in the dev runs. Not fixed.
