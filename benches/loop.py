@@ -84,7 +84,7 @@ STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut
 REFERENCE_NODE = "v(xdut.xvco.xafl.vref)"
 CLAMP_NODE = "v(xdut.xvco.xafl.vclamp)"
 # The start-up latch stays released in every run, which starts past the start-up.
-RELEASED = {"v(xdut.xvco.xafl.sd)": None, "v(xdut.xvco.xafl.sdb)": 0.0}
+RELEASED = ("v(xdut.xvco.xafl.sd)", "v(xdut.xvco.xafl.sdb)")
 # The detector's hold node starts above its settled level, because the detector pulls it down
 # within a few ns but only its 167 kohm pull-up lifts it (83 ns).
 HOLD_START = 0.55              # V below vdd, with nothing carried; the hold settles about 0.56 to 0.67 V below
@@ -239,6 +239,16 @@ def hold_preset(vdd, hold):
     return {STATE_NODES["vh"]: hold, STATE_NODES["va"]: hold + 0.12 * (vdd - hold)}
 
 
+def released(vdd):
+    """The start-up latch's two nodes with the latch released."""
+    return dict(zip(RELEASED, (vdd, 0.0)))
+
+
+def loss_floor(clamp, vdd):
+    """The lowest setting u, where the loss drive reaches the supply."""
+    return clamp - (vdd - LOSS_START) / LOSS_SLOPE
+
+
 def actuators(u, clamp, vdd):
     """Gate bias and loss drive that the setting u stands for."""
     if u >= clamp:
@@ -252,7 +262,7 @@ def loop_preset(u, clamp, vdd):
     vgb, vls = actuators(u, clamp, vdd)
     preset = {STATE_NODES["vgb"]: vgb, STATE_NODES["vint"]: vgb, STATE_NODES["zero"]: vgb,
               STATE_NODES["vls"]: vls, STATE_NODES["valve"]: clamp}
-    preset.update({node: vdd if value is None else value for node, value in RELEASED.items()})
+    preset.update(released(vdd))
     return preset
 
 
@@ -366,11 +376,12 @@ def amplitude_state(setup, code, vt, report):
     equilibrium closely or one meets it; the estimate, and the live run nearest it."""
     tag = f"forced_{code}"
     clamp = clamp_level(setup, code, vt)
+    floor = loss_floor(clamp, setup.vdd)
     with ThreadPoolExecutor(2) as pool:
         points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, clamp + item[1], clamp),
                                enumerate(FORCED_FIRST[setup.corner])))
     while len(points) < FORCED_RUNS:
-        bias = next_bias(points, setup.vdd, clamp - (setup.vdd - LOSS_START) / LOSS_SLOPE)
+        bias = next_bias(points, setup.vdd, floor)
         if bias is None:
             break
         if bias == "dead":
@@ -387,7 +398,7 @@ def amplitude_state(setup, code, vt, report):
     for point in points:
         report(f"  gate bias held at {point['vgb']:.4f} V, loss drive {point['vls']:.4f} V: amplitude "
                f"{point['amplitude']:.3f} V, va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
-    if next_bias(points, setup.vdd, clamp - (setup.vdd - LOSS_START) / LOSS_SLOPE) == "rail":
+    if next_bias(points, setup.vdd, floor) == "rail":
         # The target lies above what the pair gives at the supply, so the integrator rests at
         # its rail and the closed fit run settles it there.
         nearest = max((point for point in points if point["alive"]), key=lambda point: point["bias"])
@@ -434,7 +445,7 @@ def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bo
         run.close()
     last = data["time"] >= stop - FIT_WINDOW
     end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
-    end.update({node: setup.vdd if value is None else value for node, value in RELEASED.items()})
+    end.update(released(setup.vdd))
     return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop, bound=bound,
                 vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 

@@ -65,13 +65,7 @@ def mean_current(time, current, start, stop):
 
 def oxide_stress(voltages, devices):
     """Largest voltage between any two terminals of any listed device, bulk included."""
-    worst = 0.0
-    for terminals in devices.values():
-        for first, second in itertools.combinations(terminals, 2):
-            if first not in voltages or second not in voltages:
-                raise wave.MeasureError(f"no waveform for {first} or {second}")
-            worst = max(worst, float(np.max(np.abs(voltages[first] - voltages[second]))))
-    return worst
+    return worst_pair(voltages, devices)[0]
 
 
 def thin_oxide_devices(netlist_text, instance=INSTANCE):

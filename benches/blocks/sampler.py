@@ -14,13 +14,11 @@ if str(ROOT) not in sys.path:
 from measure import kit, raw, wave  # noqa: E402
 from benches import osc  # noqa: E402
 from benches.blocks.cp_lpf import CROSSINGS, crossing_setup, report  # noqa: E402
-from benches.blocks.outbuf import input_capacitance, input_conductance, mean_current  # noqa: E402
+from benches.blocks.outbuf import input_capacitance, input_conductance, mean_current, tank_peak  # noqa: E402
 
 BENCH = "sampler"
 INSTANCE = "x1 tp tn sck sign signb vdds 0 sampler"
 
-# Tank a side, half the differential peak of the high-swing core: 1.55 V typical, 1.3 V slow, 1.9 V fast
-TANK_PEAK = {"tt": 0.775, "ss": 0.65, "ff": 0.95}
 TANK_SOURCE = 220.0
 CLOCK_PERIOD = 2.5e-9
 CLOCK_EDGE = 30e-12
@@ -114,12 +112,6 @@ def sign_errors(time, differential, edges, decided, centre, guard=GUARD):
 
 
 # ---------------------------------------------------------------- DECKS
-
-def tank_peak(process):
-    if process not in TANK_PEAK:
-        raise wave.MeasureError(f"no tank amplitude for process {process!r}")
-    return TANK_PEAK[process]
-
 
 def tank_frequency():
     return (TANKS_PER_CLOCK + 1.0 / PHASES) / CLOCK_PERIOD
