@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "osc"
-TYPICAL_AMPLITUDE = 1.65  # amplitude loop target at typical, differential peak, V; slow holds about 1.53 V on its rail
+TYPICAL_AMPLITUDE = 1.65  # amplitude loop target at typical, differential peak, V
 AMPLITUDE_BAND = 0.15
 TUNE_LOW = 0.25
 TUNE_HIGH = 0.95
