@@ -27,9 +27,15 @@ VECTORS = ["v(tp)", "v(tn)", "v(xvco.va)", "i(vcore)"]
 
 # forced gate bias per corner: start, stop, step
 SWEEPS = {
-    "fast": (0.64, 0.96, 0.02),
-    "typ": (0.78, 1.10, 0.02),
-    "slow": (0.90, 1.14, 0.02),
+    "fast": (0.62, 0.90, 0.02),
+    "typ": (0.76, 1.00, 0.02),
+    "slow": (0.94, 1.14, 0.02),
+}
+# forced loss drive per corner, at a gate bias near the break point
+LOSS_SWEEPS = {
+    "fast": (0.78, (0.3, 0.5, 0.7, 0.9, 1.1, 1.26)),
+    "typ": (0.86, (0.3, 0.6, 0.9, 1.2)),
+    "slow": (0.94, (0.3, 0.6, 0.9, 1.14)),
 }
 
 
@@ -40,6 +46,11 @@ def deck(setup, bias, loss):
 * FORCED BIAS
 vhold xvco.vgb 0 pwl(0 {setup.vdd:g} {HIGH_HOLD:g} {setup.vdd:g} {HIGH_HOLD + FALL:g} {bias:.4f})
 vloss xvco.vls 0 {loss:.4f}
+* The gate bias driver's output devices are held off and the integrator at the rail, so that the
+* loss drive's op-amp sits at 0 V; neither then drives the forced nodes with more than its sink.
+vdriver_off xvco.xafl.fxa 0 {setup.vdd:g}
+vbreak_off xvco.xafl.fxb 0 {setup.vdd:g}
+vintegrator xvco.xafl.u 0 {setup.vdd:g}
 ikick tn tp pulse(0 {osc.KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
 .tran {osc.STEP} {STOP:g} {STOP - WINDOW:g} {osc.STEP}
@@ -55,7 +66,7 @@ write map.raw {" ".join(VECTORS)}
 
 def point(setup, bias, loss):
     """Settled amplitude, power and frequency at one forced bias, or the reason there is none."""
-    workdir = setup.workdir / f"vgb_{bias:.3f}"
+    workdir = setup.workdir / (f"vgb_{bias:.3f}" + (f"_vls_{loss:.3f}" if loss else ""))
     result = dict(bias=bias)
     try:
         kit.run(deck(setup, bias, loss), workdir, "map")
@@ -84,11 +95,21 @@ def point(setup, bias, loss):
     return result
 
 
+def cells(row):
+    """Amplitude, power, frequency and detector output of one point, a dash for each missing."""
+    amplitude = f"{row['amplitude']:11.3f}" if "amplitude" in row else f"{'-':>11}"
+    power = f"{row['power_mw']:8.2f}" if "power_mw" in row else f"{'-':>8}"
+    frequency = f"{row['frequency'] / 1e9:13.4f}" if "frequency" in row else f"{'-':>13}"
+    detector = f"{row['va']:5.3f}" if "va" in row else f"{'-':>5}"
+    return f"{amplitude}  {power}  {frequency}  {detector}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="amplitude against forced gate bias")
     parser.add_argument("--corner", default="typ", help="typ, slow or fast")
     parser.add_argument("--values", default=None, help="comma-separated gate biases in V")
     parser.add_argument("--loss", type=float, default=0.0, help="loss actuator's gate, V")
+    parser.add_argument("--no-loss-sweep", action="store_true", help="leave out the loss drive's sweep")
     parser.add_argument("--jobs", type=int, default=1, help="runs in parallel")
     arguments = parser.parse_args()
     setup = kit.Setup(BENCH, arguments.corner)
@@ -99,19 +120,24 @@ def main():
         biases = [round(value, 4) for value in np.arange(start, stop + step / 2, step)]
     biases = [value for value in biases if value <= setup.vdd + 1e-9]
 
+    loss_bias, losses = LOSS_SWEEPS[setup.corner]
+    loss_points = [] if arguments.values or arguments.no_loss_sweep else [(loss_bias, loss) for loss in losses]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(lambda bias: point(setup, bias, arguments.loss), biases))
+        loss_results = list(pool.map(lambda item: point(setup, *item), loss_points))
 
     print(f"ampmap, corner {setup.corner}: code {CODE}, vt {TUNE} V, injection off, loss actuator's"
           f" gate at {arguments.loss:g} V; vgb at the supply for {HIGH_HOLD * 1e9:g} ns, down to the"
           f" forced value over {FALL * 1e9:g} ns, figures over the last {WINDOW * 1e9:g} ns of {STOP * 1e9:g} ns")
     print("vgb_v  amplitude_v  power_mw  frequency_ghz  va_v   status")
     for row in results:
-        amplitude = f"{row['amplitude']:11.3f}" if "amplitude" in row else f"{'-':>11}"
-        power = f"{row['power_mw']:8.2f}" if "power_mw" in row else f"{'-':>8}"
-        frequency = f"{row['frequency'] / 1e9:13.4f}" if "frequency" in row else f"{'-':>13}"
-        detector = f"{row['va']:5.3f}" if "va" in row else f"{'-':>5}"
-        print(f"{row['bias']:5.3f}  {amplitude}  {power}  {frequency}  {detector}  {row['status']}")
+        print(f"{row['bias']:5.3f}  {cells(row)}  {row['status']}")
+
+    if loss_results:
+        print(f"loss drive forced with vgb at {loss_bias:g} V")
+        print("vls_v  amplitude_v  power_mw  frequency_ghz  va_v   status")
+        for (_, loss), row in zip(loss_points, loss_results):
+            print(f"{loss:5.3f}  {cells(row)}  {row['status']}")
 
     holding = [row for row in results if row["status"] == "holds"]
     failures = []

@@ -40,7 +40,7 @@ SETTLED_CYCLES = 8             # the last cycles, averaged
 SETTLE_TOLERANCE = 0.15e-12    # their two halves agree this closely
 SLIP_LIMIT = 1.0 / 8           # of a tank period, every cycle of the settled record
 DETUNINGS = (-2.5e-12, -1.75e-12, -1.0e-12, -0.25e-12)   # tank lag a reference cycle, free running
-CODE_GUESS = {"typ": 27, "slow": 23, "fast": 31}
+CODE_GUESS = {"typ": 26, "slow": 16, "fast": 32}
 VT_RANGE = PROBE_VT[0], PROBE_VT[-1]
 BAND_STEP = 2.7e-3
 
@@ -49,8 +49,7 @@ HELD_LEAD = 5e-12              # hold nodes read this long before sck_c rises
 
 TOP = {"cp_lpf": "cp_hold", "tspc_div8": "tspc_div8_model", "tspc_div4": "tspc_div4_model"}
 AMPLITUDE_NODES = ("v(xdut.xvco.vgb)", "v(xdut.xvco.va)", "v(xdut.xvco.xcore.vh)", "v(xdut.xvco.vls)",
-                   "v(xdut.xvco.xafl.vint)", "v(xdut.xvco.xafl.nz)", "v(xdut.xvco.xafl.nv)",
-                   "v(xdut.xvco.xafl.sd)", "v(xdut.xvco.xafl.sdb)")
+                   "v(xdut.xvco.xafl.u)", "v(xdut.xvco.xafl.nz)", "v(xdut.xvco.xafl.vgd)")
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.xvco.xcore.injg)", "v(xdut.hp)",
          "v(xdut.hn)", "v(xdut.sck_c)", *AMPLITUDE_NODES]
 
@@ -206,9 +205,9 @@ def free_frequency(data, stop, window):
 
 
 def probe(setup, code, vt):
-    """Free run from the amplitude loop's own start, with its latch set and the detector reading
-    no swing: frequency, amplitude and the loop's state at the end."""
-    start = {"v(xdut.xvco.xafl.sd)": 0.0, "v(xdut.xvco.xafl.sdb)": setup.vdd,
+    """Free run from the amplitude loop's own start, with its integrator at the rail and the
+    detector reading no swing: frequency, amplitude and the loop's state at the end."""
+    start = {"v(xdut.xvco.xafl.u)": setup.vdd, "v(xdut.xvco.xafl.nz)": setup.vdd,
              "v(xdut.xvco.va)": setup.vdd, "v(xdut.xvco.xcore.vh)": setup.vdd}
     data = simulate(setup, f"probe_c{code}_{vt:.3f}", code=code, vt=vt, enable_at=1.0,
                     stop=PROBE_STOP, tstart=PROBE_STOP - PROBE_WINDOW, initial=start, step=STEP_COARSE)

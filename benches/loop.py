@@ -53,21 +53,20 @@ PHASE_LEAD = 1.2e-9            # crossings read for the tank's phase, this long 
 # AMPLITUDE LOOP STATE AND OSCILLATOR FIT
 # The amplitude loop's actuators are held by sources while the tank settles from a kick, and its
 # equilibrium is where the detector's output meets the integrator's reference. One setting u
-# stands for both actuators: above the clamp it is the pair's gate bias with the loss off, and
-# below the clamp the gate bias sits on the clamp and the loss drive rises from LOSS_START by
-# LOSS_SLOPE per volt of u under the clamp, so the amplitude falls with u everywhere.
+# stands for both actuators, as the integrator's output does: above the break point it is the
+# pair's gate bias with the loss off, and below it the gate bias sits on the break point and the
+# loss drive rises from LOSS_START by LOSS_SLOPE per volt of u under it, so the amplitude falls
+# with u everywhere.
 FORCED_STOP = 10e-9
-FORCED_FIRST = {"typ": (-0.04, 0.0), "slow": (0.10, 0.13), "fast": (-0.10, -0.06)}   # V of u from the clamp
+FORCED_FIRST = {"typ": (0.03, 0.06), "slow": (0.17, 0.19), "fast": (-0.15, -0.12)}   # V of u from the break point
 FORCED_TOLERANCE = 4e-3        # V of residual at va
 FORCED_BRACKET = 3e-3          # V of u between two live runs either side of the equilibrium
 FORCED_RUNS = 5
-CLAMP_STOP = 20e-12            # a run this short reads the clamp at its operating point
-LOSS_START = 0.0               # V, the loss drive rises from 0 V as u falls under the clamp
-LOSS_SLOPE = 5.0               # V of loss drive per V of u under the clamp
-# The detector's hold node follows a falling trough within a few ns but a rising one only through
-# its 167 kohm pull-up, so the forced runs place the equilibrium to a few mV of gate bias, and the
-# loop closed from there settles in tens of ns only from below. The first fit run therefore
-# starts FIT_BELOW under the estimate and runs FIT_SETTLE; the second steps vt from its end state
+BREAK_STOP = 20e-12            # a run this short reads the break point at its operating point
+LOSS_START = 0.0               # V, the loss drive rises from 0 V as u falls under the break point
+LOSS_SLOPE = 5.0               # V of loss drive per V of u under the break point, the loss drive's K
+# The forced runs place the equilibrium to a few mV of gate bias. The first fit run starts
+# FIT_BELOW under the estimate and runs FIT_SETTLE with the amplitude loop closed; the second steps vt from its end state
 # and gives the gain. Its loop is still moving at the end, so the frequency change between its
 # last two windows, four times over (the plates recover with about 15 ns), must stay under
 # GAIN_TOLERANCE of the step's frequency change.
@@ -79,15 +78,17 @@ FIT_LONGEST = 192e-9
 GAIN_TOLERANCE = 0.1
 DEAD = 0.1                     # V differential, a tank that did not hold the kick
 STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)",
-               "vls": "v(xdut.xvco.vls)", "vint": "v(xdut.xvco.xafl.vint)", "zero": "v(xdut.xvco.xafl.nz)",
-               "valve": "v(xdut.xvco.xafl.nv)"}
+               "vls": "v(xdut.xvco.vls)", "u": "v(xdut.xvco.xafl.u)", "zero": "v(xdut.xvco.xafl.nz)",
+               "drive": "v(xdut.xvco.xafl.vgd)"}
 REFERENCE_NODE = "v(xdut.xvco.xafl.vref)"
-CLAMP_NODE = "v(xdut.xvco.xafl.vclamp)"
-# The start-up latch stays released in every run, which starts past the start-up.
-RELEASED = ("v(xdut.xvco.xafl.sd)", "v(xdut.xvco.xafl.sdb)")
+BREAK_NODE = "v(xdut.xvco.xafl.vbp)"
+# Forced runs hold the gate bias driver's output devices off and the integrator at the rail, so
+# that neither driver fights the forcing sources.
+DRIVERS_OFF = ("xdut.xvco.xafl.fxa", "xdut.xvco.xafl.fxb", "xdut.xvco.xafl.u")
 # The detector's hold node starts above its settled level, because the detector pulls it down
-# within a few ns but only its 167 kohm pull-up lifts it (83 ns).
-HOLD_START = 0.55              # V below vdd, with nothing carried; the hold settles about 0.56 to 0.67 V below
+# within a few ns but its pull-up lifts it only with 5 ns.
+HOLD_START = 0.5               # V below vdd, with nothing carried; the hold settles about 0.5 to 0.7 V below
+DETECTOR_LIFT = 0.4            # va sits this share of vdd - vh above the hold node
 HOLD_ABOVE = 0.02              # V above the carried level
 # The core's bias nets and the AC-coupled inputs on the tank settle over 10 to 20 ns under a
 # large swing (the varactor's plates move by about 15 mV), so each forced run after the first two
@@ -107,7 +108,7 @@ FIT_WINDOW = 4e-9              # each of the last two, their change is the settl
 FIT_DRIFT_LIMIT = 2e-5         # relative frequency change between the two windows
 VT_LOW, VT_HIGH = 0.6, 0.68    # the fit's two tuning voltages, the first near the typical operating point
 VT_NEEDED = (0.45, 0.75)       # a code whose target lies outside this is not kept
-CODE_GUESS = {"typ": 27, "slow": 23, "fast": 31}
+CODE_GUESS = {"typ": 26, "slow": 16, "fast": 32}
 NOMINAL_GAIN = -140e6          # Hz/V, only to pick the next code to try
 BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
 CODE_TRIES = 3
@@ -144,6 +145,7 @@ SETTLE_MOST = 112              # cycles; a run not settled by then fails
 CONFIRM = 4                    # cycles that must pass after the settling point
 WINDOW_TIME_CONSTANTS = 3.0    # settling window in injection time constants
 WINDOW_LEAST = 8
+PULL_IN_TIME_CONSTANTS = 3.0   # the pump is held this many injection time constants
 ERROR_TOLERANCE = 0.2e-12      # consecutive window means agree to 0.2 ps
 VT_TOLERANCE = 1e-3            # consecutive window means of vt agree to 1 mV
 SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
@@ -236,47 +238,46 @@ def kick_phase(time, diff, kicked_at, first_edge=FIRST_EDGE):
 
 def hold_preset(vdd, hold):
     """Detector hold node and va at the operating point for a hold node preset to hold."""
-    return {STATE_NODES["vh"]: hold, STATE_NODES["va"]: hold + 0.12 * (vdd - hold)}
+    return {STATE_NODES["vh"]: hold, STATE_NODES["va"]: hold + DETECTOR_LIFT * (vdd - hold)}
 
 
-def released(vdd):
-    """The start-up latch's two nodes with the latch released."""
-    return dict(zip(RELEASED, (vdd, 0.0)))
+def forcing(vgb, vls, vdd):
+    """Sources that hold both actuators, with their drivers idle."""
+    lines = [f"vforce xdut.xvco.vgb 0 {vgb:.5f}", f"vforce_loss xdut.xvco.vls 0 {vls:.5f}"]
+    lines += [f"vidle{index} {node} 0 {vdd:.5f}" for index, node in enumerate(DRIVERS_OFF)]
+    return "\n" + "\n".join(lines) + "\n"
 
 
-def loss_floor(clamp, vdd):
+def loss_floor(break_point, vdd):
     """The lowest setting u, where the loss drive reaches the supply."""
-    return clamp - (vdd - LOSS_START) / LOSS_SLOPE
+    return break_point - (vdd - LOSS_START) / LOSS_SLOPE
 
 
-def actuators(u, clamp, vdd):
+def actuators(u, break_point, vdd):
     """Gate bias and loss drive that the setting u stands for."""
-    if u >= clamp:
+    if u >= break_point:
         return u, 0.0
-    return clamp, min(vdd, LOSS_START + LOSS_SLOPE * (clamp - u))
+    return break_point, min(vdd, LOSS_START + LOSS_SLOPE * (break_point - u))
 
 
-def loop_preset(u, clamp, vdd):
-    """Amplitude loop nodes for a settled loop at setting u: the integrator and its zero at the
-    gate bias, the valve integrator's input at the clamp, and the start-up latch released."""
-    vgb, vls = actuators(u, clamp, vdd)
-    preset = {STATE_NODES["vgb"]: vgb, STATE_NODES["vint"]: vgb, STATE_NODES["zero"]: vgb,
-              STATE_NODES["vls"]: vls, STATE_NODES["valve"]: clamp}
-    preset.update(released(vdd))
-    return preset
+def loop_preset(u, break_point, vdd):
+    """Amplitude loop nodes for a settled loop at setting u: the integrator and its zero at u,
+    and the actuators that u stands for."""
+    vgb, vls = actuators(u, break_point, vdd)
+    return {STATE_NODES["vgb"]: vgb, STATE_NODES["u"]: u, STATE_NODES["zero"]: u, STATE_NODES["vls"]: vls,
+            STATE_NODES["drive"]: vgb}
 
 
-def clamp_level(setup, code, vt):
-    """The clamp at the operating point, with the gate bias held at the supply and the loss off,
-    so that no clamp switch conducts."""
-    models = fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {setup.vdd:.5f}\nvforce_loss xdut.xvco.vls 0 0\n"
-    data = simulate(setup, f"clamp_{code}", "fit_top", code, vt, NEVER, CLAMP_STOP, STEP_COARSE, models=models,
-                    saved=[CLAMP_NODE], initial=hold_preset(setup.vdd, setup.vdd - HOLD_START),
+def break_level(setup, code, vt):
+    """The break point at the operating point, with both actuators held."""
+    models = fit_top(vt) + forcing(setup.vdd, 0.0, setup.vdd)
+    data = simulate(setup, f"break_{code}", "fit_top", code, vt, NEVER, BREAK_STOP, STEP_COARSE, models=models,
+                    saved=[BREAK_NODE], initial=hold_preset(setup.vdd, setup.vdd - HOLD_START),
                     reference_hz=FIT_REFERENCE_HZ)
-    return float(data[CLAMP_NODE][0])
+    return float(data[BREAK_NODE][0])
 
 
-def forced_run(setup, name, code, vt, u, clamp, nearest=None):
+def forced_run(setup, name, code, vt, u, break_point, nearest=None):
     """The transistor oscillator with its actuators held at setting u: amplitude, the detector's
     output and its distance from the integrator's reference, and the frequency over the last
     window."""
@@ -288,9 +289,8 @@ def forced_run(setup, name, code, vt, u, clamp, nearest=None):
         hold = min(hold, nearest["vh"] + HOLD_ABOVE)
         scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
     initial.update(hold_preset(setup.vdd, hold))
-    vgb, vls = actuators(u, clamp, setup.vdd)
-    models = (fit_top(vt) + f"\nvforce xdut.xvco.vgb 0 {vgb:.5f}\nvforce_loss xdut.xvco.vls 0 {vls:.5f}\n"
-              + kick(KICK_EARLIEST, scale))
+    vgb, vls = actuators(u, break_point, setup.vdd)
+    models = fit_top(vt) + forcing(vgb, vls, setup.vdd) + kick(KICK_EARLIEST, scale)
     data = simulate(setup, name, "fit_top", code, vt, NEVER, FORCED_STOP, STEP_COARSE,
                     models=models, saved=saved, initial=initial, reference_hz=FIT_REFERENCE_HZ)
     time, diff = tank(data)
@@ -375,10 +375,10 @@ def amplitude_state(setup, code, vt, report):
     """Forced runs at one tuning voltage until two live runs bracket the amplitude loop's
     equilibrium closely or one meets it; the estimate, and the live run nearest it."""
     tag = f"forced_{code}"
-    clamp = clamp_level(setup, code, vt)
-    floor = loss_floor(clamp, setup.vdd)
+    break_point = break_level(setup, code, vt)
+    floor = loss_floor(break_point, setup.vdd)
     with ThreadPoolExecutor(2) as pool:
-        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, clamp + item[1], clamp),
+        points = list(pool.map(lambda item: forced_run(setup, f"{tag}_{item[0]}", code, vt, break_point + item[1], break_point),
                                enumerate(FORCED_FIRST[setup.corner])))
     while len(points) < FORCED_RUNS:
         bias = next_bias(points, setup.vdd, floor)
@@ -393,8 +393,8 @@ def amplitude_state(setup, code, vt, report):
             break
         live = [point for point in points if point["alive"]]
         nearest = min(live, key=lambda point: abs(point["bias"] - bias)) if live else None
-        points.append(forced_run(setup, f"{tag}_{len(points)}", code, vt, bias, clamp, nearest))
-    report(f"  clamp {clamp:.4f} V")
+        points.append(forced_run(setup, f"{tag}_{len(points)}", code, vt, bias, break_point, nearest))
+    report(f"  break point {break_point:.4f} V")
     for point in points:
         report(f"  gate bias held at {point['vgb']:.4f} V, loss drive {point['vls']:.4f} V: amplitude "
                f"{point['amplitude']:.3f} V, va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
@@ -406,9 +406,9 @@ def amplitude_state(setup, code, vt, report):
         report("  the tank stays under its target with the gate bias at the supply: the amplitude loop rests at its rail")
     else:
         bias, nearest = equilibrium(points)
-    vgb, vls = actuators(bias, clamp, setup.vdd)
+    vgb, vls = actuators(bias, break_point, setup.vdd)
     report(f"  amplitude loop equilibrium near gate bias {vgb:.4f} V, loss drive {vls:.4f} V")
-    return bias, clamp, nearest
+    return bias, break_point, nearest
 
 
 def fit_record(data, stop):
@@ -445,7 +445,6 @@ def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bo
         run.close()
     last = data["time"] >= stop - FIT_WINDOW
     end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
-    end.update(released(setup.vdd))
     return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop, bound=bound,
                 vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 
@@ -457,7 +456,7 @@ def fit(setup, report):
     for attempt in range(CODE_TRIES):
         report(f"amplitude loop equilibrium, code {code}, vt {VT_LOW} V (gate bias held, "
                f"{1 / (STEP_COARSE * TARGET_HZ):.0f} points a cycle):")
-        bias, clamp, nearest = amplitude_state(setup, code, VT_LOW, report)
+        bias, break_point, nearest = amplitude_state(setup, code, VT_LOW, report)
         needed = VT_LOW + (TARGET_HZ - nearest["frequency"]) / NOMINAL_GAIN
         if VT_NEEDED[0] <= needed <= VT_NEEDED[1] or attempt == CODE_TRIES - 1:
             break
@@ -467,7 +466,7 @@ def fit(setup, report):
     # kick (50 mV, 12 ns to recover through 50 kohm), so the first fit run starts every other node
     # from the operating point.
     scale = nearest["amplitude"] / nearest["kicked"] * nearest["scale"]
-    initial = loop_preset(bias - FIT_BELOW, clamp, setup.vdd)
+    initial = loop_preset(bias - FIT_BELOW, break_point, setup.vdd)
     initial.update(hold_preset(setup.vdd, nearest["vh"] + HOLD_ABOVE))
     first = closed_fit_run(setup, "fit_settle", code, VT_LOW, initial, FIT_SETTLE, FIT_LONGEST, scale,
                            FIT_DRIFT_LIMIT)
@@ -650,9 +649,10 @@ def settle_window(tau):
     return max(WINDOW_LEAST, int(math.ceil(WINDOW_TIME_CONSTANTS * tau)))
 
 
-def settling_test(record, window):
-    """The settling point of the record so far, or None."""
-    if len(record["error"]) < 2 * window:
+def settling_test(record, window, earliest=0):
+    """The settling point of the record so far, or None; the record must run two windows past
+    cycle earliest, where the pump starts."""
+    if len(record["error"]) < earliest + 2 * window:
         return None
     settled = lock.settle_index(record["error"], record["vt"], record["early"], window, ERROR_TOLERANCE,
                                 VT_TOLERANCE, SLIP_LIMIT / TARGET_HZ)
@@ -753,7 +753,15 @@ def probe_run(setup, name, oscillator, models, latency, theta, vt):
     return dict(vt=vt, held_error=held_error, tau=tau, null=null, turn=turn, slope=slope, rest=rest)
 
 
-def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, theta, window):
+def pull_in_cycles(tau):
+    """Reference cycles for which the settling runs hold the pump, as the sequencer does, until
+    the injection has pulled the tank in."""
+    if not tau > 0:
+        raise LoopError("the injection time constant must be positive")
+    return int(math.ceil(PULL_IN_TIME_CONSTANTS * tau))
+
+
+def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, theta, window, pull_in):
     name = f"settle{index + 1}"
     frequency = frequency_at(vt, oscillator, STEP_SETTLE)
     centroid = FIRST_EDGE + latency + lag
@@ -761,14 +769,14 @@ def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, thet
     stop = FIRST_EDGE + (SETTLE_MOST + 2) * REFERENCE
     text = settings(setup, name, "settling_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE,
                     models=models + "\n" + kick(kicked, oscillator["kick_scale"]), saved=SETTLE_SAVED,
-                    control=False)
+                    control=False, pump_at=ENABLE_AT + pull_in * REFERENCE)
     run = kit.PausedRun(text, setup.workdir / name, name, SETTLE_SAVED)
     try:
-        reached = SETTLE_LEAST
+        reached = max(SETTLE_LEAST, pull_in + 2 * window)
         while True:
             data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
             record = cycles(data, setup.vdd)
-            settled = settling_test(record, window)
+            settled = settling_test(record, window, pull_in)
             if settled is not None or reached >= SETTLE_MOST:
                 break
             reached += SETTLE_PAUSE
@@ -874,9 +882,18 @@ def main():
                + ("nowhere in the record" if probe["turn"] is None else f"near {probe['turn'] * 1e12:+.2f} ps")
                + f"), so vt rests near {probe['rest']:.5f} V")
         vt = probe["rest"]
+        if index == 0:
+            first_probe = probe
     window = settle_window(probe["tau"])
+    pull_in = pull_in_cycles(probe["tau"])
     print(f"injection_time_constant_cycles = {probe['tau']:.3f}")
-    report(f"settling window {window} cycles, {WINDOW_TIME_CONSTANTS:g} injection time constants")
+    print(f"beta = {1 - math.exp(-1 / probe['tau']):.4f}")
+    # The first probe's tank runs free exactly on the target, so the injection holds it where its
+    # correction beta e meets the kick.
+    print(f"kick_ps = {(1 - math.exp(-1 / first_probe['tau'])) * first_probe['held_error'] * 1e12:+.3f}")
+    print(f"null_ps = {probe['null'] * 1e12:+.3f}")
+    report(f"settling window {window} cycles, {WINDOW_TIME_CONSTANTS:g} injection time constants; pump held for "
+           f"the first {pull_in} cycles, {PULL_IN_TIME_CONSTANTS:g} injection time constants")
 
     # SETTLING RUNS
     preset = probe["rest"] + PRESET_STEP
@@ -886,7 +903,7 @@ def main():
     with ThreadPoolExecutor(len(starts)) as pool:
         settling = list(pool.map(
             lambda item: settling_run(setup, item[0], oscillator, models, item[1][0], item[1][1], lag, latency,
-                                      theta_model, window),
+                                      theta_model, window, pull_in),
             enumerate(starts)))
     agreement = None
     if args.agreement:

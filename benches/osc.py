@@ -13,7 +13,7 @@ if str(ROOT) not in sys.path:
 from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "osc"
-TYPICAL_AMPLITUDE = 1.65  # amplitude loop target at typical, differential peak, V
+TYPICAL_AMPLITUDE = 1.80  # amplitude loop target at typical, differential peak, V
 AMPLITUDE_BAND = 0.15
 TUNE_LOW = 0.25
 TUNE_HIGH = 0.95
@@ -27,13 +27,16 @@ SEED_PERIOD = 4e-9
 AVERAGE_WINDOW = 20e-9
 START_SETTLED = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
 # The amplitude loop's reference steps once the start-up has been read, and the record runs on.
-REFERENCE_STEP = 10e-3  # V on vb
+REFERENCE_STEP = 30e-3  # V on vb, about 1 % of amplitude
 STEP_AT = START_SETTLED
 STEP_RECORD = 120e-9
 STEP_BAND = 0.1
 START_STOP = STEP_AT + STEP_RECORD
-START_VECTORS = ("v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.vls) v(xvco.xafl.vclamp) v(xvco.xafl.vint)"
-                 " v(xvco.xcore.vh) v(xvco.xafl.sd) i(vcore)")
+START_VECTORS = ("v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.vls) v(xvco.xafl.vbp) v(xvco.xafl.u)"
+                 " v(xvco.xafl.nz) v(xvco.xcore.vh) i(vcore)")
+FINE_BAND = 0.01  # the amplitude loop settles amplitude to 1 % and frequency to 50 ppm in 300 ns
+FREQUENCY_BAND = 50e-6
+DRIFT_WINDOW = 20e-9  # frequency drift over the last 20 ns before the reference step
 STEADY_STOP = 8e-9  # the kick has settled out within 3 ns
 FREQUENCY_WINDOW = 5e-9
 DRIFT_STOP = 80e-9
@@ -146,7 +149,7 @@ def preset_deck(setup, name, code, tune, preset, stop, record, vectors, supply=N
 * Amplitude loop and detector hold preset to their settled values from the start-up run.
 * A 20 ps differential current pulse starts the tank near its settled swing.
 .ic v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f} v(xvco.xcore.vh)={preset["vh"]:.4f}
-+ v(xvco.xafl.vint)={preset["vint"]:.4f} v(xvco.vls)={preset["vls"]:.4f}
++ v(xvco.xafl.u)={preset["u"]:.4f} v(xvco.xafl.nz)={preset["nz"]:.4f} v(xvco.vls)={preset["vls"]:.4f}
 ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
 .tran {STEP} {stop:g} {stop - record:g} {STEP}
@@ -320,6 +323,44 @@ def startup_figures(time_axis, difference, typical, reference=0.0, band=AMPLITUD
     if settle < 0:
         raise wave.MeasureError("the amplitude is in its band before the reference time")
     return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
+
+
+def frequency_windows(time_axis, difference, start, stop, window=FREQUENCY_WINDOW):
+    """Mean frequency of each whole window from start to stop, as (window end times, frequencies);
+    a window with too few crossings, before the tank starts, reads NaN."""
+    ends, values = [], []
+    edge = start + window
+    while edge <= stop + 1e-15:
+        try:
+            values.append(wave.frequency(time_axis, difference, start=edge - window, stop=edge))
+        except wave.MeasureError:
+            values.append(np.nan)
+        ends.append(edge)
+        edge += window
+    if len(values) < 2 or not np.isfinite(values[-1]):
+        raise wave.MeasureError("no frequency in the last window")
+    return np.array(ends), np.array(values)
+
+
+def fine_settling(time_axis, difference, reference, stop, band=FINE_BAND, frequency_band=FREQUENCY_BAND,
+                  drift_window=DRIFT_WINDOW, window=FREQUENCY_WINDOW):
+    """Times after reference from which the amplitude stays within band of its mean over the last
+    drift_window before stop, and the frequency of each window within frequency_band of the last
+    window's; and the frequency's change over the last drift_window, relative."""
+    time_axis, difference = np.asarray(time_axis, dtype=float), np.asarray(difference, dtype=float)
+    inside = time_axis <= stop
+    mids, amplitudes = wave.envelope(time_axis[inside], difference[inside])
+    if len(mids) < 10 or mids[-1] < stop - drift_window:
+        raise wave.MeasureError("no oscillation over the last window before the stop")
+    settled = float(np.mean(amplitudes[mids >= stop - drift_window]))
+    amplitude_settle = wave.settle_time(mids, amplitudes, settled, band) - reference
+    ends, frequencies = frequency_windows(time_axis, difference, reference, stop, window)
+    outside = ~(np.abs(frequencies / frequencies[-1] - 1) <= frequency_band)
+    frequency_settle = (float(ends[np.nonzero(outside)[0][-1]]) if outside.any() else reference) - reference
+    first = wave.frequency(time_axis, difference, start=stop - drift_window, stop=stop - drift_window + window)
+    last = wave.frequency(time_axis, difference, start=stop - window, stop=stop)
+    return dict(amplitude_settle=amplitude_settle, frequency_settle=frequency_settle, drift=last / first - 1,
+                settled=settled)
 
 
 def step_response(mids, amplitudes, step_at, window=AVERAGE_WINDOW, band=STEP_BAND):
@@ -590,13 +631,17 @@ def run_startup(setup):
     start = time_axis <= START_SETTLED
     figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3))
     for name, node in (("vgb", "xvco.vgb"), ("va", "xvco.va"), ("vh", "xvco.xcore.vh"), ("vls", "xvco.vls"),
-                       ("clamp", "xvco.xafl.vclamp"), ("vint", "xvco.xafl.vint"), ("pull_up_gate", "xvco.xafl.sd")):
+                       ("break", "xvco.xafl.vbp"), ("u", "xvco.xafl.u"), ("nz", "xvco.xafl.nz")):
         figures[name] = float(np.mean(vectors[f"v({node})"][late]))
     difference = vectors["v(tp)"] - vectors["v(tn)"]
     try:
         figures.update(startup_figures(time_axis[start], difference[start], TYPICAL_AMPLITUDE, SUPPLY_UP))
     except wave.MeasureError as error:
         figures["error"] = str(error)
+    try:
+        figures["fine"] = fine_settling(time_axis, difference, SUPPLY_UP, START_SETTLED)
+    except wave.MeasureError as error:
+        figures["fine_error"] = str(error)
     try:
         figures["step"] = step_response(*wave.envelope(time_axis, difference), STEP_AT)
     except wave.MeasureError as error:
@@ -699,12 +744,19 @@ def main():
     if "error" in start:
         print(f"start-up: no settling or amplitude figure, {start['error']}")
     print(f"amplitude loop over the {AVERAGE_WINDOW * 1e9:g} ns before the reference step: detector output"
-          f" {start['va']:.4f} V, integrator {start['vint']:.4f} V, start-up pull-up gate {start['pull_up_gate']:.3f} V")
+          f" {start['va']:.4f} V, integrator {start['u']:.4f} V")
     print(f"vgb_v = {start['vgb']:.4f}")
-    print(f"vgb_clamp_v = {start['clamp']:.4f}")
-    print(f"vgb_above_clamp_mv = {(start['vgb'] - start['clamp']) * 1e3:.1f}")
+    print(f"vgb_break_v = {start['break']:.4f}")
+    print(f"vgb_above_break_mv = {(start['vgb'] - start['break']) * 1e3:.1f}")
     print(f"vgb_below_rail_mv = {(setup.vdd - start['vgb']) * 1e3:.1f}")
     print(f"loss_drive_v = {start['vls']:.4f}")
+    if "fine" in start:
+        fine = start["fine"]
+        print(f"settle_1pct_ns = {fine['amplitude_settle'] * 1e9:.1f}")
+        print(f"settle_50ppm_ns = {fine['frequency_settle'] * 1e9:.1f}")
+        print(f"drift_ppm = {fine['drift'] * 1e6:+.1f}")
+    else:
+        print(f"fine settling and drift: no figure, {start['fine_error']}")
     if "step" in start:
         step = start["step"]
         print(f"reference step of {REFERENCE_STEP * 1e3:g} mV on vb at {STEP_AT * 1e9:g} ns: amplitude"

@@ -1,24 +1,22 @@
 .subckt vco_core tp tn vgb vls va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss
 
 * CROSS-COUPLED PAIR
-xmp tp gp vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; narrowest pair that holds 0.9 of the target at slow on the 1.5 nH tank
-xmn tn gn vss vss sg13_hv_nmos w=120u l=0.45u ng=24           ; matched to xmp
-xccp tn gp cap_cmim w=20u l=20u                               ; 600 fF, 3x the gate, passes 0.8 of the swing
-xccn tp gn cap_cmim w=20u l=20u                               ; as xccp
-xrgp vgb gp vss rppd w=0.5u l=9.6u                            ; 5 kohm, 3 ns with xccp, well inside the loop bandwidth
+xmp tp gp vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; holds 0.9 of the 1.75 V target at slow with vgb 20 mV under the supply
+xmn tn gn vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; matched to xmp
+xccp tn gp cap_cmim w=22.4u l=22.4u                           ; 750 fF, 3x the gate, passes 0.8 of the swing
+xccn tp gn cap_cmim w=22.4u l=22.4u                           ; as xccp
+xrgp vgb gp vss rppd w=0.5u l=9.6u                            ; 5 kohm, 4 ns with xccp, well above the loop's crossover
 xrgn vgb gn vss rppd w=0.5u l=9.6u                            ; as xrgp
-
-* FIXED TANK CAPACITANCE
-xcf tp tn cap_cmim w=3.8u l=3.8u                              ; 22 fF differential, puts code 32 near 6.4 GHz
 
 * LOSS ACTUATOR
 * A bank-like bit whose switch the amplitude loop drives partly on at the strong corners. The
 * thick switch at vls = vdd still sits above the resistance of peak loss, 1 / (w C) of the
 * branch, so the loss rises with vls over the whole range and the loop cannot pass the peak.
+* Fully on it takes fast's tank at the break point from 2.01 to 1.69 V, so no drive collapses it.
 * A thick NMOS straight across the tank was tried and dropped: its gate overdrive at a trough
 * is about half the amplitude less its threshold, near zero at the target amplitude.
-xlcp tp lsp cap_cmim w=9.9u l=9.9u                            ; 150 fF, lifts fast's loss enough to bring 2.1 V down to the target
-xlcn tn lsn cap_cmim w=9.9u l=9.9u                            ; as xlcp
+xlcp tp lsp cap_cmim w=8.16u l=8.16u                          ; 100 fF, -0.35 V/V of amplitude per V of vls at fast; 150 fF collapsed it at 0.95 V
+xlcn tn lsn cap_cmim w=8.16u l=8.16u                          ; as xlcp
 xlsw lsp vls lsn vss sg13_hv_nmos w=8u l=0.45u ng=2           ; about 400 ohm at vls = vdd at fast, above the peak-loss 330 ohm
 xlrp lsp vss vss rppd w=0.5u l=96u                            ; 50 kohm, plates rest at 0 V
 xlrn lsn vss vss rppd w=0.5u l=96u                            ; as xlrp
@@ -44,9 +42,9 @@ xrhn vdd hn vss rppd w=0.5u l=96u                             ; as xrhp
 * AMPLITUDE DETECTOR
 xdp tn tp vh vss sg13_hv_nmos w=2u l=0.45u                    ; samples tn at its trough, 2 fF on the tank
 xdn tp tn vh vss sg13_hv_nmos w=2u l=0.45u                    ; as xdp, samples tp at its trough
-xch vh vdd cap_cmim w=18.2u l=18.2u                           ; 0.5 pF hold to vdd, so va follows the supply ramp and reads no swing at once
-xrdb vh va vss rppd w=0.5u l=38.5u                            ; 20 kohm, with xrdt lifts va by 0.12 of vdd - vh
-xrdt vdd va vss rppd w=0.5u l=283u                            ; 147 kohm, also pulls va to vdd with no swing
+xch vh vdd cap_cmim w=12.9u l=12.9u                           ; 0.25 pF hold to vdd, so va follows the supply ramp and reads no swing at once
+xrdb vh va vss rppd w=0.5u l=15.4u                            ; 8 kohm, with xrdt lifts va by 0.4 of vdd - vh, into the integrator pair's input range
+xrdt vdd va vss rppd w=0.5u l=23.1u                           ; 12 kohm, also pulls va to vdd with no swing; 5 ns release with xch
 
 * VARACTOR
 * Plates sit at vlow, about 0.35 V, and the coupling passes about 0.6 of the node's swing at
@@ -75,6 +73,7 @@ xcp0 tp plp0 cap_cmim w=2.35u l=2.35u                         ; 8.7 fF, one 2.5 
 xcn0 tn pln0 cap_cmim w=2.35u l=2.35u                         ; as xcp0
 xsap0 plp0 b0 mid0 vss sg13_lv_nmos w=6u l=0.13u ng=1         ; 6 um, twice the single switch's resistance against 0.76 of its capacitance
 xsan0 mid0 b0 pln0 vss sg13_lv_nmos w=6u l=0.13u ng=1         ; as xsap0, the stack's second half
+xgd0 b0 vss cap_cmim w=6.3u l=6.3u                            ; 60 fF, as xgd5, scaled with the switch
 xinn0 h0b b0 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp0 h0b b0 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
 xrht0 h0b h0 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
@@ -88,6 +87,7 @@ xcp1 tp plp1 cap_cmim w=4.45u l=2.22u                         ; 15.3 fF, 2 units
 xcn1 tn pln1 cap_cmim w=4.45u l=2.22u                         ; as xcp1
 xsap1 plp1 b1 mid1 vss sg13_lv_nmos w=12u l=0.13u ng=3        ; 2x the unit
 xsan1 mid1 b1 pln1 vss sg13_lv_nmos w=12u l=0.13u ng=3        ; as xsap1, the stack's second half
+xgd1 b1 vss cap_cmim w=6.3u l=6.3u                            ; 60 fF, as xgd5, scaled with the switch
 xinn1 h1b b1 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp1 h1b b1 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
 xrht1 h1b h1 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
@@ -101,6 +101,7 @@ xcp2 tp plp2 cap_cmim w=4.29u l=4.29u                         ; 28.2 fF, 4 units
 xcn2 tn pln2 cap_cmim w=4.29u l=4.29u                         ; as xcp2
 xsap2 plp2 b2 mid2 vss sg13_lv_nmos w=24u l=0.13u ng=6        ; 4x the unit
 xsan2 mid2 b2 pln2 vss sg13_lv_nmos w=24u l=0.13u ng=6        ; as xsap2, the stack's second half
+xgd2 b2 vss cap_cmim w=6.3u l=6.3u                            ; 60 fF, as xgd5, scaled with the switch
 xinn2 h2b b2 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp2 h2b b2 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
 xrht2 h2b h2 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
@@ -114,6 +115,7 @@ xcp3 tp plp3 cap_cmim w=8.39u l=4.19u                         ; 53.7 fF, 8 units
 xcn3 tn pln3 cap_cmim w=8.39u l=4.19u                         ; as xcp3
 xsap3 plp3 b3 mid3 vss sg13_lv_nmos w=48u l=0.13u ng=12       ; 8x the unit
 xsan3 mid3 b3 pln3 vss sg13_lv_nmos w=48u l=0.13u ng=12       ; as xsap3, the stack's second half
+xgd3 b3 vss cap_cmim w=9.1u l=9.1u                            ; 0.12 pF, as xgd5, scaled with the switch
 xinn3 h3b b3 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp3 h3b b3 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
 xrht3 h3b h3 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
@@ -127,6 +129,7 @@ xcp4 tp plp4 cap_cmim w=8.30u l=8.30u                         ; 104.5 fF, 16 uni
 xcn4 tn pln4 cap_cmim w=8.30u l=8.30u                         ; as xcp4
 xsap4 plp4 b4 mid4 vss sg13_lv_nmos w=96u l=0.13u ng=24       ; 16x the unit
 xsan4 mid4 b4 pln4 vss sg13_lv_nmos w=96u l=0.13u ng=24       ; as xsap4, the stack's second half
+xgd4 b4 vss cap_cmim w=12.9u l=12.9u                          ; 0.25 pF, as xgd5, scaled with the switch
 xinn4 h4b b4 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp4 h4b b4 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
 xrht4 h4b h4 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off
@@ -140,6 +143,7 @@ xcp5 tp plp5 cap_cmim w=16.52u l=8.26u                        ; 206 fF, 32 units
 xcn5 tn pln5 cap_cmim w=16.52u l=8.26u                        ; as xcp5
 xsap5 plp5 b5 mid5 vss sg13_lv_nmos w=192u l=0.13u ng=48      ; 32x the unit
 xsan5 mid5 b5 pln5 vss sg13_lv_nmos w=192u l=0.13u ng=48      ; as xsap5, the stack's second half
+xgd5 b5 vss cap_cmim w=18.2u l=18.2u                          ; 0.5 pF, holds the gate against the channel's swing, which rode 78 mV over vdd at fast
 xinn5 h5b b5 vss vss sg13_lv_nmos w=0.5u l=0.13u              ; minimum, drives only the plate bias divider
 xinp5 h5b b5 vdd vdd sg13_lv_pmos w=1u l=0.13u                ; minimum, drives only the plate bias divider
 xrht5 h5b h5 vss rppd w=0.5u l=192u                           ; 100 kohm, 7 uA when off

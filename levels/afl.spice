@@ -1,104 +1,87 @@
 .subckt afl va vb vgb vls ib1 ib2 vdd vss
 
-* REFERENCES
-* The detector's output sits about 0.62 V below vdd at the 1.65 V target at every corner. A
-* fraction of vdd alone would put fast 6 % high, and vb, one threshold below vdd, alone 7 % low,
-* so vref is a weighted sum of vdd, vb and vss that lands within 5 mV of the measured level at
-* all three corners.
-xrrd vdd vref vss rppd w=0.5u l=535u  ; 283 kohm, weight 0.354
-xrrb vb vref vss rppd w=0.5u l=510u  ; 270 kohm, weight 0.371, under 1 uA from vb
-xrrs vref vss vss rppd w=0.5u l=688u  ; 364 kohm, weight 0.275
+* REFERENCE
+* The loop settles with the detector's output 6 mV above vref at typical and 3 mV above it at
+* fast, the transconductor's offset. A fraction of vdd alone puts fast 3 % high at a 1.8 V swing,
+* so vref is a weighted sum of vdd, vb and vss that meets both.
+xrrd vdd vref vss rppd w=0.5u l=188u  ; 97.6 kohm, weight 0.615
+xrrb vb vref vss rppd w=0.5u l=917u  ; 477 kohm and vb's own 7 kohm, weight 0.124, under 1 uA from vb
+xrrs vref vss vss rppd w=0.5u l=442u  ; 230 kohm, weight 0.261
 xcref vref vss cap_cmim w=10u l=10u  ; 150 fF, filters the divider at the integrator's input
-xrst vdd vst vss rppd w=0.5u l=176u  ; 93 kohm, vst at 0.535 vdd, about 0.93 of the target
-xrsm vst vby vss rppd w=0.5u l=30u  ; 16 kohm, vby at 0.455 vdd, about 1.1 of the target
-xrsb vby vss vss rppd w=0.5u l=172u  ; 91 kohm
 
 * BIAS
-xmbi ib1 ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of every tail below
-xmbn ibm ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA
-xmbd ibm ibm vdd vdd sg13_lv_pmos w=16u l=2u ng=4  ; PMOS diode of that current, wide for headroom at slow
+xmbi ib1 ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of every NMOS tail below
+xmbn ibm ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA into the PMOS reference
+xmbd ibm ibm vdd vdd sg13_lv_pmos w=16u l=1u ng=4  ; PMOS diode of that current, wide for headroom at slow
+xmbl ib2 ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of the loss drive
 
 * INTEGRATOR
-* A degenerated transconductor into a grounded capacitor, so the preset is one switch and the
-* clamp and pull-up override a 5 uA output. Gain and zero from the measured slope of amplitude
-* against vgb (about 5 V/V at typical, 2.6 V/V at fast) and the detector's 0.30 V/V: crossover
-* near 1.5 MHz at typical, below the detector's 83 ns recovery.
-xmia oa va sa vss sg13_lv_nmos w=8u l=1u ng=2  ; wide, so the sources stay above the tails at va near 0.55 V
-xmib vint vref sb vss sg13_lv_nmos w=8u l=1u ng=2  ; matched to xmia
-xrdg sa sb vss rppd w=0.5u l=113u  ; 60 kohm, transconductance about 13 uS
-xmta sa ib1 vss vss sg13_lv_nmos w=0.5u l=1u  ; 5 uA
-xmtb sb ib1 vss vss sg13_lv_nmos w=0.5u l=1u  ; 5 uA
-xmpa oa oa vdd vdd sg13_lv_pmos w=2u l=1u  ; mirror diode
-xmpb vint oa vdd vdd sg13_lv_pmos w=2u l=1u  ; vint rises while va sits above vref
-xrz vint nz vss rppd w=0.5u l=113u  ; 60 kohm, zero at 2.7 MHz
-xci nz vss cap_cmim w=26u l=26u  ; 1 pF
-xrf vint vgb vss rppd w=0.5u l=38u  ; 20 kohm, lets the pull-up and the clamp switches override the integrator
-xpsn vint sdb vclamp vss sg13_lv_nmos w=1u l=0.13u  ; preset: vint held at the clamp, the typical bias, during the start
-xpsp vint sd vclamp vdd sg13_lv_pmos w=2u l=0.13u  ; with xpsn a full-range switch
+* A transconductor into a capacitor to vdd, so the output starts at the rail with the supply
+* and no swing reads as a large error that holds it there. The pair runs in weak inversion, so
+* its tail caps the slew at 6 mV/ns and a 60 mV error already steers most of it, and the PMOS
+* mirrors too, so that the output reaches within about 20 mV of vdd at slow's rail.
+xmia da va st vss sg13_lv_nmos w=8u l=1u ng=2  ; weak inversion, about 90 uS with the tail
+xmib db vref st vss sg13_lv_nmos w=8u l=1u ng=2  ; matched to xmia
+xmit st ib1 vss vss sg13_lv_nmos w=0.6u l=1u  ; 6 uA tail, 6 mV/ns into xci, so K times it stays near 30 mV/ns on vls
+xmpa da da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; weak inversion, near full current 30 mV from the rail
+xmpb u da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; u rises while va sits above vref
+xmpc db db vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; as xmpa
+xmpd dc db vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; copy of the reference side
+xmnc dc dc vss vss sg13_lv_nmos w=2u l=4u  ; NMOS mirror of the reference side, long against drain-voltage offset
+xmnd u dc vss vss sg13_lv_nmos w=2u l=4u  ; u falls while va sits below vref
+xrz u nz vss rppd w=0.5u l=19u  ; 10 kohm, zero at 16 MHz with xci, above the crossover
+xci nz vdd cap_cmim w=25.8u l=25.8u  ; 1 pF, about 90 us^-1 of integrator gain, crossover near 7 MHz at typical
 
-* CLAMP
-* A thick-oxide replica of the pair at a fixed current density, so the clamp follows the
-* threshold rather than vdd. A comparator connects vgb to it while vint sits below it.
-xmcs vclamp ibm vdd vdd sg13_lv_pmos w=16u l=2u ng=4  ; 20 uA, equal to xmbd, saturated down to about 0.1 V
-xmcl vclamp vclamp vss vss sg13_hv_nmos w=1u l=0.45u  ; 20 uA/um, about 90 mV above the collapse bias at typical
-xccl vclamp vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, holds the clamp while a switch shares charge with vgb
-xmfa fa vclamp ft vss sg13_lv_nmos w=2u l=0.5u  ; clamp side
-xmfb fon vint ft vss sg13_lv_nmos w=2u l=0.5u  ; integrator side
-xmft ft ib1 vss vss sg13_lv_nmos w=1u l=1u  ; 10 uA tail
-xmfc fa fa vdd vdd sg13_lv_pmos w=2u l=0.5u  ; mirror load
-xmfd fon fa vdd vdd sg13_lv_pmos w=2u l=0.5u  ; fon high while vint sits below the clamp
-xrfo fon vss vss rppd w=0.5u l=1890u  ; 1 Mohm, clamp switch off while the bias is off
-xmfi1 flb fon vss vss sg13_lv_nmos w=0.5u l=0.13u  ; flb low while the clamp holds vgb
-xmfi2 flb fon vdd vdd sg13_lv_pmos w=1u l=0.13u  ; as xmfi1
-xmfs vclamp flb cs vdd sg13_lv_pmos w=8u l=0.13u  ; about 1 kohm from vgb to the clamp
-xmfe cs sdb vgb vdd sg13_lv_pmos w=8u l=0.13u  ; the clamp and bypass act only once the pull-up has let go
+* BREAK POINT
+* A thick-oxide replica of the pair at about 11 uA/um sets the lowest gate bias, at least 80 mV
+* above fast's collapse bias and 40 mV under typical's operating point.
+xmrs vbp ibm vdd vdd sg13_lv_pmos w=53u l=1u ng=15  ; 66 uA, 3.3 times xmbd
+xmrd vbp vbp vss vss sg13_hv_nmos w=6u l=0.45u ng=3  ; replica, 11 uA/um, wide so its mismatch is a few mV
+xcbp vbp vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, quiet break point
 
-* LOSS ACTUATOR DRIVE
-* Valve position: a slow integrator raises vls while vint sits below the clamp, so at the strong
-* corners the loss rises until vint settles on the clamp, and elsewhere vls rests at 0 V.
-xvp vclamp nv vls ib2 vdd vss opamp_rr
-xrv vint nv vss rppd w=0.5u l=756u  ; 400 kohm, 0.2 us with xcv, about three times slower than the integrator at fast
-xcv vls nv cap_cmim w=18.2u l=18.2u  ; 0.5 pF
-xmkn nv byp nkk vss sg13_lv_nmos w=1u l=0.13u  ; kick: while the bypass is on, vls rises at about 10 mV/ns
-xmke nkk sd nk vss sg13_lv_nmos w=1u l=0.13u  ; only once the pull-up has let go
-xrk nk vss vss rppd w=0.5u l=302u  ; 160 kohm, about 5 uA; 20 uA drove fast into collapse
-xmwd nw sd vdd vdd sg13_lv_pmos w=1u l=0.13u  ; during the start vls winds down to 0 V
-xrwd nw nv vss rppd w=0.5u l=76u  ; 40 kohm
-xmlz vls sdb vss vss sg13_lv_nmos w=2u l=0.13u  ; holds vls at 0 V before the op-amp's bias is up
+* GATE BIAS DRIVER
+* Two followers, one on u and one on vbp, drive vgd through their own PMOS outputs against one
+* sink, so vgd follows the higher input and the other follower's output device is off. Long input
+* devices and wide loads keep each pair saturated with its input 20 mV under the rail at slow.
+xmfa fxa u fsa vss sg13_lv_nmos w=1u l=1u  ; integrator input, about 0.55 V of Vgs
+xmfc fya vgd fsa vss sg13_lv_nmos w=1u l=1u  ; feedback input
+xmft fsa ib1 vss vss sg13_lv_nmos w=1u l=1u  ; 10 uA tail
+xmfd fya fya vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; weak inversion, about 0.35 V of Vsg
+xmfe fxa fya vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; fxa falls while u sits above vgd
+xmfo vgd fxa vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24  ; output, wide so it holds the sink 12 mV from the rail at slow
+xrfz fxa fza vss rppd w=0.5u l=9.6u  ; 5 kohm, zero for the Miller capacitor
+xcfc fza vgd cap_cmim w=11.5u l=11.5u  ; 0.2 pF Miller
+xmga fxb vbp fsb vss sg13_lv_nmos w=1u l=1u  ; break point input
+xmgc fyb vgd fsb vss sg13_lv_nmos w=1u l=1u  ; feedback input
+xmgt fsb ib1 vss vss sg13_lv_nmos w=1u l=1u  ; 10 uA tail
+xmgd fyb fyb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; as xmfd
+xmge fxb fyb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; fxb falls while vbp sits above vgd
+xmgo vgd fxb vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24  ; as xmfo
+xrgz fxb fzb vss rppd w=0.5u l=9.6u  ; 5 kohm
+xcgc fzb vgd cap_cmim w=11.5u l=11.5u  ; 0.2 pF Miller
+xmfs vgd ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA sink, about 8 mV/ns into the filter and the pair's gates
 
-* START-UP PULL-UP
-* The comparator's tail comes from ib1, and with no bias xrso keeps the pull-up on, so vgb stays
-* at vdd until both the bias and about 0.9 of the target amplitude are there. The latch then
-* releases the pull-up for good; a tank that dies afterwards restarts through the integrator.
-xmsa sa2 vst st vss sg13_lv_nmos w=2u l=0.5u  ; threshold side
-xmsb sw va st vss sg13_lv_nmos w=2u l=0.5u  ; detector side
-xmst st ib1 vss vss sg13_lv_nmos w=1u l=1u  ; 10 uA tail
-xmsc sa2 sa2 vdd vdd sg13_lv_pmos w=2u l=0.5u  ; mirror load
-xmsd sw sa2 vdd vdd sg13_lv_pmos w=2u l=0.5u  ; sw high once va falls below vst
-xrsw sw vss vss rppd w=0.5u l=1890u  ; 1 Mohm, no release while the bias is off
-xmss sdb sw vss vss sg13_lv_nmos w=1u l=0.13u  ; sets the latch
-xmli1 sd sdb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; latch, forward inverter
-xmli2 sd sdb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; as xmli1
-xmli3 sdb sd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; latch, feedback inverter
-xmli4 sdb sd vdd vdd sg13_lv_pmos w=0.5u l=2u  ; weak, so xmss overrides it
-csdb sdb vdd 20f  ; sdb powers up high with the supply, so sd starts low, pull-up on
-xmsu vgb sd vdd vdd sg13_lv_pmos w=4u l=0.5u  ; about 100 uA, wins over the integrator through xrf
+* GATE BIAS FILTER
+* Keeps the pair gates' ripple out of the follower, whose feedback is taken before it.
+xrgf vgd vgb vss rppd w=0.5u l=3.8u  ; 2 kohm
+xcgf vgb vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, 1 ns
 
-* BYPASS
-* Above about 1.1 of the target a second comparator connects vgb to the clamp and kicks vls up,
-* which the integrator, slow enough for the small-signal loop, would reach only after some
-* 200 ns.
-xmba ba vby bt vss sg13_lv_nmos w=2u l=0.5u  ; threshold side
-xmbb bo va bt vss sg13_lv_nmos w=2u l=0.5u  ; detector side
-xmbt bt ib1 vss vss sg13_lv_nmos w=1u l=1u  ; 10 uA tail
-xmbc ba ba vdd vdd sg13_lv_pmos w=2u l=0.5u  ; mirror load
-xmbe bo ba vdd vdd sg13_lv_pmos w=2u l=0.5u  ; bo high while va sits below vby
-xrbo bo vss vss rppd w=0.5u l=1890u  ; 1 Mohm, bypass off while the bias is off
-xmbi1 byb bo vss vss sg13_lv_nmos w=1u l=0.13u  ; byb low while the bypass is on
-xmbi2 byb bo vdd vdd sg13_lv_pmos w=2u l=0.13u  ; as xmbi1
-xmbi3 byp byb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; byp for the actuator's kick
-xmbi4 byp byb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; as xmbi3
-xmbs vclamp byb cs vdd sg13_lv_pmos w=8u l=0.13u  ; about 1 kohm from vgb to the clamp, through xmfe
+* LOSS DRIVE
+* vls = K (vbp - u) with K = 5, the ratio of the amplitude's slopes against vgb and against vls
+* at fast. A degenerated pair steers I_t + (vbp - u) / Reff into a mirror, a copy of I_t is taken
+* off and the rest flows in xrll, so vls sits at 0 V while u is above the break point and at
+* I_t xrll = 1.2 V once u is 0.24 V under it. The pair runs in weak inversion so that its own
+* 2/gm is only about a quarter of Reff and K moves little over the corners.
+xmla la vbp lsa vss sg13_lv_nmos w=40u l=0.5u ng=8  ; break point side
+xmlb lb u lsb vss sg13_lv_nmos w=40u l=0.5u ng=8  ; integrator side
+xrld lsa lsb vss rppd w=0.5u l=16.7u  ; 8.7 kohm, with 2/gm about 12 kohm of Reff
+xmlt lsa ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA tail
+xmlu lsb ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA tail
+xmlc la la vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; mirror diode of the break point side, long so the copy holds over vls
+xmlo vls la vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; copy into vls
+xmls vls ib2 vss vss sg13_lv_nmos w=4u l=2u ng=2  ; takes I_t off, holds vls at 0 V above the break point
+xmld lb lb vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; load of the integrator side, matched to xmlc
+xrll vls vss vss rppd w=0.5u l=231u  ; 120 kohm, K = 120 k / 24 k; 5 ns with the switch's gate
 
 * WIRES
 cwva va vss 12f  ; 80 um from the detector

@@ -102,7 +102,7 @@ def test_next_bias_steps_into_the_loss_and_stops_at_its_end():
     assert loop.next_bias([point(0.8, -0.05), point(0.84, -0.2)], 1.26, floor=0.8) == "loss"
 
 
-def test_actuators_put_the_gate_on_the_clamp_below_it():
+def test_actuators_put_the_gate_on_the_break_point_below_it():
     assert loop.actuators(0.9, 0.8, 1.2) == (0.9, 0.0)
     assert loop.actuators(0.78, 0.8, 1.2) == pytest.approx((0.8, loop.LOSS_START + 0.02 * loop.LOSS_SLOPE))
     assert loop.actuators(0.5, 0.8, 1.2) == (0.8, 1.2)

@@ -157,6 +157,50 @@ def test_no_oscillation_fails():
         osc.startup_figures(time, 1e-4 * np.ones_like(time), 1.2)
 
 
+# FINE SETTLING AND DRIFT
+
+def chirped_tank(start, settle_tau, frequency, pull, stop=300e-9, step=3e-12, amplitude=1.8):
+    """A tank that starts at start, whose amplitude settles with settle_tau and whose frequency
+    approaches frequency from frequency * (1 + pull) with the same time constant."""
+    time = np.arange(0.0, stop, step)
+    live = time >= start
+    elapsed = np.where(live, time - start, 0.0)
+    instantaneous = frequency * (1 + pull * np.exp(-elapsed / settle_tau))
+    phase = 2 * np.pi * np.cumsum(instantaneous) * step
+    envelope = np.where(live, amplitude * (1 - 0.5 * np.exp(-elapsed / settle_tau)), 1e-6)
+    return time, envelope * np.sin(phase)
+
+
+def test_fine_settling_of_a_known_tank():
+    time, value = chirped_tank(30e-9, 20e-9, 6.4e9, 1e-3)
+    figures = osc.fine_settling(time, value, 10e-9, 300e-9)
+    # 0.5 exp(-t / tau) falls to 1 % at tau ln 50 after the start
+    assert figures["amplitude_settle"] == pytest.approx(20e-9 + 20e-9 * np.log(50), abs=1.5e-9)
+    # 1000 ppm falls to 50 ppm at tau ln 20; the window that ends past it is the first inside
+    assert 20e-9 + 20e-9 * np.log(20) <= figures["frequency_settle"] <= 20e-9 + 20e-9 * np.log(20) + 10e-9
+    assert figures["settled"] == pytest.approx(1.8, rel=2e-3)
+    assert abs(figures["drift"]) < 1e-6
+
+
+def test_drift_keeps_its_sign():
+    slower = chirped_tank(30e-9, 400e-9, 6.4e9, 1e-3)
+    faster = chirped_tank(30e-9, 400e-9, 6.4e9, -1e-3)
+    down = osc.fine_settling(*slower, 10e-9, 300e-9, frequency_band=1.0)["drift"]
+    up = osc.fine_settling(*faster, 10e-9, 300e-9, frequency_band=1.0)["drift"]
+    # 1000 ppm decaying with 400 ns changes by about 1000 exp(-0.6) 15 / 400 ppm over the record
+    assert down == pytest.approx(-1e-3 * np.exp(-250 / 400) * 15 / 400, rel=0.2)
+    assert up == pytest.approx(-down, rel=0.05)
+
+
+def test_fine_settling_fails_on_a_tank_still_moving_or_dead():
+    time, value = chirped_tank(30e-9, 20e-9, 6.4e9, 1e-3)
+    with pytest.raises(wave.MeasureError):
+        osc.fine_settling(time, 1e-6 * np.ones_like(time), 10e-9, 300e-9)
+    ramp = value * np.linspace(0.5, 1.5, len(time))
+    with pytest.raises(wave.MeasureError):
+        osc.fine_settling(time, ramp, 10e-9, 300e-9)
+
+
 # THIN-OXIDE STRESS
 
 NETLIST = """
@@ -396,10 +440,10 @@ def test_power_up_ramps_every_supply_following_source_from_zero():
     assert osc.START_STOP >= osc.SUPPLY_UP + 300e-9 + osc.AVERAGE_WINDOW
     assert f"save {osc.START_VECTORS}" in lines
     assert f"write start.raw {osc.START_VECTORS}" in lines
-    assert "v(xvco.xafl.sd)" in osc.START_VECTORS.split()
+    assert {"v(xvco.xafl.u)", "v(xvco.xafl.vbp)", "v(xvco.vls)"} <= set(osc.START_VECTORS.split())
 
 
-PRESET = dict(vgb=0.95, va=0.7, vh=0.63, vls=0.4, vint=0.96)
+PRESET = dict(vgb=0.95, va=0.7, vh=0.63, vls=0.4, u=0.96, nz=0.97)
 
 
 def test_preset_deck_sets_temperature_and_supply_after_the_header():
@@ -418,7 +462,7 @@ def test_preset_deck_starts_from_the_loop_state_and_keeps_the_record():
     vectors = ["v(tp)", "v(tn)", "v(xvco.vgb)"]
     lines = deck_lines(osc.preset_deck(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 10e-9, 5e-9, vectors))
     assert ".ic v(xvco.vgb)=0.9500 v(xvco.va)=0.7000 v(xvco.xcore.vh)=0.6300" in lines
-    assert "+ v(xvco.xafl.vint)=0.9600 v(xvco.vls)=0.4000" in lines
+    assert "+ v(xvco.xafl.u)=0.9600 v(xvco.xafl.nz)=0.9700 v(xvco.vls)=0.4000" in lines
     assert ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 tune=0.25" in lines
     assert f".tran {osc.STEP} 1e-08 5e-09 {osc.STEP}" in lines
     assert "save v(tp) v(tn) v(xvco.vgb)" in lines

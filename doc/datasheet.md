@@ -39,9 +39,8 @@ oscillator's frequency falls as `vt` rises.
 
 | cell | contents | notes at typ |
 |---|---|---|
-| vco_core | 120 um thick-oxide pair with 600 fF coupling, 22 fF fixed cmim, 6-bit binary cmim bank with each switch two thin-oxide devices in series (plates and middle at 0.43 vdd when off), loss bit (150 fF a side and an 8 um thick-oxide switch driven from `vls`), MOS varactor coupled through 110 fF (gate on `vt`, plates at 0.35 V), 100 um thick-oxide injection pair across the tank with its gates on `injg` (1.7 pF from `injp`, 750 ohm to vdd), two 10 um window switches onto the hold nodes `hp` and `hn`, trough-sampling amplitude detector | bands 5.86 to 7.04 GHz, -138 MHz/V at code 32 (`make osc`) |
+| vco_core | 150 um thick-oxide pair with 750 fF coupling, no fixed capacitor, 6-bit binary cmim bank with each switch two thin-oxide devices in series (plates and middle at 0.43 vdd when off), loss bit (100 fF a side and an 8 um thick-oxide switch driven from `vls`), MOS varactor coupled through 110 fF (gate on `vt`, plates at 0.35 V), 100 um thick-oxide injection pair across the tank with its gates on `injg` (1.7 pF from `injp`, 750 ohm to vdd), two 10 um window switches onto the hold nodes `hp` and `hn`, trough-sampling amplitude detector with a 5 ns release (0.25 pF, 20 kohm) | bands 5.86 to 7.04 GHz, -138 MHz/V at code 32 (`make osc`) |
 | coil_pi | 0.75 nH and 2.38 ohm a half, 25 fF and 330 ohm to ground at each end | Q 11.05 and 1.539 nH at 6.4 GHz |
-| opamp_rr | complementary input pairs with tail steering, folded cascode, class-A output | 63.5 to 65.8 dB, 44 to 62 MHz, 0.12 mW |
 | vbias | beta multiplier summed with a Vgs/R reference, both with start-up | 20.3 uA an output, `vb` 0.43 V, `vmid` 0.60 V |
 | inj | reference receiver, enable latch, skewed edge stages, NAND pulse former and a 110 um / 48 um output inverter, early clock one stage from the receiver, centre clock through an RC delay | pulse 34 ps at half supply, 0.955 vdd peak, 205 ps after the edge, 1.07 mW (`benches/blocks/inj.py`) |
 | detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM on `sck_c`, thick-oxide hold reset, set/clear latch | 558 ps to decide, 10 mV 3 sigma over 30 samples, 0.26 mW (`benches/blocks/detector_cell.py`) |
@@ -52,16 +51,18 @@ oscillator's frequency falls as `vt` rises.
 | tspc_div4 | two TSPC stages | up to 3.2 GHz in |
 | outbuf | one CML stage, input coupled through 4.4u x 4.4u cmim into the pair's gates (about 0.65 of the swing), 250 ohm loads | 727 mVpp, 1.44 mW (`benches/blocks/outbuf.py`) |
 
-The `afl` level (`levels/afl.spice`) regulates the amplitude at both ends. A degenerated
-transconductor compares `va` with a reference made from vdd, `vb` and ground and integrates onto
-`vint` (13 uS into 60 kohm and 1 pF), which drives `vgb` through 20 kohm. A 1 um thick-oxide
-replica of the pair at 20 uA sets the clamp `vclamp`, and a comparator connects `vgb` to it while
-`vint` sits below it. Once `vgb` is on the clamp, a valve-position integrator (an opamp_rr,
-400 kohm and 0.5 pF) raises `vls` and with it the loss bit's conductance until `vint` returns to
-the clamp. At power-up a latched comparator holds `vgb` at vdd and presets `vint` to the clamp
-until the amplitude reaches about 0.93 of the target, and above about 1.1 of the target a bypass
-connects `vgb` to the clamp. The `vco` level holds the core, the coil, the amplitude loop and the
-wire loads.
+The `afl` level (`levels/afl.spice`) regulates the amplitude with one integrator over two
+actuators. A weak-inversion transconductor (6 uA tail, about 90 uS) compares `va` with a
+reference made from vdd, `vb` and ground and integrates onto `u`, a 1 pF capacitor to vdd with a
+10 kohm zero, so `u` starts at the rail with the supply and no swing holds it there. A 6 um
+thick-oxide replica of the pair at 11 uA/um sets the break point `vbp`. Two followers, one on `u`
+and one on `vbp`, drive `vgd` through their own PMOS outputs against one 20 uA sink, so the gate
+bias `vgb` (behind a 2 kohm, 0.5 pF filter) is the higher of the two. Below the break point a
+degenerated pair turns `vbp - u` into `vls = 5 (vbp - u)` (120 kohm load), which drives the loss
+bit. The gain of 5 is the ratio of the amplitude's slopes against `vgb` (1.9 V/V) and against
+`vls` (-0.35 V/V) at fast (`make ampmap`). The tail caps the integrator's slew at 6 mV/ns, so `vls`
+moves at most about 30 mV/ns. There is no preset, latch or second integrator. The `vco` level holds
+the core, the coil, the amplitude loop and the wire loads.
 
 ## Benches
 

@@ -727,3 +727,40 @@ on the worktree or a scratch copy of it; closed-loop figures from the osc bench'
   3.35 cycles. Neither settling run passed its test in 112 cycles: `vt` was still falling (0.452
   to 0.444 V), so the loop at typical is not locked, and the transistor run drifted to -19.2 ps
   (CI on cc3aa19). Fast and slow stopped in their fits as in the dev runs. Not fixed.
+
+## Split-range amplitude loop
+The amplitude loop as one integrator over the gate bias and the loss drive, on a 150 um pair with
+750 fF coupling and a 1.8 V target. The plan changed here, so these attempts are counted anew.
+Open-loop figures come from `benches/ampmap.py` (code 32, vt 0.6 V, vgb and vls forced); closed
+loop figures from the osc bench's start-up deck (20 ns ramp, every capacitor discharged) on the
+worktree, read over the 20 ns before the reference step at 339 ns.
+
+- **Open loop on the wider pair.** Collapse biases 0.68, 0.82 and 0.98 V at fast, typical and
+  slow; 1.8 V needs vgb near 0.911 V at typical (91 mV above collapse); slow holds 1.603 V at
+  1.12 V and 1.637 V at 1.14 V; fast at vgb 0.78 V holds 2.014 V. With the first cut's 150 fF loss
+  bit fast collapsed once vls passed about 0.95 V (1.539 V at 0.9 V, dead at 1.1 V), so the bit is
+  now 100 fF a side: 1.796, 1.726 and 1.685 V at vls 0.7, 0.9 and 1.26 V, no collapse over the
+  drive's range, -0.35 V/V at the operating point against 1.9 V/V for vgb, so K is about 5.
+- **Attempt 1: op-amp subtractor and a parallel-input follower.** A transconductor into a
+  capacitor to vdd, an opamp_rr buffer, a follower with u and vbp on parallel input devices, and
+  vls = 5 (vbp - u) from a second opamp_rr. Slow did not start until 125 ns, because vbias takes
+  about 100 ns to come up at slow and the follower and the loss op-amp had no bias until then,
+  and it ended at 1.500 V (-15.7 %) with vgb 28 mV under u: the follower's input pair ran in
+  triode at an input of 1.1 V. u itself stopped 44 mV under the rail, because its pair steered
+  only 74 % of the tail at 77 mV of error. Fast rang with vgb moving +/-20 mV from the gates'
+  ripple. Fixed by a weak-inversion pair with wide PMOS mirrors, long follower inputs with
+  wide loads, and a 2 kohm, 0.5 pF filter between the follower and vgb.
+- **Attempt 2: faster integrator.** 6 uA into 1 pF. Slow ended at 1.583 V (-12.0 %), but fast
+  collapsed at 250 ns and then rang: the follower's 10 uA sink slewed vgb down at only 3.3 mV/ns
+  against the gates' 3 pF, and the loss op-amp at a noise gain of 6 had only about 5 MHz of
+  bandwidth inside a loop crossing near 7 MHz, so u overshot to 0.44 V and vls to 1.24 V.
+  Typical ended at 1.755 V still moving. Fixed by a degenerated weak-inversion pair for the loss
+  drive (vls pole about 5 ns) and a 40 uA sink.
+- **Attempt 3: pair-driven loss drive.** Fast settled cleanly at 1.811 V (1 % in 186 ns, 50 ppm in
+  290 ns, -17 ppm of drift over the last 20 ns). Typical ended at 1.757 V with u 30 mV under the
+  break point and vls at 0.18 V: the parallel-input follower is a soft maximum, which sits up to
+  60 mV above both inputs where they meet, so typical ran on both actuators. Slow ended at
+  1.530 V (-15.0 %), vgb 31 mV under u, because the follower's output device could not hold the
+  40 uA sink near the rail with the gate drive its first stage gives at slow. Fixed by two
+  followers, one on u and one on vbp, whose PMOS outputs share a 20 uA sink (an exact maximum),
+  outputs twice as wide, and vref lowered from 0.66 to 0.6525 of vdd for the integrator's offset.
