@@ -124,11 +124,10 @@ MODEL_GUESS = {"c0": 0.721e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
 # PROBE
 # One run of the settling deck with the pump held shows where the tracking loop will rest: the tank
 # settles where the injection alone holds it, and on its way there the centre detector's hold nodes,
-# read just before its clock, cross at the null. The resting vt follows from the injection's
-# strength and the oscillator's gain, and both settling runs start PRESET_STEP above it, so vt must
-# fall in both. At typical the loop came to rest about 0.5 ps before the hold nodes' crossing (the
-# comparator's own offset), and where the decisions turned is printed beside it, but the decay
-# steps by up to 2 ps a cycle where it passes the null, too coarse to place the null by.
+# read just before its clock, cross at the null, and the decisions turn. The resting vt follows
+# from the injection's strength and the oscillator's gain, and both settling runs start
+# PRESET_STEP above it. The decay steps by up to 2 ps a cycle where it passes the turn, so the
+# second probe, started at the first one's estimate, places it again.
 PROBE_CYCLES = 14
 PROBE_START = -10e-12          # the probe's tank meets the first pulse 10 ps early, so its decay passes the null
 HELD_LEAD = 5e-12              # hold nodes read this long before sck_c rises
@@ -749,7 +748,9 @@ def probe_run(setup, name, oscillator, models, latency, theta, vt):
         turn = decision_null(record["error"], record["early"])
     except LoopError:
         turn = None
-    rest = resting_vt(vt, held_error, null, tau, oscillator, STEP_SETTLE)
+    # The loop rests where the decisions turn. On the 1.8 V tank they turn about 5 ps before the
+    # hold nodes cross, so the turn places vt, and the crossing only where no turn was seen.
+    rest = resting_vt(vt, held_error, null if turn is None else turn, tau, oscillator, STEP_SETTLE)
     return dict(vt=vt, held_error=held_error, tau=tau, null=null, turn=turn, slope=slope, rest=rest)
 
 
@@ -892,6 +893,8 @@ def main():
     # correction beta e meets the kick.
     print(f"kick_ps = {(1 - math.exp(-1 / first_probe['tau'])) * first_probe['held_error'] * 1e12:+.3f}")
     print(f"null_ps = {probe['null'] * 1e12:+.3f}")
+    if probe["turn"] is not None:
+        print(f"decision_turn_ps = {probe['turn'] * 1e12:+.3f}")
     report(f"settling window {window} cycles, {WINDOW_TIME_CONSTANTS:g} injection time constants; pump held for "
            f"the first {pull_in} cycles, {PULL_IN_TIME_CONSTANTS:g} injection time constants")
 

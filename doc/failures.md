@@ -764,3 +764,15 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   40 uA sink near the rail with the gate drive its first stage gives at slow. Fixed by two
   followers, one on u and one on vbp, whose PMOS outputs share a 20 uA sink (an exact maximum),
   outputs twice as wide, and vref lowered from 0.66 to 0.6525 of vdd for the integrator's offset.
+- **Attempt 4: exact maximum, and the osc bench on the new core.** Typical 1.785 V, fast 1.856 V
+  (+3.1 %, vref a plain fraction of vdd), slow 1.563 V (-13.1 %), all settled. The
+  transconductor's own offset (15 mV at typical, from the drain voltages of its mirrors) is now
+  cut to 6 mV by 4 um NMOS mirror devices; PMOS mirrors 2 um long cut it as well but put a 30 ns
+  pole in the loop, which rang at typical between 1.66 and 1.83 V, so they stay 0.5 um long. vref
+  is now a weighted sum of vdd, vb and vss that meets both typical and fast. The full osc bench
+  then showed two rows that the first high-swing core met failing: `range_high` at slow
+  (6.5115 GHz, the wider pair and its gate bias adding capacitance) and `thin_oxide_stress` at
+  fast (1.338 V across the largest bank switch's gate and bulk, the gate riding 78 mV over vdd on
+  the channel's swing). The 22 fF fixed capacitor is gone (slow reaches 6.7375 GHz), and each bank
+  gate has a cap_cmim to vss sized with its switch (0.5 pF on bit 5), which brings fast to about
+  1.298 V, now set by an on switch's plate dipping under ground.
