@@ -40,7 +40,7 @@ SETTLED_CYCLES = 8             # the last cycles, averaged
 SETTLE_TOLERANCE = 0.15e-12    # their two halves agree this closely
 SLIP_LIMIT = 1.0 / 8           # of a tank period, every cycle of the settled record
 DETUNINGS = (-2.5e-12, -1.75e-12, -1.0e-12, -0.25e-12)   # tank lag a reference cycle, free running
-CODE_GUESS = {"typ": 26, "slow": 16, "fast": 32}
+CODE_GUESS = {"typ": 25, "slow": 13, "fast": 37}
 VT_RANGE = PROBE_VT[0], PROBE_VT[-1]
 BAND_STEP = 2.7e-3
 

@@ -76,6 +76,10 @@ FIT_STOP = 40e-9
 FIT_EXTEND = 12e-9             # a fit run still moving at its stop runs on by this
 FIT_LONGEST = 192e-9
 GAIN_TOLERANCE = 0.1
+# The step run runs on against a bound taken from the nominal gain, which may overstate the step,
+# so it runs on to half the tolerance that its measured step is then held to (fast's gain is
+# about 0.6 of the nominal one).
+RUN_ON_SHARE = 0.5
 DEAD = 0.1                     # V differential, a tank that did not hold the kick
 STATE_NODES = {"vgb": "v(xdut.xvco.vgb)", "va": "v(xdut.xvco.va)", "vh": "v(xdut.xvco.xcore.vh)",
                "vls": "v(xdut.xvco.vls)", "u": "v(xdut.xvco.xafl.u)", "zero": "v(xdut.xvco.xafl.nz)",
@@ -108,7 +112,7 @@ FIT_WINDOW = 4e-9              # each of the last two, their change is the settl
 FIT_DRIFT_LIMIT = 2e-5         # relative frequency change between the two windows
 VT_LOW, VT_HIGH = 0.6, 0.68    # the fit's two tuning voltages, the first near the typical operating point
 VT_NEEDED = (0.45, 0.75)       # a code whose target lies outside this is not kept
-CODE_GUESS = {"typ": 26, "slow": 16, "fast": 32}
+CODE_GUESS = {"typ": 25, "slow": 13, "fast": 37}
 NOMINAL_GAIN = -140e6          # Hz/V, only to pick the next code to try
 BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
 CODE_TRIES = 3
@@ -470,7 +474,7 @@ def fit(setup, report):
     first = closed_fit_run(setup, "fit_settle", code, VT_LOW, initial, FIT_SETTLE, FIT_LONGEST, scale,
                            FIT_DRIFT_LIMIT)
     second = closed_fit_run(setup, "fit_step", code, VT_HIGH, first["end"], FIT_STOP, FIT_LONGEST, scale,
-                            GAIN_TOLERANCE * abs(first["frequency"] - frequency_guess(first, NOMINAL_GAIN))
+                            RUN_ON_SHARE * GAIN_TOLERANCE * abs(first["frequency"] - frequency_guess(first, NOMINAL_GAIN))
                             / first["frequency"] / 4)
     states = [first, second]
     for state in states:
@@ -732,7 +736,7 @@ def resting_vt(vt, held_error, null, tau, oscillator, step):
     return vt + (null - held_error) * beta / lag_per_volt
 
 
-def probe_run(setup, name, oscillator, models, latency, theta, vt):
+def probe_run(setup, name, oscillator, models, latency, theta, vt, earlier_turn=None):
     frequency = frequency_at(vt, oscillator, STEP_SETTLE)
     kicked = kick_time(theta, frequency, FIRST_EDGE + latency + PROBE_START)
     stop = FIRST_EDGE + (PROBE_CYCLES + 2) * REFERENCE
@@ -748,9 +752,11 @@ def probe_run(setup, name, oscillator, models, latency, theta, vt):
         turn = decision_null(record["error"], record["early"])
     except LoopError:
         turn = None
-    # The loop rests where the decisions turn. On the 1.8 V tank they turn about 5 ps before the
-    # hold nodes cross, so the turn places vt, and the crossing only where no turn was seen.
-    rest = resting_vt(vt, held_error, null if turn is None else turn, tau, oscillator, STEP_SETTLE)
+    # The loop rests where the decisions turn. On the 1.8 V tank they turn 3 to 5 ps before the
+    # hold nodes cross, so the turn places vt: this probe's, else an earlier probe's, else the
+    # crossing.
+    place = turn if turn is not None else earlier_turn if earlier_turn is not None else null
+    rest = resting_vt(vt, held_error, place, tau, oscillator, STEP_SETTLE)
     return dict(vt=vt, held_error=held_error, tau=tau, null=null, turn=turn, slope=slope, rest=rest)
 
 
@@ -876,7 +882,8 @@ def main():
     # detuning and the null, so a second probe at the first one's estimate refines it.
     vt = vt_for(0.0, oscillator, STEP_SETTLE)
     for index in range(PROBES):
-        probe = probe_run(setup, f"probe{index + 1}", oscillator, models, latency, theta_model, vt)
+        probe = probe_run(setup, f"probe{index + 1}", oscillator, models, latency, theta_model, vt,
+                          None if index == 0 else first_probe["turn"])
         report(f"probe {index + 1}, pump held at vt {probe['vt']:.5f} V: tank held {probe['held_error'] * 1e12:+.3f} "
                f"ps from the pulse's centre, injection time constant {probe['tau']:.2f} cycles, hold nodes cross at "
                f"{probe['null'] * 1e12:+.3f} ps ({probe['slope'] * 1e-9:.2f} mV/ps; decisions turn "

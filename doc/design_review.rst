@@ -6,7 +6,8 @@ Each finding R1 to R9 was shown with a failing case, recomputed, and fixed in th
 circuit was drawn. R10 to R24 came after the first loop ran on transistors, from a second reading
 of the plan with the measured figures and from the review of the proposed injection pair below.
 R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R29 to R43 came
-from the oscillator's corner runs. R30 to R34 belong to a segmented pair that was dropped before
+from the oscillator's corner runs, and R48 to R52 and R54 to R56 from the high-swing core's first
+runs. R30 to R34 belong to a segmented pair that was dropped before
 it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
 
@@ -329,14 +330,16 @@ column names the test or run that covers each now, or says plainly that it is st
        thick switch) driven by a valve-position integrator once the gate bias sits on the clamp.
      - The osc bench prints ``vgb_v``, ``vgb_clamp_v`` and ``loss_drive_v``: typical 0.946 on 0.947 V
        with 0.26 V, fast 0.853 on 0.855 V with 0.66 V, slow 1.028 V (0.999 V clamp, 112 mV under
-       the supply, not the 20 mV asked) (dev runs). Open at slow.
+       the supply, not the 20 mV asked) (dev runs). Superseded by the split-range loop (R49 to
+       R51).
    * - R41
      - A slow integrator missed the 300 ns start.
      - blocks osc_settle
      - A latched start-up pull-up released at about 0.93 of the target, the integrator preset to
        the clamp, a bypass above about 1.1 of the target.
      - Typical and fast settle in 65 and 98 ns (osc bench, dev runs). At slow the preset lies on
-       the collapse bias and the tank restarts after release. Open at slow.
+       the collapse bias and the tank restarts after release. Superseded by R50: no latch, preset
+       or bypass.
    * - R42
      - A clamp near collapse does not hold periodic lock.
      - blocks the loop rows at fast
@@ -347,8 +350,70 @@ column names the test or run that covers each now, or says plainly that it is st
    * - R43
      - Less linear capacitance would raise the kick.
      - blocks spur
-     - The fixed capacitor kept at 22 fF with the bank's cap_cmim, pair at 120 um.
-     - Not measured: the injection bench has not been run on this core.
+     - The fixed capacitor kept at 22 fF with the bank's cap_cmim, pair at 120 um. The pair is now
+       150 um and the fixed capacitor is gone (R48, R54), which raises the nonlinear share.
+     - Open: the injection bench has not been run on this core. The loop bench prints beta and the
+       kick from its probes (CI figures in the README).
+   * - R48
+     - At 1.65 V typical needed ``vgb`` 46 mV above its collapse bias and sat on the clamp with
+       the loss winding up.
+     - blocks lock_typ, spur, phase_error
+     - Target 1.8 V, set from the collapse margin, on a 150 um pair.
+     - ``make ampmap`` (dev runs): collapse 0.68, 0.82 and 0.98 V at fast, typical and slow.
+       Osc bench at typical: ``vgb`` 0.916 V, 96 mV above collapse and 54 mV above the break point,
+       ``vls`` at its 0.11 V floor with the switch off (dev run, schematic; CI figures in the
+       README).
+   * - R49
+     - A valve integrator for the loss took about 2.3 us, and the tank's frequency followed it.
+     - blocks lock_typ, lock_corners
+     - One integrator over both actuators: ``vgb`` is the higher of ``u`` and the break point, and
+       ``vls = 5 (vbp - u)`` below it.
+     - Osc bench start-up (dev runs): 1 % of amplitude in 219, 231 and 153 ns and 50 ppm of
+       frequency in 285, 305 and 275 ns at typical, fast and slow; drift over the last 20 ns +19,
+       -58 and +7 ppm. Fast's 50 ppm comes 5 ns late and its drift is over 50 ppm.
+   * - R50
+     - The integrator topped out 50 to 300 mV under the supply at slow, and a preset to the clamp
+       dipped the tank.
+     - blocks osc_settle, osc_amplitude at slow
+     - A weak-inversion transconductor into a capacitor to vdd that starts at the rail, and
+       followers with long inputs and wide outputs. No preset, latch or bypass.
+     - Osc bench at slow (dev run): ``u`` 1.127 V, ``vgb`` 1.110 V, 30 mV under the supply, not
+       the 20 mV asked; 1.561 V settled in 140 ns with no dip.
+   * - R51
+     - No diode density tracks the collapse bias.
+     - clamp not honest at the ends
+     - The break point only guards fast's collapse and stays clear of typical; the margin is read
+       from ``make ampmap``.
+     - Break point 0.784, 0.862 and 0.924 V at fast, typical and slow (osc bench, dev runs)
+       against collapse 0.68, 0.82 and 0.98 V: 104 mV above fast's.
+   * - R52
+     - The settling runs enabled the pump from the start, so ``vt`` wound during the pull-in.
+     - blocks lock_typ; CPU share
+     - The pump is held for three injection time constants, from the probes' resting ``vt``.
+     - Loop bench. A dev run at typical held the pump for 10 cycles and then walked ``vt`` down
+       for 100 cycles without a turn of the decisions: they turn about 5 ps before the hold nodes
+       cross, where the probes had placed ``vt``. The probes now place it at the turn (CI figures
+       in the README).
+   * - R54
+     - Slow at its rail held only 0.85 of a 1.75 V target.
+     - blocks osc_settle, osc_amplitude at slow
+     - 150 um pair with 750 fF coupling, no pumped rail.
+     - Osc bench at slow (dev run): 1.561 V, 0.867 of the 1.8 V target, 13.3 % under it. The 0.9
+       asked for extraction margin is not met.
+   * - R55
+     - The break point's window between fast's collapse and typical's operating point may be
+       empty.
+     - blocks lock_corners at fast or lock_typ
+     - 11 uA/um into a 6 um replica, from vbias's measured current.
+     - 104 mV above fast's collapse, 54 mV under typical's ``vgb`` (osc bench and ``make ampmap``,
+       dev runs).
+   * - R56
+     - K = 1 would leave fast with a time constant of 0.4 to 0.7 us.
+     - blocks osc_settle and lock_corners at fast
+     - K = 5 from the measured slopes (1.9 V/V against -0.35 V/V at fast), slew 6 mV/ns on ``u``.
+     - Osc bench at fast (dev run): settles into 1 % in 231 ns; the reference step settles in
+       113 ns with 10.9 % overshoot. The model's frequency pull per region is not built (the
+       model's fit is open).
 
 Review of the proposed injection pair
 -------------------------------------
