@@ -7,7 +7,8 @@ realigned at every rising reference edge by a short pulse on a thick-oxide NMOS 
 tank. The pair's gates rest at vdd and are lifted by about vdd through a coupling capacitor, so
 at the zero crossing, where both tank nodes sit near vdd, the pair is a differential short. An
 amplitude feedback loop sets the cross-coupled pair's gate bias, which forces start-up and holds
-the pair at the edge of triode, with a clamp and a loss across the tank at the strong corners.
+the pair at the edge of triode. Its one integrator drives the gate bias down to a break point and,
+below it, a loss across the tank at the strong corners.
 A slow tracking loop keeps the free-running frequency on 16 times
 the reference so that each realignment stays small. Its centre detector integrates the tank
 through two window switches on the pair's own lifted gate node, so it judges the phase over the
@@ -31,8 +32,8 @@ injection's conduction window, and an early sampler tells the two crossings apar
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices, one file a cell in
 `cells/`. The levels above them (`levels/vco.spice`, `levels/afl.spice`,
 `levels/altinject.spice`) hold the wiring and the estimated wire loads; the `afl` level holds
-the amplitude loop (integrator, replica clamp, the loss bit's valve-position drive, a latched
-start-up pull-up with preset and bypass). The control logic,
+the amplitude loop (integrating transconductor, replica break point, gate bias followers and the
+loss drive). The control logic,
 `altinject_ctrl`, is synthesisable SystemVerilog in `rtl/`, and real-number SystemVerilog models
 of the blocks that it closes its loops around are in `model/`; its ports, sequence and registers
 are tabled in the datasheet (`doc/datasheet.md`, sections Control logic and Registers). The
@@ -41,64 +42,63 @@ below).
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from `signoff run` in CI on cc3aa19
+Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 09d2a12
 (a clean clone, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
 
-On the high-swing core the loop does not lock yet. Its bench fits the transistor oscillator at
-the amplitude loop's equilibrium (forced runs that hold the gate bias and the loss drive through
-one setting), fits the oscillator model to it, finds the tracking loop's resting `vt` with two
-probes that hold the pump, and runs two settling runs from 0.2 and 0.3 of a period against the
-pair's conduction centroid, then a transistor run of eleven cycles. The first-cut core locked at
-typical and fast (CI on 0928abc); its figures are in the failure notes.
-
-| figure | typ | fast | slow | limit | run, source |
-|---|---|---|---|---|---|
-| amplitude loop in the fit | on its 0.959 V clamp, loss drive near 0.49 V | on its 0.868 V clamp, loss drive near 1.1 V | at its rail, 1.046 V and falling | | loop bench, forced runs |
-| where the bench stops | settling runs unsettled after 112 cycles, `locked = 0` | fit: gain step run still moving 12.4 % of its step | fit: 84 ppm in its last 4 ns | locked at every corner | loop bench |
-| settling starts, measured | 0.185 and 0.296 of a period | | | 0.15 to 0.35 | loop bench, settling runs |
-| injection time constant | 3.35 cycles | | | | loop bench, probe |
-| out of lock: transistor run's spur, power, swing, duty | -29.49 dBc, 14.267 mW, 767.9 mVpp, 50.03 % | | | -40 dBc, 16 mW, 400 mV, 48 to 52 % | loop bench, transistor run |
-
-The oscillator, from the osc bench in the same CI run (schematic). The core is the high-swing
-design: a 1.5 nH coil at Q 11, a 120 um thick-oxide pair and an amplitude loop that integrates
-onto the pair's gate bias `vgb`, clamps `vgb` from a thick-oxide replica of the pair, and turns up
-a loss bit across the tank (its drive `vls`) once `vgb` sits on the clamp. The start-up run
-begins from a 20 ns supply ramp with every capacitor discharged; the amplitude target is 1.65 V
-differential peak.
+The core is the high-swing design on a 1.5 nH coil at Q 11 with a 150 um thick-oxide pair. The
+amplitude loop is one integrator `u` over two actuators: the gate bias `vgb` is the higher of `u`
+and a replica break point `vbp`, and below the break point `vls = 5 (vbp - u)` drives a loss bit
+across the tank. The target is 1.8 V differential peak. The start-up run begins from a 20 ns
+supply ramp with every capacitor discharged, and the loop's reference then steps by 30 mV on
+`vb` (about 1 % of amplitude).
 
 | figure | typ | fast | slow | limit |
 |---|---|---|---|---|
-| output range reached by the bands | 5.863 to 7.042 GHz | 5.950 to 7.014 GHz | 5.743 to 6.994 GHz | 6.272 to 6.528 GHz |
-| smallest band overlap | 4.07 band steps | 4.47 | 3.40 | at least 0.25 |
-| settling from the supply's 95 % point into 15 % of 1.65 V | 64.9 ns | 97.8 ns | not settled at the end of the record | at most 300 ns |
-| settled differential amplitude | 1.742 V (+5.6 %) | 1.856 V (+12.5 %) | no figure, still rising | within 15 % of 1.65 V |
-| thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.239 V (largest bank switch, gate to bulk) | 1.317 V (same) | 1.164 V | at most 1.32 V |
-| `vgb`, its clamp, distance under the supply | 0.946 V, 0.947 V, 254 mV | 0.853 V, 0.855 V, 407 mV | 1.028 V, 0.999 V, 112 mV | clamp 80 mV above collapse; rail within 20 mV of vdd |
-| loss drive `vls` | 0.259 V | 0.663 V | 0.040 V | |
-| collapse bias and floor, `make ampmap` at code 32 | 0.84 V, 1.258 V | 0.70 V, 1.637 V | 1.00 V, 0.917 V | |
-| core and amplitude loop power | 10.057 mW | 13.007 mW | 6.862 mW, not settled | 8.5 mW planned |
-| CPU time | 738 s | 742 s | 650 s | 600 s a corner |
+| output range reached by the bands | 5.842 to 6.946 GHz | 5.978 to 7.006 GHz | 5.609 to 6.735 GHz | 6.272 to 6.528 GHz |
+| smallest band overlap | 2.98 band steps | 3.55 | 2.87 | at least 0.25 |
+| settling from the supply's 95 % point into 15 % of 1.8 V | 122.2 ns | 138.0 ns | 134.6 ns | at most 300 ns |
+| settled differential amplitude | 1.803 V (+0.2 %) | 1.817 V (+1.0 %) | 1.570 V (-12.8 %) | within 15 % of 1.8 V |
+| settling into 1 % of amplitude, into 50 ppm of frequency | 220.9 ns, 285 ns | 237.0 ns, 315 ns | 150.9 ns, 275 ns | 300 ns (plan) |
+| frequency drift over the last 20 ns before the step | +35.5 ppm | -174.0 ppm | +10.8 ppm | 50 ppm (plan) |
+| thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.239 V | 1.297 V | 1.179 V | at most 1.32 V |
+| `vgb`, break point, distance under the supply | 0.910 V, 0.863 V, 291 mV | 0.784 V on 0.784 V, 477 mV | 1.110 V, 0.924 V, 30 mV | 40 mV over the break point at typ; rail within 20 mV |
+| loss drive `vls` | 0.113 V (switch off) | 0.882 V | 0.146 V (switch off) | |
+| collapse bias, `make ampmap` at code 32 (dev runs) | 0.82 V | 0.68 V | 0.98 V | break point 80 mV above at fast |
+| reference step: overshoot, settling into 10 % | 8.3 %, 79.0 ns | 12.1 %, 113.0 ns | no figure, `u` at its rail | no ringing |
+| core and amplitude loop power | 11.685 mW | 13.664 mW | 11.160 mW | 10.0 mW planned |
+| CPU time | 729 s | 749 s | 706 s | 600 s a corner |
 
-The osc bench also steps the amplitude loop's reference (`vb`) by 10 mV after the start-up has
-been read. At typical and fast the step gives no figure in its 120 ns record, because the loop
-sits on its clamp and the valve integrator that drives the loss is still moving; at slow the
-figures it prints (5.9 % overshoot, 90.9 ns) ride on a start-up that has not settled and are not
-a step response. The slow corner's start fails because the clamp, whose current source has no
-headroom at 1.14 V, sits on slow's collapse bias, so the tank restarts after the start-up
-pull-up lets go; eight attempts at this core are in `doc/failures.md` (High-swing core). The
-collapse and floor figures come from `make ampmap` runs on a scratch copy of the same core, with
-the loss drive held at 0 V.
+The six osc rows pass at every corner. Slow holds 0.87 of the target, under the 0.9 that the plan
+keeps for extraction, because `vgb` tops out 30 mV under the supply. Fast's loss drive is still
+moving at the end of the start-up record, so its frequency drifts 174 ppm over the last 20 ns, and
+typical's ring in the reference step is 8 %. The collapse biases come from `make ampmap` on the
+worktree (scratch runs, `python3 benches/ampmap.py`), not from this CI run.
 
-The centre detector's offset over the 30 mismatch samples of the same CI run: 29 give a figure,
-whose mean is -0.29 ps and sigma 1.36 ps (read from their logs), so the mean less and plus
-3 sigma are about -4.36 and +3.77 ps against 3 ps. Each sample runs a copy of the circuit with
-mismatch switched off (`mm_ok=0`) in its own transients and takes its offset against it. Sample
-28's centre tracker did not settle, so signoff gives the row no statistic. The early edge sits
-0.234 and 0.197 of a tank period before the conduction centroid at typical and fast (`python3
-benches/detector.py --corner typ` and `--corner fast`, outside CI; target 0.12 to 0.43). At slow
-the bench fails because its centre tracker does not settle; its early tracker ends at 0.275.
+The loop bench fits the transistor oscillator at the amplitude loop's equilibrium, fits the
+oscillator model to it, finds the tracking loop's resting `vt` with two probes that hold the pump,
+and runs two settling runs from 0.2 and 0.3 of a period that hold the pump for three injection
+time constants, then a transistor run of eleven cycles. In CI on 09d2a12 it did not lock at any
+corner. At typical and fast it stopped in its fit, because the gain step run had stopped against a
+bound taken from the nominal gain (10.1 % and 16.8 % of the step against 10 %); the bench now runs
+on to half that bound. At slow the fit, model and probes ran through (beta 0.139, injection time
+constant 6.7 cycles, kick +0.89 ps, hold nodes crossing at +0.71 ps), but the settling runs walked
+`vt` down for 100 cycles without a turn of the decisions, and the transistor run stopped in its
+spur measurement. On the 1.8 V tank the centre detector's decisions turn 3 to 5 ps before its hold
+nodes cross (typical -2.3 to -2.6 ps against +2.7 ps, slow -2.6 against +0.5 ps), and the probes
+placed `vt` at the crossing. They now place it at the turn.
+
+| figure | typ | fast | slow | run, source |
+|---|---|---|---|---|
+| band code, oscillator gain | 25, -137.0 MHz/V | 37, -80.6 MHz/V | 13, -119.3 MHz/V | loop bench's fit |
+| amplitude loop in the fit | 1.817 V, `vgb` 0.919 V | 1.830 V, on the break point, `vls` near 0.5 V | 1.587 V, `vgb` 1.110 V at its rail | loop bench's fit |
+| beta, injection time constant | 0.277, 3.08 cycles (dev run) | | 0.139, 6.69 cycles | loop bench's probes |
+| kick, hold nodes' crossing, decisions' turn | +1.02 ps, +2.69 ps, -2.6 ps (dev run) | | +0.89 ps, +0.71 ps, -2.63 ps | loop bench's probes |
+| CPU time | 881 s | 890 s | 2267 s | |
+
+The typical column's probe figures come from a dev run of `python3 benches/loop.py --corner typ`
+on the merged design, which ran through its fit before the bench's run-on bound was changed.
 
 Injection in periodic lock on the first-cut core (1.0 nH tank), with the real injector, from
 `make injection` at each corner (schematic, on 9f05055, before the start-up pull-up). The
@@ -124,7 +124,7 @@ The power of every analog block at typical, from each block's own bench (schemat
 
 | block | power at typ | bench |
 |---|---|---|
-| vco_core, coil, amplitude loop | 10.06 mW | osc bench, CI on cc3aa19 |
+| vco_core, coil, amplitude loop | 11.69 mW | osc bench, CI on 09d2a12 |
 | vbias with its five outputs | 0.24 mW | `benches/blocks/vbias.py` (first cut) |
 | inj | 1.07 mW | `benches/blocks/inj.py` |
 | detector | 0.26 mW | `benches/blocks/detector_cell.py` |
@@ -138,21 +138,19 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on cc3aa19, on 8 cores (a clean
-clone, 34 minutes of wall time):
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 09d2a12, on 8 cores (a clean
+clone):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 738 s | 742 s | 650 s | 2130 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 1741 s | 1200 s (missed) |
-| loop | 2281 s | 814 s (stops in its fit) | 820 s (stops in its fit) | 3915 s | 1500 s a corner (missed at typical) |
-| logic | 18 cases and the reset test, no corners | | | 8 s | 120 s (met) |
+| osc | 729 s | 749 s | 706 s | 2184 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 2324 s | 1200 s (missed) |
+| loop | 881 s (stops in its fit) | 890 s (stops in its fit) | 2267 s (settling runs unsettled) | 4038 s | 1500 s a corner (missed at slow) |
+| logic | 18 cases and the reset test, no corners | | | 9 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 7794 s | 10,800 s |
+| whole sign-off run | | | | 8555 s | 10,800 s |
 
-The osc bench's record now carries the amplitude loop's reference step, the detector's samples
-each run a copy of the circuit without mismatch beside their own, and the loop's settling runs ran
-their full 112 cycles without settling; the misses are listed as `review_R35_cpu_shares`.
+The misses are listed as `review_R35_cpu_shares`.
 
 ## Plots
 
@@ -164,20 +162,23 @@ model at its default parameters, not from transistors: the search's seven window
 acquisition (the chosen code leaves the tank 0.05 % fast, inside the hold range), then tracking
 and lock at 12.16 us. It is generated by `coldstart.py` from the trace that case `cold_392` writes
 (`build/logic/cold_392.trace` after `make logic`).
-`doc/plots/tuning_typ.png` shows the tank frequency of every band of the high-swing core at both
+`doc/plots/tuning_typ.png` shows the tank frequency of every band of the 150 um core at both
 ends of the tuning range at typical, generated by `tuning.py` from the osc bench's log at typical
-in CI on cc3aa19. `settling.py` makes the settling plot from the loop bench's log at typical.
+in CI on 09d2a12. `settling.py` makes the settling plot from the loop bench's log at typical.
 
 ## Open items
 
 Everything the specification asks for that is not met or not built yet is listed, with its
 reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
-the drawn `vco_core`, the three planted faults still to build, every row not yet met at every corner and the two CPU shares
-missed. Of the plan's injection targets, beta (0.173 at typical against 0.18), the sawtooth
-(1.57 ps against 1.0 ps), the gate lift (0.895 vdd against 0.9) and the centre detector's own
-offset and power (10 mV 3 sigma and 0.26 mW against 3 mV and 0.1 mW) are missed, each recorded
-in `doc/failures.md`. The injector's logic overshoots the rails at fast (up to 1.39 V across a
-thin-oxide device, none of them on the tank), and so does the detector's (1.365 V).
+the drawn `vco_core`, the three planted faults still to build, every row not yet met at every
+corner and the CPU shares missed. On the split-range loop the loop bench does not yet lock, and
+the centre detector's decisions turn 3 to 5 ps from its hold nodes' crossing on the live tank.
+Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87), `vgb` within 20 mV of
+the supply (30 mV) and fast's 50 ppm within 300 ns (315 ns, -174 ppm of drift) are missed, each
+recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above
+(beta, sawtooth, gate lift) are not yet remeasured on this core. The injector's logic overshoots
+the rails at fast (up to 1.39 V across a thin-oxide device, none of them on the tank), and so
+does the detector's (1.365 V).
 
 ## Use
 

@@ -776,3 +776,25 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   the channel's swing). The 22 fF fixed capacitor is gone (slow reaches 6.7375 GHz), and each bank
   gate has a cap_cmim to vss sized with its switch (0.5 pF on bit 5), which brings fast to about
   1.298 V, now set by an on switch's plate dipping under ground.
+- **Attempt 4 in CI.** A clean clone of 09d2a12 met the six osc rows at every corner: 1.803,
+  1.817 and 1.570 V (+0.2, +1.0 and -12.8 %), settled in 122, 138 and 135 ns, bands 5.84 to
+  6.95, 5.98 to 7.01 and 5.61 to 6.74 GHz, stress 1.239, 1.297 and 1.179 V. Still short of the
+  plan: slow at 0.87 of the target against 0.9, with `vgb` 30 mV under the supply against 20 mV;
+  fast's loss drive still moving at the end of the start-up record (-174 ppm over the last 20 ns
+  against 50 ppm, 50 ppm reached at 315 ns); the reference step rings 8 to 12 %.
+
+## Loop bench on the split-range loop
+
+- **Attempt 1: CI on 09d2a12.** Typical and fast stopped in the fit: the gain step run ran on
+  only until a bound taken from the nominal gain of -140 MHz/V, which overstates the step where
+  the gain is lower (-137 MHz/V at typical, -80.6 MHz/V at fast), and then failed the check
+  against the measured step (10.1 % and 16.8 % against 10 %). It now runs on to half that bound.
+  Slow ran through its fit, model and probes (beta 0.139), but the settling runs walked `vt` down
+  by 6 mV over 100 cycles with every decision the same way. The probes placed `vt` where the
+  centre detector's hold nodes cross (+0.71 ps), while its decisions turn near -2.63 ps. A dev
+  run at typical showed the same, +2.69 against -2.3 to -2.6 ps. The probes now place `vt` at the
+  turn, the second falling back on the first's. Slow's transistor run then stopped in its spur
+  measurement (the judged window did not span a whole number of reference periods); not yet
+  found. The 3 to 5 ps between the crossing and the turn is a property of the centre detector on
+  the 1.8 V tank, which its own bench, on a stiff tank, does not show (+0.25 ps mean over 29
+  samples); not fixed.
