@@ -816,7 +816,7 @@ def transistor_run(setup, oscillator, vt, error, lag, latency):
     centres = record["centres"]
     start, _ = lock.phase_after_rise(record["rises"], centres[0] + lag, FIRST_EDGE - PHASE_LEAD, FIRST_EDGE)
     count = JUDGED
-    first, last = centres[-count - 1], centres[-1]
+    first, last = judged_window(centres, count)
     tank_counts = lock.cycle_counts(record["rises"], centres[-count - 1:])
     d16_edges = wave.crossings(time, data["v(d16)"], setup.vdd / 2, "rise")
     d16_count = int(np.count_nonzero((d16_edges >= first) & (d16_edges < last)))
@@ -833,6 +833,21 @@ def transistor_run(setup, oscillator, vt, error, lag, latency):
                 spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, first, last),
                 swing=float(output[inside].max() - output[inside].min()),
                 duty=wave.duty_cycle(time[inside], output[inside]), power=float(power))
+
+
+def judged_window(centres, count):
+    """The last count reference periods, from the pulse centre count pulses before the last one,
+    a whole number of periods long. A pulse's measured centre moves by a few ps with the tank's
+    load on injp, so the window's end is the reference grid's, and the last centre must lie
+    within a tenth of a period of it."""
+    centres = np.asarray(centres, dtype=float)
+    if count < 1 or len(centres) < count + 1:
+        raise LoopError(f"fewer than {count + 1} pulse centres to judge {count} cycles by")
+    first = float(centres[-count - 1])
+    last = first + count * REFERENCE
+    if abs(centres[-1] - last) > 0.1 * REFERENCE:
+        raise LoopError("the pulse centres do not follow the reference: a pulse is missing or extra")
+    return first, last
 
 
 def pump_direction_right(before, vt_first, vt_last, gain):

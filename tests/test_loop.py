@@ -241,3 +241,18 @@ def test_a_dead_tank_needs_more_bias_whatever_its_residual():
     assert loop.next_bias(points, 1.14) == pytest.approx(0.5 * (1.0488 + 1.14))
     with pytest.raises(loop.LoopError, match="held a kick at 1.1400 V"):
         loop.equilibrium(points)
+
+
+def test_judged_window_is_a_whole_number_of_reference_periods():
+    centres = 1e-9 + np.arange(12) * loop.REFERENCE + np.array([0, 2, -3, 1, 0, 4, -2, 3, 0, -1, 2, 3]) * 1e-12
+    first, last = loop.judged_window(centres, 10)
+    assert first == pytest.approx(centres[1])
+    assert (last - first) * loop.REFERENCE_HZ == pytest.approx(10.0, abs=1e-9)
+
+
+def test_judged_window_fails_on_a_missing_pulse_or_a_short_record():
+    centres = 1e-9 + np.arange(12) * loop.REFERENCE
+    with pytest.raises(loop.LoopError):
+        loop.judged_window(np.delete(centres, 6), 10)
+    with pytest.raises(loop.LoopError):
+        loop.judged_window(centres[:5], 10)
