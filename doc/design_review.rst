@@ -390,10 +390,10 @@ column names the test or run that covers each now, or says plainly that it is st
      - The settling runs enabled the pump from the start, so ``vt`` wound during the pull-in.
      - blocks lock_typ; CPU share
      - The pump is held for three injection time constants, from the probes' resting ``vt``.
-     - Loop bench. A dev run at typical held the pump for 10 cycles and then walked ``vt`` down
-       for 100 cycles without a turn of the decisions: they turn about 5 ps before the hold nodes
-       cross, where the probes had placed ``vt``. The probes now place it at the turn (CI figures
-       in the README).
+     - Loop bench, CI on c379cbb: at typical the pump was held for 11 cycles and both settling
+       runs settled, at cycles 47 and 35, from ``vt`` placed at the decisions' turn (which lies 1
+       to 5 ps before the hold nodes' crossing on the 1.8 V tank). Loop at 1787 CPU s at typical
+       against 1500. Lock itself is open (README).
    * - R54
      - Slow at its rail held only 0.85 of a 1.75 V target.
      - blocks osc_settle, osc_amplitude at slow

@@ -43,7 +43,7 @@ below).
 ## Results
 
 Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 09d2a12
-(a clean clone, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
+and again on c379cbb (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
 
@@ -79,26 +79,33 @@ worktree (scratch runs, `python3 benches/ampmap.py`), not from this CI run.
 The loop bench fits the transistor oscillator at the amplitude loop's equilibrium, fits the
 oscillator model to it, finds the tracking loop's resting `vt` with two probes that hold the pump,
 and runs two settling runs from 0.2 and 0.3 of a period that hold the pump for three injection
-time constants, then a transistor run of eleven cycles. In CI on 09d2a12 it did not lock at any
-corner. At typical and fast it stopped in its fit, because the gain step run had stopped against a
-bound taken from the nominal gain (10.1 % and 16.8 % of the step against 10 %); the bench now runs
-on to half that bound. At slow the fit, model and probes ran through (beta 0.139, injection time
-constant 6.7 cycles, kick +0.89 ps, hold nodes crossing at +0.71 ps), but the settling runs walked
-`vt` down for 100 cycles without a turn of the decisions, and the transistor run stopped in its
-spur measurement. On the 1.8 V tank the centre detector's decisions turn 3 to 5 ps before its hold
-nodes cross (typical -2.3 to -2.6 ps against +2.7 ps, slow -2.6 against +0.5 ps), and the probes
-placed `vt` at the crossing. They now place it at the turn.
+time constants, then a transistor run of eleven cycles. Its figures below come from CI on c379cbb,
+a second clean-clone run with the loop bench's fixes from the first (CI on 09d2a12, which stopped
+typical and fast in their fits; failure notes). The osc figures above are the same in both runs.
+It does not lock at any corner yet. At typical both settling runs settled, at cycles 47 and 35,
+-0.91 and -0.74 ps from the pulse's centre, but the transistor run stopped in its spur
+measurement, whose window was taken between two measured pulse centres; the window now follows
+the reference grid. Fast stops in its probes (the held phase error does not decay geometrically).
+At slow the settling runs walk `vt` for 112 cycles without a turn of the decisions. On the 1.8 V
+tank the centre detector's decisions turn 1 to 5 ps before its hold nodes cross, so the probes
+place `vt` at the turn.
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|
-| band code, oscillator gain | 25, -137.0 MHz/V | 37, -80.6 MHz/V | 13, -119.3 MHz/V | loop bench's fit |
-| amplitude loop in the fit | 1.817 V, `vgb` 0.919 V | 1.830 V, on the break point, `vls` near 0.5 V | 1.587 V, `vgb` 1.110 V at its rail | loop bench's fit |
-| beta, injection time constant | 0.277, 3.08 cycles (dev run) | | 0.139, 6.69 cycles | loop bench's probes |
-| kick, hold nodes' crossing, decisions' turn | +1.02 ps, +2.69 ps, -2.6 ps (dev run) | | +0.89 ps, +0.71 ps, -2.63 ps | loop bench's probes |
-| CPU time | 881 s | 890 s | 2267 s | |
+| band code, oscillator gain | 25, -131.1 MHz/V | 37, -86.0 MHz/V | 13, -119.3 MHz/V | loop bench's fit |
+| amplitude loop in the fit | 1.817 V, `vgb` 0.919 V | 1.830 V, `vgb` 0.783 V on the break point | 1.587 V, `vgb` 1.110 V at its rail | loop bench's fit |
+| beta, injection time constant | 0.248, 3.51 cycles | stops in its probes | 0.139, 6.69 cycles | loop bench's probes |
+| kick, hold nodes' crossing, decisions' turn | +1.06 ps, +3.18 ps, -0.84 ps | | +0.89 ps, +0.71 ps, -2.63 ps (first probe) | loop bench's probes |
+| settling runs | settled at cycles 47 and 35, -0.91 and -0.74 ps | | unsettled after 112 cycles, -1.65 and -1.02 ps | against the pulse's centre |
+| CPU time | 1787 s | 965 s | 1977 s | |
 
-The typical column's probe figures come from a dev run of `python3 benches/loop.py --corner typ`
-on the merged design, which ran through its fit before the bench's run-on bound was changed.
+The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (the same in both
+runs): 29 give a figure, whose mean is +0.25 ps and sigma 1.27 ps (read from their logs), so the
+mean less and plus 3 sigma are about -3.57 and +4.08 ps against 3 ps. Each sample runs a copy of
+the circuit with mismatch switched off (`mm_ok=0`) in its own transients and takes its offset
+against it. Sample 12's centre tracker did not settle, so signoff gives the row no statistic. The
+detector bench holds the tank stiff, so its figure does not show the distance between the hold
+nodes' crossing and the decisions' turn that the loop bench's probes see on the live tank.
 
 Injection in periodic lock on the first-cut core (1.0 nH tank), with the real injector, from
 `make injection` at each corner (schematic, on 9f05055, before the start-up pull-up). The
@@ -138,17 +145,17 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 09d2a12, on 8 cores (a clean
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on c379cbb, on 8 cores (a clean
 clone):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 729 s | 749 s | 706 s | 2184 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 2324 s | 1200 s (missed) |
-| loop | 881 s (stops in its fit) | 890 s (stops in its fit) | 2267 s (settling runs unsettled) | 4038 s | 1500 s a corner (missed at slow) |
-| logic | 18 cases and the reset test, no corners | | | 9 s | 120 s (met) |
+| osc | 661 s | 682 s | 630 s | 1973 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1947 s | 1200 s (missed) |
+| loop | 1787 s (stops in its transistor run) | 965 s (stops in its probes) | 1977 s (settling runs unsettled) | 4729 s | 1500 s a corner (missed at typical and slow) |
+| logic | 18 cases and the reset test, no corners | | | 8 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 8555 s | 10,800 s |
+| whole sign-off run | | | | 8657 s | 10,800 s |
 
 The misses are listed as `review_R35_cpu_shares`.
 

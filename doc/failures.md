@@ -798,3 +798,13 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   found. The 3 to 5 ps between the crossing and the turn is a property of the centre detector on
   the 1.8 V tank, which its own bench, on a stiff tank, does not show (+0.25 ps mean over 29
   samples); not fixed.
+- **Attempt 2: CI on c379cbb.** With the step run on to half its bound and the probes at the
+  decisions' turn, typical ran through its fit (-131.1 MHz/V), model and probes (beta 0.248, kick
+  +1.06 ps, hold nodes crossing at +3.18 ps, decisions turning at -0.84 ps), and both settling
+  runs settled, at cycles 47 and 35, -0.91 and -0.74 ps from the pulse's centre. The transistor
+  run then stopped in its spur measurement: its window ran between two measured pulse centres,
+  which the tank's load on `injp` moves by a few ps, so it missed a whole number of reference
+  periods. The window now starts at a pulse centre and spans whole reference periods. Fast
+  stopped in its probes, whose held phase error did not decay geometrically (not yet found).
+  Slow's second probe saw no turn, and its settling runs walked `vt` for 112 cycles without one;
+  the second probe now falls back on the first one's turn.
