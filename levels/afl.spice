@@ -48,7 +48,7 @@ xmfc fya vgd fsa vss sg13_lv_nmos w=1u l=1u  ; feedback input
 xmft fsa ib1 vss vss sg13_lv_nmos w=1u l=1u  ; 10 uA tail
 xmfd fya fya vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; weak inversion, about 0.35 V of Vsg
 xmfe fxa fya vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; fxa falls while u sits above vgd
-xmfo vgd fxa vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24  ; output, wide so it holds the sink 12 mV from the rail at slow
+xmfo vgd fxa vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24  ; output, wide so it holds the sink near the rail with the drive the first stage gives at slow
 xrfz fxa fza vss rppd w=0.5u l=9.6u  ; 5 kohm, zero for the Miller capacitor
 xcfc fza vgd cap_cmim w=11.5u l=11.5u  ; 0.2 pF Miller
 xmga fxb vbp fsb vss sg13_lv_nmos w=1u l=1u  ; break point input
@@ -67,21 +67,21 @@ xrgf vgd vgb vss rppd w=0.5u l=3.8u  ; 2 kohm
 xcgf vgb vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, 1 ns
 
 * LOSS DRIVE
-* vls = K (vbp - u) with K = 5, the ratio of the amplitude's slopes against vgb and against vls
-* at fast. A degenerated pair steers I_t + (vbp - u) / Reff into a mirror, a copy of I_t is taken
-* off and the rest flows in xrll, so vls sits at 0 V while u is above the break point and at
-* I_t xrll = 1.2 V once u is 0.24 V under it. The pair runs in weak inversion so that its own
-* 2/gm is only about a quarter of Reff and K moves little over the corners.
+* vls = K (vbp - u), aimed at K = 5, the ratio of the amplitude's slopes against vgb and against
+* vls at fast. A degenerated pair steers I_t + (vbp - u) / Reff into a mirror, a copy of I_t is
+* taken off and the rest flows in xrll. In DC sweeps at typical and fast K came out near 4.3; vls
+* rests at 0.1 to 0.15 V with the switch off above the break point, where the sink leaves
+* saturation, rises from about 60 mV under it and reaches about 1 V 0.3 V under it.
 xmla la vbp lsa vss sg13_lv_nmos w=40u l=0.5u ng=8  ; break point side
 xmlb lb u lsb vss sg13_lv_nmos w=40u l=0.5u ng=8  ; integrator side
-xrld lsa lsb vss rppd w=0.5u l=16.7u  ; 8.7 kohm, with 2/gm about 12 kohm of Reff
+xrld lsa lsb vss rppd w=0.5u l=16.7u  ; 8.7 kohm, with the pair's 2/gm about 28 kohm of Reff
 xmlt lsa ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA tail
 xmlu lsb ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA tail
 xmlc la la vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; mirror diode of the break point side, long so the copy holds over vls
 xmlo vls la vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; copy into vls
 xmls vls ib2 vss vss sg13_lv_nmos w=4u l=2u ng=2  ; takes I_t off, holds vls at 0 V above the break point
 xmld lb lb vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; load of the integrator side, matched to xmlc
-xrll vls vss vss rppd w=0.5u l=231u  ; 120 kohm, K = 120 k / 24 k; 5 ns with the switch's gate
+xrll vls vss vss rppd w=0.5u l=231u  ; 120 kohm, K = 120 k / Reff; 5 ns with the switch's gate
 
 * WIRES
 cwva va vss 12f  ; 80 um from the detector

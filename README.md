@@ -49,7 +49,7 @@ best-case passives.
 
 The core is the high-swing design on a 1.5 nH coil at Q 11 with a 150 um thick-oxide pair. The
 amplitude loop is one integrator `u` over two actuators: the gate bias `vgb` is the higher of `u`
-and a replica break point `vbp`, and below the break point `vls = 5 (vbp - u)` drives a loss bit
+and a replica break point `vbp`, and below the break point `vls = K (vbp - u)` with K near 4.3 drives a loss bit
 across the tank. The target is 1.8 V differential peak. The start-up run begins from a 20 ns
 supply ramp with every capacitor discharged, and the loop's reference then steps by 30 mV on
 `vb` (about 1 % of amplitude).

@@ -58,9 +58,9 @@ reference made from vdd, `vb` and ground and integrates onto `u`, a 1 pF capacit
 thick-oxide replica of the pair at 11 uA/um sets the break point `vbp`. Two followers, one on `u`
 and one on `vbp`, drive `vgd` through their own PMOS outputs against one 20 uA sink, so the gate
 bias `vgb` (behind a 2 kohm, 0.5 pF filter) is the higher of the two. Below the break point a
-degenerated pair turns `vbp - u` into `vls = 5 (vbp - u)` (120 kohm load), which drives the loss
-bit. The gain of 5 is the ratio of the amplitude's slopes against `vgb` (1.9 V/V) and against
-`vls` (-0.35 V/V) at fast (`make ampmap`). The tail caps the integrator's slew at 6 mV/ns, so `vls`
+degenerated pair turns `vbp - u` into `vls = K (vbp - u)` with K near 4.3 (120 kohm load), which drives the loss
+bit. The gain aimed at is 5, the ratio of the amplitude's slopes against `vgb` (1.9 V/V) and
+against `vls` (-0.35 V/V) at fast (`make ampmap`, dev runs); DC sweeps of the level gave 4.3. The tail caps the integrator's slew at 6 mV/ns, so `vls`
 moves at most about 30 mV/ns. There is no preset, latch or second integrator. The `vco` level holds
 the core, the coil, the amplitude loop and the wire loads.
 
