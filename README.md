@@ -42,8 +42,8 @@ below).
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 09d2a12
-and again on c379cbb (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
+Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 09d2a12,
+c379cbb and ca37442 (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
 
@@ -79,16 +79,16 @@ worktree (scratch runs, `python3 benches/ampmap.py`), not from this CI run.
 The loop bench fits the transistor oscillator at the amplitude loop's equilibrium, fits the
 oscillator model to it, finds the tracking loop's resting `vt` with two probes that hold the pump,
 and runs two settling runs from 0.2 and 0.3 of a period that hold the pump for three injection
-time constants, then a transistor run of eleven cycles. Its figures below come from CI on c379cbb,
-a second clean-clone run with the loop bench's fixes from the first (CI on 09d2a12, which stopped
-typical and fast in their fits; failure notes). The osc figures above are the same in both runs.
-It does not lock at any corner yet. At typical both settling runs settled, at cycles 47 and 35,
--0.91 and -0.74 ps from the pulse's centre, but the transistor run stopped in its spur
-measurement, whose window was taken between two measured pulse centres; the window now follows
-the reference grid. Fast stops in its probes (the held phase error does not decay geometrically).
-At slow the settling runs walk `vt` for 112 cycles without a turn of the decisions. On the 1.8 V
-tank the centre detector's decisions turn 1 to 5 ps before its hold nodes cross, so the probes
-place `vt` at the turn.
+time constants, then a transistor run of eleven cycles. Its figures below come from CI on ca37442,
+a third clean-clone run with the loop bench's fixes from the first two (failure notes). The osc
+figures above are the same in all three. Typical locks: both settling runs settled, at cycles 47
+and 35, 2.90 ps from the conduction centroid on average, and the transistor run counts 16 tank
+cycles a reference cycle with every decision of the right sign. Its phase still moves +0.97 ps a
+cycle, though, so its spur (-32.10 dBc) is not that of a settled loop. Power in lock is 16.377 mW
+against 16 mW. Fast stops in its probes (the held phase error does not decay geometrically). At
+slow the settling runs walk `vt` for 112 cycles without a turn of the decisions. On the 1.8 V tank
+the centre detector's decisions turn 1 to 5 ps before its hold nodes cross, so the probes place
+`vt` at the turn.
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|
@@ -96,11 +96,15 @@ place `vt` at the turn.
 | amplitude loop in the fit | 1.817 V, `vgb` 0.919 V | 1.830 V, `vgb` 0.783 V on the break point | 1.587 V, `vgb` 1.110 V at its rail | loop bench's fit |
 | beta, injection time constant | 0.248, 3.51 cycles | stops in its probes | 0.139, 6.69 cycles | loop bench's probes |
 | kick, hold nodes' crossing, decisions' turn | +1.06 ps, +3.18 ps, -0.84 ps | | +0.89 ps, +0.71 ps, -2.63 ps (first probe) | loop bench's probes |
-| settling runs | settled at cycles 47 and 35, -0.91 and -0.74 ps | | unsettled after 112 cycles, -1.65 and -1.02 ps | against the pulse's centre |
-| CPU time | 1787 s | 965 s | 1977 s | |
+| settling runs | settled at cycles 47 and 35 | | unsettled after 112 cycles | settling runs |
+| locked | 1 | 0 | 0 | loop bench |
+| static phase error against the conduction centroid | 2.90 ps | | | settling runs (limit 3 ps) |
+| transistor run: phase error, drift | 9.27 ps, +0.97 ps a cycle | | 7.24 ps, out of lock | transistor run |
+| spur, power, swing, duty | -32.10 dBc, 16.377 mW, 826.5 mVpp, 50.02 % | | out of lock: -33.64 dBc, 14.382 mW | transistor run (limits -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
+| CPU time | 1744 s | 945 s | 1940 s | |
 
-The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (the same in both
-runs): 29 give a figure, whose mean is +0.25 ps and sigma 1.27 ps (read from their logs), so the
+The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (the same in all
+three runs): 29 give a figure, whose mean is +0.25 ps and sigma 1.27 ps (read from their logs), so the
 mean less and plus 3 sigma are about -3.57 and +4.08 ps against 3 ps. Each sample runs a copy of
 the circuit with mismatch switched off (`mm_ok=0`) in its own transients and takes its offset
 against it. Sample 12's centre tracker did not settle, so signoff gives the row no statistic. The
@@ -145,17 +149,17 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on c379cbb, on 8 cores (a clean
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on ca37442, on 8 cores (a clean
 clone):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 661 s | 682 s | 630 s | 1973 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 1947 s | 1200 s (missed) |
-| loop | 1787 s (stops in its transistor run) | 965 s (stops in its probes) | 1977 s (settling runs unsettled) | 4729 s | 1500 s a corner (missed at typical and slow) |
-| logic | 18 cases and the reset test, no corners | | | 8 s | 120 s (met) |
+| osc | 649 s | 663 s | 607 s | 1919 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1803 s | 1200 s (missed) |
+| loop | 1744 s (locked) | 945 s (stops in its probes) | 1940 s (settling runs unsettled) | 4629 s | 1500 s a corner (missed at typical and slow) |
+| logic | 18 cases and the reset test, no corners | | | 9 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 8657 s | 10,800 s |
+| whole sign-off run | | | | 8360 s | 10,800 s |
 
 The misses are listed as `review_R35_cpu_shares`.
 
@@ -178,8 +182,8 @@ in CI on 09d2a12. `settling.py` makes the settling plot from the loop bench's lo
 Everything the specification asks for that is not met or not built yet is listed, with its
 reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
 the drawn `vco_core`, the three planted faults still to build, every row not yet met at every
-corner and the CPU shares missed. On the split-range loop the loop bench does not yet lock, and
-the centre detector's decisions turn 3 to 5 ps from its hold nodes' crossing on the live tank.
+corner and the CPU shares missed. On the split-range loop the loop bench locks at typical only,
+power in lock is 16.377 mW against 16 mW, and the centre detector's decisions turn 3 to 5 ps from its hold nodes' crossing on the live tank.
 Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87), `vgb` within 20 mV of
 the supply (30 mV) and fast's 50 ppm within 300 ns (315 ns, -174 ppm of drift) are missed, each
 recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above

@@ -808,3 +808,11 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   stopped in its probes, whose held phase error did not decay geometrically (not yet found).
   Slow's second probe saw no turn, and its settling runs walked `vt` for 112 cycles without one;
   the second probe now falls back on the first one's turn.
+- **Attempt 3: CI on ca37442.** With the judged window on the reference grid, typical locked:
+  `locked = 1`, settling runs 2.90 ps from the conduction centroid, 16 tank cycles a reference
+  cycle and every decision of the right sign in the transistor run. That run still moved +0.97 ps
+  a cycle (9.27 ps at its end, started 0.105 of a period after a crossing), so its spur of
+  -32.10 dBc is not a settled loop's, and it drew 16.377 mW against 16 mW: the core with its
+  amplitude loop takes 11.685 mW against the plan's 10.0 mW. Fast stopped in its probes as before;
+  slow's settling runs did not settle and its transistor run read 9 of 10 decisions right. Not
+  fixed.
