@@ -393,7 +393,7 @@ column names the test or run that covers each now, or says plainly that it is st
      - Loop bench, CI on c379cbb: at typical the pump was held for 11 cycles and both settling
        runs settled, at cycles 47 and 35, from ``vt`` placed at the decisions' turn (which lies 1
        to 5 ps before the hold nodes' crossing on the 1.8 V tank). Loop at 1787 CPU s at typical
-       against 1500. Lock itself is open (README).
+       against 1500. Typical locks in CI on ca37442; fast and slow do not yet (README).
    * - R54
      - Slow at its rail held only 0.85 of a 1.75 V target.
      - blocks osc_settle, osc_amplitude at slow
