@@ -66,8 +66,8 @@ BREAK_STOP = 20e-12            # a run this short reads the break point at its o
 LOSS_START = 0.0               # V, the loss drive rises from 0 V as u falls under the break point
 LOSS_SLOPE = 5.0               # V of loss drive per V of u under the break point, the loss drive's K
 # The forced runs place the equilibrium to a few mV of gate bias. The first fit run starts
-# FIT_BELOW under the estimate and runs FIT_SETTLE with the amplitude loop closed; the second steps vt from its end state
-# and gives the gain. Its loop is still moving at the end, so the frequency change between its
+# FIT_BELOW under the estimate and runs FIT_SETTLE with the amplitude loop closed; the second
+# steps vt from its end state and gives the gain. Its loop is still moving at the end, so the frequency change between its
 # last two windows, four times over (the plates recover with about 15 ns), must stay under
 # GAIN_TOLERANCE of the step's frequency change.
 FIT_BELOW = 2e-3
@@ -645,11 +645,16 @@ def cycles(data, vdd):
     return dict(centres=centres, error=error, before=before[:-1], vt=vt, early=sign_c ^ sign_e, rises=rises)
 
 
-def settle_window(tau):
-    """Settling window in cycles, from the injection's time constant."""
+def time_constant_cycles(tau, count):
+    """Whole reference cycles covering count injection time constants of tau cycles."""
     if not tau > 0:
         raise LoopError("the injection time constant must be positive")
-    return max(WINDOW_LEAST, int(math.ceil(WINDOW_TIME_CONSTANTS * tau)))
+    return int(math.ceil(count * tau))
+
+
+def settle_window(tau):
+    """Settling window in cycles, from the injection's time constant."""
+    return max(WINDOW_LEAST, time_constant_cycles(tau, WINDOW_TIME_CONSTANTS))
 
 
 def settling_test(record, window, earliest=0):
@@ -763,9 +768,7 @@ def probe_run(setup, name, oscillator, models, latency, theta, vt, earlier_turn=
 def pull_in_cycles(tau):
     """Reference cycles for which the settling runs hold the pump, as the sequencer does, until
     the injection has pulled the tank in."""
-    if not tau > 0:
-        raise LoopError("the injection time constant must be positive")
-    return int(math.ceil(PULL_IN_TIME_CONSTANTS * tau))
+    return time_constant_cycles(tau, PULL_IN_TIME_CONSTANTS)
 
 
 def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, theta, window, pull_in):
