@@ -804,12 +804,24 @@ def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, thet
 
 # TRANSISTOR RUN
 
+def transistor_phase(setup, oscillator, vt):
+    """Kick phase and period of the whole transistor deck at vt, from the state and with the
+    injector enabled as the transistor run starts, read up to the first reference edge."""
+    data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, ENABLE_AT, FIRST_EDGE,
+                    STEP_FINE, models=kick(KICK_EARLIEST, oscillator["kick_scale"]),
+                    tstart=FIRST_EDGE - PHASE_LEAD, initial=settled_state(oscillator, vt))
+    return kick_phase(*tank(data), KICK_EARLIEST)
+
+
 def transistor_run(setup, oscillator, vt, error, lag, latency):
     """Every block on transistors, kicked so that the tank meets the first pulse at the settled
     phase error, the amplitude loop preset to its settled state; the last cycles judged."""
-    frequency = frequency_at(vt, oscillator, STEP_FINE)
+    # The fit's kick phase comes from the coarse step and another preset, and the tank's swing
+    # and frequency build up over the 3 ns to the first edge, so a short run of this deck with
+    # its own kick at KICK_EARLIEST gives the phase that places the real kick.
+    theta, period = transistor_phase(setup, oscillator, vt)
     centre = FIRST_EDGE + latency
-    kicked = kick_time(oscillator["theta"], frequency, centre + error)
+    kicked = kick_time(theta, 1 / period, centre + error)
     stop = FIRST_EDGE + (TRANSISTOR_CYCLES + 1.5) * REFERENCE
     data = simulate(setup, "transistors", "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
                     models=kick(kicked, oscillator["kick_scale"]), tstart=FIRST_EDGE - PHASE_LEAD,
@@ -829,7 +841,7 @@ def transistor_run(setup, oscillator, vt, error, lag, latency):
     judged = slice(len(record["error"]) - count, len(record["error"]))
     before = record["before"][judged]
     drift = np.polyfit(np.arange(count), record["error"][judged], 1)[0]
-    return dict(start=start, kicked=kicked, error=record["error"], before=before, early=record["early"][judged],
+    return dict(start=start, kicked=kicked, theta=theta, error=record["error"], before=before, early=record["early"][judged],
                 vt=(float(record["vt"][judged][0]), float(record["vt"][judged][-1])),
                 phase_error=float(np.mean(record["error"][judged])), drift=float(drift),
                 tank_counts=tank_counts, d16_count=d16_count,
@@ -964,6 +976,8 @@ def main():
     t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency)
     vt_first, vt_last = t["vt"]
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
+    report(f"transistor run: kick phase {t['theta']:.3f} of a cycle from its own deck (the fit's "
+           f"{oscillator['theta']:.3f}), placed for {error_settled * 1e12:+.3f} ps")
     report(f"transistor run: started at vt {vt_settled:.5f} V, {t['start']:.3f} of a period after a rising "
            f"crossing, phase error each cycle {np.array2string(t['error'] * 1e12, precision=2)} ps, "
            f"drift over the judged cycles {t['drift'] * 1e12:+.3f} ps a cycle")

@@ -782,6 +782,25 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   plan: slow at 0.87 of the target against 0.9, with `vgb` 30 mV under the supply against 20 mV;
   fast's loss drive still moving at the end of the start-up record (-174 ppm over the last 20 ns
   against 50 ppm, 50 ppm reached at 315 ns); the reference step rings 8 to 12 %.
+- **Attempt 5: power in lock.** The loop bench drew 16.377 mW at typical against 16 mW (CI on
+  ca37442). A dev run of the osc deck at typical, code 25, with a zero-volt source in each supply
+  branch, split the 11.62 mW of the core level into 11.285 mW through the coil (pair and tank),
+  0.249 mW in the amplitude loop and 0.087 mW in the core's dividers; div2_cml took 1.155 mW,
+  outbuf 1.486 mW and vbias 0.238 mW. The tank alone needs about 2.4 mW at 1.8 V (coil Q 11), so
+  most of the rest was loss elsewhere. Removing one part at a time, each run settled by the loop at
+  1.80 to 1.81 V: no loss switch -0.50 mW, no injection pair -0.31 mW, no window switches -0.05 mW,
+  a 120 um pair -1.37 mW (but slow's margin), 500 fF coupling -0.46 mW. Cause: the loss bit's
+  plates rested at 0 V, so each trough of the coupled swing (about 0.8 V) took a plate under
+  ground, where the switch, its gate at 0.11 V, and its junctions conducted. Fix: the plates rest
+  at vlow (0.35 V). With them there a 100 fF bit took fast only to 1.815 V at vls = vdd, so the bit
+  is now 150 fF with a 12 um switch; plates at a 0.2 V tap gave 0.2 mW of the loss back. The
+  coupling was then swept (750, 650, 600 and 500 fF, loss bit fixed): typical's power 11.13,
+  10.97, 10.88 and 10.70 mW, its `vgb` 0.890, 0.899, 0.905 and 0.922 V, slow 1.590, 1.596, 1.590
+  and 1.569 V at its rail, typical's collapse bias (`make ampmap`, code 32) between 0.80 and
+  0.82 V, not run, 0.825 to 0.83 V and 0.84 to 0.85 V. 600 fF keeps typical's `vgb` 42 mV over the break point and
+  cuts 0.74 mW; its collapse margin is 75 to 80 mV against the plan's 80. At fast the tank then
+  holds 2.05 V with the switch off, 1.39 V at vls 1.1 V and collapses at vls = vdd, which the loss
+  drive, topping out near 1.0 V in DC sweeps, does not reach.
 
 ## Loop bench on the split-range loop
 
