@@ -714,15 +714,20 @@ def decision_null(errors, early):
     return float(0.5 * (before + after))
 
 
-def held_phase(error, spacing=2):
+def held_phase(error, spacing=2, rest=ERROR_TOLERANCE):
     """Where a phase error decaying geometrically with the pump held will come to rest, from its
-    last three values spacing cycles apart (Aitken's extrapolation)."""
+    last three values spacing cycles apart (Aitken's extrapolation), or their mean once they lie
+    within rest of each other."""
     error = np.asarray(error, dtype=float)
     if len(error) < 2 * spacing + 1 or not np.all(np.isfinite(error)):
         raise LoopError("too short or unreadable a phase record to extrapolate")
     first, second, third = error[-1 - 2 * spacing], error[-1 - spacing], error[-1]
     step, last = second - first, third - second
     if step == 0 or not 0 < last / step < 1:
+        # A decay that has come to rest leaves only the tank's cycle-to-cycle scatter, about
+        # 0.1 ps, whose differences have no sign to extrapolate by.
+        if max(first, second, third) - min(first, second, third) <= rest:
+            return float(np.mean([first, second, third]))
         raise LoopError("the held phase error does not decay geometrically")
     ratio = last / step
     return float(third + last * ratio / (1 - ratio))

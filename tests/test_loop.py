@@ -206,6 +206,19 @@ def test_held_phase_of_a_geometric_decay():
     assert loop.held_phase(0.5e-12 - 6e-12 * 0.7 ** cycles) == pytest.approx(0.5e-12, abs=1e-16)
 
 
+def test_held_phase_of_a_decay_at_rest():
+    # fast's first probe in a dev run: the decay ends in 0.1 ps of scatter around 3.18 ps
+    error = 1e-12 * np.array([-2.747, -0.793, 0.567, 1.521, 2.152, 2.555, 2.826, 2.988, 3.101, 3.159,
+                              3.199, 3.127, 3.198, 3.214])
+    assert loop.held_phase(error) == pytest.approx(3.1667e-12, abs=1e-15)
+    assert loop.held_phase(-error) == pytest.approx(-3.1667e-12, abs=1e-15)
+    # scatter wider than the rest tolerance is not a rest
+    scattered = error.copy()
+    scattered[-1] += 0.2e-12
+    with pytest.raises(loop.LoopError):
+        loop.held_phase(scattered)
+
+
 def test_held_phase_rejects_growth_ringing_and_short_records():
     cycles = np.arange(14)
     with pytest.raises(loop.LoopError):
