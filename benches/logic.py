@@ -41,13 +41,28 @@ CASES = {
     "slip_two": (400e6, {}),
     "reset_in_search": (400e6, {}),
     "registers": (400e6, {}),
+    "reference_steps": (400e6, {}),
+    "on_band_043": (None, {"early_periods": 0.43}),
+    "in_hold_005": (399.399e6, {}),
+    "in_hold_010": (399.4188e6, {}),
+    "in_hold_015": (399.439e6, {}),
 }
+
+# Reference steps of the case reference_steps, percent, each from the reference before it and
+# taken 1 us after the relock. Their signs alternate, so that vt stays inside its range.
+STEPS = (-0.5, 0.4, -0.3, 0.35, -0.4)
 
 # Cases that also write a trace of vt, frequency and state every 20 ns, for the cold-start plot.
 TRACED = ("cold_392",)
 
-# The target of the midway case: halfway between these two codes of the parameter file.
-MIDWAY_CODES = (30, 31)
+# The midway case's target sits this share of a step from the first code toward the second. The
+# approximation's last trial is then the far code, so only the final comparison of the
+# neighbours keeps the nearer one.
+MIDWAY_CODES = (31, 30)
+MIDWAY_SHARE = 0.8
+
+# The case on a band's own frequency: the reference is this code's frequency over 16.
+ON_BAND_CODE = 27
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|miss)$")
 CHECKS_LINE = re.compile(r"^checks failed (\d+)$")
@@ -127,8 +142,13 @@ def case_arguments(name, workdir, defaults):
     write_params(values, params)
     arguments = [f"+case={name}", f"+params={params}"]
     if name == "midway":
-        low, high = (values[f"band_hz.{code}"] for code in MIDWAY_CODES)
-        reference = (low + high) / 2 / 16
+        start, toward = (values[f"band_hz.{code}"] for code in MIDWAY_CODES)
+        reference = (start + MIDWAY_SHARE * (toward - start)) / 16
+    if name == "on_band_043":
+        reference = values[f"band_hz.{ON_BAND_CODE}"] / 16
+    if name == "reference_steps":
+        arguments.append(f"+steps={len(STEPS)}")
+        arguments += [f"+step{index}={percent:g}" for index, percent in enumerate(STEPS)]
     if reference is not None:
         arguments.append(f"+ref_hz={reference:.9g}")
     if name in TRACED:

@@ -69,11 +69,25 @@ def test_reset_test_without_its_count_fails(output):
         logic.reset_result(output)
 
 
-def test_midway_reference_sits_between_its_codes(tmp_path):
+def test_midway_reference_sits_near_one_code(tmp_path):
     values = {"band_hz.30": 6.4e9, "band_hz.31": 6.3e9, "early_periods": 0.25}
     arguments = logic.case_arguments("midway", tmp_path, values)
-    assert "+ref_hz=396875000" in arguments
+    assert "+ref_hz=398750000" in arguments
     assert "+case=midway" in arguments
+
+
+def test_on_band_reference_is_the_code_over_16(tmp_path):
+    values = {"band_hz.27": 6.390062e9, "early_periods": 0.25}
+    arguments = logic.case_arguments("on_band_043", tmp_path, values)
+    assert "+ref_hz=399378875" in arguments
+    written = logic.read_params((tmp_path / "on_band_043.params").read_text())
+    assert written["early_periods"] == 0.43
+
+
+def test_reference_steps_reach_the_testbench(tmp_path):
+    arguments = logic.case_arguments("reference_steps", tmp_path, {"early_periods": 0.25})
+    assert f"+steps={len(logic.STEPS)}" in arguments
+    assert [argument for argument in arguments if argument.startswith("+step0=")] == ["+step0=-0.5"]
 
 
 def test_case_overrides_reach_its_parameter_file(tmp_path):

@@ -66,6 +66,68 @@ module logic_tb;
   always @(posedge lol) if (t_lol < 0) begin t_lol = $realtime; lol_seen = 1'b1; end
   always @(posedge inj_en) inj_seen = 1'b1;
 
+  // TANK SLIPS
+  // A slip moves the tank's phase at the pulse to the next crossing. It is counted on the phase
+  // unwrapped from pulse to pulse, which starts again whenever the pulses pause.
+  real    unwrapped, theta_last, t_pulse, t_slip, t_pending;
+  int     crossing, slips, slow_falls, false_locks;
+  logic   pending;                       // a slip in lock, locked not yet fallen
+
+  initial begin
+    t_pulse     = -1.0;
+    t_slip      = -1.0;
+    slips       = 0;
+    slow_falls  = 0;
+    false_locks = 0;
+    pending     = 1'b0;
+  end
+
+  always @(pulse_evt) begin
+    if (t_pulse < 0.0 || $realtime - t_pulse > 2e12 / ref_hz) begin
+      unwrapped = theta;
+      crossing  = $rtoi($floor(2.0 * theta + 0.5));
+    end else begin
+      unwrapped = unwrapped + (theta - theta_last) - $floor(theta - theta_last + 0.5);
+      if ($rtoi($floor(2.0 * unwrapped + 0.5)) != crossing) begin
+        crossing = $rtoi($floor(2.0 * unwrapped + 0.5));
+        slips++;
+        t_slip = $realtime;
+        if (locked === 1'b1 && !pending) begin
+          pending   = 1'b1;
+          t_pending = $realtime;
+        end
+      end
+    end
+    theta_last = theta;
+    t_pulse    = $realtime;
+    if (pending && $realtime - t_pending > 64e12 / ref_hz) begin
+      slow_falls++;
+      pending = 1'b0;
+      $display("slip at %.3f us: locked still high 64 reference cycles later", us(t_pending));
+    end
+  end
+
+  always @(negedge locked) pending = 1'b0;
+
+  // Wraps the frequency detector reads, taken half a cycle after each clk_ref edge.
+  int  wraps_read = 0, handovers = 0;
+  real handover_lead;
+
+  always @(negedge dut.clk_ref) if (dut.wrap === 1'b1) wraps_read++;
+  always @(negedge acq)
+    if (inj_seen) begin
+      handover_lead = lead_ps();
+      handovers++;
+    end
+
+  // Four lock windows are 512 reference cycles.
+  always @(posedge locked)
+    if (t_slip >= 0.0 && $realtime - t_slip < 512e12 / ref_hz) begin
+      false_locks++;
+      $display("locked at %.3f us: %.3f us after a slip, inside its four lock windows",
+               us($realtime), us($realtime - t_slip));
+    end
+
   // TRACE, every 20 ns: time, vt, tank against 16 times the reference, state
   initial begin : trace
     string path;
@@ -195,6 +257,21 @@ module logic_tb;
     check(dut.phase_alarm === 1'b0, "no phase alarm in lock");
   endtask
 
+  // Lock held with no slip of the tank, lol aside.
+  task automatic hold_still(input real span_us);
+    logic lost;
+    int   slips_before;
+    lost         = 1'b0;
+    slips_before = slips;
+    fork
+      @(negedge locked) lost = 1'b1;
+      #(span_us * 1e6);
+    join_any
+    disable fork;
+    check(!lost && locked === 1'b1 && slips == slips_before,
+          $sformatf("lock held for %.0f us with no slip", span_us));
+  endtask
+
   // Lead of the nearer tank crossing on the centroid at the last pulse, ps.
   function automatic real lead_ps();
     return (theta - $floor(2.0 * theta + 0.5) / 2.0) / freq * 1e12;
@@ -204,17 +281,25 @@ module logic_tb;
   initial begin : cases
     logic [31:0] value, previous;
     real target, limit_us;
+    string lead_text;
 
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME");
     if (!$value$plusargs("ref_hz=%f", ref_hz)) ref_hz = 400e6;
     limit_us = 20.0;
 
-    if (name == "cold_392" || name == "cold_400" || name == "cold_408" || name == "midway") begin
+    if (name == "cold_392" || name == "cold_400" || name == "cold_408" || name == "midway"
+        || name == "on_band_043" || name.substr(0, 6) == "in_hold") begin
       power_up();
       wait_locked(40.0);
       check_cold(limit_us);
       $display("result %s: ref %.3f MHz, locked at %.2f us, band %0d, vt %.3f V",
                name, ref_hz * 1e-6, us(t_locked), band, vt);
+      if (name == "on_band_043" || name.substr(0, 6) == "in_hold") begin
+        if (handovers == 0) lead_text = "none";
+        else lead_text = $sformatf("%+.1f ps", handover_lead);
+        $display("result %s: %0d wraps read and %0d tank slips by %.2f us, lead at the last hand-over %s",
+                 name, wraps_read, slips, us($realtime), lead_text);
+      end
       hold_lock(2.0);
     end
 
@@ -350,6 +435,60 @@ module logic_tb;
       if (name == "slip_one") check(lol === 1'b0 && locked === 1'b1, "a count error of one is accepted");
       else check(lol === 1'b1, "a count error of two sets lol");
       $display("result %s: lol %0d, locked %0d", name, lol, locked);
+    end
+
+    else if (name == "reference_steps") begin : reference_steps
+      // Auto-recalibration is off, so each relock comes from a new acquisition on the same code.
+      int   steps;
+      real  percent, t_step, t_fell, t_acquired;
+      int   slips_at_step;
+      if (!$value$plusargs("steps=%d", steps)) $fatal(1, "logic_tb: no +steps=N");
+      power_up();
+      wait_locked(40.0);
+      check(locked_seen, "locked before the first step");
+      for (int index = 0; index < steps; index++) begin
+        if (!$value$plusargs($sformatf("step%0d=%%f", index), percent))
+          $fatal(1, "logic_tb: no +step%0d=PERCENT", index);
+        hold_still(1.0);
+        t_step        = $realtime;
+        slips_at_step = slips;
+        ref_hz        = ref_hz * (1.0 + percent / 100.0);
+
+        fork
+          wait (locked === 1'b0);
+          #5e6;
+        join_any
+        disable fork;
+        t_fell   = $realtime;
+        t_locked = -1.0;
+        check(locked === 1'b0 && slips > slips_at_step,
+              $sformatf("step %+.2f %%: the tank slips and locked falls", percent));
+
+        fork
+          wait (acq === 1'b1);
+          #20e6;
+        join_any
+        disable fork;
+        t_acquired = $realtime;
+        check(acq === 1'b1, $sformatf("step %+.2f %%: a new acquisition", percent));
+        check(t_locked < 0.0, $sformatf("step %+.2f %%: no lock before the new acquisition (locked at %.2f us)",
+                                        percent, us(t_locked)));
+
+        t_locked = -1.0;
+        wait_locked(30.0 - us($realtime - t_step));
+        check(locked === 1'b1 && t_locked > 0.0 && us(t_locked - t_step) <= 20.0,
+              $sformatf("step %+.2f %%: locked again within 20 us", percent));
+        $display("result %s: step %+.2f %% at %.2f us to %.4f MHz, locked fell %.3f us later, acquisition at %.2f us, locked again at %.2f us, %0d slips, vt %.3f V",
+                 name, percent, us(t_step), ref_hz * 1e-6, us(t_fell - t_step), us(t_acquired),
+                 us(t_locked), slips - slips_at_step, vt);
+      end
+      hold_still(1.0);
+      check(lol === 1'b1, "lol set by the steps");
+      check(false_locks == 0,
+            $sformatf("no lock with a slip inside its four lock windows (%0d such locks)", false_locks));
+      check(slow_falls == 0,
+            $sformatf("locked falls within 64 reference cycles of a slip (%0d slips in lock)", slow_falls));
+      $display("result %s: band %0d throughout", name, band);
     end
 
     else if (name == "reset_in_search") begin

@@ -592,6 +592,37 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   `cal_fail` (now three). The bench's band check allowed the far neighbour and now requires the
   nearest code to within one count, and the cases `ref_stops`, `registers`, `recalibrate` and the
   four hand-over cases gained the checks that would have caught these.
+- **Fast wraps read as one (R44).** Case `reference_steps` locks at 400 MHz with
+  auto-recalibration off and then steps the reference by -0.5, +0.4, -0.3, +0.35 and -0.4 %, each
+  from the reference before it and 1 us after the last lock. On the logic before the fix the
+  first four steps relocked through a new acquisition, but after the fifth (399.7876 to
+  398.1884 MHz) `locked` rose again 1.22 us after it fell, with no acquisition between, while the
+  tank went on slipping. The case missed on "no lock before the new acquisition", "no lock with a
+  slip inside its four lock windows" and "locked falls within 64 reference cycles of a slip" (3
+  slips in lock). The wrap flag was stretched over 8 reference cycles and only its rising edge
+  reached the lock detector, so wraps closer together than that were one wrap, and the lock
+  windows' counts stay within one at this offset.
+- **Wraps from a tank that never slipped (R45).** Case `on_band_043` has the early edge at 0.43 of
+  a period and the reference on band 27's own frequency over 16 (399.378875 MHz). Before the fix
+  it missed "locked within 20 us": by 40 us the frequency detector had read 26 wraps while the
+  tank made no slip, and acquisition never handed over. With the early edge that late, both
+  quadrant boundaries next to a crossing lie inside the hold range, and the hand-over steps carry
+  the locked phase across both, which reads as a wrap that reverses the pump and reloads the
+  hand-over.
+- **Lock on a phase still pulling in (R46).** Cases `in_hold_005`, `in_hold_010` and `in_hold_015`
+  (399.399, 399.4188 and 399.439 MHz, band 27 0.005 to 0.015 % slow, inside the hold range). Before
+  the fix all three locked at 11.94 us and missed "no phase alarm in lock" 2 us later. Acquisition
+  saw no wrap, so it handed over with no hand-over steps and the tank 12.9 to 16.9 ps late, and
+  lock was declared on the counts while tracking was still pulling the phase in, so the phase
+  monitor's first window in lock was past its limit.
+- **A midway case that could not fail (R47).** The midway target sat halfway between codes 30
+  and 31, where either code passes the band checks. It now sits 0.8 of a step from code 31 toward
+  code 30 (395.4926 MHz at the defaults). The approximation's last trial is then code 31, the far
+  one, and only the final comparison of the neighbours finds code 30. A copy of the logic in a
+  scratch directory outside the repository, whose search always keeps its last trial (the final
+  window still runs, its count is ignored), missed the case once run on it
+  (`python3 benches/logic.py --case midway` on the copy): band 31, failing "band 31 the nearest
+  code to within one count". The logic itself keeps code 30 and passes. The copy was not kept.
 
 ## Loads on the high-swing tank
 Figures are from the block benches with the tank-like source (1.55, 1.3 and 1.9 V differential
