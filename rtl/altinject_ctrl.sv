@@ -108,7 +108,7 @@ module altinject_ctrl (
 
   // FREQUENCY DETECTOR AND PHASE MONITOR, clk_ref
   logic inj_ref, acq_ref, track_ref;
-  logic wrap, wrap_flag, early, fd_up, fd_dn, acq_done;
+  logic wrap, wrap_tog, early, fd_up, fd_dn, acq_done;
   logic seq_acq, track;
 
   sync_bit u_inj_sync   (.clk(clk_ref), .rst_n(rst_ref_n), .d(inj_en),  .q(inj_ref));
@@ -118,7 +118,7 @@ module altinject_ctrl (
   freq_detector u_fd (
     .clk_ref, .rst_n(rst_ref_n), .sign_c, .sign_e,
     .active(inj_ref), .acq(acq_ref), .handover,
-    .wrap, .wrap_flag, .early, .up_acq(fd_up), .dn_acq(fd_dn), .acq_done
+    .wrap, .wrap_tog, .early, .up_acq(fd_up), .dn_acq(fd_dn), .acq_done
   );
 
   logic phase_alarm;
@@ -131,9 +131,11 @@ module altinject_ctrl (
   );
 
   // LOCK DETECTOR
+  // Each wrap flips the toggle, so wraps a few reference cycles apart are each seen; two inside
+  // one clk_lg cycle cancel, which a slipping tank cannot repeat in every cycle.
   logic wrap_lg, wrap_last, acq_done_lg, qualified, bad;
 
-  sync_bit u_wrap_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(wrap_flag), .q(wrap_lg));
+  sync_bit u_wrap_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(wrap_tog), .q(wrap_lg));
   sync_bit u_done_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(acq_done),  .q(acq_done_lg));
 
   always_ff @(posedge clk_lg or negedge rst_lg_n)
@@ -144,7 +146,7 @@ module altinject_ctrl (
     .clk(clk_lg), .rst_n(rst_lg_n), .run(track),
     .count_done(count_done && !searching), .count, .count_dead,
     .exact(16'd8 << lock_log2), .tolerance(lock_tolerance),
-    .wrap(wrap_lg && !wrap_last),
+    .wrap(wrap_lg != wrap_last),
     .qualified, .bad
   );
 

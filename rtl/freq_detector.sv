@@ -8,7 +8,7 @@ module freq_detector (
   input  logic       acq,                // acquisition: drive the pump
   input  logic [9:0] handover,           // pump steps after the last wrap
   output logic       wrap,               // one clk_ref cycle per half-cycle slip
-  output logic       wrap_flag,          // held for 8 cycles after a wrap, for clk_lg
+  output logic       wrap_tog,           // flips at each wrap, for clk_lg
   output logic       early,              // centre sign xor early sign
   output logic       up_acq,             // raises vt, which lowers the frequency
   output logic       dn_acq,
@@ -22,7 +22,6 @@ module freq_detector (
   logic       fast, last_fast;
   logic [9:0] steps;
   logic [7:0] quiet;
-  logic [2:0] stretch;
 
   assign sc    = sc_meta[1];
   assign se    = se_meta[1];
@@ -51,12 +50,9 @@ module freq_detector (
       up_acq    <= 1'b0;
       dn_acq    <= 1'b0;
       acq_done  <= 1'b0;
-      stretch   <= '0;
-      wrap_flag <= 1'b0;
+      wrap_tog  <= 1'b0;
     end else begin
-      if (wrap) stretch <= 3'd7;
-      else if (stretch != 0) stretch <= stretch - 3'd1;
-      wrap_flag <= wrap || stretch != 0;
+      if (wrap) wrap_tog <= !wrap_tog;
 
       sc_meta <= {sc_meta[0], sign_c};
       se_meta <= {se_meta[0], sign_e};
