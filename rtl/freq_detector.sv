@@ -7,7 +7,7 @@ module freq_detector (
   input  logic       active,             // injection on, signs valid
   input  logic       acq,                // acquisition: drive the pump
   input  logic [9:0] handover,           // pump steps after the last wrap
-  output logic       wrap,               // one clk_ref cycle per half-cycle slip
+  output logic       wrap,               // one clk_ref cycle per three quadrant steps of slip
   output logic       wrap_tog,           // flips at each wrap, for clk_lg
   output logic       early,              // centre sign xor early sign
   output logic       up_acq,             // raises vt, which lowers the frequency
@@ -28,13 +28,13 @@ module freq_detector (
   assign early = sc ^ se;
 
   // Quadrants in the order the phase at the pulse takes when the tank runs fast:
-  // (sc, se) = 10, 11, 01, 00. A wrap is two steps the same way, half a cycle of slip, so a
-  // phase that sits on one boundary (tracking dither at a null, or a tank held at the edge of
-  // the hold range on the early boundary) never makes one.
+  // (sc, se) = 10, 11, 01, 00. A wrap is three steps the same way. A locked tank crosses at
+  // most the two boundaries next to its crossing, which with the early edge at 0.43 of a period
+  // both lie inside the hold range, so hand-over steps and tracking dither never make one.
   assign quadrant = {~sc, sc ~^ se};
   assign turn     = quadrant - quadrant_last;
   assign wrap     = active && valid == 2'b11 &&
-                    ((turn == 2'd1 && position == 3'sd1) || (turn == 2'd3 && position == -3'sd1));
+                    ((turn == 2'd1 && position == 3'sd2) || (turn == 2'd3 && position == -3'sd2));
   assign fast     = turn == 2'd1;
 
   always_ff @(posedge clk_ref or negedge rst_n)

@@ -610,7 +610,8 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   tank made no slip, and acquisition never handed over. With the early edge that late, both
   quadrant boundaries next to a crossing lie inside the hold range, and the hand-over steps carry
   the locked phase across both, which reads as a wrap that reverses the pump and reloads the
-  hand-over.
+  hand-over. Fixed: a wrap is three quadrant steps the same way, one more than a locked tank can
+  make, and the case now locks at 14.16 us after 2 wraps read in acquisition.
 - **Lock on a phase still pulling in (R46).** Cases `in_hold_005`, `in_hold_010` and `in_hold_015`
   (399.399, 399.4188 and 399.439 MHz, band 27 0.005 to 0.015 % slow, inside the hold range). Before
   the fix all three locked at 11.94 us and missed "no phase alarm in lock" 2 us later. Acquisition
