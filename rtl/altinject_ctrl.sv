@@ -121,13 +121,13 @@ module altinject_ctrl (
     .wrap, .wrap_tog, .early, .up_acq(fd_up), .dn_acq(fd_dn), .acq_done
   );
 
-  logic phase_alarm;
+  logic phase_alarm, settled;
 
   phase_monitor u_monitor (
     .clk_ref, .rst_ref_n, .clk_lg, .rst_lg_n,
     .run(track_ref), .early, .wrap, .win_log2(lock_log2),
-    .sum_limit, .wrap_limit, .arm(seq_locked), .clear(restart || !enable),
-    .phmon, .alarm(phase_alarm)
+    .sum_limit, .wrap_limit, .track, .arm(seq_locked), .clear(restart || !enable),
+    .phmon, .alarm(phase_alarm), .settled
   );
 
   // LOCK DETECTOR
@@ -157,7 +157,7 @@ module altinject_ctrl (
     .clk(clk_lg), .rst_n(rst_lg_n),
     .enable, .auto_recal, .band_override, .restart, .cal_tolerance,
     .search_start, .search_done, .search_error,
-    .acq_done(acq_done_lg), .qualified, .bad,
+    .acq_done(acq_done_lg), .qualified, .settled, .bad,
     .osc_dead(count_dead), .ref_dead(ref_dead_lg),
     .state_code(state), .tries, .run_windows, .track,
     .inj_en(seq_inj), .cp_en(seq_cp), .pre(seq_pre), .acq(seq_acq),

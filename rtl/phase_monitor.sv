@@ -10,10 +10,12 @@ module phase_monitor (
   input  logic [3:0]  win_log2,          // window of 4 * 2**win_log2 reference cycles
   input  logic [3:0]  sum_limit,         // alarm at |sum| >= 8 * sum_limit
   input  logic [3:0]  wrap_limit,        // alarm at wraps >= wrap_limit in a window, 0 turns it off
+  input  logic        track,             // clk_lg: run before its synchroniser
   input  logic        arm,               // clk_lg: locked; the alarm counts from the first lock
   input  logic        clear,             // clk_lg: clears and disarms the alarm
   output logic [31:0] phmon,             // clk_lg: {wraps since reset at the window's end, wraps, sum}
-  output logic        alarm              // clk_lg, sticky
+  output logic        alarm,             // clk_lg, sticky
+  output logic        settled            // clk_lg: the last window of this run within both limits
 );
   // WINDOWS, clk_ref
   logic signed [15:0] acc, acc_next, sum;
@@ -85,6 +87,7 @@ module phase_monitor (
       phmon    <= '0;
       armed    <= 1'b0;
       alarm    <= 1'b0;
+      settled  <= 1'b0;
     end else begin
       tog_last <= tog_lg;
       if (clear) begin
@@ -95,5 +98,10 @@ module phase_monitor (
         if (tog_lg != tog_last && (armed || arm) && over) alarm <= 1'b1;
       end
       if (tog_lg != tog_last) phmon <= {wraps_taken, wraps, sum};
+
+      // A window cut short by leaving tracking is taken after track has fallen, so it never
+      // counts towards the next run.
+      if (!track)                  settled <= 1'b0;
+      else if (tog_lg != tog_last) settled <= !over;
     end
 endmodule

@@ -20,6 +20,7 @@ module sequencer #(
   input  logic       acq_done,           // synchronised
   // monitoring
   input  logic       qualified,
+  input  logic       settled,            // the phase monitor's last window within its limits
   input  logic       bad,
   input  logic       osc_dead,           // last count window had no done toggle
   input  logic       ref_dead,           // synchronised from the watchdog
@@ -130,12 +131,14 @@ module sequencer #(
               if (!acq_done) armed <= 1'b1;
             end
 
-          // A window out of tolerance or a wrap before lock returns to acquisition.
+          // A window out of tolerance or a wrap before lock returns to acquisition. Lock also
+          // waits for a settled phase, because a tank handed over with no wrap can still be
+          // pulling in while its counts are already exact.
           TRACK:
             if (watchdog) begin
               state <= HOLD;
               lol   <= 1'b1;
-            end else if (qualified) begin
+            end else if (qualified && settled) begin
               state   <= LOCKED;
               tries   <= '0;
               retries <= '0;

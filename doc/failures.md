@@ -617,7 +617,9 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   the fix all three locked at 11.94 us and missed "no phase alarm in lock" 2 us later. Acquisition
   saw no wrap, so it handed over with no hand-over steps and the tank 12.9 to 16.9 ps late, and
   lock was declared on the counts while tracking was still pulling the phase in, so the phase
-  monitor's first window in lock was past its limit.
+  monitor's first window in lock was past its limit. Fixed: tracking passes to lock only when the
+  phase monitor's last window of that run is also within its limits. The three cases now lock at
+  12.43 us with no alarm.
 - **A midway case that could not fail (R47).** The midway target sat halfway between codes 30
   and 31, where either code passes the band checks. It now sits 0.8 of a step from code 31 toward
   code 30 (395.4926 MHz at the defaults). The approximation's last trial is then code 31, the far
