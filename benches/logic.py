@@ -46,6 +46,7 @@ CASES = {
     "in_hold_005": (399.399e6, {}),
     "in_hold_010": (399.4188e6, {}),
     "in_hold_015": (399.439e6, {}),
+    "vt_at_floor": (399.4188e6, {"vt_low_v": 0.58}),
 }
 
 # Reference steps of the case reference_steps, percent, each from the reference before it and

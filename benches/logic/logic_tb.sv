@@ -321,6 +321,22 @@ module logic_tb;
       $display("result %s: ref %.3f MHz, cal_fail at %.2f us, band %0d", name, ref_hz * 1e-6, us(t_lol), band);
     end
 
+    else if (name == "vt_at_floor") begin
+      // The pump cannot take vt down to the 0.554 V this reference needs on band 27, so only
+      // injection holds the tank, at a phase that tracking never brings to the null.
+      power_up();
+      fork
+        wait (cal_fail === 1'b1);
+        #180e6;
+      join_any
+      disable fork;
+      check(!locked_seen, "never locked");
+      check(cal_fail === 1'b1, "cal_fail set");
+      check(inj_en === 1'b0 && pre === 1'b1, "injection off at cal_fail");
+      $display("result %s: ref %.4f MHz, cal_fail at %.2f us, band %0d, vt %.3f V, %0d tank slips",
+               name, ref_hz * 1e-6, us($realtime), band, vt, slips);
+    end
+
     else if (name == "ref_stops" || name == "osc_stops") begin
       power_up();
       wait_locked(40.0);

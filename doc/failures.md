@@ -620,6 +620,12 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   monitor's first window in lock was past its limit. Fixed: tracking passes to lock only when the
   phase monitor's last window of that run is also within its limits. The three cases now lock at
   12.43 us with no alarm.
+- **Tracking that never settles.** Waiting for a settled phase left no way out of tracking for
+  a tank held by injection alone. Case `vt_at_floor` runs at 399.4188 MHz with the pump's floor
+  raised to 0.58 V, above the 0.554 V that band 27 needs there. On the logic of R46 it sat in
+  tracking for 180 us, never locked and never failed ("cal_fail set" and "injection off at
+  cal_fail" missed). On the logic before R46 it declared lock on the exact counts, missing "never
+  locked" as well.
 - **A midway case that could not fail (R47).** The midway target sat halfway between codes 30
   and 31, where either code passes the band checks. It now sits 0.8 of a step from code 31 toward
   code 30 (395.4926 MHz at the defaults). The approximation's last trial is then code 31, the far
