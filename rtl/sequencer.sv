@@ -3,6 +3,7 @@ module sequencer #(
   parameter int POWERUP_WAIT = 32,       // clk_lg cycles for the tank to start and settle
   parameter int ACQ_TIMEOUT  = 4096,     // clk_lg cycles of acquisition before a try fails
   parameter int ACQ_RETRIES  = 4,        // returns from tracking to acquisition in one try
+  parameter int TRACK_LIMIT  = 512,      // clk_lg cycles of tracking without lock before a return
   parameter int TRIES        = 3
 ) (
   input  logic       clk,
@@ -53,9 +54,11 @@ module sequencer #(
   logic        armed;                    // acq_done seen low since acquisition began
   logic        watchdog;
   logic        fail_now;
+  logic        retreat;                  // tracking goes back to acquisition
 
   assign state_code  = state;
   assign watchdog    = osc_dead || ref_dead;
+  assign retreat     = bad || timer == 0;
   assign track       = state == TRACK || state == LOCKED;
   assign run_windows = state != SEARCH;
 
@@ -73,7 +76,7 @@ module sequencer #(
     case (state)
       SEARCH:  fail_now = search_done && search_error > {12'd0, cal_tolerance};
       ACQUIRE: fail_now = !watchdog && !(armed && acq_done) && timer == 0;
-      TRACK:   fail_now = !watchdog && !qualified && bad && retries == 3'(ACQ_RETRIES - 1);
+      TRACK:   fail_now = !watchdog && !(qualified && settled) && retreat && retries == 3'(ACQ_RETRIES - 1);
       default: fail_now = 1'b0;
     endcase
 
@@ -126,6 +129,7 @@ module sequencer #(
               lol   <= 1'b1;
             end else if (armed && acq_done) begin
               state <= TRACK;
+              timer <= 13'(TRACK_LIMIT - 1);
             end else if (timer != 0) begin
               timer <= timer - 13'd1;
               if (!acq_done) armed <= 1'b1;
@@ -133,7 +137,8 @@ module sequencer #(
 
           // A window out of tolerance or a wrap before lock returns to acquisition. Lock also
           // waits for a settled phase, because a tank handed over with no wrap can still be
-          // pulling in while its counts are already exact.
+          // pulling in while its counts are already exact. A phase that has not settled by
+          // TRACK_LIMIT returns as well, so a tank held by injection alone ends in cal_fail.
           TRACK:
             if (watchdog) begin
               state <= HOLD;
@@ -142,12 +147,13 @@ module sequencer #(
               state   <= LOCKED;
               tries   <= '0;
               retries <= '0;
-            end else if (bad && !fail_now) begin
+            end else if (retreat && !fail_now) begin
               retries <= retries + 3'd1;
               state   <= ACQUIRE;
               timer   <= 13'(ACQ_TIMEOUT - 1);
               armed   <= 1'b0;
-            end
+            end else
+              timer <= timer - 13'd1;
 
           LOCKED:
             if (watchdog) begin
@@ -158,8 +164,10 @@ module sequencer #(
               if (auto_recal) begin
                 state <= POWERUP;
                 timer <= '0;
-              end else
+              end else begin
                 state <= TRACK;
+                timer <= 13'(TRACK_LIMIT - 1);
+              end
             end
 
           // Injection and pump stay off until both clocks run again; recalibration only if enabled.

@@ -330,11 +330,15 @@ module logic_tb;
         #180e6;
       join_any
       disable fork;
-      check(!locked_seen, "never locked");
+      t_lol = $realtime;
       check(cal_fail === 1'b1, "cal_fail set");
+      #1;
       check(inj_en === 1'b0 && pre === 1'b1, "injection off at cal_fail");
-      $display("result %s: ref %.4f MHz, cal_fail at %.2f us, band %0d, vt %.3f V, %0d tank slips",
-               name, ref_hz * 1e-6, us($realtime), band, vt, slips);
+      #1e6;
+      check(!locked_seen, "never locked");
+      check(inj_en === 1'b0 && pre === 1'b1, "injection still off 1 us later");
+      $display("result %s: ref %.4f MHz, cal_fail at %.2f us, band %0d, %0d tank slips",
+               name, ref_hz * 1e-6, us(t_lol), band, slips);
     end
 
     else if (name == "ref_stops" || name == "osc_stops") begin

@@ -625,7 +625,11 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   raised to 0.58 V, above the 0.554 V that band 27 needs there. On the logic of R46 it sat in
   tracking for 180 us, never locked and never failed ("cal_fail set" and "injection off at
   cal_fail" missed). On the logic before R46 it declared lock on the exact counts, missing "never
-  locked" as well.
+  locked" as well. Fixed: tracking that has not locked within 512 `clk_lg` cycles returns to
+  acquisition like a bad window, so the fourth return fails the try, and the case ends in
+  `cal_fail` at 96.72 us with no lock. The case's first check of injection at `cal_fail` read
+  `inj_en` in the same time step as `cal_fail` rose, before the combinational output had
+  followed, and missed on the fixed logic. It now reads 1 ps later and again 1 us later.
 - **A midway case that could not fail (R47).** The midway target sat halfway between codes 30
   and 31, where either code passes the band checks. It now sits 0.8 of a step from code 31 toward
   code 30 (395.4926 MHz at the defaults). The approximation's last trial is then code 31, the far
