@@ -504,10 +504,6 @@ module logic_tb;
       end
       hold_still(1.0);
       check(lol === 1'b1, "lol set by the steps");
-      check(false_locks == 0,
-            $sformatf("no lock with a slip inside its four lock windows (%0d such locks)", false_locks));
-      check(slow_falls == 0,
-            $sformatf("locked falls within 64 reference cycles of a slip (%0d slips in lock)", slow_falls));
       $display("result %s: band %0d throughout", name, band);
     end
 
@@ -586,6 +582,12 @@ module logic_tb;
 
     else
       $fatal(1, "logic_tb: unknown case %s", name);
+
+    // Every case: no lock on a slipping tank.
+    check(false_locks == 0,
+          $sformatf("no lock with a slip inside its four lock windows (%0d such locks)", false_locks));
+    check(slow_falls == 0,
+          $sformatf("locked falls within 64 reference cycles of a slip (%0d slips in lock)", slow_falls));
 
     $display("checks failed %0d", failed);
     $display("case %s: %s", name, failed == 0 ? "pass" : "miss");

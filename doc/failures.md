@@ -603,7 +603,9 @@ The second attempt at the loop bench's CPU share rebuilt the bench. What each st
   reached the lock detector, so wraps closer together than that were one wrap, and the lock
   windows' counts stay within one at this offset. Fixed: each wrap flips a toggle, which `clk_lg`
   compares with its last value, so every wrap reaches the lock detector, and all five steps now
-  relock only through a new acquisition.
+  relock only through a new acquisition. The two checks on slips in lock now close every case.
+  Run on the logic before the fix, they also caught `phase_slip`, whose 0.5 % step of 0.3 us was
+  followed by a lock 0.917 us after the tank's last slip.
 - **Wraps from a tank that never slipped (R45).** Case `on_band_043` has the early edge at 0.43 of
   a period and the reference on band 27's own frequency over 16 (399.378875 MHz). Before the fix
   it missed "locked within 20 us": by 40 us the frequency detector had read 26 wraps while the
