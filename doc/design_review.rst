@@ -7,7 +7,8 @@ circuit was drawn. R10 to R24 came after the first loop ran on transistors, from
 of the plan with the measured figures and from the review of the proposed injection pair below.
 R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R29 to R43 came
 from the oscillator's corner runs, and R48 to R52 and R54 to R56 from the high-swing core's first
-runs. R30 to R34 belong to a segmented pair that was dropped before
+runs. R44 to R47 came from a reading of the logic whose sequences were worked in Icarus in the
+same round, and reopen R3 and R22. R30 to R34 belong to a segmented pair that was dropped before
 it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
 
@@ -47,7 +48,8 @@ column names the test or run that covers each now, or says plainly that it is st
      - Logic bench (``make logic``, the block models at their default parameters): the cases
        ``cold_392``, ``cold_400``, ``cold_408`` and ``midway`` acquire through the frequency
        detector and hold lock for 2 us, and ``lead_012`` to ``lag_043`` start 0.22 % fast and
-       0.09 % slow of the target. The model cold start at slow waits for the model bench.
+       0.09 % slow of the target. The model cold start at slow waits for the model bench. A false
+       lock on a slipping tank reopened this row as R44.
    * - R4
      - A bare StrongARM samples about half its integration time after its clock, and that delay
        moves by 1.7 times at slow, giving 6.6 ps of phase error against 3 ps.
@@ -182,8 +184,9 @@ column names the test or run that covers each now, or says plainly that it is st
      - A window of 160 reference/4 cycles makes one count coarser than half the smallest band step.
      - breaks a requirement of the logic
      - Both edges of ``clk_d16`` counted over 512 reference cycles, one count 0.098 %.
-     - Logic bench, case ``midway``: the target halfway between codes 30 and 31; the chosen code
-       must lie within half a step and one count of it.
+     - Logic bench, case ``midway``: the target 0.8 of a step from code 31 toward code 30 (R47);
+       the chosen code must be the nearest to within one count and lie within half a step and one
+       count of the target.
    * - R18
      - Lock needed four exact counts, which a locked loop whose counter gate sits on a ``clk_d16``
        edge does not give.
@@ -224,7 +227,8 @@ column names the test or run that covers each now, or says plainly that it is st
      - The detector bench prints the early edge. Logic bench, cases ``lead_012``, ``lag_012``,
        ``lead_043`` and ``lag_043``: the early edge at 0.12 and 0.43 of a period, acquisition
        from a tank 0.22 % fast and 0.09 % slow, lock held for 4 us. With the hand-over steps set
-       to zero, ``lead_012`` and ``lag_043`` lose lock (run on a copy, not kept as a case).
+       to zero, ``lead_012`` and ``lag_043`` lose lock (run on a copy, not kept as a case). A limit
+       cycle of the hand-over at an early edge of 0.43 reopened this row as R45.
    * - R23
      - The measured blocks add up to 16.8 mW at typical with the new injector and the logic.
      - blocks power, power_total_mw
@@ -354,6 +358,50 @@ column names the test or run that covers each now, or says plainly that it is st
        150 um and the fixed capacitor is gone (R48, R54), which raises the nonlinear share.
      - Open: the injection bench has not been run on this core. The loop bench prints beta and the
        kick from its probes (CI figures in the README).
+   * - R44
+     - A reference step of -0.4 % in lock: ``locked`` rose again 1.2 us later while the tank went
+       on slipping. The wrap flag was stretched over 8 reference cycles and only its rising edge
+       reached the lock detector, so wraps closer together were one wrap, and the counts stay
+       within one at this offset.
+     - false lock (R3 again)
+     - A toggle for each wrap, compared in ``clk_lg`` with its last value.
+     - Logic bench, case ``reference_steps`` (``make logic`` on bb21f59): steps of -0.5, +0.4,
+       -0.3, +0.35 and -0.4 % at 400 MHz with auto-recalibration off, each relocking only through
+       a new acquisition, 6.05 to 9.03 us after its step. Before the fix the -0.4 % step relocked
+       1.22 us after it with no acquisition. Every case ends with the testbench's two checks on
+       slips of the tank in lock.
+   * - R45
+     - With the early edge at 0.43 of a period and the reference on band 27's own frequency,
+       acquisition read wraps from a tank that never slipped: the hand-over steps carried the
+       locked phase across both boundaries next to its crossing, and each crossing of both read
+       as a wrap that reversed the pump, a limit cycle.
+     - blocks coldstart at an early edge the plan allows
+     - A wrap is three quadrant steps the same way, one more than a locked tank can make.
+     - Logic bench, case ``on_band_043`` (``make logic`` on bb21f59): locked at 14.16 us after
+       2 wraps read in acquisition. Before the fix there was no lock within 40 us, and 26 wraps
+       were read with no slip of the tank.
+   * - R46
+     - At 399.399, 399.4188 and 399.439 MHz, where band 27 is inside the hold range, acquisition
+       saw no wrap and handed over with the tank 13 to 17 ps late. Lock was declared on exact
+       counts while tracking was still pulling the phase in, and the phase alarm set in the first
+       locked window.
+     - wrong status; alarm in a good cold start
+     - Lock also needs the phase monitor's last window within its limits. Tracking that has not
+       locked within 512 ``clk_lg`` cycles returns to acquisition, so a phase that never settles
+       ends the try instead of tracking forever.
+     - Logic bench (``make logic`` on bb21f59): cases ``in_hold_005``, ``in_hold_010`` and
+       ``in_hold_015`` each lock at 12.43 us with no phase alarm over 2 us (before the fix,
+       11.94 us and the alarm). Case ``vt_at_floor``, with the pump's floor above the tuning
+       voltage that band 27 needs, ends in ``cal_fail`` at 96.72 us with no lock.
+   * - R47
+     - The midway case put its target exactly halfway between codes 30 and 31, where either code
+       passes, so a search without its final comparison of the neighbours passed it too.
+     - bench cannot fail
+     - The target sits 0.8 of a step from code 31 toward code 30, so the approximation's last
+       trial is the far code.
+     - Logic bench, case ``midway`` (``make logic`` on bb21f59): code 30. A copy of the logic
+       outside the repository, whose search always keeps its last trial, missed the case with
+       code 31 in one run. The copy was not kept.
    * - R48
      - At 1.65 V typical needed ``vgb`` 46 mV above its collapse bias and sat on the clamp with
        the loss winding up.

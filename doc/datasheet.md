@@ -109,15 +109,25 @@ both watchdogs and FCOUNT stay current.
 | power-up wait | 1 | 0 | 0 | 1 | 0 | 32 `clk_lg` cycles have passed |
 | band search | 2 | 0 | 0 | 1 | 0 | seven count windows of 128 `clk_lg` cycles: six approximation steps from the top bit and the other neighbour of the crossing; the nearer code is kept, and a count error above the search tolerance fails the try |
 | acquisition | 3 | 1 | 1 | 0 | 1 | no wrap for 128 reference cycles and the hand-over steps done; 4096 `clk_lg` cycles fail the try |
-| tracking | 4 | 1 | 1 | 0 | 0 | four lock windows in a row within the lock tolerance and no wrap; a bad window or a wrap returns to acquisition, the fourth such return fails the try |
+| tracking | 4 | 1 | 1 | 0 | 0 | four lock windows in a row within the lock tolerance, no wrap, and the phase monitor's last window within its limits; a bad window, a wrap, or 512 `clk_lg` cycles without lock return to acquisition, and the fourth such return fails the try |
 | locked | 5 | 1 | 1 | 0 | 0 | a window off by more than the lock tolerance, or a wrap: `lol`, then a new search if auto-recalibration is on, else tracking |
 | hold | 6 | 0 | 0 | 1 | 0 | a watchdog fired in acquisition, tracking or lock; `lol` is set, and a new search starts when both clocks run, if auto-recalibration is on |
 | cal_fail | 7 | 0 | 0 | 1 | 0 | the third failed try; a restart, or enable cleared and set again, leaves it |
 
-A wrap is half a cycle of slip: two quadrant steps of (`sign_c`, `sign_e`) in the same direction.
+A wrap is three quadrant steps of (`sign_c`, `sign_e`) in the same direction, three quarters of
+a cycle of slip with the early edge at a quarter period. A locked tank crosses at most the two
+boundaries next to its crossing, and with the early edge at 0.43 of a period both lie inside the
+hold range, so hand-over steps and tracking make no wrap. Each wrap flips a toggle that `clk_lg`
+compares with its last value, so the lock detector sees every wrap, however close together.
 Each wrap in acquisition sets the pump's direction against the rotation and reloads the hand-over
 count, so after the last wrap the pump goes on by that many reference cycles, about half the hold
 range, before it stops.
+
+Lock also needs the phase monitor's last window of the run within both of its limits (the CFG
+alarm fields), because a tank that acquisition hands over with no wrap can still be pulling in
+while its counts are already exact. Tracking whose phase never settles, for a tank that the pump
+cannot reach and injection alone holds, returns to acquisition after 512 `clk_lg` cycles, so the
+try fails and the sequence ends in `cal_fail`.
 
 ### Registers
 
@@ -149,12 +159,15 @@ reset test, which checks every output of `altinject_ctrl` at each edge of the th
 reset until the search starts. The models (`model/`, one block a file) read their parameters
 from a file of `name value` lines; `model/default.params`, written by
 `model/default_params.py`, holds defaults at typical taken from the block benches. Times below
-are from the model at these defaults (`make logic`), not from transistors.
+are from the model at these defaults (`make logic`), not from transistors. The testbench counts
+the tank's slips from its phase at each pulse, and every case ends with two checks on them: no
+rise of `locked` with a slip inside its four lock windows (512 reference cycles), and `locked`
+low within 64 reference cycles of a slip in lock.
 
 | case | what it checks | result |
 |---|---|---|
 | cold_392, cold_400, cold_408 | cold start at each reference: chosen code the nearest to within one count and within half a step and one count, `locked` within 20 us, held for 2 us with no phase alarm | locked at 12.16, 15.25 and 11.69 us |
-| midway | target halfway between codes 30 and 31 | code 31, locked at 15.44 us |
+| midway | target 0.8 of a step from code 31 toward code 30, so the approximation's last trial is the far code and only the final comparison finds the near one | code 30, locked at 12.04 us |
 | out_of_reach | 460 MHz: `cal_fail` after three tries, injection never on, STATUS shows three tries | `cal_fail` at 26.49 us |
 | ref_stops, osc_stops | a clock stops in lock: `locked` clears, `inj_en` and `cp_en` drop, `pre` rises, `lol` set; STATUS read while the reference is stopped, FCOUNT with no self-test pass while the oscillator is | both pass |
 | gate_jitter | `clk_d16` on the gate's launching edge with 3 ps rms jitter | 5 of 12 lock windows one count off, locked at 12.16 us |
@@ -162,6 +175,10 @@ are from the model at these defaults (`make logic`), not from transistors.
 | lead_012, lag_012, lead_043, lag_043 | early edge at 0.12 and 0.43 of a period, acquisition from 0.22 % fast and 0.09 % slow, hand-over within 5 ps of a crossing | hand-over within 1.7 ps, lock held for 4 us |
 | slip_one, slip_two | one and two extra `clk_d16` edges in lock | one accepted, two set `lol` |
 | reset_in_search | reset mid-search: outputs at their reset values, a new lock within 20 us | locked 15.20 us after release |
-| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, enable, then restart alone in lock | locked 15.11 us after the restart |
+| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, enable, then restart alone in lock | locked 14.74 us after the restart |
+| reference_steps | lock at 400 MHz with auto-recalibration off, then reference steps of -0.5, +0.4, -0.3, +0.35 and -0.4 %, each from the last and 1 us after the last lock: the tank slips and `locked` falls, no lock before a new acquisition, locked again within 20 us and held for 1 us with no slip | locked again 9.03, 7.16, 6.05, 6.41 and 7.54 us after the steps |
+| on_band_043 | early edge at 0.43 of a period and the reference on band 27's own frequency over 16 (399.378875 MHz), with the cold-start checks | locked at 14.16 us, 2 wraps read in acquisition |
+| in_hold_005, in_hold_010, in_hold_015 | 399.399, 399.4188 and 399.439 MHz, where band 27 is inside the hold range, so acquisition sees no wrap and hands over 12.9 to 16.9 ps late; the cold-start checks, with no phase alarm | each locked at 12.43 us |
+| vt_at_floor | 399.4188 MHz with the pump's floor at 0.58 V, above the 0.554 V that band 27 needs: never locked, `cal_fail`, injection off | `cal_fail` at 96.72 us |
 | reset test | no unknown output from reset to the search | 0 unknown |
 
