@@ -841,14 +841,24 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   plates rested at 0 V, so each trough of the coupled swing (about 0.8 V) took a plate under
   ground, where the switch, its gate at 0.11 V, and its junctions conducted. Fix: the plates rest
   at vlow (0.35 V). With them there a 100 fF bit took fast only to 1.815 V at vls = vdd, so the bit
-  is now 150 fF with a 12 um switch; plates at a 0.2 V tap gave 0.2 mW of the loss back. The
+  was made 150 fF with a 12 um switch; plates at a 0.2 V tap gave 0.2 mW of the loss back. The
   coupling was then swept (750, 650, 600 and 500 fF, loss bit fixed): typical's power 11.13,
   10.97, 10.88 and 10.70 mW, its `vgb` 0.890, 0.899, 0.905 and 0.922 V, slow 1.590, 1.596, 1.590
   and 1.569 V at its rail, typical's collapse bias (`make ampmap`, code 32) between 0.80 and
-  0.82 V, not run, 0.825 to 0.83 V and 0.84 to 0.85 V. 600 fF keeps typical's `vgb` 42 mV over the break point and
-  cuts 0.74 mW; its collapse margin is 75 to 80 mV against the plan's 80. At fast the tank then
+  0.82 V, not run, 0.8275 V (0.825 V does not hold) and 0.84 to 0.85 V. 600 fF keeps typical's
+  `vgb` over the break point and its collapse bias by the plan's 40 and 80 mV and cuts 0.74 mW.
+  At fast the tank then
   holds 2.05 V with the switch off, 1.39 V at vls 1.1 V and collapses at vls = vdd, which the loss
   drive, topping out near 1.0 V in DC sweeps, does not reach.
+  The osc bench on this core (dev runs): 1.803, 1.817 and 1.569 V at typical,
+  fast and slow, core power 10.967 mW at typical against 11.685, `vgb` 45.5 mV over the break point
+  at typical and 80.5 mV over its collapse bias, fast settled to 50 ppm at 275 ns with -15 ppm of
+  drift over the last 20 ns (the plan's 300 ns and 50 ppm, missed before), bands 5.89 to 7.03,
+  6.09 to 7.16 and 5.66 to 6.82 GHz, stress 1.237, 1.296 and 1.178 V. In the loop bench the core
+  drew 15.635 mW at typical, inside 16 mW, but typical no longer locked (next section, attempt 4),
+  so this core did not land and `main` keeps the 750 fF core with the loss bit's plates at 0 V. The
+  change was: the loss bit's plate resistors to vlow, its capacitors
+  10 um square and its switch 12 um (ng 3), and the coupling capacitors 20 um square.
 
 ## Loop bench on the split-range loop
 
