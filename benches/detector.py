@@ -29,13 +29,16 @@ TANK_PERIOD = 1 / TANK_HZ
 TANK_PEAK = 0.825              # per node, the amplitude loop's 1.65 V differential target
 TANK_PROBE = 10e-3             # per node, for the conduction run
 SOURCE_OHMS = 5.0
-# STEP, 100 points a tank cycle, serves the benches that call conduction() and nulls(). This bench
-# takes 33: the tank is a source, so trap adds no phase error, and against 100 points the null moved
-# by 0.05 ps at typ and under 0.001 ps at fast, the early edge by under 0.0015 of a period. The
+# STEP, 100 points a tank cycle, serves the benches that call conduction(). This bench takes 20
+# (BENCH_STEP): the tank is a source, so trap adds no phase error. Against 100 points, 33 moved the
+# null by 0.05 ps at typ and under 0.001 ps at fast, and the early edge by under 0.0015 of a period.
+# From 33 to 20 points the nominal null moved by -0.18 ps, and the offset of samples 12 and 14, read
+# from slow ramps through the null both ways, by +0.03 and +0.13 ps against ramp steps of 0.1 ps;
+# the CPU time fell by about a quarter. 17 points stopped sample 12 on a time step too small. The
 # centroid itself moves by 0.13 to 0.43 ps with the step, and the null with it, so both take the
-# same one. 25 points took as much CPU time as 33.
+# same one.
 STEP = 1.56e-12
-BENCH_STEP = 4.68e-12
+BENCH_STEP = 7.8e-12
 FIRST_EDGE = 0.5e-9
 
 # CONDUCTION CENTROID
@@ -53,18 +56,22 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # NULL TRACKERS
 # Two stiff tanks at exactly 16 times the reference: tank A feeds the core's injection pair and
 # window switches, tank B the early sampler. Each tank's phase is the voltage on a bench node
-# (1 V for OFFSET_SCALE), moved once a reference cycle on its decision, up when the decision is
-# high: first a search whose steps shrink by a fixed ratio, then a dither of fixed steps. The null
-# is the mean position over the shortest run of last updates, at most AVERAGED, that went as often
-# up as down. The first WARM_UP cycles only bring the detector's offset storage into its periodic
-# state; two gave the same decisions as one at typ, and two and three did at slow.
+# (1 V for OFFSET_SCALE), which a current source moves once a reference cycle, in the update gate,
+# by the value of that tracker's step source. The transient is paused before each update, and a
+# NullSearch reads the decision and sets the next move.
 #
-# The centre detector keeps a memory of its last input: at typical it decides as if 0.39 of the
-# previous cycle's offset were taken from the present one, which reproduces every decision of the
-# nominal run and of two mismatch samples. A halving search then goes the wrong way after a large
-# step and cannot come back (one sample needed 17 updates), so its steps shrink by 1.5 only. At
-# slow the memory is 0.54 or more, with some hysteresis, and the centre tracker does not settle
-# within UPDATES: after 16 it was still climbing.
+# The centre detector remembers its last input: it decides as if a fraction m of the previous
+# cycle's offset were taken from the present one. Jumps of 2, 4 and 6 ps onto points near the null
+# gave m = 0.40 to 0.425 for the nominal circuit at typ, and 0.36 to 0.54 in samples 12, 14 and 25;
+# at slow it is 0.54 or more. A decision right after a move of s therefore compares the null with a
+# point m/(1-m)*s beyond the new position, and the search bounds the null for any m in its range.
+#
+# From the operating point the centre detector also leans towards low decisions for several cycles
+# after the WARM_UP cycle, by an amount that falls by about 0.7 a cycle: in sample 14 a point 0.1 ps
+# below the null still read low at the seventh decision. The first decisions get allowances for it,
+# and what is left in the last ones (about 0.2 ps at most in the runs so far) is part of the
+# figure's scatter. A second warm-up cycle would cost as much as a decision. The early sampler leans
+# the other way, by 2 to 3 ps over its first two or three decisions.
 #
 # The update comes late in the cycle because at slow a small input takes the centre detector until
 # about 1.42 ns after the edge and the early sampler until about 1.5 ns. Tank A then steps while
@@ -73,16 +80,20 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # tracks (from 1.38 ns at fast, 1.49 ns at slow); at typ and fast its null came out as with steps
 # made while it held.
 OFFSET_SCALE = 100e-12
-UPDATES = 12
-AVERAGED = 4
 WARM_UP = 1
 UPDATE_AT = 1.55e-9            # after each reference edge
 UPDATE_WIDTH = 80e-12
+READ_BEFORE = 30e-12           # decisions are read this long before each update
 TRACKER_FARADS = 1e-12
-TRACKERS = {
-    # decision: (tank, start offset from the centroid, first step, step ratio, dither step)
-    "sign_c": ("a", -8e-12, 2e-12, 1.5, 0.1e-12),
-    "sign_e": ("b", -0.25 * TANK_PERIOD, 0.1 * TANK_PERIOD, 2.0, 0.2e-12),
+TANKS = {"sign_c": "a", "sign_e": "b"}
+SEARCHES = {
+    # decision: start offset from the centroid, half-width of the first bracket, resolution,
+    # memory range, most decisions, allowances for the first decisions; the early sampler's memory
+    # has not been measured, so its range takes either sign
+    "sign_c": dict(start=-5.7e-12, reach=3e-12, resolution=0.3e-12, memory=(0.3, 0.5), limit=20,
+                   settling=(0.9e-12, 0.6e-12, 0.45e-12, 0.3e-12, 0.2e-12)),
+    "sign_e": dict(start=-0.205 * TANK_PERIOD, reach=0.1 * TANK_PERIOD, resolution=1e-12, memory=(-0.3, 0.3),
+                   limit=20, settling=(4e-12, 4e-12, 4e-12, 1e-12)),
 }
 
 # NOMINAL COPY
@@ -326,15 +337,13 @@ def conduction_deck(setup, step, copies=("",)):
     return "\n".join(lines) + "\n"
 
 
-def tracked_tanks(copy, centroid, first_update):
+def tracked_tanks(copy, centroid, starts):
     """Tanks A and B of one copy, each with its tracker, and the trackers' starting offsets."""
     lines, initial = [], []
-    for decision, (tank, start, first_step, ratio, dither) in TRACKERS.items():
-        node = f"off{tank}{copy}"
+    for decision, tank in TANKS.items():
+        node, step = f"off{tank}{copy}", f"step{tank}{copy}"
         phase = f"2*pi*{TANK_HZ:.8g}*(time - {centroid:.6e} - v({node})*{OFFSET_SCALE:.3g})"
         positive, negative = ("tp", "tn") if tank == "a" else ("tpb", "tnb")
-        # current that moves the offset by a step in UPDATE_WIDTH
-        amps = TRACKER_FARADS / (OFFSET_SCALE * UPDATE_WIDTH)
         lines += [
             f"* TANK {tank.upper()} AND ITS TRACKER ({decision}{copy})",
             f"b{positive}{copy} {positive}s{copy} 0 v = v(vdd) + {TANK_PEAK} * sin({phase})",
@@ -342,36 +351,40 @@ def tracked_tanks(copy, centroid, first_update):
             f"r{positive}{copy} {positive}s{copy} {positive}{copy} {SOURCE_OHMS}",
             f"r{negative}{copy} {negative}s{copy} {negative}{copy} {SOURCE_OHMS}",
             f"c{node} {node} 0 {TRACKER_FARADS:.3g}",
-            f"b{node} 0 {node} i = v(gate) * {amps:.6g} * tanh(40 * (v({decision}{copy}) - v(vdd) / 2))"
-            f" * max({first_step:.4e} * exp(-(time - {first_update:.6e}) * {math.log(ratio) / REFERENCE:.6g}),"
-            f" {dither:.4e})",
+            f"v{step} {step} 0 0",
+            f"b{node} 0 {node} i = v(gate) * {TRACKER_FARADS / UPDATE_WIDTH:.6g} * v({step})",
             "",
         ]
-        initial.append(f"v({node})={start / OFFSET_SCALE:.6g}")
+        initial.append(f"v({node})={starts[decision] / OFFSET_SCALE:.6g}")
     return lines, initial
 
 
-def tracker_deck(setup, centroids, step):
-    """Both trackers of each copy in one run, each copy's tanks about its own centroid; the offsets
-    are read at the end."""
-    first_update = FIRST_EDGE + WARM_UP * REFERENCE + UPDATE_AT
-    stop = first_update + (UPDATES - 1) * REFERENCE + UPDATE_WIDTH + 20e-12
+def update_time(index):
+    """Start of the update that follows the decision of reference cycle WARM_UP + index."""
+    return FIRST_EDGE + (WARM_UP + index) * REFERENCE + UPDATE_AT
+
+
+def tracker_vectors(copies):
+    return [f"v({name}{copy})" for copy in copies for decision, tank in TANKS.items()
+            for name in (f"off{tank}", decision)]
+
+
+def tracker_deck(setup, centroids, starts, updates, step):
+    """Both trackers of each copy in one transient long enough for `updates` decisions, each copy's
+    tanks about its own centroid. A tracker moves by the value of its step source in each update,
+    and the run is paused before each update to set those values."""
+    stop = update_time(updates - 1) + UPDATE_WIDTH
     lines = ["detector null trackers"] + preamble(setup, centroids)
-    initial, vectors = [], []
+    initial = []
     for copy, centroid in centroids.items():
-        tanks, starts = tracked_tanks(copy, centroid, first_update)
+        tanks, values = tracked_tanks(copy, centroid, starts[copy])
         lines += circuit(copy) + tanks
-        initial += starts
-        vectors += [f"v(off{tank}{copy}) v({decision}{copy})" for decision, (tank, *_) in TRACKERS.items()]
+        initial += values
     lines += [
         "* UPDATE GATE, once a cycle after the warm-up",
-        f"vgate gate 0 pulse(0 1 {first_update:.6e} 10p 10p {UPDATE_WIDTH - 10e-12:.6e} {REFERENCE:.6g})",
+        f"vgate gate 0 pulse(0 1 {update_time(0):.6e} 10p 10p {UPDATE_WIDTH - 10e-12:.6e} {REFERENCE:.6g})",
         ".ic " + " ".join(initial),
-        ".control",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        "set filetype=binary",
-        "write trackers.raw " + " ".join(vectors) + " v(gate)",
-        ".endc",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -404,31 +417,102 @@ def pair_current(data, copy=""):
     return 0.5 * (data[f"i(vtn{copy})"] - data[f"i(vtp{copy})"])
 
 
-def tracker_result(time, offset, decision, gate, vdd, longest=AVERAGED):
-    """Null of a tracker that ends in a dither, in seconds, and the decisions it took.
+class NullSearch:
+    """Bisection for the offset at which a decision flips, on a detector with memory.
 
-    Decisions are read at the middle of each update and positions as it opens. The null is the mean
-    position over the shortest run of last updates, two, four and so on up to `longest`, that went
-    as often up as down, so that it closes a cycle of the dither around the null: the last two
-    bracket the null when they differ, and four take in a dither that turns every second update."""
-    if longest < 2 or longest % 2:
-        raise ValueError("longest must be even")
-    time = np.asarray(time, dtype=float)
-    rises = wave.crossings(time, gate, 0.5, "rise")
-    falls = wave.crossings(time, gate, 0.5, "fall")
-    if len(rises) < longest + 1 or len(falls) < len(rises):
-        raise wave.MeasureError("the tracker's update gate did not run through the dither")
-    middles = 0.5 * (rises + falls[:len(rises)])
-    decisions = np.interp(middles, time, decision) > vdd / 2
-    positions = np.interp(rises, time, np.asarray(offset, dtype=float)) * OFFSET_SCALE
-    for window in range(2, longest + 1, 2):
-        if 2 * np.count_nonzero(decisions[-window:]) == window:
-            return float(np.mean(positions[-window:])), decisions
-    if decisions[-longest:].all() or not decisions[-longest:].any():
-        raise wave.MeasureError(f"the tracker went the same way in all of its last {longest} updates: "
-                                "the null lies outside its reach")
-    raise wave.MeasureError(f"no run of the tracker's last {longest} updates went as often up as down: "
-                            "it has not settled")
+    take() is given each decision with the offset at which it was made, high when the null lies
+    above that offset. Each decision bounds the null for every memory in the range given, less an
+    allowance for the first decisions while the detector settles, and sets that edge of the bracket.
+    The first bracket's edges are assumed. When the bracket closes on an assumed edge, that edge
+    moves out by reach. When a decision passes the other edge, because an allowance was too small,
+    that edge is assumed again at twice the resolution beyond the new one, and twice as far each
+    further time. The search has settled when its bracket is within resolution between edges that
+    decisions have set, and the null is then the bracket's middle. It stops unsettled after limit
+    decisions."""
+
+    def __init__(self, start, reach, resolution, memory, limit, settling=()):
+        if not 0 < resolution < reach or limit < 1:
+            raise ValueError("the search needs 0 < resolution < reach and a limit of one or more")
+        if not -1 < memory[0] <= memory[1] < 1:
+            raise ValueError("the memory range must lie in (-1, 1)")
+        if any(not 0 <= allowance < reach for allowance in settling):
+            raise ValueError("each settling allowance must lie in [0, reach)")
+        self.reach, self.resolution, self.limit, self.settling = reach, resolution, limit, tuple(settling)
+        self.gains = [fraction / (1 - fraction) for fraction in memory]
+        self.low, self.high = start - reach, start + reach
+        self.set_low = self.set_high = False
+        self.passed = 0
+        self.previous = start      # the warm-up cycle sits at the start
+        self.target = start
+        self.positions, self.decisions = [], []
+        self.widened = 0
+        self.null = None
+
+    @property
+    def finished(self):
+        return self.null is not None or len(self.decisions) >= self.limit
+
+    def compared(self, position):
+        """Lowest and highest offset that the next decision, made at position, compares the null
+        with."""
+        move = position - self.previous
+        points = [position + gain * move for gain in self.gains]
+        count = len(self.decisions)
+        allowance = self.settling[count] if count < len(self.settling) else 0.0
+        return min(points) - allowance, max(points) + allowance
+
+    def take(self, position, high):
+        if self.finished:
+            raise wave.MeasureError("the search has already finished")
+        if not isinstance(high, (bool, np.bool_)) or not math.isfinite(position):
+            raise wave.MeasureError(f"unreadable decision {high!r} at offset {position!r}")
+        lowest, highest = self.compared(position)
+        self.positions.append(position)
+        self.decisions.append(bool(high))
+        self.previous = position
+
+        # the edge that the decision sets, and the other one assumed again if it is passed
+        if high and lowest > self.low:
+            self.low, self.set_low = lowest, True
+            if self.low >= self.high:
+                self.high, self.set_high = self.low + self.beyond(), False
+        elif not high and highest < self.high:
+            self.high, self.set_high = highest, True
+            if self.high <= self.low:
+                self.low, self.set_low = self.high - self.beyond(), False
+
+        # settled, or an assumed edge moved out
+        if self.high - self.low <= self.resolution:
+            if self.set_low and self.set_high:
+                self.null = 0.5 * (self.low + self.high)
+                return
+            self.widened += 1
+            if not self.set_high:
+                self.high += self.reach
+            else:
+                self.low -= self.reach
+
+        # next probe, where both outcomes leave the same width
+        pull = sum(self.gains)
+        self.target = min(max((self.low + self.high + pull * position) / (2 + pull), self.low), self.high)
+
+    def beyond(self):
+        """How far beyond a passed edge the next is assumed: twice the resolution, doubled each time."""
+        self.passed += 1
+        self.widened += 1
+        return 2 * self.resolution * 2 ** (self.passed - 1)
+
+    def result(self):
+        """The null, or an error saying how far the search got."""
+        if self.null is None:
+            raise wave.MeasureError(
+                f"not settled after {len(self.decisions)} decisions: the null lies between "
+                f"{self.low * 1e12:.3f} ps ({'set' if self.set_low else 'assumed'}) and "
+                f"{self.high * 1e12:.3f} ps ({'set' if self.set_high else 'assumed'})")
+        return self.null
+
+    def text(self):
+        return "".join(str(int(decision)) for decision in self.decisions)
 
 
 # RUNS
@@ -460,49 +544,50 @@ def conductions(setup, copies, step):
     return {copy: pulse_and_centroid(data, copy, setup.vdd) for copy in copies}
 
 
-def tracked_nulls(setup, centroids, step):
-    """Each copy's offsets of the tank crossing from its centroid at which each decision flips,
-    with the decisions taken, from one tracker run."""
-    kit.run(tracker_deck(setup, centroids, step), setup.workdir, "trackers")
-    data = raw.read(setup.workdir / "trackers.raw")
-    found = {}
-    for copy in centroids:
-        found[copy] = {}
-        for decision, (tank, *_) in TRACKERS.items():
-            try:
-                found[copy][decision] = tracker_result(
-                    data["time"], data[f"v(off{tank}{copy})"], data[f"v({decision}{copy})"], data["v(gate)"],
-                    setup.vdd)
-            except wave.MeasureError as error:
-                found[copy][decision] = wave.MeasureError(named(copy, f"{decision}: {error}"))
-    return found
+def tracked_nulls(setup, centroids, step, needed):
+    """Each copy's searches for the offsets of the tank crossing from its centroid at which each
+    decision flips, run in one transient that is paused before every update to read the decisions
+    and set the next moves. It stops once every search in needed, (copy, decision) pairs, has
+    finished, or at the searches' limit."""
+    searches = {copy: {decision: NullSearch(**SEARCHES[decision]) for decision in TANKS} for copy in centroids}
+    starts = {copy: {decision: search.target for decision, search in searches[copy].items()} for copy in centroids}
+    updates = max(settings["limit"] for settings in SEARCHES.values())
+    run = kit.PausedRun(tracker_deck(setup, centroids, starts, updates, step), setup.workdir, "trackers",
+                        tracker_vectors(centroids))
+    try:
+        for index in range(updates):
+            data = run.advance(update_time(index) - READ_BEFORE)
+            for copy in centroids:
+                for decision, tank in TANKS.items():
+                    search = searches[copy][decision]
+                    position = float(data[f"v(off{tank}{copy})"][-1]) * OFFSET_SCALE
+                    if not search.finished:
+                        try:
+                            search.take(position, read_decision(data[f"v({decision}{copy})"][-1], setup.vdd))
+                        except wave.MeasureError as error:
+                            raise wave.MeasureError(named(copy, f"{decision}: {error}")) from None
+                    move = 0.0 if search.finished else search.target - position
+                    run.alter(f"vstep{tank}{copy}", move / OFFSET_SCALE)
+            if all(searches[copy][decision].finished for copy, decision in needed):
+                break
+    finally:
+        run.close()
+    return searches
 
 
-def settled(found, decision):
-    """A tracker's null and decisions, or the error that it ended in."""
-    result = found[decision]
-    if isinstance(result, wave.MeasureError):
-        raise result
-    return result
+def read_decision(volts, vdd):
+    """A comparator output as a logic level; one between a quarter and three quarters of the supply
+    has not settled."""
+    volts = float(volts)
+    if not math.isfinite(volts) or 0.25 * vdd < volts < 0.75 * vdd:
+        raise wave.MeasureError(f"decision output at {volts:.3f} V with a {vdd:.2f} V supply has not settled")
+    return volts > vdd / 2
 
 
 def conduction(setup, step=STEP):
     """The pair's conduction centroid, the pulse's half-height width and the pulse's centre on
     injp, from the held-tank run."""
     return conductions(setup, ("",), step)[""]
-
-
-def nulls(setup, centroid, step=STEP):
-    """Offsets of the tank crossing from the centroid at which each decision flips."""
-    found = tracked_nulls(setup, {"": centroid}, step)[""]
-    return {decision: settled(found, decision) for decision in found}
-
-
-def decisions_text(found):
-    def text(decision):
-        result = found[decision]
-        return "none" if isinstance(result, wave.MeasureError) else "".join(str(int(value)) for value in result[1])
-    return text("sign_c") + ", early " + text("sign_e")
 
 
 def main():
@@ -517,11 +602,13 @@ def main():
 
     # The stiff tank keeps its full slope through the window, so its null sits further before the
     # centroid than a tank in lock puts it (make injection). The loop run carries that systematic
-    # part; this bench gives what mismatch adds to it, against the nominal copy.
+    # part; this bench gives what mismatch adds to it, against the nominal copy. A seeded run is
+    # there for that offset, so it waits for the centre searches alone.
     copies = ("", NOMINAL) if setup.seed or arguments.against_copy else ("",)
+    needed = [(copy, "sign_c") for copy in copies] + ([] if setup.seed else [("", "sign_e")])
     pulses = conductions(setup, copies, BENCH_STEP)
-    found = tracked_nulls(setup, {copy: pulses[copy][0] for copy in copies}, BENCH_STEP)
-    own, reference = found[""], found[copies[-1]]
+    searches = tracked_nulls(setup, {copy: pulses[copy][0] for copy in copies}, BENCH_STEP, needed)
+    own = searches[""]
 
     print(f"corner = {setup.corner}")
     print(f"seed = {setup.seed or 'none'}")
@@ -532,20 +619,29 @@ def main():
         print("reference = this circuit, which has no mismatch without a seed, so offset_ps is 0")
     print(f"centroid_after_edge_ps = {(pulses[''][0] - FIRST_EDGE) * 1e12:.2f}")
     print(f"pulse_width_ps = {pulses[''][1] * 1e12:.1f}")
-    print("tracker decisions, centre " + decisions_text(own))
+    for copy in copies:
+        for decision, search in searches[copy].items():
+            print(f"{'nominal ' if copy else ''}{decision} decisions {search.text() or 'none'} at "
+                  + " ".join(f"{position * 1e12:.3f}" for position in search.positions) + " ps"
+                  + (f", bracket widened {search.widened} times" if search.widened else ""))
     if len(copies) == 2:
         print(f"nominal_centroid_after_edge_ps = {(pulses[NOMINAL][0] - FIRST_EDGE) * 1e12:.2f}")
-        print("nominal tracker decisions, centre " + decisions_text(reference))
-    centre, nominal = settled(own, "sign_c")[0], settled(reference, "sign_c")[0]
+    decided = max(len(search.decisions) for chosen in searches.values() for search in chosen.values())
+    print(f"cycles = {WARM_UP + decided}")
+    nulls = {}
+    for copy in copies:
+        try:
+            nulls[copy] = searches[copy]["sign_c"].result()
+        except wave.MeasureError as error:
+            raise wave.MeasureError(named(copy, f"centre search: {error}")) from None
+    centre, nominal = nulls[""], nulls[copies[-1]]
     print(f"stiff_null_ps = {centre * 1e12:.4f}")
     print(f"nominal_null_ps = {nominal * 1e12:.4f}")
     print(f"offset_ps = {(centre - nominal) * 1e12:.4f}")
-    # A seeded run is there for the centre detector's offset; the early sampler's tracker has fewer
-    # updates than some samples need to turn, and its aperture is measured without mismatch.
-    if setup.seed and isinstance(own["sign_e"], wave.MeasureError):
-        print(f"early tracker not settled, so early_periods is not given: {own['sign_e']}")
+    if setup.seed and own["sign_e"].null is None:
+        print("early search not settled when the centre searches were, so early_periods is not given")
     else:
-        print(f"early_periods = {-settled(own, 'sign_e')[0] * TANK_HZ:.4f}")
+        print(f"early_periods = {-own['sign_e'].result() * TANK_HZ:.4f}")
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
     return 0

@@ -180,6 +180,10 @@ class PausedRun:
             raise SimulationError(f"{self.name}: " + "; ".join(problems[:5]) + f" (log {self.log_path})")
         return raw.read(self.workdir / path)
 
+    def alter(self, source, value):
+        """Set an independent source's DC value, taking effect when the run goes on."""
+        self._send(f"alter {source} dc = {value:.9g}")
+
     def close(self):
         if self.closed:
             return

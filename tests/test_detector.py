@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -66,127 +67,156 @@ def test_pair_current_runs_from_tp_to_tn():
     assert found == pytest.approx(supplied)
 
 
-# TRACKER
+# NULL SEARCH
 
-def tracker_record(decisions, positions):
-    """Gate pulses once a cycle, a decision held through each, and the offset node stepping to the
-    next position right after each gate opens."""
-    updates = len(decisions)
-    time = np.arange(0.0, (updates + 1) * 2.5e-9, 1e-12)
-    gate = np.zeros_like(time)
-    decision = np.zeros_like(time)
-    offset = np.full_like(time, positions[0] / detector.OFFSET_SCALE)
-    for index in range(updates):
-        start = 1.55e-9 + index * 2.5e-9
-        gate[(time >= start) & (time < start + 0.08e-9)] = 1.0
-        decision[(time >= start - 0.5e-9) & (time < start + 0.3e-9)] = VDD * decisions[index]
-        offset[time >= start + 0.02e-9] = positions[index + 1] / detector.OFFSET_SCALE
-    return time, offset, decision, gate
+PS = 1e-12
+TIGHT = 1e-18                  # pytest.approx's own floor of 1e-12 would pass a whole picosecond
+CENTRE = detector.SEARCHES["sign_c"]
 
 
-def tracked(null, start=-8e-12, first=2e-12, ratio=1.5, dither=0.1e-12, updates=12, memory=0.0):
-    """Decisions and positions of a tracker on a detector that flips at null, less `memory` times the
-    previous cycle's offset."""
-    positions, decisions = [start], []
-    previous = null - start
-    for index in range(updates):
-        offset = null - positions[-1]
-        up = offset - memory * previous > 0
-        previous = offset
-        decisions.append(up)
-        step = max(first * ratio ** -index, dither)
-        positions.append(positions[-1] + (step if up else -step))
-    return decisions, positions
+def detector_with(null, memory=0.0, lean=0.0, decay=0.7):
+    """Decisions of a detector whose null is at null, which takes memory times the previous cycle's
+    offset from the present one and leans low by lean * decay**n at its n-th decision. The first
+    call stands for the warm-up cycle."""
+    state = {"previous": None, "count": 0}
+
+    def decide(position):
+        previous = position if state["previous"] is None else state["previous"]
+        leaning = lean * decay ** state["count"]
+        state["previous"], state["count"] = position, state["count"] + 1
+        return (null - position) - memory * (null - previous) - (1 - memory) * leaning > 0
+    return decide
 
 
-def test_dither_finds_the_null_within_half_a_step():
-    decisions, positions = tracked(-9.23e-12)
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    found, taken = detector.tracker_result(time, offset, decision, gate, VDD)
-    assert found == pytest.approx(-9.23e-12, abs=0.05e-12)
-    assert taken.astype(int).tolist() == [int(value) for value in decisions]
+def searched(search, decide):
+    decide(search.target)
+    while not search.finished:
+        position = search.target
+        search.take(position, decide(position))
+    return search
 
 
-def test_dither_null_keeps_its_sign():
-    decisions, positions = tracked(9.44e-12, start=8e-12)
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
-    assert found == pytest.approx(9.44e-12, abs=0.05e-12)
+def test_search_without_memory_halves_to_a_known_null():
+    search = detector.NullSearch(start=0.0, reach=4 * PS, resolution=1 * PS, memory=(0.0, 0.0), limit=8)
+    searched(search, detector_with(1.3 * PS))
+    assert search.positions == pytest.approx([0.0, 2 * PS, 1 * PS], abs=TIGHT)
+    assert search.decisions == [True, False, True]
+    assert search.result() == pytest.approx(1.5 * PS, abs=TIGHT)
 
 
-def test_centre_schedule_settles_on_a_detector_with_memory():
-    _, start, first, ratio, dither = detector.TRACKERS["sign_c"]
-    for null in np.linspace(-12.5e-12, -4.5e-12, 17):
-        decisions, positions = tracked(null, start, first, ratio, dither, detector.UPDATES, memory=0.39)
-        time, offset, decision, gate = tracker_record(decisions, positions)
-        found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
-        assert found == pytest.approx(null, abs=0.12e-12)
+def test_search_steps_short_of_the_middle_against_memory():
+    # after a move of s the decision compares the null with a point s beyond the new position
+    search = detector.NullSearch(start=0.0, reach=4 * PS, resolution=1 * PS, memory=(0.5, 0.5), limit=8)
+    searched(search, detector_with(1.3 * PS, memory=0.5))
+    assert search.positions == pytest.approx([0.0, 1 * PS, 1 * PS], abs=TIGHT)
+    assert search.decisions == [True, False, True]
+    assert search.result() == pytest.approx(1.5 * PS, abs=TIGHT)
 
 
-def test_dither_that_turns_every_second_update_takes_four():
-    base = -9.3e-12
-    positions = [base - 0.2e-12, base - 0.1e-12, base, base + 0.1e-12, base + 0.2e-12, base + 0.1e-12, base]
-    decisions = [True, True, True, True, False, False]
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
-    assert found == pytest.approx(base + 0.1e-12, abs=1e-16)
-    with pytest.raises(MeasureError, match="outside its reach"):
-        detector.tracker_result(time, offset, decision, gate, VDD, longest=2)
+@pytest.mark.parametrize("null", [-1.3, 2.6, -7.9, -3.1])
+def test_search_keeps_the_null_sign_and_scale(null):
+    search = searched(detector.NullSearch(start=0.0, reach=4 * PS, resolution=0.2 * PS, memory=(0.0, 0.0),
+                                          limit=20), detector_with(null * PS))
+    assert search.result() == pytest.approx(null * PS, abs=0.1 * PS)
 
 
-def test_last_two_that_differ_bracket_the_null():
-    positions = [-9.6e-12 + 0.1e-12 * index for index in range(6)] + [-9.2e-12]
-    decisions = [True] * 5 + [False]
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
-    assert found == pytest.approx(-9.15e-12, abs=1e-16)
-    swapped = [-8.6e-12 - 0.1e-12 * index for index in range(6)] + [-9.0e-12]
-    time, offset, decision, gate = tracker_record([not value for value in decisions], swapped)
-    found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
-    assert found == pytest.approx(-9.05e-12, abs=1e-16)
+def test_centre_search_settles_through_the_detector_memory():
+    for offset in np.linspace(-2.8, 2.8, 15):
+        for memory in (0.32, 0.41, 0.48):
+            null = CENTRE["start"] + offset * PS
+            search = searched(detector.NullSearch(**CENTRE), detector_with(null, memory))
+            assert search.result() == pytest.approx(null, abs=CENTRE["resolution"] / 2 + 1e-18)
+            assert len(search.decisions) <= (8 if abs(offset) < 2 else 13)
 
 
-def test_latest_bracket_wins_over_a_longer_cycle():
-    positions = [-9.1e-12, -9.2e-12, -9.3e-12, -9.2e-12, -9.1e-12, -9.2e-12]
-    decisions = [False, False, True, True, False]
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    found, _ = detector.tracker_result(time, offset, decision, gate, VDD)
-    assert found == pytest.approx(-9.15e-12, abs=1e-16)
+def test_centre_search_settles_while_the_detector_leans():
+    for null in CENTRE["start"] + np.linspace(-2.5, 2.5, 11) * PS:
+        for lean in (-0.9 * PS, 0.9 * PS):
+            search = searched(detector.NullSearch(**CENTRE), detector_with(null, 0.41, lean))
+            assert search.result() == pytest.approx(null, abs=0.35 * PS)
 
 
-def test_dither_not_settled_fails():
-    positions = [-9.3e-12, -9.2e-12, -9.3e-12, -9.2e-12, -9.1e-12, -9.0e-12]
-    decisions = [True, False, True, True, True]
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    with pytest.raises(MeasureError, match="not settled"):
-        detector.tracker_result(time, offset, decision, gate, VDD)
+def test_centre_search_reaches_past_its_first_bracket():
+    for null in (CENTRE["start"] - 4.5 * PS, CENTRE["start"] + 7.9 * PS):
+        search = searched(detector.NullSearch(**CENTRE), detector_with(null, 0.41))
+        assert search.result() == pytest.approx(null, abs=CENTRE["resolution"] / 2 + 1e-18)
+        assert search.widened >= 1
 
 
-def test_tracker_still_sliding_fails():
-    decisions, positions = tracked(-30e-12)
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    with pytest.raises(MeasureError, match="outside its reach"):
-        detector.tracker_result(time, offset, decision, gate, VDD)
+def test_decision_past_a_set_edge_moves_it_out():
+    search = detector.NullSearch(start=0.0, reach=4 * PS, resolution=0.5 * PS, memory=(0.0, 0.0), limit=12)
+    search.take(0.0, False)
+    search.take(-2 * PS, True)
+    assert (search.low, search.high, search.set_low, search.set_high) == (-2 * PS, 0.0, True, True)
+    search.take(0.5 * PS, True)            # passes the edge that the first decision set
+    assert (search.low, search.set_low) == (0.5 * PS, True)
+    assert search.high == pytest.approx(1.5 * PS, abs=TIGHT)
+    assert not search.set_high and search.widened == 1
+    search.take(2.0 * PS, True)            # passes the assumed edge: twice as far beyond
+    assert search.high == pytest.approx(4.0 * PS, abs=TIGHT)
+    assert search.widened == 2
 
 
-def test_tracker_with_too_few_updates_or_no_gate_fails():
-    decisions, positions = tracked(-9.23e-12)
-    time, offset, decision, gate = tracker_record(decisions[:2], positions[:3])
-    with pytest.raises(MeasureError):
-        detector.tracker_result(time, offset, decision, gate, VDD)
-    time, offset, decision, gate = tracker_record(decisions, positions)
-    with pytest.raises(MeasureError):
-        detector.tracker_result(time, offset, decision, np.zeros_like(gate), VDD)
-    stuck = np.where(time > 20e-9, 1.0, gate)
-    with pytest.raises(MeasureError):
-        detector.tracker_result(time, offset, decision, stuck, VDD)
+@pytest.mark.parametrize("move", [1.0, -1.0])
+def test_compared_range_in_either_direction(move):
+    search = detector.NullSearch(start=0.0, reach=4 * PS, resolution=0.5 * PS, memory=(0.2, 0.5), limit=8,
+                                 settling=(0.1 * PS,))
+    lowest, highest = search.compared(move * PS)
+    ends = sorted([move * (1 + 0.25) * PS, move * (1 + 1.0) * PS])
+    assert lowest == pytest.approx(ends[0] - 0.1 * PS, abs=TIGHT)
+    assert highest == pytest.approx(ends[1] + 0.1 * PS, abs=TIGHT)
 
 
-def test_odd_window_is_refused():
-    decisions, positions = tracked(-9.23e-12)
-    time, offset, decision, gate = tracker_record(decisions, positions)
+@pytest.mark.parametrize("previous", [-3.0, 3.0])
+def test_probe_leaves_the_same_width_for_either_decision(previous):
+    search = detector.NullSearch(start=0.0, reach=4 * PS, resolution=0.5 * PS, memory=(0.2, 0.5), limit=8)
+    search.low, search.high, search.previous = -2 * PS, 2 * PS, previous * PS
+    pull = sum(search.gains)
+    probe = (search.low + search.high + pull * search.previous) / (2 + pull)
+    lowest, highest = search.compared(probe)
+    assert search.high - lowest == pytest.approx(highest - search.low, abs=TIGHT)
+    assert (probe - search.previous) * previous < 0
+
+
+def test_search_that_never_settles_fails():
+    search = searched(detector.NullSearch(**CENTRE), lambda position: True)
+    assert search.finished and search.null is None
+    with pytest.raises(MeasureError, match=f"not settled after {CENTRE['limit']} decisions"):
+        search.result()
+
+
+def test_garbled_decisions_fail():
+    search = detector.NullSearch(**CENTRE)
+    for position, high in [(math.nan, True), (search.target, 0.7), (search.target, None)]:
+        with pytest.raises(MeasureError, match="unreadable"):
+            search.take(position, high)
+    assert search.decisions == []
+    finished = searched(detector.NullSearch(**CENTRE), detector_with(CENTRE["start"]))
+    with pytest.raises(MeasureError, match="already finished"):
+        finished.take(CENTRE["start"], True)
+
+
+@pytest.mark.parametrize("change", [
+    dict(resolution=4e-12), dict(resolution=0.0), dict(limit=0), dict(memory=(0.5, 0.3)),
+    dict(memory=(0.3, 1.0)), dict(settling=(-1e-13,)), dict(settling=(5e-12,)),
+])
+def test_search_refuses_impossible_settings(change):
     with pytest.raises(ValueError):
-        detector.tracker_result(time, offset, decision, gate, VDD, longest=3)
+        detector.NullSearch(**{**CENTRE, **change})
+
+
+def test_decision_read_as_a_logic_level():
+    assert detector.read_decision(1.19, VDD) is True
+    assert detector.read_decision(0.02, VDD) is False
+    for volts in (0.6, 0.35, math.nan):
+        with pytest.raises(MeasureError, match="not settled"):
+            detector.read_decision(volts, VDD)
+
+
+def test_updates_follow_the_warm_up_once_a_reference_cycle():
+    first = detector.FIRST_EDGE + detector.WARM_UP * detector.REFERENCE + detector.UPDATE_AT
+    assert detector.update_time(0) == pytest.approx(first, abs=TIGHT)
+    assert detector.update_time(3) - detector.update_time(2) == pytest.approx(detector.REFERENCE, abs=TIGHT)
 
 
 # NOMINAL COPY
@@ -322,7 +352,9 @@ def test_nominal_copy_is_a_separate_circuit(tmp_path, kind):
     if kind == "conduction":
         deck = detector.conduction_deck(setup, 4.68e-12, ("", detector.NOMINAL))
     else:
-        deck = detector.tracker_deck(setup, {"": 7.1e-10, detector.NOMINAL: 7.2e-10}, 4.68e-12)
+        starts = {"sign_c": -5e-12, "sign_e": -32e-12}
+        deck = detector.tracker_deck(setup, {"": 7.1e-10, detector.NOMINAL: 7.2e-10},
+                                     {"": starts, detector.NOMINAL: starts}, 6, 7.8e-12)
     elements = bench_elements(deck)
     names = [line.split()[0] for line in elements]
     assert len(names) == len(set(names))
@@ -343,7 +375,11 @@ def test_nominal_copy_is_a_separate_circuit(tmp_path, kind):
         nodes += re.findall(r"v\((\w+)\)", line)
         assert all(node in shared or node.endswith(detector.NOMINAL) for node in nodes), line
 
-    written = re.search(r"^write \S+ (.*)$", deck, re.M).group(1).split()
+    if kind == "conduction":
+        written = re.search(r"^write \S+ (.*)$", deck, re.M).group(1).split()
+    else:
+        written = detector.tracker_vectors(("", detector.NOMINAL))
+        assert ".control" not in deck and re.search(r"^\.tran ", deck, re.M)
     copied = [vector for vector in written if vector.endswith(f"{detector.NOMINAL})")]
     own = [vector for vector in written if vector not in copied and vector != "v(gate)"]
     assert sorted(vector.replace(detector.NOMINAL, "") for vector in copied) == sorted(own)
@@ -351,7 +387,9 @@ def test_nominal_copy_is_a_separate_circuit(tmp_path, kind):
 
 def test_unseeded_decks_hold_one_circuit(tmp_path):
     setup = FakeSetup(tmp_path)
-    for deck in (detector.conduction_deck(setup, 4.68e-12), detector.tracker_deck(setup, {"": 7.1e-10}, 4.68e-12)):
+    starts = {"": {"sign_c": -5e-12, "sign_e": -32e-12}}
+    for deck in (detector.conduction_deck(setup, 7.8e-12),
+                 detector.tracker_deck(setup, {"": 7.1e-10}, starts, 6, 7.8e-12)):
         assert "nominal" not in deck
         assert "mm_ok" not in deck
 

@@ -221,3 +221,40 @@ def test_cpu_seconds_counts_a_child_process():
     before = kit.cpu_seconds()
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(2_000_000))"], check=True)
     assert kit.cpu_seconds() > before + 0.01
+
+
+# PAUSED RUN
+
+RC_DECK = """paused rc
+vs a 0 dc 0
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 10n
+.end
+"""
+
+
+def test_paused_run_takes_a_source_value_set_between_pauses(tmp_path):
+    run = kit.PausedRun(RC_DECK, tmp_path, "rc", ["v(b)"])
+    try:
+        start = run.advance(2e-9)["v(b)"][-1]
+        run.alter("vs", 1.0)
+        charged = run.advance(5e-9)["v(b)"][-1]
+        run.alter("vs", -1.0)
+        discharged = run.advance(8e-9)["v(b)"][-1]
+    finally:
+        run.close()
+    assert start == pytest.approx(0.0, abs=1e-6)
+    assert charged == pytest.approx(1 - np.exp(-3), abs=0.005)
+    assert discharged == pytest.approx(-1 + (2 - np.exp(-3)) * np.exp(-3), abs=0.005)
+
+
+def test_paused_run_fails_on_an_unknown_source(tmp_path):
+    run = kit.PausedRun(RC_DECK, tmp_path, "rc", ["v(b)"])
+    try:
+        run.advance(1e-9)
+        run.alter("vmissing", 1.0)
+        with pytest.raises(kit.SimulationError):
+            run.advance(2e-9)
+    finally:
+        run.close()
