@@ -34,7 +34,7 @@ SOURCE_OHMS = 5.0
 # null by 0.05 ps at typ and under 0.001 ps at fast, and the early edge by under 0.0015 of a period.
 # From 33 to 20 points the nominal null moved by -0.18 ps, and the offset of samples 12 and 14, read
 # from slow ramps through the null both ways, by +0.03 and +0.13 ps against ramp steps of 0.1 ps;
-# the CPU time fell by about a quarter. 17 points stopped sample 12 on a time step too small. The
+# the CPU time fell by about a fifth. 17 points stopped sample 12 on a time step too small. The
 # centroid itself moves by 0.13 to 0.43 ps with the step, and the null with it, so both take the
 # same one.
 STEP = 1.56e-12

@@ -6,8 +6,8 @@ Each finding R1 to R9 was shown with a failing case, recomputed, and fixed in th
 circuit was drawn. R10 to R24 came after the first loop ran on transistors, from a second reading
 of the plan with the measured figures and from the review of the proposed injection pair below.
 R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R29 to R43 came
-from the oscillator's corner runs, and R48 to R52 and R54 to R56 from the high-swing core's first
-runs. R30 to R34 belong to a segmented pair that was dropped before
+from the oscillator's corner runs, R48 to R52 and R54 to R56 from the high-swing core's first
+runs, and R53 from the detector bench's samples in CI. R30 to R34 belong to a segmented pair that was dropped before
 it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
 
@@ -394,6 +394,19 @@ column names the test or run that covers each now, or says plainly that it is st
        runs settled, at cycles 47 and 35, from ``vt`` placed at the decisions' turn (which lies 1
        to 5 ps before the hold nodes' crossing on the 1.8 V tank). Loop at 1787 CPU s at typical
        against 1500. Typical locks in CI on ca37442; fast and slow do not yet (README).
+   * - R53
+     - A detector sample whose centre tracker went the same way in its last four updates gives no
+       figure (samples 12, 14, 25 and 26 in one CI run, sample 12 in CI on c379cbb), so
+       ``detector_offset`` gets no statistic. The row's max binds only the high side.
+     - blocks detector_offset
+     - A tracker that settles for every sample: a bisection that bounds the detector's memory of
+       its last input, with allowances for its lean from the operating point, settled within
+       0.3 ps between edges that decisions have set. A row of the project's own,
+       ``detector_offset_low``, holds the low side (min -3 ps, the same 30 samples and statistic).
+     - ``signoff sim`` of the detector bench at typical with 30 samples, on de5ffcc: 30 of 30
+       give a figure, mean +0.38 ps, sigma 1.29 ps, so -3.50 and +4.26 ps for the mean less and
+       plus 3 sigma. Both rows are missed, because the spread itself is still over 3 ps. 1359 CPU s
+       on a loaded machine against the 1200 s share; CI's figure is still to come.
    * - R54
      - Slow at its rail held only 0.85 of a 1.75 V target.
      - blocks osc_settle, osc_amplitude at slow

@@ -107,8 +107,11 @@ The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (th
 three runs): 29 give a figure, whose mean is +0.25 ps and sigma 1.27 ps (read from their logs), so the
 mean less and plus 3 sigma are about -3.57 and +4.08 ps against 3 ps. Each sample runs a copy of
 the circuit with mismatch switched off (`mm_ok=0`) in its own transients and takes its offset
-against it. Sample 12's centre tracker did not settle, so signoff gives the row no statistic. The
-detector bench holds the tank stiff, so its figure does not show the distance between the hold
+against it. Sample 12's centre tracker did not settle, so signoff gives the row no statistic.
+With the bisection tracker that replaced it (`signoff sim` of the detector bench at typical with
+30 samples, on de5ffcc, not CI), all 30 give a figure: mean +0.38 ps, sigma 1.29 ps, so -3.50 and
++4.26 ps, and both `detector_offset` and the project's own low-side row `detector_offset_low`
+(min -3 ps) are missed. The detector bench holds the tank stiff, so its figure does not show the distance between the hold
 nodes' crossing and the decisions' turn that the loop bench's probes see on the live tank.
 
 Injection in periodic lock on the first-cut core (1.0 nH tank), with the real injector, from

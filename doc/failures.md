@@ -181,6 +181,8 @@ corner named.
   detector cell 10 mV 3 sigma, which is about 0.9 ps at 11 mV/ps, and a 10 mV shift of one window
   switch's gate moves the null 0.58 ps. Not fixed; the row is open again, because the first cut's
   sampler that met it (2.08 ps) is no longer the centre decision.
+  With the bisection tracker on the split-range core (detector bench at typical, 30 samples, on
+  de5ffcc) the spread is 1.29 ps sigma about +0.38 ps, so -3.50 and +4.26 ps against 3 ps.
 
 ## Detector bench
 - **Single trials from the operating point.** A binary search of the tank's phase with one
@@ -237,10 +239,57 @@ corner named.
   samples failed because the early sampler's tracker went the same way in its last four updates.
   A seeded run exists for the centre detector's offset, so it now prints that offset and says that
   the early tracker did not settle; unseeded runs still fail on it.
-- **A centre tracker still sliding (found, not fixed).** Sample 14 (seed 14) took the decisions
-  010000100001: the tracker moved down four steps for every step up, and the rule that takes the
-  shortest balanced run of the last updates accepted the last two. Such a sample's offset is the
-  tracker's reach, not its null.
+- **A centre tracker still sliding.** Sample 14 (seed 14) took the decisions 010000100001: the
+  tracker moved down four steps for every step up, and the rule that takes the shortest balanced
+  run of the last updates accepted the last two. Such a sample's offset is the tracker's reach, not
+  its null. The bisection below replaced that tracker and its rule.
+- **Sample 12 without a figure.** In CI on c379cbb 29 of 30 samples gave a figure. Sample 12's
+  centre tracker went the same way in its last four updates, so signoff gave `detector_offset` no
+  statistic. Its null lies 4.2 ps above the tracker's start, which steps shrinking by 1.5 from 2 ps
+  reach only if nearly every update goes up, and the detector's memory turned some back. The
+  tracker is now a bisection run by the script. The transient pauses before each update, and the
+  script reads the decision and sets the next move through a step source. Each decision bounds the
+  null for any memory from 0.3 to 0.5, each probe goes where both outcomes leave the same bracket,
+  and the search has settled when its bracket is within 0.3 ps between edges that decisions have
+  set. A search that has not settled after 20 decisions fails with the bracket it reached. A
+  seeded run stops once both centre searches have settled.
+- **Memory measured.** With the detector settled first, jumps of 2, 4 and 6 ps onto points a known
+  distance from the null put its memory at 0.40 to 0.425 for the nominal circuit at typical. A
+  coarser set of jumps put it between 0.36 and 0.54 in samples 12, 14 and 25. Slow ramps of 0.1 ps
+  a cycle through the null, both ways, flipped within 0.1 ps of each other in samples 12 and 14 and
+  the nominal circuit, so the detector shows no hysteresis at that scale.
+- **Lean from the operating point.** With the tank held at one offset, the centre detector decides
+  low for several cycles after the warm-up. The nominal circuit about 0.08 ps below its null read
+  low for five decisions, and sample 14 0.1 ps below its null for seven. The lean falls by about
+  0.7 a cycle and is larger in some samples. A first version of the search took sample 14's third
+  decision as a bound and settled 0.21 ps low. The first five decisions now get allowances of 0.9,
+  0.6, 0.45, 0.3 and 0.2 ps. What the last decisions still carry is scatter in the figure: the
+  nominal copy, the same circuit in every sample, gave nulls from -6.07 to -5.66 ps over the 30
+  samples (sigma 0.10 ps). Each further warm-up cycle would cost about 4 CPU s a sample.
+- **Search stalled against a moved edge.** The first bisection moved an edge by the whole first
+  half-width (3 ps) when the bracket closed on it. In samples 14 and 25 an allowance that was too
+  small put an edge below the null, and after moving it the search used up its 16 decisions
+  closing on the null from above. An edge that a decision passes now moves out by twice the
+  resolution, and twice as far each further time. On a model of the detector with its memory and
+  lean, the search settles nulls up to 8 ps from its start within 19 decisions.
+- **Early sampler's lean.** From the operating point the early sampler decides high for its first
+  two or three decisions, by 2 to 3 ps, and the first search put its null at 0.188 of a period.
+  Runs that held tank B at one offset put it between -33 and -31 ps (about 0.205 of a period). Its
+  search takes allowances of 4 ps on the first three decisions, and the unseeded run at typical
+  gives 0.207.
+- **Step of 20 points a cycle.** Slow ramps through the null gave offsets of 2.12 and 0.97 ps for
+  samples 12 and 14 at 33 points a tank cycle, and 2.15 and 1.10 ps at 20 points, within 0.13 ps
+  of each other. The nominal null moved by -0.18 ps, which the offset does not see. 17 points
+  (9.36 ps) stopped sample 12's transient on a time step too small.
+- **Detector bench CPU, attempt 2.** The conduction run takes 2 to 3 CPU s a sample and the
+  tracker transient the rest, in proportion to its simulated time with both copies. The old
+  tracker ran 13 reference cycles (32 ns), and the bisection stops after 8 or 9 with the warm-up
+  (about 20 ns). The step of 20 points cuts the CPU time a simulated ns by about a fifth: sample
+  12's old tracker deck took 63, 56 and 50 CPU s at 33, 25 and 20 points. Side by side on this
+  machine, while other simulations loaded it, the old bench took 85 to 105 CPU s a sample and the
+  new one 43 to 53 s, a ratio of about 0.48. Under that load the 30 samples took 1359 CPU s (37 to 53 s each), over the 1200 s
+  share. CI took 1803 s for the old bench, so the ratio puts the new one near 870 s there, but
+  that is an estimate until CI prints it.
 
 ## Oscillator bench
 - **Under its CPU share.** The bench took 719, 548 and 803 CPU s at typical, slow and fast in CI.
