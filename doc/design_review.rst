@@ -9,8 +9,7 @@ R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R
 from the oscillator's corner runs, R48 to R52 and R54 to R56 from the high-swing core's first
 runs, and R53 from the detector bench's samples in CI. R44 to R47 came from a reading of the logic
 whose sequences were worked in Icarus in the same round, and reopen R3 and R22. R30 to R34 belong
-to a segmented pair that was dropped before
-it was built, so they are not in this table. The last
+to a segmented pair that was dropped before it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
 
 .. list-table::
