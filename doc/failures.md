@@ -942,3 +942,30 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   amplitude loop takes 11.685 mW against the plan's 10.0 mW. Fast stopped in its probes as before;
   slow's settling runs did not settle and its transistor run read 9 of 10 decisions right. Not
   fixed.
+- **Attempt 4: probes at rest, the transistor run's kick, and the injected amplitude loop (dev
+  runs).** Fast's probe had decayed to its held phase within the record, leaving 0.1 ps of
+  scatter (3.16, 3.13 and 3.21 ps at its last three points two cycles apart), whose differences
+  have no sign for Aitken's extrapolation, so the probe stopped. A held phase error whose last
+  three points lie within 0.2 ps is now their mean. On the 600 fF core (previous section, attempt
+  5) fast then ran through: beta 0.329, kick +1.13 ps, hold nodes crossing at +5.01 ps, decisions
+  turning at +2.64 ps, settling runs settled at cycles 34 and 30, 0.25 ps from the conduction
+  centroid, but its transistor run drifted +1.68 ps a cycle and read 9 of 10 decisions right.
+  The transistor run placed its kick by the fit's kick phase, read at the coarse step from another
+  preset, and met its first pulse 0.105 to 0.115 of a period from the crossing it aimed at. A short
+  run of its own deck now gives the phase (0.015 of a period, as placed, on the 600 fF core). The
+  error that remained is not the start: at typical on the 600 fF core the transistor run's error
+  went -12.5, -25.6, +37.3 and +22.3 ps in its first cycles, while between the pulses the swing
+  rose from 1.78 to 1.86 V over the 30 ns and the tank's mean period from 155.3 to 156.4 ps. The
+  pulses dip the swing, the amplitude detector sees the dips, and the amplitude loop settles
+  higher with injection on, which moves the tank by 0.1 to 0.7 %, more than the hold range; the
+  fit and the model, both free-running, do not carry it. A warm run of the whole transistor deck
+  at the settling step for 40 cycles, pump live after the pull-in, showed it at every corner on
+  that core: at typical the tank fell late from +5.7 to +38 ps by cycle 36 while the pump moved
+  `vt` by 2.7 mV, at fast it held 11.2 ps late with every decision late and `vt` moving
+  0.01 mV a cycle, and at slow it ran 33 ps early and came back to -20 ps by cycle 32. The
+  tracking pump needs thousands of cycles to follow such a move, so a transistor run of eleven
+  cycles from a free-running fit cannot show lock. What it points to: the amplitude detector
+  should not see the pulse's dip (a hold over a reference period, or sampling away from the
+  pulse), or the sequencer should hand over only after the amplitude loop has settled with
+  injection on; and the loop bench and the model need the injected amplitude loop's frequency
+  pull, which the model's fit is to carry (the model's fit with the pull of the amplitude loop).
