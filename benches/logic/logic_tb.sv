@@ -203,12 +203,28 @@ module logic_tb;
     #40000 rst_n = 1'b1;
   endtask
 
-  task automatic wait_locked(input real limit_us);
+  typedef enum {LOCK_UP, LOCK_DOWN, CAL_FAIL_UP, ACQ_UP} status_t;
+
+  // Waits for one status output to reach its level, at most limit_us.
+  task automatic wait_status(input status_t status, input real limit_us);
     fork
-      wait (locked === 1'b1);
+      case (status)
+        LOCK_UP:     wait (locked === 1'b1);
+        LOCK_DOWN:   wait (locked === 1'b0);
+        CAL_FAIL_UP: wait (cal_fail === 1'b1);
+        ACQ_UP:      wait (acq === 1'b1);
+      endcase
       #(limit_us * 1e6);
     join_any
     disable fork;
+  endtask
+
+  task automatic wait_locked(input real limit_us);
+    wait_status(LOCK_UP, limit_us);
+  endtask
+
+  task automatic wait_cal_fail(input real limit_us);
+    wait_status(CAL_FAIL_UP, limit_us);
   endtask
 
   function automatic real band_freq(input int code);
@@ -305,11 +321,7 @@ module logic_tb;
 
     else if (name == "out_of_reach") begin
       power_up();
-      fork
-        wait (cal_fail === 1'b1);
-        #60e6;
-      join_any
-      disable fork;
+      wait_cal_fail(60);
       check(cal_fail === 1'b1, "cal_fail set");
       t_lol = $realtime;
       check(!inj_seen, "injection never enabled");
@@ -325,11 +337,7 @@ module logic_tb;
       // The pump cannot take vt down to the 0.554 V this reference needs on band 27, so only
       // injection holds the tank, at a phase that tracking never brings to the null.
       power_up();
-      fork
-        wait (cal_fail === 1'b1);
-        #180e6;
-      join_any
-      disable fork;
+      wait_cal_fail(180);
       t_lol = $realtime;
       check(cal_fail === 1'b1, "cal_fail set");
       #1;
@@ -474,21 +482,13 @@ module logic_tb;
         slips_at_step = slips;
         ref_hz        = ref_hz * (1.0 + percent / 100.0);
 
-        fork
-          wait (locked === 1'b0);
-          #5e6;
-        join_any
-        disable fork;
+        wait_status(LOCK_DOWN, 5.0);
         t_fell   = $realtime;
         t_locked = -1.0;
         check(locked === 1'b0 && slips > slips_at_step,
               $sformatf("step %+.2f %%: the tank slips and locked falls", percent));
 
-        fork
-          wait (acq === 1'b1);
-          #20e6;
-        join_any
-        disable fork;
+        wait_status(ACQ_UP, 20.0);
         t_acquired = $realtime;
         check(acq === 1'b1, $sformatf("step %+.2f %%: a new acquisition", percent));
         check(t_locked < 0.0, $sformatf("step %+.2f %%: no lock before the new acquisition (locked at %.2f us)",
