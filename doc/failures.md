@@ -962,7 +962,9 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   at the settling step for 40 cycles, pump live after the pull-in, showed it at every corner on
   that core: at typical the tank fell late from +5.7 to +38 ps by cycle 36 while the pump moved
   `vt` by 2.7 mV, at fast it held 11.2 ps late with every decision late and `vt` moving
-  0.01 mV a cycle, and at slow it ran 33 ps early and came back to -20 ps by cycle 32. The
+  0.01 mV a cycle, and at slow it ran 33 ps early and came back to -20 ps by cycle 32. On the
+  750 fF core that stays on `main` the same warm run at typical ended 22.8 ps late, and the
+  transistor run after it drifted +1.74 ps a cycle with every decision late. The
   tracking pump needs thousands of cycles to follow such a move, so a transistor run of eleven
   cycles from a free-running fit cannot show lock. What it points to: the amplitude detector
   should not see the pulse's dip (a hold over a reference period, or sampling away from the
