@@ -952,15 +952,18 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   centroid, but its transistor run drifted +1.68 ps a cycle and read 9 of 10 decisions right.
   The transistor run placed its kick by the fit's kick phase, read at the coarse step from another
   preset, and met its first pulse 0.105 to 0.115 of a period from the crossing it aimed at. A short
-  run of its own deck now gives the phase (0.015 of a period, as placed, on the 600 fF core). The
-  error that remained is not the start: at typical on the 600 fF core the transistor run's error
+  run of its own deck now gives the phase (0.015 of a period, as placed, on the 600 fF core). On
+  the 750 fF core typical then still locked by the bench's test (every decision right, 16 tank
+  cycles a reference cycle, 16.302 mW), but its tank ran up to 33 ps early. The error that
+  remained is not the start: at typical on the 600 fF core the transistor run's error
   went -12.5, -25.6, +37.3 and +22.3 ps in its first cycles, while between the pulses the swing
   rose from 1.78 to 1.86 V over the 30 ns and the tank's mean period from 155.3 to 156.4 ps. The
   pulses dip the swing, the amplitude detector sees the dips, and the amplitude loop settles
   higher with injection on, which moves the tank by 0.1 to 0.7 %, more than the hold range; the
   fit and the model, both free-running, do not carry it. A warm run of the whole transistor deck
-  at the settling step for 40 cycles, pump live after the pull-in, showed it at every corner on
-  that core: at typical the tank fell late from +5.7 to +38 ps by cycle 36 while the pump moved
+  at the settling step for 40 cycles, pump live after the pull-in (tried in dev runs and not kept
+  in the bench, since it adds about 700 CPU s a corner and leaves the phase still moving), showed it at every
+  corner on that core: at typical the tank fell late from +5.7 to +38 ps by cycle 36 while the pump moved
   `vt` by 2.7 mV, at fast it held 11.2 ps late with every decision late and `vt` moving
   0.01 mV a cycle, and at slow it ran 33 ps early and came back to -20 ps by cycle 32. On the
   750 fF core that stays on `main` the same warm run at typical ended 22.8 ps late, and the
