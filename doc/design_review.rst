@@ -281,7 +281,8 @@ column names the test or run that covers each now, or says plainly that it is st
        wide; one transistor run of eleven cycles at 200 points.
      - CI on 0928abc: osc 485, 372 and 533 s (met); detector 1700 s over 30 samples and loop 1662
        and 1807 s at typical and fast (both missed, pending as ``review_R35_cpu_shares``, two
-       attempts at the loop's share in the failure notes).
+       attempts at the loop's share in the failure notes). CI on bd59559: osc 919, 950 and 876 s,
+       detector 1391 s, loop 2530, 2372 and 2801 s, the whole run 11,856 s (all missed).
    * - R25
      - No width of the tail-less thick-oxide pair on the 1.0 nH tank started at slow and held fast
        within 15 % of typical.
@@ -454,7 +455,8 @@ column names the test or run that covers each now, or says plainly that it is st
      - ``signoff sim`` of the detector bench at typical with 30 samples, on de5ffcc: 30 of 30
        give a figure, mean +0.38 ps, sigma 1.29 ps, so -3.50 and +4.26 ps for the mean less and
        plus 3 sigma. Both rows are missed, because the spread itself is still over 3 ps. 1359 CPU s
-       on a loaded machine against the 1200 s share; CI's figure is still to come.
+       on a loaded machine against the 1200 s share. CI on bd59559 gave the same figures for
+       30 of 30 samples, in 1391 CPU s.
    * - R54
      - Slow at its rail held only 0.85 of a 1.75 V target.
      - blocks osc_settle, osc_amplitude at slow

@@ -43,7 +43,7 @@ below).
 ## Results
 
 Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 09d2a12,
-c379cbb and ca37442 (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
+c379cbb, ca37442 and bd59559 (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
 
@@ -68,7 +68,7 @@ supply ramp with every capacitor discharged, and the loop's reference then steps
 | collapse bias, `make ampmap` at code 32 (dev runs) | 0.82 V | 0.68 V | 0.98 V | break point 80 mV above at fast |
 | reference step: overshoot, settling into 10 % | 8.3 %, 79.0 ns | 12.1 %, 113.0 ns | no figure, `u` at its rail | no ringing |
 | core and amplitude loop power | 11.685 mW | 13.664 mW | 11.160 mW | 10.0 mW planned |
-| CPU time | 729 s | 749 s | 706 s | 600 s a corner |
+| CPU time (CI on bd59559) | 919 s | 950 s | 876 s | 600 s a corner |
 
 The six osc rows pass at every corner. Slow holds 0.87 of the target, under the 0.9 that the plan
 keeps for extraction, because `vgb` tops out 30 mV under the supply. Fast's loss drive is still
@@ -79,40 +79,40 @@ worktree (scratch runs, `python3 benches/ampmap.py`), not from this CI run.
 The loop bench fits the transistor oscillator at the amplitude loop's equilibrium, fits the
 oscillator model to it, finds the tracking loop's resting `vt` with two probes that hold the pump,
 and runs two settling runs from 0.2 and 0.3 of a period that hold the pump for three injection
-time constants, then a transistor run of eleven cycles. Its figures below come from CI on ca37442,
-a third clean-clone run with the loop bench's fixes from the first two (failure notes). The osc
-figures above are the same in all three. Typical locks: both settling runs settled, at cycles 47
-and 35, 2.90 ps from the conduction centroid on average, and the transistor run counts 16 tank
-cycles a reference cycle with every decision of the right sign. Its phase still moves +0.97 ps a
-cycle, though, so its spur (-32.10 dBc) is not that of a settled loop. Power in lock is 16.377 mW
-against 16 mW. Fast stops in its probes (the held phase error does not decay geometrically). At
-slow the settling runs walk `vt` for 112 cycles without a turn of the decisions. On the 1.8 V tank
-the centre detector's decisions turn 1 to 5 ps before its hold nodes cross, so the probes place
-`vt` at the turn.
+time constants, then a transistor run of eleven cycles whose kick is placed by a short run of its
+own deck. Its figures below come from CI on bd59559 (a clean clone); the osc figures above are the
+same there as in the earlier runs. Typical locks: both settling runs settled, at cycles 47 and 35,
+2.90 ps from the conduction centroid on average, and the transistor run counts 16 tank cycles a
+reference cycle with every decision of the right sign, but its tank runs up to 33 ps early and its
+phase still moves -0.99 ps a cycle, so its spur (-32.51 dBc) is not that of a settled loop. Power
+in lock is 16.302 mW against 16 mW. Fast now runs through its probes and settling runs, but its
+transistor run drifts +1.43 ps a cycle. At slow the settling runs walk `vt` in a slow limit cycle.
+On the 1.8 V tank the centre detector's decisions turn 1 to 5 ps from its hold nodes' crossing, so
+the probes place `vt` at the turn. Dev runs traced the transistor runs' drift to the amplitude
+loop: with injection on, the pulses' dips move it and the tank by 0.1 to 0.7 %, which the
+free-running fit and the model do not carry (failure notes, loop bench, attempt 4).
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|
 | band code, oscillator gain | 25, -131.1 MHz/V | 37, -86.0 MHz/V | 13, -119.3 MHz/V | loop bench's fit |
 | amplitude loop in the fit | 1.817 V, `vgb` 0.919 V | 1.830 V, `vgb` 0.783 V on the break point | 1.587 V, `vgb` 1.110 V at its rail | loop bench's fit |
-| beta, injection time constant | 0.248, 3.51 cycles | stops in its probes | 0.139, 6.69 cycles | loop bench's probes |
-| kick, hold nodes' crossing, decisions' turn | +1.06 ps, +3.18 ps, -0.84 ps | | +0.89 ps, +0.71 ps, -2.63 ps (first probe) | loop bench's probes |
-| settling runs | settled at cycles 47 and 35 | | unsettled after 112 cycles | settling runs |
+| beta, injection time constant | 0.248, 3.51 cycles | 0.313, 2.66 cycles | 0.139, 6.69 cycles | loop bench's probes |
+| kick, hold nodes' crossing, decisions' turn | +1.06 ps, +3.18 ps, -0.84 ps | +1.01 ps, +5.06 ps, +2.58 ps | +0.89 ps, +0.71 ps, none in the second probe | loop bench's probes |
+| settling runs | settled at cycles 47 and 35 | settled at cycles 24 and 29, `vt` 0.204 V (under the pump's 0.25 V) | unsettled after 112 cycles | settling runs |
 | locked | 1 | 0 | 0 | loop bench |
-| static phase error against the conduction centroid | 2.90 ps | | | settling runs (limit 3 ps) |
-| transistor run: phase error, drift | 9.27 ps, +0.97 ps a cycle | | 7.24 ps, out of lock | transistor run |
-| spur, power, swing, duty | -32.10 dBc, 16.377 mW, 826.5 mVpp, 50.02 % | | out of lock: -33.64 dBc, 14.382 mW | transistor run (limits -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
-| CPU time | 1744 s | 945 s | 1940 s | |
+| static phase error against the conduction centroid | 2.90 ps | 0.33 ps, out of lock | 1.42 ps, out of lock | settling runs (limit 3 ps) |
+| transistor run: phase error, drift | -29.6 ps, -0.99 ps a cycle | 4.17 ps, +1.43 ps a cycle, a cycle of 15 | -12.9 ps, 4.31 ps a cycle | transistor run |
+| spur, power, swing, duty | -32.51 dBc, 16.302 mW, 819.5 mVpp, 49.99 % | out of lock: -37.05 dBc, 19.032 mW, 831.8 mVpp | out of lock: -33.91 dBc, 14.371 mW, 668.8 mVpp | transistor run (limits -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
+| CPU time | 2530 s | 2372 s | 2801 s | |
 
-The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (the same in all
-three runs): 29 give a figure, whose mean is +0.25 ps and sigma 1.27 ps (read from their logs), so the
-mean less and plus 3 sigma are about -3.57 and +4.08 ps against 3 ps. Each sample runs a copy of
-the circuit with mismatch switched off (`mm_ok=0`) in its own transients and takes its offset
-against it. Sample 12's centre tracker did not settle, so signoff gives the row no statistic.
-With the bisection tracker that replaced it (`signoff sim` of the detector bench at typical with
-30 samples, on de5ffcc, not CI), all 30 give a figure: mean +0.38 ps, sigma 1.29 ps, so -3.50 and
-+4.26 ps, and both `detector_offset` and the project's own low-side row `detector_offset_low`
-(min -3 ps) are missed. The detector bench holds the tank stiff, so its figure does not show the distance between the hold
-nodes' crossing and the decisions' turn that the loop bench's probes see on the live tank.
+The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on bd59559): the
+bench's bisection tracker gives a figure for all 30, whose mean is +0.38 ps and sigma 1.29 ps, so
+the mean less and plus 3 sigma are -3.50 and +4.26 ps against -3 and +3 ps. Both `detector_offset`
+and the project's own low-side row `detector_offset_low` are missed by the spread itself. Each
+sample runs a copy of the circuit with mismatch switched off (`mm_ok=0`) in its own transients and
+takes its offset against it. The detector bench holds the tank stiff, so its figure does not show
+the distance between the hold nodes' crossing and the decisions' turn that the loop bench's probes
+see on the live tank.
 
 Injection in periodic lock on the first-cut core (1.0 nH tank), with the real injector, from
 `make injection` at each corner (schematic, on 9f05055, before the start-up pull-up). The
@@ -152,17 +152,22 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on ca37442, on 8 cores (a clean
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on bd59559, on 8 cores (a clean
 clone):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 649 s | 663 s | 607 s | 1919 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 1803 s | 1200 s (missed) |
-| loop | 1744 s (locked) | 945 s (stops in its probes) | 1940 s (settling runs unsettled) | 4629 s | 1500 s a corner (missed at typical and slow) |
-| logic | 18 cases and the reset test, no corners | | | 9 s | 120 s (met) |
+| osc | 919 s | 950 s | 876 s | 2745 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1391 s | 1200 s (missed) |
+| loop | 2530 s (locked) | 2372 s (not locked) | 2801 s (settling runs unsettled) | 7703 s | 1500 s a corner (missed) |
+| logic | 24 cases and the reset test, no corners | | | 18 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 8360 s | 10,800 s |
+| whole sign-off run | | | | 11,856 s | 10,800 s (missed) |
+
+Every bench read higher than in the run on ca37442 (osc 649 to 663 s, loop at typical 1744 s),
+and the loop at fast now runs through its settling and transistor runs instead of stopping in
+its probes. The osc bench's start-up record, 459 ns at 50 points a cycle, took about 600 of the
+672 CPU s at typical in a dev run.
 
 The misses are listed as `review_R35_cpu_shares`.
 
@@ -186,7 +191,14 @@ Everything the specification asks for that is not met or not built yet is listed
 reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
 the drawn `vco_core`, the three planted faults still to build, every row not yet met at every
 corner and the CPU shares missed. On the split-range loop the loop bench locks at typical only,
-power in lock is 16.377 mW against 16 mW, and the centre detector's decisions turn 3 to 5 ps from its hold nodes' crossing on the live tank.
+and the centre detector's decisions turn 1 to 5 ps from its hold nodes' crossing on the live tank.
+Power in lock is still over 16 mW at typical. In dev runs a core whose loss bit's plates rest at
+0.35 V (with 150 fF and a 12 um switch) and whose coupling is 600 fF drew 15.635 mW in lock and
+met the plan's fast settling, but typical did not lock with it, so it did not land (failure
+notes, split-range amplitude loop, attempt 5). The reason is the next open item: with injection on
+the pulses dip the swing, the amplitude loop settles higher and the tank moves by 0.1 to 0.7 %,
+more than the hold range, which neither the free-running fit nor the model carries (failure
+notes, loop bench on the split-range loop, attempt 4).
 Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87), `vgb` within 20 mV of
 the supply (30 mV) and fast's 50 ppm within 300 ns (315 ns, -174 ppm of drift) are missed, each
 recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above
