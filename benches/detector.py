@@ -590,6 +590,13 @@ def conduction(setup, step=STEP):
     return conductions(setup, ("",), step)[""]
 
 
+def nulls(setup, centroid, step=STEP):
+    """Offsets of the tank crossing from the centroid at which each decision flips, with the
+    decisions taken, for the benches that measure the early aperture without mismatch."""
+    searches = tracked_nulls(setup, {"": centroid}, step, [("", decision) for decision in TANKS])[""]
+    return {decision: (search.result(), search.decisions) for decision, search in searches.items()}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=None, help="typ, slow or fast (outside signoff)")

@@ -400,3 +400,36 @@ def test_pair_current_of_the_copy():
             "i(vtp_nominal)": -supplied, "i(vtn_nominal)": supplied}
     assert detector.pair_current(data, detector.NOMINAL) == pytest.approx(supplied)
     assert detector.pair_current(data) == pytest.approx(np.zeros(2))
+
+
+def test_nulls_gives_each_decisions_null_and_decisions(monkeypatch):
+    # the injection block bench reads the early aperture through nulls()
+    found = {}
+
+    def fake_tracked_nulls(setup, centroids, step, needed):
+        assert set(needed) == {("", "sign_c"), ("", "sign_e")}
+        found["step"] = step
+        searches = {}
+        for decision, null in (("sign_c", -5.2 * PS), ("sign_e", -31.0 * PS)):
+            search = detector.NullSearch(start=null + 1.1 * PS, reach=4 * PS, resolution=0.2 * PS,
+                                         memory=(0.0, 0.0), limit=20)
+            searches[decision] = searched(search, detector_with(null))
+        return {"": searches}
+
+    monkeypatch.setattr(detector, "tracked_nulls", fake_tracked_nulls)
+    result = detector.nulls(None, 1e-9)
+    assert found["step"] == detector.STEP
+    assert result["sign_c"][0] == pytest.approx(-5.2 * PS, abs=0.1 * PS)
+    assert result["sign_e"][0] == pytest.approx(-31.0 * PS, abs=0.1 * PS)
+    assert all(isinstance(value, bool) for value in result["sign_e"][1])
+
+
+def test_nulls_fails_on_a_search_that_did_not_settle(monkeypatch):
+    def fake_tracked_nulls(setup, centroids, step, needed):
+        search = detector.NullSearch(start=0.0, reach=4 * PS, resolution=0.2 * PS, memory=(0.0, 0.0), limit=2)
+        searched(search, detector_with(1.3 * PS))
+        return {"": {"sign_c": search, "sign_e": search}}
+
+    monkeypatch.setattr(detector, "tracked_nulls", fake_tracked_nulls)
+    with pytest.raises(MeasureError):
+        detector.nulls(None, 1e-9)
