@@ -5,8 +5,11 @@ One transistor run from a phase error to settled tracking takes over 30 minutes 
 runs serve in its place, and each figure names its run:
 - settling: the oscillator and the dividers are models fitted at this corner to the transistor
   oscillator; the injector, detectors, pump, bias and buffer are transistors;
-- transistors: every block on transistors, started at the settling runs' resting vt and phase with
-  injection on, judged over its last ten reference cycles."""
+- warm: the transistor oscillator and injector with the pump held, run until the amplitude loop
+  has settled under the pulses, vt moved between looks so that the tank holds the settling runs'
+  phase error;
+- transistors: every block on transistors, started from the warm run's state, vt and the settling
+  runs' phase with injection on, judged over its last ten reference cycles."""
 
 import argparse
 import math
@@ -152,6 +155,22 @@ PULL_IN_TIME_CONSTANTS = 3.0   # the pump is held this many injection time const
 ERROR_TOLERANCE = 0.2e-12      # consecutive window means agree to 0.2 ps
 VT_TOLERANCE = 1e-3            # consecutive window means of vt agree to 1 mV
 SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
+
+# WARM RUN
+# The pulses dip the swing, the amplitude detector sees the dips and the amplitude loop settles
+# higher with injection on, which moves the tank by 0.1 to 0.7 %, more than the hold range. Neither
+# the free-running fit nor the model carries that, so the transistor oscillator and injector run
+# with the pump held until the loop has settled under the pulses, and the held vt is moved at each
+# look by the probe's beta and the fitted gain so that the tank holds the settling runs' phase
+# error, as acquisition would have moved it.
+WARM_LEAST = 24                # cycles before the first look
+WARM_PAUSE = 8                 # cycles between looks
+WARM_MOST = 72                 # cycles, 180 ns
+WARM_LOOK = 4                  # cycles averaged at a look
+WARM_RECENTRE = 1.5e-12        # a held error further than this from the target moves vt
+WARM_ERROR_REST = 0.3e-12      # change of the held error between two looks at rest
+WARM_U_REST = 0.3e-3           # V of the integrator between two looks at rest, about 50 ppm of frequency
+HOLD_SOURCE = "v.xdut.xpump.vhold"
 
 # TRANSISTOR RUN
 TRANSISTOR_CYCLES = 11
@@ -807,30 +826,81 @@ def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, thet
                 vt_end=float(np.mean(record["vt"][last])), kicked=kicked)
 
 
+# WARM RUN
+
+def look_error(error):
+    """The held phase error that a record's last cycles point to: Aitken's extrapolation or the
+    resting mean where held_phase gives one, else the mean of the last WARM_LOOK cycles."""
+    try:
+        return held_phase(error)
+    except LoopError:
+        return float(np.mean(np.asarray(error, dtype=float)[-WARM_LOOK:]))
+
+
+def warm_run(setup, oscillator, vt, target, tau):
+    """The transistor oscillator and injector with the pump held at vt and the amplitude loop
+    closed, from the fit's state, until the loop has settled under the pulses. At each look whose
+    held error lies more than WARM_RECENTRE from target, vt moves to where the injection would hold
+    the tank at target. Returns the held vt, the looks and the state at the end."""
+    name = "warm"
+    saved = SETTLE_SAVED + list(STATE_NODES.values()) + CARRIED
+    stop = FIRST_EDGE + (WARM_MOST + 2) * REFERENCE
+    text = settings(setup, name, "fit_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE,
+                    models=fit_top(vt) + "\n" + kick(KICK_EARLIEST, oscillator["kick_scale"]), saved=saved,
+                    initial=settled_state(oscillator, vt), control=False)
+    run = kit.PausedRun(text, setup.workdir / name, name, saved)
+    held, looks = vt, []
+    try:
+        reached = WARM_LEAST
+        while True:
+            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
+            record = cycles(data, setup.vdd)
+            if len(record["error"]) < 2 * WARM_LOOK:
+                raise LoopError("the warm run's record holds too few pulses to look at")
+            error = look_error(record["error"])
+            last = data["time"] >= data["time"][-1] - WARM_LOOK * REFERENCE
+            u = float(np.mean(data[STATE_NODES["u"]][last]))
+            looks.append(dict(cycle=len(record["error"]), vt=held, error=error, u=u,
+                              amplitude=float(np.mean(np.abs(tank(data)[1][last])) * math.pi / 2)))
+            off = abs(error - target) > WARM_RECENTRE
+            rested = (len(looks) >= 2 and not off and abs(error - looks[-2]["error"]) <= WARM_ERROR_REST
+                      and abs(u - looks[-2]["u"]) <= WARM_U_REST)
+            if rested or reached >= WARM_MOST:
+                break
+            if off:
+                held = resting_vt(held, error, target, tau, oscillator, STEP_SETTLE)
+                run.alter(HOLD_SOURCE, held)
+            reached += WARM_PAUSE
+    finally:
+        run.close()
+    end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
+    return dict(vt=held, looks=looks, rested=rested, end=end, error=record["error"])
+
+
 # TRANSISTOR RUN
 
-def transistor_phase(setup, oscillator, vt):
+def transistor_phase(setup, oscillator, vt, initial):
     """Kick phase and period of the whole transistor deck at vt, from the state and with the
     injector enabled as the transistor run starts, read up to the first reference edge."""
     data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, ENABLE_AT, FIRST_EDGE,
                     STEP_FINE, models=kick(KICK_EARLIEST, oscillator["kick_scale"]),
-                    tstart=FIRST_EDGE - PHASE_LEAD, initial=settled_state(oscillator, vt))
+                    tstart=FIRST_EDGE - PHASE_LEAD, initial=initial)
     return kick_phase(*tank(data), KICK_EARLIEST)
 
 
-def transistor_run(setup, oscillator, vt, error, lag, latency):
+def transistor_run(setup, oscillator, vt, error, lag, latency, initial):
     """Every block on transistors, kicked so that the tank meets the first pulse at the settled
-    phase error, the amplitude loop preset to its settled state; the last cycles judged."""
+    phase error, the amplitude loop preset to the state initial; the last cycles judged."""
     # The fit's kick phase comes from the coarse step and another preset, and the tank's swing
     # and frequency build up over the 3 ns to the first edge, so a short run of this deck with
     # its own kick at KICK_EARLIEST gives the phase that places the real kick.
-    theta, period = transistor_phase(setup, oscillator, vt)
+    theta, period = transistor_phase(setup, oscillator, vt, initial)
     centre = FIRST_EDGE + latency
     kicked = kick_time(theta, 1 / period, centre + error)
     stop = FIRST_EDGE + (TRANSISTOR_CYCLES + 1.5) * REFERENCE
     data = simulate(setup, "transistors", "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
                     models=kick(kicked, oscillator["kick_scale"]), tstart=FIRST_EDGE - PHASE_LEAD,
-                    initial=settled_state(oscillator, vt))
+                    initial=initial)
     record = cycles(data, setup.vdd)
     time, diff = tank(data)
     centres = record["centres"]
@@ -974,11 +1044,24 @@ def main():
     for index, result in enumerate(settling):
         print(f"start{index + 1}_periods = {result['start']:.4f}")
 
-    # TRANSISTOR RUN
-    vt_settled = carried_vt(float(np.mean([result["vt_end"] for result in settling])), oscillator, STEP_SETTLE,
-                            STEP_FINE)
+    # WARM RUN
+    vt_model = float(np.mean([result["vt_end"] for result in settling]))
     error_settled = float(np.mean([result["phase_error"] for result in settling]))
-    t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency)
+    warm = warm_run(setup, oscillator, vt_model, error_settled, probe["tau"])
+    for look in warm["looks"]:
+        report(f"warm run, cycle {look['cycle']:3d}: vt held at {look['vt']:.5f} V, held phase error "
+               f"{look['error'] * 1e12:+.3f} ps, integrator {look['u']:.4f} V, amplitude {look['amplitude']:.3f} V")
+    report(f"warm run: {'at rest' if warm['rested'] else 'not at rest'} after {warm['looks'][-1]['cycle']} cycles, "
+           f"gate bias {warm['end'][STATE_NODES['vgb']]:.4f} V and loss drive {warm['end'][STATE_NODES['vls']]:.4f} V "
+           f"(free-running fit {settled_state(oscillator, vt_model)[STATE_NODES['vgb']]:.4f} and "
+           f"{settled_state(oscillator, vt_model)[STATE_NODES['vls']]:.4f} V), vt {warm['vt']:.5f} V against the "
+           f"settling runs' {vt_model:.5f} V")
+    print(f"warm_vt_shift_mv = {(warm['vt'] - vt_model) * 1e3:+.2f}")
+    print(f"warm_vgb_shift_mv = {(warm['end'][STATE_NODES['vgb']] - settled_state(oscillator, vt_model)[STATE_NODES['vgb']]) * 1e3:+.2f}")
+
+    # TRANSISTOR RUN
+    vt_settled = carried_vt(warm["vt"], oscillator, STEP_SETTLE, STEP_FINE)
+    t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency, warm["end"])
     vt_first, vt_last = t["vt"]
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
     report(f"transistor run: kick phase {t['theta']:.3f} of a cycle from its own deck (the fit's "
