@@ -3,23 +3,24 @@
 * CROSS-COUPLED PAIR
 xmp tp gp vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; holds 0.9 of the 1.75 V target at slow with vgb 20 mV under the supply
 xmn tn gn vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; matched to xmp
-xccp tn gp cap_cmim w=22.4u l=22.4u                           ; 750 fF, 3x the gate, passes 0.8 of the swing
-xccn tp gn cap_cmim w=22.4u l=22.4u                           ; as xccp
-xrgp vgb gp vss rppd w=0.5u l=9.6u                            ; 5 kohm, 4 ns with xccp, well above the loop's crossover
+xccp tn gp cap_cmim w=20u l=20u                               ; 600 fF, keeps typical's vgb 80 mV over its collapse bias at 0.74 mW less than 750 fF
+xccn tp gn cap_cmim w=20u l=20u                               ; as xccp
+xrgp vgb gp vss rppd w=0.5u l=9.6u                            ; 5 kohm, 3 ns with xccp, well above the loop's crossover
 xrgn vgb gn vss rppd w=0.5u l=9.6u                            ; as xrgp
 
 * LOSS ACTUATOR
 * A bank-like bit whose switch the amplitude loop drives partly on at the strong corners. The
 * thick switch at vls = vdd still sits above the resistance of peak loss, 1 / (w C) of the
 * branch, so the loss rises with vls over the whole range and the loop cannot pass the peak.
-* Fully on it takes fast's tank at the break point from 2.01 to 1.69 V, so no drive collapses it.
+* At fast it holds the tank at 2.05 V off and 1.39 V at vls = 1.1 V, and collapses it only at
+* vls = vdd, which the loss drive, near 1.0 V at most in DC sweeps, does not reach.
 * A thick NMOS straight across the tank was tried and dropped: its gate overdrive at a trough
 * is about half the amplitude less its threshold, near zero at the target amplitude.
-xlcp tp lsp cap_cmim w=8.16u l=8.16u                          ; 100 fF, -0.35 V/V of amplitude per V of vls at fast; 150 fF collapsed it at 0.95 V
-xlcn tn lsn cap_cmim w=8.16u l=8.16u                          ; as xlcp
-xlsw lsp vls lsn vss sg13_hv_nmos w=8u l=0.45u ng=2           ; about 400 ohm at vls = vdd at fast, above the peak-loss 330 ohm
-xlrp lsp vss vss rppd w=0.5u l=96u                            ; 50 kohm, plates rest at 0 V
-xlrn lsn vss vss rppd w=0.5u l=96u                            ; as xlrp
+xlcp tp lsp cap_cmim w=10u l=10u                              ; 150 fF, with plates at vlow the switch needs it to hold fast at the target
+xlcn tn lsn cap_cmim w=10u l=10u                              ; as xlcp
+xlsw lsp vls lsn vss sg13_hv_nmos w=12u l=0.45u ng=3          ; its overdrive falls by vlow, so wider than the 8 um that plates at 0 V needed
+xlrp lsp vlow vss rppd w=0.5u l=96u                           ; 50 kohm to vlow, so a trough no longer takes the plate under ground (0.5 mW at 0 V)
+xlrn lsn vlow vss rppd w=0.5u l=96u                           ; as xlrp
 
 * INJECTION PAIR
 * Across the tank, so at the zero crossing, where both nodes sit near vdd, the pair is a
