@@ -831,10 +831,13 @@ def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, thet
 def look_error(error):
     """The held phase error that a record's last cycles point to: Aitken's extrapolation or the
     resting mean where held_phase gives one, else the mean of the last WARM_LOOK cycles."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < WARM_LOOK or not np.all(np.isfinite(error)):
+        raise LoopError("too short or unreadable a phase record to look at")
     try:
         return held_phase(error)
     except LoopError:
-        return float(np.mean(np.asarray(error, dtype=float)[-WARM_LOOK:]))
+        return float(np.mean(error[-WARM_LOOK:]))
 
 
 def warm_run(setup, oscillator, vt, target, tau):

@@ -229,6 +229,29 @@ def test_held_phase_rejects_growth_ringing_and_short_records():
         loop.held_phase(np.array([1e-12, 2e-12]))
 
 
+# WARM RUN LOOK
+
+def test_look_error_extrapolates_a_decay():
+    cycles = np.arange(20)
+    error = -4e-12 + 10e-12 * 0.75 ** cycles
+    assert loop.look_error(error) == pytest.approx(-4e-12, abs=1e-15)
+    assert loop.look_error(-error) == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_look_error_of_a_drifting_record_is_its_last_mean():
+    # the amplitude loop still moving under the pulses: no geometric decay, the last four cycles
+    error = 1e-12 * np.array([-9.0, -16.0, -21.5, -26.0, -29.5, -32.0, -33.3, -33.3, -31.8, -28.6, -24.0])
+    assert loop.look_error(error) == pytest.approx(1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
+    assert loop.look_error(-error) == pytest.approx(-1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
+
+
+def test_look_error_rejects_short_and_garbled_records():
+    with pytest.raises(loop.LoopError):
+        loop.look_error(np.array([1e-12, 2e-12, 3e-12]))
+    with pytest.raises(loop.LoopError):
+        loop.look_error(np.array([1e-12, np.nan, 3e-12, 2e-12, 1e-12, 0.5e-12]))
+
+
 # DECISION NULL
 
 def test_decision_null_between_the_cycles_either_side_of_the_turn():
