@@ -170,6 +170,10 @@ WARM_LOOK = 4                  # cycles averaged at a look
 WARM_RECENTRE = 1.5e-12        # a held error further than this from the target moves vt
 WARM_ERROR_REST = 0.3e-12      # change of the held error between two looks at rest
 WARM_U_REST = 0.3e-3           # V of the integrator between two looks at rest, about 50 ppm of frequency
+# Each pulse's dip feeds the amplitude loop, which moves the tank's frequency with the phase error
+# over the loop's own 10 cycles or so, so the held error goes on moving after a look. A full
+# step at each look overshot and hunted at typical, so a look moves vt by a share of it.
+WARM_SHARE = 0.5
 HOLD_SOURCE = "v.xdut.xpump.vhold"
 
 # TRANSISTOR RUN
@@ -840,6 +844,21 @@ def look_error(error):
         return float(np.mean(error[-WARM_LOOK:]))
 
 
+def swing_before(time, diff, centres):
+    """Mean amplitude of the last whole tank cycle before each pulse centre: the swing that the
+    pulses meet once the tank has recovered from the one before."""
+    mids, amplitudes = wave.envelope(time, diff)
+    found = []
+    for centre in centres:
+        earlier = np.nonzero(mids < centre - 0.5 / TARGET_HZ)[0]
+        if not len(earlier):
+            raise LoopError(f"no whole tank cycle before the pulse at {centre:.4e} s")
+        found.append(amplitudes[earlier[-1]])
+    if not found:
+        raise LoopError("no pulse to read the swing before")
+    return float(np.mean(found))
+
+
 def warm_run(setup, oscillator, vt, target, tau):
     """The transistor oscillator and injector with the pump held at vt and the amplitude loop
     closed, from the fit's state, until the loop has settled under the pulses. At each look whose
@@ -864,45 +883,47 @@ def warm_run(setup, oscillator, vt, target, tau):
             last = data["time"] >= data["time"][-1] - WARM_LOOK * REFERENCE
             u = float(np.mean(data[STATE_NODES["u"]][last]))
             looks.append(dict(cycle=len(record["error"]), vt=held, error=error, u=u,
-                              amplitude=float(np.mean(np.abs(tank(data)[1][last])) * math.pi / 2)))
+                              swing=swing_before(*tank(data), record["centres"][-WARM_LOOK:])))
             off = abs(error - target) > WARM_RECENTRE
             rested = (len(looks) >= 2 and not off and abs(error - looks[-2]["error"]) <= WARM_ERROR_REST
                       and abs(u - looks[-2]["u"]) <= WARM_U_REST)
             if rested or reached >= WARM_MOST:
                 break
-            if off:
-                held = resting_vt(held, error, target, tau, oscillator, STEP_SETTLE)
+            slipping = np.any(np.abs(np.diff(record["error"][-WARM_LOOK - 1:])) > SLIP_LIMIT / TARGET_HZ)
+            if off and not slipping:
+                held += WARM_SHARE * (resting_vt(held, error, target, tau, oscillator, STEP_SETTLE) - held)
                 run.alter(HOLD_SOURCE, held)
             reached += WARM_PAUSE
     finally:
         run.close()
     end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
-    return dict(vt=held, looks=looks, rested=rested, end=end, error=record["error"])
+    return dict(vt=held, looks=looks, rested=rested, end=end, error=record["error"], swing=looks[-1]["swing"])
 
 
 # TRANSISTOR RUN
 
-def transistor_phase(setup, oscillator, vt, initial):
+def transistor_phase(setup, oscillator, vt, initial, kick_scale):
     """Kick phase and period of the whole transistor deck at vt, from the state and with the
     injector enabled as the transistor run starts, read up to the first reference edge."""
     data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, ENABLE_AT, FIRST_EDGE,
-                    STEP_FINE, models=kick(KICK_EARLIEST, oscillator["kick_scale"]),
+                    STEP_FINE, models=kick(KICK_EARLIEST, kick_scale),
                     tstart=FIRST_EDGE - PHASE_LEAD, initial=initial)
     return kick_phase(*tank(data), KICK_EARLIEST)
 
 
-def transistor_run(setup, oscillator, vt, error, lag, latency, initial):
+def transistor_run(setup, oscillator, vt, error, lag, latency, initial, kick_scale):
     """Every block on transistors, kicked so that the tank meets the first pulse at the settled
-    phase error, the amplitude loop preset to the state initial; the last cycles judged."""
+    phase error with the swing that kick_scale gives, the amplitude loop preset to the state
+    initial; the last cycles judged."""
     # The fit's kick phase comes from the coarse step and another preset, and the tank's swing
     # and frequency build up over the 3 ns to the first edge, so a short run of this deck with
     # its own kick at KICK_EARLIEST gives the phase that places the real kick.
-    theta, period = transistor_phase(setup, oscillator, vt, initial)
+    theta, period = transistor_phase(setup, oscillator, vt, initial, kick_scale)
     centre = FIRST_EDGE + latency
     kicked = kick_time(theta, 1 / period, centre + error)
     stop = FIRST_EDGE + (TRANSISTOR_CYCLES + 1.5) * REFERENCE
     data = simulate(setup, "transistors", "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
-                    models=kick(kicked, oscillator["kick_scale"]), tstart=FIRST_EDGE - PHASE_LEAD,
+                    models=kick(kicked, kick_scale), tstart=FIRST_EDGE - PHASE_LEAD,
                     initial=initial)
     record = cycles(data, setup.vdd)
     time, diff = tank(data)
@@ -1053,7 +1074,7 @@ def main():
     warm = warm_run(setup, oscillator, vt_model, error_settled, probe["tau"])
     for look in warm["looks"]:
         report(f"warm run, cycle {look['cycle']:3d}: vt held at {look['vt']:.5f} V, held phase error "
-               f"{look['error'] * 1e12:+.3f} ps, integrator {look['u']:.4f} V, amplitude {look['amplitude']:.3f} V")
+               f"{look['error'] * 1e12:+.3f} ps, integrator {look['u']:.4f} V, swing before the pulses {look['swing']:.3f} V")
     report(f"warm run: {'at rest' if warm['rested'] else 'not at rest'} after {warm['looks'][-1]['cycle']} cycles, "
            f"gate bias {warm['end'][STATE_NODES['vgb']]:.4f} V and loss drive {warm['end'][STATE_NODES['vls']]:.4f} V "
            f"(free-running fit {settled_state(oscillator, vt_model)[STATE_NODES['vgb']]:.4f} and "
@@ -1064,7 +1085,11 @@ def main():
 
     # TRANSISTOR RUN
     vt_settled = carried_vt(warm["vt"], oscillator, STEP_SETTLE, STEP_FINE)
-    t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency, warm["end"])
+    # The kick starts the tank at the swing that the pulses meet in the warm run, because a larger
+    # one charges the amplitude detector's hold at once and the amplitude loop then moves the tank
+    # for ten cycles or so.
+    kick_scale = oscillator["kick_scale"] * warm["swing"] / oscillator["amplitude"]
+    t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency, warm["end"], kick_scale)
     vt_first, vt_last = t["vt"]
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
     report(f"transistor run: kick phase {t['theta']:.3f} of a cycle from its own deck (the fit's "

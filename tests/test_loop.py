@@ -252,6 +252,29 @@ def test_look_error_rejects_short_and_garbled_records():
         loop.look_error(np.array([1e-12, np.nan, 3e-12, 2e-12, 1e-12, 0.5e-12]))
 
 
+def test_swing_before_reads_the_cycle_ahead_of_each_pulse():
+    # a 6.4 GHz tank at 1.8 V whose swing dips to 1.5 V after each pulse and recovers within a ns
+    step = 1e-12
+    time = np.arange(0, 10e-9, step)
+    centres = np.array([2.5e-9, 5e-9, 7.5e-9])
+    since = np.min(np.where(time[:, None] >= centres, time[:, None] - centres, 1.0), axis=1)
+    amplitude = 1.8 - 0.3 * np.exp(-since / 0.3e-9)
+    diff = amplitude * np.sin(2 * np.pi * 6.4e9 * time)
+    assert loop.swing_before(time, diff, centres[1:]) == pytest.approx(1.8, abs=2e-3)
+    # the cycle read is the one before, never the dipped one after the pulse
+    dipped = loop.swing_before(time, diff, centres[1:] + 0.3e-9)
+    assert 1.5 < dipped < 1.75
+
+
+def test_swing_before_fails_without_a_cycle_or_a_pulse():
+    time = np.arange(0, 2e-9, 1e-12)
+    diff = np.sin(2 * np.pi * 6.4e9 * time)
+    with pytest.raises(loop.LoopError):
+        loop.swing_before(time, diff, np.array([0.05e-9]))
+    with pytest.raises(loop.LoopError):
+        loop.swing_before(time, diff, np.array([]))
+
+
 # DECISION NULL
 
 def test_decision_null_between_the_cycles_either_side_of_the_turn():
