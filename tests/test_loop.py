@@ -229,6 +229,52 @@ def test_held_phase_rejects_growth_ringing_and_short_records():
         loop.held_phase(np.array([1e-12, 2e-12]))
 
 
+# WARM RUN LOOK
+
+def test_look_error_extrapolates_a_decay():
+    cycles = np.arange(20)
+    error = -4e-12 + 10e-12 * 0.75 ** cycles
+    assert loop.look_error(error) == pytest.approx(-4e-12, abs=1e-15)
+    assert loop.look_error(-error) == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_look_error_of_a_drifting_record_is_its_last_mean():
+    # the amplitude loop still moving under the pulses: no geometric decay, the last four cycles
+    error = 1e-12 * np.array([-9.0, -16.0, -21.5, -26.0, -29.5, -32.0, -33.3, -33.3, -31.8, -28.6, -24.0])
+    assert loop.look_error(error) == pytest.approx(1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
+    assert loop.look_error(-error) == pytest.approx(-1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
+
+
+def test_look_error_rejects_short_and_garbled_records():
+    with pytest.raises(loop.LoopError):
+        loop.look_error(np.array([1e-12, 2e-12, 3e-12]))
+    with pytest.raises(loop.LoopError):
+        loop.look_error(np.array([1e-12, np.nan, 3e-12, 2e-12, 1e-12, 0.5e-12]))
+
+
+def test_swing_before_reads_the_cycle_ahead_of_each_pulse():
+    # a 6.4 GHz tank at 1.8 V whose swing dips to 1.5 V after each pulse and recovers within a ns
+    step = 1e-12
+    time = np.arange(0, 10e-9, step)
+    centres = np.array([2.5e-9, 5e-9, 7.5e-9])
+    since = np.min(np.where(time[:, None] >= centres, time[:, None] - centres, 1.0), axis=1)
+    amplitude = 1.8 - 0.3 * np.exp(-since / 0.3e-9)
+    diff = amplitude * np.sin(2 * np.pi * 6.4e9 * time)
+    assert loop.swing_before(time, diff, centres[1:]) == pytest.approx(1.8, abs=2e-3)
+    # the cycle read is the one before, never the dipped one after the pulse
+    dipped = loop.swing_before(time, diff, centres[1:] + 0.3e-9)
+    assert 1.5 < dipped < 1.75
+
+
+def test_swing_before_fails_without_a_cycle_or_a_pulse():
+    time = np.arange(0, 2e-9, 1e-12)
+    diff = np.sin(2 * np.pi * 6.4e9 * time)
+    with pytest.raises(loop.LoopError):
+        loop.swing_before(time, diff, np.array([0.05e-9]))
+    with pytest.raises(loop.LoopError):
+        loop.swing_before(time, diff, np.array([]))
+
+
 # DECISION NULL
 
 def test_decision_null_between_the_cycles_either_side_of_the_turn():
