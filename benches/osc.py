@@ -201,13 +201,17 @@ def ac_deck(setup, vgb, tunes=AC_ENDS, guess=(), vls=0.0):
                       f"ac lin {points} {start} {stop}",
                       "let susceptance = imag(0.5 / (v(tp) - v(tn)))",
                       f"meas ac b1_{code}_{end} find susceptance at={grid[1]}",
-                      f"meas ac b2_{code}_{end} find susceptance at={grid[-2]}"]
+                      f"meas ac b2_{code}_{end} find susceptance at={grid[-2]}",
+                      "destroy all"]
     control = "\n".join(lines)
     nodesets = "".join(f"{line}\n" for line in guess)
     return testbench(setup) + held_bias(vgb, vls) + f"""
 * Every sweep's operating point starts from the solution at the start code. Without that
 * guess each one falls back to gmin stepping, which more than triples the deck's CPU time.
+* Each sweep keeps the tank nodes alone and is dropped once measured. Kept whole, the plots
+* of 128 sweeps grew ngspice to 3 GB and cost about a third of the deck's CPU time.
 {nodesets}.control
+save v(tp) v(tn)
 {control}
 .endc
 .end
@@ -325,6 +329,23 @@ def startup_figures(time_axis, difference, typical, reference=0.0, band=AMPLITUD
     return dict(settle=settle, amplitude=settled, deviation_pct=100 * abs(settled - typical) / typical)
 
 
+def window_frequency(time_axis, difference, start, stop):
+    """wave.frequency between start and stop, found from the samples around the window alone.
+
+    The crossings, and so the figure, are exactly those of the whole record. Searching the whole
+    450 ns record for each of the 64 windows cost over 3 CPU s a corner."""
+    time_axis, difference = np.asarray(time_axis, dtype=float), np.asarray(difference, dtype=float)
+    if time_axis.ndim != 1 or time_axis.shape != difference.shape:
+        raise wave.MeasureError("time and tank voltage must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(time_axis)) or not np.all(np.isfinite(difference)):
+        raise wave.MeasureError("the record holds NaN or infinity")
+    if np.any(np.diff(time_axis) <= 0):
+        raise wave.MeasureError("time does not increase")
+    first = max(int(np.searchsorted(time_axis, start, side="left")) - 1, 0)
+    last = int(np.searchsorted(time_axis, stop, side="right")) + 1
+    return wave.frequency(time_axis[first:last], difference[first:last], start=start, stop=stop)
+
+
 def frequency_windows(time_axis, difference, start, stop, window=FREQUENCY_WINDOW):
     """Mean frequency of each whole window from start to stop, as (window end times, frequencies);
     a window with too few crossings, before the tank starts, reads NaN."""
@@ -332,7 +353,7 @@ def frequency_windows(time_axis, difference, start, stop, window=FREQUENCY_WINDO
     edge = start + window
     while edge <= stop + 1e-15:
         try:
-            values.append(wave.frequency(time_axis, difference, start=edge - window, stop=edge))
+            values.append(window_frequency(time_axis, difference, edge - window, edge))
         except wave.MeasureError:
             values.append(np.nan)
         ends.append(edge)
@@ -357,8 +378,8 @@ def fine_settling(time_axis, difference, reference, stop, band=FINE_BAND, freque
     ends, frequencies = frequency_windows(time_axis, difference, reference, stop, window)
     outside = ~(np.abs(frequencies / frequencies[-1] - 1) <= frequency_band)
     frequency_settle = (float(ends[np.nonzero(outside)[0][-1]]) if outside.any() else reference) - reference
-    first = wave.frequency(time_axis, difference, start=stop - drift_window, stop=stop - drift_window + window)
-    last = wave.frequency(time_axis, difference, start=stop - window, stop=stop)
+    first = window_frequency(time_axis, difference, stop - drift_window, stop - drift_window + window)
+    last = window_frequency(time_axis, difference, stop - window, stop)
     return dict(amplitude_settle=amplitude_settle, frequency_settle=frequency_settle, drift=last / first - 1,
                 settled=settled)
 

@@ -201,6 +201,42 @@ def test_fine_settling_fails_on_a_tank_still_moving_or_dead():
         osc.fine_settling(time, ramp, 10e-9, 300e-9)
 
 
+
+def test_window_frequency_is_that_of_the_whole_record():
+    time, value = chirped_tank(30e-9, 20e-9, 6.4e9, 1e-3)
+    for start, stop in ((40e-9, 45e-9), (time[5000], time[6000]), (280e-9, 300e-9)):
+        whole = wave.frequency(time, value, start=start, stop=stop)
+        assert osc.window_frequency(time, value, start, stop) == whole
+    steady = osc.window_frequency(time, value, 250e-9, 255e-9)
+    assert steady == pytest.approx(6.4e9, rel=2e-4)
+
+
+def test_frequency_windows_keep_their_order():
+    time = np.arange(0.0, 100e-9, 3e-12)
+    frequency = np.where(time < 50e-9, 6.3e9, 6.5e9)
+    value = np.sin(2 * np.pi * np.cumsum(frequency) * 3e-12)
+    ends, values = osc.frequency_windows(time, value, 0.0, 100e-9)
+    assert values[ends <= 50e-9] == pytest.approx(6.3e9, rel=2e-3)
+    assert values[ends > 55e-9] == pytest.approx(6.5e9, rel=2e-3)
+    ends, values = osc.frequency_windows(time, value[::-1], 0.0, 100e-9)
+    assert values[ends <= 45e-9] == pytest.approx(6.5e9, rel=2e-3)
+    assert values[ends > 50e-9] == pytest.approx(6.3e9, rel=2e-3)
+
+
+def test_window_frequency_fails_on_a_garbled_record():
+    time, value = chirped_tank(30e-9, 20e-9, 6.4e9, 1e-3)
+    spoiled = value.copy()
+    spoiled[10] = np.nan  # far outside the window
+    with pytest.raises(wave.MeasureError):
+        osc.window_frequency(time, spoiled, 250e-9, 255e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.window_frequency(time, value[:-1], 250e-9, 255e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.window_frequency(time[::-1], value, 250e-9, 255e-9)
+    with pytest.raises(wave.MeasureError):
+        osc.window_frequency(time, 1e-6 * np.ones_like(time), 250e-9, 255e-9)
+
+
 # THIN-OXIDE STRESS
 
 NETLIST = """
@@ -501,6 +537,9 @@ def test_ac_deck_holds_the_bias_and_carries_the_guess():
     assert "vhold xvco.vgb 0 0.9877" in lines
     assert lines.index(".nodeset v(tn)=1.2") < lines.index(".control")
     assert sum(line.startswith("ac lin") for line in lines) == 2 * osc.CODES
+    assert lines[lines.index(".control") + 1] == "save v(tp) v(tn)"
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("ac lin")]
+    assert all(lines[index + 4] == "destroy all" for index in sweeps)
     assert "alter vbit5 dc = 0" in lines
     operating_point = deck_lines(osc.operating_point_deck(FakeSetup(), 0.98765))
     assert "vhold xvco.vgb 0 0.9877" in operating_point
