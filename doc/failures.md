@@ -304,6 +304,31 @@ corner named.
   7.0020 to 6.9878 GHz, overlap_min from 3.684 to 3.326, the stress from 1.2554 to 1.2811 V and
   f_low from 5.7826 to 5.7868 GHz, each toward the pessimistic side. 160 ns runs settle at
   7.0147 GHz (code 0, vt 0.25 V) and 5.7826 GHz (code 63, vt 0.95 V).
+- **Over its CPU share with the reference step.** CI on bd59559 printed 919, 950 and 876 CPU s
+  at typical, fast and slow. In dev runs here the bench took 746, 813 and 724 s, of which the
+  start-up record took 665, 732 and 641 s, the AC band table 23 to 28 s and the four steady
+  transients 51 to 54 s. Once the tank swings, ngspice needs 3.7 Newton iterations a time point
+  against 2.0 during the ramp, and 88 % of the run is device evaluation. KLU, or reltol, abstol
+  or vntol loosened, left the iteration count as it was. The record up to the step (339 ns)
+  holds 72 % of the iterations, about 480 CPU s at typical here and about 590 s at CI's rate.
+- **What was cut.** The AC sweeps kept every node of each of the 128 plots, 3 GB in all. They now
+  keep `tp` and `tn` and drop each plot once it is measured, which takes the deck from about 24
+  to 13 CPU s. The start-up's 64 frequency windows each searched the whole record for crossings
+  (3.3 CPU s), and they now search their own samples (0.4 s). Every printed figure and the band
+  table are unchanged. The bench took 733 and 758 CPU s at typical and fast after the change.
+- **Reference step in a run of its own.** Such a run saves nothing. It must hold the same 120 ns
+  after the step at the same step size, and a settled window before it, while the start-up
+  record loses only those 120 ns. A coarser step is not open either, because the step's figures
+  are read from each cycle's sampled peaks. At 25 points a cycle the same record reads no
+  settled amplitude at all, and with parabolic peaks it reads 11 to 30 % overshoot.
+- **Sampling ripple in the step's figures.** At 50 points a cycle the sampled peaks carry a
+  ripple of 0.6 mV rms, about a third of the 1.7 mV settling band. With the peaks interpolated
+  by a parabola the same record at typical reads 4.2 % overshoot and 71.4 ns settling, against
+  8.3 % and 79.0 ns. We have left the method as it is, because changing it moves both figures.
+- **The share cannot be met as specified.** The start-up up to the step alone is close to 600 s
+  at CI's rate, so no arrangement of the step, the steady transients or the AC table brings the
+  bench under its share. That needs a larger share or a shorter record, and both are decisions
+  on the requirements.
 
 ## Oscillator core
 - **Pair of 60 and 80 um died under the amplitude loop.** Once the loop pulled vgb toward 1.0 V
