@@ -315,7 +315,7 @@ corner named.
   keep `tp` and `tn` and drop each plot once it is measured, which takes the deck from about 24
   to 13 CPU s. The start-up's 64 frequency windows each searched the whole record for crossings
   (3.3 CPU s), and they now search their own samples (0.4 s). Every printed figure and the band
-  table are unchanged. The bench took 733 and 758 CPU s at typical and fast after the change.
+  table are unchanged. The bench took 733, 758 and 670 CPU s at typical, fast and slow after the change.
 - **Reference step in a run of its own.** Such a run saves nothing. It must hold the same 120 ns
   after the step at the same step size, and a settled window before it, while the start-up
   record loses only those 120 ns. A coarser step is not open either, because the step's figures
