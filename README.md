@@ -56,58 +56,55 @@ supply ramp with every capacitor discharged, and the loop's reference then steps
 
 | figure | typ | fast | slow | limit |
 |---|---|---|---|---|
-| output range reached by the bands | 5.842 to 6.946 GHz | 5.978 to 7.006 GHz | 5.609 to 6.735 GHz | 6.272 to 6.528 GHz |
-| smallest band overlap | 2.98 band steps | 3.55 | 2.87 | at least 0.25 |
-| settling from the supply's 95 % point into 15 % of 1.8 V | 122.2 ns | 138.0 ns | 134.6 ns | at most 300 ns |
-| settled differential amplitude | 1.803 V (+0.2 %) | 1.817 V (+1.0 %) | 1.570 V (-12.8 %) | within 15 % of 1.8 V |
-| settling into 1 % of amplitude, into 50 ppm of frequency | 220.9 ns, 285 ns | 237.0 ns, 315 ns | 150.9 ns, 275 ns | 300 ns (plan) |
-| frequency drift over the last 20 ns before the step | +35.5 ppm | -174.0 ppm | +10.8 ppm | 50 ppm (plan) |
-| thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.239 V | 1.297 V | 1.179 V | at most 1.32 V |
-| `vgb`, break point, distance under the supply | 0.910 V, 0.863 V, 291 mV | 0.784 V on 0.784 V, 477 mV | 1.110 V, 0.924 V, 30 mV | 40 mV over the break point at typ; rail within 20 mV |
-| loss drive `vls` | 0.113 V (switch off) | 0.882 V | 0.146 V (switch off) | |
-| collapse bias, `make ampmap` at code 32 (dev runs) | 0.82 V | 0.68 V | 0.98 V | break point 80 mV above at fast |
-| reference step: overshoot, settling into 10 % | 8.3 %, 79.0 ns | 12.1 %, 113.0 ns | no figure, `u` at its rail | no ringing |
-| core and amplitude loop power | 11.685 mW | 13.664 mW | 11.160 mW | 10.0 mW planned |
-| CPU time (CI on bd59559) | 919 s | 950 s | 876 s | 600 s a corner |
+| output range reached by the bands | 5.894 to 7.030 GHz | 6.088 to 7.163 GHz | 5.658 to 6.816 GHz | 6.272 to 6.528 GHz |
+| smallest band overlap | 2.99 band steps | 3.47 | 2.85 | at least 0.25 |
+| settling from the supply's 95 % point into 15 % of 1.8 V | 124.9 ns | 134.6 ns | 135.9 ns | at most 300 ns |
+| settled differential amplitude | 1.803 V (+0.2 %) | 1.817 V (+0.9 %) | 1.569 V (-12.8 %) | within 15 % of 1.8 V |
+| settling into 1 % of amplitude, into 50 ppm of frequency | 223.5 ns, 295 ns | 218.3 ns, 275 ns | 158.0 ns, 260 ns | 300 ns (plan) |
+| frequency drift over the last 20 ns before the step | +35.1 ppm | -15.2 ppm | -1.3 ppm | 50 ppm (plan) |
+| thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.237 V | 1.296 V | 1.178 V | at most 1.32 V |
+| `vgb`, break point, distance under the supply | 0.908 V, 0.863 V, 292 mV | 0.784 V on 0.784 V, 476 mV | 1.110 V, 0.924 V, 30 mV | 40 mV over the break point at typ; rail within 20 mV |
+| loss drive `vls` | 0.113 V (switch off) | 0.835 V | 0.146 V (switch off) | |
+| collapse bias, `make ampmap` at code 32 (dev runs) | 0.8275 V (0.825 V does not hold) | 0.68 V | 0.98 V | break point 80 mV above at fast |
+| reference step: overshoot, settling into 10 % | 7.4 %, 95.0 ns | 8.7 %, 99.0 ns | no figure, `u` at its rail | no ringing |
+| core and amplitude loop power | 10.967 mW | 12.657 mW | 10.771 mW | 10.0 mW planned |
+| CPU time | 671 s | 695 s | 623 s | 600 s a corner |
 
-The six osc rows pass at every corner. Slow holds 0.87 of the target, under the 0.9 that the plan
-keeps for extraction, because `vgb` tops out 30 mV under the supply. Fast's loss drive is still
-moving at the end of the start-up record, so its frequency drifts 174 ppm over the last 20 ns, and
-typical's ring in the reference step is 8 %. The collapse biases come from `make ampmap` on the
-worktree (scratch runs, `python3 benches/ampmap.py`), not from this CI run.
+These osc figures come from CI on ca57139 (a clean clone). The core's coupling capacitors are
+600 fF and the loss bit's plates rest at vlow (0.35 V), with 150 fF a side and a 12 um switch,
+which took 0.72 mW off typical's core against the 750 fF core with plates at 0 V (11.685 mW). The six osc rows pass at
+every corner, and fast now reaches 50 ppm at 275 ns with -15 ppm of drift, inside the plan's 300 ns
+and 50 ppm. Slow holds 0.87 of the target, under the 0.9 that the plan keeps for extraction,
+because `vgb` tops out 30 mV under the supply. Typical's `vgb` sits 45.5 mV over the break point
+and 80.5 mV over its collapse bias at code 32 (`make ampmap`, dev runs on the worktree, scratch
+runs of `python3 benches/ampmap.py`, not from this CI run).
 
 The loop bench fits the transistor oscillator at the amplitude loop's equilibrium, fits the
 oscillator model to it, finds the tracking loop's resting `vt` with two probes that hold the pump,
 and runs two settling runs from 0.2 and 0.3 of a period that hold the pump for three injection
-time constants, then a transistor run of eleven cycles whose kick is placed by a short run of its
-own deck. Its figures below come from CI on bd59559 (a clean clone); the osc figures above are the
-same there as in the earlier runs. Typical locks: both settling runs settled, at cycles 47 and 35,
-2.90 ps from the conduction centroid on average, and the transistor run counts 16 tank cycles a
-reference cycle with every decision of the right sign, but its tank runs up to 33 ps early and its
-phase still moves -0.99 ps a cycle, so its spur (-32.51 dBc) is not that of a settled loop. Power
-in lock is 16.302 mW against 16 mW. Fast now runs through its probes and settling runs, but its
-transistor run drifts +1.43 ps a cycle. At slow the settling runs walk `vt` in a slow limit cycle.
-On the 1.8 V tank the centre detector's decisions turn 1 to 5 ps from its hold nodes' crossing, so
-the probes place `vt` at the turn. Dev runs traced the transistor runs' drift to the amplitude
-loop: with injection on, the pulses' dips move it and the tank by 0.1 to 0.7 %, which the
-free-running fit and the model do not carry (failure notes, loop bench, attempt 4).
+time constants. A warm run of the transistor oscillator and injector then holds the pump while the
+amplitude loop settles under the pulses, moving the held `vt` at each look toward the settling
+runs' phase error, and the transistor run of eleven cycles starts from its state. Figures below
+are from CI on ca57139 (a clean clone). Typical locks, with 15.980 mW in lock, but its transistor
+run still moves +0.95 ps a cycle, so its spur (-33.23 dBc) is not that of a settled loop. Fast
+stopped in its warm run (time step too small on the loss bit's plate), and slow's settling runs
+did not settle. At typical the phase is coupled to the amplitude loop through the pulses' dip, so
+the warm run did not come to rest in its 72 cycles (failure notes, loop bench, attempt 5).
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|
-| band code, oscillator gain | 25, -131.1 MHz/V | 37, -86.0 MHz/V | 13, -119.3 MHz/V | loop bench's fit |
-| amplitude loop in the fit | 1.817 V, `vgb` 0.919 V | 1.830 V, `vgb` 0.783 V on the break point | 1.587 V, `vgb` 1.110 V at its rail | loop bench's fit |
-| beta, injection time constant | 0.248, 3.51 cycles | 0.313, 2.66 cycles | 0.139, 6.69 cycles | loop bench's probes |
-| kick, hold nodes' crossing, decisions' turn | +1.06 ps, +3.18 ps, -0.84 ps | +1.01 ps, +5.06 ps, +2.58 ps | +0.89 ps, +0.71 ps, none in the second probe | loop bench's probes |
-| settling runs | settled at cycles 47 and 35 | settled at cycles 24 and 29, `vt` 0.204 V (under the pump's 0.25 V) | unsettled after 112 cycles | settling runs |
+| band code, oscillator gain | 28, -207.8 MHz/V | 42, -109.2 MHz/V | 17, -119.8 MHz/V | loop bench's fit |
+| beta, kick, hold nodes' crossing, decisions' turn | 0.246, +1.08 ps, +3.11 ps, -0.76 ps | 0.329, +1.13 ps, +5.01 ps, +2.64 ps | 0.139, +0.89 ps, +0.73 ps, none | loop bench's probes |
+| warm run: `vt` against the settling runs, `vgb` against the fit | -85.9 mV, +0.05 mV, not at rest | stopped at 128 ns | -9.4 mV, -0.33 mV, at rest | warm run |
 | locked | 1 | 0 | 0 | loop bench |
-| static phase error against the conduction centroid | 2.90 ps | 0.33 ps, out of lock | 1.42 ps, out of lock | settling runs (limit 3 ps) |
-| transistor run: phase error, drift | -29.6 ps, -0.99 ps a cycle | 4.17 ps, +1.43 ps a cycle, a cycle of 15 | -12.9 ps, 4.31 ps a cycle | transistor run |
-| spur, power, swing, duty | -32.51 dBc, 16.302 mW, 819.5 mVpp, 49.99 % | out of lock: -37.05 dBc, 19.032 mW, 831.8 mVpp | out of lock: -33.91 dBc, 14.371 mW, 668.8 mVpp | transistor run (limits -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
-| CPU time | 2530 s | 2372 s | 2801 s | |
+| static phase error against the conduction centroid | 2.78 ps | no figure | 1.50 ps, out of lock | settling runs (limit 3 ps) |
+| transistor run: phase error, drift | -6.68 ps, +0.95 ps a cycle | no figure | -18.7 ps, -1.55 ps a cycle | transistor run |
+| spur, power, swing, duty | -33.23 dBc, 15.980 mW, 820.2 mVpp, 50.03 % | no figure | out of lock: -32.46 dBc, 14.047 mW, 670.9 mVpp, 49.99 % | transistor run (limits -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
+| CPU time | 2399 s | 1599 s | 2600 s | |
 
-The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on bd59559): the
-bench's bisection tracker gives a figure for all 30, whose mean is +0.38 ps and sigma 1.29 ps, so
-the mean less and plus 3 sigma are -3.50 and +4.26 ps against -3 and +3 ps. Both `detector_offset`
+The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on ca57139): the
+bench's bisection tracker gives a figure for all 30, and the mean less and plus 3 sigma are -3.59
+and +4.32 ps against -3 and +3 ps (1089 CPU s). Both `detector_offset`
 and the project's own low-side row `detector_offset_low` are missed by the spread itself. Each
 sample runs a copy of the circuit with mismatch switched off (`mm_ok=0`) in its own transients and
 takes its offset against it. The detector bench holds the tank stiff, so its figure does not show
@@ -152,17 +149,17 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on bd59559, on 8 cores (a clean
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on ca57139, on 8 cores (a clean
 clone):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 919 s | 950 s | 876 s | 2745 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 1391 s | 1200 s (missed) |
-| loop | 2530 s (locked) | 2372 s (not locked) | 2801 s (settling runs unsettled) | 7703 s | 1500 s a corner (missed) |
+| osc | 671 s | 695 s | 623 s | 1989 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1089 s | 1200 s (met) |
+| loop | 2399 s (locked) | 1599 s (stopped in its warm run) | 2600 s (not locked) | 6598 s | 1500 s a corner (missed) |
 | logic | 24 cases and the reset test, no corners | | | 18 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 11,856 s | 10,800 s (missed) |
+| whole sign-off run | | | | 9691 s | 10,800 s (met) |
 
 Every bench read higher than in the run on ca37442 (osc 649 to 663 s, loop at typical 1744 s),
 and the loop at fast now runs through its settling and transistor runs instead of stopping in

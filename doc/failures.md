@@ -184,6 +184,59 @@ corner named.
   With the bisection tracker on the split-range core (detector bench at typical, 30 samples, on
   de5ffcc) the spread is 1.29 ps sigma about +0.38 ps, so -3.50 and +4.26 ps against 3 ps.
 
+## Detector null spread
+The split below runs the detector bench's own circuit and search at typical with mismatch on one
+group of devices at a time and `mm_ok=0` on the rest, over seeds 1 to 10 (10 samples, not the
+row's 30). Each device without mismatch stands behind a grounded twin that keeps the kit's random
+draws in order, so every group sees the same draws as the full sample; with every group on, the
+split reproduced signoff's sample 1 exactly (+2.1002 ps). On the detector as it was (3ec07c8):
+
+| mismatch on | sigma of the null | mean |
+|---|---|---|
+| injector (`inj`) | 0.35 ps | -0.10 ps |
+| window switches (`xwp`, `xwn`) | 0.72 ps | +0.37 ps |
+| rest of the core (pair, coupling, hold capacitors and resistors) | 0.16 ps | 0.00 ps |
+| centre detector with its preamplifier | 0.86 ps | -0.01 ps |
+| early sampler | 0.00 ps (sample 1 only) | |
+| all together | 1.03 ps | +0.23 ps |
+
+A null that moves by less than about 0.15 ps keeps every decision of the search and reads 0.00.
+
+- **Comparator fired before the preamplifier had the signal.** The hold nodes step within the
+  35 ps window, about 0.1 ns before `sck_c` rises, and stage 1 settles with a time constant of
+  about 0.25 ns. When the StrongARM fired on `sck`, the comparator's input had taken up almost
+  none of the window's step and held mostly what stage 1 still carried from the previous cycle
+  after its offset was stored. Fitted over 17 programmed offsets of the nominal circuit, the
+  comparator's input followed the present offset and the last one almost equally. The cell's own
+  bench does not show this, because its source settles the hold nodes 350 ps before `sck`.
+- **Attempt 1: comparator on `sckd`, reset and storage on `sckl`.** The comparator now evaluates
+  from `sckd` (about 0.22 ns after `sck_c`) until `sckl` rises, and the hold reset and the offset
+  storage run while `sckl` is high, in place of the two NAND gates on `sck`, `sckd` and `scke`. The
+  nominal circuit then gives 52 mV/ps at the comparator's input with a memory of 0.19. Over seeds
+  1 to 10 the null spread 0.29 ps sigma about -0.18 ps, against 1.03 ps about +0.23 ps for the same
+  seeds before (split script, search settings of the old detector). At slow the reset ended
+  2.70 ns after the reference edge, only 54 ps before the next window.
+- **Attempt 2: shorter `sckl` delay.** `xrl` went from 13 to 8 kohm and `xcl` from 10 to 6.4 fF.
+  The reset runs from 0.94 to 2.17 ns at typical and from 1.29 to 2.54 ns at slow (window at
+  2.76 ns), the centre decision is out by 1.44 ns at slow, and the gain at typical is unchanged
+  (52 mV/ps, memory 0.20; 26 mV/ps and 0.25 at slow). The search was reset for it (start -5.4 ps,
+  memory 0.1 to 0.35, allowances of 0.3 and 0.2 ps on the first two decisions). Full bench at
+  typical, 30 samples (`signoff sim` on ee64224, 2 cores): 30 of 30 give a figure, mean +0.02 ps and
+  sigma 0.53 ps, so the mean less and plus 3 sigma are -1.58 and +1.63 ps against -3 and +3 ps.
+  Both rows are met. Each sample now settles in 6 decisions and 7 cycles, and the bench took
+  967 CPU s (29 to 37 s a sample) against its 1200 s share.
+- **Window switches not resized.** The switches and the injector are shared with the core and the
+  loop, so we left them alone. Their 0.72 ps in the split was measured behind the old detector,
+  and how much of it reached the null through the old decision's timing we have not measured on
+  the new detector.
+- **Outcome in the loop (dev runs of the loop bench on the 600 fF core).** With this comparator the
+  probes' decisions turn near the hold nodes' crossing (+1.97 against +2.46 ps at typical), and
+  slow locked by the bench's test, but typical did not lock in two runs: the warm run's look read
+  +1332 ps by Aitken's extrapolation once and, with the look as a plain mean, the warm run did not
+  come to rest in 72 cycles and the transistor run failed the lock test (15.708 mW). The detector
+  therefore stays on its old timing on `main`, and both detector rows stay open.
+
+
 ## Detector bench
 - **Single trials from the operating point.** A binary search of the tank's phase with one
   reference edge a trial found the null 15 ps early. The centre detector stores its offset only
