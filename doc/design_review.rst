@@ -282,7 +282,9 @@ column names the test or run that covers each now, or says plainly that it is st
      - CI on 0928abc: osc 485, 372 and 533 s (met); detector 1700 s over 30 samples and loop 1662
        and 1807 s at typical and fast (both missed, pending as ``review_R35_cpu_shares``, two
        attempts at the loop's share in the failure notes). CI on bd59559: osc 919, 950 and 876 s,
-       detector 1391 s, loop 2530, 2372 and 2801 s, the whole run 11,856 s (all missed).
+       detector 1391 s, loop 2530, 2372 and 2801 s, the whole run 11,856 s (all missed). CI on
+       ca57139: the whole run 9691 s and the detector 1089 s (met); osc 671, 695 and 623 s and loop
+       2399, 1599 (stopped in its warm run) and 2600 s (missed).
    * - R25
      - No width of the tail-less thick-oxide pair on the 1.0 nH tank started at slow and held fast
        within 15 % of typical.
@@ -419,7 +421,9 @@ column names the test or run that covers each now, or says plainly that it is st
        ``vls = 5 (vbp - u)`` below it.
      - Osc bench start-up (dev runs): 1 % of amplitude in 219, 231 and 153 ns and 50 ppm of
        frequency in 285, 305 and 275 ns at typical, fast and slow; drift over the last 20 ns +19,
-       -58 and +7 ppm. Fast's 50 ppm comes 5 ns late and its drift is over 50 ppm.
+       -58 and +7 ppm. Fast's 50 ppm comes 5 ns late and its drift is over 50 ppm. CI on
+       ca57139, on the 600 fF core with the loss bit's plates at vlow: 50 ppm in 295, 275 and
+       260 ns and drift +35.1, -15.2 and -1.3 ppm at typical, fast and slow (met).
    * - R50
      - The integrator topped out 50 to 300 mV under the supply at slow, and a preset to the clamp
        dipped the tank.
@@ -442,7 +446,9 @@ column names the test or run that covers each now, or says plainly that it is st
      - Loop bench, CI on c379cbb: at typical the pump was held for 11 cycles and both settling
        runs settled, at cycles 47 and 35, from ``vt`` placed at the decisions' turn (which lies 1
        to 5 ps before the hold nodes' crossing on the 1.8 V tank). Loop at 1787 CPU s at typical
-       against 1500. Typical locks in CI on ca37442; fast and slow do not yet (README).
+       against 1500. Typical locks in CI on ca37442; fast and slow do not yet (README). CI on
+       ca57139, with a warm run before the transistor run: typical locks at 15.980 mW; fast
+       stopped in its warm run and slow did not settle.
    * - R53
      - A detector sample whose centre tracker went the same way in its last four updates gives no
        figure (samples 12, 14, 25 and 26 in one CI run, sample 12 in CI on c379cbb), so

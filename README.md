@@ -43,7 +43,7 @@ below).
 ## Results
 
 Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 09d2a12,
-c379cbb, ca37442 and bd59559 (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
+c379cbb, ca37442, bd59559 and ca57139 (clean clones, `bash .ci/run`), unless the table says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
 
@@ -157,14 +157,13 @@ clone):
 | osc | 671 s | 695 s | 623 s | 1989 s | 600 s a corner (missed) |
 | detector | 30 mismatch samples at typical | | | 1089 s | 1200 s (met) |
 | loop | 2399 s (locked) | 1599 s (stopped in its warm run) | 2600 s (not locked) | 6598 s | 1500 s a corner (missed) |
-| logic | 24 cases and the reset test, no corners | | | 18 s | 120 s (met) |
+| logic | 25 cases and the reset test, no corners | | | 15 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
 | whole sign-off run | | | | 9691 s | 10,800 s (met) |
 
-Every bench read higher than in the run on ca37442 (osc 649 to 663 s, loop at typical 1744 s),
-and the loop at fast now runs through its settling and transistor runs instead of stopping in
-its probes. The osc bench's start-up record, 459 ns at 50 points a cycle, took about 600 of the
-672 CPU s at typical in a dev run.
+The loop at fast stopped in its warm run, so its 1599 s is not a whole run's. The osc bench's
+start-up record up to the reference step costs about 480 CPU s at typical on its own in dev runs,
+so the osc share cannot be met by rearranging its runs (failure notes, oscillator bench).
 
 The misses are listed as `review_R35_cpu_shares`.
 
@@ -187,18 +186,15 @@ in CI on 09d2a12. `settling.py` makes the settling plot from the loop bench's lo
 Everything the specification asks for that is not met or not built yet is listed, with its
 reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
 the drawn `vco_core`, the three planted faults still to build, every row not yet met at every
-corner and the CPU shares missed. On the split-range loop the loop bench locks at typical only,
-and the centre detector's decisions turn 1 to 5 ps from its hold nodes' crossing on the live tank.
-Power in lock is still over 16 mW at typical. In dev runs a core whose loss bit's plates rest at
-0.35 V (with 150 fF and a 12 um switch) and whose coupling is 600 fF drew 15.635 mW in lock and
-met the plan's fast settling, but typical did not lock with it, so it did not land (failure
-notes, split-range amplitude loop, attempt 5). The reason is the next open item: with injection on
-the pulses dip the swing, the amplitude loop settles higher and the tank moves by 0.1 to 0.7 %,
-more than the hold range, which neither the free-running fit nor the model carries (failure
-notes, loop bench on the split-range loop, attempt 4).
-Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87), `vgb` within 20 mV of
-the supply (30 mV) and fast's 50 ppm within 300 ns (315 ns, -174 ppm of drift) are missed, each
-recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above
+corner and the CPU shares missed. On the split-range loop the loop bench locks at typical only
+(CI on ca57139). At typical the phase is coupled to the amplitude loop through the pulses' dip,
+so the warm run does not come to rest and the transistor run still drifts (failure notes, loop
+bench on the split-range loop, attempt 5). The centre detector's decisions turn 1 to 5 ps from
+its hold nodes' crossing on the live tank; a comparator clocked after the window brought them
+together and met both detector rows in dev runs, but typical then did not lock, so it did not
+land (failure notes, detector null spread).
+Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87) and `vgb` within 20 mV of
+the supply (30 mV) are missed, each recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above
 (beta, sawtooth, gate lift) are not yet remeasured on this core. The injector's logic overshoots
 the rails at fast (up to 1.39 V across a thin-oxide device, none of them on the tank), and so
 does the detector's (1.365 V).

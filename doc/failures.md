@@ -221,9 +221,9 @@ A null that moves by less than about 0.15 ps keeps every decision of the search 
   2.76 ns), the centre decision is out by 1.44 ns at slow, and the gain at typical is unchanged
   (52 mV/ps, memory 0.20; 26 mV/ps and 0.25 at slow). The search was reset for it (start -5.4 ps,
   memory 0.1 to 0.35, allowances of 0.3 and 0.2 ps on the first two decisions). Full bench at
-  typical, 30 samples (`signoff sim` on ee64224, 2 cores): 30 of 30 give a figure, mean +0.02 ps and
-  sigma 0.53 ps, so the mean less and plus 3 sigma are -1.58 and +1.63 ps against -3 and +3 ps.
-  Both rows are met. Each sample now settles in 6 decisions and 7 cycles, and the bench took
+  typical, 30 samples (`signoff sim` on a branch that did not land, 2 cores): 30 of 30 give a
+  figure, mean +0.02 ps and sigma 0.53 ps, so the mean less and plus 3 sigma are -1.58 and +1.63 ps
+  against -3 and +3 ps. Both rows were met in that dev run. Each sample now settles in 6 decisions and 7 cycles, and the bench took
   967 CPU s (29 to 37 s a sample) against its 1200 s share.
 - **Window switches not resized.** The switches and the injector are shared with the core and the
   loop, so we left them alone. Their 0.72 ps in the split was measured behind the old detector,
@@ -1075,8 +1075,10 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   (section Detector null spread) slow locked in a dev run (14.039 mW, -32.78 dBc, transistor run
   -14.7 ps), fast did not (a cycle of 15 tank cycles, 9 of 10 decisions right), and at typical a
   look's extrapolation by Aitken's rule read +1332 ps, whose step took vt to -1.5 V, so the
-  transistor run slipped. A look is now the mean of its last cycles and vt stays inside the pump's
-  range; that version is being run with the new detector. What the runs point to: at typical the
+  transistor run slipped. A look as the plain mean of its last cycles, with vt kept inside the
+  pump's range, was then run with the new detector and typical still did not lock (section
+  Detector null spread), so neither landed: on `main` a look still takes Aitken's extrapolation
+  where the record allows one, which can read far outside the record as it did here. What the runs point to: at typical the
   phase and the amplitude loop are coupled, because the dip of each pulse grows with the phase
   error, the amplitude detector sees it and the loop moves the tank at about -1.1 MHz per mV of
   `vgb`, so a held error moves on over 30 to 40 cycles after vt moves. A transistor run of eleven
