@@ -196,7 +196,7 @@ def oscillator_model(params):
     negative conductance and the core's own injection pair and window switches."""
     pair = toplevel.injection_network()
     return "\n".join([
-        ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib1 ib2 vdd vss",
+        ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp inj_en hp hn vb ib1 ib2 vdd vss",
         "xcoil tp tn vdd coil_pi",
         f"cfix_p tp vss {params['c0']:.6e}",
         f"cfix_n tn vss {params['c0']:.6e}",

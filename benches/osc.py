@@ -84,9 +84,10 @@ vcore vdd_core 0 {source("supply")}
 {bits}vtune tune_in 0 {source("tune")}
 rtune tune_in vt 1k
 rinj injp 0 1k ; injection off
+rinj_en inj_en 0 1k ; amplitude loop at full speed
 
 * OSCILLATOR AND BIAS
-xvco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib_amp1 ib_amp2 vdd_core 0 vco
+xvco tp tn vt b5 b4 b3 b2 b1 b0 injp inj_en hp hn vb ib_amp1 ib_amp2 vdd_core 0 vco
 xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb_bias vmid vdd 0 vbias
 vreference vb vb_bias {reference} ; amplitude loop's reference step
 rcp ib_cp 0 10k ; stands in for the pump's bias diode

@@ -4,7 +4,7 @@
 + sign_c sign_e d16 d4 refo vdd vss
 
 * OSCILLATOR AND BIAS
-xvco tp tn vt b5 b4 b3 b2 b1 b0 injp hp hn vb ib_amp1 ib_amp2 vdd vss vco
+xvco tp tn vt b5 b4 b3 b2 b1 b0 injp inj_en hp hn vb ib_amp1 ib_amp2 vdd vss vco
 xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb vmid vdd vss vbias
 
 * INJECTION AND TRACKING

@@ -92,7 +92,7 @@ def leaf_cells():
 
 
 def level(name):
-    """Path of a level file above the leaf cells (vco, afl, altinject)."""
+    """Path of a level file above the leaf cells (vco, altinject)."""
     path = ROOT / "levels" / f"{name}.spice"
     if not path.exists():
         raise SimulationError(f"missing level file {path}")

@@ -1,4 +1,4 @@
-.subckt afl va vb vgb vls ib1 ib2 vdd vss
+.subckt afl va vb inj_en vgb vls ib1 ib2 vdd vss
 
 * REFERENCE
 * The loop settles with the detector's output 6 mV above vref at typical and 3 mV above it at
@@ -83,9 +83,4 @@ xmls vls ib2 vss vss sg13_lv_nmos w=4u l=2u ng=2  ; takes I_t off, holds vls at 
 xmld lb lb vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; load of the integrator side, matched to xmlc
 xrll vls vss vss rppd w=0.5u l=231u  ; 120 kohm, K = 120 k / Reff; 5 ns with the switch's gate
 
-* WIRES
-cwva va vss 12f  ; 80 um from the detector
-cwvb vb vss 45f  ; 300 um from the bias block
-cwvgb vgb vss 12f  ; 80 um to the pair gate resistors
-cwvls vls vss 12f  ; 80 um to the loss actuator
 .ends afl
