@@ -5,11 +5,12 @@ One transistor run from a phase error to settled tracking takes over 30 minutes 
 runs serve in its place, and each figure names its run:
 - settling: the oscillator and the dividers are models fitted at this corner to the transistor
   oscillator; the injector, detectors, pump, bias and buffer are transistors;
-- warm: the transistor oscillator and injector with the pump held, run until the amplitude loop
-  has settled under the pulses, vt moved between looks so that the tank holds the settling runs'
-  phase error;
-- transistors: every block on transistors, started from the warm run's state, vt and the settling
-  runs' phase with injection on, judged over its last ten reference cycles."""
+- injected: the transistor oscillator and injector with the amplitude loop's actuators held at its
+  free-running state, once held near the decisions' turn and once slipping, for the amplitude
+  detector's reading under injection;
+- transistors: every block on transistors, the amplitude loop preset at its injected equilibrium,
+  the pump held while the tank recovers from its kick and the bench places it, then live, judged
+  over its last ten reference cycles at the step that brought it to rest."""
 
 import argparse
 import math
@@ -99,11 +100,11 @@ DETECTOR_LIFT = 0.4            # va sits this share of vdd - vh above the hold n
 HOLD_ABOVE = 0.02              # V above the carried level
 # The core's bias nets and the AC-coupled inputs on the tank settle over 10 to 20 ns under a
 # large swing (the varactor's plates move by about 15 mV), so each forced run after the first two
-# starts them where the nearest live run left them, and kicks the tank to that run's swing.
-CARRIED = ([f"v(xdut.xvco.xcore.{node})" for node in toplevel.internal_nodes("vco_core")]
-           + [f"v(xdut.xsample_e.{node})" for node in ("ap", "an", "hp", "hn")]
-           + [f"v(xdut.xdiv2.{node})" for node in ("ckp", "ckn")]
-           + [f"v(xdut.xbuf.{node})" for node in ("gp", "gn", "vcm")])
+# starts them where the nearest live run left them, and kicks the tank to that run's swing. The
+# core's nets are named as the netlist that the bench is given names them.
+CARRIED_LOADS = ([f"v(xdut.xsample_e.{node})" for node in ("ap", "an", "hp", "hn")]
+                 + [f"v(xdut.xdiv2.{node})" for node in ("ckp", "ckn")]
+                 + [f"v(xdut.xbuf.{node})" for node in ("gp", "gn", "vcm")])
 # These runs, and the model's fit, hold the reference high. A clocked early sampler pulls a
 # free-running tank by up to about 150 ppm at the beat of the tank against the reference's
 # harmonics, and its kicks at the reference rate step the phase, so a window's frequency moved by
@@ -153,35 +154,51 @@ WINDOW_TIME_CONSTANTS = 3.0    # settling window in injection time constants
 WINDOW_LEAST = 8
 PULL_IN_TIME_CONSTANTS = 3.0   # the pump is held this many injection time constants
 ERROR_TOLERANCE = 0.2e-12      # consecutive window means agree to 0.2 ps
+RATIO_MOST = 0.8               # a decay slower than this a step is taken at its mean, not extrapolated
 VT_TOLERANCE = 1e-3            # consecutive window means of vt agree to 1 mV
 SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 
-# WARM RUN
-# The pulses dip the swing, the amplitude detector sees the dips and the amplitude loop settles
-# higher with injection on, which moves the tank by 0.1 to 0.7 %, more than the hold range. Neither
-# the free-running fit nor the model carries that, so the transistor oscillator and injector run
-# with the pump held until the loop has settled under the pulses, and the held vt is moved at each
-# look by the probe's beta and the fitted gain so that the tank holds the settling runs' phase
-# error, as acquisition would have moved it.
-WARM_LEAST = 24                # cycles before the first look
-WARM_PAUSE = 8                 # cycles between looks
-WARM_MOST = 72                 # cycles, 180 ns
-WARM_LOOK = 4                  # cycles averaged at a look
-WARM_RECENTRE = 1.5e-12        # a held error further than this from the target moves vt
-WARM_ERROR_REST = 0.3e-12      # change of the held error between two looks at rest
-WARM_U_REST = 0.3e-3           # V of the integrator between two looks at rest, about 50 ppm of frequency
-# Each pulse's dip feeds the amplitude loop, which moves the tank's frequency with the phase error
-# over the loop's own 10 cycles or so, so the held error goes on moving after a look. A full
-# step at each look overshot and hunted at typical, so a look moves vt by a share of it.
-WARM_SHARE = 0.5
-HOLD_SOURCE = "v.xdut.xpump.vhold"
+# INJECTED AMPLITUDE DETECTOR
+# Each pulse dips the swing, so the amplitude detector reads lower with injection on and the
+# integrator settles at another point. Two runs of the transistor oscillator and injector with the
+# actuators held at the free-running state read that move: one held near the decisions' turn (the
+# bench moves the held vt between looks until it is there), one detuned past the hold range.
+INJECTED_LEAST = 12            # cycles before the first look
+INJECTED_PAUSE = 4             # cycles between looks
+INJECTED_MOST = 48
+LOOK = 4                       # cycles averaged at a look
+PLACE_TOLERANCE = 0.5e-12      # a held error this close to its target needs no move
+REST_TOLERANCE = 0.2e-12       # change of the held error between two looks at rest
+SLIP_DETUNE = 4e-3             # relative, about twice the widest hold range
+SLIP_CYCLES = 24
+SLIP_FROM = 8                  # cycles left out of the slipping run's mean
+VT_RANGE = (0.25, 0.95)        # the pump's range; every vt the bench sets is kept inside it
 
 # TRANSISTOR RUN
-TRANSISTOR_CYCLES = 11
+# A kick leaves the tank thousands of ppm off between pulses for about 15 cycles while the gate
+# bias follower recovers, so the pump stays held until the run has come to rest at its own step.
+# The bench then holds the tank PLACE_OFFSET from the decisions' turn and releases the pump, so
+# the first live cycles show the corrections' sign; while the decisions stay one-sided after that
+# it moves the held vt by ASSIST_STEP of phase at a time. The last JUDGED live cycles are judged.
+RECOVERY = 16
+PLACE_OFFSET = 1.0e-12
+PLACE_MOVES = 4
+ASSIST_AFTER = 8               # one-sided live cycles before the bench helps
+ASSIST_STEP = 1.0e-12
+TRANSISTOR_MOST = 80
 JUDGED = 10
+BALANCE = 2                    # centre decisions, early less late, over the judged cycles
+DRIFT_LIMIT = 0.1e-12          # mean phase movement a cycle over the judged cycles
+SIGN_LEAST = 3                 # one-sided live cycles that show the corrections' sign
+AGREEMENT_LIMIT = 1e-12        # settling runs against the transistor run
+INTEGRATOR_LIMIT = 50e-6       # relative frequency that the integrator's input error is worth
+HOLD_CONDUCTANCE = 10e-3       # S onto the filter node while vt is held, 1.4 ns with its 14 pF
+HOLD_ON = "vhold_on"
+HOLD_VT = "vhold_vt"
+HOLD_SOURCE = "v.xdut.xpump.vhold"
 
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
-         "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)"]
+         "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)", "v(xdut.xvco.va)", "v(xdut.xvco.xafl.u)"]
 SETTLE_SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(sign_c)", "v(sign_e)"]
 
 
@@ -194,7 +211,6 @@ class LoopError(RuntimeError):
 def oscillator_model(params):
     """Fitted stand-in for the vco level: the coil model, a fixed and a tuned capacitance, a limiting
     negative conductance and the core's own injection pair and window switches."""
-    pair = toplevel.injection_network()
     return "\n".join([
         ".subckt vco_model tp tn vt b5 b4 b3 b2 b1 b0 injp inj_en hp hn vb ib1 ib2 vdd vss",
         "xcoil tp tn vdd coil_pi",
@@ -203,11 +219,26 @@ def oscillator_model(params):
         f"btune_p tp vss i = {params['cv']:.6e} * (v(vt) - {VT_LOW}) * ddt(v(tp))",
         f"btune_n tn vss i = {params['cv']:.6e} * (v(vt) - {VT_LOW}) * ddt(v(tn))",
         f"bactive tp tn i = -{params['i0']:.6e} * tanh(v(tp, tn) / {params['i0'] * 150:.4f})",
-        *pair,
+        "xinjection tp tn injp hp hn vdd vss injection_network",
         "cvt vt vss 72.5f",
         "rib1 ib1 vss 25k",
         "rib2 ib2 vss 25k",
         ".ends vco_model", ""])
+
+
+def carried(setup):
+    """Nodes whose time means carry a settled state from one run into the next."""
+    if not hasattr(setup, "carried"):
+        core = toplevel.internal_nodes("vco_core", setup.netlist)
+        setup.carried = [f"v(xdut.xvco.xcore.{node})" for node in core] + CARRIED_LOADS
+    return setup.carried
+
+
+def clamp_vt(vt):
+    """vt kept inside the pump's range."""
+    if not math.isfinite(vt):
+        raise LoopError("a vt estimate is not finite")
+    return min(max(vt, VT_RANGE[0]), VT_RANGE[1])
 
 
 def kick(at, scale=1.0):
@@ -303,11 +334,29 @@ def break_level(setup, code, vt):
     return float(data[BREAK_NODE][0])
 
 
+def means(data, nodes, start, stop=None):
+    """Time means of the nodes from start to stop (default: the record's end)."""
+    return {node: wave.time_mean(data["time"], data[node], start, stop) for node in nodes}
+
+
+def local_slopes(points, bias):
+    """Slopes of the detector's output and of the frequency against the setting u, from the two
+    live forced runs nearest bias whose settings differ."""
+    live = sorted((p for p in points if p["alive"] and "frequency" in p), key=lambda p: abs(p["bias"] - bias))
+    for first in live:
+        for second in live:
+            if abs(second["bias"] - first["bias"]) > 1e-4:
+                span = second["bias"] - first["bias"]
+                return dict(va=(second["va"] - first["va"]) / span,
+                            frequency=(second["frequency"] - first["frequency"]) / span)
+    raise LoopError("fewer than two live forced runs at different settings to take slopes from")
+
+
 def forced_run(setup, name, code, vt, u, break_point, nearest=None):
     """The transistor oscillator with its actuators held at setting u: amplitude, the detector's
     output and its distance from the integrator's reference, and the frequency over the last
     window."""
-    saved = ["v(xdut.tp)", "v(xdut.tn)", REFERENCE_NODE, *STATE_NODES.values(), *CARRIED]
+    saved = ["v(xdut.tp)", "v(xdut.tn)", REFERENCE_NODE, *STATE_NODES.values(), *carried(setup)]
     initial, scale = {}, 1.0
     hold = setup.vdd - HOLD_START
     if nearest:
@@ -323,16 +372,15 @@ def forced_run(setup, name, code, vt, u, break_point, nearest=None):
     mids, amplitudes = wave.envelope(time, diff)
     alive = len(amplitudes) > 8 and float(np.mean(amplitudes[-4:])) > DEAD
     start = FORCED_STOP - FIT_WINDOW
-    last = time >= start
-    va = float(np.mean(data[STATE_NODES["va"]][last]))
-    result = dict(bias=u, vgb=vgb, vls=vls, vt=vt, alive=alive, va=va,
-                  vh=float(np.mean(data[STATE_NODES["vh"]][last])), scale=scale, carried_from=nearest is not None,
+    late = means(data, [STATE_NODES["va"], STATE_NODES["vh"], REFERENCE_NODE], start)
+    va = late[STATE_NODES["va"]]
+    result = dict(bias=u, vgb=vgb, vls=vls, vt=vt, alive=alive, va=va, vh=late[STATE_NODES["vh"]], scale=scale,
+                  carried_from=nearest is not None,
                   amplitude=float(np.mean(amplitudes[mids >= start])) if alive else 0.0,
-                  residual=va - float(np.mean(data[REFERENCE_NODE][last])))
+                  residual=va - late[REFERENCE_NODE])
     if alive:
         result.update(frequency=wave.trap_corrected(wave.frequency(time, diff, start=start), STEP_COARSE),
-                      kicked=float(np.mean(amplitudes[:2])),
-                      carried={node: float(np.mean(data[node][last])) for node in CARRIED})
+                      kicked=float(np.mean(amplitudes[:2])), carried=means(data, carried(setup), start))
     return result
 
 
@@ -433,8 +481,10 @@ def amplitude_state(setup, code, vt, report):
     else:
         bias, nearest = equilibrium(points)
     vgb, vls = actuators(bias, break_point, setup.vdd)
-    report(f"  amplitude loop equilibrium near gate bias {vgb:.4f} V, loss drive {vls:.4f} V")
-    return bias, break_point, nearest
+    slopes = local_slopes(points, bias)
+    report(f"  amplitude loop equilibrium near gate bias {vgb:.4f} V, loss drive {vls:.4f} V; detector output "
+           f"{slopes['va']:+.3f} mV and frequency {slopes['frequency'] / 1e9:+.3f} MHz per mV of u there")
+    return bias, break_point, nearest, slopes
 
 
 def fit_record(data, stop):
@@ -455,7 +505,7 @@ def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bo
     """The transistor oscillator with its amplitude loop closed from the preset initial, run to
     stop and then on by FIT_EXTEND until the frequency change between its last two windows is
     within bound or the run reaches longest; its figures and the state that the loop ends in."""
-    saved = ["v(xdut.tp)", "v(xdut.tn)", *STATE_NODES.values(), *CARRIED]
+    saved = ["v(xdut.tp)", "v(xdut.tn)", *STATE_NODES.values(), *carried(setup)]
     text = settings(setup, name, "fit_top", code, vt, NEVER, longest, STEP_COARSE,
                     models=fit_top(vt) + "\n" + kick(KICK_EARLIEST, kick_scale), saved=saved, initial=initial,
                     reference_hz=FIT_REFERENCE_HZ, control=False)
@@ -469,8 +519,7 @@ def closed_fit_run(setup, name, code, vt, initial, stop, longest, kick_scale, bo
             stop += FIT_EXTEND
     finally:
         run.close()
-    last = data["time"] >= stop - FIT_WINDOW
-    end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
+    end = means(data, [*STATE_NODES.values(), *carried(setup)], stop - FIT_WINDOW)
     return dict(figures, vt=vt, window=FIT_WINDOW, end=end, stop=stop, bound=bound,
                 vgb_move=end[STATE_NODES["vgb"]] - initial[STATE_NODES["vgb"]])
 
@@ -482,7 +531,7 @@ def fit(setup, report):
     for attempt in range(CODE_TRIES):
         report(f"amplitude loop equilibrium, code {code}, vt {VT_LOW} V (gate bias held, "
                f"{1 / (STEP_COARSE * TARGET_HZ):.0f} points a cycle):")
-        bias, break_point, nearest = amplitude_state(setup, code, VT_LOW, report)
+        bias, break_point, nearest, slopes = amplitude_state(setup, code, VT_LOW, report)
         needed = VT_LOW + (TARGET_HZ - nearest["frequency"]) / NOMINAL_GAIN
         if VT_NEEDED[0] <= needed <= VT_NEEDED[1] or attempt == CODE_TRIES - 1:
             break
@@ -523,6 +572,7 @@ def fit(setup, report):
         raise LoopError(f"code {code} needs vt {needed:.3f} V, outside the pump's range")
     thetas = np.exp(2j * np.pi * np.array([state["theta"] for state in states]))
     return dict(code=code, gain=gain, f_low=first["frequency"], f_high=second["frequency"], states=states,
+                break_point=break_point, slopes=slopes,
                 theta=float(np.angle(np.mean(thetas)) / (2 * np.pi) % 1.0),
                 amplitude=0.5 * (first["amplitude"] + second["amplitude"]), kick_scale=scale)
 
@@ -607,8 +657,7 @@ def injection_latency(setup, name):
     folder = setup.workdir / name
     vdd = setup.vdd
     source_start = 1e-9
-    pair = [".subckt injection_load tp tn injp hp hn vdd vss", *toplevel.injection_network(),
-            ".ends injection_load", "xload tank_p tank_n injp hp hn vdd 0 injection_load"]
+    pair = [f".include {toplevel.INJECTION_NETWORK}", "xload tank_p tank_n injp hp hn vdd 0 injection_network"]
     text = "\n".join([
         "* injector latency", setup.source(), f".include {toplevel.STDCELL}",
         f"vdd vdd 0 {vdd}",
@@ -740,20 +789,37 @@ def decision_null(errors, early):
 def held_phase(error, spacing=2, rest=ERROR_TOLERANCE):
     """Where a phase error decaying geometrically with the pump held will come to rest, from its
     last three values spacing cycles apart (Aitken's extrapolation), or their mean once they lie
-    within rest of each other."""
+    within rest of each other or decay too slowly to extrapolate. The estimate lies no further
+    beyond the record's last value than the record spans."""
     error = np.asarray(error, dtype=float)
     if len(error) < 2 * spacing + 1 or not np.all(np.isfinite(error)):
         raise LoopError("too short or unreadable a phase record to extrapolate")
     first, second, third = error[-1 - 2 * spacing], error[-1 - spacing], error[-1]
     step, last = second - first, third - second
+    points = (first, second, third)
     if step == 0 or not 0 < last / step < 1:
         # A decay that has come to rest leaves only the tank's cycle-to-cycle scatter, about
         # 0.1 ps, whose differences have no sign to extrapolate by.
-        if max(first, second, third) - min(first, second, third) <= rest:
-            return float(np.mean([first, second, third]))
+        if max(points) - min(points) <= rest:
+            return float(np.mean(points))
         raise LoopError("the held phase error does not decay geometrically")
     ratio = last / step
-    return float(third + last * ratio / (1 - ratio))
+    if ratio > RATIO_MOST:
+        return float(np.mean(points))
+    span = float(np.ptp(error))
+    return float(np.clip(third + last * ratio / (1 - ratio), third - span, third + span))
+
+
+def look_phase(error, cycles=LOOK):
+    """The held phase error that a record's last cycles point to: held_phase where it gives one,
+    else the mean of the last cycles."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < cycles or not np.all(np.isfinite(error)):
+        raise LoopError("too short or unreadable a phase record to look at")
+    try:
+        return held_phase(error)
+    except LoopError:
+        return float(np.mean(error[-cycles:]))
 
 
 def resting_vt(vt, held_error, null, tau, oscillator, step):
@@ -766,7 +832,7 @@ def resting_vt(vt, held_error, null, tau, oscillator, step):
     beta = 1 - math.exp(-1 / tau)
     frequency = frequency_at(vt, oscillator, step)
     lag_per_volt = -DIVIDE * oscillator["gain"] / frequency ** 2
-    return vt + (null - held_error) * beta / lag_per_volt
+    return clamp_vt(vt + (null - held_error) * beta / lag_per_volt)
 
 
 def probe_run(setup, name, oscillator, models, latency, theta, vt, earlier_turn=None):
@@ -790,7 +856,7 @@ def probe_run(setup, name, oscillator, models, latency, theta, vt, earlier_turn=
     # crossing.
     place = turn if turn is not None else earlier_turn if earlier_turn is not None else null
     rest = resting_vt(vt, held_error, place, tau, oscillator, STEP_SETTLE)
-    return dict(vt=vt, held_error=held_error, tau=tau, null=null, turn=turn, slope=slope, rest=rest)
+    return dict(vt=vt, held_error=held_error, tau=tau, null=null, turn=turn, place=place, slope=slope, rest=rest)
 
 
 def pull_in_cycles(tau):
@@ -830,19 +896,7 @@ def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, thet
                 vt_end=float(np.mean(record["vt"][last])), kicked=kicked)
 
 
-# WARM RUN
-
-def look_error(error):
-    """The held phase error that a record's last cycles point to: Aitken's extrapolation or the
-    resting mean where held_phase gives one, else the mean of the last WARM_LOOK cycles."""
-    error = np.asarray(error, dtype=float)
-    if len(error) < WARM_LOOK or not np.all(np.isfinite(error)):
-        raise LoopError("too short or unreadable a phase record to look at")
-    try:
-        return held_phase(error)
-    except LoopError:
-        return float(np.mean(error[-WARM_LOOK:]))
-
+# INJECTED AMPLITUDE DETECTOR
 
 def swing_before(time, diff, centres):
     """Mean amplitude of the last whole tank cycle before each pulse centre: the swing that the
@@ -859,91 +913,262 @@ def swing_before(time, diff, centres):
     return float(np.mean(found))
 
 
-def warm_run(setup, oscillator, vt, target, tau):
-    """The transistor oscillator and injector with the pump held at vt and the amplitude loop
-    closed, from the fit's state, until the loop has settled under the pulses. At each look whose
-    held error lies more than WARM_RECENTRE from target, vt moves to where the injection would hold
-    the tank at target. Returns the held vt, the looks and the state at the end."""
-    name = "warm"
-    saved = SETTLE_SAVED + list(STATE_NODES.values()) + CARRIED
-    stop = FIRST_EDGE + (WARM_MOST + 2) * REFERENCE
-    text = settings(setup, name, "fit_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE,
-                    models=fit_top(vt) + "\n" + kick(KICK_EARLIEST, oscillator["kick_scale"]), saved=saved,
-                    initial=settled_state(oscillator, vt), control=False)
+def slipping(error):
+    """Whether a phase record steps by more than SLIP_LIMIT of a period between two cycles."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 2 or not np.all(np.isfinite(error)):
+        raise LoopError("too short or unreadable a phase record to look for slips in")
+    return bool(np.any(np.abs(np.diff(error)) > SLIP_LIMIT / TARGET_HZ))
+
+
+def injected_deck(setup, name, oscillator, vt, state, crossing, stop, saved):
+    """The transistor oscillator and injector, injection on from the first edge, the amplitude
+    loop's actuators held at the state's values and its drivers idle, kicked so that the tank's
+    rising crossing falls at crossing."""
+    held = (STATE_NODES["vgb"], STATE_NODES["vls"], STATE_NODES["u"], STATE_NODES["zero"], STATE_NODES["drive"])
+    initial = {node: value for node, value in state.items() if node not in held}
+    kicked = kick_time(oscillator["theta"], frequency_at(vt, oscillator, STEP_SETTLE), crossing)
+    models = (fit_top(vt) + forcing(state[STATE_NODES["vgb"]], state[STATE_NODES["vls"]], setup.vdd)
+              + kick(kicked, oscillator["kick_scale"]))
+    return settings(setup, name, "fit_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE, models=models,
+                    saved=saved, initial=initial, control=False)
+
+
+def injected_null(setup, oscillator, vt, state, turn, tau, latency):
+    """The detector's output with injection on and the tank held at the decisions' turn: the held
+    vt moves between looks until the held phase error lies within PLACE_TOLERANCE of turn and
+    rests. Returns the held vt, the looks, and the time means of the last LOOK cycles."""
+    name = "injected_null"
+    saved = SETTLE_SAVED + [STATE_NODES["va"], STATE_NODES["vh"]]
+    stop = FIRST_EDGE + (INJECTED_MOST + 2) * REFERENCE
+    text = injected_deck(setup, name, oscillator, vt, state, FIRST_EDGE + latency + turn, stop, saved)
     run = kit.PausedRun(text, setup.workdir / name, name, saved)
     held, looks = vt, []
     try:
-        reached = WARM_LEAST
+        reached = INJECTED_LEAST
         while True:
             data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
             record = cycles(data, setup.vdd)
-            if len(record["error"]) < 2 * WARM_LOOK:
-                raise LoopError("the warm run's record holds too few pulses to look at")
-            error = look_error(record["error"])
-            last = data["time"] >= data["time"][-1] - WARM_LOOK * REFERENCE
-            u = float(np.mean(data[STATE_NODES["u"]][last]))
-            looks.append(dict(cycle=len(record["error"]), vt=held, error=error, u=u,
-                              swing=swing_before(*tank(data), record["centres"][-WARM_LOOK:])))
-            off = abs(error - target) > WARM_RECENTRE
-            rested = (len(looks) >= 2 and not off and abs(error - looks[-2]["error"]) <= WARM_ERROR_REST
-                      and abs(u - looks[-2]["u"]) <= WARM_U_REST)
-            if rested or reached >= WARM_MOST:
+            error = look_phase(record["error"])
+            looks.append(dict(cycle=len(record["error"]), vt=held, error=error))
+            moved = len(looks) >= 2 and looks[-2]["vt"] != held
+            rested = len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+            placed = abs(error - turn) <= PLACE_TOLERANCE
+            if (placed and rested) or reached >= INJECTED_MOST:
                 break
-            slipping = np.any(np.abs(np.diff(record["error"][-WARM_LOOK - 1:])) > SLIP_LIMIT / TARGET_HZ)
-            if off and not slipping:
-                held += WARM_SHARE * (resting_vt(held, error, target, tau, oscillator, STEP_SETTLE) - held)
+            if not placed and not moved and not slipping(record["error"][-LOOK - 1:]):
+                held = resting_vt(held, error, turn, tau, oscillator, STEP_SETTLE)
                 run.alter(HOLD_SOURCE, held)
-            reached += WARM_PAUSE
+            reached += INJECTED_PAUSE
     finally:
         run.close()
-    end = {node: float(np.mean(data[node][last])) for node in [*STATE_NODES.values(), *CARRIED]}
-    return dict(vt=held, looks=looks, rested=rested, end=end, error=record["error"], swing=looks[-1]["swing"])
+    if not (placed and rested):
+        raise LoopError(f"the injected run with the actuators held did not come to rest within "
+                        f"{PLACE_TOLERANCE * 1e12:g} ps of the decisions' turn in {INJECTED_MOST} cycles "
+                        f"(last look {error * 1e12:+.2f} ps at vt {held:.5f} V)")
+    centres = record["centres"]
+    start = centres[-LOOK - 1]
+    late = means(data, [STATE_NODES["va"], STATE_NODES["vh"]], start, centres[-1])
+    return dict(vt=held, looks=looks, error=error, va=late[STATE_NODES["va"]], vh=late[STATE_NODES["vh"]],
+                swing=swing_before(*tank(data), centres[-LOOK:]))
+
+
+def injected_slip(setup, oscillator, vt, state, latency):
+    """The detector's output with injection on and the tank detuned by SLIP_DETUNE toward the
+    middle of the pump's range, so that it slips: its time mean after the first SLIP_FROM cycles."""
+    name = "injected_slip"
+    saved = SETTLE_SAVED + [STATE_NODES["va"]]
+    middle = 0.5 * sum(VT_RANGE)
+    offset = SLIP_DETUNE * TARGET_HZ / abs(oscillator["gain"])
+    detuned = clamp_vt(vt + offset if vt < middle else vt - offset)
+    stop = FIRST_EDGE + (SLIP_CYCLES + 2) * REFERENCE
+    text = injected_deck(setup, name, oscillator, detuned, state, FIRST_EDGE + latency, stop, saved)
+    kit.run(text + ".control\nrun\nset filetype=binary\nwrite run.raw\n.endc\n.end\n", setup.workdir / name, name)
+    data = raw.read(setup.workdir / name / "run.raw")
+    record = cycles(data, setup.vdd)
+    centres = record["centres"]
+    if len(centres) < SLIP_FROM + 4:
+        raise LoopError("the slipping run holds too few pulses")
+    return dict(vt=detuned, slipped=slipping(record["error"][SLIP_FROM:]),
+                va=means(data, [STATE_NODES["va"]], centres[SLIP_FROM], centres[-1])[STATE_NODES["va"]])
+
+
+def injected_preset(state, shift, break_point):
+    """The settled state with the integrator moved by shift: above the break point the gate bias
+    follows it, below it the loss drive moves LOSS_SLOPE times as far the other way."""
+    preset = dict(state)
+    for node in ("u", "zero"):
+        preset[STATE_NODES[node]] += shift
+    if state[STATE_NODES["u"]] + shift >= break_point:
+        for node in ("vgb", "drive"):
+            preset[STATE_NODES[node]] = max(break_point, state[STATE_NODES[node]] + shift)
+    else:
+        preset[STATE_NODES["vls"]] = max(0.0, state[STATE_NODES["vls"]] - LOSS_SLOPE * shift)
+    return preset
 
 
 # TRANSISTOR RUN
+
+def hold_lines(vt):
+    """A bench source that holds the pump's filter node at vt while HOLD_ON is 1 and draws
+    nothing once it is 0."""
+    return "\n".join([
+        f"{HOLD_ON} hold_on 0 1",
+        f"{HOLD_VT} hold_vt 0 {vt:.6f}",
+        f"bhold_vt xdut.xpump.fc 0 i = {HOLD_CONDUCTANCE:g} * v(hold_on) * (v(xdut.xpump.fc) - v(hold_vt))",
+        ""])
+
 
 def transistor_phase(setup, oscillator, vt, initial, kick_scale):
     """Kick phase and period of the whole transistor deck at vt, from the state and with the
     injector enabled as the transistor run starts, read up to the first reference edge."""
     data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, ENABLE_AT, FIRST_EDGE,
-                    STEP_FINE, models=kick(KICK_EARLIEST, kick_scale),
-                    tstart=FIRST_EDGE - PHASE_LEAD, initial=initial)
+                    STEP_FINE, models=kick(KICK_EARLIEST, kick_scale) + "\n" + hold_lines(vt),
+                    tstart=FIRST_EDGE - PHASE_LEAD, initial=initial, pump_at="held")
     return kick_phase(*tank(data), KICK_EARLIEST)
 
 
-def transistor_run(setup, oscillator, vt, error, lag, latency, initial, kick_scale):
-    """Every block on transistors, kicked so that the tank meets the first pulse at the settled
-    phase error with the swing that kick_scale gives, the amplitude loop preset to the state
-    initial; the last cycles judged."""
-    # The fit's kick phase comes from the coarse step and another preset, and the tank's swing
-    # and frequency build up over the 3 ns to the first edge, so a short run of this deck with
-    # its own kick at KICK_EARLIEST gives the phase that places the real kick.
+def trailing_run(flags):
+    """Length of the run of equal values at the end of a record."""
+    flags = np.asarray(flags, dtype=bool)
+    if not len(flags):
+        return 0
+    changes = np.nonzero(flags != flags[-1])[0]
+    return int(len(flags) - (changes[-1] + 1 if len(changes) else 0))
+
+
+def decision_balance(early):
+    """Early decisions less late ones."""
+    early = np.asarray(early, dtype=bool)
+    return int(np.count_nonzero(early) - np.count_nonzero(~early))
+
+
+def phase_drift(error):
+    """Mean movement of the phase error a cycle, from a straight line through the record."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 3 or not np.all(np.isfinite(error)):
+        raise LoopError("too short or unreadable a phase record to read a drift from")
+    return float(np.polyfit(np.arange(len(error)), error, 1)[0])
+
+
+def correction_shown(error, early, vt, gain, rest):
+    """Whether the live cycles from a release up to the decisions' first turn show corrections of
+    the right sign: at least SIGN_LEAST decisions, all one way, on the side of rest where the tank
+    lies (an early tank sits under its resting phase error), with vt moving so as to slow an early
+    tank or speed up a late one. Returns (shown, reason)."""
+    error = np.asarray(error, dtype=float)
+    early = np.asarray(early, dtype=bool)
+    vt = np.asarray(vt, dtype=float)
+    if not (len(error) == len(early) == len(vt)) or not np.all(np.isfinite(error) & np.isfinite(vt)) \
+            or gain == 0 or not math.isfinite(rest):
+        raise LoopError("the corrections' sign needs equal, finite records and an oscillator gain")
+    if not len(early):
+        return False, "no live cycle"
+    stretch = trailing_run(early[::-1])
+    if stretch < SIGN_LEAST:
+        return False, f"the decisions turned after {stretch} live cycles, fewer than {SIGN_LEAST}"
+    side = bool(early[0])
+    mean = float(np.mean(error[:stretch]))
+    if side != (mean < rest):
+        return False, (f"the first {stretch} decisions read {'early' if side else 'late'} with the tank "
+                       f"{(mean - rest) * 1e12:+.2f} ps from its resting phase error")
+    slower = (vt[stretch - 1] - vt[0]) * gain < 0
+    if vt[stretch - 1] == vt[0] or slower != side:
+        return False, f"vt moved {(vt[stretch - 1] - vt[0]) * 1e3:+.3f} mV over the first {stretch} decisions"
+    return True, (f"{stretch} {'early' if side else 'late'} decisions with the tank "
+                  f"{(mean - rest) * 1e12:+.2f} ps from its resting phase error, vt moved "
+                  f"{(vt[stretch - 1] - vt[0]) * 1e3:+.3f} mV")
+
+
+def judged_settled(error, early):
+    """Whether the judged cycles are settled: decisions balanced within BALANCE and the mean phase
+    moving under DRIFT_LIMIT a cycle."""
+    return abs(decision_balance(early)) <= BALANCE and abs(phase_drift(error)) < DRIFT_LIMIT
+
+
+def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale):
+    """Every block on transistors at the fine step, kicked so that the tank meets the first pulse
+    PLACE_OFFSET late of the decisions' turn, the pump held while it recovers and while the bench
+    places it, then live. Stops once its last JUDGED live cycles are settled, or at TRANSISTOR_MOST."""
     theta, period = transistor_phase(setup, oscillator, vt, initial, kick_scale)
-    centre = FIRST_EDGE + latency
-    kicked = kick_time(theta, 1 / period, centre + error)
-    stop = FIRST_EDGE + (TRANSISTOR_CYCLES + 1.5) * REFERENCE
-    data = simulate(setup, "transistors", "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
-                    models=kick(kicked, kick_scale), tstart=FIRST_EDGE - PHASE_LEAD,
-                    initial=initial)
-    record = cycles(data, setup.vdd)
+    kicked = kick_time(theta, 1 / period, FIRST_EDGE + latency + turn + PLACE_OFFSET)
+    stop = FIRST_EDGE + (TRANSISTOR_MOST + 2) * REFERENCE
+    name = "transistors"
+    text = settings(setup, name, "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
+                    models=kick(kicked, kick_scale) + "\n" + hold_lines(vt), tstart=FIRST_EDGE - PHASE_LEAD,
+                    initial=initial, control=False, pump_at="held")
+    run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
+    held, looks, releases, moves = vt, [], [], 0
+    live = False
+
+    def release(count):
+        run.alter(HOLD_ON, 0)
+        run.alter(toplevel.PUMP_SOURCE, 0)
+        releases.append(count)
+
+    try:
+        reached = RECOVERY
+        while True:
+            data = run.advance(FIRST_EDGE + (reached + 1.5) * REFERENCE)
+            record = cycles(data, setup.vdd)
+            count = len(record["error"])
+            if not live:
+                error = look_phase(record["error"])
+                looks.append(dict(cycle=count, vt=held, error=error))
+                target = turn + (PLACE_OFFSET if looks[0]["error"] >= turn else -PLACE_OFFSET)
+                moved = len(looks) >= 2 and looks[-2]["vt"] != held
+                rested = len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+                placed = abs(error - target) <= PLACE_TOLERANCE
+                if rested and (placed or moves >= PLACE_MOVES):
+                    release(count)
+                    live = True
+                elif not placed and not moved and moves < PLACE_MOVES:
+                    held = resting_vt(held, error, target, tau, oscillator, STEP_FINE)
+                    run.alter(HOLD_VT, held)
+                    moves += 1
+            else:
+                since = count - releases[-1]
+                early = record["early"][releases[-1]:]
+                if since >= JUDGED and judged_settled(record["error"][-JUDGED:], record["early"][-JUDGED:]):
+                    break
+                if len(early) and trailing_run(early) >= ASSIST_AFTER and since >= ASSIST_AFTER:
+                    # Hold vt for a look at a value that moves the tank ASSIST_STEP toward the side
+                    # the decisions call for, then release again.
+                    step = ASSIST_STEP if early[-1] else -ASSIST_STEP
+                    now = float(record["vt"][-1])
+                    held = resting_vt(now, 0.0, step, tau, oscillator, STEP_FINE)
+                    run.alter(HOLD_VT, held)
+                    run.alter(HOLD_ON, 1)
+                    run.alter(toplevel.PUMP_SOURCE, setup.vdd)
+                    looks.append(dict(cycle=count, vt=held, error=float(np.mean(record["error"][-LOOK:])), assist=True))
+                    live = False
+            if count >= TRANSISTOR_MOST:
+                break
+            reached += LOOK
+    finally:
+        run.close()
+    return data, record, dict(looks=looks, releases=releases, theta=theta, kicked=kicked)
+
+
+def judged_figures(setup, data, record, count):
+    """Figures of the last count cycles of a transistor run."""
     time, diff = tank(data)
     centres = record["centres"]
-    start, _ = lock.phase_after_rise(record["rises"], centres[0] + lag, FIRST_EDGE - PHASE_LEAD, FIRST_EDGE)
-    count = JUDGED
     first, last = judged_window(centres, count)
     tank_counts = lock.cycle_counts(record["rises"], centres[-count - 1:])
     d16_edges = wave.crossings(time, data["v(d16)"], setup.vdd / 2, "rise")
     d16_count = int(np.count_nonzero((d16_edges >= first) & (d16_edges < last)))
     inside = (time >= first) & (time <= last)
     output = data["v(op)"] - data["v(on)"]
-    power = -np.trapezoid(data["i(vdd)"][inside], time[inside]) / (last - first) * setup.vdd
+    power = -wave.time_mean(time, data["i(vdd)"], first, last) * setup.vdd
     judged = slice(len(record["error"]) - count, len(record["error"]))
-    before = record["before"][judged]
-    drift = np.polyfit(np.arange(count), record["error"][judged], 1)[0]
-    return dict(start=start, kicked=kicked, theta=theta, error=record["error"], before=before, early=record["early"][judged],
-                vt=(float(record["vt"][judged][0]), float(record["vt"][judged][-1])),
-                phase_error=float(np.mean(record["error"][judged])), drift=float(drift),
-                tank_counts=tank_counts, d16_count=d16_count,
+    u = data["v(xdut.xvco.xafl.u)"]
+    return dict(error=record["error"][judged], before=record["before"][judged], early=record["early"][judged],
+                vt=record["vt"][judged], tank_counts=tank_counts, d16_count=d16_count,
+                phase_error=float(np.mean(record["error"][judged])), drift=phase_drift(record["error"][judged]),
+                balance=decision_balance(record["early"][judged]),
+                u_change=wave.time_mean(time, u, last - REFERENCE, last) - wave.time_mean(time, u, first, first + REFERENCE),
+                va=wave.time_mean(time, data["v(xdut.xvco.va)"], first, last),
                 spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, first, last),
                 swing=float(output[inside].max() - output[inside].min()),
                 duty=wave.duty_cycle(time[inside], output[inside]), power=float(power))
@@ -962,18 +1187,6 @@ def judged_window(centres, count):
     if abs(centres[-1] - last) > 0.1 * REFERENCE:
         raise LoopError("the pulse centres do not follow the reference: a pulse is missing or extra")
     return first, last
-
-
-def pump_direction_right(before, vt_first, vt_last, gain):
-    """Whether vt moved so as to pull the tank toward the pulses: an early tank (negative phase
-    before the pulse, on average) must be slowed down, a late one sped up."""
-    before = np.asarray(before, dtype=float)
-    if not len(before) or not np.all(np.isfinite(before)) or gain == 0:
-        raise LoopError("no phase record or no oscillator gain to judge the pump's direction by")
-    if vt_last == vt_first:
-        return False
-    slower = (vt_last > vt_first) == (gain < 0)
-    return bool(slower == (float(np.mean(before)) < 0))
 
 
 def main():
@@ -1005,6 +1218,7 @@ def main():
     report(f"model c0 {params['c0'] * 1e15:.2f} fF, cv {params['cv'] * 1e15:.2f} fF/V, "
            f"i0 {params['i0'] * 1e3:.3f} mA, kick phase {theta_model:.3f} of a cycle")
     models = oscillator_model(params) + toplevel.variant("settling_top", SETTLING_TOP)
+    report(f"cpu so far {kit.cpu_seconds():.0f} s")
 
     # PROBES
     # The injection's phase response bends over the several ps between the held phase at zero
@@ -1044,10 +1258,10 @@ def main():
             lambda item: settling_run(setup, item[0], oscillator, models, item[1][0], item[1][1], lag, latency,
                                       theta_model, window, pull_in),
             enumerate(starts)))
-    agreement = None
+    agreement_run = None
     if args.agreement:
-        agreement = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
-        report(f"presets 0.02 % apart settle within {agreement * 1e12:.3f} ps of each other (design review R5 "
+        agreement_run = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
+        report(f"presets 0.02 % apart settle within {agreement_run * 1e12:.3f} ps of each other (design review R5 "
                f"asks for 0.2 ps)")
         settling = settling[:2]
     for (phase, _), result in zip(starts, settling):
@@ -1067,68 +1281,114 @@ def main():
            f"{settled}; vt moved the same way: {same_way}")
     for index, result in enumerate(settling):
         print(f"start{index + 1}_periods = {result['start']:.4f}")
+    report(f"cpu so far {kit.cpu_seconds():.0f} s")
 
-    # WARM RUN
+    # INJECTED AMPLITUDE DETECTOR
     vt_model = float(np.mean([result["vt_end"] for result in settling]))
-    error_settled = float(np.mean([result["phase_error"] for result in settling]))
-    warm = warm_run(setup, oscillator, vt_model, error_settled, probe["tau"])
-    for look in warm["looks"]:
-        report(f"warm run, cycle {look['cycle']:3d}: vt held at {look['vt']:.5f} V, held phase error "
-               f"{look['error'] * 1e12:+.3f} ps, integrator {look['u']:.4f} V, swing before the pulses {look['swing']:.3f} V")
-    report(f"warm run: {'at rest' if warm['rested'] else 'not at rest'} after {warm['looks'][-1]['cycle']} cycles, "
-           f"gate bias {warm['end'][STATE_NODES['vgb']]:.4f} V and loss drive {warm['end'][STATE_NODES['vls']]:.4f} V "
-           f"(free-running fit {settled_state(oscillator, vt_model)[STATE_NODES['vgb']]:.4f} and "
-           f"{settled_state(oscillator, vt_model)[STATE_NODES['vls']]:.4f} V), vt {warm['vt']:.5f} V against the "
-           f"settling runs' {vt_model:.5f} V")
-    print(f"warm_vt_shift_mv = {(warm['vt'] - vt_model) * 1e3:+.2f}")
-    print(f"warm_vgb_shift_mv = {(warm['end'][STATE_NODES['vgb']] - settled_state(oscillator, vt_model)[STATE_NODES['vgb']]) * 1e3:+.2f}")
+    turn = probe["place"]
+    state = settled_state(oscillator, vt_model)
+    with ThreadPoolExecutor(2) as pool:
+        null_job = pool.submit(injected_null, setup, oscillator, vt_model, state, turn, probe["tau"], latency)
+        slip_job = pool.submit(injected_slip, setup, oscillator, vt_model, state, latency)
+        null, slip = null_job.result(), slip_job.result()
+    va_free = state[STATE_NODES["va"]]
+    slopes = oscillator["slopes"]
+    move_null = null["va"] - va_free
+    move_slip = slip["va"] - va_free
+    shift = -move_null / slopes["va"]
+    pull = slopes["frequency"] * shift
+    for look in null["looks"]:
+        report(f"injected run, actuators held, cycle {look['cycle']:3d}: vt {look['vt']:.5f} V, held phase error "
+               f"{look['error'] * 1e12:+.3f} ps")
+    report(f"injected runs with the gate bias held at {state[STATE_NODES['vgb']]:.4f} V and the loss drive at "
+           f"{state[STATE_NODES['vls']]:.4f} V: detector output {null['va']:.5f} V held {null['error'] * 1e12:+.2f} ps "
+           f"from the pulse's centre, {slip['va']:.5f} V detuned {SLIP_DETUNE * 100:g} % "
+           f"({'slipping' if slip['slipped'] else 'held, not slipping'}), against {va_free:.5f} V free-running; "
+           f"the integrator then settles {shift * 1e3:+.2f} mV away, which moves the tank "
+           f"{pull / TARGET_HZ * 1e6:+.0f} ppm")
+    print(f"va_move_null_mv = {move_null * 1e3:+.3f}")
+    print(f"{'' if slip['slipped'] else 'unslipped_'}va_move_slip_mv = {move_slip * 1e3:+.3f}")
+    print(f"u_injected_shift_mv = {shift * 1e3:+.3f}")
+    print(f"u_injected_shift_ppm = {pull / TARGET_HZ * 1e6:+.1f}")
+    report(f"cpu so far {kit.cpu_seconds():.0f} s")
 
     # TRANSISTOR RUN
-    vt_settled = carried_vt(warm["vt"], oscillator, STEP_SETTLE, STEP_FINE)
-    # The kick starts the tank at the swing that the pulses meet in the warm run, because a larger
-    # one charges the amplitude detector's hold at once and the amplitude loop then moves the tank
-    # for ten cycles or so.
-    kick_scale = oscillator["kick_scale"] * warm["swing"] / oscillator["amplitude"]
-    t = transistor_run(setup, oscillator, vt_settled, error_settled, lag, latency, warm["end"], kick_scale)
-    vt_first, vt_last = t["vt"]
+    # The injected equilibrium pulls the tank by the integrator's shift, which vt takes back.
+    vt_start = clamp_vt(carried_vt(clamp_vt(null["vt"] - pull / oscillator["gain"]), oscillator, STEP_SETTLE,
+                                   STEP_FINE))
+    initial = injected_preset(settled_state(oscillator, vt_start), shift, oscillator["break_point"])
+    initial.update({STATE_NODES["va"]: null["va"], STATE_NODES["vh"]: null["vh"]})
+    kick_scale = oscillator["kick_scale"] * null["swing"] / oscillator["amplitude"]
+    data, record, run = transistor_run(setup, oscillator, vt_start, turn, probe["tau"], latency, initial,
+                                       kick_scale)
+    for look in run["looks"]:
+        kind = "bench moves vt toward the decisions" if look.get("assist") else "pump held"
+        report(f"transistor run, cycle {look['cycle']:3d}, {kind}: vt {look['vt']:.5f} V, phase error "
+               f"{look['error'] * 1e12:+.3f} ps")
+    report(f"transistor run: kick phase {run['theta']:.3f} of a cycle from its own deck, started at vt "
+           f"{vt_start:.5f} V with the integrator preset {shift * 1e3:+.2f} mV from its free-running value; "
+           f"pump released at cycles {run['releases']}")
+    report(f"transistor run: phase error each cycle {np.array2string(record['error'] * 1e12, precision=2)} ps")
+    report(f"transistor run: early decisions {record['early'].astype(int).tolist()}")
+    report(f"transistor run: vt each cycle {np.array2string(record['vt'], precision=5)} V")
+    releases = run["releases"]
+    count = len(record["error"])
+    live = count - releases[-1] if releases else 0
+    t = judged_figures(setup, data, record, JUDGED)
+    if releases:
+        assists = [look["cycle"] for look in run["looks"] if look.get("assist")]
+        end = assists[0] if assists else count
+        first = slice(releases[0], end)
+        shown, why = correction_shown(record["error"][first], record["early"][first], record["vt"][first],
+                                      oscillator["gain"], t["phase_error"])
+    else:
+        shown, why = False, "the pump was never released"
     counts_ok = bool(np.all(t["tank_counts"] == DIVIDE)) and t["d16_count"] == JUDGED
-    report(f"transistor run: kick phase {t['theta']:.3f} of a cycle from its own deck (the fit's "
-           f"{oscillator['theta']:.3f}), placed for {error_settled * 1e12:+.3f} ps")
-    report(f"transistor run: started at vt {vt_settled:.5f} V, {t['start']:.3f} of a period after a rising "
-           f"crossing, phase error each cycle {np.array2string(t['error'] * 1e12, precision=2)} ps, "
-           f"drift over the judged cycles {t['drift'] * 1e12:+.3f} ps a cycle")
-    report(f"transistor run: last {JUDGED} cycles, tank cycles a reference cycle "
-           f"{sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, tank phase before each pulse "
-           f"{np.array2string(t['before'] * 1e12, precision=2)} ps, early decisions "
-           f"{t['early'].astype(int).tolist()}, vt {vt_first:.5f} to {vt_last:.5f} V, "
-           f"phase error {t['phase_error'] * 1e12:.3f} ps")
-    # The pump must slow an early tank and speed up a late one, and each decision must match the
-    # measured phase wherever that is clear of the detectors' offset.
-    clear = np.abs(t["before"]) > 0.3e-12
-    matches = t["early"][clear] == (t["before"][clear] < 0)
-    report(f"transistor run: {int(matches.sum())} of {int(clear.sum())} clear decisions match the tank's phase")
-    right_sign = pump_direction_right(t["before"], vt_first, vt_last, oscillator["gain"]) and bool(np.all(matches))
-
-    locked = starts_inside and settled and same_way and counts_ok and right_sign
-    print("figures: locked from both runs; phase_error_ps from the settling runs (fitted oscillator model, "
-          "transistor injector, detectors and pump), against the pair's conduction centroid; spur, power, "
-          "swing and duty from the transistor run")
+    balanced = abs(t["balance"]) <= BALANCE
+    steady = abs(t["drift"]) < DRIFT_LIMIT
+    integrator_error = t["va"] - va_free
+    worth = -integrator_error / slopes["va"]
+    worth_ppm = worth * slopes["frequency"] / TARGET_HZ
+    integrator_ok = abs(worth_ppm) <= INTEGRATOR_LIMIT
+    agreement = max(abs(result["phase_error"] - t["phase_error"]) for result in settling)
+    agreed = agreement <= AGREEMENT_LIMIT
+    report(f"transistor run, last {JUDGED} cycles ({live} live since the last release): tank cycles a reference "
+           f"cycle {sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, early less late "
+           f"{t['balance']:+d}, drift {t['drift'] * 1e12:+.3f} ps a cycle, phase error {t['phase_error'] * 1e12:+.3f} ps "
+           f"against the pulse's centre, vt {t['vt'][0]:.5f} to {t['vt'][-1]:.5f} V, integrator moved "
+           f"{t['u_change'] * 1e3:+.4f} mV, detector output {integrator_error * 1e3:+.3f} mV from its free-running "
+           f"rest, worth {worth * 1e3:+.3f} mV of u and {worth_ppm * 1e6:+.1f} ppm")
+    report(f"corrections' sign from the first release: {why}")
+    checks = dict(starts_inside=starts_inside, settling_runs_settled=settled, settling_runs_same_way=same_way,
+                  judged_cycles_live=live >= JUDGED, counts=counts_ok, decisions_balanced=balanced,
+                  drift=steady, corrections_shown=shown, integrator_at_rest=integrator_ok,
+                  settling_runs_agree=agreed)
+    for name, value in checks.items():
+        report(f"lock check {name}: {'yes' if value else 'no'}")
+    locked = all(checks.values())
+    print("figures: locked, phase_error_ps, spur_dbc, power_mw, out_swing_mvpp and out_duty_pct from the "
+          "transistor run's judged cycles; settling_phase_error_ps from the settling runs (fitted oscillator "
+          "model, transistor injector, detectors and pump); phase errors against the pair's conduction centroid")
     print(f"locked = {int(locked)}")
-    # Phase error, spur and power are defined in lock; out of lock they are printed under other
-    # names, for information only.
+    # Phase error, spur, power, swing and duty are defined in lock; out of lock they are printed
+    # under other names, for information only.
     prefix = "" if locked else "unlocked_"
     if not locked:
-        print("not in lock: phase_error_ps, spur_dbc and power_mw are not given")
-    print(f"{prefix}phase_error_ps = {abs(wave.worst([r['phase_error'] - lag for r in settling])) * 1e12:.4f}")
-    print(f"{prefix}transistor_phase_error_ps = {(t['phase_error'] - lag) * 1e12:.4f}")
+        print("not in lock: phase_error_ps, spur_dbc, power_mw, out_swing_mvpp and out_duty_pct are not given")
+    print(f"{prefix}phase_error_ps = {abs(t['phase_error'] - lag) * 1e12:.4f}")
+    print(f"settling_phase_error_ps = {abs(wave.worst([r['phase_error'] - lag for r in settling])) * 1e12:.4f}")
+    print(f"settling_agreement_ps = {agreement * 1e12:.4f}")
     print(f"transistor_drift_ps_per_cycle = {t['drift'] * 1e12:.4f}")
-    if agreement is not None:
-        print(f"{prefix}start_agreement_ps = {agreement * 1e12:.4f}")
+    print(f"decision_balance = {t['balance']}")
+    print(f"u_change_judged_mv = {t['u_change'] * 1e3:.4f}")
+    print(f"integrator_error_ppm = {worth_ppm * 1e6:.2f}")
+    if agreement_run is not None:
+        print(f"{prefix}start_agreement_ps = {agreement_run * 1e12:.4f}")
     print(f"centroid_after_pulse_centre_ps = {lag * 1e12:.3f}")
     print(f"{prefix}spur_dbc = {t['spur']:.2f}")
     print(f"{prefix}power_mw = {t['power'] * 1e3:.3f}")
-    print(f"out_swing_mvpp = {t['swing'] * 1e3:.1f}")
-    print(f"out_duty_pct = {t['duty'] * 100:.2f}")
+    print(f"{prefix}out_swing_mvpp = {t['swing'] * 1e3:.1f}")
+    print(f"{prefix}out_duty_pct = {t['duty'] * 100:.2f}")
     print(f"kvco_mhz_per_v = {oscillator['gain'] / 1e6:.1f}")
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
@@ -1138,7 +1398,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (kit.SimulationError, wave.MeasureError, LoopError, raw.RawError) as error:
+    except (kit.SimulationError, wave.MeasureError, LoopError, raw.RawError, toplevel.TopError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         print(f"cpu_s = {kit.cpu_seconds():.0f}")
         sys.exit(1)

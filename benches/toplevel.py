@@ -13,7 +13,8 @@ STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" 
 BEHAVIOURAL = HERE / "behavioural"
 PORTS = "ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c sign_e d16 d4 refo vdd 0"
 LOGIC_LOADS = ("sign_c", "sign_e", "d16", "d4", "refo")
-INJECTION_SECTIONS = ("INJECTION PAIR", "WINDOW SWITCHES")
+PUMP_SOURCE = "vdrv_cp_en"
+INJECTION_NETWORK = BEHAVIOURAL / "injection_network.spice"
 
 
 class TopError(RuntimeError):
@@ -56,49 +57,37 @@ def variant(name, replace, parameters=None):
     return "\n".join(lines).replace(".subckt altinject", f".subckt {name}", 1) + f"\n.ends {name}\n"
 
 
-def injection_network():
-    """The devices of vco_core's injection pair and window switches, as drawn there."""
-    lines = (kit.ROOT / "cells" / "vco_core.spice").read_text().splitlines()
-    devices = []
-    for title in INJECTION_SECTIONS:
-        starts = [index for index, line in enumerate(lines) if line.strip().upper() == f"* {title}"]
-        if len(starts) != 1:
-            raise TopError(f"vco_core has no single section {title}")
-        found = 0
-        for line in lines[starts[0] + 1:]:
-            if line.startswith("* ") and line[2:].strip().isupper():
-                break
-            if line.lower().startswith("x"):
-                devices.append(line.split(";")[0].rstrip())
-                found += 1
-        if not found:
-            raise TopError(f"vco_core's section {title} holds no device")
-    return devices
-
-
-def internal_nodes(cell):
-    """Nets of a leaf cell that are not its ports, as its instance lines name them."""
-    lines = (kit.ROOT / "cells" / f"{cell}.spice").read_text().lower().splitlines()
-    heads = [line.split() for line in lines if line.startswith(".subckt")]
-    if len(heads) != 1 or heads[0][1] != cell:
-        raise TopError(f"cells/{cell}.spice holds no single .subckt {cell}")
-    ports = set(heads[0][2:])
+def internal_nodes(cell, netlist):
+    """Nets of a cell that are not its ports, as its instance lines in netlist name them."""
+    lines = []
+    for line in Path(netlist).read_text().lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    heads = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        raise TopError(f"{netlist} holds no single .subckt {cell}")
+    ports = set(lines[heads[0]].split()[2:])
     found = []
-    for line in lines:
+    for line in lines[heads[0] + 1:]:
+        if line.startswith(".ends"):
+            return found
         fields = [field for field in line.split(";")[0].split() if "=" not in field]
         if not fields or not fields[0].startswith("x"):
             continue
         for node in fields[1:-1]:
             if node not in ports and node not in found:
                 found.append(node)
-    return found
+    raise TopError(f"{netlist}: .subckt {cell} has no .ends")
 
 
 def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(),
          reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None, control=True, pump_at=None):
     """A deck around one variant of the top level. The reference runs from reference_delay, so
     the detectors load the tank as they do in lock; with reference_hz None it is held high.
-    inj_en steps high at enable_at and cp_en at pump_at (by default with it). initial holds .ic
+    inj_en steps high at enable_at and cp_en at pump_at (by default with it), or with pump_at "held"
+    cp_en stays low on a source that a paused run alters (PUMP_SOURCE). initial holds .ic
     values; a 1 mV imbalance starts the tank. Without control the deck is left for a paused run
     to drive."""
     vdd = setup.vdd
@@ -110,13 +99,16 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
     lines = [title or f"* altinject, {top}", setup.source(),
              f".include {kit.level('vco')}", f".include {kit.level('altinject')}",
              f".include {STDCELL}", f".include {BEHAVIOURAL / 'dividers.spice'}",
-             f".include {BEHAVIOURAL / 'fit_stubs.spice'}", models,
+             f".include {BEHAVIOURAL / 'fit_stubs.spice'}", f".include {INJECTION_NETWORK}", models,
              f"vdd vdd 0 {vdd}",
              reference, "rref ref_src ref 50"]
     logic = dict(bits(code), pre=0, acq=0, up_acq=0, dn_acq=0)
     lines += [driver(net, level, vdd) for net, level in logic.items()]
     lines.append(driver("inj_en", 1, vdd, step_at=enable_at))
-    lines.append(driver("cp_en", 1, vdd, step_at=enable_at if pump_at is None else pump_at))
+    if pump_at == "held":
+        lines.append(driver("cp_en", 0, vdd))
+    else:
+        lines.append(driver("cp_en", 1, vdd, step_at=enable_at if pump_at is None else pump_at))
     lines.append(f"xdut {PORTS} {top}")
     lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
     lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in LOGIC_LOADS]

@@ -82,6 +82,20 @@ def envelope(time, value):
     return np.array(mids), np.array(amps)
 
 
+def time_mean(time, value, start=None, stop=None):
+    """Mean of value over time between start and stop, weighted by the time each sample stands for,
+    so that the simulator's uneven steps do not bias it."""
+    time, value = _check(time, value)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the averaging window must lie inside the record and not be empty")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.trapezoid(samples, span) / (stop - start))
+
+
 def settle_time(time, value, target, tolerance):
     """First time after which value stays within target * (1 +/- tolerance) to the end.
 

@@ -11,29 +11,154 @@ import loop  # noqa: E402
 GAIN = -140e6
 
 
-def test_early_tank_needs_vt_raised_with_a_falling_tuning_curve():
-    assert loop.pump_direction_right([-3e-12, -2e-12], 0.60, 0.601, GAIN)
-    assert not loop.pump_direction_right([-3e-12, -2e-12], 0.601, 0.60, GAIN)
+# CORRECTIONS' SIGN AND THE JUDGED CYCLES
+
+def test_early_decisions_with_vt_rising_on_a_falling_curve_show_the_sign():
+    error = 1e-12 * np.array([-1.0, -0.95, -0.9, -0.85, -0.8])
+    early = [True] * 5
+    vt = 0.6 + 1e-4 * np.arange(5)
+    shown, _ = loop.correction_shown(error, early, vt, GAIN, 0.0)
+    assert shown
+    # vt moving the other way is the wrong sign
+    assert not loop.correction_shown(error, early, vt[::-1], GAIN, 0.0)[0]
+    # a rising tuning curve reverses the direction that is right
+    assert loop.correction_shown(error, early, vt[::-1], -GAIN, 0.0)[0]
 
 
-def test_late_tank_needs_vt_lowered():
-    assert loop.pump_direction_right([4e-12, 2e-12], 0.601, 0.60, GAIN)
-    assert not loop.pump_direction_right([4e-12, 2e-12], 0.60, 0.601, GAIN)
+def test_late_decisions_need_a_late_tank_and_vt_falling():
+    error = 1e-12 * np.array([1.2, 1.1, 1.0, 0.9])
+    late = [False] * 4
+    vt = 0.6 - 1e-4 * np.arange(4)
+    assert loop.correction_shown(error, late, vt, GAIN, 0.0)[0]
+    # the same decisions with the tank early of its rest are wrong
+    assert not loop.correction_shown(-error, late, vt, GAIN, 0.0)[0]
 
 
-def test_rising_tuning_curve_reverses_the_direction():
-    assert loop.pump_direction_right([-3e-12], 0.601, 0.60, -GAIN)
+def test_the_sign_is_read_up_to_the_first_turn_and_needs_enough_cycles():
+    error = 1e-12 * np.array([-1.0, -0.9, -0.8, -0.7, 0.1, -0.1])
+    early = [True, True, True, True, False, True]
+    vt = np.array([0.6, 0.6001, 0.6002, 0.6003, 0.6004, 0.6003])
+    shown, why = loop.correction_shown(error, early, vt, GAIN, 0.0)
+    assert shown and why.startswith("4 early")
+    assert not loop.correction_shown(error[3:], early[3:], vt[3:], GAIN, 0.0)[0]
+    still = np.full(4, 0.6)
+    assert not loop.correction_shown(error[:4], early[:4], still, GAIN, 0.0)[0]
 
 
-def test_still_vt_is_no_correction():
-    assert not loop.pump_direction_right([-3e-12], 0.6, 0.6, GAIN)
-
-
-def test_missing_record_fails():
+def test_the_corrections_sign_rejects_garbled_records():
     with pytest.raises(loop.LoopError):
-        loop.pump_direction_right([], 0.6, 0.61, GAIN)
+        loop.correction_shown([1e-12, 2e-12], [True], [0.6, 0.6], GAIN, 0.0)
     with pytest.raises(loop.LoopError):
-        loop.pump_direction_right([float("nan")], 0.6, 0.61, GAIN)
+        loop.correction_shown([1e-12, float("nan")], [True, True], [0.6, 0.6], GAIN, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.correction_shown([1e-12], [True], [0.6], 0.0, 0.0)
+
+
+def test_a_record_drifting_a_ps_a_cycle_reads_unlocked():
+    # typical's transistor run on the full-speed amplitude loop moved +0.95 ps a cycle
+    error = -6.68e-12 + 0.95e-12 * (np.arange(10) - 4.5)
+    balanced = [True, False] * 5
+    assert loop.phase_drift(error) == pytest.approx(0.95e-12, abs=1e-18)
+    assert loop.phase_drift(error[::-1]) == pytest.approx(-0.95e-12, abs=1e-18)
+    assert not loop.judged_settled(error, balanced)
+    assert not loop.judged_settled(error[::-1], balanced)
+    flat = np.full(10, -6.68e-12) + 0.05e-12 * np.array([1, -1] * 5)
+    assert loop.judged_settled(flat, balanced)
+
+
+def test_judged_cycles_need_balanced_decisions():
+    flat = np.full(10, 1e-12)
+    assert loop.decision_balance([True] * 7 + [False] * 3) == 4
+    assert loop.decision_balance([False] * 7 + [True] * 3) == -4
+    assert not loop.judged_settled(flat, [True] * 7 + [False] * 3)
+    assert not loop.judged_settled(flat, [False] * 7 + [True] * 3)
+    assert loop.judged_settled(flat, [True] * 6 + [False] * 4)
+
+
+def test_phase_drift_rejects_short_and_garbled_records():
+    with pytest.raises(loop.LoopError):
+        loop.phase_drift([1e-12, 2e-12])
+    with pytest.raises(loop.LoopError):
+        loop.phase_drift([1e-12, float("nan"), 2e-12])
+
+
+def test_trailing_run_counts_the_last_equal_values():
+    assert loop.trailing_run([True, False, False, False]) == 3
+    assert loop.trailing_run([False, True, True]) == 2
+    assert loop.trailing_run([True, True]) == 2
+    assert loop.trailing_run([]) == 0
+
+
+# VT KEPT IN THE PUMP'S RANGE
+
+def test_every_vt_estimate_is_clamped_to_the_pump():
+    assert loop.clamp_vt(-1.5) == 0.25
+    assert loop.clamp_vt(1.4) == 0.95
+    assert loop.clamp_vt(0.61) == 0.61
+    with pytest.raises(loop.LoopError):
+        loop.clamp_vt(float("nan"))
+
+
+def test_a_far_look_moves_vt_only_to_the_end_of_the_range():
+    # the look that read +1332 ps would have taken vt to -1.5 V
+    tau = -1 / np.log(1 - 0.25)
+    assert loop.resting_vt(0.6, 1332e-12, 0.0, tau, {"f_low": 6.4e9, "gain": -146e6}, 3.125e-12) == 0.25
+    assert loop.resting_vt(0.6, -1332e-12, 0.0, tau, {"f_low": 6.4e9, "gain": -146e6}, 3.125e-12) == 0.95
+
+
+# SLOPES AND THE INJECTED PRESET
+
+def forced(bias, va, frequency, alive=True):
+    return {"bias": bias, "va": va, "frequency": frequency, "alive": alive}
+
+
+def test_local_slopes_from_the_two_runs_nearest_the_setting():
+    points = [forced(0.90, 0.800, 6.40e9), forced(0.92, 0.7909, 6.378e9), forced(1.00, 0.70, 6.2e9)]
+    slopes = loop.local_slopes(points, 0.91)
+    assert slopes["va"] == pytest.approx(-0.455, rel=1e-9)
+    assert slopes["frequency"] == pytest.approx(-1.1e9, rel=1e-9)
+    assert loop.local_slopes(points[::-1], 0.91) == pytest.approx(slopes)
+
+
+def test_local_slopes_skip_dead_runs_and_need_two_settings():
+    points = [forced(0.90, 0.80, 6.4e9), forced(0.91, 0.2, 6.0e9, alive=False), forced(0.92, 0.79, 6.378e9)]
+    assert loop.local_slopes(points, 0.91)["va"] == pytest.approx(-0.5, rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.local_slopes([forced(0.9, 0.8, 6.4e9), forced(0.9, 0.8, 6.4e9)], 0.9)
+    with pytest.raises(loop.LoopError):
+        loop.local_slopes([], 0.9)
+
+
+STATE = {loop.STATE_NODES[name]: value for name, value in
+         {"vgb": 0.92, "va": 0.79, "vh": 0.5, "vls": 0.11, "u": 0.92, "zero": 0.92, "drive": 0.92}.items()}
+
+
+def test_injected_preset_moves_the_gate_bias_above_the_break_point():
+    preset = loop.injected_preset(STATE, 2.4e-3, 0.87)
+    for name in ("u", "zero", "vgb", "drive"):
+        assert preset[loop.STATE_NODES[name]] == pytest.approx(0.9224)
+    assert preset[loop.STATE_NODES["vls"]] == 0.11
+    lower = loop.injected_preset(STATE, -2.4e-3, 0.87)
+    assert lower[loop.STATE_NODES["vgb"]] == pytest.approx(0.9176)
+
+
+def test_injected_preset_moves_the_loss_drive_the_other_way_below_it():
+    below = dict(STATE)
+    below.update({loop.STATE_NODES["u"]: 0.75, loop.STATE_NODES["zero"]: 0.75, loop.STATE_NODES["vgb"]: 0.784,
+                  loop.STATE_NODES["vls"]: 0.835})
+    preset = loop.injected_preset(below, 2e-3, 0.784)
+    assert preset[loop.STATE_NODES["u"]] == pytest.approx(0.752)
+    assert preset[loop.STATE_NODES["vls"]] == pytest.approx(0.835 - loop.LOSS_SLOPE * 2e-3)
+    assert preset[loop.STATE_NODES["vgb"]] == 0.784
+
+
+def test_slipping_sees_a_step_of_an_eighth_of_a_period():
+    period = 1 / 6.4e9
+    assert not loop.slipping(1e-12 * np.array([3.0, 2.0, 1.5, 1.2]))
+    assert loop.slipping(np.array([3e-12, 3e-12 + 0.2 * period]))
+    assert loop.slipping(np.array([3e-12, 3e-12 - 0.2 * period]))
+    with pytest.raises(loop.LoopError):
+        loop.slipping([1e-12])
 
 
 # KICK PLACEMENT
@@ -229,27 +354,42 @@ def test_held_phase_rejects_growth_ringing_and_short_records():
         loop.held_phase(np.array([1e-12, 2e-12]))
 
 
-# WARM RUN LOOK
+def test_held_phase_gives_no_estimate_outside_its_record():
+    # a decay so slow that Aitken's rule read +100 ps from this record
+    error = 1e-12 * np.array([0.0, 0.5, 1.0, 1.5, 1.99])
+    estimate = loop.held_phase(error)
+    assert 0.0 <= estimate <= 1.99e-12
+    assert -1.99e-12 <= loop.held_phase(-error) <= 0.0
 
-def test_look_error_extrapolates_a_decay():
+
+def test_held_phase_bounds_an_extrapolation_by_the_records_span():
+    # a decay of ratio 0.75 a look whose limit, 9.0 ps, lies further beyond its last value than
+    # the record's 1.75 ps span
+    error = 1e-12 * np.array([5.0, 5.5, 6.0, 6.375, 6.75])
+    assert loop.held_phase(error) == pytest.approx(8.5e-12, abs=1e-16)
+    assert loop.held_phase(-error) == pytest.approx(-8.5e-12, abs=1e-16)
+
+
+# LOOK
+
+def test_look_phase_extrapolates_a_decay():
     cycles = np.arange(20)
     error = -4e-12 + 10e-12 * 0.75 ** cycles
-    assert loop.look_error(error) == pytest.approx(-4e-12, abs=1e-15)
-    assert loop.look_error(-error) == pytest.approx(4e-12, abs=1e-15)
+    assert loop.look_phase(error) == pytest.approx(-4e-12, abs=1e-15)
+    assert loop.look_phase(-error) == pytest.approx(4e-12, abs=1e-15)
 
 
-def test_look_error_of_a_drifting_record_is_its_last_mean():
-    # the amplitude loop still moving under the pulses: no geometric decay, the last four cycles
+def test_look_phase_of_a_drifting_record_is_its_last_mean():
     error = 1e-12 * np.array([-9.0, -16.0, -21.5, -26.0, -29.5, -32.0, -33.3, -33.3, -31.8, -28.6, -24.0])
-    assert loop.look_error(error) == pytest.approx(1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
-    assert loop.look_error(-error) == pytest.approx(-1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
+    assert loop.look_phase(error) == pytest.approx(1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
+    assert loop.look_phase(-error) == pytest.approx(-1e-12 * np.mean([-33.3, -31.8, -28.6, -24.0]), abs=1e-16)
 
 
-def test_look_error_rejects_short_and_garbled_records():
+def test_look_phase_rejects_short_and_garbled_records():
     with pytest.raises(loop.LoopError):
-        loop.look_error(np.array([1e-12, 2e-12, 3e-12]))
+        loop.look_phase(np.array([1e-12, 2e-12, 3e-12]))
     with pytest.raises(loop.LoopError):
-        loop.look_error(np.array([1e-12, np.nan, 3e-12, 2e-12, 1e-12, 0.5e-12]))
+        loop.look_phase(np.array([1e-12, np.nan, 3e-12, 2e-12, 1e-12, 0.5e-12]))
 
 
 def test_swing_before_reads_the_cycle_ahead_of_each_pulse():

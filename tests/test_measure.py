@@ -258,3 +258,33 @@ def test_paused_run_fails_on_an_unknown_source(tmp_path):
             run.advance(2e-9)
     finally:
         run.close()
+
+
+# TIME MEAN
+
+def test_time_mean_weights_uneven_steps():
+    # a step from 0 to 1 V at 1 ns, sampled densely before it and sparsely after
+    time = np.concatenate([np.linspace(0, 1e-9, 1001), [1.5e-9, 2e-9]])
+    value = np.where(time <= 1e-9, 0.0, 1.0)
+    value[1000] = 0.0
+    mean = wave.time_mean(time, value, 0.0, 2e-9)
+    assert mean == pytest.approx(0.375, abs=1e-9)
+    assert float(np.mean(value)) < 0.01
+
+
+def test_time_mean_of_a_window_inside_the_record():
+    time = np.linspace(0, 4e-9, 401)
+    ramp = time / 4e-9
+    assert wave.time_mean(time, ramp, 1e-9, 3e-9) == pytest.approx(0.5, abs=1e-12)
+    assert wave.time_mean(time, ramp, 1.005e-9, 1.995e-9) == pytest.approx(0.375, abs=1e-12)
+    assert wave.time_mean(time, -ramp, 1e-9, 2e-9) == pytest.approx(-0.375, abs=1e-12)
+
+
+def test_time_mean_rejects_windows_outside_the_record_and_garbled_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(wave.MeasureError):
+        wave.time_mean(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(wave.MeasureError):
+        wave.time_mean(time, time, 0.6e-9, 0.5e-9)
+    with pytest.raises(wave.MeasureError):
+        wave.time_mean(time, np.full(11, np.nan))
