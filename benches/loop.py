@@ -1189,19 +1189,13 @@ def judged_window(centres, count):
     return first, last
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--agreement", action="store_true",
-                        help="add a start preset 0.02 %% away from the first and compare their settled phase errors")
-    args = parser.parse_args()
-    setup = kit.Setup("loop", args.corner)
-    begun = clock.time()
+def report(text):
+    print(text, flush=True)
 
-    def report(text):
-        print(text, flush=True)
 
-    report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
+def settle(setup, agreement):
+    """Placement figures, the oscillator's fit, the model, the probes and the settling runs, with
+    their figures printed."""
 
     # PLACEMENT FIGURES
     centroid, _, pulse_centre = detector.conduction(setup)
@@ -1251,7 +1245,7 @@ def main():
     # SETTLING RUNS
     preset = probe["rest"] + PRESET_STEP
     starts = [(phase, preset) for phase in STARTS]
-    if args.agreement:
+    if agreement:
         starts.append((STARTS[0], preset + AGREEMENT * TARGET_HZ / abs(oscillator["gain"])))
     with ThreadPoolExecutor(len(starts)) as pool:
         settling = list(pool.map(
@@ -1259,7 +1253,7 @@ def main():
                                       theta_model, window, pull_in),
             enumerate(starts)))
     agreement_run = None
-    if args.agreement:
+    if agreement:
         agreement_run = abs(settling[0]["phase_error"] - settling[2]["phase_error"])
         report(f"presets 0.02 % apart settle within {agreement_run * 1e12:.3f} ps of each other (design review R5 "
                f"asks for 0.2 ps)")
@@ -1283,6 +1277,16 @@ def main():
         print(f"start{index + 1}_periods = {result['start']:.4f}")
     report(f"cpu so far {kit.cpu_seconds():.0f} s")
 
+    return dict(lag=lag, latency=latency, oscillator=oscillator, probe=probe, settling=settling,
+                starts_inside=starts_inside, settled=settled, same_way=same_way, agreement_run=agreement_run)
+
+
+def judge(setup, front):
+    """The injected runs and the transistor run, and the lock figures."""
+    lag, latency, oscillator, probe, settling = (front[key] for key in ("lag", "latency", "oscillator", "probe",
+                                                                         "settling"))
+    starts_inside, settled, same_way, agreement_run = (front[key] for key in ("starts_inside", "settled", "same_way",
+                                                                             "agreement_run"))
     # INJECTED AMPLITUDE DETECTOR
     vt_model = float(np.mean([result["vt_end"] for result in settling]))
     turn = probe["place"]
@@ -1390,9 +1394,24 @@ def main():
     print(f"{prefix}out_swing_mvpp = {t['swing'] * 1e3:.1f}")
     print(f"{prefix}out_duty_pct = {t['duty'] * 100:.2f}")
     print(f"kvco_mhz_per_v = {oscillator['gain'] / 1e6:.1f}")
+
+
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--agreement", action="store_true",
+                        help="add a start preset 0.02 %% away from the first and compare their settled phase errors")
+    args = parser.parse_args()
+    setup = kit.Setup("loop", args.corner)
+    begun = clock.time()
+    report(f"loop bench at {setup.corner}: schematic with estimated wire loads")
+    front = settle(setup, args.agreement)
+    judge(setup, front)
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     print(f"wall_s = {clock.time() - begun:.0f}")
-    return 0 if starts_inside else 1
+    return 0 if front["starts_inside"] else 1
 
 
 if __name__ == "__main__":
