@@ -116,7 +116,7 @@ FIT_WINDOW = 4e-9              # each of the last two, their change is the settl
 FIT_DRIFT_LIMIT = 2e-5         # relative frequency change between the two windows
 VT_LOW, VT_HIGH = 0.6, 0.68    # the fit's two tuning voltages, the first near the typical operating point
 VT_NEEDED = (0.45, 0.75)       # a code whose target lies outside this is not kept
-CODE_GUESS = {"typ": 25, "slow": 13, "fast": 37}
+CODE_GUESS = {"typ": 28, "slow": 17, "fast": 42}   # the codes that CI chose on the 600 fF core
 NOMINAL_GAIN = -140e6          # Hz/V, only to pick the next code to try
 BAND_STEP = 2.7e-3             # nominal relative band step, only to pick the next code to try
 CODE_TRIES = 3
@@ -126,8 +126,8 @@ MODEL_STOP = 8e-9
 MODEL_WINDOW = 4e-9
 MODEL_TOLERANCE = 2e-5
 MODEL_TRIES = 8
-# first guess: c0 scaled to the 1.5 nH tank, cv and i0 as fitted at typical on the first cut
-MODEL_GUESS = {"c0": 0.721e-12, "cv": 0.05764e-12, "i0_per_volt": 1.822e-3}
+# first guess: as fitted at typical on the 600 fF core
+MODEL_GUESS = {"c0": 0.6705e-12, "cv": 0.03358e-12, "i0_per_volt": 1.367e-3}
 
 # PROBE
 # One run of the settling deck with the pump held shows where the tracking loop will rest: the tank
