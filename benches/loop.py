@@ -161,7 +161,7 @@ SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 # INJECTED AMPLITUDE DETECTOR
 # Each pulse dips the swing, so the amplitude detector reads lower with injection on and the
 # integrator settles at another point. Two runs of the transistor oscillator and injector with the
-# actuators held at the free-running state read that move: one held near the decisions' turn (the
+# integrator held at its free-running state read that move: one held near the decisions' turn (the
 # bench moves the held vt between looks until it is there), one detuned past the hold range.
 INJECTED_LEAST = 12            # cycles before the first look
 INJECTED_PAUSE = 4             # cycles between looks
@@ -822,6 +822,29 @@ def look_phase(error, cycles=LOOK):
         return float(np.mean(error[-cycles:]))
 
 
+def lag_per_volt(vt, oscillator, step):
+    """How much later a free-running tank falls each reference cycle for each volt of vt."""
+    return -DIVIDE * oscillator["gain"] / frequency_at(vt, oscillator, step) ** 2
+
+
+def drift_vt(vt, error, oscillator, step):
+    """vt that cancels the mean drift of a slipping phase record, its wraps taken out."""
+    error = np.asarray(error, dtype=float)
+    if len(error) < 3 or not np.all(np.isfinite(error)):
+        raise LoopError("too short or unreadable a phase record to read a drift from")
+    drift = np.polyfit(np.arange(len(error)), np.unwrap(error, period=1 / TARGET_HZ), 1)[0]
+    return clamp_vt(vt - drift / lag_per_volt(vt, oscillator, step))
+
+
+def place_vt(vt, error, since, target, tau, oscillator, step):
+    """The next held vt of a placement: where the injection would hold the tank at target, or,
+    while the record since the last move slips, where the tank stops drifting."""
+    recent = np.asarray(error[since:], dtype=float)
+    if len(recent) > LOOK and slipping(recent):
+        return drift_vt(vt, recent, oscillator, step)
+    return resting_vt(vt, look_phase(error), target, tau, oscillator, step)
+
+
 def resting_vt(vt, held_error, null, tau, oscillator, step):
     """vt at which the injection alone would hold the tank at the detector's null.
 
@@ -830,9 +853,7 @@ def resting_vt(vt, held_error, null, tau, oscillator, step):
     if tau <= 0:
         raise LoopError("the injection time constant must be positive")
     beta = 1 - math.exp(-1 / tau)
-    frequency = frequency_at(vt, oscillator, step)
-    lag_per_volt = -DIVIDE * oscillator["gain"] / frequency ** 2
-    return clamp_vt(vt + (null - held_error) * beta / lag_per_volt)
+    return clamp_vt(vt + (null - held_error) * beta / lag_per_volt(vt, oscillator, step))
 
 
 def probe_run(setup, name, oscillator, models, latency, theta, vt, earlier_turn=None):
@@ -923,13 +944,12 @@ def slipping(error):
 
 def injected_deck(setup, name, oscillator, vt, state, crossing, stop, saved):
     """The transistor oscillator and injector, injection on from the first edge, the amplitude
-    loop's actuators held at the state's values and its drivers idle, kicked so that the tank's
-    rising crossing falls at crossing."""
-    held = (STATE_NODES["vgb"], STATE_NODES["vls"], STATE_NODES["u"], STATE_NODES["zero"], STATE_NODES["drive"])
-    initial = {node: value for node, value in state.items() if node not in held}
+    loop's integrator held at the state's value so that the gate bias and the loss drive keep
+    their own drivers and filter, kicked so that the tank's rising crossing falls at crossing."""
+    initial = {node: value for node, value in state.items() if node != STATE_NODES["u"]}
     kicked = kick_time(oscillator["theta"], frequency_at(vt, oscillator, STEP_SETTLE), crossing)
-    models = (fit_top(vt) + forcing(state[STATE_NODES["vgb"]], state[STATE_NODES["vls"]], setup.vdd)
-              + kick(kicked, oscillator["kick_scale"]))
+    held = f"\nvhold_u {STATE_NODES['u'][2:-1]} 0 {state[STATE_NODES['u']]:.6f}\n"
+    models = fit_top(vt) + held + kick(kicked, oscillator["kick_scale"])
     return settings(setup, name, "fit_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE, models=models,
                     saved=saved, initial=initial, control=False)
 
@@ -943,7 +963,7 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
     stop = FIRST_EDGE + (INJECTED_MOST + 2) * REFERENCE
     text = injected_deck(setup, name, oscillator, vt, state, FIRST_EDGE + latency + turn, stop, saved)
     run = kit.PausedRun(text, setup.workdir / name, name, saved)
-    held, looks = vt, []
+    held, looks, since = vt, [], 0
     try:
         reached = INJECTED_LEAST
         while True:
@@ -952,18 +972,20 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
             error = look_phase(record["error"])
             looks.append(dict(cycle=len(record["error"]), vt=held, error=error))
             moved = len(looks) >= 2 and looks[-2]["vt"] != held
-            rested = len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+            rested = (len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+                      and not slipping(record["error"][since:]))
             placed = abs(error - turn) <= PLACE_TOLERANCE
             if (placed and rested) or reached >= INJECTED_MOST:
                 break
-            if not placed and not moved and not slipping(record["error"][-LOOK - 1:]):
-                held = resting_vt(held, error, turn, tau, oscillator, STEP_SETTLE)
+            if not placed and not moved:
+                held = place_vt(held, record["error"], since, turn, tau, oscillator, STEP_SETTLE)
                 run.alter(HOLD_SOURCE, held)
+                since = len(record["error"])
             reached += INJECTED_PAUSE
     finally:
         run.close()
     if not (placed and rested):
-        raise LoopError(f"the injected run with the actuators held did not come to rest within "
+        raise LoopError(f"the injected run with the integrator held did not come to rest within "
                         f"{PLACE_TOLERANCE * 1e12:g} ps of the decisions' turn in {INJECTED_MOST} cycles "
                         f"(last look {error * 1e12:+.2f} ps at vt {held:.5f} V)")
     centres = record["centres"]
@@ -1098,7 +1120,7 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                     models=kick(kicked, kick_scale) + "\n" + hold_lines(vt), tstart=FIRST_EDGE - PHASE_LEAD,
                     initial=initial, control=False, pump_at="held")
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
-    held, looks, releases, moves = vt, [], [], 0
+    held, looks, releases, moves, since = vt, [], [], 0, 0
     live = False
 
     def release(count):
@@ -1117,15 +1139,17 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                 looks.append(dict(cycle=count, vt=held, error=error))
                 target = turn + (PLACE_OFFSET if looks[0]["error"] >= turn else -PLACE_OFFSET)
                 moved = len(looks) >= 2 and looks[-2]["vt"] != held
-                rested = len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+                rested = (len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+                          and not slipping(record["error"][since:]))
                 placed = abs(error - target) <= PLACE_TOLERANCE
                 if rested and (placed or moves >= PLACE_MOVES):
                     release(count)
                     live = True
                 elif not placed and not moved and moves < PLACE_MOVES:
-                    held = resting_vt(held, error, target, tau, oscillator, STEP_FINE)
+                    held = place_vt(held, record["error"], since, target, tau, oscillator, STEP_FINE)
                     run.alter(HOLD_VT, held)
                     moves += 1
+                    since = count
             else:
                 since = count - releases[-1]
                 early = record["early"][releases[-1]:]
@@ -1289,7 +1313,9 @@ def judge(setup, front):
                                                                              "agreement_run"))
     # INJECTED AMPLITUDE DETECTOR
     vt_model = float(np.mean([result["vt_end"] for result in settling]))
-    turn = probe["place"]
+    # The settling runs rest where the decisions turn on the fitted tank, which places the
+    # transistor tank to begin with.
+    turn = float(np.mean([result["phase_error"] for result in settling]))
     state = settled_state(oscillator, vt_model)
     with ThreadPoolExecutor(2) as pool:
         null_job = pool.submit(injected_null, setup, oscillator, vt_model, state, turn, probe["tau"], latency)
@@ -1302,10 +1328,9 @@ def judge(setup, front):
     shift = -move_null / slopes["va"]
     pull = slopes["frequency"] * shift
     for look in null["looks"]:
-        report(f"injected run, actuators held, cycle {look['cycle']:3d}: vt {look['vt']:.5f} V, held phase error "
+        report(f"injected run, integrator held, cycle {look['cycle']:3d}: vt {look['vt']:.5f} V, held phase error "
                f"{look['error'] * 1e12:+.3f} ps")
-    report(f"injected runs with the gate bias held at {state[STATE_NODES['vgb']]:.4f} V and the loss drive at "
-           f"{state[STATE_NODES['vls']]:.4f} V: detector output {null['va']:.5f} V held {null['error'] * 1e12:+.2f} ps "
+    report(f"injected runs with the integrator held at {state[STATE_NODES['u']]:.4f} V: detector output {null['va']:.5f} V held {null['error'] * 1e12:+.2f} ps "
            f"from the pulse's centre, {slip['va']:.5f} V detuned {SLIP_DETUNE * 100:g} % "
            f"({'slipping' if slip['slipped'] else 'held, not slipping'}), against {va_free:.5f} V free-running; "
            f"the integrator then settles {shift * 1e3:+.2f} mV away, which moves the tank "

@@ -455,3 +455,31 @@ def test_judged_window_fails_on_a_missing_pulse_or_a_short_record():
         loop.judged_window(np.delete(centres, 6), 10)
     with pytest.raises(loop.LoopError):
         loop.judged_window(centres[:5], 10)
+
+
+# PLACEMENT OF A SLIPPING TANK
+
+FITTED = {"f_low": 6.4e9, "gain": -130e6}
+
+
+def test_a_fast_slipping_tank_moves_vt_up_on_a_falling_curve():
+    period = 1 / 6.4e9
+    drift = -1.8e-12
+    error = (-16e-12 + drift * np.arange(32) + period / 2) % period - period / 2
+    assert loop.slipping(error)
+    lag = 16 * 130e6 / 6.4e9 ** 2
+    assert loop.drift_vt(0.669, error, FITTED, 0.78e-12) == pytest.approx(0.669 + 1.8e-12 / lag, abs=1e-4)
+    assert loop.drift_vt(0.669, -error, FITTED, 0.78e-12) == pytest.approx(0.669 - 1.8e-12 / lag, abs=1e-4)
+
+
+def test_placement_reads_the_drift_only_while_the_record_slips():
+    period = 1 / 6.4e9
+    tau = -1 / np.log(1 - 0.25)
+    slipping = (np.arange(20) * -2e-12 + period / 2) % period - period / 2
+    assert loop.place_vt(0.6, slipping, 0, 0.0, tau, FITTED, 0.78e-12) > 0.6
+    # the same record before the move is left out
+    held = np.concatenate([slipping, np.full(8, 2e-12)])
+    assert loop.place_vt(0.6, held, 20, 0.0, tau, FITTED, 0.78e-12) == \
+        loop.resting_vt(0.6, 2e-12, 0.0, tau, FITTED, 0.78e-12)
+    with pytest.raises(loop.LoopError):
+        loop.drift_vt(0.6, [1e-12, float("nan"), 0.0], FITTED, 0.78e-12)
