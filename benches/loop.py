@@ -169,6 +169,7 @@ INJECTED_MOST = 48
 LOOK = 4                       # cycles averaged at a look
 PLACE_TOLERANCE = 0.5e-12      # a held error this close to its target needs no move
 REST_TOLERANCE = 0.2e-12       # change of the held error between two looks at rest
+DRIFT_MOVE = 0.3e-12           # a look drifting faster than this a cycle, not decaying, moves vt by its drift
 SLIP_DETUNE = 4e-3             # relative, about twice the widest hold range
 SLIP_CYCLES = 24
 SLIP_FROM = 8                  # cycles left out of the slipping run's mean
@@ -838,10 +839,17 @@ def drift_vt(vt, error, oscillator, step):
 
 def place_vt(vt, error, since, target, tau, oscillator, step):
     """The next held vt of a placement: where the injection would hold the tank at target, or,
-    while the record since the last move slips, where the tank stops drifting."""
+    while the record since the last move slips or drifts without decaying, where the tank stops
+    drifting."""
     recent = np.asarray(error[since:], dtype=float)
-    if len(recent) > LOOK and slipping(recent):
-        return drift_vt(vt, recent, oscillator, step)
+    if len(recent) > LOOK:
+        if slipping(recent):
+            return drift_vt(vt, recent, oscillator, step)
+        try:
+            return resting_vt(vt, held_phase(error), target, tau, oscillator, step)
+        except LoopError:
+            if abs(phase_drift(recent[-LOOK - 1:])) > DRIFT_MOVE:
+                return drift_vt(vt, recent[-LOOK - 1:], oscillator, step)
     return resting_vt(vt, look_phase(error), target, tau, oscillator, step)
 
 

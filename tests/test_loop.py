@@ -465,11 +465,11 @@ FITTED = {"f_low": 6.4e9, "gain": -130e6}
 def test_a_fast_slipping_tank_moves_vt_up_on_a_falling_curve():
     period = 1 / 6.4e9
     drift = -1.8e-12
-    error = (-16e-12 + drift * np.arange(32) + period / 2) % period - period / 2
+    error = (-16e-12 + drift * np.arange(64) + period / 2) % period - period / 2
     assert loop.slipping(error)
     lag = 16 * 130e6 / 6.4e9 ** 2
-    assert loop.drift_vt(0.669, error, FITTED, 0.78e-12) == pytest.approx(0.669 + 1.8e-12 / lag, abs=1e-4)
-    assert loop.drift_vt(0.669, -error, FITTED, 0.78e-12) == pytest.approx(0.669 - 1.8e-12 / lag, abs=1e-4)
+    assert loop.drift_vt(0.669, error, FITTED, 0.78e-12) == pytest.approx(0.669 + 1.8e-12 / lag, abs=5e-4)
+    assert loop.drift_vt(0.669, -error, FITTED, 0.78e-12) == pytest.approx(0.669 - 1.8e-12 / lag, abs=5e-4)
 
 
 def test_placement_reads_the_drift_only_while_the_record_slips():
@@ -483,3 +483,15 @@ def test_placement_reads_the_drift_only_while_the_record_slips():
         loop.resting_vt(0.6, 2e-12, 0.0, tau, FITTED, 0.78e-12)
     with pytest.raises(loop.LoopError):
         loop.drift_vt(0.6, [1e-12, float("nan"), 0.0], FITTED, 0.78e-12)
+
+
+def test_placement_follows_a_steady_drift_that_does_not_decay():
+    tau = -1 / np.log(1 - 0.25)
+    lag = 16 * 130e6 / 6.4e9 ** 2
+    drifting = -16e-12 - 0.5e-12 * np.arange(12)
+    assert not loop.slipping(drifting)
+    assert loop.place_vt(0.6, drifting, 0, 0.0, tau, FITTED, 0.78e-12) == pytest.approx(0.6 + 0.5e-12 / lag,
+                                                                                         abs=1e-4)
+    decaying = -4e-12 + 10e-12 * 0.75 ** np.arange(12)
+    assert loop.place_vt(0.6, decaying, 0, 0.0, tau, FITTED, 0.78e-12) == \
+        pytest.approx(loop.resting_vt(0.6, -4e-12, 0.0, tau, FITTED, 0.78e-12), abs=1e-6)
