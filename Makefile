@@ -30,7 +30,7 @@ injection: setup
 
 blocks: setup
 	for block in div2_cml tspc_div8 tspc_div4; do $(PYTHON) benches/blocks/dividers.py $$block --corner $(CORNER) || exit 1; done
-	for bench in cp_lpf outbuf sampler vbias inj detector_cell; do $(PYTHON) benches/blocks/$$bench.py --corner $(CORNER) || exit 1; done
+	for bench in cp_lpf outbuf sampler vbias inj detector_cell afl; do $(PYTHON) benches/blocks/$$bench.py --corner $(CORNER) || exit 1; done
 
 logic:
 	$(PYTHON) benches/logic.py

@@ -1,13 +1,13 @@
 .subckt afl va vb inj_en vgb vls ib1 ib2 vdd vss
 
 * REFERENCE
-* The loop settles with the detector's output 6 mV above vref at typical and 3 mV above it at
-* fast, the transconductor's offset. A fraction of vdd alone puts fast 3 % high at a 1.8 V swing,
-* so vref is a weighted sum of vdd, vb and vss that meets both.
-xrrd vdd vref vss rppd w=0.5u l=188u  ; 97.6 kohm, weight 0.615
-xrrb vb vref vss rppd w=0.5u l=917u  ; 477 kohm and vb's own 7 kohm, weight 0.124, under 1 uA from vb
-xrrs vref vss vss rppd w=0.5u l=442u  ; 230 kohm, weight 0.261
-xcref vref vss cap_cmim w=10u l=10u  ; 150 fF, filters the divider at the integrator's input
+* The loop settles with the detector's output about 1.2 mV above vref, the transconductor's
+* offset at both speeds. A fraction of vdd alone puts fast 3 % high at a 1.8 V swing, so vref is
+* a weighted sum of vdd, vb and vss. The divider is kept near 15 kohm, because the tail's step
+* kicks the pair's gates and the kick lasts as long as the source resistance behind each gate.
+xrrd vdd vref vss rppd w=0.5u l=45.9u  ; 23.9 kohm, weight 0.619
+xrrb vb vref vss rppd w=0.5u l=219.7u  ; 114 kohm and vb's own 7 kohm, weight 0.123, about 3 uA into vb
+xrrs vref vss vss rppd w=0.5u l=110.6u  ; 57.5 kohm, weight 0.258
 
 * BIAS
 xmbi ib1 ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of every NMOS tail below
@@ -15,22 +15,46 @@ xmbn ibm ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA into the PMOS referenc
 xmbd ibm ibm vdd vdd sg13_lv_pmos w=16u l=1u ng=4  ; PMOS diode of that current, wide for headroom at slow
 xmbl ib2 ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of the loss drive
 
+* SPEED
+xmen inj_enb inj_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmep inj_enb inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * INTEGRATOR
 * A transconductor into a capacitor to vdd, so the output starts at the rail with the supply
 * and no swing reads as a large error that holds it there. The pair runs in weak inversion, so
 * its tail caps the slew at 6 mV/ns and a 60 mV error already steers most of it, and the PMOS
 * mirrors too, so that the output reaches within about 20 mV of vdd at slow's rail.
-xmia da va st vss sg13_lv_nmos w=8u l=1u ng=2  ; weak inversion, about 90 uS with the tail
-xmib db vref st vss sg13_lv_nmos w=8u l=1u ng=2  ; matched to xmia
-xmit st ib1 vss vss sg13_lv_nmos w=0.6u l=1u  ; 6 uA tail, 6 mV/ns into xci, so K times it stays near 30 mV/ns on vls
-xmpa da da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; weak inversion, near full current 30 mV from the rail
-xmpb u da vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; u rises while va sits above vref
-xmpc db db vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; as xmpa
-xmpd dc db vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8  ; copy of the reference side
-xmnc dc dc vss vss sg13_lv_nmos w=2u l=4u  ; NMOS mirror of the reference side, long against drain-voltage offset
-xmnd u dc vss vss sg13_lv_nmos w=2u l=4u  ; u falls while va sits below vref
-xrz u nz vss rppd w=0.5u l=19u  ; 10 kohm, zero at 16 MHz with xci, above the crossover
-xci nz vdd cap_cmim w=25.8u l=25.8u  ; 1 pF, about 90 us^-1 of integrator gain, crossover near 7 MHz at typical
+* While inj_en is high xmis opens and xmil alone feeds the pair, about a fortieth of the tail,
+* so the slew falls about 38 times and the transconductance about 28 times at typical.
+xrva va vag vss rppd w=0.5u l=13.6u  ; 7.2 kohm, with the detector's 4.8 kohm near vref's 15 kohm, trimmed on the bumps at the three corners
+xmia da vag st vss sg13_lv_nmos w=9u l=1u ng=2  ; weak inversion, about 70 uS with the full tail
+xmib db vref st vss sg13_lv_nmos w=9u l=1u ng=2  ; matched to xmia
+xmit sf ib1 vss vss sg13_lv_nmos w=0.6u l=1u  ; 6 uA, 6 mV/ns into xci, so K times it stays near 30 mV/ns on vls
+xmis st inj_enb sf vss sg13_lv_nmos w=1u l=0.13u  ; opens while injection is on
+xmil st ib1 vss vss sg13_lv_nmos w=0.15u l=18u  ; 0.15 uA, the tail alone while injection is on
+xmpa da da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; weak inversion, near full current 30 mV from the rail; half the old width halves the overlap that dx's swing couples
+xmpb u da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; u rises while va sits above vref
+xmpc db db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; as xmpa
+xmpd dx db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; copy of the reference side
+
+* NMOS MIRROR
+* A follower drives the mirror's gates, so their charge does not pass through xmnc into u when
+* the tail changes, and cascodes hold both lower devices at one drain voltage, so the mirror's
+* error and the offset stay the same at both speeds. Only dx's own charge still reaches u.
+xmce dx dx yc vss sg13_lv_nmos w=0.5u l=0.3u  ; small, its gate sits on dx
+xmnc yc dc vss vss sg13_lv_nmos w=4u l=2u  ; reference side, about 0.3 V of Vgs at full speed
+xmde u dx yd vss sg13_lv_nmos w=0.5u l=0.3u  ; as xmce
+xmnd yd dc vss vss sg13_lv_nmos w=4u l=2u  ; u falls while va sits below vref
+xmhf vdd dx dc vss sg13_lv_nmos w=0.5u l=1u  ; follower, dx about 0.45 V above dc
+xmhs dc ib1 vss vss sg13_lv_nmos w=0.5u l=2.5u  ; 2 uA sink, long so dc's swing hardly moves it
+
+* OUTPUT
+* When the tail falls 40 times, dx falls about 0.2 V and gives up its charge through the mirror,
+* mostly the overlap and drain junction of xmpd, while the pair's common source st rises about
+* 0.11 V. xccs couples that rise into u and cancels the loss.
+xccs u st cap_cmim w=5.2u l=5.2u  ; 41 fF, set on the bump at the three corners
+xrz u nz vss rppd w=0.5u l=19.9u  ; 10.5 kohm, zero at 16 MHz with xci, above the crossover
+xci nz vdd cap_cmim w=25.2u l=25.2u  ; 0.95 pF, with xccs about 1 pF on u, about 70 us^-1 of integrator gain, crossover near 7 MHz at typical
 
 * BREAK POINT
 * A thick-oxide replica of the pair at about 11 uA/um sets the lowest gate bias, at least 80 mV
