@@ -169,6 +169,7 @@ INJECTED_MOST = 48
 LOOK = 4                       # cycles averaged at a look
 PLACE_TOLERANCE = 0.5e-12      # a held error this close to its target needs no move
 REST_TOLERANCE = 0.2e-12       # change of the held error between two looks at rest
+CAPTURE = 6                    # cycles in which the first pulses capture a kicked tank, left out of slip tests
 DRIFT_MOVE = 0.3e-12           # a look drifting faster than this a cycle, not decaying, moves vt by its drift
 SLIP_DETUNE = 4e-3             # relative, about twice the widest hold range
 SLIP_CYCLES = 24
@@ -971,7 +972,7 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
     stop = FIRST_EDGE + (INJECTED_MOST + 2) * REFERENCE
     text = injected_deck(setup, name, oscillator, vt, state, FIRST_EDGE + latency + turn, stop, saved)
     run = kit.PausedRun(text, setup.workdir / name, name, saved)
-    held, looks, since = vt, [], 0
+    held, looks, since = vt, [], CAPTURE
     try:
         reached = INJECTED_LEAST
         while True:
@@ -1128,7 +1129,7 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                     models=kick(kicked, kick_scale) + "\n" + hold_lines(vt), tstart=FIRST_EDGE - PHASE_LEAD,
                     initial=initial, control=False, pump_at="held")
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
-    held, looks, releases, moves, since = vt, [], [], 0, 0
+    held, looks, releases, moves, since = vt, [], [], 0, CAPTURE
     live = False
 
     def release(count):
