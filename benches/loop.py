@@ -170,7 +170,7 @@ LOOK = 4                       # cycles averaged at a look
 PLACE_TOLERANCE = 0.5e-12      # a held error this close to its target needs no move
 REST_TOLERANCE = 0.2e-12       # change of the held error between two looks at rest
 CAPTURE = 6                    # cycles in which the first pulses capture a kicked tank, left out of slip tests
-DRIFT_MOVE = 0.3e-12           # a look drifting faster than this a cycle, not decaying, moves vt by its drift
+DRIFT_MOVE = 0.3e-12           # a look still moving faster than this a cycle, not decaying, waits
 SLIP_DETUNE = 4e-3             # relative, about twice the widest hold range
 SLIP_CYCLES = 24
 SLIP_FROM = 8                  # cycles left out of the slipping run's mean
@@ -788,28 +788,37 @@ def decision_null(errors, early):
     return float(0.5 * (before + after))
 
 
-def held_phase(error, spacing=2, rest=ERROR_TOLERANCE):
-    """Where a phase error decaying geometrically with the pump held will come to rest, from its
-    last three values spacing cycles apart (Aitken's extrapolation), or their mean once they lie
-    within rest of each other or decay too slowly to extrapolate. The estimate lies no further
-    beyond the record's last value than the record spans."""
+def decay_limit(error, spacing=2):
+    """Where a geometric decay ends, by Aitken's extrapolation from the record's last three values
+    spacing cycles apart, lying no further beyond the last value than the record spans; None where
+    the last values do not decay at a ratio under RATIO_MOST."""
     error = np.asarray(error, dtype=float)
     if len(error) < 2 * spacing + 1 or not np.all(np.isfinite(error)):
         raise LoopError("too short or unreadable a phase record to extrapolate")
     first, second, third = error[-1 - 2 * spacing], error[-1 - spacing], error[-1]
     step, last = second - first, third - second
-    points = (first, second, third)
-    if step == 0 or not 0 < last / step < 1:
-        # A decay that has come to rest leaves only the tank's cycle-to-cycle scatter, about
-        # 0.1 ps, whose differences have no sign to extrapolate by.
-        if max(points) - min(points) <= rest:
-            return float(np.mean(points))
-        raise LoopError("the held phase error does not decay geometrically")
+    if step == 0 or not 0 < last / step <= RATIO_MOST:
+        return None
     ratio = last / step
-    if ratio > RATIO_MOST:
-        return float(np.mean(points))
     span = float(np.ptp(error))
     return float(np.clip(third + last * ratio / (1 - ratio), third - span, third + span))
+
+
+def held_phase(error, spacing=2, rest=ERROR_TOLERANCE):
+    """Where a phase error decaying geometrically with the pump held will come to rest: its
+    decay_limit, or the mean of its last three values spacing cycles apart once they lie within
+    rest of each other or decay too slowly to extrapolate."""
+    limit = decay_limit(error, spacing)
+    if limit is not None:
+        return limit
+    error = np.asarray(error, dtype=float)
+    first, second, third = error[-1 - 2 * spacing], error[-1 - spacing], error[-1]
+    step, last = second - first, third - second
+    if max(first, second, third) - min(first, second, third) <= rest or (step != 0 and 0 < last / step < 1):
+        # A decay that has come to rest leaves only the tank's cycle-to-cycle scatter, about
+        # 0.1 ps, whose differences have no sign to extrapolate by.
+        return float(np.mean([first, second, third]))
+    raise LoopError("the held phase error does not decay geometrically")
 
 
 def look_phase(error, cycles=LOOK):
@@ -839,18 +848,16 @@ def drift_vt(vt, error, oscillator, step):
 
 
 def place_vt(vt, error, since, target, tau, oscillator, step):
-    """The next held vt of a placement: where the injection would hold the tank at target, or,
-    while the record since the last move slips or drifts without decaying, where the tank stops
-    drifting."""
+    """The next held vt of a placement, or None while the tank is still being pulled in: where the
+    tank stops drifting while the record since the last move slips, else where the injection
+    would hold the tank at target, once the last cycles move under DRIFT_MOVE a cycle or decay
+    clearly enough to extrapolate."""
     recent = np.asarray(error[since:], dtype=float)
-    if len(recent) > LOOK:
-        if slipping(recent):
-            return drift_vt(vt, recent, oscillator, step)
-        try:
-            return resting_vt(vt, held_phase(error), target, tau, oscillator, step)
-        except LoopError:
-            if abs(phase_drift(recent[-LOOK - 1:])) > DRIFT_MOVE:
-                return drift_vt(vt, recent[-LOOK - 1:], oscillator, step)
+    if len(recent) > LOOK and slipping(recent):
+        return drift_vt(vt, recent, oscillator, step)
+    if len(recent) > LOOK and abs(phase_drift(recent[-LOOK - 1:])) > DRIFT_MOVE:
+        limit = decay_limit(error)
+        return None if limit is None else resting_vt(vt, limit, target, tau, oscillator, step)
     return resting_vt(vt, look_phase(error), target, tau, oscillator, step)
 
 
@@ -986,8 +993,10 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
             placed = abs(error - turn) <= PLACE_TOLERANCE
             if (placed and rested) or reached >= INJECTED_MOST:
                 break
-            if not placed and not moved:
-                held = place_vt(held, record["error"], since, turn, tau, oscillator, STEP_SETTLE)
+            update = None if placed or moved else place_vt(held, record["error"], since, turn, tau, oscillator,
+                                                             STEP_SETTLE)
+            if update is not None:
+                held = update
                 run.alter(HOLD_SOURCE, held)
                 since = len(record["error"])
             reached += INJECTED_PAUSE
@@ -1155,10 +1164,12 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                     release(count)
                     live = True
                 elif not placed and not moved and moves < PLACE_MOVES:
-                    held = place_vt(held, record["error"], since, target, tau, oscillator, STEP_FINE)
-                    run.alter(HOLD_VT, held)
-                    moves += 1
-                    since = count
+                    update = place_vt(held, record["error"], since, target, tau, oscillator, STEP_FINE)
+                    if update is not None:
+                        held = update
+                        run.alter(HOLD_VT, held)
+                        moves += 1
+                        since = count
             else:
                 since = count - releases[-1]
                 early = record["early"][releases[-1]:]

@@ -475,23 +475,24 @@ def test_a_fast_slipping_tank_moves_vt_up_on_a_falling_curve():
 def test_placement_reads_the_drift_only_while_the_record_slips():
     period = 1 / 6.4e9
     tau = -1 / np.log(1 - 0.25)
-    slipping = (np.arange(20) * -2e-12 + period / 2) % period - period / 2
+    slipping = (np.arange(100) * -2e-12 + period / 2) % period - period / 2
+    assert loop.slipping(slipping)
     assert loop.place_vt(0.6, slipping, 0, 0.0, tau, FITTED, 0.78e-12) > 0.6
     # the same record before the move is left out
     held = np.concatenate([slipping, np.full(8, 2e-12)])
-    assert loop.place_vt(0.6, held, 20, 0.0, tau, FITTED, 0.78e-12) == \
+    assert loop.place_vt(0.6, held, 100, 0.0, tau, FITTED, 0.78e-12) == \
         loop.resting_vt(0.6, 2e-12, 0.0, tau, FITTED, 0.78e-12)
     with pytest.raises(loop.LoopError):
         loop.drift_vt(0.6, [1e-12, float("nan"), 0.0], FITTED, 0.78e-12)
 
 
-def test_placement_follows_a_steady_drift_that_does_not_decay():
+def test_placement_waits_while_the_tank_is_pulled_in():
     tau = -1 / np.log(1 - 0.25)
-    lag = 16 * 130e6 / 6.4e9 ** 2
-    drifting = -16e-12 - 0.5e-12 * np.arange(12)
-    assert not loop.slipping(drifting)
-    assert loop.place_vt(0.6, drifting, 0, 0.0, tau, FITTED, 0.78e-12) == pytest.approx(0.6 + 0.5e-12 / lag,
-                                                                                         abs=1e-4)
+    # fast's injected run after a slip: the pulses pull the tank in about 3.5 ps a cycle
+    pulled = 1e-12 * np.array([36.27, 33.4, 30.26, 26.8, 23.15, 19.47, 16.11])
+    assert loop.place_vt(0.512, pulled, 0, 2.6e-12, tau, FITTED, 3.125e-12) is None
     decaying = -4e-12 + 10e-12 * 0.75 ** np.arange(12)
     assert loop.place_vt(0.6, decaying, 0, 0.0, tau, FITTED, 0.78e-12) == \
         pytest.approx(loop.resting_vt(0.6, -4e-12, 0.0, tau, FITTED, 0.78e-12), abs=1e-6)
+    resting = np.full(8, 13e-12) + 0.05e-12 * np.array([1, -1] * 4)
+    assert loop.place_vt(0.6, resting, 0, 2.6e-12, tau, FITTED, 3.125e-12) < 0.6

@@ -71,7 +71,7 @@ the core, the coil, the amplitude loop and the wire loads.
 | osc | `make osc CORNER=typ` | bands from the tank's admittance at every code and both tuning ends, scaled by four transients; start-up and settling from zero swing; stress over every thin-oxide terminal pair on or beside the tank |
 | detector | `make detector` | the centre detector's null and the early aperture against the pair's conduction centroid, by bisection searches on a stiff tank that allow for the detector's memory of its last input |
 | injection | `make injection` | beta, the constant kick and the window detector's null in periodic lock at four detunings |
-| loop | `make loop` | the transistor oscillator fitted at the amplitude loop's equilibrium, the model fitted to it, two probes with the pump held for the resting `vt`, settling runs from 0.2 and 0.3 of a period that stop at their test, and a transistor run of eleven cycles, ten judged |
+| loop | `make loop` | the transistor oscillator fitted at the amplitude loop's equilibrium, the model fitted to it, two probes with the pump held for the resting `vt`, settling runs from 0.2 and 0.3 of a period that stop at their test, two runs of the transistor oscillator and injector with the integrator held (tank at the decisions' turn, and slipping) for the amplitude detector's move under injection, and a transistor run at 200 points a cycle with the integrator preset at its injected equilibrium: pump held while the tank recovers from its kick and is placed 1 ps from the turn, then live, judged over its last ten live cycles |
 | loop with agreement | `make loop-agreement` | adds a start preset 0.02 % away and compares the settled phase errors |
 | blocks | `make blocks CORNER=typ` | each block on its own with its real source and load |
 
