@@ -250,14 +250,14 @@ def kick(at, scale=1.0):
 
 
 def settings(setup, name, top, code, vt0, enable_at, stop, step, models="", tstart=0.0, saved=SAVED,
-             initial=None, control=True, reference_hz=REFERENCE_HZ, pump_at=None):
+             initial=None, control=True, reference_hz=REFERENCE_HZ, pump_at=None, reference_delay=REFERENCE_DELAY):
     """Deck around a variant of the top level; vt and the filter node start at vt0 unless the
     variant holds vt itself."""
     values = dict(initial or {})
     if top != "fit_top":
         values.update({"v(xdut.vt)": vt0, "v(xdut.xpump.fc)": vt0})
     return toplevel.deck(setup, top, code, enable_at, stop, step, models=models, tstart=tstart, saved=saved,
-                         reference_delay=REFERENCE_DELAY, reference_hz=reference_hz, initial=values,
+                         reference_delay=reference_delay, reference_hz=reference_hz, initial=values,
                          title=f"* altinject loop, {name}", control=control, pump_at=pump_at)
 
 
@@ -1061,10 +1061,13 @@ def hold_lines(vt):
 
 def transistor_phase(setup, oscillator, vt, initial, kick_scale):
     """Kick phase and period of the whole transistor deck at vt, from the state and with the
-    injector enabled as the transistor run starts, read up to the first reference edge."""
-    data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, ENABLE_AT, FIRST_EDGE,
+    injector enabled as the transistor run starts, read up to the first reference edge.
+
+    The transistor decks drive inj_en high from the start, so the amplitude loop never runs at
+    its full speed while the kicked tank builds up, and the reference's first edge is FIRST_EDGE."""
+    data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, 0.0, FIRST_EDGE,
                     STEP_FINE, models=kick(KICK_EARLIEST, kick_scale) + "\n" + hold_lines(vt),
-                    tstart=FIRST_EDGE - PHASE_LEAD, initial=initial, pump_at="held")
+                    tstart=FIRST_EDGE - PHASE_LEAD, initial=initial, pump_at="held", reference_delay=FIRST_EDGE)
     return kick_phase(*tank(data), KICK_EARLIEST)
 
 
@@ -1134,9 +1137,9 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
     kicked = kick_time(theta, 1 / period, FIRST_EDGE + latency + turn + PLACE_OFFSET)
     stop = FIRST_EDGE + (TRANSISTOR_MOST + 2) * REFERENCE
     name = "transistors"
-    text = settings(setup, name, "altinject", oscillator["code"], vt, ENABLE_AT, stop, STEP_FINE,
+    text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_FINE,
                     models=kick(kicked, kick_scale) + "\n" + hold_lines(vt), tstart=FIRST_EDGE - PHASE_LEAD,
-                    initial=initial, control=False, pump_at="held")
+                    initial=initial, control=False, pump_at="held", reference_delay=FIRST_EDGE)
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
     held, looks, releases, moves, since = vt, [], [], 0, CAPTURE
     live = False
