@@ -3,11 +3,13 @@
 * REFERENCE
 * The loop settles with the detector's output about 1.2 mV above vref, the transconductor's
 * offset at both speeds. A fraction of vdd alone puts fast 3 % high at a 1.8 V swing, so vref is
-* a weighted sum of vdd, vb and vss. The divider is kept near 15 kohm, because the tail's step
-* kicks the pair's gates and the kick lasts as long as the source resistance behind each gate.
+* a weighted sum of vdd, vb and vss. The tail's step on a change of speed kicks both pair
+* gates, and each kick lasts as long as the resistance behind its gate, so the divider is kept
+* near 15 kohm and va's gate gets about the same resistance and capacitance as vref's.
 xrrd vdd vref vss rppd w=0.5u l=45.9u  ; 23.9 kohm, weight 0.619
 xrrb vb vref vss rppd w=0.5u l=219.7u  ; 114 kohm and vb's own 7 kohm, weight 0.123, about 3 uA into vb
 xrrs vref vss vss rppd w=0.5u l=110.6u  ; 57.5 kohm, weight 0.258
+xcref vref vss cap_cmim w=11.8u l=11.8u  ; 0.21 pF, filters the divider, pole near 45 MHz
 
 * BIAS
 xmbi ib1 ib1 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of every NMOS tail below
@@ -26,13 +28,14 @@ xmep inj_enb inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * mirrors too, so that the output reaches within about 20 mV of vdd at slow's rail.
 * While inj_en is high xmis opens and xmil alone feeds the pair, about a fortieth of the tail,
 * so the slew falls about 38 times and the transconductance about 28 times at typical.
-xrva va vag vss rppd w=0.5u l=13.6u  ; 7.2 kohm, with the detector's 4.8 kohm near vref's 15 kohm, trimmed on the bumps at the three corners
+xrva va vag vss rppd w=0.5u l=12.9u  ; 6.85 kohm, with the detector's 4.8 kohm near vref's 15 kohm, trimmed on the bumps at the three corners
+xcva vag vss cap_cmim w=11.8u l=11.8u  ; as xcref, also the transconductor's roll-off that the loop was set with (14 deg at 7 MHz)
 xmia da vag st vss sg13_lv_nmos w=9u l=1u ng=2  ; weak inversion, about 70 uS with the full tail
 xmib db vref st vss sg13_lv_nmos w=9u l=1u ng=2  ; matched to xmia
 xmit sf ib1 vss vss sg13_lv_nmos w=0.6u l=1u  ; 6 uA, 6 mV/ns into xci, so K times it stays near 30 mV/ns on vls
 xmis st inj_enb sf vss sg13_lv_nmos w=1u l=0.13u  ; opens while injection is on
 xmil st ib1 vss vss sg13_lv_nmos w=0.15u l=18u  ; 0.15 uA, the tail alone while injection is on
-xmpa da da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; weak inversion, near full current 30 mV from the rail; half the old width halves the overlap that dx's swing couples
+xmpa da da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; weak inversion, near full current 30 mV from the rail; 20 um keeps xmpd's overlap, which dx's swing couples, small
 xmpb u da vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; u rises while va sits above vref
 xmpc db db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; as xmpa
 xmpd dx db vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4  ; copy of the reference side
@@ -51,10 +54,11 @@ xmhs dc ib1 vss vss sg13_lv_nmos w=0.5u l=2.5u  ; 2 uA sink, long so dc's swing 
 * OUTPUT
 * When the tail falls 40 times, dx falls about 0.2 V and gives up its charge through the mirror,
 * mostly the overlap and drain junction of xmpd, while the pair's common source st rises about
-* 0.11 V. xccs couples that rise into u and cancels the loss.
-xccs u st cap_cmim w=5.2u l=5.2u  ; 41 fF, set on the bump at the three corners
-xrz u nz vss rppd w=0.5u l=19.9u  ; 10.5 kohm, zero at 16 MHz with xci, above the crossover
-xci nz vdd cap_cmim w=25.2u l=25.2u  ; 0.95 pF, with xccs about 1 pF on u, about 70 us^-1 of integrator gain, crossover near 7 MHz at typical
+* 0.11 V. xccs couples that rise into the integrating node and cancels the loss. On nz rather
+* than u it adds no load ahead of xrz.
+xccs nz st cap_cmim w=5.2u l=5.2u  ; 41 fF, set on the bump at the three corners
+xrz u nz vss rppd w=0.5u l=19u  ; 10 kohm, zero at 16 MHz with xci and xccs, above the crossover
+xci nz vdd cap_cmim w=25.2u l=25.2u  ; 0.95 pF, with xccs 1 pF, about 70 us^-1 of integrator gain, crossover near 7 MHz at typical
 
 * BREAK POINT
 * A thick-oxide replica of the pair at about 11 uA/um sets the lowest gate bias, at least 80 mV
