@@ -51,10 +51,13 @@ oscillator's frequency falls as `vt` rises.
 | tspc_div4 | two TSPC stages | up to 3.2 GHz in |
 | outbuf | one CML stage, input coupled through 4.4u x 4.4u cmim into the pair's gates (about 0.65 of the swing), 250 ohm loads | 727 mVpp, 1.44 mW (`benches/blocks/outbuf.py`) |
 
-The `afl` level (`levels/afl.spice`) regulates the amplitude with one integrator over two
-actuators. A weak-inversion transconductor (6 uA tail, about 90 uS) compares `va` with a
+The `afl` cell (`cells/afl.spice`) regulates the amplitude with one integrator over two
+actuators. A weak-inversion transconductor (6 uA tail, about 70 uS) compares `va` with a
 reference made from vdd, `vb` and ground and integrates onto `u`, a 1 pF capacitor to vdd with a
-10 kohm zero, so `u` starts at the rail with the supply and no swing holds it there. A 6 um
+10 kohm zero, so `u` starts at the rail with the supply and no swing holds it there. While
+`inj_en` is high a switch leaves about 0.15 uA of the tail, so the transconductance falls 25 to
+32 times and the slew 34 to 42 times over the corners, and the change of speed moves `u` by at
+most 0.27 mV (`benches/blocks/afl.py`, schematic). A 6 um
 thick-oxide replica of the pair at 11 uA/um sets the break point `vbp`. Two followers, one on `u`
 and one on `vbp`, drive `vgd` through their own PMOS outputs against one 20 uA sink, so the gate
 bias `vgb` (behind a 2 kohm, 0.5 pF filter) is the higher of the two. Below the break point a
