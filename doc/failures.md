@@ -1085,3 +1085,45 @@ worktree, read over the 20 ns before the reference step at 339 ns.
   cycles cannot show a settled loop while that coupling is there; the plan should take it out of
   the core (a detector that ignores the pulse's dip, or an amplitude loop held in tracking) rather
   than out of the bench.
+
+## Two-speed amplitude loop
+
+The integrator's tail is cut about 40 times while `inj_en` is high, so that the amplitude loop
+cannot follow the phase in lock. Each attempt below was measured on `benches/blocks/afl.py`
+(schematic, dev runs), whose bump is the lasting step of `u` when the speed changes.
+
+- **Attempt 1: a plain tail switch on the old mirrors.** The bump was -28.6 mV from full to slow
+  speed and +34.7 mV back at typical, and the offset 6.3 mV at full speed and 12.1 mV at slow. At
+  3 uA the 2u/4u NMOS mirror sits in moderate inversion, so its gate falls 0.18 V with about
+  115 fF on it, and that charge passes into `u`. The thin-oxide NMOS's drain-induced threshold
+  shift also gives 30 to 40 % more current at 0.9 V than at 0.2 V even at 4 um, so `xmnd` ran 10 %
+  (full speed) and 39 % (slow) above `xmnc`. Fixed by a cascoded NMOS mirror whose gates a
+  follower drives.
+- **Attempt 2: a smaller NMOS mirror (1u/0.5u).** Bump -18 and +25 mV, offset 15 and 22 mV. The
+  drain-voltage error grew, and the mirror's gate charge was not the main charge. Dropped.
+- **Attempt 3: the follower-driven cascoded mirror alone.** The offset moved only -0.15 mV between
+  speeds, but the bump stayed at -10 and +14 mV. `xmpd`'s drain still swings about 0.2 V, and its
+  overlap and junction, with the cascode and follower gates on that node, reach `u` through the
+  mirror (found by reading each mirror device's current through the switch). Fixed by halving the
+  PMOS mirrors and coupling the pair's common source, which rises about 0.11 V when the tail
+  falls, into the integrating node through 41 fF.
+- **Attempt 4: that coupling with the old 60 kohm reference divider and its 150 fF.** The bump
+  was +0.2 mV one way but +5.1 mV the other. The tail's step kicks both pair gates, and the
+  reference's kick lasted about 12 times longer than `va`'s, so on the return to full speed it was
+  integrated at the full transconductance. Fixed by a 15 kohm divider and a series resistor on the
+  `va` gate. Matched resistances alone left about 0.5 mV of the same sign both ways, because the
+  divider's long resistors carry about 70 fF; the same 0.21 pF now sits on both gates.
+- **Attempt 5: a compensating 44 fF from `da` to vdd instead.** It over-compensated and slowed
+  `da`, up to 0.65 mV at slow. Dropped.
+- **Attempt 6: the coupling onto `u` with no gate filters.** Bumps within 0.22 mV, but the osc
+  bench's reference step overshot 13.4 % against 7.4 %, because the transconductor lost the
+  roll-off the loop was set with (-6 degrees at 7 MHz against -15). The coupling now goes to `nz`
+  and the gate filters give back -14 degrees; the overshoot is 8.9 % (osc bench at typical, dev
+  run).
+- **Bench method.** Integrating the current into a source that holds `u` gave wrong charges (the
+  trapezoid sum of gear's currents is not charge-exact, and trap leaves spikes in a held source's
+  current), so the bench reads `u`'s own step, which gear and trap give within 0.01 mV.
+
+The design that stands moves `u` by at most 0.27 mV on either change of speed at every corner,
+with the transconductance 25 to 32 times and the slew 34 to 42 times lower at slow speed (the
+block bench at typ, slow and fast, dev runs).
