@@ -86,7 +86,7 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
          reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None, control=True, pump_at=None):
     """A deck around one variant of the top level. The reference runs from reference_delay, so
     the detectors load the tank as they do in lock; with reference_hz None it is held high.
-    inj_en steps high at enable_at and cp_en at pump_at (by default with it), or with pump_at "held"
+    inj_en steps high at enable_at (or is high from the start where that is 0) and cp_en at pump_at (by default with it), or with pump_at "held"
     cp_en stays low on a source that a paused run alters (PUMP_SOURCE). initial holds .ic
     values; a 1 mV imbalance starts the tank. Without control the deck is left for a paused run
     to drive."""
@@ -104,7 +104,8 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
              reference, "rref ref_src ref 50"]
     logic = dict(bits(code), pre=0, acq=0, up_acq=0, dn_acq=0)
     lines += [driver(net, level, vdd) for net, level in logic.items()]
-    lines.append(driver("inj_en", 1, vdd, step_at=enable_at))
+    # inj_en high from the start holds the amplitude loop at its slow speed through the operating point
+    lines.append(driver("inj_en", 1, vdd, step_at=enable_at if enable_at > 0 else None))
     if pump_at == "held":
         lines.append(driver("cp_en", 0, vdd))
     else:
