@@ -973,7 +973,8 @@ def injected_deck(setup, name, oscillator, vt, state, crossing, stop, saved):
 def injected_null(setup, oscillator, vt, state, turn, tau, latency):
     """The detector's output with injection on and the tank held at the decisions' turn: the held
     vt moves between looks until the held phase error lies within PLACE_TOLERANCE of turn and
-    rests. Returns the held vt, the looks, and the time means of the last LOOK cycles."""
+    rests, or INJECTED_MOST cycles have run. Returns the held vt, the looks, whether the tank came
+    to rest at the turn, and the time means of the last LOOK cycles."""
     name = "injected_null"
     saved = SETTLE_SAVED + [STATE_NODES["va"], STATE_NODES["vh"]]
     stop = FIRST_EDGE + (INJECTED_MOST + 2) * REFERENCE
@@ -1002,15 +1003,11 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
             reached += INJECTED_PAUSE
     finally:
         run.close()
-    if not (placed and rested):
-        raise LoopError(f"the injected run with the integrator held did not come to rest within "
-                        f"{PLACE_TOLERANCE * 1e12:g} ps of the decisions' turn in {INJECTED_MOST} cycles "
-                        f"(last look {error * 1e12:+.2f} ps at vt {held:.5f} V)")
     centres = record["centres"]
     start = centres[-LOOK - 1]
     late = means(data, [STATE_NODES["va"], STATE_NODES["vh"]], start, centres[-1])
     return dict(vt=held, looks=looks, error=error, va=late[STATE_NODES["va"]], vh=late[STATE_NODES["vh"]],
-                swing=swing_before(*tank(data), centres[-LOOK:]))
+                swing=swing_before(*tank(data), centres[-LOOK:]), placed=placed and rested)
 
 
 def injected_slip(setup, oscillator, vt, state, latency):
@@ -1358,7 +1355,10 @@ def judge(setup, front):
            f"({'slipping' if slip['slipped'] else 'held, not slipping'}), against {va_free:.5f} V free-running; "
            f"the integrator then settles {shift * 1e3:+.2f} mV away, which moves the tank "
            f"{pull / TARGET_HZ * 1e6:+.0f} ppm")
-    print(f"va_move_null_mv = {move_null * 1e3:+.3f}")
+    if not null["placed"]:
+        report(f"the injected run did not come to rest within {PLACE_TOLERANCE * 1e12:g} ps of the decisions' turn "
+               f"({turn * 1e12:+.2f} ps) in {INJECTED_MOST} cycles, so its move is not the move at the null")
+    print(f"{'' if null['placed'] else 'unplaced_'}va_move_null_mv = {move_null * 1e3:+.3f}")
     print(f"{'' if slip['slipped'] else 'unslipped_'}va_move_slip_mv = {move_slip * 1e3:+.3f}")
     print(f"u_injected_shift_mv = {shift * 1e3:+.3f}")
     print(f"u_injected_shift_ppm = {pull / TARGET_HZ * 1e6:+.1f}")
