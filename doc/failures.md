@@ -1127,3 +1127,30 @@ cannot follow the phase in lock. Each attempt below was measured on `benches/blo
 The design that stands moves `u` by at most 0.27 mV on either change of speed at every corner,
 with the transconductance 25 to 32 times and the slew 34 to 42 times lower at slow speed (the
 block bench at typ, slow and fast, dev runs).
+
+## Loop bench on the two-speed loop
+
+The plan changed with the two-speed amplitude loop, so the attempts at lock on it are counted
+anew here. The notes on the bench itself come first.
+
+- **Actuators held by a source.** The first injected runs held `vgb` and `vls` with ideal sources
+  at the free-running state. At typical the transistor tank at the settling runs' `vt` then
+  slipped, about 1.8 ps a cycle, where the fitted tank held -0.7 ps, because a stiff `vgb` takes
+  away the gate-bias node's own answer to each pulse's dip. The injected runs now hold only the
+  integrator `u`, so the followers and the 2 kohm filter drive `vgb` as in the product, and the
+  transistor tank then held at the turn 9 to 13 mV of `vt` from the fitted tank's (dev runs).
+- **Placements read through a wrap.** A look at a record that had just slipped extrapolated the
+  decay after the wrap and moved `vt` the wrong way (0.669 to 0.547 V at typical), and a look at a
+  tank still being pulled in after the first pulses read the pull-in as a detuning and moved `vt`
+  81 mV at fast. A placement now leaves the first pulses' capture out, moves by the unwrapped drift
+  only where the record slips, and waits while the tank moves more than 0.3 ps a cycle without a
+  clear geometric decay.
+- **The amplitude loop at full speed at the start of a run.** `inj_en` stepped high 1.5 ns into
+  each transistor deck, so the operating point and the kick's first cycles ran at full speed, and
+  the tail node then took about 10 ns to discharge: `u` moved 5 mV in 3 ns. The transistor decks
+  now drive `inj_en` high from the start, and the reference's first edge is the first pulse; `u`
+  then held within 0.2 mV over the first 3 ns (schematic, dev run at typical).
+- **The kick's recovery.** After the kick the gate bias dips about 15 mV for about 15 cycles
+  (R74) and the detector's output reads about 8 mV high, so the transistor run's phase falls to
+  about -25 ps and takes about 20 cycles to come back at typical. The run holds the pump until
+  its looks have come to rest.
