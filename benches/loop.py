@@ -474,7 +474,8 @@ def amplitude_state(setup, code, vt, report):
     for point in points:
         report(f"  gate bias held at {point['vgb']:.4f} V, loss drive {point['vls']:.4f} V: amplitude "
                f"{point['amplitude']:.3f} V, va {point['va']:.4f} V, residual {point['residual'] * 1e3:+.1f} mV")
-    if next_bias(points, setup.vdd, floor) == "rail":
+    rail = next_bias(points, setup.vdd, floor) == "rail"
+    if rail:
         # The target lies above what the pair gives at the supply, so the integrator rests at
         # its rail and the closed fit run settles it there.
         nearest = max((point for point in points if point["alive"]), key=lambda point: point["bias"])
@@ -486,7 +487,7 @@ def amplitude_state(setup, code, vt, report):
     slopes = local_slopes(points, bias)
     report(f"  amplitude loop equilibrium near gate bias {vgb:.4f} V, loss drive {vls:.4f} V; detector output "
            f"{slopes['va']:+.3f} mV and frequency {slopes['frequency'] / 1e9:+.3f} MHz per mV of u there")
-    return bias, break_point, nearest, slopes
+    return bias, break_point, nearest, slopes, rail
 
 
 def fit_record(data, stop):
@@ -533,7 +534,7 @@ def fit(setup, report):
     for attempt in range(CODE_TRIES):
         report(f"amplitude loop equilibrium, code {code}, vt {VT_LOW} V (gate bias held, "
                f"{1 / (STEP_COARSE * TARGET_HZ):.0f} points a cycle):")
-        bias, break_point, nearest, slopes = amplitude_state(setup, code, VT_LOW, report)
+        bias, break_point, nearest, slopes, rail = amplitude_state(setup, code, VT_LOW, report)
         needed = VT_LOW + (TARGET_HZ - nearest["frequency"]) / NOMINAL_GAIN
         if VT_NEEDED[0] <= needed <= VT_NEEDED[1] or attempt == CODE_TRIES - 1:
             break
@@ -574,7 +575,7 @@ def fit(setup, report):
         raise LoopError(f"code {code} needs vt {needed:.3f} V, outside the pump's range")
     thetas = np.exp(2j * np.pi * np.array([state["theta"] for state in states]))
     return dict(code=code, gain=gain, f_low=first["frequency"], f_high=second["frequency"], states=states,
-                break_point=break_point, slopes=slopes,
+                break_point=break_point, slopes=slopes, rail=rail,
                 theta=float(np.angle(np.mean(thetas)) / (2 * np.pi) % 1.0),
                 amplitude=0.5 * (first["amplitude"] + second["amplitude"]), kick_scale=scale)
 
@@ -1346,6 +1347,9 @@ def judge(setup, front):
     move_null = null["va"] - va_free
     move_slip = slip["va"] - va_free
     shift = -move_null / slopes["va"]
+    if oscillator["rail"] and shift > 0:
+        # The free-running loop already rests at its rail, which the injected one cannot pass.
+        shift = 0.0
     pull = slopes["frequency"] * shift
     for look in null["looks"]:
         report(f"injected run, integrator held, cycle {look['cycle']:3d}: vt {look['vt']:.5f} V, held phase error "
