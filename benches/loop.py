@@ -844,7 +844,9 @@ def drift_vt(vt, error, oscillator, step):
     error = np.asarray(error, dtype=float)
     if len(error) < 3 or not np.all(np.isfinite(error)):
         raise LoopError("too short or unreadable a phase record to read a drift from")
-    drift = np.polyfit(np.arange(len(error)), np.unwrap(error, period=1 / TARGET_HZ), 1)[0]
+    # The phase error is read at the crossing of either edge nearest the pulse, so it wraps every
+    # half period.
+    drift = np.polyfit(np.arange(len(error)), np.unwrap(error, period=0.5 / TARGET_HZ), 1)[0]
     return clamp_vt(vt - drift / lag_per_volt(vt, oscillator, step))
 
 

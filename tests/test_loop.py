@@ -463,7 +463,8 @@ FITTED = {"f_low": 6.4e9, "gain": -130e6}
 
 
 def test_a_fast_slipping_tank_moves_vt_up_on_a_falling_curve():
-    period = 1 / 6.4e9
+    # the error wraps every half period, from -39 to +39 ps
+    period = 0.5 / 6.4e9
     drift = -1.8e-12
     error = (-16e-12 + drift * np.arange(64) + period / 2) % period - period / 2
     assert loop.slipping(error)
@@ -473,7 +474,7 @@ def test_a_fast_slipping_tank_moves_vt_up_on_a_falling_curve():
 
 
 def test_placement_reads_the_drift_only_while_the_record_slips():
-    period = 1 / 6.4e9
+    period = 0.5 / 6.4e9
     tau = -1 / np.log(1 - 0.25)
     slipping = (np.arange(100) * -2e-12 + period / 2) % period - period / 2
     assert loop.slipping(slipping)
@@ -496,3 +497,10 @@ def test_placement_waits_while_the_tank_is_pulled_in():
         pytest.approx(loop.resting_vt(0.6, -4e-12, 0.0, tau, FITTED, 0.78e-12), abs=1e-6)
     resting = np.full(8, 13e-12) + 0.05e-12 * np.array([1, -1] * 4)
     assert loop.place_vt(0.6, resting, 0, 2.6e-12, tau, FITTED, 3.125e-12) < 0.6
+
+
+def test_drift_through_a_half_period_wrap_keeps_its_sign():
+    # typical's transistor run: -3 ps a cycle, wrapping from -36.5 to +38.4 ps
+    error = 1e-12 * np.array([-27.3, -30.5, -33.6, -36.5, 38.4, 35.1, 31.3, 27.2])
+    assert loop.drift_vt(0.5677, error, FITTED, 0.78e-12) > 0.5677
+    assert loop.drift_vt(0.5677, -error, FITTED, 0.78e-12) < 0.5677
