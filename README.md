@@ -8,7 +8,9 @@ tank. The pair's gates rest at vdd and are lifted by about vdd through a couplin
 at the zero crossing, where both tank nodes sit near vdd, the pair is a differential short. An
 amplitude feedback loop sets the cross-coupled pair's gate bias, which forces start-up and holds
 the pair at the edge of triode. Its one integrator drives the gate bias down to a break point and,
-below it, a loss across the tank at the strong corners.
+below it, a loss across the tank at the strong corners. While injection is on (`inj_en` high) the
+integrator runs about 30 times slower, so that it cannot follow the phase through the pulses'
+amplitude dip.
 A slow tracking loop keeps the free-running frequency on 16 times
 the reference so that each realignment stays small. Its centre detector integrates the tank
 through two window switches on the pair's own lifted gate node, so it judges the phase over the
@@ -30,10 +32,9 @@ injection's conduction window, and an early sampler tells the two crossings apar
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices, one file a cell in
-`cells/`. The levels above them (`levels/vco.spice`, `levels/afl.spice`,
-`levels/altinject.spice`) hold the wiring and the estimated wire loads; the `afl` level holds
-the amplitude loop (integrating transconductor, replica break point, gate bias followers and the
-loss drive). The control logic,
+`cells/`, the amplitude loop `afl` among them (integrating transconductor with its two speeds,
+replica break point, gate bias followers and the loss drive). The levels above them
+(`levels/vco.spice`, `levels/altinject.spice`) hold the wiring and the estimated wire loads. The control logic,
 `altinject_ctrl`, is synthesisable SystemVerilog in `rtl/`, and real-number SystemVerilog models
 of the blocks that it closes its loops around are in `model/`; its ports, sequence and registers
 are tabled in the datasheet (`doc/datasheet.md`, sections Control logic and Registers). The
@@ -234,10 +235,10 @@ everything that failed is on the pending list.
 | folder | contents |
 |---|---|
 | `cells/` | leaf cells, one SPICE subcircuit a file |
-| `levels/` | `vco`, `afl` and `altinject` levels with wire loads |
+| `levels/` | `vco` and `altinject` levels with wire loads |
 | `benches/` | signoff benches (`osc.py`, `detector.py`, `loop.py`), the injection bench (`injection.py`) and the decks around the top level that they share (`toplevel.py`) |
 | `benches/blocks/` | block testbenches used while designing |
-| `benches/behavioural/` | models used only by benches (the loop's fitted oscillator and dividers) |
+| `benches/behavioural/` | models used only by benches (the loop's dividers, its held pump and the injection network of its fitted oscillator) |
 | `benches/logic/` | the logic's self-checking testbench and its reset test |
 | `rtl/` | `altinject_ctrl` and its modules, one a file |
 | `model/` | real-number block models, one a file, their parameter reader and default parameters |

@@ -39,7 +39,8 @@ oscillator's frequency falls as `vt` rises.
 
 | cell | contents | notes at typ |
 |---|---|---|
-| vco_core | 150 um thick-oxide pair with 750 fF coupling, no fixed capacitor, 6-bit binary cmim bank with each switch two thin-oxide devices in series (plates and middle at 0.43 vdd when off), loss bit (100 fF a side and an 8 um thick-oxide switch driven from `vls`), MOS varactor coupled through 110 fF (gate on `vt`, plates at 0.35 V), 100 um thick-oxide injection pair across the tank with its gates on `injg` (1.7 pF from `injp`, 750 ohm to vdd), two 10 um window switches onto the hold nodes `hp` and `hn`, trough-sampling amplitude detector with a 5 ns release (0.25 pF, 20 kohm) | bands 5.84 to 6.95 GHz, -96 MHz/V at code 32 (osc bench, CI on 09d2a12) |
+| vco_core | 150 um thick-oxide pair with 600 fF coupling, no fixed capacitor, 6-bit binary cmim bank with each switch two thin-oxide devices in series (plates and middle at 0.43 vdd when off), loss bit (150 fF a side with its plates at 0.35 V and a 12 um thick-oxide switch driven from `vls`), MOS varactor coupled through 110 fF (gate on `vt`, plates at 0.35 V), 100 um thick-oxide injection pair across the tank with its gates on `injg` (1.7 pF from `injp`, 750 ohm to vdd), two 10 um window switches onto the hold nodes `hp` and `hn`, trough-sampling amplitude detector with a 5 ns release (0.25 pF, 20 kohm) | bands 5.84 to 6.95 GHz, -96 MHz/V at code 32 (osc bench, CI on 09d2a12) |
+| afl | integrating transconductor with a tail that `inj_en` cuts about 40 times, replica break point, two gate-bias followers, loss drive; ports `va vb inj_en vgb vls ib1 ib2 vdd vss` | full speed 69.7 uS and 5.5 mV/ns, slow 2.41 uS and 0.14 mV/ns, bump of `u` at most 0.15 mV (`benches/blocks/afl.py`, dev run) |
 | coil_pi | 0.75 nH and 2.38 ohm a half, 25 fF and 330 ohm to ground at each end | Q 11.05 and 1.539 nH at 6.4 GHz |
 | vbias | beta multiplier summed with a Vgs/R reference, both with start-up | 20.3 uA an output, `vb` 0.43 V, `vmid` 0.60 V |
 | inj | reference receiver, enable latch, skewed edge stages, NAND pulse former and a 110 um / 48 um output inverter, early clock one stage from the receiver, centre clock through an RC delay | pulse 34 ps at half supply, 0.955 vdd peak, 205 ps after the edge, 1.07 mW (`benches/blocks/inj.py`) |
