@@ -7,7 +7,9 @@ circuit was drawn. R10 to R24 came after the first loop ran on transistors, from
 of the plan with the measured figures and from the review of the proposed injection pair below.
 R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R29 to R43 came
 from the oscillator's corner runs, R48 to R52 and R54 to R56 from the high-swing core's first
-runs, and R53 from the detector bench's samples in CI. R44 to R47 came from a reading of the logic
+runs, and R53 from the detector bench's samples in CI. R57 to R74 came from the split-range loop's
+clean-clone run, a reading of its netlists and benches, and a scratch run of the loop bench with
+the integrator held; of them R57 to R61, R65, R70 to R72 and R74 are in this table. R44 to R47 came from a reading of the logic
 whose sequences were worked in Icarus in the same round, and reopen R3 and R22. R30 to R34 belong
 to a segmented pair that was dropped before it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
@@ -483,6 +485,83 @@ column names the test or run that covers each now, or says plainly that it is st
      - Osc bench at fast (dev run): settles into 1 % in 231 ns; the reference step settles in
        113 ns with 10.9 % overshoot. The model's frequency pull per region is not built (the
        model's fit is open).
+   * - R57
+     - The amplitude detector sees each pulse's dip, which grows with the phase error, and the
+       integrator at full speed moves ``vgb`` (about 170 ppm/mV), so phase and amplitude loop form
+       one loop and typical's transistor run drifted +0.95 ps a cycle.
+     - blocks lock_corners, spur, phase_error
+     - ``inj_en`` cuts the integrator's tail through a switch on the tail (no switch on ``u``):
+       25 to 32 times less transconductance and 34 to 42 times less slew over the corners, and a
+       lasting step of ``u`` of at most 0.27 mV on either change of speed.
+     - ``benches/blocks/afl.py`` at typ, slow and fast (dev runs). The loop bench prints ``u``'s
+       change over its judged cycles: -0.180 mV at typical and +0.207 mV at slow over the judged cycles in CI on 2d46264 (a clean clone); fast stopped before its judged cycles.
+   * - R58
+     - ``locked`` left out the warm run's rest and the transistor run's drift.
+     - figure not honest; blocks lock_typ
+     - One transistor run at one step: the pump held while the kick's recovery and the bench's
+       placement come to rest, then live, judged over its last ten live cycles, whose mean phase
+       must move under 0.1 ps a cycle with the centre decisions balanced within two.
+     - Unit test ``test_a_record_drifting_a_ps_a_cycle_reads_unlocked``; loop bench in CI on
+       2d46264: typical and slow drift -0.075 and +0.094 ps a cycle over their judged cycles, but their decisions are still one-sided (-8 and +10) and their integrator is off its rest, so ``locked = 0``; fast stopped on a time step too small at the loss bit's plate.
+   * - R59
+     - ``phase_error_ps`` came from the settling runs on the fitted oscillator.
+     - figure not honest
+     - Read from the judged transistor cycles against the conduction centroid; the settling runs
+       must agree within 1 ps, or the figure is printed as unlocked.
+     - Loop bench prints ``phase_error_ps`` (or ``unlocked_phase_error_ps``),
+       ``settling_phase_error_ps`` and ``settling_agreement_ps``: in CI on 2d46264 typical reads 2.32 ps unlocked against 2.71 ps from the settling runs (0.40 ps apart), slow 1.35 against 1.41 ps (0.55 ps apart).
+   * - R60
+     - Aitken's extrapolation had no bound and ``vt`` was never clamped.
+     - bench can run away
+     - A decay slower than 0.8 a step is taken at its mean, an estimate lies no further beyond its
+       last value than the record spans, and every ``vt`` is kept within 0.25 to 0.95 V.
+     - Unit tests ``test_held_phase_gives_no_estimate_outside_its_record``,
+       ``test_every_vt_estimate_is_clamped_to_the_pump``,
+       ``test_a_far_look_moves_vt_only_to_the_end_of_the_range``.
+   * - R61
+     - ``levels/afl.spice`` held kit devices as a level, unlisted.
+     - structure
+     - ``cells/afl.spice``, listed in ``signoff/altinject.toml`` and in the cells of every bench
+       that holds it; its wire loads are in the ``vco`` level.
+     - signoff's cell list, CI on 2d46264.
+   * - R65
+     - The fitted oscillator's injection network was read from ``vco_core``'s comment headings, and
+       the carried node names from the schematic.
+     - breaks at layout
+     - ``benches/behavioural/injection_network.spice`` holds the network; carried nodes come from
+       the netlist that signoff hands the bench.
+     - Unit tests in ``tests/test_toplevel.py`` (the copy's sizes against the core's, nodes read
+       from a given netlist). The run on the extracted core is open with the layout.
+   * - R70
+     - Over ten cycles one-sided pumping, or a preset 1.5 ps from the transistor loop's own null,
+       still passes a drift test.
+     - false passes on lock and its figures
+     - The judged cycles' decisions must balance within two, and the first live cycles after the
+       pump's release, 1 ps from the turn, must show decisions all one way on the tank's side with
+       ``vt`` moving the right way.
+     - Unit tests ``test_judged_cycles_need_balanced_decisions`` and the four on the corrections'
+       sign; loop bench in CI on 2d46264: at typical 8 late decisions with the tank 0.75 ps late of its rest and ``vt`` falling 1.13 mV, at slow 8 early decisions with ``vt`` rising 1.08 mV.
+   * - R71
+     - The injected amplitude settles elsewhere at any speed, about three times more while
+       slipping.
+     - blocks coldstart
+     - Slow speed 25 to 32 times slower, not 100. The loop bench's two injected runs, with the
+       integrator held, read ``va``'s move at the decisions' turn and while slipping.
+     - Loop bench in CI on 2d46264: ``va`` moves +1.36 mV (typical, the run ended 1.1 ps from the turn, so not at rest there), +3.16 mV (slow, not at rest) and +2.76 mV (fast) with the tank held, and +6.11, +4.65 and +10.12 mV while slipping. The model's part is open with the model.
+   * - R72
+     - The judged run's ``u`` sat at its free-running preset, so power and stress read low.
+     - false passes on power, thin_oxide_stress_all
+     - The judged run presets ``u`` at its injected equilibrium, and the lock test needs the
+       integrator's input error over the judged cycles worth at most 50 ppm.
+     - Loop bench prints ``integrator_error_ppm``: in CI on 2d46264 +671 ppm at typical and -556 ppm at slow, against 50 ppm: the preset from the injected runs' move overshot at typical (the judged cycles' ``va`` sits 2.5 mV under its free-running rest), so neither corner locks.
+   * - R74
+     - The kick leaves the tank thousands of ppm off for about 15 cycles while the gate-bias
+       follower recovers, and the carried presets were sample means.
+     - figure not honest; blocks lock_corners
+     - The pump stays held until the run's looks rest, the transistor decks hold ``inj_en`` high
+       from the start, and every carried value is a time mean (``wave.time_mean``).
+     - Unit tests of ``time_mean``; the loop bench prints the phase error and ``vt`` of every
+       cycle of its transistor run (not the tank's period between pulses).
 
 Review of the proposed injection pair
 -------------------------------------

@@ -1154,3 +1154,20 @@ anew here. The notes on the bench itself come first.
   (R74) and the detector's output reads about 8 mV high, so the transistor run's phase falls to
   about -25 ps and takes about 20 cycles to come back at typical. The run holds the pump until
   its looks have come to rest.
+- **Attempt 1: CI on 2d46264 (a clean clone).** No corner locks on the honest test. At typical
+  (code 28, beta 0.234, kick +1.10 ps) the settling runs settled 2.71 ps from the conduction
+  centroid, the transistor run released its pump at cycle 60, showed 8 late decisions with `vt`
+  falling 1.13 mV, and its judged cycles drifted only -0.075 ps a cycle with 16 tank cycles a
+  reference cycle; but its decisions were still one-sided (-8), because 20 live cycles from
+  1 ps off do not reach the turn, and the integrator's input was worth +671 ppm: the judged
+  cycles' `va` sat 2.5 mV under its free-running rest, so the preset of `u` (+2.54 mV from the
+  injected run's +1.36 mV move over a slope of -0.50 mV/mV taken from forced-`vgb` runs)
+  overshot. Slow held its judged cycles within +0.094 ps a cycle but with every decision early
+  (+10), -556 ppm at its integrator, and its settling runs did not settle (beta 0.140). Fast's
+  transistor run stopped at 47 ns on a time step too small at the loss bit's plate
+  (`xcore.xlcp`), as the warm run did before. What the runs point to: with the integrator 30
+  times slower the phase no longer hunts, and the judged cycles are flat, so what is left is the
+  preset of the slow integrator (the slope of `va` against `u` must come from runs that hold `u`,
+  not `vgb`, or a second injected run must place `u`), the time that a release 1 ps off the turn
+  needs (about 20 to 40 live cycles, or a smaller offset), and the loss bit's time step at fast.
+  The loop bench took 3822, 4132 and 2429 (stopped) CPU s, against 1500 s a corner.
