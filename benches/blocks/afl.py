@@ -14,6 +14,9 @@ if str(ROOT) not in sys.path:
 
 from measure import kit, raw, wave  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cp_lpf import missed_targets  # noqa: E402
+
 BENCH = "afl"
 STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SPEEDS = {"fast": 0, "slow": 1}  # inj_en level
@@ -89,18 +92,6 @@ def least_ratio(pairs):
     if not pairs:
         raise wave.MeasureError("no figures to take a ratio of")
     return min(ratio(fast, slow) for fast, slow in pairs)
-
-
-def missed_targets(figures, targets):
-    """Names of figures outside their (lowest, highest) target; a missing figure raises."""
-    missed = []
-    for name, (lowest, highest) in targets.items():
-        if name not in figures:
-            raise wave.MeasureError(f"no figure {name}")
-        number = figures[name]
-        if (lowest is not None and number < lowest) or (highest is not None and number > highest):
-            missed.append(name)
-    return missed
 
 
 # ---------------------------------------------------------------- DECKS
