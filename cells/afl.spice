@@ -18,8 +18,8 @@ xmbd ibm ibm vdd vdd sg13_lv_pmos w=16u l=1u ng=4  ; PMOS diode of that current,
 xmbl ib2 ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA diode, the reference of the loss drive
 
 * SPEED
-xmen inj_enb inj_en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmep inj_enb inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmen inj_enb inj_en vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum, drives only the tail switch
+xmep inj_enb inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; twice the nmos
 
 * INTEGRATOR
 * A transconductor into a capacitor to vdd, so the output starts at the rail with the supply
