@@ -9,8 +9,8 @@ and a bang-bang tracking loop keeps its free-running frequency on 16 times the r
 Every analog figure here is from the schematic with estimated wire loads and names the run that
 made it. Nothing is extracted yet. The control logic is built and runs in its testbench around
 real-number block models at their default parameters; the models are not yet fitted to the
-transistor benches. The loop locks at typical and fast; the README's table gives the figures in
-lock.
+transistor benches. No corner meets the loop bench's lock test yet (CI on 2d46264); the README's table gives the
+figures of its runs.
 
 ## Top level
 
