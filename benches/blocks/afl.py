@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
 from measure import kit, raw, wave  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cp_lpf import missed_targets  # noqa: E402
+from cp_lpf import missed_targets, report  # noqa: E402,F401
 
 BENCH = "afl"
 STDCELL = kit.PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -246,17 +246,6 @@ def run_corner(setup):
     return figures
 
 
-def report(setup, figures):
-    print(f"{BENCH} bench, corner {setup.corner}, run folder {setup.workdir}")
-    print("all figures from the schematic (SG13G2 transistors, no extraction)")
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
-    missed = missed_targets(figures, TARGETS)
-    print(f"targets_missed = {len(missed)}")
-    for name in missed:
-        print(f"missed target: {name} = {figures[name]:.6g}, target {TARGETS[name]}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typ", choices=sorted(kit.CORNERS))
@@ -264,7 +253,7 @@ def main(argv=None):
     setup = kit.Setup(BENCH, arguments.corner)
     try:
         figures = run_corner(setup)
-        report(setup, figures)
+        report(BENCH, setup, figures, TARGETS)
     except (kit.SimulationError, wave.MeasureError, raw.RawError, OSError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
