@@ -37,8 +37,8 @@ TARGET_HZ = DIVIDE * REFERENCE_HZ
 # STEPS
 # Trap lengthens a period by about (w h)^2 / 12, 0.13 % at 50 points a cycle, which is more than
 # the hold range. Every frequency that presets a run is carried to that run's own step.
-STEP_FINE = 0.78e-12           # 200 points a tank cycle: the transistor run, where spur and phase are read
-STEP_SETTLE = 3.125e-12        # 50 points: the model's fit, the probe and the settling runs
+STEP_FINE = 0.78e-12           # 200 points a tank cycle: the injector's latency
+STEP_SETTLE = 3.125e-12        # 50 points: the model's fit, the probes, the settling, injected and transistor runs
 STEP_COARSE = 3.125e-12        # 50 points: the transistor oscillator's fit, frequency and amplitude only
 
 # TIMES
@@ -162,11 +162,20 @@ SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 # Each pulse dips the swing, so the amplitude detector reads lower with injection on and the
 # integrator settles at another point. Two runs of the transistor oscillator and injector with the
 # integrator held at its free-running state read that move: one held near the decisions' turn (the
-# bench moves the held vt between looks until it is there), one detuned past the hold range.
-INJECTED_LEAST = 12            # cycles before the first look
+# bench moves the held vt between looks until it is there), one detuned past the hold range. The
+# held run then moves the held integrator until the detector reads its free-running rest again,
+# vt taking back each move's pull: that is the injected equilibrium, and its secant the slope of
+# the detector's output against u with injection on. The detector's output takes about ten
+# cycles to follow a move of u, through the gate bias follower, so each move waits for it.
+INJECTED_LEAST = 16            # cycles before the first look: a kick's recovery, as RECOVERY
 INJECTED_PAUSE = 4             # cycles between looks
-INJECTED_MOST = 48
+INJECTED_MOST = 32             # cycles of placement before the integrator moves
 LOOK = 4                       # cycles averaged at a look
+U_TOLERANCE = 15e-6            # relative frequency that the detector's distance from rest may be worth
+U_MOVES = 3
+VA_REST = 0.05e-3              # V, change of the detector's output between two looks at rest
+VA_LOOKS = 5                   # looks at most after a move of u
+SLOPE_RANGE = (0.25, 4.0)      # a measured slope this many times the forced runs' one is kept
 PLACE_TOLERANCE = 0.5e-12      # a held error this close to its target needs no move
 REST_TOLERANCE = 0.2e-12       # change of the held error between two looks at rest
 CAPTURE = 6                    # cycles in which the first pulses capture a kicked tank, left out of slip tests
@@ -179,15 +188,18 @@ VT_RANGE = (0.25, 0.95)        # the pump's range; every vt the bench sets is ke
 # TRANSISTOR RUN
 # A kick leaves the tank thousands of ppm off between pulses for about 15 cycles while the gate
 # bias follower recovers, so the pump stays held until the run has come to rest at its own step.
-# The bench then holds the tank PLACE_OFFSET from the decisions' turn and releases the pump, so
-# the first live cycles show the corrections' sign; while the decisions stay one-sided after that
-# it moves the held vt by ASSIST_STEP of phase at a time. The last JUDGED live cycles are judged.
+# The integrator is held at the injected equilibrium until then, so the slow integrator is
+# released at rest. The bench holds the tank PLACE_OFFSET from the decisions'
+# turn, on a side where the held decisions agree, and releases the pump and the integrator, so
+# the first live cycles show the corrections' sign; once the decisions have stayed one-sided
+# for ASSIST_AFTER cycles it holds vt for one look at a value that moves the tank ASSIST_STEP
+# toward them, and releases again. The last JUDGED live cycles are judged.
 RECOVERY = 16
 PLACE_OFFSET = 1.0e-12
 PLACE_MOVES = 4
-ASSIST_AFTER = 8               # one-sided live cycles before the bench helps
-ASSIST_STEP = 1.0e-12
-TRANSISTOR_MOST = 80
+ASSIST_AFTER = 6               # one-sided live cycles before the bench helps, SIGN_LEAST and more
+ASSIST_STEP = 0.7e-12
+TRANSISTOR_MOST = 60
 JUDGED = 10
 BALANCE = 2                    # centre decisions, early less late, over the judged cycles
 DRIFT_LIMIT = 0.1e-12          # mean phase movement a cycle over the judged cycles
@@ -195,12 +207,16 @@ SIGN_LEAST = 3                 # one-sided live cycles that show the corrections
 AGREEMENT_LIMIT = 1e-12        # settling runs against the transistor run
 INTEGRATOR_LIMIT = 50e-6       # relative frequency that the integrator's input error is worth
 HOLD_CONDUCTANCE = 10e-3       # S onto the filter node while vt is held, 1.4 ns with its 14 pF
+HOLD_SMOOTH = 100e-12          # s, the held values and the hold's switch move through this RC
 HOLD_ON = "vhold_on"
 HOLD_VT = "vhold_vt"
+HOLD_U_ON = "vhold_uon"
+HOLD_U = "vhold_u"
 HOLD_SOURCE = "v.xdut.xpump.vhold"
 
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
-         "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)", "v(xdut.xvco.va)", "v(xdut.xvco.xafl.u)"]
+         "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)", "v(xdut.xvco.va)", "v(xdut.xvco.xafl.u)",
+         "v(xdut.xvco.xafl.vref)"]
 SETTLE_SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(sign_c)", "v(sign_e)"]
 
 
@@ -604,13 +620,6 @@ def vt_for(offset, oscillator, step):
     return VT_LOW + (wanted - oscillator["f_low"]) / oscillator["gain"]
 
 
-def carried_vt(vt, oscillator, step, to_step):
-    """vt that gives a run at to_step the free-running detuning that vt gives a run at step."""
-    return vt_for(frequency_at(vt, oscillator, step) / TARGET_HZ - 1, oscillator, to_step)
-
-
-# MODEL FIT
-
 def model_run(setup, name, code, vt, models, kick_scale):
     data = simulate(setup, name, "fit_top", code, vt, NEVER, MODEL_STOP, STEP_SETTLE,
                     models=fit_top(vt, models) + "\n" + kick(KICK_EARLIEST, kick_scale),
@@ -967,28 +976,39 @@ def injected_deck(setup, name, oscillator, vt, state, crossing, stop, saved):
     their own drivers and filter, kicked so that the tank's rising crossing falls at crossing."""
     initial = {node: value for node, value in state.items() if node != STATE_NODES["u"]}
     kicked = kick_time(oscillator["theta"], frequency_at(vt, oscillator, STEP_SETTLE), crossing)
-    held = f"\nvhold_u {STATE_NODES['u'][2:-1]} 0 {state[STATE_NODES['u']]:.6f}\n"
+    held = f"\n{HOLD_U} {STATE_NODES['u'][2:-1]} 0 {state[STATE_NODES['u']]:.6f}\n"
     models = fit_top(vt) + held + kick(kicked, oscillator["kick_scale"])
     return settings(setup, name, "fit_top", oscillator["code"], vt, ENABLE_AT, stop, STEP_SETTLE, models=models,
                     saved=saved, initial=initial, control=False)
 
 
-def injected_null(setup, oscillator, vt, state, turn, tau, latency):
-    """The detector's output with injection on and the tank held at the decisions' turn: the held
-    vt moves between looks until the held phase error lies within PLACE_TOLERANCE of turn and
-    rests, or INJECTED_MOST cycles have run. Returns the held vt, the looks, whether the tank came
-    to rest at the turn, and the time means of the last LOOK cycles."""
+def injected_null(setup, oscillator, vt, state, turn, tau, latency, va_rest):
+    """The detector's output with injection on and the tank held at the decisions' turn, and the
+    injected equilibrium: the held vt moves between looks until the held phase error lies within
+    PLACE_TOLERANCE of turn and rests, or INJECTED_MOST cycles have run; then the held integrator
+    moves, vt taking back each move's pull, until the detector reads va_rest within U_TOLERANCE
+    of frequency or U_MOVES moves have been made. Returns the held vt and u at the end, the looks,
+    whether the tank came to rest at the turn, the time means of the last LOOK cycles before the
+    first move, the detector's output after each move, and the slope of the last two."""
     name = "injected_null"
     saved = SETTLE_SAVED + [STATE_NODES["va"], STATE_NODES["vh"]]
-    stop = FIRST_EDGE + (INJECTED_MOST + 2) * REFERENCE
+    stop = FIRST_EDGE + (INJECTED_MOST + U_MOVES * VA_LOOKS * INJECTED_PAUSE + 2) * REFERENCE
     text = injected_deck(setup, name, oscillator, vt, state, FIRST_EDGE + latency + turn, stop, saved)
     run = kit.PausedRun(text, setup.workdir / name, name, saved)
     held, looks, since = vt, [], CAPTURE
+    pull = oscillator["slopes"]["frequency"]
+
+    def look_at(reached):
+        data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
+        record = cycles(data, setup.vdd)
+        centres = record["centres"]
+        va = means(data, [STATE_NODES["va"]], centres[-LOOK - 1], centres[-1])[STATE_NODES["va"]]
+        return data, record, va
+
     try:
         reached = INJECTED_LEAST
         while True:
-            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
-            record = cycles(data, setup.vdd)
+            data, record, va = look_at(reached)
             error = look_phase(record["error"])
             looks.append(dict(cycle=len(record["error"]), vt=held, error=error))
             moved = len(looks) >= 2 and looks[-2]["vt"] != held
@@ -1004,13 +1024,41 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
                 run.alter(HOLD_SOURCE, held)
                 since = len(record["error"])
             reached += INJECTED_PAUSE
+        centres = record["centres"]
+        late = means(data, [STATE_NODES["va"], STATE_NODES["vh"]], centres[-LOOK - 1], centres[-1])
+        swing = swing_before(*tank(data), centres[-LOOK:])
+
+        # INJECTED EQUILIBRIUM
+        level = state[STATE_NODES["u"]]
+        points = [(level, va)]
+        steps = []
+        for _ in range(U_MOVES):
+            slope = secant_slope(points, oscillator["slopes"]["va"])
+            shift = (va_rest - points[-1][1]) / slope
+            # An integrator at its rail stays there unless the detector calls it off.
+            if abs(pull * shift) <= U_TOLERANCE * TARGET_HZ or (oscillator["rail"] and shift > 0):
+                break
+            level += shift
+            held = clamp_vt(held - pull * shift / oscillator["gain"])
+            run.alter(HOLD_U, level)
+            run.alter(HOLD_SOURCE, held)
+            previous = None
+            for _ in range(VA_LOOKS):
+                reached += INJECTED_PAUSE
+                data, record, va = look_at(reached)
+                if previous is not None and abs(va - previous) <= VA_REST:
+                    break
+                previous = va
+            points.append((level, va))
+            steps.append(dict(cycle=len(record["error"]), u=level, vt=held, va=va,
+                              error=float(np.mean(record["error"][-LOOK:]))))
     finally:
         run.close()
-    centres = record["centres"]
-    start = centres[-LOOK - 1]
-    late = means(data, [STATE_NODES["va"], STATE_NODES["vh"]], start, centres[-1])
-    return dict(vt=held, looks=looks, error=error, va=late[STATE_NODES["va"]], vh=late[STATE_NODES["vh"]],
-                swing=swing_before(*tank(data), centres[-LOOK:]), placed=placed and rested)
+    return dict(vt=held, u=level, looks=looks, error=error, va=late[STATE_NODES["va"]], vh=late[STATE_NODES["vh"]],
+                swing=swing, placed=placed and rested, steps=steps,
+                slope=secant_slope(points, oscillator["slopes"]["va"]),
+                at_rest=abs(pull * (va_rest - points[-1][1]) / secant_slope(points, oscillator["slopes"]["va"]))
+                <= U_TOLERANCE * TARGET_HZ)
 
 
 def injected_slip(setup, oscillator, vt, state, latency):
@@ -1049,24 +1097,31 @@ def injected_preset(state, shift, break_point):
 
 # TRANSISTOR RUN
 
-def hold_lines(vt):
-    """A bench source that holds the pump's filter node at vt while HOLD_ON is 1 and draws
-    nothing once it is 0."""
-    return "\n".join([
-        f"{HOLD_ON} hold_on 0 1",
-        f"{HOLD_VT} hold_vt 0 {vt:.6f}",
-        f"bhold_vt xdut.xpump.fc 0 i = {HOLD_CONDUCTANCE:g} * v(hold_on) * (v(xdut.xpump.fc) - v(hold_vt))",
-        ""])
+def hold_lines(vt, u=None):
+    """Bench sources that hold the pump's filter node at vt, and the integrator's output at u
+    where one is given, while their switches are 1, and draw nothing once they are 0. The held
+    values and the switches reach the holds through an RC of HOLD_SMOOTH, so that no hold steps."""
+    lines = []
+    holds = [(HOLD_ON, HOLD_VT, "xdut.xpump.fc", vt)]
+    if u is not None:
+        holds.append((HOLD_U_ON, HOLD_U, STATE_NODES["u"][2:-1], u))
+    for switch, value, node, level in holds:
+        for source, start in ((switch, 1), (value, level)):
+            net = source[1:]
+            lines += [f"{source} {net}_src 0 {start:.6f}", f"r{net} {net}_src {net} 1k",
+                      f"c{net} {net} 0 {HOLD_SMOOTH / 1e3:.4e}"]
+        lines.append(f"b{value[1:]} {node} 0 i = {HOLD_CONDUCTANCE:g} * v({switch[1:]}) * (v({node}) - v({value[1:]}))")
+    return "\n".join(lines) + "\n"
 
 
-def transistor_phase(setup, oscillator, vt, initial, kick_scale):
+def transistor_phase(setup, oscillator, vt, u, initial, kick_scale):
     """Kick phase and period of the whole transistor deck at vt, from the state and with the
     injector enabled as the transistor run starts, read up to the first reference edge.
 
     The transistor decks drive inj_en high from the start, so the amplitude loop never runs at
     its full speed while the kicked tank builds up, and the reference's first edge is FIRST_EDGE."""
     data = simulate(setup, "transistors_phase", "altinject", oscillator["code"], vt, 0.0, FIRST_EDGE,
-                    STEP_FINE, models=kick(KICK_EARLIEST, kick_scale) + "\n" + hold_lines(vt),
+                    STEP_SETTLE, models=kick(KICK_EARLIEST, kick_scale) + "\n" + hold_lines(vt, u),
                     tstart=FIRST_EDGE - PHASE_LEAD, initial=initial, pump_at="held", reference_delay=FIRST_EDGE)
     return kick_phase(*tank(data), KICK_EARLIEST)
 
@@ -1129,24 +1184,41 @@ def judged_settled(error, early):
     return abs(decision_balance(early)) <= BALANCE and abs(phase_drift(error)) < DRIFT_LIMIT
 
 
-def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale):
-    """Every block on transistors at the fine step, kicked so that the tank meets the first pulse
-    PLACE_OFFSET late of the decisions' turn, the pump held while it recovers and while the bench
-    places it, then live. Stops once its last JUDGED live cycles are settled, or at TRANSISTOR_MOST."""
-    theta, period = transistor_phase(setup, oscillator, vt, initial, kick_scale)
+def secant_slope(points, slope):
+    """Slope of the detector's output against u from the last two looks at rest at different u,
+    kept where it has the sign of slope and lies within SLOPE_RANGE of it; else slope."""
+    distinct = [point for point in points if point[0] != points[-1][0]] if points else []
+    if not distinct:
+        return slope
+    (u0, va0), (u1, va1) = distinct[-1], points[-1]
+    measured = (va1 - va0) / (u1 - u0)
+    return measured if SLOPE_RANGE[0] <= measured / slope <= SLOPE_RANGE[1] else slope
+
+
+def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale, u):
+    """Every block on transistors at the settling runs' step, kicked so that the tank meets the
+    first pulse PLACE_OFFSET from the decisions' turn, the pump held while it recovers and while
+    the bench places it, then live. Where u is given the integrator is held there until the
+    first release. Stops once its last JUDGED live cycles are settled, or at TRANSISTOR_MOST."""
+    theta, period = transistor_phase(setup, oscillator, vt, u, initial, kick_scale)
     kicked = kick_time(theta, 1 / period, FIRST_EDGE + latency + turn + PLACE_OFFSET)
     stop = FIRST_EDGE + (TRANSISTOR_MOST + 2) * REFERENCE
     name = "transistors"
-    text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_FINE,
-                    models=kick(kicked, kick_scale) + "\n" + hold_lines(vt), tstart=FIRST_EDGE - PHASE_LEAD,
+    text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_SETTLE,
+                    models=kick(kicked, kick_scale) + "\n" + hold_lines(vt, u), tstart=FIRST_EDGE - PHASE_LEAD,
                     initial=initial, control=False, pump_at="held", reference_delay=FIRST_EDGE)
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
-    held, looks, releases, moves, since = vt, [], [], 0, CAPTURE
-    live = False
+    held = vt
+    looks, releases, assists = [], [], []
+    moves = 0
+    since, side, target = CAPTURE, None, None
+    live, assisting = False, False
 
     def release(count):
         run.alter(HOLD_ON, 0)
         run.alter(toplevel.PUMP_SOURCE, 0)
+        if u is not None and not releases:
+            run.alter(HOLD_U_ON, 0)
         releases.append(count)
 
     try:
@@ -1156,45 +1228,62 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
             record = cycles(data, setup.vdd)
             count = len(record["error"])
             if not live:
-                error = look_phase(record["error"])
-                looks.append(dict(cycle=count, vt=held, error=error))
-                target = turn + (PLACE_OFFSET if looks[0]["error"] >= turn else -PLACE_OFFSET)
-                moved = len(looks) >= 2 and looks[-2]["vt"] != held
-                rested = (len(looks) >= 2 and not moved and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
-                          and not slipping(record["error"][since:]))
-                placed = abs(error - target) <= PLACE_TOLERANCE
-                if rested and (placed or moves >= PLACE_MOVES):
+                centres = record["centres"]
+                look = dict(cycle=count, vt=held, error=look_phase(record["error"]),
+                            va=means(data, [STATE_NODES["va"]], centres[-LOOK - 1], centres[-1])[STATE_NODES["va"]],
+                            early=[int(flag) for flag in record["early"][-LOOK:]], assist=assisting, moved=False)
+                looks.append(look)
+                if assisting:
+                    # One look held at the assisted vt, then live again.
+                    assisting = False
                     release(count)
                     live = True
-                elif not placed and not moved and moves < PLACE_MOVES:
-                    update = place_vt(held, record["error"], since, target, tau, oscillator, STEP_FINE)
-                    if update is not None:
-                        held = update
-                        run.alter(HOLD_VT, held)
-                        moves += 1
-                        since = count
+                elif not (len(looks) >= 2 and looks[-2]["moved"]):
+                    error = look["error"]
+                    if side is None:
+                        side = 1 if error >= turn else -1
+                        target = turn + side * PLACE_OFFSET
+                    rested = (len(looks) >= 2 and abs(error - looks[-2]["error"]) <= REST_TOLERANCE
+                              and not slipping(record["error"][since:]))
+                    placed = abs(error - target) <= PLACE_TOLERANCE
+                    # A tank placed late of the turn reads late decisions, one placed early early ones.
+                    agree = all(flag == (side < 0) for flag in look["early"])
+                    if rested and ((placed and agree) or moves >= PLACE_MOVES):
+                        release(count)
+                        live = True
+                    elif moves < PLACE_MOVES:
+                        if placed and rested:
+                            # The held decisions disagree: the turn lies beyond the tank.
+                            target += side * PLACE_OFFSET
+                        update = None if placed and agree else place_vt(held, record["error"], since, target, tau,
+                                                                         oscillator, STEP_SETTLE)
+                        if update is not None:
+                            held = update
+                            run.alter(HOLD_VT, held)
+                            moves += 1
+                            look["moved"] = True
+                            since = count
             else:
-                since = count - releases[-1]
+                spell = count - releases[-1]
                 early = record["early"][releases[-1]:]
-                if since >= JUDGED and judged_settled(record["error"][-JUDGED:], record["early"][-JUDGED:]):
+                if spell >= JUDGED and judged_settled(record["error"][-JUDGED:], record["early"][-JUDGED:]):
                     break
-                if len(early) and trailing_run(early) >= ASSIST_AFTER and since >= ASSIST_AFTER:
+                if spell >= ASSIST_AFTER and trailing_run(early) >= ASSIST_AFTER:
                     # Hold vt for a look at a value that moves the tank ASSIST_STEP toward the side
                     # the decisions call for, then release again.
                     step = ASSIST_STEP if early[-1] else -ASSIST_STEP
-                    now = float(record["vt"][-1])
-                    held = resting_vt(now, 0.0, step, tau, oscillator, STEP_FINE)
+                    held = resting_vt(float(record["vt"][-1]), 0.0, step, tau, oscillator, STEP_SETTLE)
                     run.alter(HOLD_VT, held)
                     run.alter(HOLD_ON, 1)
                     run.alter(toplevel.PUMP_SOURCE, setup.vdd)
-                    looks.append(dict(cycle=count, vt=held, error=float(np.mean(record["error"][-LOOK:])), assist=True))
-                    live = False
+                    assists.append(count)
+                    live, assisting = False, True
             if count >= TRANSISTOR_MOST:
                 break
             reached += LOOK
     finally:
         run.close()
-    return data, record, dict(looks=looks, releases=releases, theta=theta, kicked=kicked)
+    return data, record, dict(looks=looks, releases=releases, assists=assists, theta=theta, kicked=kicked)
 
 
 def judged_figures(setup, data, record, count):
@@ -1216,6 +1305,7 @@ def judged_figures(setup, data, record, count):
                 balance=decision_balance(record["early"][judged]),
                 u_change=wave.time_mean(time, u, last - REFERENCE, last) - wave.time_mean(time, u, first, first + REFERENCE),
                 va=wave.time_mean(time, data["v(xdut.xvco.va)"], first, last),
+                residual=wave.time_mean(time, data["v(xdut.xvco.va)"] - data[REFERENCE_NODE], first, last),
                 spur=wave.spur_dbc(time, output, TARGET_HZ, REFERENCE_HZ, first, last),
                 swing=float(output[inside].max() - output[inside].min()),
                 duty=wave.duty_cycle(time[inside], output[inside]), power=float(power))
@@ -1340,52 +1430,58 @@ def judge(setup, front):
     # transistor tank to begin with.
     turn = float(np.mean([result["phase_error"] for result in settling]))
     state = settled_state(oscillator, vt_model)
-    with ThreadPoolExecutor(2) as pool:
-        null_job = pool.submit(injected_null, setup, oscillator, vt_model, state, turn, probe["tau"], latency)
-        slip_job = pool.submit(injected_slip, setup, oscillator, vt_model, state, latency)
-        null, slip = null_job.result(), slip_job.result()
     va_free = state[STATE_NODES["va"]]
     slopes = oscillator["slopes"]
+    with ThreadPoolExecutor(2) as pool:
+        null_job = pool.submit(injected_null, setup, oscillator, vt_model, state, turn, probe["tau"], latency, va_free)
+        slip_job = pool.submit(injected_slip, setup, oscillator, vt_model, state, latency)
+        null, slip = null_job.result(), slip_job.result()
     move_null = null["va"] - va_free
     move_slip = slip["va"] - va_free
-    shift = -move_null / slopes["va"]
-    if oscillator["rail"] and shift > 0:
-        # The free-running loop already rests at its rail, which the injected one cannot pass.
-        shift = 0.0
+    shift = null["u"] - state[STATE_NODES["u"]]
     pull = slopes["frequency"] * shift
     for look in null["looks"]:
         report(f"injected run, integrator held, cycle {look['cycle']:3d}: vt {look['vt']:.5f} V, held phase error "
                f"{look['error'] * 1e12:+.3f} ps")
-    report(f"injected runs with the integrator held at {state[STATE_NODES['u']]:.4f} V: detector output {null['va']:.5f} V held {null['error'] * 1e12:+.2f} ps "
-           f"from the pulse's centre, {slip['va']:.5f} V detuned {SLIP_DETUNE * 100:g} % "
-           f"({'slipping' if slip['slipped'] else 'held, not slipping'}), against {va_free:.5f} V free-running; "
-           f"the integrator then settles {shift * 1e3:+.2f} mV away, which moves the tank "
-           f"{pull / TARGET_HZ * 1e6:+.0f} ppm")
+    for step in null["steps"]:
+        report(f"injected run, integrator held at {step['u']:.5f} V and vt at {step['vt']:.5f} V, cycle "
+               f"{step['cycle']:3d}: detector output {(step['va'] - va_free) * 1e3:+.3f} mV from its free-running "
+               f"rest, phase error {step['error'] * 1e12:+.3f} ps")
+    report(f"injected runs with the integrator held at {state[STATE_NODES['u']]:.4f} V: detector output "
+           f"{null['va']:.5f} V held {null['error'] * 1e12:+.2f} ps from the pulse's centre, {slip['va']:.5f} V "
+           f"detuned {SLIP_DETUNE * 100:g} % ({'slipping' if slip['slipped'] else 'held, not slipping'}), against "
+           f"{va_free:.5f} V free-running; the detector reads its rest again with the integrator "
+           f"{shift * 1e3:+.2f} mV away ({'within' if null['at_rest'] else 'not within'} {U_TOLERANCE * 1e6:g} ppm), "
+           f"which moves the tank {pull / TARGET_HZ * 1e6:+.0f} ppm; detector output {null['slope']:+.3f} mV per mV "
+           f"of u with injection on (forced runs {slopes['va']:+.3f})")
     if not null["placed"]:
         report(f"the injected run did not come to rest within {PLACE_TOLERANCE * 1e12:g} ps of the decisions' turn "
                f"({turn * 1e12:+.2f} ps) in {INJECTED_MOST} cycles, so its move is not the move at the null")
     print(f"{'' if null['placed'] else 'unplaced_'}va_move_null_mv = {move_null * 1e3:+.3f}")
     print(f"{'' if slip['slipped'] else 'unslipped_'}va_move_slip_mv = {move_slip * 1e3:+.3f}")
-    print(f"u_injected_shift_mv = {shift * 1e3:+.3f}")
+    print(f"va_slope_injected = {null['slope']:+.4f}")
+    print(f"{'' if null['at_rest'] else 'unsettled_'}u_injected_shift_mv = {shift * 1e3:+.3f}")
     print(f"u_injected_shift_ppm = {pull / TARGET_HZ * 1e6:+.1f}")
     report(f"cpu so far {kit.cpu_seconds():.0f} s")
 
     # TRANSISTOR RUN
-    # The injected equilibrium pulls the tank by the integrator's shift, which vt takes back.
-    vt_start = clamp_vt(carried_vt(clamp_vt(null["vt"] - pull / oscillator["gain"]), oscillator, STEP_SETTLE,
-                                   STEP_FINE))
+    # The injected run ends at its equilibrium, vt having taken back the integrator's pull.
+    vt_start = null["vt"]
     initial = injected_preset(settled_state(oscillator, vt_start), shift, oscillator["break_point"])
     initial.update({STATE_NODES["va"]: null["va"], STATE_NODES["vh"]: null["vh"]})
     kick_scale = oscillator["kick_scale"] * null["swing"] / oscillator["amplitude"]
+    u_hold = initial[STATE_NODES["u"]]
     data, record, run = transistor_run(setup, oscillator, vt_start, turn, probe["tau"], latency, initial,
-                                       kick_scale)
+                                       kick_scale, u_hold)
     for look in run["looks"]:
-        kind = "bench moves vt toward the decisions" if look.get("assist") else "pump held"
-        report(f"transistor run, cycle {look['cycle']:3d}, {kind}: vt {look['vt']:.5f} V, phase error "
-               f"{look['error'] * 1e12:+.3f} ps")
+        kind = "vt held where the bench moved it toward the decisions" if look["assist"] else "pump held"
+        report(f"transistor run, cycle {look['cycle']:3d}, {kind}: vt {look['vt']:.5f} V, detector output "
+               f"{(look['va'] - va_free) * 1e3:+.3f} mV from its free-running rest, phase error "
+               f"{look['error'] * 1e12:+.3f} ps, decisions early {look['early']}")
     report(f"transistor run: kick phase {run['theta']:.3f} of a cycle from its own deck, started at vt "
-           f"{vt_start:.5f} V with the integrator preset {shift * 1e3:+.2f} mV from its free-running value; "
-           f"pump released at cycles {run['releases']}")
+           f"{vt_start:.5f} V with the integrator held {shift * 1e3:+.2f} mV from its free-running value until "
+           f"the first release; pump released at cycles {run['releases']}, vt held for a look from cycles "
+           f"{run['assists']}")
     report(f"transistor run: phase error each cycle {np.array2string(record['error'] * 1e12, precision=2)} ps")
     report(f"transistor run: early decisions {record['early'].astype(int).tolist()}")
     report(f"transistor run: vt each cycle {np.array2string(record['vt'], precision=5)} V")
@@ -1394,8 +1490,7 @@ def judge(setup, front):
     live = count - releases[-1] if releases else 0
     t = judged_figures(setup, data, record, JUDGED)
     if releases:
-        assists = [look["cycle"] for look in run["looks"] if look.get("assist")]
-        end = assists[0] if assists else count
+        end = run["assists"][0] if run["assists"] else count
         first = slice(releases[0], end)
         shown, why = correction_shown(record["error"][first], record["early"][first], record["vt"][first],
                                       oscillator["gain"], t["phase_error"])
@@ -1405,17 +1500,25 @@ def judge(setup, front):
     balanced = abs(t["balance"]) <= BALANCE
     steady = abs(t["drift"]) < DRIFT_LIMIT
     integrator_error = t["va"] - va_free
-    worth = -integrator_error / slopes["va"]
+    worth = -integrator_error / null["slope"]
     worth_ppm = worth * slopes["frequency"] / TARGET_HZ
-    integrator_ok = abs(worth_ppm) <= INTEGRATOR_LIMIT
+    if oscillator["rail"]:
+        # An integrator at its rail rests there while the detector stays on the side that holds
+        # it there: above its reference, where the tank stays under its target.
+        integrator_ok = t["residual"] > 0
+        rest_text = (f"the integrator rests at its rail while the detector reads above its reference: "
+                     f"{t['residual'] * 1e3:+.3f} mV")
+    else:
+        integrator_ok = abs(worth_ppm) <= INTEGRATOR_LIMIT
+        rest_text = (f"detector output {integrator_error * 1e3:+.3f} mV from its free-running rest, worth "
+                     f"{worth * 1e3:+.3f} mV of u at {null['slope']:+.3f} mV/mV and {worth_ppm * 1e6:+.1f} ppm")
     agreement = max(abs(result["phase_error"] - t["phase_error"]) for result in settling)
     agreed = agreement <= AGREEMENT_LIMIT
     report(f"transistor run, last {JUDGED} cycles ({live} live since the last release): tank cycles a reference "
            f"cycle {sorted(set(t['tank_counts'].tolist()))}, d16 edges {t['d16_count']}, early less late "
            f"{t['balance']:+d}, drift {t['drift'] * 1e12:+.3f} ps a cycle, phase error {t['phase_error'] * 1e12:+.3f} ps "
            f"against the pulse's centre, vt {t['vt'][0]:.5f} to {t['vt'][-1]:.5f} V, integrator moved "
-           f"{t['u_change'] * 1e3:+.4f} mV, detector output {integrator_error * 1e3:+.3f} mV from its free-running "
-           f"rest, worth {worth * 1e3:+.3f} mV of u and {worth_ppm * 1e6:+.1f} ppm")
+           f"{t['u_change'] * 1e3:+.4f} mV; {rest_text}")
     report(f"corrections' sign from the first release: {why}")
     checks = dict(starts_inside=starts_inside, settling_runs_settled=settled, settling_runs_same_way=same_way,
                   judged_cycles_live=live >= JUDGED, counts=counts_ok, decisions_balanced=balanced,
@@ -1439,7 +1542,10 @@ def judge(setup, front):
     print(f"transistor_drift_ps_per_cycle = {t['drift'] * 1e12:.4f}")
     print(f"decision_balance = {t['balance']}")
     print(f"u_change_judged_mv = {t['u_change'] * 1e3:.4f}")
-    print(f"integrator_error_ppm = {worth_ppm * 1e6:.2f}")
+    if oscillator["rail"]:
+        print(f"integrator_rail_residual_mv = {t['residual'] * 1e3:.3f}")
+    else:
+        print(f"integrator_error_ppm = {worth_ppm * 1e6:.2f}")
     if agreement_run is not None:
         print(f"{prefix}start_agreement_ps = {agreement_run * 1e12:.4f}")
     print(f"centroid_after_pulse_centre_ps = {lag * 1e12:.3f}")

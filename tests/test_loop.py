@@ -311,18 +311,6 @@ def test_detector_null_rejects_a_narrow_or_scattered_record():
         loop.detector_null(np.array([1e-12, 2e-12, 3e-12]), np.array([1e-3, 2e-3, 3e-3]))
 
 
-def test_carried_vt_keeps_the_detuning_across_steps():
-    fine = loop.carried_vt(0.6, OSCILLATOR, 3.125e-12, 0.78e-12)
-    coarse_offset = loop.frequency_at(0.6, OSCILLATOR, 3.125e-12) / loop.TARGET_HZ - 1
-    fine_offset = loop.frequency_at(fine, OSCILLATOR, 0.78e-12) / loop.TARGET_HZ - 1
-    assert fine_offset == pytest.approx(coarse_offset, abs=1e-9)
-    # trap runs slow at the coarse step, so the same detuning needs a higher vt at the fine step
-    assert fine > 0.6
-    assert loop.carried_vt(0.6, OSCILLATOR, 0.78e-12, 0.78e-12) == pytest.approx(0.6)
-
-
-# HELD PHASE
-
 def test_held_phase_of_a_geometric_decay():
     cycles = np.arange(14)
     error = 1.3e-12 + 6e-12 * 0.84 ** cycles
@@ -504,3 +492,31 @@ def test_drift_through_a_half_period_wrap_keeps_its_sign():
     error = 1e-12 * np.array([-27.3, -30.5, -33.6, -36.5, 38.4, 35.1, 31.3, 27.2])
     assert loop.drift_vt(0.5677, error, FITTED, 0.78e-12) > 0.5677
     assert loop.drift_vt(0.5677, -error, FITTED, 0.78e-12) < 0.5677
+
+
+# THE INTEGRATOR'S SLOPE UNDER INJECTION
+
+def test_secant_slope_of_two_looks_at_different_u():
+    points = [(0.900, 0.8000), (0.902, 0.7970)]
+    assert loop.secant_slope(points, -0.5) == pytest.approx(-1.5)
+    assert loop.secant_slope(points[::-1], -0.5) == pytest.approx(-1.5)
+
+
+def test_secant_slope_reads_the_last_move_not_the_first():
+    points = [(0.900, 0.8000), (0.902, 0.7970), (0.901, 0.7990)]
+    assert loop.secant_slope(points, -1.0) == pytest.approx(-2.0)
+
+
+def test_secant_slope_keeps_the_given_one_without_a_move_or_out_of_range():
+    assert loop.secant_slope([], -0.5) == -0.5
+    assert loop.secant_slope([(0.9, 0.80), (0.9, 0.79)], -0.5) == -0.5
+    # the wrong sign, and ten times too steep
+    assert loop.secant_slope([(0.900, 0.800), (0.902, 0.801)], -0.5) == -0.5
+    assert loop.secant_slope([(0.900, 0.800), (0.902, 0.790)], -0.5) == -0.5
+
+
+def test_hold_lines_hold_u_only_where_it_is_given():
+    assert "xafl.u" not in loop.hold_lines(0.6)
+    text = loop.hold_lines(0.6, 0.91)
+    assert f"{loop.HOLD_U} hold_u_src 0 0.910000" in text
+    assert f"{loop.HOLD_VT} hold_vt_src 0 0.600000" in text
