@@ -4,7 +4,7 @@ injection pair's conduction centroid.
 
 offset_ps is what mismatch adds to the centre null: the null of this run less the null of the same
 circuit without mismatch. The row holds the mean less and plus three sigma of its samples to the bar,
-so the stiff tank's systematic null (about -8.4 ps at typical, which the loop run's phase error
+so the stiff tank's systematic null (about -4.5 ps at typical, which the loop run's phase error
 carries) must not be in it. A seeded run therefore runs a copy of the whole bench circuit without
 mismatch beside its own, in the same transients."""
 
@@ -26,19 +26,18 @@ REFERENCE_HZ = 400e6
 REFERENCE = 1 / REFERENCE_HZ
 TANK_HZ = 16 * REFERENCE_HZ
 TANK_PERIOD = 1 / TANK_HZ
-TANK_PEAK = 0.825              # per node, the amplitude loop's 1.65 V differential target
+TANK_PEAK = 0.9                # per node, the amplitude loop's 1.8 V differential target
 TANK_PROBE = 10e-3             # per node, for the conduction run
 SOURCE_OHMS = 5.0
-# STEP, 100 points a tank cycle, serves the benches that call conduction(). This bench takes 20
+# STEP, 100 points a tank cycle, serves the benches that call conduction(). This bench takes 30
 # (BENCH_STEP): the tank is a source, so trap adds no phase error. Against 100 points, 33 moved the
 # null by 0.05 ps at typ and under 0.001 ps at fast, and the early edge by under 0.0015 of a period.
-# From 33 to 20 points the nominal null moved by -0.18 ps, and the offset of samples 12 and 14, read
-# from slow ramps through the null both ways, by +0.03 and +0.13 ps against ramp steps of 0.1 ps;
-# the CPU time fell by about a fifth. 17 points stopped sample 12 on a time step too small. The
-# centroid itself moves by 0.13 to 0.43 ps with the step, and the null with it, so both take the
-# same one.
+# At the 1.65 V tank, 20 points moved the nominal null by -0.18 ps against 33 and the offset of
+# samples 12 and 14 by +0.03 and +0.13 ps. At the 1.8 V target 20 points stopped the nominal run on
+# a time step too small, and 30 points run. The centroid itself moves by 0.13 to 0.43 ps with the
+# step, and the null with it, so both take the same one.
 STEP = 1.56e-12
-BENCH_STEP = 7.8e-12
+BENCH_STEP = 5.2e-12
 FIRST_EDGE = 0.5e-9
 
 # CONDUCTION CENTROID
@@ -61,21 +60,20 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # NullSearch reads the decision and sets the next move.
 #
 # The centre detector remembers its last input: it decides as if a fraction m of the previous
-# cycle's offset were taken from the present one. Jumps of 2, 4 and 6 ps onto points near the null
-# gave m = 0.40 to 0.425 for the nominal circuit at typ, and 0.36 to 0.54 in samples 12, 14 and 25;
-# at slow it is 0.54 or more. A decision right after a move of s therefore compares the null with a
-# point m/(1-m)*s beyond the new position, and the search bounds the null for any m in its range.
+# cycle's offset were taken from the present one. With the comparator clocked from sckd, a fit over
+# programmed offsets of the nominal circuit gave m = 0.20 at typ and 0.25 at slow (0.40 to 0.54 when
+# it fired on sck). A decision right after a move of s therefore compares the null with a point
+# m/(1-m)*s beyond the new position, and the search bounds the null for any m in its range.
 #
-# From the operating point the centre detector also leans towards low decisions for several cycles
-# after the WARM_UP cycle, by an amount that falls by about 0.7 a cycle: in sample 14 a point 0.1 ps
-# below the null still read low at the seventh decision. The first decisions get allowances for it,
-# and what is left in the last ones (about 0.2 ps at most in the runs so far) is part of the
-# figure's scatter. A second warm-up cycle would cost as much as a decision. The early sampler leans
-# the other way, by 2 to 3 ps over its first two or three decisions.
+# From the operating point the detector also leans towards low decisions for the first cycles after
+# the WARM_UP cycle. When the comparator fired on sck that lean needed allowances of 0.9 ps falling
+# to 0.2 ps over five decisions. Clocked from sckd it takes up the window's step before it decides,
+# and the first two decisions get 0.3 and 0.2 ps. The early sampler leans the other way, by 2 to
+# 3 ps over its first two or three decisions.
 #
 # The update comes late in the cycle because at slow a small input takes the centre detector until
-# about 1.42 ns after the edge and the early sampler until about 1.5 ns. Tank A then steps while
-# the detector holds its hold nodes in reset (0.52 to 1.74 ns at fast, 0.96 to 2.22 ns at slow):
+# about 1.44 ns after the edge and the early sampler until about 1.5 ns. Tank A then steps while
+# the detector holds its hold nodes in reset (0.68 to 1.92 ns at fast, 1.29 to 2.54 ns at slow):
 # a jump while they floated disturbed the next decision. Tank B steps while the early sampler
 # tracks (from 1.38 ns at fast, 1.49 ns at slow); at typ and fast its null came out as with steps
 # made while it held.
@@ -90,8 +88,8 @@ SEARCHES = {
     # decision: start offset from the centroid, half-width of the first bracket, resolution,
     # memory range, most decisions, allowances for the first decisions; the early sampler's memory
     # has not been measured, so its range takes either sign
-    "sign_c": dict(start=-5.7e-12, reach=3e-12, resolution=0.3e-12, memory=(0.3, 0.5), limit=20,
-                   settling=(0.9e-12, 0.6e-12, 0.45e-12, 0.3e-12, 0.2e-12)),
+    "sign_c": dict(start=-5.4e-12, reach=3e-12, resolution=0.3e-12, memory=(0.1, 0.35), limit=20,
+                   settling=(0.3e-12, 0.2e-12)),
     "sign_e": dict(start=-0.205 * TANK_PERIOD, reach=0.1 * TANK_PERIOD, resolution=1e-12, memory=(-0.3, 0.3),
                    limit=20, settling=(4e-12, 4e-12, 4e-12, 1e-12)),
 }

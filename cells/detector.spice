@@ -6,47 +6,39 @@ xbd nb nb vss vss sg13_lv_nmos w=1u l=2u             ; diode, the unit of both t
 xcb nb vss cap_cmim w=20u l=20u                      ; 0.6 pF, holds nb against the tails' drain kicks
 
 * CLOCK PHASES
-xk1n sckb sck vss vss sg13_lv_nmos w=0.6u l=0.13u    ; 3 fF on the injector's sck, drives 12 fF
+xk1n sckb sck vss vss sg13_lv_nmos w=0.6u l=0.13u    ; the only load on the injector's sck, drives the RC delay
 xk1p sckb sck vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; balanced with 0.6u nmos
-xk2n scke sckb vss vss sg13_lv_nmos w=0.3u l=0.13u   ; sck two gates late, releases the hold after the capture
-xk2p scke sckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; balanced with 0.3u nmos
 xrd ka sckb vss rppd w=0.5u l=15u                    ; 8 kohm, about 0.15 ns from sck to sckd
 xcd ka vss cap_cmim w=1.5u l=1.5u                    ; 4 fF, with xrd
 xk3n sckd ka vss vss sg13_lv_nmos w=0.3u l=0.13u     ; receiver of the RC delay
 xk3p sckd ka vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; balanced with 0.3u nmos
 xk4n sckdb sckd vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
 xk4p sckdb sckd vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; balanced with 0.3u nmos
-xrl kb sckdb vss rppd w=0.5u l=25u                   ; 13 kohm, about 0.5 ns from sck to sckl
-xcl kb vss cap_cmim w=2.5u l=2.5u                    ; 10 fF, with xrl
+xrl kb sckdb vss rppd w=0.5u l=15u                   ; 8 kohm, about 0.38 ns from sck to sckl at typical, so the reset ends 0.2 ns before the next window at slow
+xcl kb vss cap_cmim w=2u l=2u                        ; 6.4 fF, with xrl
 xk5n sckl kb vss vss sg13_lv_nmos w=0.3u l=0.13u     ; receiver of the RC delay
 xk5p sckl kb vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; balanced with 0.3u nmos
-xk6n scklb sckl vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
-xk6p scklb sckl vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; balanced with 0.3u nmos
+xk6n scklb sckl vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the reset chain, the clock nand and the storage switches, about 12 fF
+xk6p scklb sckl vdd vdd sg13_lv_pmos w=2u l=0.13u    ; balanced with 1u nmos
 
 * COMPARATOR CLOCK
-* The comparator evaluates from the rising edge of sck until sckl rises and is then reset, so
-* its reset kick has settled out of the preamplifier before the offset is captured.
-xc1n cab sck cn vss sg13_lv_nmos w=2u l=0.13u        ; nand of sck and scklb, fast on the rising sck
+* The comparator evaluates from the rising edge of sckd, once stage 1 has taken up the window's
+* step, until sckl rises and the hold reset starts.
+xc1n cab sckd cn vss sg13_lv_nmos w=2u l=0.13u       ; nand of sckd and scklb, fast on the rising sckd, which falls later so it sits on top
 xc2n cn scklb vss vss sg13_lv_nmos w=2u l=0.13u      ; as xc1n
-xc1p cab sck vdd vdd sg13_lv_pmos w=1u l=0.13u       ; nand pull-up
+xc1p cab sckd vdd vdd sg13_lv_pmos w=1u l=0.13u      ; nand pull-up
 xc2p cab scklb vdd vdd sg13_lv_pmos w=1u l=0.13u     ; nand pull-up
 xc3n cksa cab vss vss sg13_lv_nmos w=1.5u l=0.13u    ; drives the tail and four precharge gates, about 12 fF
 xc3p cksa cab vdd vdd sg13_lv_pmos w=3u l=0.13u      ; balanced with 1.5u nmos
 
 * HOLD RESET
-xan1 azb sckd an vss sg13_lv_nmos w=0.3u l=0.13u     ; nand of sck and sckd, closes the storage switches until sck falls
-xan2 an sck vss vss sg13_lv_nmos w=0.3u l=0.13u      ; as xan1, below the later input so an never floats low
-xap1 azb sck vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; nand pull-up
-xap2 azb sckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; nand pull-up
-xrn1 rsta sckd rn vss sg13_lv_nmos w=1.5u l=0.13u    ; nand of scke and sckd, fast on the rising sckd
-xrn2 rn scke vss vss sg13_lv_nmos w=1.5u l=0.13u     ; as xrn1, below the later input so rn never floats low
-xrp1 rsta scke vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; nand pull-up
-xrp2 rsta sckd vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; nand pull-up
-xri1n rst rsta vss vss sg13_lv_nmos w=2u l=0.13u     ; drives the last stage and 36 fF of compensation caps
-xri1p rst rsta vdd vdd sg13_lv_pmos w=4u l=0.13u     ; balanced with 2u nmos
+* scklb opens the storage switches one gate after sckl falls, and rstb releases the hold nodes two
+* gates later, so the offset is captured before the hold nodes move.
+xri1n rst scklb vss vss sg13_lv_nmos w=2u l=0.13u    ; drives the last stage and 36 fF of compensation caps
+xri1p rst scklb vdd vdd sg13_lv_pmos w=4u l=0.13u    ; balanced with 2u nmos
 xri2n rstb rst vss vss sg13_lv_nmos w=2.5u l=0.13u   ; 100 fF of reset gates in about 60 ps
 xri2p rstb rst vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2  ; balanced with 2.5u nmos
-xhp hp rstb vdd vdd sg13_hv_pmos w=19u l=0.45u ng=4  ; thick oxide, the hold node reaches 1.8 V; clears 0.4 V to under 1 mV in the 0.75 ns left at typical
+xhp hp rstb vdd vdd sg13_hv_pmos w=19u l=0.45u ng=4  ; thick oxide, the hold node reaches 1.8 V; clears 0.4 V in the 1.24 ns of reset at typical
 xhn hn rstb vdd vdd sg13_hv_pmos w=19u l=0.45u ng=4  ; as xhp
 * rst falls as rstb rises, so these take back the charge the switches leave on the hold nodes,
 * which would otherwise start the next window about 0.1 V above vdd.
@@ -72,8 +64,8 @@ xb2 sn e2 t2 vss sg13_lv_nmos w=2u l=0.26u           ; as xb1
 xbt t2 nb vss vss sg13_lv_nmos w=10u l=2u ng=10      ; 21 uA tail, ten units of xbd
 xr2p vdd sp vss rppd w=0.5u l=56u                    ; 29 kohm, outputs near 0.9 V for the comparator gates
 xr2n vdd sn vss rppd w=0.5u l=56u                    ; as xr2p
-xsa1 e1 azb sp vdd sg13_lv_pmos w=0.5u l=0.13u       ; pmos, the stored gates sit near 0.9 V; small, for little charge on release
-xsa2 e2 azb sn vdd sg13_lv_pmos w=0.5u l=0.13u       ; as xsa1
+xsa1 e1 scklb sp vdd sg13_lv_pmos w=0.5u l=0.13u     ; pmos, the stored gates sit near 0.9 V; small, for little charge on release
+xsa2 e2 scklb sn vdd sg13_lv_pmos w=0.5u l=0.13u     ; as xsa1
 
 * STRONGARM
 xtail tail cksa vss vss sg13_lv_nmos w=4u l=0.13u    ; tail, as wide as each input device

@@ -122,7 +122,7 @@ def test_search_keeps_the_null_sign_and_scale(null):
 
 def test_centre_search_settles_through_the_detector_memory():
     for offset in np.linspace(-2.8, 2.8, 15):
-        for memory in (0.32, 0.41, 0.48):
+        for memory in (0.12, 0.2, 0.32):
             null = CENTRE["start"] + offset * PS
             search = searched(detector.NullSearch(**CENTRE), detector_with(null, memory))
             assert search.result() == pytest.approx(null, abs=CENTRE["resolution"] / 2 + 1e-18)
@@ -131,14 +131,14 @@ def test_centre_search_settles_through_the_detector_memory():
 
 def test_centre_search_settles_while_the_detector_leans():
     for null in CENTRE["start"] + np.linspace(-2.5, 2.5, 11) * PS:
-        for lean in (-0.9 * PS, 0.9 * PS):
-            search = searched(detector.NullSearch(**CENTRE), detector_with(null, 0.41, lean))
+        for lean in (-0.3 * PS, 0.3 * PS):
+            search = searched(detector.NullSearch(**CENTRE), detector_with(null, 0.2, lean))
             assert search.result() == pytest.approx(null, abs=0.35 * PS)
 
 
 def test_centre_search_reaches_past_its_first_bracket():
     for null in (CENTRE["start"] - 4.5 * PS, CENTRE["start"] + 7.9 * PS):
-        search = searched(detector.NullSearch(**CENTRE), detector_with(null, 0.41))
+        search = searched(detector.NullSearch(**CENTRE), detector_with(null, 0.2))
         assert search.result() == pytest.approx(null, abs=CENTRE["resolution"] / 2 + 1e-18)
         assert search.widened >= 1
 
