@@ -72,14 +72,15 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # 3 ps over its first two or three decisions.
 #
 # The update comes late in the cycle because at slow a small input takes the centre detector until
-# about 1.44 ns after the edge and the early sampler until about 1.5 ns. Tank A then steps while
+# about 1.5 ns after the edge to bring sign_c through half supply (a read at 1.52 ns found it at
+# 0.35 V and stopped the nominal run), and the early sampler about as long. Tank A then steps while
 # the detector holds its hold nodes in reset (0.68 to 1.92 ns at fast, 1.29 to 2.54 ns at slow):
 # a jump while they floated disturbed the next decision. Tank B steps while the early sampler
 # tracks (from 1.38 ns at fast, 1.49 ns at slow); at typ and fast its null came out as with steps
 # made while it held.
 OFFSET_SCALE = 100e-12
 WARM_UP = 1
-UPDATE_AT = 1.55e-9            # after each reference edge
+UPDATE_AT = 1.75e-9            # after each reference edge
 UPDATE_WIDTH = 80e-12
 READ_BEFORE = 30e-12           # decisions are read this long before each update
 TRACKER_FARADS = 1e-12
