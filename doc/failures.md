@@ -235,6 +235,28 @@ A null that moves by less than about 0.15 ps keeps every decision of the search 
   +1332 ps by Aitken's extrapolation once and, with the look as a plain mean, the warm run did not
   come to rest in 72 cycles and the transistor run failed the lock test (15.708 mW). The detector
   therefore stays on its old timing on `main`, and both detector rows stay open.
+- **Attempt 3: attempt 2 rebuilt, tank at the 1.8 V target.** The cell was rebuilt from attempt 2.
+  The comparator's clock is a NAND of `sckd` and `scklb`, and `scklb` itself closes the storage
+  switches and drives the reset chain, so `xk6` went from 0.3u/0.6u to 1u/2u. At typical `cksa` is
+  high from 0.58 to 0.94 ns after the reference edge and the hold reset runs from 0.93 to 2.17 ns
+  (0.68 to 1.92 ns at fast, 1.29 to 2.54 ns at slow). The bench's tank went from 1.65 to 1.8 V
+  differential (R64). At 20 points a tank cycle (7.8 ps) the nominal run stopped on a time step too
+  small at 10.7 ns, and at 30 points (5.2 ps) it runs. The search keeps attempt 2's settings, and
+  the nominal null sits 4.48 ps before the centroid. Dev run of the detector bench at typical,
+  30 samples, on commit 33c3f5a (`signoff sim`, 2 cores): 30 of 30 give a figure, mean +0.004 ps
+  and sigma 0.637 ps, so the mean less and plus 3 sigma are -1.906 and +1.914 ps against -3 and
+  +3 ps. Every sample settled in 6 decisions (7 cycles), and the bench took 1028 CPU s (28 to 41 s
+  a sample) against its 1200 s share. Attempt 2's notes do not give its tank, and the bench had
+  the 1.65 V tank until now (R64), so its 0.53 ps sigma may not come from the same bench.
+- **Decision read too early at slow.** The nominal run at slow on 33c3f5a stopped at its third
+  decision, because a small input brought `sign_c` through half supply only about 1.5 ns after the
+  edge and the read at 1.52 ns found it at 0.35 V. Updates now come at 1.75 ns, still inside the
+  hold reset at fast (it ends at 1.92 ns). The nominal runs then settle at slow (null -3.53 ps,
+  early edge 0.184 of a period) and at fast (null -3.48 ps, 0.177), and typical took the same
+  decisions as before. Dev run of the detector bench at typical, 30 samples, on commit 0082cca:
+  30 of 30 give a figure, mean +0.004 ps and sigma 0.637 ps, so -1.906 and +1.914 ps against -3
+  and +3 ps, and the bench took 940 CPU s (24 to 36 s a sample). The loop has not been run on
+  this detector, so whether typical now locks is not known.
 
 
 ## Detector bench
