@@ -74,7 +74,7 @@ LEAST_CONDUCTION = 1e-6        # A over the quiet level, 20 kohm at the held vol
 # The update comes late in the cycle because at slow a small input takes the centre detector until
 # about 1.5 ns after the edge to bring sign_c through half supply (a read at 1.52 ns found it at
 # 0.35 V and stopped the nominal run), and the early sampler about as long. Tank A then steps while
-# the detector holds its hold nodes in reset (0.68 to 1.92 ns at fast, 1.29 to 2.54 ns at slow):
+# the detector holds its hold nodes in reset (0.70 to 1.93 ns at fast, 1.32 to 2.56 ns at slow):
 # a jump while they floated disturbed the next decision. Tank B steps while the early sampler
 # tracks (from 1.38 ns at fast, 1.49 ns at slow); at typ and fast its null came out as with steps
 # made while it held.

@@ -8,13 +8,14 @@ xcb nb vss cap_cmim w=20u l=20u                      ; 0.6 pF, holds nb against 
 * CLOCK PHASES
 xk1n sckb sck vss vss sg13_lv_nmos w=0.6u l=0.13u    ; the only load on the injector's sck, drives the RC delay
 xk1p sckb sck vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; balanced with 0.6u nmos
+xck sckb vss cap_cmim w=1.5u l=1.5u                  ; 4 fF, damps the kick of the sck edge through xk1, which took sckb to 1.35 V at fast without it
 xrd ka sckb vss rppd w=0.5u l=15u                    ; 8 kohm, about 0.15 ns from sck to sckd
 xcd ka vss cap_cmim w=1.5u l=1.5u                    ; 4 fF, with xrd
 xk3n sckd ka vss vss sg13_lv_nmos w=0.3u l=0.13u     ; receiver of the RC delay
 xk3p sckd ka vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; balanced with 0.3u nmos
 xk4n sckdb sckd vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum
 xk4p sckdb sckd vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; balanced with 0.3u nmos
-xrl kb sckdb vss rppd w=0.5u l=15u                   ; 8 kohm, about 0.38 ns from sck to sckl at typical, so the reset ends 0.2 ns before the next window at slow
+xrl kb sckdb vss rppd w=0.5u l=15u                   ; 8 kohm, about 0.39 ns from sck to sckl at typical, so the reset ends 0.2 ns before the next window at slow
 xcl kb vss cap_cmim w=2u l=2u                        ; 6.4 fF, with xrl
 xk5n sckl kb vss vss sg13_lv_nmos w=0.3u l=0.13u     ; receiver of the RC delay
 xk5p sckl kb vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; balanced with 0.3u nmos
