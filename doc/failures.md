@@ -257,6 +257,17 @@ A null that moves by less than about 0.15 ps keeps every decision of the search 
   30 of 30 give a figure, mean +0.004 ps and sigma 0.637 ps, so -1.906 and +1.914 ps against -3
   and +3 ps, and the bench took 940 CPU s (24 to 36 s a sample). The loop has not been run on
   this detector, so whether typical now locks is not known.
+- **Kick on `sckb`.** Without the `scke` inverter `sckb` carried only the RC delay, and the sck
+  edge coupled through `xk1` took it to 1.352 V at fast in the detector bench, against 1.332 V
+  with the old cell. The cell's own bench at typical read 1.329 V across `xk1n` against 1.32 V. A
+  4 fF cap on `sckb` (`xck`) brings fast back to 1.332 V and the cell bench at typical to 1.317 V,
+  and delays `sckd` and the reset by about 15 ps. Fast stays over 1.32 V as before, and `sck_c`
+  itself reaches 1.328 V there. With the comparator on `sckd` the cell bench's decision time,
+  counted from `sck`, is 708 ps against its 600 ps target (554 ps with the old cell). Dev run of
+  the detector bench at typical, 30 samples, on commit e6cfed1: 30 of 30 give a figure, mean
+  +0.054 ps and sigma 0.605 ps, so the mean less and plus 3 sigma are -1.760 and +1.867 ps against
+  -3 and +3 ps. Every sample settled in 7 cycles, and the bench took 870 CPU s (24 to 34 s a
+  sample). The nominal runs give a null of -3.65 ps at slow and -3.48 ps at fast.
 
 
 ## Detector bench
