@@ -163,19 +163,12 @@ SLIP_LIMIT = 1.0 / 8           # of a tank period, any cycle
 # integrator settles at another point. Two runs of the transistor oscillator and injector with the
 # integrator held at its free-running state read that move: one held near the decisions' turn (the
 # bench moves the held vt between looks until it is there), one detuned past the hold range. The
-# held run then moves the held integrator until the detector reads its free-running rest again,
-# vt taking back each move's pull: that is the injected equilibrium, and its secant the slope of
-# the detector's output against u with injection on. The detector's output takes about ten
-# cycles to follow a move of u, through the gate bias follower, so each move waits for it.
+# integrator's preset in the transistor run is the free-running u plus the held run's move over
+# the forced runs' slope.
 INJECTED_LEAST = 16            # cycles before the first look: a kick's recovery, as RECOVERY
 INJECTED_PAUSE = 4             # cycles between looks
-INJECTED_MOST = 32             # cycles of placement before the integrator moves
+INJECTED_MOST = 32
 LOOK = 4                       # cycles averaged at a look
-U_TOLERANCE = 15e-6            # relative frequency that the detector's distance from rest may be worth
-U_MOVES = 3
-VA_REST = 0.05e-3              # V, change of the detector's output between two looks at rest
-VA_LOOKS = 5                   # looks at most after a move of u
-SLOPE_RANGE = (0.25, 4.0)      # a measured slope this many times the forced runs' one is kept
 PLACE_TOLERANCE = 0.5e-12      # a held error this close to its target needs no move
 REST_TOLERANCE = 0.2e-12       # change of the held error between two looks at rest
 CAPTURE = 6                    # cycles in which the first pulses capture a kicked tank, left out of slip tests
@@ -188,18 +181,25 @@ VT_RANGE = (0.25, 0.95)        # the pump's range; every vt the bench sets is ke
 # TRANSISTOR RUN
 # A kick leaves the tank thousands of ppm off between pulses for about 15 cycles while the gate
 # bias follower recovers, so the pump stays held until the run has come to rest at its own step.
-# The integrator is held at the injected equilibrium until then, so the slow integrator is
-# released at rest. The bench holds the tank PLACE_OFFSET from the decisions'
+# The integrator is held too, and moved between looks until the detector reads its free-running
+# rest, vt taking back each move's pull, so the slow integrator is released at rest. The detector
+# takes about ten cycles to follow a move of u, through the gate bias follower, so each move waits
+# for it. The bench holds the tank PLACE_OFFSET from the decisions'
 # turn, on a side where the held decisions agree, and releases the pump and the integrator, so
 # the first live cycles show the corrections' sign; once the decisions have stayed one-sided
 # for ASSIST_AFTER cycles it holds vt for one look at a value that moves the tank ASSIST_STEP
 # toward them, and releases again. The last JUDGED live cycles are judged.
 RECOVERY = 16
-PLACE_OFFSET = 1.0e-12
-PLACE_MOVES = 4
-ASSIST_AFTER = 6               # one-sided live cycles before the bench helps, SIGN_LEAST and more
-ASSIST_STEP = 0.7e-12
-TRANSISTOR_MOST = 60
+U_TOLERANCE = 25e-6            # relative frequency that the detector's distance from rest may be worth, half the lock test's
+U_MOVES = 3
+VA_REST = 0.05e-3              # V, change of the detector's output between two looks at rest
+VA_LOOKS = 5                   # looks at most after a move of u, about 20 cycles
+SLOPE_RANGE = (0.25, 4.0)      # a measured slope this many times the forced runs' one is kept
+PLACE_OFFSET = 0.5e-12         # about ten live cycles of the pump's corrections
+PLACE_MOVES = 6
+ASSIST_AFTER = 12              # one-sided live cycles before the bench helps
+ASSIST_STEP = 0.5e-12
+TRANSISTOR_MOST = 100
 JUDGED = 10
 BALANCE = 2                    # centre decisions, early less late, over the judged cycles
 DRIFT_LIMIT = 0.1e-12          # mean phase movement a cycle over the judged cycles
@@ -982,33 +982,22 @@ def injected_deck(setup, name, oscillator, vt, state, crossing, stop, saved):
                     saved=saved, initial=initial, control=False)
 
 
-def injected_null(setup, oscillator, vt, state, turn, tau, latency, va_rest):
-    """The detector's output with injection on and the tank held at the decisions' turn, and the
-    injected equilibrium: the held vt moves between looks until the held phase error lies within
-    PLACE_TOLERANCE of turn and rests, or INJECTED_MOST cycles have run; then the held integrator
-    moves, vt taking back each move's pull, until the detector reads va_rest within U_TOLERANCE
-    of frequency or U_MOVES moves have been made. Returns the held vt and u at the end, the looks,
-    whether the tank came to rest at the turn, the time means of the last LOOK cycles before the
-    first move, the detector's output after each move, and the slope of the last two."""
+def injected_null(setup, oscillator, vt, state, turn, tau, latency):
+    """The detector's output with injection on and the tank held at the decisions' turn: the held
+    vt moves between looks until the held phase error lies within PLACE_TOLERANCE of turn and
+    rests, or INJECTED_MOST cycles have run. Returns the held vt, the looks, whether the tank came
+    to rest at the turn, and the time means of the last LOOK cycles."""
     name = "injected_null"
     saved = SETTLE_SAVED + [STATE_NODES["va"], STATE_NODES["vh"]]
-    stop = FIRST_EDGE + (INJECTED_MOST + U_MOVES * VA_LOOKS * INJECTED_PAUSE + 2) * REFERENCE
+    stop = FIRST_EDGE + (INJECTED_MOST + 2) * REFERENCE
     text = injected_deck(setup, name, oscillator, vt, state, FIRST_EDGE + latency + turn, stop, saved)
     run = kit.PausedRun(text, setup.workdir / name, name, saved)
     held, looks, since = vt, [], CAPTURE
-    pull = oscillator["slopes"]["frequency"]
-
-    def look_at(reached):
-        data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
-        record = cycles(data, setup.vdd)
-        centres = record["centres"]
-        va = means(data, [STATE_NODES["va"]], centres[-LOOK - 1], centres[-1])[STATE_NODES["va"]]
-        return data, record, va
-
     try:
         reached = INJECTED_LEAST
         while True:
-            data, record, va = look_at(reached)
+            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
+            record = cycles(data, setup.vdd)
             error = look_phase(record["error"])
             looks.append(dict(cycle=len(record["error"]), vt=held, error=error))
             moved = len(looks) >= 2 and looks[-2]["vt"] != held
@@ -1024,41 +1013,12 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency, va_rest):
                 run.alter(HOLD_SOURCE, held)
                 since = len(record["error"])
             reached += INJECTED_PAUSE
-        centres = record["centres"]
-        late = means(data, [STATE_NODES["va"], STATE_NODES["vh"]], centres[-LOOK - 1], centres[-1])
-        swing = swing_before(*tank(data), centres[-LOOK:])
-
-        # INJECTED EQUILIBRIUM
-        level = state[STATE_NODES["u"]]
-        points = [(level, va)]
-        steps = []
-        for _ in range(U_MOVES):
-            slope = secant_slope(points, oscillator["slopes"]["va"])
-            shift = (va_rest - points[-1][1]) / slope
-            # An integrator at its rail stays there unless the detector calls it off.
-            if abs(pull * shift) <= U_TOLERANCE * TARGET_HZ or (oscillator["rail"] and shift > 0):
-                break
-            level += shift
-            held = clamp_vt(held - pull * shift / oscillator["gain"])
-            run.alter(HOLD_U, level)
-            run.alter(HOLD_SOURCE, held)
-            previous = None
-            for _ in range(VA_LOOKS):
-                reached += INJECTED_PAUSE
-                data, record, va = look_at(reached)
-                if previous is not None and abs(va - previous) <= VA_REST:
-                    break
-                previous = va
-            points.append((level, va))
-            steps.append(dict(cycle=len(record["error"]), u=level, vt=held, va=va,
-                              error=float(np.mean(record["error"][-LOOK:]))))
     finally:
         run.close()
-    return dict(vt=held, u=level, looks=looks, error=error, va=late[STATE_NODES["va"]], vh=late[STATE_NODES["vh"]],
-                swing=swing, placed=placed and rested, steps=steps,
-                slope=secant_slope(points, oscillator["slopes"]["va"]),
-                at_rest=abs(pull * (va_rest - points[-1][1]) / secant_slope(points, oscillator["slopes"]["va"]))
-                <= U_TOLERANCE * TARGET_HZ)
+    centres = record["centres"]
+    late = means(data, [STATE_NODES["va"], STATE_NODES["vh"]], centres[-LOOK - 1], centres[-1])
+    return dict(vt=held, looks=looks, error=error, va=late[STATE_NODES["va"]], vh=late[STATE_NODES["vh"]],
+                swing=swing_before(*tank(data), centres[-LOOK:]), placed=placed and rested)
 
 
 def injected_slip(setup, oscillator, vt, state, latency):
@@ -1185,21 +1145,26 @@ def judged_settled(error, early):
 
 
 def secant_slope(points, slope):
-    """Slope of the detector's output against u from the last two looks at rest at different u,
-    kept where it has the sign of slope and lies within SLOPE_RANGE of it; else slope."""
-    distinct = [point for point in points if point[0] != points[-1][0]] if points else []
-    if not distinct:
+    """Slope of the detector's output against u from the last look at rest and the one farthest
+    from it in u, so that the looks' scatter weighs least; kept where it has the sign of slope
+    and lies within SLOPE_RANGE of it, else slope."""
+    if not points:
         return slope
-    (u0, va0), (u1, va1) = distinct[-1], points[-1]
-    measured = (va1 - va0) / (u1 - u0)
+    last = points[-1]
+    far = max(points, key=lambda point: abs(point[0] - last[0]))
+    if far[0] == last[0]:
+        return slope
+    measured = (last[1] - far[1]) / (last[0] - far[0])
     return measured if SLOPE_RANGE[0] <= measured / slope <= SLOPE_RANGE[1] else slope
 
 
-def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale, u):
+def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale, u, va_rest):
     """Every block on transistors at the settling runs' step, kicked so that the tank meets the
-    first pulse PLACE_OFFSET from the decisions' turn, the pump held while it recovers and while
-    the bench places it, then live. Where u is given the integrator is held there until the
-    first release. Stops once its last JUDGED live cycles are settled, or at TRANSISTOR_MOST."""
+    first pulse PLACE_OFFSET from the decisions' turn, with the pump and the integrator held.
+    While they are held the bench moves the integrator until the detector reads va_rest, vt
+    taking back each move's pull and each move waiting for the detector to come to rest, and
+    places the tank; then pump and integrator are released. Stops once its last JUDGED live
+    cycles are settled, or at TRANSISTOR_MOST."""
     theta, period = transistor_phase(setup, oscillator, vt, u, initial, kick_scale)
     kicked = kick_time(theta, 1 / period, FIRST_EDGE + latency + turn + PLACE_OFFSET)
     stop = FIRST_EDGE + (TRANSISTOR_MOST + 2) * REFERENCE
@@ -1208,16 +1173,18 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                     models=kick(kicked, kick_scale) + "\n" + hold_lines(vt, u), tstart=FIRST_EDGE - PHASE_LEAD,
                     initial=initial, control=False, pump_at="held", reference_delay=FIRST_EDGE)
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
-    held = vt
-    looks, releases, assists = [], [], []
-    moves = 0
+    pull = oscillator["slopes"]["frequency"]
+    held, level = vt, u
+    looks, releases, assists, points = [], [], [], []
+    moves = u_moves = waited = 0
     since, side, target = CAPTURE, None, None
-    live, assisting = False, False
+    live = assisting = False
+    waiting = True
 
     def release(count):
         run.alter(HOLD_ON, 0)
         run.alter(toplevel.PUMP_SOURCE, 0)
-        if u is not None and not releases:
+        if not releases:
             run.alter(HOLD_U_ON, 0)
         releases.append(count)
 
@@ -1229,10 +1196,17 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
             count = len(record["error"])
             if not live:
                 centres = record["centres"]
-                look = dict(cycle=count, vt=held, error=look_phase(record["error"]),
+                look = dict(cycle=count, vt=held, u=level, error=look_phase(record["error"]),
                             va=means(data, [STATE_NODES["va"]], centres[-LOOK - 1], centres[-1])[STATE_NODES["va"]],
                             early=[int(flag) for flag in record["early"][-LOOK:]], assist=assisting, moved=False)
                 looks.append(look)
+                if waiting:
+                    # The detector follows a move of u through the gate bias follower about ten
+                    # cycles late, and the kick's recovery for longer, so rest is read from the
+                    # third look on.
+                    waited += 1
+                    if (waited >= 3 and abs(look["va"] - looks[-2]["va"]) <= VA_REST) or waited >= VA_LOOKS:
+                        waiting = False
                 if assisting:
                     # One look held at the assisted vt, then live again.
                     assisting = False
@@ -1248,15 +1222,28 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                     placed = abs(error - target) <= PLACE_TOLERANCE
                     # A tank placed late of the turn reads late decisions, one placed early early ones.
                     agree = all(flag == (side < 0) for flag in look["early"])
-                    if rested and ((placed and agree) or moves >= PLACE_MOVES):
+                    off = False
+                    if not waiting:
+                        points.append((level, look["va"]))
+                        shift = (va_rest - look["va"]) / secant_slope(points, oscillator["slopes"]["va"])
+                        # An integrator at its rail stays there unless the detector calls it off.
+                        off = abs(pull * shift) > U_TOLERANCE * TARGET_HZ and not (oscillator["rail"] and shift > 0)
+                    if off and u_moves < U_MOVES:
+                        level += shift
+                        held = clamp_vt(held - pull * shift / oscillator["gain"])
+                        run.alter(HOLD_U, level)
+                        run.alter(HOLD_VT, held)
+                        u_moves += 1
+                        look["moved"] = True
+                        waiting, waited, since = True, 0, count
+                    elif not waiting and rested and ((placed and agree) or moves >= PLACE_MOVES):
                         release(count)
                         live = True
-                    elif moves < PLACE_MOVES:
+                    elif moves < PLACE_MOVES and not (placed and agree):
                         if placed and rested:
                             # The held decisions disagree: the turn lies beyond the tank.
                             target += side * PLACE_OFFSET
-                        update = None if placed and agree else place_vt(held, record["error"], since, target, tau,
-                                                                         oscillator, STEP_SETTLE)
+                        update = place_vt(held, record["error"], since, target, tau, oscillator, STEP_SETTLE)
                         if update is not None:
                             held = update
                             run.alter(HOLD_VT, held)
@@ -1283,7 +1270,8 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
             reached += LOOK
     finally:
         run.close()
-    return data, record, dict(looks=looks, releases=releases, assists=assists, theta=theta, kicked=kicked)
+    return data, record, dict(looks=looks, releases=releases, assists=assists, theta=theta, kicked=kicked,
+                              u=level, u_moves=u_moves, slope=secant_slope(points, oscillator["slopes"]["va"]))
 
 
 def judged_figures(setup, data, record, count):
@@ -1433,54 +1421,52 @@ def judge(setup, front):
     va_free = state[STATE_NODES["va"]]
     slopes = oscillator["slopes"]
     with ThreadPoolExecutor(2) as pool:
-        null_job = pool.submit(injected_null, setup, oscillator, vt_model, state, turn, probe["tau"], latency, va_free)
+        null_job = pool.submit(injected_null, setup, oscillator, vt_model, state, turn, probe["tau"], latency)
         slip_job = pool.submit(injected_slip, setup, oscillator, vt_model, state, latency)
         null, slip = null_job.result(), slip_job.result()
     move_null = null["va"] - va_free
     move_slip = slip["va"] - va_free
-    shift = null["u"] - state[STATE_NODES["u"]]
+    shift = -move_null / slopes["va"]
+    if oscillator["rail"] and shift > 0:
+        # The free-running loop already rests at its rail, which the injected one cannot pass.
+        shift = 0.0
     pull = slopes["frequency"] * shift
     for look in null["looks"]:
         report(f"injected run, integrator held, cycle {look['cycle']:3d}: vt {look['vt']:.5f} V, held phase error "
                f"{look['error'] * 1e12:+.3f} ps")
-    for step in null["steps"]:
-        report(f"injected run, integrator held at {step['u']:.5f} V and vt at {step['vt']:.5f} V, cycle "
-               f"{step['cycle']:3d}: detector output {(step['va'] - va_free) * 1e3:+.3f} mV from its free-running "
-               f"rest, phase error {step['error'] * 1e12:+.3f} ps")
     report(f"injected runs with the integrator held at {state[STATE_NODES['u']]:.4f} V: detector output "
            f"{null['va']:.5f} V held {null['error'] * 1e12:+.2f} ps from the pulse's centre, {slip['va']:.5f} V "
            f"detuned {SLIP_DETUNE * 100:g} % ({'slipping' if slip['slipped'] else 'held, not slipping'}), against "
-           f"{va_free:.5f} V free-running; the detector reads its rest again with the integrator "
-           f"{shift * 1e3:+.2f} mV away ({'within' if null['at_rest'] else 'not within'} {U_TOLERANCE * 1e6:g} ppm), "
-           f"which moves the tank {pull / TARGET_HZ * 1e6:+.0f} ppm; detector output {null['slope']:+.3f} mV per mV "
-           f"of u with injection on (forced runs {slopes['va']:+.3f})")
+           f"{va_free:.5f} V free-running; at the forced runs' {slopes['va']:+.3f} mV per mV of u the integrator "
+           f"then settles {shift * 1e3:+.2f} mV away, which moves the tank {pull / TARGET_HZ * 1e6:+.0f} ppm")
     if not null["placed"]:
         report(f"the injected run did not come to rest within {PLACE_TOLERANCE * 1e12:g} ps of the decisions' turn "
                f"({turn * 1e12:+.2f} ps) in {INJECTED_MOST} cycles, so its move is not the move at the null")
     print(f"{'' if null['placed'] else 'unplaced_'}va_move_null_mv = {move_null * 1e3:+.3f}")
     print(f"{'' if slip['slipped'] else 'unslipped_'}va_move_slip_mv = {move_slip * 1e3:+.3f}")
-    print(f"va_slope_injected = {null['slope']:+.4f}")
-    print(f"{'' if null['at_rest'] else 'unsettled_'}u_injected_shift_mv = {shift * 1e3:+.3f}")
+    print(f"u_injected_shift_mv = {shift * 1e3:+.3f}")
     print(f"u_injected_shift_ppm = {pull / TARGET_HZ * 1e6:+.1f}")
     report(f"cpu so far {kit.cpu_seconds():.0f} s")
 
     # TRANSISTOR RUN
-    # The injected run ends at its equilibrium, vt having taken back the integrator's pull.
-    vt_start = null["vt"]
+    # The injected equilibrium pulls the tank by the integrator's shift, which vt takes back.
+    vt_start = clamp_vt(null["vt"] - pull / oscillator["gain"])
     initial = injected_preset(settled_state(oscillator, vt_start), shift, oscillator["break_point"])
     initial.update({STATE_NODES["va"]: null["va"], STATE_NODES["vh"]: null["vh"]})
     kick_scale = oscillator["kick_scale"] * null["swing"] / oscillator["amplitude"]
-    u_hold = initial[STATE_NODES["u"]]
+    u_preset = initial[STATE_NODES["u"]]
     data, record, run = transistor_run(setup, oscillator, vt_start, turn, probe["tau"], latency, initial,
-                                       kick_scale, u_hold)
+                                       kick_scale, u_preset, va_free)
     for look in run["looks"]:
         kind = "vt held where the bench moved it toward the decisions" if look["assist"] else "pump held"
-        report(f"transistor run, cycle {look['cycle']:3d}, {kind}: vt {look['vt']:.5f} V, detector output "
+        report(f"transistor run, cycle {look['cycle']:3d}, {kind}: vt {look['vt']:.5f} V, integrator "
+               f"{look['u']:.5f} V, detector output "
                f"{(look['va'] - va_free) * 1e3:+.3f} mV from its free-running rest, phase error "
                f"{look['error'] * 1e12:+.3f} ps, decisions early {look['early']}")
     report(f"transistor run: kick phase {run['theta']:.3f} of a cycle from its own deck, started at vt "
-           f"{vt_start:.5f} V with the integrator held {shift * 1e3:+.2f} mV from its free-running value until "
-           f"the first release; pump released at cycles {run['releases']}, vt held for a look from cycles "
+           f"{vt_start:.5f} V with the integrator preset {shift * 1e3:+.2f} mV from its free-running value and "
+           f"held until the first release, at {(run['u'] - state[STATE_NODES['u']]) * 1e3:+.2f} mV after "
+           f"{run['u_moves']} moves; pump released at cycles {run['releases']}, vt held for a look from cycles "
            f"{run['assists']}")
     report(f"transistor run: phase error each cycle {np.array2string(record['error'] * 1e12, precision=2)} ps")
     report(f"transistor run: early decisions {record['early'].astype(int).tolist()}")
@@ -1500,7 +1486,7 @@ def judge(setup, front):
     balanced = abs(t["balance"]) <= BALANCE
     steady = abs(t["drift"]) < DRIFT_LIMIT
     integrator_error = t["va"] - va_free
-    worth = -integrator_error / null["slope"]
+    worth = -integrator_error / run["slope"]
     worth_ppm = worth * slopes["frequency"] / TARGET_HZ
     if oscillator["rail"]:
         # An integrator at its rail rests there while the detector stays on the side that holds
@@ -1511,7 +1497,7 @@ def judge(setup, front):
     else:
         integrator_ok = abs(worth_ppm) <= INTEGRATOR_LIMIT
         rest_text = (f"detector output {integrator_error * 1e3:+.3f} mV from its free-running rest, worth "
-                     f"{worth * 1e3:+.3f} mV of u at {null['slope']:+.3f} mV/mV and {worth_ppm * 1e6:+.1f} ppm")
+                     f"{worth * 1e3:+.3f} mV of u at {run['slope']:+.3f} mV/mV and {worth_ppm * 1e6:+.1f} ppm")
     agreement = max(abs(result["phase_error"] - t["phase_error"]) for result in settling)
     agreed = agreement <= AGREEMENT_LIMIT
     report(f"transistor run, last {JUDGED} cycles ({live} live since the last release): tank cycles a reference "
@@ -1542,6 +1528,8 @@ def judge(setup, front):
     print(f"transistor_drift_ps_per_cycle = {t['drift'] * 1e12:.4f}")
     print(f"decision_balance = {t['balance']}")
     print(f"u_change_judged_mv = {t['u_change'] * 1e3:.4f}")
+    print(f"u_released_shift_mv = {(run['u'] - state[STATE_NODES['u']]) * 1e3:+.3f}")
+    print(f"va_slope_injected = {run['slope']:+.4f}")
     if oscillator["rail"]:
         print(f"integrator_rail_residual_mv = {t['residual'] * 1e3:.3f}")
     else:

@@ -502,9 +502,9 @@ def test_secant_slope_of_two_looks_at_different_u():
     assert loop.secant_slope(points[::-1], -0.5) == pytest.approx(-1.5)
 
 
-def test_secant_slope_reads_the_last_move_not_the_first():
-    points = [(0.900, 0.8000), (0.902, 0.7970), (0.901, 0.7990)]
-    assert loop.secant_slope(points, -1.0) == pytest.approx(-2.0)
+def test_secant_slope_spans_the_widest_move_not_the_last_one():
+    points = [(0.900, 0.8000), (0.903, 0.7955), (0.9031, 0.7952)]
+    assert loop.secant_slope(points, -1.0) == pytest.approx(-0.0048 / 0.0031)
 
 
 def test_secant_slope_keeps_the_given_one_without_a_move_or_out_of_range():
