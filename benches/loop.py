@@ -199,7 +199,7 @@ PLACE_OFFSET = 0.5e-12         # about ten live cycles of the pump's corrections
 PLACE_MOVES = 6
 ASSIST_AFTER = 12              # one-sided live cycles before the bench helps
 ASSIST_STEP = 0.5e-12
-TRANSISTOR_MOST = 100
+TRANSISTOR_MOST = 120
 JUDGED = 10
 BALANCE = 2                    # centre decisions, early less late, over the judged cycles
 DRIFT_LIMIT = 0.1e-12          # mean phase movement a cycle over the judged cycles
@@ -1239,7 +1239,7 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                     elif not waiting and rested and ((placed and agree) or moves >= PLACE_MOVES):
                         release(count)
                         live = True
-                    elif moves < PLACE_MOVES and not (placed and agree):
+                    elif not waiting and moves < PLACE_MOVES and not (placed and agree):
                         if placed and rested:
                             # The held decisions disagree: the turn lies beyond the tank.
                             target += side * PLACE_OFFSET

@@ -1204,3 +1204,40 @@ anew here. The notes on the bench itself come first.
   not `vgb`, or a second injected run must place `u`), the time that a release 1 ps off the turn
   needs (about 20 to 40 live cycles, or a smaller offset), and the loss bit's time step at fast.
   The loop bench took 3822, 4132 and 2429 (stopped) CPU s, against 1500 s a corner.
+- **Fast's transistor deck would not resume at a fine step.** Every resume of the paused
+  transistor run at fast stopped on its first step with "timestep too small" at the loss bit's
+  plate (`xcore.xlcp.1`, behind the MIM capacitor's 55 mohm), at 4, 10 or 46.75 ns alike, with
+  the maximum step at 0.78 or 1.56 ps. ngspice redoes the devices' temperature at each resume,
+  and the same deck resumed with the fast models at 27 C, or with a 3.125 ps maximum step at
+  -40 C. Taking out the vt hold, the pump, the dividers or the `rshunt` and `itl4` options did
+  not help (scratch runs of the deck from CI on 2d46264). The transistor run now runs at the
+  settling runs' 50 points a cycle: it comes to rest at its own step, so no conversion is
+  needed, and a cycle costs about 6 CPU s instead of 24. The fault is not gone at fast: in a dev
+  run on d383bf0 the injected run (3.125 ps, models for the pump and counters) stopped the same
+  way at its sixth resume, 68 ns in. Not mended; fast's loop bench stops where it meets it.
+- **The detector follows `u` late.** A move of the held integrator reaches `va` through the gate
+  bias follower and its filter: after a 2 mV step `va` had barely moved one look (4 cycles)
+  later and came to rest about 12 to 16 cycles later, at -0.4 mV per mV of `u` at typical and
+  about -1.0 at fast (forced runs: -0.54 and -0.48). A slope read 8 cycles after a step gave
+  -0.18 at typical. The kick's recovery holds `va` off its rest for about 25 cycles too.
+- **The injected run is not the whole top level.** With the same step, the same `u` and the tank
+  near the turn, `va` on the whole top level sat about 1.7 mV under the injected run's (which
+  has the pump and the counters as models) and the tank wanted a `vt` some 20 mV away (dev runs
+  at typical on a2315f2). The injected run therefore only presets `u` and `vt`; the transistor
+  run holds the integrator and moves it, vt taking back each move's pull, until `va` reads its
+  free-running rest within 25 ppm, each move waiting for `va` to come to rest, and releases it
+  with the pump.
+- **Attempt 2: dev runs on the comparator clocked after the window (working tree after
+  488dd8b).** With the detector of the failure notes' detector null spread, attempt 3, the
+  probes find the decisions' turn at every corner (+2.02 ps at typical, +0.39 at slow, +3.61 at
+  fast) and both settling runs settle at every corner (beta 0.269, 0.156 and 0.340). At typical
+  the transistor run released its integrator 0.48 mV under its free-running value after three
+  moves, and its judged cycles read 30 ppm at the integrator, drift -0.042 ps a cycle,
+  corrections of the right sign shown and the settling runs within 1 ps; but the tank, released
+  1 ps off the turn, took about 25 live cycles to reach it at 0.02 to 0.06 ps a cycle, the
+  bench's assists cut the live record, and the run ended at its 100 cycles with every judged
+  decision late (-10) and only 4 live cycles. A first try had read the detector's rest one look
+  after each move, took the unmoved `va` for rest and moved `u` 6.8 mV, which the waits now
+  prevent. At slow and fast the injected run, cut to 20 cycles, did not place its tank (+21.5 ps
+  from the centre), so the transistor runs started 70 to 80 mV of `vt` away and spent their
+  cycles placing.
