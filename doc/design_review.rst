@@ -464,7 +464,9 @@ column names the test or run that covers each now, or says plainly that it is st
        give a figure, mean +0.38 ps, sigma 1.29 ps, so -3.50 and +4.26 ps for the mean less and
        plus 3 sigma. Both rows are missed, because the spread itself is still over 3 ps. 1359 CPU s
        on a loaded machine against the 1200 s share. CI on bd59559 gave the same figures for
-       30 of 30 samples, in 1391 CPU s.
+       30 of 30 samples, in 1391 CPU s. With the comparator clocked after the window (R64), CI on
+       6cde896: 30 of 30 give a figure, mean +0.05 ps, sigma 0.61 ps, so -1.76 and +1.87 ps; both
+       rows are met, in 1095 CPU s.
    * - R54
      - Slow at its rail held only 0.85 of a 1.75 V target.
      - blocks osc_settle, osc_amplitude at slow
@@ -494,7 +496,8 @@ column names the test or run that covers each now, or says plainly that it is st
        25 to 32 times less transconductance and 34 to 42 times less slew over the corners, and a
        lasting step of ``u`` of at most 0.27 mV on either change of speed.
      - ``benches/blocks/afl.py`` at typ, slow and fast (dev runs). The loop bench prints ``u``'s
-       change over its judged cycles: -0.180 mV at typical and +0.207 mV at slow over the judged cycles in CI on 2d46264 (a clean clone); fast stopped before its judged cycles.
+       change over its judged cycles: -0.074 mV at typical and +0.270 mV at slow in CI on 6cde896
+       (a clean clone); fast stopped before its transistor run.
    * - R58
      - ``locked`` left out the warm run's rest and the transistor run's drift.
      - figure not honest; blocks lock_typ
@@ -502,14 +505,17 @@ column names the test or run that covers each now, or says plainly that it is st
        placement come to rest, then live, judged over its last ten live cycles, whose mean phase
        must move under 0.1 ps a cycle with the centre decisions balanced within two.
      - Unit test ``test_a_record_drifting_a_ps_a_cycle_reads_unlocked``; loop bench in CI on
-       2d46264: typical and slow drift -0.075 and +0.094 ps a cycle over their judged cycles, but their decisions are still one-sided (-8 and +10) and their integrator is off its rest, so ``locked = 0``; fast stopped on a time step too small at the loss bit's plate.
+       6cde896: slow locks (drift +0.028 ps a cycle, balance 0); typical drifts -0.021 ps a cycle
+       but its decisions are still one-sided (-10), so ``locked = 0``; fast stopped on a time step
+       too small at a resume of its injected run.
    * - R59
      - ``phase_error_ps`` came from the settling runs on the fitted oscillator.
      - figure not honest
      - Read from the judged transistor cycles against the conduction centroid; the settling runs
        must agree within 1 ps, or the figure is printed as unlocked.
      - Loop bench prints ``phase_error_ps`` (or ``unlocked_phase_error_ps``),
-       ``settling_phase_error_ps`` and ``settling_agreement_ps``: in CI on 2d46264 typical reads 2.32 ps unlocked against 2.71 ps from the settling runs (0.40 ps apart), slow 1.35 against 1.41 ps (0.55 ps apart).
+       ``settling_phase_error_ps`` and ``settling_agreement_ps``: in CI on 6cde896 slow reads
+       0.10 ps in lock (settling runs 0.73 ps apart), typical 0.01 ps unlocked (0.06 ps apart).
    * - R60
      - Aitken's extrapolation had no bound and ``vt`` was never clamped.
      - bench can run away
@@ -524,6 +530,16 @@ column names the test or run that covers each now, or says plainly that it is st
      - ``cells/afl.spice``, listed in ``signoff/altinject.toml`` and in the cells of every bench
        that holds it; its wire loads are in the ``vco`` level.
      - signoff's cell list, CI on 2d46264.
+   * - R64
+     - The detector bench's tank was 1.65 V, not the 1.8 V target, and the comparator fired before
+       the preamplifier had the window's charge.
+     - figure not on the design
+     - Tank at 0.9 V a side with a 5.2 ps step; the comparator evaluates from ``sckd`` until
+       ``sckl``, the hold reset and the offset storage run while ``sckl`` is high, and a 4 fF
+       capacitor on ``sckb`` keeps its kick at fast where the old cell had it.
+     - Detector bench in CI on 6cde896: -1.76 and +1.87 ps over 30 of 30 samples; the loop bench's
+       probes find the decisions' turn 0.24 to 0.43 ps before the hold nodes' crossing at every corner
+       (+2.02 and +2.37 ps at typical).
    * - R65
      - The fitted oscillator's injection network was read from ``vco_core``'s comment headings, and
        the carried node names from the schematic.
@@ -537,23 +553,31 @@ column names the test or run that covers each now, or says plainly that it is st
        still passes a drift test.
      - false passes on lock and its figures
      - The judged cycles' decisions must balance within two, and the first live cycles after the
-       pump's release, 1 ps from the turn, must show decisions all one way on the tank's side with
+       pump's release, 0.5 ps from the turn, must show decisions all one way on the tank's side with
        ``vt`` moving the right way.
      - Unit tests ``test_judged_cycles_need_balanced_decisions`` and the four on the corrections'
-       sign; loop bench in CI on 2d46264: at typical 8 late decisions with the tank 0.75 ps late of its rest and ``vt`` falling 1.13 mV, at slow 8 early decisions with ``vt`` rising 1.08 mV.
+       sign; loop bench in CI on 6cde896, released 0.5 ps from the turn: at typical 12 late
+       decisions with ``vt`` falling 1.46 mV, at slow 11 early decisions with ``vt`` rising
+       1.36 mV.
    * - R71
      - The injected amplitude settles elsewhere at any speed, about three times more while
        slipping.
      - blocks coldstart
      - Slow speed 25 to 32 times slower, not 100. The loop bench's two injected runs, with the
        integrator held, read ``va``'s move at the decisions' turn and while slipping.
-     - Loop bench in CI on 2d46264: ``va`` moves +1.36 mV (typical, the run ended 1.1 ps from the turn, so not at rest there), +3.16 mV (slow, not at rest) and +2.76 mV (fast) with the tank held, and +6.11, +4.65 and +10.12 mV while slipping. The model's part is open with the model.
+     - Loop bench in CI on 6cde896: ``va`` moves +1.47 mV (typical) and +5.24 mV (slow, 5 ps off
+       the turn, not at rest) with the tank held, and +6.77 and +4.51 mV while slipping; fast
+       stopped in its injected run. The model's part is open with the model.
    * - R72
      - The judged run's ``u`` sat at its free-running preset, so power and stress read low.
      - false passes on power, thin_oxide_stress_all
      - The judged run presets ``u`` at its injected equilibrium, and the lock test needs the
        integrator's input error over the judged cycles worth at most 50 ppm.
-     - Loop bench prints ``integrator_error_ppm``: in CI on 2d46264 +671 ppm at typical and -556 ppm at slow, against 50 ppm: the preset from the injected runs' move overshot at typical (the judged cycles' ``va`` sits 2.5 mV under its free-running rest), so neither corner locks.
+     - Loop bench prints ``integrator_error_ppm``: in CI on 6cde896 +26 ppm at typical, where
+       the transistor run moved the held integrator from its +2.74 mV preset to -0.69 mV before
+       releasing it, because the injected run (pump and counters as models) reads ``va`` about
+       1.7 mV off the whole top level's. Slow rests at its rail with ``va`` 67 mV above its
+       reference.
    * - R74
      - The kick leaves the tank thousands of ppm off for about 15 cycles while the gate-bias
        follower recovers, and the carried presets were sample means.

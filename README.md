@@ -43,7 +43,7 @@ below).
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 2d46264
+Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 6cde896
 (a clean clone, `bash .ci/run`), unless the text says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
@@ -59,17 +59,17 @@ supply ramp with every capacitor discharged, and the loop's reference then steps
 |---|---|---|---|---|
 | output range reached by the bands | 5.894 to 7.030 GHz | 6.088 to 7.163 GHz | 5.658 to 6.816 GHz | 6.272 to 6.528 GHz |
 | smallest band overlap | 2.99 band steps | 3.47 | 2.85 | at least 0.25 |
-| settling from the supply's 95 % point into 15 % of 1.8 V | 116.9 ns | 131.2 ns | 139.7 ns | at most 300 ns |
+| settling from the supply's 95 % point into 15 % of 1.8 V | 116.9 ns | 131.3 ns | 139.7 ns | at most 300 ns |
 | settled differential amplitude | 1.804 V (+0.2 %) | 1.809 V (+0.5 %) | 1.569 V (-12.8 %) | within 15 % of 1.8 V |
-| settling into 1 % of amplitude, into 50 ppm of frequency | 212.6 ns, 295 ns | 212.8 ns, 275 ns | 167.2 ns, 240 ns | 300 ns (plan) |
-| frequency drift over the last 20 ns before the step | +33.8 ppm | -13.7 ppm | +0.7 ppm | 50 ppm (plan) |
+| settling into 1 % of amplitude, into 50 ppm of frequency | 212.7 ns, 295 ns | 212.4 ns, 275 ns | 167.1 ns, 240 ns | 300 ns (plan) |
+| frequency drift over the last 20 ns before the step | +39.6 ppm | -19.9 ppm | +0.4 ppm | 50 ppm (plan) |
 | thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.237 V | 1.296 V | 1.178 V | at most 1.32 V |
 | `vgb`, break point, distance under the supply | 0.908 V, 0.863 V, 292 mV | 0.784 V on 0.784 V, 476 mV | 1.110 V, 0.924 V, 30 mV | 40 mV over the break point at typ; rail within 20 mV |
 | loss drive `vls` | 0.113 V (switch off) | 0.847 V | 0.146 V (switch off) | |
 | collapse bias, `make ampmap` at code 32 (dev runs) | 0.8275 V (0.825 V does not hold) | 0.68 V | 0.98 V | break point 80 mV above at fast |
-| reference step: overshoot, settling into 10 % | 8.9 %, 51.0 ns | 8.3 %, 59.0 ns | no figure, `u` at its rail | no ringing |
+| reference step: overshoot, settling into 10 % | 13.2 %, 109.0 ns | 9.7 %, 43.4 ns | no figure, `u` at its rail | no ringing |
 | core and amplitude loop power | 10.994 mW | 12.640 mW | 10.787 mW | 10.0 mW planned |
-| CPU time | 632 s | 659 s | 602 s | 600 s a corner |
+| CPU time | 625 s | 649 s | 586 s | 600 s a corner |
 
 The osc bench runs with `inj_en` low, so the amplitude loop runs at its full speed. The six osc
 rows pass at every corner. The two speeds' new mirror cut the integrator's offset from about 6 mV
@@ -83,38 +83,44 @@ oscillator model to it, finds the tracking loop's resting `vt` with two probes t
 and runs two settling runs from 0.2 and 0.3 of a period that hold the pump for three injection
 time constants. Two runs of the transistor oscillator and injector with the integrator held then
 read how far the amplitude detector's output `va` moves with injection on, with the tank held at
-the decisions' turn and slipping. The transistor run of every block, at 200 points a cycle and with
-`inj_en` high from its start, presets the integrator at its injected equilibrium, holds the pump
-while the kick's recovery comes to rest and the bench places the tank 1 ps from the turn, then
-releases it. Lock needs the judged ten live cycles to drift under 0.1 ps a cycle with the centre
+the decisions' turn and slipping. The transistor run of every block, at the settling runs' 50
+points a cycle and with `inj_en` high from its start, presets the integrator from the held run's
+move and holds it and the pump. While they are held the bench moves the integrator until `va`
+reads its free-running rest within 25 ppm, each move waiting for `va` to come to rest, then
+places the tank 0.5 ps from the turn on the side where the held decisions agree, and releases
+both. Lock needs the judged ten live cycles to drift under 0.1 ps a cycle with the centre
 decisions balanced within two, the first live cycles to show corrections of the right sign, the
-integrator's input worth at most 50 ppm, the right count, and the settling runs within 1 ps.
-Figures below are from CI on 2d46264. No corner locks on that test yet (failure notes, loop bench
-on the two-speed loop, attempt 1), so spur, power, swing and duty are printed under `unlocked_`
-names and given here only for information.
+integrator's input worth at most 50 ppm (at slow, where it rests at its rail, the detector on the
+side that holds it there), the right count, and the settling runs within 1 ps. Out of lock, spur,
+power, swing and duty are printed under `unlocked_`
+names and given here only for information. Figures below are from CI on 6cde896 (schematic
+with estimated wire loads). Slow locks; typical does not yet, and fast stops in its injected run
+on a time step too small at a resume (failure notes, loop bench on the two-speed loop, attempt 3).
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|
-| band code, oscillator gain | 28, -205.0 MHz/V | 42, -111.6 MHz/V | 17, -115.2 MHz/V | loop bench's fit |
-| beta, kick, hold nodes' crossing, decisions' turn | 0.234, +1.10 ps, +3.06 ps, -0.70 ps | 0.320, +1.18 ps, +4.43 ps, none | 0.140, +0.87 ps, +0.74 ps, none | loop bench's probes |
-| `va`'s move, tank held near the turn and slipping | +1.36 mV (1.1 ps off the turn), +6.11 mV | +2.76 mV, +10.12 mV | +3.16 mV (not at rest), +4.65 mV | injected runs, integrator held |
-| integrator preset from it | +2.54 mV, -364 ppm | +5.74 mV, +76 ppm | none (the loop rests at its rail) | loop bench |
-| settling runs against the conduction centroid | 2.71 ps | not reached | 1.41 ps, not settled | settling runs (limit 3 ps) |
-| judged cycles: drift, early less late, `u`'s change, integrator input | -0.075 ps a cycle, -8, -0.180 mV, +671 ppm | stopped at 47 ns (time step too small at the loss bit's plate) | +0.094 ps a cycle, +10, +0.207 mV, -556 ppm | transistor run |
-| corrections' sign after the release | 8 late decisions, `vt` -1.13 mV | | 8 early decisions, `vt` +1.08 mV | transistor run |
-| locked | 0 | 0 | 0 | loop bench |
-| out of lock: phase error, spur, power, swing, duty | 2.32 ps, -35.42 dBc, 15.862 mW, 814.7 mVpp, 50.00 % | | 1.35 ps, -37.19 dBc, 14.209 mW, 676.2 mVpp, 49.96 % | transistor run (limits 3 ps, -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
-| CPU time | 3822 s | 2429 s (stopped) | 4132 s | |
+| band code, oscillator gain | 28, -204.8 MHz/V | 42, -111.3 MHz/V | 17, -115.2 MHz/V | loop bench's fit |
+| beta, kick, hold nodes' crossing, decisions' turn | 0.269, +1.10 ps, +2.37 ps, +2.02 ps | 0.340, +1.17 ps, +4.04 ps, +3.61 ps | 0.156, +0.87 ps, +0.63 ps, +0.39 ps | loop bench's probes |
+| settling runs against the conduction centroid | 0.07 ps | 0.85 ps | 0.63 ps | settling runs, both settled at every corner |
+| `va`'s move, tank held near the turn and slipping | +1.47 mV, +6.77 mV | stopped | +5.24 mV (tank 5 ps off the turn, not at rest), +4.51 mV | injected runs, integrator held |
+| integrator preset from it, and where the transistor run released it | +2.74 mV, released at -0.69 mV after 3 moves | | none (the loop rests at its rail) | loop bench, transistor run |
+| judged cycles: drift, early less late, `u`'s change | -0.021 ps a cycle, -10, -0.074 mV | | +0.028 ps a cycle, 0, +0.270 mV | transistor run |
+| integrator at rest | +26 ppm (at -0.33 mV/mV) | | at its rail, `va` 67 mV above its reference | transistor run (limit 50 ppm) |
+| corrections' sign after the release | 12 late decisions, `vt` -1.46 mV | | 11 early decisions, `vt` +1.36 mV | transistor run |
+| locked | 0 | no figure | 1 | loop bench |
+| phase error, spur, power, swing, duty | 0.01 ps, -37.93 dBc, 15.704 mW, 812.2 mVpp, 50.02 % (out of lock) | | 0.10 ps, -38.04 dBc, 14.204 mW, 677.5 mVpp, 49.96 % | transistor run (limits 3 ps, -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
+| CPU time | 2623 s | 1651 s (stopped) | 2625 s | |
 
-The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on ca57139, and
-the same figures in CI on 2d46264): the
-bench's bisection tracker gives a figure for all 30, and the mean less and plus 3 sigma are -3.59
-and +4.32 ps against -3 and +3 ps (1185 CPU s in CI on 2d46264). Both `detector_offset`
-and the project's own low-side row `detector_offset_low` are missed by the spread itself. Each
-sample runs a copy of the circuit with mismatch switched off (`mm_ok=0`) in its own transients and
-takes its offset against it. The detector bench holds the tank stiff, so its figure does not show
-the distance between the hold nodes' crossing and the decisions' turn that the loop bench's probes
-see on the live tank.
+The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on 6cde896):
+every sample gives a figure, and the mean less and plus 3 sigma are -1.76 and +1.87 ps against
+-3 and +3 ps (mean +0.05 ps, sigma 0.61 ps, 1095 CPU s), so `detector_offset` and the project's
+own low-side row `detector_offset_low` are met. The comparator evaluates from `sckd`, about
+0.2 ns after `sck_c`, until `sckl`, and the hold reset and the offset storage run while `sckl` is
+high, so the comparator sees the window's charge rather than the last cycle's (failure notes,
+detector null spread). Each sample runs a copy of the circuit with mismatch switched off
+(`mm_ok=0`) in its own transients and takes its offset against it. The detector bench holds the
+tank stiff; on the live tank the loop bench's probes find the decisions' turn 0.24 to 0.43 ps before
+the hold nodes' crossing at every corner.
 
 Injection in periodic lock on the first-cut core (1.0 nH tank), with the real injector, from
 `make injection` at each corner (schematic, on 9f05055, before the start-up pull-up). The
@@ -154,23 +160,24 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 2d46264, on 8 cores (a clean
-clone, 65 minutes of wall time):
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 6cde896, on 8 cores (a clean
+clone, 48 minutes of wall time):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 632 s | 659 s | 602 s | 1893 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 1185 s | 1200 s (met) |
-| loop | 3822 s | 2429 s (stopped) | 4132 s | 10383 s | 1500 s a corner (missed) |
-| logic | 25 cases and the reset test, no corners | | | 12 s | 120 s (met) |
+| osc | 625 s | 649 s | 586 s | 1860 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1095 s | 1200 s (met) |
+| loop | 2623 s | 1651 s (stopped) | 2625 s | 6899 s | 1500 s a corner (missed) |
+| logic | 25 cases and the reset test, no corners | | | 13 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 13473 s | 10,800 s (missed) |
+| whole sign-off run | | | | 9867 s | 10,800 s (met) |
 
-The whole run is now over its 3 CPU hours, so on a machine of 2 cores CI would come close to its
-120 minutes. The loop bench's fit, model, probes and settling runs take about 1150 to 1450 s a
-corner, the two injected runs about 700 s, and the transistor run about 24 s a cycle at 200 points
-a cycle, up to 80 cycles. The osc bench's start-up record up to the reference step costs about
-480 CPU s at typical on its own in dev runs, so its share cannot be met by rearranging its runs
+The whole run fits its 3 CPU hours, and fast's loop bench stopped early, so a full fast run
+would add some 900 s. The loop bench's fit, model, probes and settling runs take about 1100 to
+1500 s a corner, the two injected runs about 450 s, and the transistor run, now at 50 points a
+cycle, about 6 to 7 s a cycle, up to 120 cycles. The osc bench's start-up record up to the
+reference step costs about 480 CPU s at typical on its own in dev runs, so its share cannot be
+met by rearranging its runs
 (failure notes, oscillator bench).
 
 The misses are listed as `review_R35_cpu_shares`.
@@ -194,15 +201,11 @@ in CI on 09d2a12. `settling.py` makes the settling plot from the loop bench's lo
 Everything the specification asks for that is not met or not built yet is listed, with its
 reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
 the drawn `vco_core`, the three planted faults still to build, every row not yet met at every
-corner and the CPU shares missed. With the amplitude loop at its slow speed under injection the
-transistor run no longer hunts, and its judged cycles drift under 0.1 ps a cycle at typical and
-slow, but no corner locks on the honest test yet: the integrator's preset overshoots at typical,
-the release 1 ps from the turn needs more live cycles than the run has, slow's settling runs do
-not settle at beta 0.14, and fast stops on a time step too small at the loss bit's plate (failure
-notes, loop bench on the two-speed loop). The centre detector's decisions turn 1 to 5 ps from
-its hold nodes' crossing on the live tank; a comparator clocked after the window brought them
-together and met both detector rows in dev runs, but it has not landed (failure notes, detector
-null spread).
+corner and the CPU shares missed. With the amplitude loop at its slow speed under injection and
+the integrator released at its injected rest, slow locks on the honest test. Typical comes to
+rest with its integrator within 26 ppm but its tank reaches the decisions' turn too slowly for
+the run's 120 cycles, and fast's loop bench stops on a time step too small at a resume (failure
+notes, loop bench on the two-speed loop).
 Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87) and `vgb` within 20 mV of
 the supply (30 mV) are missed, each recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above
 (beta, sawtooth, gate lift) are not yet remeasured on this core. The injector's logic overshoots

@@ -1241,3 +1241,30 @@ anew here. The notes on the bench itself come first.
   prevent. At slow and fast the injected run, cut to 20 cycles, did not place its tank (+21.5 ps
   from the centre), so the transistor runs started 70 to 80 mV of `vt` away and spent their
   cycles placing.
+- **Placement while the detector moves.** A dev run that let the bench place the tank while it
+  waited for `va` after a move of `u` chased a tank that the gate bias was still pulling (the vt
+  that takes back a move's pull acts at once, the gate bias some 15 cycles later): at typical it
+  held the tank between +0.7 and +2.7 ps and released it only at cycle 96 (dev run on d383bf0).
+  Placement now waits with the integrator. The same run at slow locked on the test.
+- **Attempt 3: CI on 6cde896 (a clean clone).** Slow locks: the integrator rests at its rail with
+  `va` 67 mV above its reference, the tank was released at cycle 84, 11 early decisions moved
+  `vt` up 1.36 mV, and the judged cycles drift +0.028 ps a cycle with the decisions balanced (0),
+  0.10 ps from the conduction centroid and 0.73 ps from the settling runs; its spur is -38.04 dBc
+  against -40. Typical does not: the integrator was released at its rest (+26 ppm at the end,
+  three moves from the +2.74 mV preset to -0.69 mV), the corrections' sign was shown (12 late
+  decisions) and the judged cycles drift -0.021 ps a cycle, but the tank, placed 0.5 ps late of
+  the settling runs' turn, still read late decisions 1.95 ps from the centre, the pump's
+  corrections moved it only 0.02 to 0.05 ps a cycle, and the run ended at 120 cycles with the
+  decisions one-sided (-10) and the bench's assist holding the last look. Fast's injected run
+  stopped on the resume fault above, 68 ns in. The loop bench took 2623, 2625 and 1651 (stopped)
+  CPU s, and the whole run 9867 CPU s.
+- **What the three attempts point to.** With the integrator slow and released at rest, the
+  judged cycles no longer drift at any corner that reaches them, so the lock test is limited by
+  time: of typical's 120 cycles, about 30 go to the kick's recovery, about 50 to three moves of
+  the integrator that each wait for `va`, and the rest to a tank that the bang-bang pump moves
+  0.02 to 0.05 ps a cycle toward a turn that lies below the settling runs' one on the whole top
+  level. The integrator's equilibrium and the tank's turn on the whole top level are what the
+  fitted and injected runs do not give; an injected run on the whole top level with pump and
+  integrator held, long enough to come to rest, would give both before the judged run starts.
+  Fast needs a way round ngspice's resume fault at -40 C before any paused run there can be
+  relied on.
