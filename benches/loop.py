@@ -216,7 +216,7 @@ HOLD_SOURCE = "v.xdut.xpump.vhold"
 
 SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(op)", "v(on)",
          "v(d16)", "v(ref)", "v(sign_c)", "v(sign_e)", "i(vdd)", "v(xdut.xvco.va)", "v(xdut.xvco.xafl.u)",
-         "v(xdut.xvco.xafl.vref)"]
+         REFERENCE_NODE]
 SETTLE_SAVED = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.injp)", "v(xdut.vt)", "v(sign_c)", "v(sign_e)"]
 
 
@@ -619,6 +619,8 @@ def vt_for(offset, oscillator, step):
     wanted = wave.trap_corrected(TARGET_HZ * (1 + offset), step)
     return VT_LOW + (wanted - oscillator["f_low"]) / oscillator["gain"]
 
+
+# MODEL FIT
 
 def model_run(setup, name, code, vt, models, kick_scale):
     data = simulate(setup, name, "fit_top", code, vt, NEVER, MODEL_STOP, STEP_SETTLE,
