@@ -53,6 +53,7 @@ FIRST_PULSE = 1
 FIRST_EDGE = REFERENCE_DELAY + FIRST_PULSE * REFERENCE
 ENABLE_AT = FIRST_EDGE - 0.6 * REFERENCE   # while the reference is high before that edge
 PHASE_LEAD = 1.2e-9            # crossings read for the tank's phase, this long before the first edge
+PAUSE_LEAD = 20e-12            # paused runs stop this long before a reference edge, off the sources' corners
 
 # AMPLITUDE LOOP STATE AND OSCILLATOR FIT
 # The amplitude loop's actuators are held by sources while the tank settles from a kick, and its
@@ -929,7 +930,7 @@ def settling_run(setup, index, oscillator, models, phase, vt, lag, latency, thet
     try:
         reached = max(SETTLE_LEAST, pull_in + 2 * window)
         while True:
-            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
+            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE - PAUSE_LEAD)
             record = cycles(data, setup.vdd)
             settled = settling_test(record, window, pull_in)
             if settled is not None or reached >= SETTLE_MOST:
@@ -998,7 +999,7 @@ def injected_null(setup, oscillator, vt, state, turn, tau, latency):
     try:
         reached = INJECTED_LEAST
         while True:
-            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE)
+            data = run.advance(FIRST_EDGE + (reached + 2) * REFERENCE - PAUSE_LEAD)
             record = cycles(data, setup.vdd)
             error = look_phase(record["error"])
             looks.append(dict(cycle=len(record["error"]), vt=held, error=error))
@@ -1193,7 +1194,7 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
     try:
         reached = RECOVERY
         while True:
-            data = run.advance(FIRST_EDGE + (reached + 1.5) * REFERENCE)
+            data = run.advance(FIRST_EDGE + (reached + 1.5) * REFERENCE - PAUSE_LEAD)
             record = cycles(data, setup.vdd)
             count = len(record["error"])
             if not live:

@@ -129,7 +129,15 @@ class PausedRun:
     read the record so far and decide whether to go on.
 
     The deck must hold its .tran line and no control section. Each pause writes only the named
-    vectors: in pipe mode a bare write saves every node whatever the deck's .save says."""
+    vectors: in pipe mode a bare write saves every node whatever the deck's .save says.
+
+    A pause falls on the first accepted time point past its time, read from a clock source whose
+    voltage is the time, not on `stop when time > t`: that form lays a breakpoint at t, and a run
+    resumed right after a breakpoint at fast (-40 C) stopped on a time step too small in about one
+    resume of three (failure notes, fast's resume). Callers keep pause times off their sources'
+    corners for the same reason."""
+
+    CLOCK = "pause_clock"
 
     def __init__(self, deck, workdir, name, vectors):
         self.workdir = Path(workdir)
@@ -140,7 +148,9 @@ class PausedRun:
         self.pauses = 0
         self.log = []
         self.closed = False
-        (self.workdir / f"{name}.sp").write_text(deck)
+        title, _, rest = deck.partition("\n")
+        clock = f"v{self.CLOCK} {self.CLOCK} 0 pwl(0 0 1 1)  ; volts equal to seconds"
+        (self.workdir / f"{name}.sp").write_text(f"{title}\n{clock}\n{rest}")
         self.process = subprocess.Popen(
             ["ngspice", "-p", f"{name}.sp"], cwd=self.workdir, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -170,7 +180,7 @@ class PausedRun:
         tag = f"PAUSED {self.pauses}"
         path = f"{self.name}_pause.raw"
         start = len(self.log)
-        self._send("delete all", f"stop when time > {until:.9e}", "run" if self.pauses == 1 else "resume",
+        self._send("delete all", f"stop when v({self.CLOCK}) > {until:.9e}", "run" if self.pauses == 1 else "resume",
                    f"write {path} {' '.join(self.vectors)}", f"echo {tag}")
         self._wait(tag)
         problems = [line for line in check_log("".join(self.log[start:]))

@@ -249,6 +249,20 @@ def test_paused_run_takes_a_source_value_set_between_pauses(tmp_path):
     assert discharged == pytest.approx(-1 + (2 - np.exp(-3)) * np.exp(-3), abs=0.005)
 
 
+def test_paused_run_stops_just_past_each_pause_and_goes_on_from_there(tmp_path):
+    run = kit.PausedRun(RC_DECK, tmp_path, "rc", ["v(b)"])
+    try:
+        first = run.advance(2.0005e-9)["time"]
+        second = run.advance(4.0005e-9)["time"]
+    finally:
+        run.close()
+    # the first accepted point past each pause time, at most one 1 ps step past it
+    assert 2.0005e-9 < first[-1] <= 2.0005e-9 + 1.01e-12
+    assert 4.0005e-9 < second[-1] <= 4.0005e-9 + 1.01e-12
+    assert np.all(np.diff(second) > 0)
+    assert second[len(first) - 1] == first[-1]
+
+
 def test_paused_run_fails_on_an_unknown_source(tmp_path):
     run = kit.PausedRun(RC_DECK, tmp_path, "rc", ["v(b)"])
     try:
