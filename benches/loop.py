@@ -26,6 +26,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 import detector  # noqa: E402
+import osc  # noqa: E402
 import toplevel  # noqa: E402
 from measure import kit, lock, raw, wave  # noqa: E402
 
@@ -1161,6 +1162,36 @@ def secant_slope(points, slope):
     return measured if SLOPE_RANGE[0] <= measured / slope <= SLOPE_RANGE[1] else slope
 
 
+def thin_oxide_devices(setup, text):
+    """Every thin-oxide device under the deck's top-level instance, with its nodes as the
+    simulator names them."""
+    top = [line for line in osc.netlist_lines(text) if line.split()[0] == "xdut"]
+    if len(top) != 1:
+        raise LoopError("the transistor deck needs exactly one top-level instance xdut")
+    definitions = osc.subcircuits(osc.read_netlist(setup.netlist) + osc.read_netlist(kit.level("vco"))
+                                  + osc.read_netlist(kit.level("altinject")))
+    if "altinject" not in definitions:
+        raise LoopError("the top level altinject is not among the netlist's subcircuits")
+    devices = [device for device in osc.leaf_devices(top, definitions) if device[1] in osc.THIN_OXIDE]
+    if not devices:
+        raise LoopError("no thin-oxide device under the top level")
+    return devices
+
+
+def stress_in_window(devices, data, first, last):
+    """Worst voltage across two terminals of any thin-oxide device between first and last, for the
+    whole top level and for each block: (volts, device, terminals)."""
+    time = data["time"]
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 2:
+        raise LoopError("the stress record has no points in the judged window")
+    window = {key: np.asarray(value)[inside] for key, value in data.items() if key != "time"}
+    blocks = {}
+    for device in devices:
+        blocks.setdefault(".".join(device[0].split(".")[:2]), []).append(device)
+    return osc.stress(devices, window), {name: osc.stress(members, window) for name, members in blocks.items()}
+
+
 def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale, u, va_rest):
     """Every block on transistors at the settling runs' step, kicked so that the tank meets the
     first pulse PLACE_OFFSET from the decisions' turn, with the pump and the integrator held.
@@ -1172,9 +1203,13 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
     kicked = kick_time(theta, 1 / period, FIRST_EDGE + latency + turn + PLACE_OFFSET)
     stop = FIRST_EDGE + (TRANSISTOR_MOST + 2) * REFERENCE
     name = "transistors"
+    arguments = dict(models=kick(kicked, kick_scale) + "\n" + hold_lines(vt, u), tstart=FIRST_EDGE - PHASE_LEAD,
+                     initial=initial, control=False, pump_at="held", reference_delay=FIRST_EDGE)
+    text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_SETTLE, **arguments)
+    devices = thin_oxide_devices(setup, text)
+    stressed = [vector for vector in osc.stress_vectors(devices) if vector not in SAVED]
     text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_SETTLE,
-                    models=kick(kicked, kick_scale) + "\n" + hold_lines(vt, u), tstart=FIRST_EDGE - PHASE_LEAD,
-                    initial=initial, control=False, pump_at="held", reference_delay=FIRST_EDGE)
+                    saved=SAVED + stressed, **arguments)
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
     pull = oscillator["slopes"]["frequency"]
     held, level = vt, u
@@ -1271,10 +1306,17 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
             if count >= TRANSISTOR_MOST:
                 break
             reached += LOOK
+        # Stress over the judged cycles, from every thin-oxide device's terminals.
+        terminals = run.write(stressed, "stress")
+        terminals.update({key: data[key] for key in SAVED if key in data})
+        first, last = judged_window(record["centres"], JUDGED)
+        worst, blocks = stress_in_window(devices, terminals, first, last)
+        (setup.workdir / name / f"{name}_stress.raw").unlink()
     finally:
         run.close()
     return data, record, dict(looks=looks, releases=releases, assists=assists, theta=theta, kicked=kicked,
-                              u=level, u_moves=u_moves, slope=secant_slope(points, oscillator["slopes"]["va"]))
+                              u=level, u_moves=u_moves, slope=secant_slope(points, oscillator["slopes"]["va"]),
+                              stress=worst, block_stress=blocks, devices=len(devices))
 
 
 def judged_figures(setup, data, record, count):
@@ -1539,6 +1581,12 @@ def judge(setup, front):
         print(f"integrator_error_ppm = {worth_ppm * 1e6:.2f}")
     if agreement_run is not None:
         print(f"{prefix}start_agreement_ps = {agreement_run * 1e12:.4f}")
+    for block, (volts, device, pair) in sorted(run["block_stress"].items()):
+        report(f"thin-oxide stress over the judged cycles, {block}: {volts:.3f} V at {device} ({pair})")
+    print(f"thin_oxide_devices = {run['devices']}")
+    print(f"thin_oxide_stress_all_v = {run['stress'][0]:.4f}")
+    report(f"thin-oxide stress over the judged cycles, worst of {run['devices']} devices: "
+           f"{run['stress'][0]:.3f} V at {run['stress'][1]} ({run['stress'][2]})")
     print(f"centroid_after_pulse_centre_ps = {lag * 1e12:.3f}")
     print(f"{prefix}spur_dbc = {t['spur']:.2f}")
     print(f"{prefix}power_mw = {t['power'] * 1e3:.3f}")

@@ -190,6 +190,20 @@ class PausedRun:
             raise SimulationError(f"{self.name}: " + "; ".join(problems[:5]) + f" (log {self.log_path})")
         return raw.read(self.workdir / path)
 
+    def write(self, vectors, name):
+        """The record so far of vectors that the deck saves but the pauses do not write."""
+        self.pauses += 1
+        tag = f"PAUSED {self.pauses}"
+        path = f"{self.name}_{name}.raw"
+        start = len(self.log)
+        self._send(f"write {path} {' '.join(vectors)}", f"echo {tag}")
+        self._wait(tag)
+        problems = check_log("".join(self.log[start:]))
+        if problems:
+            self.close()
+            raise SimulationError(f"{self.name}: " + "; ".join(problems[:5]) + f" (log {self.log_path})")
+        return raw.read(self.workdir / path)
+
     def alter(self, source, value):
         """Set an independent source's DC value, taking effect when the run goes on."""
         self._send(f"alter {source} dc = {value:.9g}")

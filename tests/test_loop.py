@@ -520,3 +520,56 @@ def test_hold_lines_hold_u_only_where_it_is_given():
     text = loop.hold_lines(0.6, 0.91)
     assert f"{loop.HOLD_U} hold_u_src 0 0.910000" in text
     assert f"{loop.HOLD_VT} hold_vt_src 0 0.600000" in text
+
+
+# THIN-OXIDE STRESS OVER THE JUDGED CYCLES
+
+def stress_record():
+    time = np.linspace(0, 10e-9, 1001)
+    # a 1.5 V spike on xdut.xa.g before the window, 1.25 V steady inside it on xdut.xb.d
+    spike = np.where(time < 2e-9, 1.5, 0.6)
+    return {"time": time, "v(xdut.xa.g)": spike, "v(xdut.xa.d)": np.full_like(time, 0.2),
+            "v(xdut.xb.d)": np.full_like(time, 1.25), "v(xdut.xb.g)": np.full_like(time, 0.1)}
+
+
+DEVICES = [("xdut.xa.xm1", "sg13_lv_nmos", ["xdut.xa.d", "xdut.xa.g", "0", "0"]),
+           ("xdut.xb.xm2", "sg13_lv_pmos", ["xdut.xb.d", "xdut.xb.g", "0", "0"])]
+
+
+def test_stress_in_window_reads_only_the_window():
+    worst, blocks = loop.stress_in_window(DEVICES, stress_record(), 4e-9, 8e-9)
+    assert worst[0] == pytest.approx(1.25)
+    assert worst[1] == "xdut.xb.xm2"
+    assert blocks["xdut.xa"][0] == pytest.approx(0.6)
+    assert blocks["xdut.xb"][0] == pytest.approx(1.25)
+
+
+def test_stress_in_window_finds_a_spike_inside_it_whichever_device_comes_first():
+    for devices in (DEVICES, DEVICES[::-1]):
+        worst, _ = loop.stress_in_window(devices, stress_record(), 0.0, 8e-9)
+        assert worst[0] == pytest.approx(1.5)
+        assert worst[1] == "xdut.xa.xm1"
+
+
+def test_stress_in_window_fails_without_points_or_nodes():
+    with pytest.raises(loop.LoopError):
+        loop.stress_in_window(DEVICES, stress_record(), 20e-9, 30e-9)
+    record = stress_record()
+    del record["v(xdut.xb.d)"]
+    with pytest.raises(Exception):
+        loop.stress_in_window(DEVICES, record, 4e-9, 8e-9)
+
+
+def test_thin_oxide_devices_cover_every_block_of_the_top_level(tmp_path):
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".include {path}\n" for path in sorted(cells.glob("*.spice"))))
+    setup = type("Setup", (), {"netlist": netlist})()
+    top = ("xdut ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c sign_e d16 d4 refo "
+           "vdd 0 altinject")
+    devices = loop.thin_oxide_devices(setup, f"* deck\n{top}\n")
+    blocks = {path.split(".")[1] for path, _, _ in devices}
+    assert {"xinj", "xdetect", "xsample_e", "xpump", "xdiv2", "xdiv8", "xdiv4", "xbuf"} <= blocks
+    assert all(model in ("sg13_lv_nmos", "sg13_lv_pmos") for _, model, _ in devices)
+    with pytest.raises(loop.LoopError):
+        loop.thin_oxide_devices(setup, "* deck\nxother a b altinject\n")

@@ -263,6 +263,21 @@ def test_paused_run_stops_just_past_each_pause_and_goes_on_from_there(tmp_path):
     assert second[len(first) - 1] == first[-1]
 
 
+def test_paused_run_writes_a_saved_vector_that_its_pauses_leave_out(tmp_path):
+    deck = RC_DECK.replace(".tran", "vt t 0 dc 0.25\n.save v(b) v(t)\n.tran")
+    run = kit.PausedRun(deck, tmp_path, "rc", ["v(b)"])
+    try:
+        paused = run.advance(2e-9)
+        extra = run.write(["v(t)"], "extra")
+        with pytest.raises(kit.SimulationError):
+            run.write(["v(missing)"], "missing")
+    finally:
+        run.close()
+    assert "v(t)" not in paused
+    assert len(extra["v(t)"]) == len(paused["v(b)"])
+    assert np.allclose(extra["v(t)"], 0.25)
+
+
 def test_paused_run_fails_on_an_unknown_source(tmp_path):
     run = kit.PausedRun(RC_DECK, tmp_path, "rc", ["v(b)"])
     try:
