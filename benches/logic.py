@@ -47,7 +47,18 @@ CASES = {
     "in_hold_010": (399.4188e6, {}),
     "in_hold_015": (399.439e6, {}),
     "vt_at_floor": (399.4188e6, {"vt_low_v": 0.58}),
+    "inj_override": (400e6, {}),
+    "pump_override": (400e6, {}),
 }
+
+# The reference stops for SEARCH_STOP_US inside a window of the search (the first trial, the
+# fourth, the final comparison) or just after it, at both ends of the range and in the middle.
+SEARCH_STOP_POINTS = ("early", "middle", "last", "after")
+SEARCH_STOP_US = 5.0
+
+for point in SEARCH_STOP_POINTS:
+    for megahertz in (392, 400, 408):
+        CASES[f"search_stop_{point}_{megahertz}"] = (megahertz * 1e6, {})
 
 # Reference steps of the case reference_steps, percent, each from the reference before it and
 # taken 1 us after the relock. Their signs alternate, so that vt stays inside its range.
@@ -150,6 +161,8 @@ def case_arguments(name, workdir, defaults):
     if name == "reference_steps":
         arguments.append(f"+steps={len(STEPS)}")
         arguments += [f"+step{index}={percent:g}" for index, percent in enumerate(STEPS)]
+    if name.startswith("search_stop_"):
+        arguments += [f"+stop_at={name.split('_')[2]}", f"+stop_us={SEARCH_STOP_US:g}"]
     if reference is not None:
         arguments.append(f"+ref_hz={reference:.9g}")
     if name in TRACED:

@@ -95,3 +95,25 @@ def test_case_overrides_reach_its_parameter_file(tmp_path):
     logic.case_arguments("lag_043", tmp_path, values)
     written = logic.read_params((tmp_path / "lag_043.params").read_text())
     assert written == {"early_periods": 0.43, "beta": 0.2}
+
+
+def test_search_stop_cases_cover_every_point_and_end():
+    names = [name for name in logic.CASES if name.startswith("search_stop_")]
+    assert len(names) == 12
+    assert {name.split("_")[2] for name in names} == {"early", "middle", "last", "after"}
+    assert {logic.CASES[name][0] for name in names} == {392e6, 400e6, 408e6}
+
+
+def test_search_stop_reaches_the_testbench(tmp_path):
+    arguments = logic.case_arguments("search_stop_last_408", tmp_path, {"early_periods": 0.25})
+    assert "+stop_at=last" in arguments
+    assert "+stop_us=5" in arguments
+    assert "+ref_hz=408000000" in arguments
+    arguments = logic.case_arguments("search_stop_early_392", tmp_path, {"early_periods": 0.25})
+    assert "+stop_at=early" in arguments
+    assert "+ref_hz=392000000" in arguments
+
+
+def test_other_cases_have_no_stop(tmp_path):
+    arguments = logic.case_arguments("inj_override", tmp_path, {"early_periods": 0.25})
+    assert not any(argument.startswith("+stop") for argument in arguments)

@@ -128,6 +128,33 @@ module logic_tb;
                us($realtime), us($realtime - t_slip));
     end
 
+  // SEARCH RECORD
+  // Each count the search takes is read half a clk_lg cycle before the edge that takes it, in the
+  // approximation's and the final comparison's count states (2 and 5 of band_search).
+  int  searches = 0, results = 0, count_high = 0;
+  real t_search = -1.0;
+
+  always @(posedge dut.search_start) begin
+    searches++;
+    t_search = $realtime;
+  end
+  always @(posedge dut.search_done) results++;
+
+  always @(negedge lg)
+    if (dut.u_search.count_done === 1'b1 && dut.u_search.abort === 1'b0
+        && (dut.u_search.state == 2 || dut.u_search.state == 5) && dut.u_search.count > count_high)
+      count_high = dut.u_search.count;
+
+  // OVERRIDES
+  // locked is judged 1 ps after any change, so that outputs moving on the same edge agree first.
+  int locks_off = 0, tracks_overridden = 0;
+
+  always @(locked, inj_en, cp_en)
+    #1 if (locked === 1'b1 && (inj_en !== 1'b1 || cp_en !== 1'b1)) locks_off++;
+
+  always @(negedge lg)
+    if (dut.track === 1'b1 && (dut.inj_override === 1'b1 || dut.cp_override === 1'b1)) tracks_overridden++;
+
   // TRACE, every 20 ns: time, vt, tank against 16 times the reference, state
   initial begin : trace
     string path;
@@ -527,6 +554,105 @@ module logic_tb;
       end
     end
 
+    else if (name.substr(0, 10) == "search_stop") begin : search_stop
+      string point;
+      real   stop_us, into_us, t_stop, t_back, remaining;
+      int    searches_at_stop, results_at_stop;
+      logic  placed;
+      if (!$value$plusargs("stop_at=%s", point)) $fatal(1, "logic_tb: no +stop_at=POINT");
+      if (!$value$plusargs("stop_us=%f", stop_us)) $fatal(1, "logic_tb: no +stop_us=US");
+      power_up();
+
+      // Place the stop
+      if (point == "after") begin
+        @(posedge dut.search_done);
+        #100000;
+        placed = dut.state == 4'd3;
+      end else begin
+        into_us = point == "early" ? 0.3 : point == "middle" ? 0.64 : point == "last" ? 1.0 : -1.0;
+        if (into_us < 0.0) $fatal(1, "logic_tb: unknown stop point %s", point);
+        do begin
+          @(posedge dut.u_search.count_start);
+          #1;
+        end while (!(point == "early" && dut.u_search.state == 2 && dut.u_search.bit_index == 5)
+                  && !(point == "middle" && dut.u_search.state == 2 && dut.u_search.bit_index == 2)
+                  && !(point == "last" && dut.u_search.state == 5));
+        #(into_us * 1e6);
+        placed = dut.state == 4'd2 && dut.u_search.count_busy
+                 && (point == "last" ? dut.u_search.state == 5 : dut.u_search.state == 2);
+      end
+      check(placed, $sformatf("stop placed %s (sequencer state %0d)", point, dut.state));
+
+      // Stop and return
+      searches_at_stop = searches;
+      results_at_stop  = results;
+      t_stop  = $realtime;
+      ref_run = 1'b0;
+      #(stop_us * 1e6);
+      check(locked === 1'b0 && inj_en === 1'b0 && cp_en === 1'b0 && pre === 1'b1 && lol === 1'b1,
+            "stopped: no lock, injection and pump off, pre and lol set");
+      ref_run = 1'b1;
+      t_back  = $realtime;
+      t_locked    = -1.0;
+      locked_seen = 1'b0;
+      fork
+        @(posedge dut.search_start);
+        #20e6;
+      join_any
+      disable fork;
+      check(searches > searches_at_stop, "a fresh search once the reference returns");
+      check(results == results_at_stop, "no search result between the stop and the fresh search");
+
+      remaining = 20.0 - us($realtime - t_back);
+      wait_locked(remaining > 0.001 ? remaining : 0.001);
+      check(locked === 1'b1 && us(t_locked - t_back) <= 20.0, "locked within 20 us of the reference's return");
+      check_band();
+      check(count_high <= 1280, $sformatf("every count taken by the search within 25 %% of 1024 (largest %0d)", count_high));
+
+      // lol sticky, then cleared through CTRL
+      check(lol === 1'b1, "lol still set in lock after the stop");
+      read_reg(7'd2, value);
+      check(value[0] == 1'b1 && value[1] == 1'b1, $sformatf("STATUS shows lock and lol (0x%08x)", value));
+      write_reg(7'd0, CTRL_RESET | (32'd1 << 14));
+      check(lol === 1'b0 && locked === 1'b1, "lol cleared by CTRL bit 14, lock kept");
+      read_reg(7'd2, value);
+      check(value[0] == 1'b1 && value[1] == 1'b0, $sformatf("STATUS shows lock and no lol after the clear (0x%08x)", value));
+      read_reg(7'd0, value);
+      check(value == CTRL_RESET, $sformatf("the clear reads back as zero (0x%08x)", value));
+      $display("result %s: ref %.3f MHz, stopped at %.2f us (%s) for %.1f us, %0d searches, locked %.2f us after the return, band %0d, largest count taken %0d",
+               name, ref_hz * 1e-6, us(t_stop), point, stop_us, searches, us(t_locked - t_back), band, count_high);
+      hold_lock(1.0);
+    end
+
+    else if (name == "inj_override" || name == "pump_override") begin : override
+      // Injection override (bit 9) or pump override (bit 11), each with its value 0
+      logic [31:0] forced;
+      real t_set, t_clear;
+      forced = CTRL_RESET | (name == "inj_override" ? 32'd1 << 9 : 32'd1 << 11);
+      power_up();
+      wait_status(ACQ_UP, 20.0);
+      check(acq === 1'b1, "acquisition reached");
+      #500000;
+      write_reg(7'd0, forced);
+      t_set = $realtime;
+      check(name == "inj_override" ? inj_en === 1'b0 : cp_en === 1'b0, "the override reaches its output");
+      #10e6;
+      read_reg(7'd2, value);
+      check(value[0] == 1'b0 && value[6:3] != 4'd4 && value[6:3] != 4'd5,
+            $sformatf("STATUS shows neither tracking nor lock under the override (0x%08x)", value));
+      write_reg(7'd0, CTRL_RESET);
+      t_clear     = $realtime;
+      t_locked    = -1.0;
+      locked_seen = 1'b0;
+      wait_locked(20.0);
+      check(locked_seen && us(t_locked - t_clear) <= 20.0, "locked within 20 us of the clear");
+      check_band();
+      check(lol === 1'b0, "no lol");
+      $display("result %s: override from %.2f to %.2f us, locked %.2f us after the clear, band %0d",
+               name, us(t_set), us(t_clear), us(t_locked - t_clear), band);
+      hold_lock(2.0);
+    end
+
     else if (name == "registers") begin
       power_up();
       read_reg(7'd0, value);
@@ -583,11 +709,15 @@ module logic_tb;
     else
       $fatal(1, "logic_tb: unknown case %s", name);
 
-    // Every case: no lock on a slipping tank.
+    // Every case: no lock on a slipping tank, none with injection or the pump off, and no
+    // tracking under an override.
     check(false_locks == 0,
           $sformatf("no lock with a slip inside its four lock windows (%0d such locks)", false_locks));
     check(slow_falls == 0,
           $sformatf("locked falls within 64 reference cycles of a slip (%0d slips in lock)", slow_falls));
+    check(locks_off == 0, $sformatf("no lock with inj_en or cp_en low (%0d times)", locks_off));
+    check(tracks_overridden == 0,
+          $sformatf("no tracking or lock under an override (%0d clk_lg cycles)", tracks_overridden));
 
     $display("checks failed %0d", failed);
     $display("case %s: %s", name, failed == 0 ? "pass" : "miss");
