@@ -49,6 +49,7 @@ CASES = {
     "vt_at_floor": (399.4188e6, {"vt_low_v": 0.58}),
     "inj_override": (400e6, {}),
     "pump_override": (400e6, {}),
+    "override_in_lock": (400e6, {}),
 }
 
 # The reference stops for SEARCH_STOP_US inside a window of the search (the first trial, the

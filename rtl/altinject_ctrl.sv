@@ -36,9 +36,10 @@ module altinject_ctrl (
 
   // REGISTERS
   logic [31:0] ctrl, cfg, status, fcount, phmon;
-  logic        restart;
+  logic        restart, lol_clear;
 
   logic       enable, auto_recal, band_override, inj_override, inj_value, cp_override, cp_value;
+  logic       override;
   logic [5:0] band_value;
   logic [3:0] search_log2, lock_log2, cal_tolerance, sum_limit, wrap_limit;
   logic [1:0] lock_tolerance;
@@ -52,6 +53,7 @@ module altinject_ctrl (
   assign inj_value      = ctrl[10];
   assign cp_override    = ctrl[11];
   assign cp_value       = ctrl[12];
+  assign override       = inj_override || cp_override;
   assign search_log2    = cfg[3:0];
   assign lock_log2      = cfg[7:4];
   assign lock_tolerance = cfg[9:8];
@@ -64,7 +66,7 @@ module altinject_ctrl (
     .rst_n, .sclk, .cs_n, .mosi, .miso,
     .clk_lg, .rst_lg_n,
     .status, .fcount, .phmon, .ref_dead,
-    .ctrl, .cfg, .restart
+    .ctrl, .cfg, .restart, .lol_clear
   );
 
   // WATCHDOG
@@ -94,15 +96,25 @@ module altinject_ctrl (
   );
 
   // BAND SEARCH
+  // The search takes each count two clk_lg cycles late. A window that was open while the
+  // reference stopped ends only after clk_lg restarts, and by the time its count arrives the
+  // watchdog's synchroniser has aborted the search. The counter reads as busy until then, so
+  // a late count never lands in the next trial.
   logic        search_start, search_done;
   logic [15:0] search_error;
   logic [5:0]  search_code;
+  logic [1:0]  search_late;
+
+  always_ff @(posedge clk_lg or negedge rst_lg_n)
+    if (!rst_lg_n) search_late <= '0;
+    else           search_late <= {search_late[0], count_done && searching};
 
   band_search u_search (
     .clk(clk_lg), .rst_n(rst_lg_n),
-    .start(search_start), .abort(state == 4'd0), .target(16'd8 << search_log2),
+    .start(search_start), .abort(!searching || ref_dead_lg), .target(16'd8 << search_log2),
     .code(search_code),
-    .count_start(search_count_start), .count_busy, .count_done(count_done && searching), .count,
+    .count_start(search_count_start), .count_busy(count_busy || count_done || search_late != 2'b00),
+    .count_done(search_late[1]), .count,
     .done(search_done), .error(search_error)
   );
 
@@ -111,9 +123,15 @@ module altinject_ctrl (
   logic wrap, wrap_tog, early, fd_up, fd_dn, acq_done;
   logic seq_acq, track;
 
-  sync_bit u_inj_sync   (.clk(clk_ref), .rst_n(rst_ref_n), .d(inj_en),  .q(inj_ref));
-  sync_bit u_acq_sync   (.clk(clk_ref), .rst_n(rst_ref_n), .d(acq),     .q(acq_ref));
-  sync_bit u_track_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(track),   .q(track_ref));
+  // The detector sees no acquisition under an override, so the pump takes no steps and
+  // acq_done starts again from zero once the override clears.
+  logic fd_acq;
+
+  assign fd_acq = acq && !override;
+
+  sync_bit u_inj_sync   (.clk(clk_ref), .rst_n(rst_ref_n), .d(inj_en), .q(inj_ref));
+  sync_bit u_acq_sync   (.clk(clk_ref), .rst_n(rst_ref_n), .d(fd_acq), .q(acq_ref));
+  sync_bit u_track_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(track),  .q(track_ref));
 
   freq_detector u_fd (
     .clk_ref, .rst_n(rst_ref_n), .sign_c, .sign_e,
@@ -155,7 +173,7 @@ module altinject_ctrl (
 
   sequencer u_seq (
     .clk(clk_lg), .rst_n(rst_lg_n),
-    .enable, .auto_recal, .band_override, .restart, .cal_tolerance,
+    .enable, .auto_recal, .band_override, .restart, .lol_clear, .override, .cal_tolerance,
     .search_start, .search_done, .search_error,
     .acq_done(acq_done_lg), .qualified, .settled, .bad,
     .osc_dead(count_dead), .ref_dead(ref_dead_lg),

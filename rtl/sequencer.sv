@@ -12,6 +12,8 @@ module sequencer #(
   input  logic       auto_recal,
   input  logic       band_override,
   input  logic       restart,            // one cycle
+  input  logic       lol_clear,          // one cycle
+  input  logic       override,           // an injection or pump override is set
   input  logic [3:0] cal_tolerance,      // counts
   // band search
   output logic       search_start,
@@ -52,6 +54,7 @@ module sequencer #(
   logic [12:0] timer;
   logic [2:0]  retries;
   logic        armed;                    // acq_done seen low since acquisition began
+  logic        was_locked;               // locked since the last restart or enable
   logic        watchdog;
   logic        fail_now;
   logic        retreat;                  // tracking goes back to acquisition
@@ -59,24 +62,25 @@ module sequencer #(
   assign state_code  = state;
   assign watchdog    = osc_dead || ref_dead;
   assign retreat     = bad || timer == 0;
-  assign track       = state == TRACK || state == LOCKED;
+  assign track       = (state == TRACK || state == LOCKED) && !override;
   assign run_windows = state != SEARCH;
 
   always_comb begin
-    inj_en   = state == ACQUIRE || track;
+    inj_en   = state == ACQUIRE || state == TRACK || state == LOCKED;
     cp_en    = inj_en;
     pre      = !inj_en;
     acq      = state == ACQUIRE;
-    locked   = state == LOCKED;
+    locked   = state == LOCKED && !override;
     cal_fail = state == FAIL;
   end
 
   // A try fails on a search error, an acquisition that times out, or too many returns from tracking.
   always_comb
     case (state)
-      SEARCH:  fail_now = search_done && search_error > {12'd0, cal_tolerance};
-      ACQUIRE: fail_now = !watchdog && !(armed && acq_done) && timer == 0;
-      TRACK:   fail_now = !watchdog && !(qualified && settled) && retreat && retries == 3'(ACQ_RETRIES - 1);
+      SEARCH:  fail_now = !ref_dead && search_done && search_error > {12'd0, cal_tolerance};
+      ACQUIRE: fail_now = !watchdog && !override && !(armed && acq_done) && timer == 0;
+      TRACK:   fail_now = !watchdog && !override && !(qualified && settled) && retreat
+                          && retries == 3'(ACQ_RETRIES - 1);
       default: fail_now = 1'b0;
     endcase
 
@@ -87,24 +91,33 @@ module sequencer #(
       tries        <= '0;
       retries      <= '0;
       armed        <= 1'b0;
+      was_locked   <= 1'b0;
       lol          <= 1'b0;
       search_start <= 1'b0;
     end else begin
       search_start <= 1'b0;
 
       if (restart || !enable) begin
-        state <= IDLE;
-        tries <= '0;
-        lol   <= 1'b0;
+        state      <= IDLE;
+        tries      <= '0;
+        was_locked <= 1'b0;
+        lol        <= 1'b0;
       end else begin
+        // A loss of lock set in the same cycle as a clear wins, so no event is lost.
+        if (lol_clear) lol <= 1'b0;
+        if (ref_dead)  lol <= 1'b1;
+
         case (state)
           IDLE: begin
             timer <= 13'(POWERUP_WAIT - 1);
             state <= POWERUP;
           end
 
+          // A reference stop here or in the search goes to HOLD, and HOLD comes back here once
+          // the reference returns, so every stop before lock gives a fresh start.
           POWERUP:
-            if (timer != 0) timer <= timer - 13'd1;
+            if (ref_dead) state <= HOLD;
+            else if (timer != 0) timer <= timer - 13'd1;
             else if (band_override) begin
               state <= ACQUIRE;
               timer <= 13'(ACQ_TIMEOUT - 1);
@@ -116,17 +129,23 @@ module sequencer #(
 
           // A dead oscillator reads as zero counts here, so the try fails on its error.
           SEARCH:
-            if (search_done && !fail_now) begin
+            if (ref_dead) state <= HOLD;
+            else if (search_done && !fail_now) begin
               state   <= ACQUIRE;
               timer   <= 13'(ACQ_TIMEOUT - 1);
               armed   <= 1'b0;
               retries <= '0;
             end
 
+          // An override holds acquisition at its start: the timer waits and acq_done must fall
+          // again, so a tank left free-running by the override is never handed over.
           ACQUIRE:
             if (watchdog) begin
               state <= HOLD;
               lol   <= 1'b1;
+            end else if (override) begin
+              timer <= 13'(ACQ_TIMEOUT - 1);
+              armed <= 1'b0;
             end else if (armed && acq_done) begin
               state <= TRACK;
               timer <= 13'(TRACK_LIMIT - 1);
@@ -143,10 +162,15 @@ module sequencer #(
             if (watchdog) begin
               state <= HOLD;
               lol   <= 1'b1;
+            end else if (override) begin
+              state <= ACQUIRE;
+              timer <= 13'(ACQ_TIMEOUT - 1);
+              armed <= 1'b0;
             end else if (qualified && settled) begin
-              state   <= LOCKED;
-              tries   <= '0;
-              retries <= '0;
+              state      <= LOCKED;
+              tries      <= '0;
+              retries    <= '0;
+              was_locked <= 1'b1;
             end else if (retreat && !fail_now) begin
               retries <= retries + 3'd1;
               state   <= ACQUIRE;
@@ -155,10 +179,15 @@ module sequencer #(
             end else
               timer <= timer - 13'd1;
 
+          // An override in lock is a command, not a loss, so it returns to acquisition without lol.
           LOCKED:
             if (watchdog) begin
               state <= HOLD;
               lol   <= 1'b1;
+            end else if (override) begin
+              state <= ACQUIRE;
+              timer <= 13'(ACQ_TIMEOUT - 1);
+              armed <= 1'b0;
             end else if (bad) begin
               lol <= 1'b1;
               if (auto_recal) begin
@@ -170,9 +199,10 @@ module sequencer #(
               end
             end
 
-          // Injection and pump stay off until both clocks run again; recalibration only if enabled.
+          // Injection and pump stay off until both clocks run again. After a lock, recalibration
+          // runs only if it is enabled; before the first lock the start-up runs again.
           HOLD:
-            if (!watchdog && auto_recal) begin
+            if (!watchdog && (auto_recal || !was_locked)) begin
               state <= POWERUP;
               timer <= '0;
             end

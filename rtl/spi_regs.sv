@@ -13,11 +13,13 @@ module spi_regs (
   input  logic        ref_dead,           // clk_d16: the reference watchdog
   output logic [31:0] ctrl,               // clk_lg copy
   output logic [31:0] cfg,                // clk_lg copy
-  output logic        restart             // clk_lg, one cycle
+  output logic        restart,            // clk_lg, one cycle
+  output logic        lol_clear           // clk_lg, one cycle
 );
   localparam logic [31:0] CTRL_RESET = 32'h0000_0101;  // enabled, band value 32
   localparam logic [31:0] CFG_RESET  = 32'h1C80_0D57;  // windows 128 and 32, tolerances 1 and 3, 512 steps, alarms 96 and 1
   localparam int          RESTART    = 13;
+  localparam int          CLEAR_LOL  = 14;
 
   // FRAME, sclk
   // The frame logic is reset by cs_n, and the registers by rst_n alone: sclk does not run at
@@ -28,7 +30,7 @@ module spi_regs (
   logic [31:0] shift_out;
   logic [39:0] frame;
   logic [31:0] ctrl_spi, cfg_spi;
-  logic [1:0]  restarts;
+  logic [1:0]  restarts, clears;
   logic [31:0] status_hold, fcount_hold, phmon_hold, status_read;
   logic        ref_dead_spi;
 
@@ -51,11 +53,13 @@ module spi_regs (
       ctrl_spi <= CTRL_RESET;
       cfg_spi  <= CFG_RESET;
       restarts <= '0;
+      clears   <= '0;
     end else if (!cs_n && bit_count == 6'd39 && !frame[39]) begin
       case (frame[38:32])
         7'd0: begin
-          ctrl_spi <= frame[31:0] & ~(32'd1 << RESTART);
-          if (frame[RESTART]) restarts <= restarts + 2'd1;
+          ctrl_spi <= frame[31:0] & ~((32'd1 << RESTART) | (32'd1 << CLEAR_LOL));
+          if (frame[RESTART])   restarts <= restarts + 2'd1;
+          if (frame[CLEAR_LOL]) clears   <= clears + 2'd1;
         end
         7'd1:    cfg_spi <= frame[31:0];
         default: ;
@@ -92,10 +96,11 @@ module spi_regs (
       shift_out <= {shift_out[30:0], 1'b0};
 
   // REGISTERS, clk_lg
-  // ctrl_spi, cfg_spi and the restart count change only on the last edge of a frame, so they
-  // are copied whole in every clk_lg cycle between frames. The read copies hold still in a frame.
+  // ctrl_spi, cfg_spi and the restart and clear counts change only on the last edge of a frame,
+  // so they are copied whole in every clk_lg cycle between frames. The read copies hold still in
+  // a frame.
   logic       cs_lg;
-  logic [1:0] restarts_lg;
+  logic [1:0] restarts_lg, clears_lg;
 
   sync_bit u_cs_sync (.clk(clk_lg), .rst_n(rst_lg_n), .d(!cs_n), .q(cs_lg));
 
@@ -103,18 +108,23 @@ module spi_regs (
     if (!rst_lg_n) begin
       restarts_lg <= '0;
       restart     <= 1'b0;
+      clears_lg   <= '0;
+      lol_clear   <= 1'b0;
       ctrl        <= CTRL_RESET;
       cfg         <= CFG_RESET;
       status_hold <= '0;
       fcount_hold <= '0;
       phmon_hold  <= '0;
     end else begin
-      restart <= 1'b0;
+      restart   <= 1'b0;
+      lol_clear <= 1'b0;
       if (!cs_lg) begin
         ctrl        <= ctrl_spi;
         cfg         <= cfg_spi;
         restarts_lg <= restarts;
         restart     <= restarts != restarts_lg;
+        clears_lg   <= clears;
+        lol_clear   <= clears != clears_lg;
         status_hold <= status;
         fcount_hold <= fcount;
         phmon_hold  <= phmon;

@@ -147,10 +147,14 @@ module logic_tb;
 
   // OVERRIDES
   // locked is judged 1 ps after any change, so that outputs moving on the same edge agree first.
-  int locks_off = 0, tracks_overridden = 0;
+  int  locks_off = 0, tracks_overridden = 0;
+  real t_lock_off = -1.0;
 
   always @(locked, inj_en, cp_en)
-    #1 if (locked === 1'b1 && (inj_en !== 1'b1 || cp_en !== 1'b1)) locks_off++;
+    #1 if (locked === 1'b1 && (inj_en !== 1'b1 || cp_en !== 1'b1)) begin
+      if (locks_off == 0) t_lock_off = $realtime;
+      locks_off++;
+    end
 
   always @(negedge lg)
     if (dut.track === 1'b1 && (dut.inj_override === 1'b1 || dut.cp_override === 1'b1)) tracks_overridden++;
@@ -653,6 +657,27 @@ module logic_tb;
       hold_lock(2.0);
     end
 
+    else if (name == "override_in_lock") begin : override_in_lock
+      real t_clear;
+      power_up();
+      wait_locked(40.0);
+      check(locked_seen, "locked before the override");
+      #1e6;
+      write_reg(7'd0, CTRL_RESET | (32'd1 << 9));
+      check(locked === 1'b0 && inj_en === 1'b0, "locked falls with the injection override");
+      #3e6;
+      write_reg(7'd0, CTRL_RESET);
+      t_clear     = $realtime;
+      t_locked    = -1.0;
+      locked_seen = 1'b0;
+      wait_locked(20.0);
+      check(locked_seen && us(t_locked - t_clear) <= 20.0, "locked again within 20 us of the clear");
+      check(lol === 1'b0, "no lol from an override");
+      $display("result %s: override cleared at %.2f us, locked %.2f us later, band %0d",
+               name, us(t_clear), us(t_locked - t_clear), band);
+      hold_lock(2.0);
+    end
+
     else if (name == "registers") begin
       power_up();
       read_reg(7'd0, value);
@@ -715,7 +740,8 @@ module logic_tb;
           $sformatf("no lock with a slip inside its four lock windows (%0d such locks)", false_locks));
     check(slow_falls == 0,
           $sformatf("locked falls within 64 reference cycles of a slip (%0d slips in lock)", slow_falls));
-    check(locks_off == 0, $sformatf("no lock with inj_en or cp_en low (%0d times)", locks_off));
+    check(locks_off == 0, $sformatf("no lock with inj_en or cp_en low (%0d times, first at %.2f us)",
+                                    locks_off, us(t_lock_off)));
     check(tracks_overridden == 0,
           $sformatf("no tracking or lock under an override (%0d clk_lg cycles)", tracks_overridden));
 

@@ -1268,3 +1268,45 @@ anew here. The notes on the bench itself come first.
   integrator held, long enough to come to rest, would give both before the judged run starts.
   Fast needs a way round ngspice's resume fault at -40 C before any paused run there can be
   relied on.
+
+## Reference stops in the band search, and overrides (R67, R68)
+
+- **Failing first.** Fifteen cases were added to the logic bench and run on a scratch copy
+  holding the logic before the fix with the new bench (`python3 benches/logic.py` with
+  `--case` for each of the twelve `search_stop_*` cases and for `inj_override`, `pump_override`
+  and `override_in_lock`). All fifteen missed, with 91 failed checks. The copy was not kept.
+  - A stop of 5 us in the first trial, the fourth or the final comparison (392, 400 and
+    408 MHz): the search took the count of the window that was open during the stop, 4903 to
+    5106 against 1024, and carried on. At 408 MHz in the final comparison it kept band 21 for
+    20 with no flag. In four of the nine the wrong bit failed the try and a second search ran,
+    which locked up to 24.48 us after the return (first trial at 400 MHz). `lol` followed the
+    watchdog and fell when the reference came back, so all nine missed "lol still set in lock
+    after the stop".
+  - A stop just after the search: the sequencer went to hold and stayed there, because
+    auto-recalibration is off by default. No lock within 20 us at any of the three frequencies.
+  - An injection or pump override with value 0, written in acquisition: `locked` rose at
+    15.25 us with `inj_en` (or `cp_en`) low, and `lol` followed once the injection override
+    cleared. Written in lock (`override_in_lock`), the injection override left `locked` high
+    with `inj_en` low.
+- **Fix.** The band search is aborted by the synchronised reference watchdog, and the sequencer
+  leaves power-up and the search for hold on it. Hold starts the sequence again when both clocks
+  run, after a lock only if auto-recalibration is on and before the first lock always. The
+  search takes each count two `clk_lg` cycles after the counter's done, so the watchdog's
+  synchroniser has aborted the search before a window that spanned a stop can reach it. `lol`
+  is set by the reference watchdog in any state and is cleared by a write of CTRL bit 14 (which
+  reads back as 0), by restart or by disable. An injection or pump override holds the sequencer
+  at the start of acquisition, with the frequency detector as outside acquisition, and takes it
+  out of tracking or lock without `lol`.
+- **A late count in the next trial.** The first version of the fix held the counter busy only
+  while the delayed done was in flight, not in the cycle of the done itself. In
+  `search_stop_early_392` the window left over from the stop ended 1.06 us after the return,
+  just as the fresh search looked for an idle counter, so the search started its first trial
+  and then took the old count (4961) as that trial's. Ten of the twelve stop cases missed on the
+  count check. The counter now reads as busy from its done until the delayed done has passed.
+- **Passing run.** `python3 benches/logic.py` on the fixed logic: 40 cases (39 and the reset
+  test), no misses, 0 failures, 0 unknown outputs, 24.2 CPU s. The stop cases lock 11.65 to
+  15.63 us after the reference returns, each on a search started after the return, on the
+  nearest band (33, 27 and 20), and no count over 1059 is taken. The override cases lock 1.71 us
+  (`inj_override`, `pump_override`) and 1.66 us (`override_in_lock`) after the clear. The
+  count delay adds 14 `clk_lg` cycles to a search, so the cold starts lock at 12.30, 15.02 and
+  11.81 us (392, 400 and 408 MHz) against 12.16, 15.25 and 11.69 us before.
