@@ -15,6 +15,10 @@ PORTS = "ref op on b5 b4 b3 b2 b1 b0 inj_en cp_en pre acq up_acq dn_acq sign_c s
 LOGIC_LOADS = ("sign_c", "sign_e", "d16", "d4", "refo")
 PUMP_SOURCE = "vdrv_cp_en"
 INJECTION_NETWORK = BEHAVIOURAL / "injection_network.spice"
+DIVIDER = "div2_cml"
+# The divider's latches are exactly symmetric, so a noiseless run can hold them balanced. Latch 1
+# starts 100 mV apart about its balanced level, which sits 0.174 to 0.180 V under vdd at every corner.
+DIVIDER_START = {"a_p": -0.13, "a_n": -0.23}
 
 
 class TopError(RuntimeError):
@@ -82,14 +86,39 @@ def internal_nodes(cell, netlist):
     raise TopError(f"{netlist}: .subckt {cell} has no .ends")
 
 
+def divider_start(instance, vdd):
+    """.ic values that start a div2_cml instance, named by its hierarchical path, out of balance."""
+    return {f"v({instance}.{node})": vdd + offset for node, offset in DIVIDER_START.items()}
+
+
+def divider_instances(top, models=""):
+    """Instances of div2_cml in a top level, which models defines or else the altinject level."""
+    text = models.lower()
+    head = f".subckt {top.lower()} "
+    if head not in text:
+        if top != "altinject":
+            raise TopError(f"no .subckt {top} to look for {DIVIDER} in")
+        text = kit.level("altinject").read_text().lower()
+    body = text[text.index(head):]
+    if f".ends {top.lower()}" not in body:
+        raise TopError(f".subckt {top} has no .ends")
+    body = body[:body.index(f".ends {top.lower()}")]
+    found = []
+    for line in body.replace("\n+", " ").splitlines()[1:]:
+        fields = [field for field in line.split(";")[0].split() if "=" not in field]
+        if fields and fields[0].startswith("x") and fields[-1] == DIVIDER:
+            found.append(fields[0])
+    return found
+
+
 def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(),
          reference_delay=0.5e-9, reference_hz=400e6, initial=None, title=None, control=True, pump_at=None):
     """A deck around one variant of the top level. The reference runs from reference_delay, so
     the detectors load the tank as they do in lock; with reference_hz None it is held high.
     inj_en steps high at enable_at (or is high from the start where that is 0) and cp_en at pump_at (by default with it), or with pump_at "held"
     cp_en stays low on a source that a paused run alters (PUMP_SOURCE). initial holds .ic
-    values; a 1 mV imbalance starts the tank. Without control the deck is left for a paused run
-    to drive."""
+    values; a 1 mV imbalance starts the tank, and DIVIDER_START every div2_cml on transistors.
+    Without control the deck is left for a paused run to drive."""
     vdd = setup.vdd
     if reference_hz is None:
         reference = f"vref ref_src 0 {vdd}"
@@ -114,6 +143,8 @@ def deck(setup, top, code, enable_at, stop, step, models="", tstart=0.0, saved=(
     lines += ["cload_p op 0 60f", "cload_n on 0 60f"]
     lines += [f"xload_{net} load_{net} {net} vdd 0 sg13g2_inv_1" for net in LOGIC_LOADS]
     values = {"v(xdut.tp)": vdd + 0.5e-3, "v(xdut.tn)": vdd - 0.5e-3}
+    for instance in divider_instances(top, models):
+        values.update(divider_start(f"xdut.{instance}", vdd))
     values.update(initial or {})
     lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in values.items()))
     lines.append(".option method=trap")

@@ -26,9 +26,10 @@ xrl vdd vl vss rppd w=4u l=1.2u                        ; 95 ohm shared by both l
 xcl vl vss cap_cmim w=11.5u l=11.5u                    ; 200 fF, holds vl over a clock cycle
 
 * LATCH 1
-* xr1n is 5 % longer than xr1p so that a noiseless run leaves the balanced state at once.
+* Both latches are exactly symmetric, so a noiseless run that starts balanced can stay there.
+* Every bench starts the divider from an initial condition on a_p and a_n.
 xr1p vl a_p vss rppd w=1u l=8u                         ; 2.1 kohm, 0.5 V swing at slow
-xr1n vl a_n vss rppd w=1u l=8.4u                       ; 2.2 kohm, start-up offset
+xr1n vl a_n vss rppd w=1u l=8u                         ; 2.1 kohm, equal to xr1p
 xm1dp a_n b_n s1d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
 xm1dn a_p b_p s1d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
 xm1hp a_n a_p s1h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair, equal to the data pair
@@ -36,7 +37,7 @@ xm1hn a_p a_n s1h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair
 
 * LATCH 2
 xr2p vl b_p vss rppd w=1u l=8u                         ; 2.1 kohm, as xr1p
-xr2n vl b_n vss rppd w=1u l=8u                         ; 2.1 kohm
+xr2n vl b_n vss rppd w=1u l=8u                         ; 2.1 kohm, equal to xr2p
 xm2dp b_n a_p s2d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
 xm2dn b_p a_n s2d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
 xm2hp b_n b_p s2h vss sg13_lv_nmos w=2u l=0.13u        ; regeneration pair

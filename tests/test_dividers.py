@@ -157,3 +157,43 @@ def test_thin_oxide_devices_need_one():
     text = ".subckt div2_cml tp tn ib q qb vdd vss\nxc tp ckp cap_cmim w=3u l=3u\n.ends div2_cml\n"
     with pytest.raises(MeasureError):
         dividers.thin_oxide_devices(text)
+
+
+# BALANCED START
+def load_sizes(text):
+    sizes = {}
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0] in ("xr1p", "xr1n", "xr2p", "xr2n"):
+            sizes[fields[0]] = [field for field in fields if "=" in field]
+    return sizes
+
+
+def test_the_latch_loads_are_equal():
+    sizes = load_sizes((ROOT / "cells" / "div2_cml.spice").read_text())
+    assert set(sizes) == {"xr1p", "xr1n", "xr2p", "xr2n"}
+    assert sizes["xr1p"] == sizes["xr1n"] == sizes["xr2p"] == sizes["xr2n"]
+
+
+class Setup:
+    process = "tt"
+    vdd = 1.2
+
+
+@pytest.mark.parametrize("block, instance", [("div2_cml", "xdut"), ("tspc_div8", "xdiv2")])
+def test_every_bench_deck_starts_the_divider_out_of_balance(block, instance):
+    import dividers
+    text, _, _ = dividers.netlist(block, Setup(), 6.4e9)
+    starts = [line.split()[1:] for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(starts) == 1
+    values = dict(field.split("=") for field in starts[0])
+    assert set(values) == {f"v({instance}.a_p)", f"v({instance}.a_n)"}
+    difference = float(values[f"v({instance}.a_p)"]) - float(values[f"v({instance}.a_n)"])
+    assert difference == pytest.approx(0.1)
+
+
+def test_the_start_names_nodes_of_the_cell():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import toplevel
+    nodes = toplevel.internal_nodes("div2_cml", ROOT / "cells" / "div2_cml.spice")
+    assert set(toplevel.DIVIDER_START) <= set(nodes)

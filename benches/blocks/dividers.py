@@ -13,7 +13,7 @@ for path in (ROOT, Path(__file__).resolve().parent):
         sys.path.insert(0, str(path))
 
 from measure import kit, raw, wave  # noqa: E402
-from benches import osc  # noqa: E402
+from benches import osc, toplevel  # noqa: E402
 import division  # noqa: E402
 
 # Single-ended peak, half the high-swing core's differential peak: 1.55 V typical, 1.3 V slow, 1.9 V fast
@@ -57,6 +57,11 @@ cwn tn 0 {WIRE_TANK}
 """
 
 
+def divider_start(instance, vdd):
+    values = toplevel.divider_start(instance, vdd)
+    return ".ic " + " ".join(f"{node}={value:.6g}" for node, value in values.items())
+
+
 def netlist(block, setup, frequency):
     """Circuit lines with the block on supply vdut, and the input and output nodes to count."""
     lines = ["vlogic vdd_logic 0 {vdd}", "vnext vdd_next 0 {vdd}", "vdut vdd_dut 0 {vdd}"]
@@ -70,14 +75,16 @@ def netlist(block, setup, frequency):
                   f"cd16 d16 0 {WIRE_LOGIC}",
                   f"cd16in d16 0 {LOGIC_INPUT}",
                   "* qb drives nothing in the chip. 10 fF, the input of a divide-by-8, keeps both outputs equally loaded.",
-                  "cqb qb 0 10f"]
+                  "cqb qb 0 10f",
+                  divider_start("xdut", setup.vdd)]
         return "\n".join(lines), ("v(tp)", "v(tn)"), "v(q)"
     if block == "tspc_div8":
         lines += ["xdiv2 tp tn ib q qb vdd_next 0 div2_cml",
                   "cqb qb 0 10f",
                   "xdut q d16 vdd_dut 0 tspc_div8",
                   f"cd16 d16 0 {WIRE_LOGIC}",
-                  f"cd16in d16 0 {LOGIC_INPUT}"]
+                  f"cd16in d16 0 {LOGIC_INPUT}",
+                  divider_start("xdiv2", setup.vdd)]
         return "\n".join(lines), ("v(q)", None), "v(d16)"
     period = 1.0 / frequency
     high = period / 2 - REFERENCE_EDGE
