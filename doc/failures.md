@@ -1272,16 +1272,18 @@ anew here. The notes on the bench itself come first.
 ## Divider start without a built-in offset
 - **Offset in the product for the simulator (R66).** The 5 % long load in latch 1 of `div2_cml`
   was there only so that a noiseless run would leave the balanced state. The loads are now equal
-  in both latches (2.1 kohm), and every deck that holds the divider on transistors starts latch 1
-  100 mV apart about its balanced level (0.174 to 0.180 V under vdd) with an `.ic`. The divider
-  bench's start went from 0.562 to 0.245 ns at typical, 1.073 to 0.287 ns at slow and 0.227 to
-  0.221 ns at fast (div2_cml bench, schematic).
-- **The offset also cost speed.** With the long load the divider failed at 11 GHz at typical and
-  14 GHz at fast, with or without the `.ic`, while the equal loads divide at both (div2_cml bench
-  and a scratch run of its 11 GHz point at typical, schematic). The required 5.8 to 7.2 GHz was
-  met either way.
+  in both latches (2.1 kohm). The divider and `tspc_div8` benches and the top-level decks of the
+  injection and loop benches start latch 1 100 mV apart about its balanced level (0.174 to
+  0.180 V under vdd) with an `.ic`. The divider bench's start went from 0.562 to 0.245 ns at
+  typical, 1.073 to 0.287 ns at slow and 0.227 to 0.221 ns at fast (div2_cml bench, schematic).
+- **The offset also cost speed.** With the long load the divider bench failed at 11 GHz at
+  typical and 14 GHz at fast, and the equal loads divide at both (schematic). A scratch run of
+  the 11 GHz point at typical failed with the long load whether or not the `.ic` was given, and
+  passed with equal loads either way. The required 5.8 to 7.2 GHz was met in every case.
 - **An `.ic` does not survive a supply ramp.** In a scratch run of the divider alone from a 20 ns
   supply ramp with every capacitor discharged (typical, schematic), the latches stayed within
-  0.01 mV of balance until the clock arrived and then left it on their own, through the
-  converter's unequal load on latch 2, dividing about 5 ns after the clock began. An `.ic` at
+  0.01 mV of balance until the clock arrived and then left it on their own. The latch swing
+  passed 0.6 V about 8 ns after the clock began, while the clock was still growing. An `.ic` at
   t = 0 would have decayed long before, so the oscillator bench's start-up deck cannot use one.
+  Without the `.ic`, the divider bench at typical left balance within 0.3 ns, latch 2 (the one
+  that drives the converter's unequal pair) moving first.
