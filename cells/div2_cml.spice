@@ -26,8 +26,8 @@ xrl vdd vl vss rppd w=4u l=1.2u                        ; 95 ohm shared by both l
 xcl vl vss cap_cmim w=11.5u l=11.5u                    ; 200 fF, holds vl over a clock cycle
 
 * LATCH 1
-* Both latches are exactly symmetric, so a noiseless run that starts balanced can stay there.
-* Every bench starts the divider from an initial condition on a_p and a_n.
+* A bench must start the divider from an .ic on a_p and a_n, because the latches are exactly
+* symmetric and a noiseless run that starts balanced can stay there.
 xr1p vl a_p vss rppd w=1u l=8u                         ; 2.1 kohm, 0.5 V swing at slow
 xr1n vl a_n vss rppd w=1u l=8u                         ; 2.1 kohm, equal to xr1p
 xm1dp a_n b_n s1d vss sg13_lv_nmos w=2u l=0.13u        ; data pair
