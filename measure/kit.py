@@ -124,6 +124,37 @@ def run(deck, workdir, name="deck", timeout=None):
     return log
 
 
+PRESET = re.compile(r"v\(([^(),\s]+)\)=(\S+)", re.I)
+
+
+def preset_switches(deck):
+    """The deck with each .ic preset applied through a 1 ohm switch that opens between 1 and 2 ps.
+    ngspice applies a deck's .ic again at every resume, and at fast (-40 C) a resumed run with
+    .ic lines stopped on a time step too small where the same run with its presets on switches
+    went on (failure notes, fast's resume)."""
+    lines, presets = [], []
+    for line in deck.splitlines():
+        if line.lower().startswith(".ic ") or (line.startswith("+") and lines and lines[-1] is None):
+            words = line.split()[1:] if not line.startswith("+") else line[1:].split()
+            for word in words:
+                match = PRESET.fullmatch(word)
+                if match is None:
+                    raise SimulationError(f"cannot read the preset {word!r}")
+                presets.append(match.groups())
+            lines.append(None)
+        else:
+            lines.append(line)
+    if not presets:
+        return deck
+    body = [line for line in lines if line is not None]
+    added = ["vpreset_on preset_on 0 pwl(0 1 1p 1 2p 0)",
+             ".model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)"]
+    for index, (node, value) in enumerate(presets, 1):
+        added += [f"vpreset{index} preset{index} 0 {value}",
+                  f"spreset{index} preset{index} {node} preset_on 0 preset_switch"]
+    return "\n".join(body[:1] + added + body[1:]) + "\n"
+
+
 class PausedRun:
     """One transient driven through ngspice's pipe mode and paused at chosen times, so a bench can
     read the record so far and decide whether to go on.
@@ -135,7 +166,7 @@ class PausedRun:
     voltage is the time, not on `stop when time > t`: that form lays a breakpoint at t, and a run
     resumed right after a breakpoint at fast (-40 C) stopped on a time step too small in about one
     resume of three (failure notes, fast's resume). Callers keep pause times off their sources'
-    corners for the same reason."""
+    corners for the same reason. The deck's .ic presets go through preset_switches."""
 
     CLOCK = "pause_clock"
 
@@ -148,7 +179,7 @@ class PausedRun:
         self.pauses = 0
         self.log = []
         self.closed = False
-        title, _, rest = deck.partition("\n")
+        title, _, rest = preset_switches(deck).partition("\n")
         clock = f"v{self.CLOCK} {self.CLOCK} 0 pwl(0 0 1 1)  ; volts equal to seconds"
         (self.workdir / f"{name}.sp").write_text(f"{title}\n{clock}\n{rest}")
         self.process = subprocess.Popen(

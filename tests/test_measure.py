@@ -278,6 +278,34 @@ def test_paused_run_writes_a_saved_vector_that_its_pauses_leave_out(tmp_path):
     assert np.allclose(extra["v(t)"], 0.25)
 
 
+def test_preset_switches_replace_every_ic_entry():
+    deck = "title\nr1 a b 1k\n.ic v(a)=0.5 v(x.b)=1.25e-3\n+ v(c)={vdd-0.13}\nc1 b 0 1p\n+ m=1\n.end\n"
+    text = kit.preset_switches(deck)
+    assert ".ic" not in text
+    assert "vpreset1 preset1 0 0.5" in text and "spreset1 preset1 a preset_on 0 preset_switch" in text
+    assert "vpreset2 preset2 0 1.25e-3" in text and "spreset2 preset2 x.b preset_on" in text
+    assert "vpreset3 preset3 0 {vdd-0.13}" in text
+    assert "c1 b 0 1p\n+ m=1" in text
+    assert text.startswith("title\n")
+    assert kit.preset_switches("title\nr1 a 0 1k\n.end\n") == "title\nr1 a 0 1k\n.end\n"
+
+
+def test_preset_switches_fail_on_a_garbled_preset():
+    with pytest.raises(kit.SimulationError):
+        kit.preset_switches("title\n.ic v(a)=0.5 a=1\n.end\n")
+
+
+def test_paused_run_starts_from_its_presets(tmp_path):
+    deck = RC_DECK.replace(".tran", ".ic v(b)=0.7\n.tran")
+    run = kit.PausedRun(deck, tmp_path, "rc", ["v(b)"])
+    try:
+        data = run.advance(1e-9)
+    finally:
+        run.close()
+    # precharged to 0.7 V and discharged through 1 kohm into 1 pF
+    assert np.interp(1e-9, data["time"], data["v(b)"]) == pytest.approx(0.7 * np.exp(-1), abs=0.01)
+
+
 def test_paused_run_fails_on_an_unknown_source(tmp_path):
     run = kit.PausedRun(RC_DECK, tmp_path, "rc", ["v(b)"])
     try:
