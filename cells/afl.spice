@@ -107,7 +107,7 @@ xmlt lsa ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA tail
 xmlu lsb ib2 vss vss sg13_lv_nmos w=2u l=1u ng=2  ; 20 uA tail
 xmlc la la vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; mirror diode of the break point side, long so the copy holds over vls
 xmlo vls la vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; copy into vls
-xmls vls ib2 vss vss sg13_lv_nmos w=4u l=2u ng=2  ; takes I_t off, holds vls at 0 V above the break point
+xmls vls ib2 vss vss sg13_lv_nmos w=4u l=2u ng=2  ; takes I_t off, so vls rests at 0.1 to 0.15 V above the break point
 xmld lb lb vdd vdd sg13_lv_pmos w=32u l=2u ng=8  ; load of the integrator side, matched to xmlc
 xrll vls vss vss rppd w=0.5u l=231u  ; 120 kohm, K = 120 k / Reff; 5 ns with the switch's gate
 

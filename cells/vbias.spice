@@ -44,8 +44,8 @@ xmvb vdd vdd vb vss sg13_hv_nmos w=6u l=0.45u ng=3  ; oscillator pair device at 
 xmvs vb nb vss vss sg13_lv_nmos w=3u l=1u ng=3  ; 12 uA, about 7 kohm seen at vb
 
 * TUNING PRESET
-* The divider is kept at 4.5 kohm Thevenin, because it alone charges the 30 pF loop filter
-* through the preset switch (time constant near 160 ns).
+* The divider is kept at 4.5 kohm Thevenin, because it alone charges the 14.8 pF loop filter
+* through the preset switch (time constant near 70 ns).
 xrt vdd vmid vss rppd w=1u l=34u  ; 9 kohm
 xrb vmid vss vss rppd w=1u l=34u  ; 9 kohm
 .ends vbias

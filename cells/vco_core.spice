@@ -1,7 +1,7 @@
 .subckt vco_core tp tn vgb vls va vt b5 b4 b3 b2 b1 b0 injp hp hn vdd vss
 
 * CROSS-COUPLED PAIR
-xmp tp gp vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; holds 0.9 of the 1.75 V target at slow with vgb 20 mV under the supply
+xmp tp gp vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; holds 1.57 V at slow, 0.87 of the 1.8 V target, with vgb at its rail 30 mV under the supply
 xmn tn gn vss vss sg13_hv_nmos w=150u l=0.45u ng=30           ; matched to xmp
 xccp tn gp cap_cmim w=20u l=20u                               ; 600 fF, keeps typical's vgb 80 mV over its collapse bias at 0.74 mW less than 750 fF
 xccn tp gn cap_cmim w=20u l=20u                               ; as xccp
