@@ -117,7 +117,7 @@ both watchdogs and FCOUNT stay current.
 | acquisition | 3 | 1 | 1 | 0 | 1 | no wrap for 128 reference cycles and the hand-over steps done; 4096 `clk_lg` cycles fail the try |
 | tracking | 4 | 1 | 1 | 0 | 0 | four lock windows in a row within the lock tolerance, no wrap, and the phase monitor's last window within its limits; a bad window, a wrap, or 512 `clk_lg` cycles without lock return to acquisition, and the fourth such return fails the try |
 | locked | 5 | 1 | 1 | 0 | 0 | a window off by more than the lock tolerance, or a wrap: `lol`, then a new search if auto-recalibration is on, else tracking |
-| hold | 6 | 0 | 0 | 1 | 0 | a watchdog fired in acquisition, tracking or lock; `lol` is set, and a new search starts when both clocks run, if auto-recalibration is on |
+| hold | 6 | 0 | 0 | 1 | 0 | a watchdog fired in any state from power-up to lock; `lol` is set, and a new search starts when both clocks run, always before the first lock and after it only if auto-recalibration is on |
 | cal_fail | 7 | 0 | 0 | 1 | 0 | the third failed try; a restart, or enable cleared and set again, leaves it |
 
 A wrap is three quadrant steps of (`sign_c`, `sign_e`) in the same direction, three quarters of
@@ -149,13 +149,13 @@ unsynchronised and must be written with enable at 0.
 
 | address | register | access | reset | fields |
 |---|---|---|---|---|
-| 0 | CTRL | rw | 0x00000101 | [0] enable, [1] auto-recalibrate, [2] band override, [8:3] band value, [9] injection override, [10] injection value, [11] pump override, [12] pump value, [13] restart (reads 0) |
+| 0 | CTRL | rw | 0x00000101 | [0] enable, [1] auto-recalibrate, [2] band override, [8:3] band value, [9] injection override, [10] injection value, [11] pump override, [12] pump value, [13] restart (reads 0), [14] clear `lol` (reads 0) |
 | 1 | CFG | rw | 0x1C800D57 | [3:0] search window, log2 `clk_lg` cycles (7), [7:4] lock window, log2 `clk_lg` cycles (5), [9:8] lock tolerance in counts (1), [13:10] search tolerance in counts (3), [23:14] hand-over pump steps (512), [27:24] early/late alarm at an absolute sum of 8 times this a window (12), [31:28] wrap alarm at this many wraps a window, 0 off (1) |
 | 2 | STATUS | ro | live | [0] locked, [1] lol (sticky), [2] cal_fail, [6:3] state, [12:7] band, [13] reference alive, [14] oscillator alive, [15] phase alarm (sticky), [17:16] failed tries since the last lock (3 with `cal_fail`) |
 | 3 | FCOUNT | ro | 0 | [15:0] last count of `clk_d16` half periods, [16] self-test pass (within the lock tolerance of 8 counts a `clk_lg` cycle), [20:17] that window's log2 length |
 | 4 | PHMON | ro | 0 | [15:0] early/late sum over the last lock window in reference cycles (signed), [23:16] wraps in it, [31:24] wraps since reset, up to that window's end; a window cut short by leaving tracking is reported as it stands |
 
-Restart and enable clear `lol`, `cal_fail` and the tries. The phase alarm is armed by the first
+Restart and enable clear `lol`, `cal_fail` and the tries, and CTRL bit 14 clears `lol` alone; a STATUS read leaves it set. While the injection or pump override is set, acquisition is held at its start and tracking or lock returns to acquisition without `lol`, so `locked` never rises with an override set. The band search takes each count two `clk_lg` cycles after the counter's done, behind the reference watchdog's synchroniser, so no count window open during a reference stop is used. The phase alarm is armed by the first
 lock after a restart or enable, which clear and disarm it, and judges each window once.
 
 ### Logic bench
@@ -172,19 +172,21 @@ low within 64 reference cycles of a slip in lock.
 
 | case | what it checks | result |
 |---|---|---|
-| cold_392, cold_400, cold_408 | cold start at each reference: chosen code the nearest to within one count and within half a step and one count, `locked` within 20 us, held for 2 us with no phase alarm | locked at 12.16, 15.25 and 11.69 us |
-| midway | target 0.8 of a step from code 31 toward code 30, so the approximation's last trial is the far code and only the final comparison finds the near one | code 30, locked at 12.04 us |
-| out_of_reach | 460 MHz: `cal_fail` after three tries, injection never on, STATUS shows three tries | `cal_fail` at 26.49 us |
+| cold_392, cold_400, cold_408 | cold start at each reference: chosen code the nearest to within one count and within half a step and one count, `locked` within 20 us, held for 2 us with no phase alarm | locked at 12.30, 15.02 and 11.81 us |
+| midway | target 0.8 of a step from code 31 toward code 30, so the approximation's last trial is the far code and only the final comparison finds the near one | code 30, locked at 12.20 us |
+| out_of_reach | 460 MHz: `cal_fail` after three tries, injection never on, STATUS shows three tries | `cal_fail` at 26.85 us |
 | ref_stops, osc_stops | a clock stops in lock: `locked` clears, `inj_en` and `cp_en` drop, `pre` rises, `lol` set; STATUS read while the reference is stopped, FCOUNT with no self-test pass while the oscillator is | both pass |
-| gate_jitter | `clk_d16` on the gate's launching edge with 3 ps rms jitter | 5 of 12 lock windows one count off, locked at 12.16 us |
+| gate_jitter | `clk_d16` on the gate's launching edge with 3 ps rms jitter | 1 of 12 lock windows one count off, locked at 12.30 us |
 | phase_slip, recalibrate | a 0.5 % reference step for 0.3 us in lock: `lol` sticky, wraps counted, phase alarm; with auto-recalibration (at 392 MHz, where the search's first bit is kept) a new search, the nearest code and lock | both pass |
 | lead_012, lag_012, lead_043, lag_043 | early edge at 0.12 and 0.43 of a period, acquisition from 0.22 % fast and 0.09 % slow, hand-over within 5 ps of a crossing | hand-over within 1.7 ps, lock held for 4 us |
 | slip_one, slip_two | one and two extra `clk_d16` edges in lock | one accepted, two set `lol` |
-| reset_in_search | reset mid-search: outputs at their reset values, a new lock within 20 us | locked 15.20 us after release |
-| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, enable, then restart alone in lock | locked 14.74 us after the restart |
-| reference_steps | lock at 400 MHz with auto-recalibration off, then reference steps of -0.5, +0.4, -0.3, +0.35 and -0.4 %, each from the last and 1 us after the last lock: the tank slips and `locked` falls, no lock before a new acquisition, locked again within 20 us and held for 1 us with no slip | locked again 9.03, 7.16, 6.05, 6.41 and 7.54 us after the steps |
-| on_band_043 | early edge at 0.43 of a period and the reference on band 27's own frequency over 16 (399.378875 MHz), with the cold-start checks | locked at 14.16 us, 2 wraps read in acquisition |
-| in_hold_005, in_hold_010, in_hold_015 | 399.399, 399.4188 and 399.439 MHz, where band 27 is inside the hold range, so acquisition sees no wrap and hands over 12.9 to 16.9 ps late; the cold-start checks, with no phase alarm | each locked at 12.43 us |
-| vt_at_floor | 399.4188 MHz with the pump's floor at 0.58 V, above the 0.554 V that band 27 needs: never locked, `cal_fail`, injection off | `cal_fail` at 96.72 us |
+| reset_in_search | reset mid-search: outputs at their reset values, a new lock within 20 us | locked 15.34 us after release |
+| registers | reset values, read-back of CTRL and CFG, read-only STATUS, FCOUNT and PHMON, overrides, enable, then restart alone in lock | locked 15.27 us after the restart |
+| reference_steps | lock at 400 MHz with auto-recalibration off, then reference steps of -0.5, +0.4, -0.3, +0.35 and -0.4 %, each from the last and 1 us after the last lock: the tank slips and `locked` falls, no lock before a new acquisition, locked again within 20 us and held for 1 us with no slip | locked again 9.03, 7.53, 6.05, 6.41 and 7.92 us after the steps |
+| on_band_043 | early edge at 0.43 of a period and the reference on band 27's own frequency over 16 (399.378875 MHz), with the cold-start checks | locked at 14.30 us, 2 wraps read in acquisition |
+| in_hold_005, in_hold_010, in_hold_015 | 399.399, 399.4188 and 399.439 MHz, where band 27 is inside the hold range, so acquisition sees no wrap and hands over 12.9 to 16.9 ps late; the cold-start checks, with no phase alarm | each locked at 12.57 us |
+| vt_at_floor | 399.4188 MHz with the pump's floor at 0.58 V, above the 0.554 V that band 27 needs: never locked, `cal_fail`, injection off | `cal_fail` at 97.19 us |
+| search_stop_early, _middle, _last, _after at 392, 400 and 408 MHz | the reference stopped for 5 us at the first trial, the fourth, the final comparison and just after the search: a fresh search when it returns, the nearest band, no count over the search tolerance taken, `lol` set and held, lock | all 12 lock 11.65 to 15.63 us after the return on bands 33, 27 and 20, largest count taken 1059 |
+| inj_override, pump_override, override_in_lock | an injection or pump override written during acquisition, or in lock, then cleared: no `locked` with `inj_en` or `cp_en` low, no tracking state under the override, lock after the clear | locked 1.71, 1.71 and 1.66 us after the clear |
 | reset test | no unknown output from reset to the search | 0 unknown |
 
