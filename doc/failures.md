@@ -1329,3 +1329,23 @@ anew here. The notes on the bench itself come first.
   t = 0 would have decayed long before, so the oscillator bench's start-up deck cannot use one.
   Without the `.ic`, the divider bench at typical left balance within 0.3 ns, latch 2 (the one
   that drives the converter's unequal pair) moving first.
+
+## Fast's resume
+- **Two causes, both in how the paused runs were resumed.** Scratch runs of fast's transistor
+  and injected decks (from CI on 2d46264 and a dev run on 266612e), each paused and resumed in
+  ngspice's pipe mode, found them:
+  - `stop when time > t` lays a breakpoint at t, so every pause fell on the first short step
+    after a breakpoint. Of 11 such resumes of the transistor deck at fast, 3 stopped at once on a
+    time step too small at the loss bit's plate (`xcore.xlcp.1`), and so did 4 of 7 single
+    resumes at other times. Paused on a clock source instead (`stop when v(pause_clock) > t`),
+    24 of 24 resumes of the same deck went on.
+  - ngspice applies a deck's `.ic` again at every resume (`CKTic` runs with the analysis). The
+    injected deck at fast, paused on the clock 20 ps before a reference edge, stopped at its first
+    resume at 47.98 ns (at `xdut.hn`, and at `xdut.tn` with the counters' models taken out, so
+    the event-driven models are not the cause). The same deck with each `.ic` preset on a 1 ohm
+    switch that opens between 1 and 2 ps went on through three resumes, and so did the deck
+    with no presets at all.
+- **Fix.** `PausedRun` pauses on a clock source, and turns a deck's `.ic` presets into switched
+  sources. The loop bench pauses 20 ps before a reference edge, off the sources' corners. The
+  detector bench's seeded samples 1 and 26 give the same null as in CI (0.1347 and 0.8029 ps)
+  with both changes.
