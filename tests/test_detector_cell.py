@@ -70,46 +70,110 @@ def test_held_offset_refuses_swapped_ends_and_a_bad_span():
 
 # DECISION TIME
 
-def test_decision_delays_of_both_edges():
+def delayed(time, value, delay):
+    """value moved later by delay, as the cell's RC delay moves sck onto sckd."""
+    return np.interp(time - delay, time, value, left=value[0])
+
+
+def test_decision_delays_are_timed_from_the_comparator_clock():
     time, sck = clock(3)
-    sign = steps(time, [(3.5e-9 + 450e-12, VDD), (6.0e-9 + 520e-12, 0.0)])
-    delays = cell.decision_delays(time, sck, sign, LEVEL, [1, 2])
-    assert delays[0] == pytest.approx(450e-12, abs=2e-12)
-    assert delays[1] == pytest.approx(520e-12, abs=2e-12)
-    assert max(delays) == pytest.approx(520e-12, abs=2e-12)
+    sckd = delayed(time, sck, 220e-12)
+    sign = steps(time, [(3.5e-9 + 220e-12 + 450e-12, VDD), (6.0e-9 + 220e-12 + 520e-12, 0.0)])
+    delays, slacks = cell.decision_delays(time, sckd, sck, sign, LEVEL, [1, 2])
+    assert delays == pytest.approx([450e-12, 520e-12], abs=2e-12)
+    # sck falls 1.1 ns after it rises, where the logic retimes the sign
+    assert slacks == pytest.approx([1.1e-9 - 670e-12, 1.1e-9 - 740e-12], abs=2e-12)
+
+
+def test_a_decision_after_sck_falls_leaves_negative_slack():
+    time, sck = clock(3)
+    sckd = delayed(time, sck, 220e-12)
+    sign = steps(time, [(3.5e-9 + 1.3e-9, VDD)])
+    delays, slacks = cell.decision_delays(time, sckd, sck, sign, LEVEL, [1])
+    assert delays[0] == pytest.approx(1.08e-9, abs=2e-12)
+    assert slacks[0] == pytest.approx(-0.2e-9, abs=2e-12)
+
+
+def test_decision_delays_take_the_rising_edge_of_the_comparator_clock():
+    # with the comparator clock inverted its rise falls 1.1 ns later, after the decision
+    time, sck = clock(3)
+    sckd = delayed(time, sck, 220e-12)
+    sign = steps(time, [(3.5e-9 + 670e-12, VDD)])
+    with pytest.raises(MeasureError):
+        cell.decision_delays(time, VDD - sckd, sck, sign, LEVEL, [1])
 
 
 def test_decision_delay_fails_when_sign_does_not_move():
     time, sck = clock(3)
+    sckd = delayed(time, sck, 220e-12)
     sign = steps(time, [(3.5e-9 + 450e-12, VDD)])
     with pytest.raises(MeasureError):
-        cell.decision_delays(time, sck, sign, LEVEL, [1, 2])
+        cell.decision_delays(time, sckd, sck, sign, LEVEL, [1, 2])
 
 
 def test_decision_delay_ignores_a_change_after_the_next_edge():
     time, sck = clock(3)
-    sign = steps(time, [(6.0e-9 + 100e-12, VDD)])
+    sckd = delayed(time, sck, 220e-12)
+    sign = steps(time, [(6.0e-9 + 300e-12, VDD)])
     with pytest.raises(MeasureError):
-        cell.decision_delays(time, sck, sign, LEVEL, [1])
+        cell.decision_delays(time, sckd, sck, sign, LEVEL, [1])
+
+
+def test_decision_delay_needs_the_comparator_clock():
+    time, sck = clock(3)
+    sign = steps(time, [(3.5e-9 + 450e-12, VDD)])
+    with pytest.raises(MeasureError):
+        cell.decision_delays(time, np.zeros_like(time), sck, sign, LEVEL, [1])
 
 
 # RESET RESIDUE
 
-def test_reset_residue_is_read_before_each_cycle_falls_and_not_at_the_start():
-    time, sck = clock(2)
-    # the falls that end cycles 0 and 1 are at 2.1 and 4.6 ns; the one at 0.3 ns starts the run
-    hold_p = steps(time, [(0.25e-9, VDD + 0.05), (1.5e-9, VDD + 0.0004), (2.2e-9, VDD + 0.2),
-                          (4.0e-9, VDD - 0.0002)], start=VDD)
-    hold_n = steps(time, [(1.5e-9, VDD - 0.0003), (4.0e-9, VDD - 0.0009)], start=VDD)
-    residues = cell.reset_residuals(time, hold_p, hold_n, sck, LEVEL, VDD, [0, 1])
+def release(time, spans):
+    """Gate of the reset switches, low over each (start, stop) span."""
+    value = np.full_like(time, VDD)
+    for start, stop in spans:
+        value[(time >= start) & (time < stop)] = 0.0
+    return value
+
+
+def test_reset_residue_is_read_before_each_window_opens():
+    time = np.arange(0, 6e-9, 1e-12)
+    gate = release(time, [(1.4e-9, 2.2e-9), (3.9e-9, 4.7e-9)])
+    opens = [3.0e-9, 5.5e-9]
+    # steps inside each reset and after the read must not count
+    hold_p = steps(time, [(1.5e-9, VDD + 0.3), (2.3e-9, VDD + 0.0004), (3.1e-9, VDD + 0.2),
+                          (4.0e-9, VDD - 0.05), (4.8e-9, VDD - 0.0002)], start=VDD)
+    hold_n = steps(time, [(2.3e-9, VDD - 0.0003), (4.8e-9, VDD - 0.0009), (5.6e-9, VDD)], start=VDD)
+    residues = cell.reset_residuals(time, hold_p, hold_n, gate, LEVEL, VDD, opens)
     assert residues[0] == pytest.approx(0.7e-3, abs=1e-9)   # hp - hn
     assert residues[1] == pytest.approx(0.9e-3, abs=1e-9)   # hn against vdd
 
 
-def test_reset_residue_needs_a_falling_edge():
-    time, sck = clock(1)
+@pytest.mark.parametrize("first, second", [(0.0008, -0.0002), (-0.0002, 0.0008)])
+def test_reset_residue_keeps_each_window_in_either_order(first, second):
+    time = np.arange(0, 6e-9, 1e-12)
+    gate = release(time, [(1.4e-9, 2.2e-9), (3.9e-9, 4.7e-9)])
+    hold_p = steps(time, [(2.3e-9, VDD + first), (4.8e-9, VDD + second)], start=VDD)
+    residues = cell.reset_residuals(time, hold_p, np.full_like(time, VDD), gate, LEVEL, VDD,
+                                    [3.0e-9, 5.5e-9])
+    assert residues == pytest.approx([abs(first), abs(second)], abs=1e-9)
+
+
+def test_reset_still_on_when_the_window_opens_fails():
+    time = np.arange(0, 6e-9, 1e-12)
+    gate = release(time, [(1.4e-9, 3.1e-9)])
+    flat = np.full_like(time, VDD)
     with pytest.raises(MeasureError):
-        cell.reset_residuals(time, np.full_like(time, VDD), np.full_like(time, VDD), sck, LEVEL, VDD, [3])
+        cell.reset_residuals(time, flat, flat, gate, LEVEL, VDD, [3.0e-9])
+
+
+@pytest.mark.parametrize("opens", [[0.5e-9], [7e-9]])
+def test_reset_residue_needs_a_reset_and_a_record(opens):
+    time = np.arange(0, 6e-9, 1e-12)
+    gate = release(time, [(1.4e-9, 2.2e-9)])
+    flat = np.full_like(time, VDD)
+    with pytest.raises(MeasureError):
+        cell.reset_residuals(time, flat, flat, gate, LEVEL, VDD, opens)
 
 
 # DECISION ERRORS
@@ -119,8 +183,8 @@ def test_decision_errors_counts_wrong_late_reversed_and_held_decisions():
     rise = [1.0e-9 + k * 2.5e-9 for k in range(5)]
     sign = steps(time, [
         (rise[0] + 0.3e-9, VDD),                               # 0 high, right
-        (rise[1] + 0.3e-9, 0.0),                               # 1 low, right
-        (rise[2] + 0.8e-9, VDD),                               # 2 high but late
+        (rise[1] + 1.0e-9, 0.0),                               # 1 low, right, just before sck falls
+        (rise[2] + 1.2e-9, VDD),                               # 2 high but after sck falls
         (rise[3] + 0.3e-9, 0.0), (rise[3] + 1.5e-9, VDD),      # 3 low, then reversed
     ])
     # 4 expects low but sign holds the high from cycle 3

@@ -26,7 +26,6 @@ START_HIGH = 0.3e-9            # sck starts high, so the operating point is the 
 WINDOW_TO_SCK = 120e-12        # the core's window closes this long before sck rises
 INPUT_ON = 350e-12             # bench switch closed this long, about five source time constants
 SWITCH_EDGE = 20e-12
-SETTLE = 0.6e-9                # sign must be final this long after sck rises
 STEP = 2e-12
 HOLD_SOURCE = 1e3
 LOAD = 50e-15
@@ -43,13 +42,13 @@ OVERDRIVE = 0.002
 LARGE_CASES = [(1.2, 0.8), (1.2, -0.8), (0.8, 0.4), (0.8, -0.4), (1.2, 0.4), (1.2, -0.4),
                (1.6, 0.4), (1.6, -0.4), (1.2, -0.8), (1.2, 0.8)]
 RESET_FROM = 0.4               # V about vdd, the largest hold step the reset has to clear
-RESET_MARGIN = 20e-12          # hold nodes read this long before sck falls
+RESET_MARGIN = 20e-12          # hold nodes read this long before the next window opens
 POWER_CYCLES = 6
 POWER_INPUT = 0.02
 
 TARGETS = {  # figure: (lowest, highest)
     "offset_mv": (-3.0, 3.0),
-    "decision_ps": (None, 600.0),
+    "decision_slack_ps": (0.0, None),
     "reset_residual_mv": (None, 1.0),
     "large_input_errors": (None, 0),
     "input_ff": (None, 20.0),
@@ -97,51 +96,74 @@ def rising_edges(time, clock, level):
     return edges
 
 
-def decision_delays(time, clock, sign, level, cycles):
-    """Time from the rising clock edge of each listed cycle to the next crossing of sign."""
-    rises = rising_edges(time, clock, level)
+def decision_delays(time, start, sck, sign, level, cycles):
+    """Delay of each listed decision from the rising edge of start (the comparator's clock) to the
+    next crossing of sign, and the time left from that crossing to the fall of sck that follows,
+    where the logic retimes the sign. Cycles are counted by the rising edges of sck."""
+    sck_rises = rising_edges(time, sck, level)
+    sck_falls = wave.crossings(time, sck, level, "fall")
+    start_rises = rising_edges(time, start, level)
     crossings = wave.crossings(time, sign, level, "both")
-    delays = []
+    delays, slacks = [], []
     for cycle in cycles:
-        if cycle >= len(rises):
+        if cycle >= len(sck_rises):
             raise wave.MeasureError(f"no clock edge for cycle {cycle}")
-        later = crossings[crossings > rises[cycle]]
-        following = rises[cycle + 1] if cycle + 1 < len(rises) else time[-1]
+        following = sck_rises[cycle + 1] if cycle + 1 < len(sck_rises) else time[-1]
+        begun = start_rises[(start_rises > sck_rises[cycle]) & (start_rises < following)]
+        if not len(begun):
+            raise wave.MeasureError(f"the comparator's clock did not rise in cycle {cycle}")
+        deadline = sck_falls[sck_falls > sck_rises[cycle]]
+        if not len(deadline) or deadline[0] > following:
+            raise wave.MeasureError(f"sck does not fall in cycle {cycle}")
+        later = crossings[crossings > begun[0]]
         if not len(later) or later[0] > following:
-            raise wave.MeasureError(f"sign did not change after clock edge {cycle}")
-        delays.append(later[0] - rises[cycle])
-    return np.array(delays)
+            raise wave.MeasureError(f"sign did not change in cycle {cycle}")
+        delays.append(later[0] - begun[0])
+        slacks.append(deadline[0] - later[0])
+    return np.array(delays), np.array(slacks)
 
 
-def reset_residuals(time, hold_p, hold_n, clock, level, reference, cycles, margin=RESET_MARGIN):
-    """Worst of |hp - vdd|, |hn - vdd| and |hp - hn| just before the clock falls in each listed
-    cycle, counted by rising edges."""
-    rises = rising_edges(time, clock, level)
-    falls = wave.crossings(time, clock, level, "fall")
+def reset_residuals(time, hold_p, hold_n, release, level, reference, opens, margin=RESET_MARGIN):
+    """Worst of |hp - vdd|, |hn - vdd| and |hp - hn| margin before each listed window opens.
+
+    The hold reset must have released (release, the reset switches' gate, risen) by then; a
+    reset still on at the read raises, because the window would then open into it."""
+    time = np.asarray(time, dtype=float)
+    releases = wave.crossings(time, release, level, "rise")
+    falls = wave.crossings(time, release, level, "fall")
     residuals = []
-    for cycle in cycles:
-        later = falls[falls > rises[cycle]] if cycle < len(rises) else []
-        if not len(later):
-            raise wave.MeasureError(f"no falling clock edge after cycle {cycle}")
-        instant = later[0] - margin
+    for opening in opens:
+        instant = opening - margin
+        if not time[0] < instant <= time[-1]:
+            raise wave.MeasureError(f"no record at {instant * 1e9:.3f} ns")
+        started = falls[falls < instant]
+        if not len(started):
+            raise wave.MeasureError(f"no hold reset before the window at {opening * 1e9:.3f} ns")
+        ended = releases[(releases > started[-1]) & (releases < instant)]
+        if not len(ended):
+            raise wave.MeasureError(f"the hold reset is still on {margin * 1e12:.0f} ps before the window at {opening * 1e9:.3f} ns")
         p = np.interp(instant, time, hold_p)
         n = np.interp(instant, time, hold_n)
         residuals.append(max(abs(p - reference), abs(n - reference), abs(p - n)))
     return np.array(residuals)
 
 
-def decision_errors(time, clock, sign, level, expected, settle=SETTLE):
-    """Cycles whose sign is not the expected one from settle after the rising clock edge until
-    the next edge, so a late, wrong, reversed or held decision counts."""
+def decision_errors(time, clock, sign, level, expected):
+    """Cycles whose sign is not the expected one from the clock's fall, where the logic retimes it,
+    until the next rising edge, so a late, wrong, reversed or held decision counts."""
     time = np.asarray(time, dtype=float)
     sign = np.asarray(sign, dtype=float)
     rises = rising_edges(time, clock, level)
+    falls = wave.crossings(time, clock, level, "fall")
     if len(rises) < len(expected):
         raise wave.MeasureError(f"{len(rises)} clock edges for {len(expected)} decisions")
     wrong = []
     for cycle, high in enumerate(expected):
         stop = rises[cycle + 1] if cycle + 1 < len(rises) else time[-1]
-        inside = (time >= rises[cycle] + settle) & (time <= stop)
+        deadline = falls[(falls > rises[cycle]) & (falls < stop)]
+        if not len(deadline):
+            raise wave.MeasureError(f"the clock does not fall in cycle {cycle}")
+        inside = (time >= deadline[0]) & (time <= stop)
         if np.count_nonzero(inside) < 2:
             raise wave.MeasureError(f"no samples to judge decision {cycle}")
         held = sign[inside] > level
@@ -174,6 +196,8 @@ def thin_oxide_devices(instance, netlist_text):
 # ---------------------------------------------------------------- DECKS
 
 INSTANCE = "x1 hp hn sck sign signb vddc 0 detector"
+COMPARATOR_CLOCK = "x1.sckd"   # the StrongARM evaluates from its rise
+HOLD_RELEASE = "x1.rstb"       # gate of the hold reset switches, low while they are on
 
 
 def rises(cycles):
@@ -268,7 +292,7 @@ def offset_deck(setup):
     negative first decision and one after a positive one."""
     vdd = setup.vdd
     rise = rises(2)[1]
-    stop = rise + SETTLE + 0.2e-9
+    stop = rise + SCK_HIGH
     lines = common(setup, 2, "offset")
     lines += ["* PRESET, first cycle only"] + input_path("pre", [input_window(0)], f"dc {vdd}", f"dc {vdd}")
     lines += ["* TRIAL, second cycle"] + input_path("in", [input_window(1)], f"dc {vdd}", f"dc {vdd}")
@@ -347,8 +371,9 @@ def timing_deck(setup, after_low, after_high):
     """Three decisions: far below, then 2 mV over the threshold that follows a low decision,
     then 2 mV under the one that follows a high decision."""
     levels = [-10 * OVERDRIVE, after_low + OVERDRIVE, after_high - OVERDRIVE]
-    stop = rises(len(levels))[-1] + SETTLE + 0.3e-9
-    return stepped_input_deck(setup, levels, "decision time", stop, "v(sck) v(sign)", "timing")
+    stop = rises(len(levels))[-1] + SCK_HIGH + 0.3e-9
+    return stepped_input_deck(setup, levels, "decision time", stop, f"v(sck) v({COMPARATOR_CLOCK}) v(sign)",
+                              "timing")
 
 
 def large_deck(setup):
@@ -443,8 +468,10 @@ def run_corner(setup):
 
     kit.run(timing_deck(setup, *thresholds), setup.workdir, "timing")
     data = raw.read(setup.workdir / "timing.raw")
-    delays = decision_delays(data["time"], data["v(sck)"], data["v(sign)"], setup.vdd / 2, [1, 2])
-    figures["decision_ps"] = float(wave.worst(delays)) * 1e12
+    delays, slacks = decision_delays(data["time"], data[f"v({COMPARATOR_CLOCK})"], data["v(sck)"],
+                                     data["v(sign)"], setup.vdd / 2, [1, 2])
+    figures["decision_ps"] = float(np.max(delays)) * 1e12
+    figures["decision_slack_ps"] = float(np.min(slacks)) * 1e12
 
     kit.run(large_deck(setup), setup.workdir, "large")
     data = raw.read(setup.workdir / "large.raw")
@@ -455,11 +482,13 @@ def run_corner(setup):
     within = [cycle for cycle, (cm, diff) in enumerate(LARGE_CASES)
               if abs(cm + diff / 2 - setup.vdd) <= RESET_FROM + 1e-9
               and abs(cm - diff / 2 - setup.vdd) <= RESET_FROM + 1e-9]
-    residuals = reset_residuals(time, data["v(hp)"], data["v(hn)"], data["v(sck)"], setup.vdd / 2,
-                                setup.vdd, within)
+    opens = [input_window(cycle + 1)[0] for cycle in within]
+    residuals = reset_residuals(time, data["v(hp)"], data["v(hn)"], data[f"v({HOLD_RELEASE})"],
+                                setup.vdd / 2, setup.vdd, opens)
     figures["reset_residual_mv"] = float(np.max(residuals)) * 1e3
     devices = thin_oxide_devices(INSTANCE, setup.netlist.read_text())
-    figures["stress_lv_v"] = osc.stress(devices, data)[0]
+    stress, device, terminals = osc.stress(devices, data)
+    figures["stress_lv_v"] = stress
 
     log = kit.run(input_deck(setup), setup.workdir, "input")
     figures["input_ff"] = input_capacitance(log, CIN_HZ) * 1e15
@@ -469,7 +498,7 @@ def run_corner(setup):
     start = rises(POWER_CYCLES)[2]
     figures["power_mw"] = mean_current(data["time"], -data["i(vddc)"], start,
                                        start + (POWER_CYCLES - 3) * PERIOD) * setup.vdd * 1e3
-    return figures
+    return figures, f"{device} {terminals}"
 
 
 def run_samples(count):
@@ -503,12 +532,13 @@ def main(argv=None):
                 print(f"missed target: offset_3sigma_mv = {three_sigma:.4g}, target (None, {SAMPLE_TARGET_MV})")
             return 0
         setup = mismatch_setup(args.seed) if args.seed else kit.Setup(BENCH, args.corner)
-        figures = run_corner(setup)
+        figures, stressed = run_corner(setup)
     except (kit.SimulationError, wave.MeasureError, raw.RawError, KeyError) as error:
         print(f"{BENCH} bench failed: {error}", file=sys.stderr)
         return 1
     print(f"seed {setup.seed or 'none'}")
     report(BENCH, setup, figures, TARGETS)
+    print(f"largest thin-oxide stress in {stressed}")
     print(f"cpu_s = {kit.cpu_seconds():.0f}")
     return 0
 

@@ -1268,3 +1268,42 @@ anew here. The notes on the bench itself come first.
   integrator held, long enough to come to rest, would give both before the judged run starts.
   Fast needs a way round ngspice's resume fault at -40 C before any paused run there can be
   relied on.
+
+## Thin-oxide stress in the injector and the detector at fast (R63)
+- **Miller bumps, not a time-step artefact.** The detector cell bench's large-input deck at fast
+  was run again with gear (order 2) in place of trap and gave the same peaks to 0.1 mV
+  (1.3831 against 1.3830 V on `sckd`), so the bumps are the devices' own.
+- **Injector at fast, as built.** The injector bench at fast (`benches/blocks/inj.py --corner
+  fast`, schematic) reads 1.384 V, on `xxn` drain to source. Nineteen devices exceed 1.32 V, on
+  eight nodes. `x` rises to 1.384 V when `pg` rises at the pulse end, through the channel of `xgx`
+  while `gm` follows `pg` up to about 0.7 V. `yb` falls to -0.110 V when `y2` falls, through the
+  overlap of the 56 um `xybp`. `car` reaches 1.357 V when `rx` rises. `gm` falls to -0.089 V while
+  disabled, when `x` falls and only the weak `xgo` holds it. `off` reaches 1.342 V while
+  disabled, when the floating `ym` is kicked by `yb`. `x` falls to -0.077 V, and `y2` rises to
+  1.327 V, at the reference edge. `sck_c` reaches 1.329 V when `c1` rises. Typical reads
+  1.320 V (`xxn`) and slow 1.251 V.
+- **Scratch trials on the injector (pulse deck only, fast, not landed).** A stronger `xgo`
+  (2u/0.13u), a stronger `off` driver (2u and 4u), and small cap_cmim from `rxb` to `car`, from
+  `y1` to `yb`, from `t1` to `y2` and from `rx` to `x` brought every one of those nodes but `x`
+  and `sck_c` under 1.32 V. They also widened the pulse at fast from 24.4 to 29.2 ps, raised its
+  peak from 0.932 to 0.982 of vdd and its lift from 0.851 to 0.889, and added 12 ps of latency
+  and 0.05 mW. `x` still reached 1.388 V. A cap from `injp` to `x`, which should cancel the kick
+  of `pg`, loads `x` while it rises (`injp` is still low then), so the lift fell to 0.840 and `x`
+  rose to 1.394 V. A cap from `c0` to `sck_c` moved the bump onto `c0` (1.372 V). Neither typical
+  nor slow was run on these trials, so they were not landed. The bump on `x` needs `gm` held low
+  after the pulse, or the pulse NAND reordered with the bump on `pg` from the returning `y`
+  handled, and neither was tried.
+- **Detector cell at fast, as built.** The cell bench at fast reads 1.383 V, on `xk3n` drain to
+  source (`sckd`), and 47 thin-oxide devices exceed 1.32 V. `sckd` is kicked to 1.383 V when `cab`
+  rises through the on channel of `xc1n`, and only the 0.6 um `xk3p` holds it. The StrongARM
+  outputs reach 1.364 V when the precharge returns, the latch `q` and `qb` 1.355 V (and -0.087 V),
+  `sckb` 1.359 V, `rstb` 1.334 V and the output buffers up to 1.331 V. Typical reads 1.317 V and
+  slow 1.265 V. The cell was not changed.
+- **Hold nodes start the next window above vdd.** With the residual read 20 ps before the next
+  window opens (R64), both hold nodes sit 71.4 mV above vdd at fast, 27.9 mV at typical and
+  5.6 mV under it at slow, whatever the last input, and they differ by 0.3 to 1.2 mV with the
+  sign of the last decision. The compensation caps `xkhp` and `xkhn` are driven by `rst`, which
+  falls one gate before `rstb` opens the switches, so their step of about -40 mV lands while the
+  switches still conduct and is mostly undone, and the switches' own step of about +125 mV on
+  release is left. Read 20 ps before the switches open, the nodes sit 40 mV under vdd at fast.
+  Not fixed.
