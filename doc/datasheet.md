@@ -46,7 +46,7 @@ oscillator's frequency falls as `vt` rises.
 | coil_pi | 0.75 nH and 2.38 ohm a half, 25 fF and 330 ohm to ground at each end | Q 11.05 and 1.539 nH at 6.4 GHz |
 | vbias | beta multiplier summed with a Vgs/R reference, both with start-up | 20.3 uA an output, `vb` 0.43 V, `vmid` 0.60 V |
 | inj | reference receiver, enable latch, skewed edge stages, NAND pulse former and a 110 um / 48 um output inverter, early clock one stage from the receiver, centre clock through an RC delay | pulse 34 ps at half supply, 0.955 vdd peak, 205 ps after the edge, 1.07 mW (`benches/blocks/inj.py`) |
-| detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM evaluating from `sckd` (about 0.2 ns after `sck_c`) until `sckl`, thick-oxide hold reset and offset storage while `sckl` is high, set/clear latch | null within -1.76 and +1.87 ps (mean less and plus 3 sigma over 30 samples, detector bench in CI on 6cde896); the cell bench's 558 ps to decide and 10 mV 3 sigma are from the cell before this timing (`benches/blocks/detector_cell.py`, not rerun) |
+| detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM evaluating from `sckd` (about 0.2 ns after `sck_c`) until `sckl`, thick-oxide hold reset and offset storage while `sckl` is high, set/clear latch | null within -1.76 and +1.87 ps (mean less and plus 3 sigma over 30 samples, detector bench in CI on 6cde896); the cell bench decides 554 ps after `sckd` at typical, 388 ps before `sck` falls, but its hold reset leaves 28.5 mV at the next window against 1 mV (`benches/blocks/detector_cell.py`, schematic, not in CI) |
 | sampler | early quadrant sampler: 8 fF coupling into an 11 fF divider biased at 0.44 to 0.54 V, thin-oxide track-and-hold, PMOS-input StrongARM, NOR latch | 0.039 mW, aperture 40.5 ps before the clock (`benches/blocks/sampler.py`) |
 | cp_lpf | XOR and mode gates, cascoded 0.48 uA bang-bang pump, 1.5 kohm and 14.3 pF filter, preset switch | 32 mV/us, 0.6 mV step, preset in 137 ns |
 | div2_cml | CML latches without tail, clock gates coupled through 4u x 4u cmim (0.46 to 0.53 of the swing), 95 ohm supply resistor, converter to CMOS with `qb` an inverter on `q` | divides 2 to 9.5 GHz, 1.16 mW (`benches/blocks/dividers.py`) |
