@@ -1344,7 +1344,9 @@ anew here. The notes on the bench itself come first.
     resume at 47.98 ns (at `xdut.hn`, and at `xdut.tn` with the counters' models taken out, so
     the event-driven models are not the cause). The same deck with each `.ic` preset on a 1 ohm
     switch that opens between 1 and 2 ps went on through three resumes, and so did the deck
-    with no presets at all.
+    with no presets at all. The transistor deck at the settling runs' 3.125 ps step, with its
+    `.ic` and paused on the clock 20 ps before reference edges, stopped at each of 6 resumes
+    (at `xdut.tn` or `xdut.tp`), where at a 0.78 ps step it had gone on.
 - **Fix.** `PausedRun` pauses on a clock source, and turns a deck's `.ic` presets into switched
   sources. The loop bench pauses 20 ps before a reference edge, off the sources' corners. The
   detector bench's seeded samples 1 and 26 give the same null as in CI (0.1347 and 0.8029 ps)
