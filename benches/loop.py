@@ -1207,7 +1207,7 @@ def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scal
                      initial=initial, control=False, pump_at="held", reference_delay=FIRST_EDGE)
     text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_SETTLE, **arguments)
     devices = thin_oxide_devices(setup, text)
-    stressed = [vector for vector in osc.stress_vectors(devices) if vector not in SAVED]
+    stressed = [vector for vector in osc.stress_vectors(devices, tank=("xdut.tp", "xdut.tn")) if vector not in SAVED]
     text = settings(setup, name, "altinject", oscillator["code"], vt, 0.0, stop, STEP_SETTLE,
                     saved=SAVED + stressed, **arguments)
     run = kit.PausedRun(text, setup.workdir / name, name, SAVED)
