@@ -1388,3 +1388,55 @@ anew here. The notes on the bench itself come first.
   switches still conduct and is mostly undone, and the switches' own step of about +125 mV on
   release is left. Read 20 ps before the switches open, the nodes sit 40 mV under vdd at fast.
   Not fixed.
+
+
+## Injector stress at fast and β at slow, second attempt (R63, R73)
+We changed a scratch copy of `inj` until the injector bench (`benches/blocks/inj.py`, schematic)
+read no thin-oxide device over 1.32 V at any corner. The copy was not landed, because it moved
+the pulse's latency and the sck_c delay by more than a few ps at every corner.
+
+- **x at the pulse end.** With x above y in the pulse NAND, gm follows pg up through the
+  conducting `xgx`, and x rises to 1.384 V at fast. Neither a 64 um `xxp` (1.348 V), a 90 um
+  `xgp` (1.374 V) nor a 32/96 um split of the pair (1.354 V) cured it. With y next to pg and x at
+  the bottom, x peaks at 1.273 V at fast. That order has two costs: gm is precharged to about
+  0.87 V through `xgy`, so pg falls about 7 ps later, and pg's fall pulls y down to about 1.08 V,
+  which narrowed the fast pulse to 18.5 ps. A single 32 um pull-up on y, with the enable moved to
+  the `yb` stage (series `xybe` and a pull-up `xybo` from a new `on` buffer), holds y at 1.14 V.
+  `xyo`, `xyq`, `xgo` and the floating `ym` go away, and so does the bump on `off`.
+- **The returning y.** y's faster rise then kicked pg to 1.345 V at fast through the 124 um
+  `xgp`. A weaker `yb` pull-down (3 um with a 6 um series device) and a 12 um `xgq` kept pg at
+  1.316 V. A 4 um `xgh` keeps gm above -0.036 V when x falls.
+- **Nodes held by the device that is switching off.** `yb`, `y2` and x at the reference edge are
+  held by the device whose gate is the edge that kicks them, so a wider holding device barely
+  helps (`yb` stayed at -0.117 V with a 12 um `xybn`). A 13.5 fF cap from `y1` to `yb` and a 3.8 fF
+  cap from `t1` to `y2` cancel the kick with the edge one stage earlier (`yb` -0.043 V, `y2`
+  1.315 V). For x, a 10 fF cap from `rx` worked but delayed `rx` by 6 ps, so a 12 um `xxn` is
+  used instead (-0.055 V).
+- **car and sck_c.** A cap from `rxb` to `car` delayed `rx` by 6 ps. Swapping `xcan` and the
+  resistor moved the sck_c delay from 94 to 169 ps at fast, and a thick 4 um `xcan` to about
+  214 ps at typical. A 7 fF cap from `car` to vss holds `car` at 1.312 V. A 1 um `xc1p` slows
+  `c1`'s rise and holds `sck_c` at 1.311 V, but it moves sck_c earlier.
+
+Injector bench on the scratch copy against main (schematic):
+
+| figure | fast, main | fast, scratch | typical, main | typical, scratch | slow, main | slow, scratch |
+|---|---|---|---|---|---|---|
+| thin-oxide stress (V) | 1.384 (`xxn`) | 1.316 (`xy2n`) | 1.320 (`xxn`) | 1.258 (`xxp`) | 1.251 (`xybp`) | 1.203 (`xrx1n`) |
+| pulse width (ps) | 24.4 | 20.6 | 33.5 | 30.4 | 39.3 | 40.5 |
+| peak share of vdd | 0.932 | 0.881 | 0.945 | 0.923 | 0.895 | 0.920 |
+| gate lift share of vdd | 0.851 | 0.812 | 0.868 | 0.852 | 0.831 | 0.853 |
+| latency (ps) | 157.1 | 162.6 | 209.0 | 217.4 | 284.0 | 296.0 |
+| sck_c delay (ps) | 95.7 | 86.0 | 126.8 | 112.4 | 172.4 | 150.8 |
+| sck_c low (ps) | 1159 | 1147 | 1112 | 1092 | 1047 | 1013 |
+| early aperture (periods) | 0.175 | 0.203 | 0.181 | 0.229 | 0.184 | 0.257 |
+| power (mW) | 1.224 | 1.246 | 1.065 | 1.093 | 0.905 | 0.944 |
+
+The scratch pulse is fuller at slow and weaker at fast and typical. The pair's conductance
+integrated over a pulse, with the tank held at vdd ± 50 mV (a scratch measure of the pulse deck,
+not a bench figure), went from 0.148 to 0.092 S·ps at fast, 0.103 to 0.080 at typical and 0.034
+to 0.043 at slow. The loop bench's front half at slow on a near copy (an 8 um `xxn` and a 3.8 fF
+cap on `car`, the same pulse path) gave an injection time constant of 5.29 cycles, so β = 0.172
+against 0.156 on main, still under 0.18 (kick +0.983 ps, null +1.141 ps, decisions turn at
++0.643 ps). Fast was not run on it. Still to do: win back the latency (the precharged gm and the cap on
+`y1`), set the sck_c delay again with the resistor, widen the window for typical, and read β
+at every corner.
