@@ -548,6 +548,36 @@ column names the test or run that covers each now, or says plainly that it is st
        the netlist that signoff hands the bench.
      - Unit tests in ``tests/test_toplevel.py`` (the copy's sizes against the core's, nodes read
        from a given netlist). The run on the extracted core is open with the layout.
+   * - R66
+     - ``div2_cml`` made one load resistor 5 % long so that a noiseless run would leave its
+       balanced state.
+     - design weakened for a bench
+     - Equal loads in both latches; every deck that holds the transistor divider starts latch 1
+       100 mV apart about its balanced level with an ``.ic`` (``toplevel.DIVIDER_START``).
+     - ``python3 benches/blocks/dividers.py div2_cml`` at typ, slow and fast (dev runs on the
+       ``div2`` branch, merged in 35c4ad1): divides from 2 to 11, 7.8 and 14 GHz; unit tests in
+       ``tests/test_dividers.py`` and ``tests/test_toplevel.py``.
+   * - R67
+     - A reference stop during the band search left the search counting with the window that was
+       open during the stop, kept a band one code off with no flag, or stuck in hold; ``lol`` was not
+       sticky.
+     - wrong band with no flag
+     - A stop before the first lock sends the sequencer to hold and the search back to idle, and a
+       fresh search starts once both clocks run; the search takes each count two ``clk_lg`` cycles
+       after the counter's done, behind the watchdog's synchroniser; ``lol`` stays set until CTRL
+       bit 14, restart or enable clears it.
+     - Logic cases ``search_stop_early``, ``_middle``, ``_last`` and ``_after`` at 392, 400 and
+       408 MHz, each missed on the logic before the fix (failure notes); all pass in
+       ``python3 benches/logic.py`` on bed07c9.
+   * - R68
+     - An injection override written during acquisition let the sequencer declare lock with
+       ``inj_en`` low on a free-running tank.
+     - false lock
+     - While an injection or pump override is set, acquisition is held at its start and tracking
+       or lock returns to acquisition; ``track`` and ``locked`` are gated by the overrides.
+     - Logic cases ``inj_override``, ``pump_override`` and ``override_in_lock`` (missed before the
+       fix, pass on bed07c9), and a check in every case that ``locked`` never rises with
+       ``inj_en`` or ``cp_en`` low.
    * - R70
      - Over ten cycles one-sided pumping, or a preset 1.5 ps from the transistor loop's own null,
        still passes a drift test.

@@ -1392,7 +1392,7 @@ anew here. The notes on the bench itself come first.
   Not fixed.
 
 
-## Injector stress at fast and β at slow, second attempt (R63, R73)
+## Injector stress at fast and beta at slow, second attempt (R63, R73)
 We changed a scratch copy of `inj` until the injector bench (`benches/blocks/inj.py`, schematic)
 read no thin-oxide device over 1.32 V at any corner. The copy was not landed, because it moved
 the pulse's latency and the sck_c delay by more than a few ps at every corner.
