@@ -1437,8 +1437,8 @@ The scratch pulse is fuller at slow and weaker at fast and typical. The pair's c
 integrated over a pulse, with the tank held at vdd ± 50 mV (a scratch measure of the pulse deck,
 not a bench figure), went from 0.148 to 0.092 S·ps at fast, 0.103 to 0.080 at typical and 0.034
 to 0.043 at slow. The loop bench's front half at slow on a near copy (an 8 um `xxn` and a 3.8 fF
-cap on `car`, the same pulse path) gave an injection time constant of 5.29 cycles, so β = 0.172
+cap on `car`, the same pulse path) gave an injection time constant of 5.29 cycles, so beta = 0.172
 against 0.156 on main, still under 0.18 (kick +0.983 ps, null +1.141 ps, decisions turn at
 +0.643 ps). Fast was not run on it. Still to do: win back the latency (the precharged gm and the cap on
-`y1`), set the sck_c delay again with the resistor, widen the window for typical, and read β
+`y1`), set the sck_c delay again with the resistor, widen the window for typical, and read beta
 at every corner.
