@@ -9,7 +9,7 @@ R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R
 from the oscillator's corner runs, R48 to R52 and R54 to R56 from the high-swing core's first
 runs, and R53 from the detector bench's samples in CI. R57 to R74 came from the split-range loop's
 clean-clone run, a reading of its netlists and benches, and a scratch run of the loop bench with
-the integrator held; of them R57 to R61, R65, R70 to R72 and R74 are in this table. R44 to R47 came from a reading of the logic
+the integrator held; of them R57 to R61, R63 to R68, R70 to R74 are in this table, and R62 and R69 with the oscillator bench's repair. R44 to R47 came from a reading of the logic
 whose sequences were worked in Icarus in the same round, and reopen R3 and R22. R30 to R34 belong
 to a segmented pair that was dropped before it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
@@ -530,6 +530,17 @@ column names the test or run that covers each now, or says plainly that it is st
      - ``cells/afl.spice``, listed in ``signoff/altinject.toml`` and in the cells of every bench
        that holds it; its wire loads are in the ``vco`` level.
      - signoff's cell list, CI on 2d46264.
+   * - R63
+     - The injector's block bench at fast read 1.384 V across a thin-oxide device and the
+       detector's 1.365 V; the stress row covers only devices on or beside the tank.
+     - reliability of thin oxide
+     - A row of the project's own, ``thin_oxide_stress_all`` (max 1.32 V), read by the loop bench
+       over every thin-oxide device of the top level across its judged transistor cycles; the
+       injector's and the detector's stages to be mended.
+     - Loop bench, dev run at fast on 3b7a24a: 1.581 V at the divide-by-4's ``xap2`` (drain to
+       bulk), and over 1.32 V also in the divide-by-8, pump, early sampler, injector, detector and
+       divide-by-2 (failure notes). Two scratch repairs of the injector brought it under 1.32 V but
+       moved its timing, and were not landed; the detector's stages are not mended. Open.
    * - R64
      - The detector bench's tank was 1.65 V, not the 1.8 V target, and the comparator fired before
        the preamplifier had the window's charge.
@@ -608,6 +619,15 @@ column names the test or run that covers each now, or says plainly that it is st
        releasing it, because the injected run (pump and counters as models) reads ``va`` about
        1.7 mV off the whole top level's. Slow rests at its rail with ``va`` 67 mV above its
        reference.
+   * - R73
+     - The loop bench's probes gave beta 0.139 at slow, about 9.5 MHz of jitter-transfer bandwidth
+       against the 10 MHz row.
+     - blocks jtf_bandwidth at slow
+     - Raise the injection at slow (the pulse's width or lift), with typical's kick and fast's beta
+       read again.
+     - Loop bench's probes in CI on 6cde896: 0.156 at slow (0.269 typical, 0.340 fast). A scratch
+       injector with its NAND inputs swapped gave 0.172 at slow (loop bench's front half, dev run),
+       still under 0.18, and was not landed (failure notes). Open.
    * - R74
      - The kick leaves the tank thousands of ppm off for about 15 cycles while the gate-bias
        follower recovers, and the carried presets were sample means.
