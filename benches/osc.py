@@ -25,20 +25,44 @@ RAMP = 20e-9  # supply ramp at power-up
 SUPPLY_UP = 0.95 * RAMP  # settling is timed from here
 SEED_PERIOD = 4e-9
 AVERAGE_WINDOW = 20e-9
-START_SETTLED = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW
-# The amplitude loop's reference steps once the start-up has been read, and the record runs on.
-REFERENCE_STEP = 30e-3  # V on vb, about 1 % of amplitude
-STEP_AT = START_SETTLED
-STEP_RECORD = 120e-9
-STEP_BAND = 0.1
-START_STOP = STEP_AT + STEP_RECORD
+START_SETTLED = SUPPLY_UP + 300e-9 + AVERAGE_WINDOW  # latest reference step
 START_VECTORS = ("v(tp) v(tn) v(xvco.va) v(xvco.vgb) v(xvco.vls) v(xvco.xafl.vbp) v(xvco.xafl.u)"
                  " v(xvco.xafl.nz) v(xvco.xcore.vh) i(vcore)")
 FINE_BAND = 0.01  # the amplitude loop settles amplitude to 1 % and frequency to 50 ppm in 300 ns
 FREQUENCY_BAND = 50e-6
-DRIFT_WINDOW = 20e-9  # frequency drift over the last 20 ns before the reference step
-STEADY_STOP = 8e-9  # the kick has settled out within 3 ns
 FREQUENCY_WINDOW = 5e-9
+DRIFT_WINDOW = 20e-9  # drift compares the mean frequency of the last two 20 ns windows
+# A tank drifting 10 ppm in 20 ns crosses the whole 50 ppm band in 100 ns, so a drift above a
+# fifth of the band means the last window is no final value to settle against.
+DRIFT_LIMIT = FREQUENCY_BAND / 5
+AMPLITUDE_DRIFT_LIMIT = FINE_BAND / 5
+
+# START-UP RECORD
+# The run pauses at every frequency window from CHECK_FIRST on, and the reference steps at the
+# first check that finds the start-up settled, or at START_SETTLED. The step's record then stops
+# at the first check that finds its amplitude settled, or STEP_RECORD after the step.
+CHECK_FIRST = SUPPLY_UP + 200e-9
+CHECK_EVERY = FREQUENCY_WINDOW
+SETTLED_WINDOWS = 4  # frequency windows inside the band, and the amplitude as long, before a check passes
+PAUSE_AFTER = 0.3e-9  # keeps every pause off the seed's and the ramp's corners
+REFERENCE_STEP = 30e-3  # V on vb, about 1 % of amplitude
+REFERENCE_RISE = 1e-9
+STEP_DELAY = 0.5e-9  # from the check to the start of the step's rise
+STEP_RECORD = 120e-9
+STEP_BAND = 0.1
+STEP_CHECK_FIRST = 50e-9
+STEP_HOLD = 2 * AVERAGE_WINDOW  # the amplitude stays inside the band this long before the record stops
+START_STOP = START_SETTLED + STEP_DELAY + STEP_RECORD + 1e-9
+
+# PRESET RUNS
+# ngspice holds .ic nodes through the operating point, so a run that honours them starts within
+# 0.1 mV of the four-decimal presets. When gmin and source stepping fail, its fallback drops them
+# (vgb 208 mV off in one run), and 5 mV, about 850 ppm of frequency through vgb, already means
+# another state.
+PRESET_TOLERANCE = 5e-3
+PRESET_NODES = (("vgb", "xvco.vgb"), ("va", "xvco.va"), ("vh", "xvco.xcore.vh"), ("u", "xvco.xafl.u"),
+                ("nz", "xvco.xafl.nz"), ("vls", "xvco.vls"))
+STEADY_STOP = 8e-9  # the kick has settled out within 3 ns
 DRIFT_STOP = 80e-9
 DRIFT_RECORD = 20e-9  # the gate bias is watched over this, the frequency over its last 5 ns
 KICK_CURRENT = 24e-3  # 0.6 pC in 25 ps, about 1 V differential on the tank
@@ -59,7 +83,8 @@ TANK_INSTANCES = ("xvco", "xdiv", "xdetect", "xsample_e", "xbuf")
 def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, ramp=False, step=False):
     """Oscillator with its loads at one code and tuning voltage. supply and temp override the
     corner's values, ramp brings every source that follows the supply up from 0 V over RAMP, and
-    step raises the amplitude loop's reference by REFERENCE_STEP at STEP_AT."""
+    step raises the amplitude loop's reference by REFERENCE_STEP from the time that source
+    vstep_at is set to at a pause."""
     level = "{vdd}" if supply is None else f"{supply:g}"
 
     def source(value):
@@ -69,7 +94,13 @@ def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, r
                    for k in range(6))
     values = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(6))
     temperature = "" if temp is None else f".temp {temp:g}\n"
-    reference = (f"pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 1e-9:g} {REFERENCE_STEP:g})" if step else "0")
+    # The step is a behavioural source, because a pulse source's time cannot move once the run
+    # has started. It sets no breakpoints, and its 1 ns rise spans over 300 time steps. The rise
+    # begins one rise time after v(step_at): with a corner at time - v(step_at) = 0, the uic
+    # start (both 0) stopped on a time step too small.
+    reference = (f"breference vb vb_bias v = {REFERENCE_STEP:g} * min(max((time - v(step_at)) / {REFERENCE_RISE:g}"
+                 f" - 1, 0), 1)\nvstep_at step_at 0 1 ; no step until a pause sets its time\n" if step
+                 else "vreference vb vb_bias 0\n")
     return f"""osc testbench
 {setup.source()}.include {kit.level("vco")}
 {temperature}.param supply={level}
@@ -89,8 +120,7 @@ rinj_en inj_en 0 1k ; amplitude loop at full speed
 * OSCILLATOR AND BIAS
 xvco tp tn vt b5 b4 b3 b2 b1 b0 injp inj_en hp hn vb ib_amp1 ib_amp2 vdd_core 0 vco
 xbias ib_amp1 ib_amp2 ib_div ib_buf ib_cp vb_bias vmid vdd 0 vbias
-vreference vb vb_bias {reference} ; amplitude loop's reference step
-rcp ib_cp 0 10k ; stands in for the pump's bias diode
+{reference}rcp ib_cp 0 10k ; stands in for the pump's bias diode
 
 * NEXT STAGES
 xdiv tp tn ib_div q qb vdd 0 div2_cml
@@ -131,29 +161,25 @@ fseed_n tn 0 vseed_sense 1
 
 * Every capacitor starts discharged, bias block and detector hold included.
 .option method=trap
-.tran {STEP} {START_STOP} 0 {STEP} uic
-.control
-save {START_VECTORS}
-run
-set filetype=binary
-write start.raw {START_VECTORS}
-.endc
+.save {START_VECTORS}
+.tran {STEP} {START_STOP:g} 0 {STEP} uic
 .end
 """
 
 
-def preset_deck(setup, name, code, tune, preset, stop, record, vectors, supply=None, temp=None):
-    """Transient from the start-up run's settled loop state, kept over its last record seconds
-    in name.raw with only the given vectors."""
-    saved = " ".join(vectors)
+def preset_deck(setup, name, code, tune, preset, stop, vectors, supply=None, temp=None):
+    """Transient from the start-up run's settled loop state, kept whole in name.raw with the given
+    vectors and the preset nodes."""
+    saved = " ".join(dict.fromkeys([*vectors, *(f"v({node})" for _, node in PRESET_NODES)]))
+    values = [f"v({node})={preset[key]:.4f}" for key, node in PRESET_NODES]
     return testbench(setup, code, tune, supply, temp) + f"""
 * Amplitude loop and detector hold preset to their settled values from the start-up run.
 * A 20 ps differential current pulse starts the tank near its settled swing.
-.ic v(xvco.vgb)={preset["vgb"]:.4f} v(xvco.va)={preset["va"]:.4f} v(xvco.xcore.vh)={preset["vh"]:.4f}
-+ v(xvco.xafl.u)={preset["u"]:.4f} v(xvco.xafl.nz)={preset["nz"]:.4f} v(xvco.vls)={preset["vls"]:.4f}
+.ic {" ".join(values[:3])}
++ {" ".join(values[3:])}
 ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
-.tran {STEP} {stop:g} {stop - record:g} {STEP}
+.tran {STEP} {stop:g} 0 {STEP}
 .control
 save {saved}
 run
@@ -364,25 +390,93 @@ def frequency_windows(time_axis, difference, start, stop, window=FREQUENCY_WINDO
     return np.array(ends), np.array(values)
 
 
+def window_drift(time_axis, difference, stop, window=DRIFT_WINDOW):
+    """Relative change of the mean frequency from the window before the last to the last window
+    before stop, two windows whose centres are window apart."""
+    earlier = window_frequency(time_axis, difference, stop - 2 * window, stop - window)
+    return window_frequency(time_axis, difference, stop - window, stop) / earlier - 1
+
+
 def fine_settling(time_axis, difference, reference, stop, band=FINE_BAND, frequency_band=FREQUENCY_BAND,
-                  drift_window=DRIFT_WINDOW, window=FREQUENCY_WINDOW):
+                  drift_window=DRIFT_WINDOW, drift_limit=DRIFT_LIMIT, window=FREQUENCY_WINDOW):
     """Times after reference from which the amplitude stays within band of its mean over the last
     drift_window before stop, and the frequency of each window within frequency_band of the last
-    window's; and the frequency's change over the last drift_window, relative."""
+    window's; the frequency's drift between the last two drift windows, and the amplitude's.
+
+    The frequency's settling time is None where its drift exceeds drift_limit, because then the
+    last window is no final value and a steady drift would read settled."""
     time_axis, difference = np.asarray(time_axis, dtype=float), np.asarray(difference, dtype=float)
     inside = time_axis <= stop
     mids, amplitudes = wave.envelope(time_axis[inside], difference[inside])
-    if len(mids) < 10 or mids[-1] < stop - drift_window:
-        raise wave.MeasureError("no oscillation over the last window before the stop")
-    settled = float(np.mean(amplitudes[mids >= stop - drift_window]))
+    if len(mids) < 10 or mids[0] > stop - 2 * drift_window or mids[-1] < stop - drift_window:
+        raise wave.MeasureError("no oscillation over the last two windows before the stop")
+    last = mids >= stop - drift_window
+    settled = float(np.mean(amplitudes[last]))
+    earlier = float(np.mean(amplitudes[(mids >= stop - 2 * drift_window) & ~last]))
     amplitude_settle = wave.settle_time(mids, amplitudes, settled, band) - reference
-    ends, frequencies = frequency_windows(time_axis, difference, reference, stop, window)
-    outside = ~(np.abs(frequencies / frequencies[-1] - 1) <= frequency_band)
-    frequency_settle = (float(ends[np.nonzero(outside)[0][-1]]) if outside.any() else reference) - reference
-    first = window_frequency(time_axis, difference, stop - drift_window, stop - drift_window + window)
-    last = window_frequency(time_axis, difference, stop - window, stop)
-    return dict(amplitude_settle=amplitude_settle, frequency_settle=frequency_settle, drift=last / first - 1,
-                settled=settled)
+    drift = window_drift(time_axis, difference, stop, drift_window)
+    frequency_settle = None
+    if abs(drift) <= drift_limit:
+        ends, frequencies = frequency_windows(time_axis, difference, reference, stop, window)
+        outside = ~(np.abs(frequencies / frequencies[-1] - 1) <= frequency_band)
+        frequency_settle = (float(ends[np.nonzero(outside)[0][-1]]) if outside.any() else reference) - reference
+    return dict(amplitude_settle=amplitude_settle, frequency_settle=frequency_settle, drift=drift,
+                settled=settled, amplitude_drift=settled / earlier - 1)
+
+
+def startup_settled(time_axis, difference, stop, reference=SUPPLY_UP, windows=SETTLED_WINDOWS):
+    """Whether the start-up record up to stop has settled: the frequency's drift within its limit,
+    and frequency and amplitude inside their bands for the last windows frequency windows."""
+    try:
+        if abs(window_drift(time_axis, difference, stop)) > DRIFT_LIMIT:
+            return False
+        fine = fine_settling(time_axis, difference, reference, stop)
+    except wave.MeasureError:
+        return False
+    latest = stop - reference - windows * FREQUENCY_WINDOW
+    return (fine["frequency_settle"] is not None and fine["frequency_settle"] <= latest + 1e-15
+            and fine["amplitude_settle"] <= latest and abs(fine["amplitude_drift"]) <= AMPLITUDE_DRIFT_LIMIT)
+
+
+def step_settled(mids, amplitudes, step_at, stop, hold=STEP_HOLD, window=AVERAGE_WINDOW, band=STEP_BAND):
+    """Whether the step's record up to stop has settled: the amplitude inside its band for hold, and
+    its mean over the last window within a fifth of the band of the window before."""
+    mids, amplitudes = np.asarray(mids, dtype=float), np.asarray(amplitudes, dtype=float)
+    inside = mids <= stop
+    mids, amplitudes = mids[inside], amplitudes[inside]
+    try:
+        step = step_response(mids, amplitudes, step_at, window, band)
+    except wave.MeasureError:
+        return False
+    last = mids >= stop - window
+    earlier = (mids >= stop - 2 * window) & ~last
+    if not earlier.any() or stop - 2 * window < step_at:
+        return False
+    move = float(np.mean(amplitudes[last]) - np.mean(amplitudes[earlier]))
+    return step["settle"] <= stop - step_at - hold and abs(move) <= band / 5 * abs(step["change"])
+
+
+def check_presets(record, preset, name, tolerance=PRESET_TOLERANCE):
+    """Raise unless the run named name starts every preset node within tolerance of its preset."""
+    time_axis = np.asarray(record.get("time", []), dtype=float)
+    if time_axis.size == 0 or time_axis[0] != 0:
+        raise wave.MeasureError(f"{name}: the record does not start at 0 s")
+    for key, node in PRESET_NODES:
+        vector = f"v({node})"
+        if vector not in record or key not in preset:
+            raise wave.MeasureError(f"{name}: no preset or no record of {node}")
+        start = float(np.asarray(record[vector], dtype=float)[0])
+        if not np.isfinite(start) or abs(start - preset[key]) > tolerance:
+            raise wave.MeasureError(f"{name}: {node} starts at {start:.4f} V against its preset"
+                                    f" {preset[key]:.4f} V, so the run began elsewhere than the presets")
+
+
+def trimmed(record, start):
+    """The record from start on."""
+    keep = np.asarray(record["time"]) >= start
+    if not keep.any():
+        raise wave.MeasureError("the record ends before its window")
+    return {key: np.asarray(value)[keep] for key, value in record.items()}
 
 
 def step_response(mids, amplitudes, step_at, window=AVERAGE_WINDOW, band=STEP_BAND):
@@ -646,12 +740,36 @@ def stress_by_block(devices, vectors):
 def run_startup(setup):
     """Start-up from the supply ramp, the settled loop state before the reference step, and the
     step's response."""
-    kit.run(startup_deck(setup), setup.workdir, "start")
-    vectors = raw.read(setup.workdir / "start.raw")
+    run = kit.PausedRun(startup_deck(setup), setup.workdir, "start", START_VECTORS.split())
+    try:
+        settled_at = CHECK_FIRST
+        while True:
+            vectors = run.advance(settled_at + PAUSE_AFTER)
+            difference = vectors["v(tp)"] - vectors["v(tn)"]
+            early = startup_settled(vectors["time"], difference, settled_at)
+            if early or settled_at >= START_SETTLED - 1e-15:
+                break
+            settled_at += CHECK_EVERY
+        step_at = settled_at + STEP_DELAY
+        run.alter("vstep_at", step_at - REFERENCE_RISE)
+        stop = step_at + STEP_CHECK_FIRST
+        while True:
+            vectors = run.advance(stop + PAUSE_AFTER)
+            time_axis = vectors["time"]
+            after = time_axis >= step_at - 2 * AVERAGE_WINDOW
+            envelope = wave.envelope(time_axis[after], (vectors["v(tp)"] - vectors["v(tn)"])[after])
+            step_early = step_settled(*envelope, step_at, stop)
+            if step_early or stop >= step_at + STEP_RECORD - 1e-15:
+                break
+            stop += CHECK_EVERY
+    finally:
+        run.close()
+
     time_axis = vectors["time"]
-    late = (time_axis >= START_SETTLED - AVERAGE_WINDOW) & (time_axis <= START_SETTLED)
-    start = time_axis <= START_SETTLED
-    figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3))
+    late = (time_axis >= settled_at - AVERAGE_WINDOW) & (time_axis <= settled_at)
+    start = time_axis <= settled_at
+    figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3), settled_at=settled_at,
+                   early=early, step_at=step_at, stop=stop, step_early=step_early)
     for name, node in (("vgb", "xvco.vgb"), ("va", "xvco.va"), ("vh", "xvco.xcore.vh"), ("vls", "xvco.vls"),
                        ("break", "xvco.xafl.vbp"), ("u", "xvco.xafl.u"), ("nz", "xvco.xafl.nz")):
         figures[name] = float(np.mean(vectors[f"v({node})"][late]))
@@ -661,11 +779,12 @@ def run_startup(setup):
     except wave.MeasureError as error:
         figures["error"] = str(error)
     try:
-        figures["fine"] = fine_settling(time_axis, difference, SUPPLY_UP, START_SETTLED)
+        figures["fine"] = fine_settling(time_axis, difference, SUPPLY_UP, settled_at)
     except wave.MeasureError as error:
         figures["fine_error"] = str(error)
     try:
-        figures["step"] = step_response(*wave.envelope(time_axis, difference), STEP_AT)
+        inside = time_axis <= stop
+        figures["step"] = step_response(*wave.envelope(time_axis[inside], difference[inside]), step_at)
     except wave.MeasureError as error:
         figures["step_error"] = str(error)
     return figures
@@ -687,14 +806,22 @@ def run_ac(setup, vgb, tunes=AC_ENDS, vls=0.0):
     return ac_bands(kit.measures(log), ends=[end for end, _ in tunes])
 
 
+def run_preset(setup, name, code, tune, preset, stop, record, vectors, supply=None, temp=None):
+    """A preset run's log and its last record seconds, once its initial state is shown to be the
+    presets."""
+    log, whole = run_record(setup, name, preset_deck(setup, name, code, tune, preset, stop, vectors,
+                                                      supply, temp))
+    check_presets(whole, preset, name)
+    return log, trimmed(whole, stop - record)
+
+
 def run_steady(setup, code, tune, preset, devices):
     """Frequency, swing and gate bias of one scaling transient, and the stress of each block."""
     # The record ends long before the loop settles at codes 0 and 63, which takes about 100 ns,
     # so each is read at the start code's gate bias and the swing that bias gives there.
     name = f"steady_{code}_{'lo' if tune == TUNE_LOW else 'hi'}"
     vectors = stress_vectors(devices, extra=["xvco.vgb"])
-    _, record = run_record(setup, name, preset_deck(setup, name, code, tune, preset, STEADY_STOP,
-                                                    FREQUENCY_WINDOW, vectors))
+    _, record = run_preset(setup, name, code, tune, preset, STEADY_STOP, FREQUENCY_WINDOW, vectors)
     point = record_point(record["time"], record["v(tp)"] - record["v(tn)"], record["v(xvco.vgb)"])
     return point, stress_by_block(devices, record)
 
@@ -702,9 +829,8 @@ def run_steady(setup, code, tune, preset, devices):
 def run_drift_point(setup, name, code, tune, preset, supply=None, temp=None):
     """Frequency and amplitude at the end of a run with the amplitude loop running, and how far
     the gate bias moved over the record."""
-    deck = preset_deck(setup, name, code, tune, preset, DRIFT_STOP, DRIFT_RECORD,
-                       ["v(tp)", "v(tn)", "v(xvco.vgb)"], supply, temp)
-    log, record = run_record(setup, name, deck)
+    log, record = run_preset(setup, name, code, tune, preset, DRIFT_STOP, DRIFT_RECORD,
+                             ["v(tp)", "v(tn)", "v(xvco.vgb)"], supply, temp)
     if temp is not None:
         found = re.findall(r"analysis at TEMP = ([-+\d.eE]+)", log)
         if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
@@ -765,6 +891,10 @@ def main():
     print(f"osc bench, corner {setup.corner}: every figure below comes from the schematic")
     if "error" in start:
         print(f"start-up: no settling or amplitude figure, {start['error']}")
+    reason = "settled" if start["early"] else "not settled by then, the latest step"
+    print(f"start-up record: checked every {CHECK_EVERY * 1e9:g} ns from {CHECK_FIRST * 1e9:g} ns, reference"
+          f" step at {start['step_at'] * 1e9:g} ns ({reason}), record stopped {(start['stop'] - start['step_at']) * 1e9:g}"
+          f" ns after the step ({'settled' if start['step_early'] else 'its full length'})")
     print(f"amplitude loop over the {AVERAGE_WINDOW * 1e9:g} ns before the reference step: detector output"
           f" {start['va']:.4f} V, integrator {start['u']:.4f} V")
     print(f"vgb_v = {start['vgb']:.4f}")
@@ -775,18 +905,23 @@ def main():
     if "fine" in start:
         fine = start["fine"]
         print(f"settle_1pct_ns = {fine['amplitude_settle'] * 1e9:.1f}")
-        print(f"settle_50ppm_ns = {fine['frequency_settle'] * 1e9:.1f}")
+        if fine["frequency_settle"] is None:
+            print(f"settle_50ppm_ns: no figure, the frequency did not settle: it drifts {fine['drift'] * 1e6:+.1f} ppm"
+                  f" between the last two {DRIFT_WINDOW * 1e9:g} ns windows, over the {DRIFT_LIMIT * 1e6:g} ppm"
+                  f" that a settled tank may")
+        else:
+            print(f"settle_50ppm_ns = {fine['frequency_settle'] * 1e9:.1f}")
         print(f"drift_ppm = {fine['drift'] * 1e6:+.1f}")
     else:
         print(f"fine settling and drift: no figure, {start['fine_error']}")
     if "step" in start:
         step = start["step"]
-        print(f"reference step of {REFERENCE_STEP * 1e3:g} mV on vb at {STEP_AT * 1e9:g} ns: amplitude"
+        print(f"reference step of {REFERENCE_STEP * 1e3:g} mV on vb at {start['step_at'] * 1e9:g} ns: amplitude"
               f" {step['initial']:.4f} to {step['final']:.4f} V")
         print(f"ref_step_overshoot_pct = {step['overshoot_pct']:.1f}")
         print(f"ref_step_settle_ns = {step['settle'] * 1e9:.1f}")
     else:
-        print(f"reference step of {REFERENCE_STEP * 1e3:g} mV on vb at {STEP_AT * 1e9:g} ns: no figure,"
+        print(f"reference step of {REFERENCE_STEP * 1e3:g} mV on vb at {start['step_at'] * 1e9:g} ns: no figure,"
               f" {start['step_error']}")
     print(f"coil_q = {coil['coil_q']:.2f}")
     print(f"coil_l_nh = {coil['coil_l'] * 1e9:.3f}")

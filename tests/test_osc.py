@@ -171,24 +171,62 @@ def chirped_tank(start, settle_tau, frequency, pull, stop=300e-9, step=3e-12, am
     return time, envelope * np.sin(phase)
 
 
+def window_mean_pull(pull, tau, start, first, last):
+    """Mean relative frequency offset of chirped_tank over first..last."""
+    return pull * tau / (last - first) * (np.exp(-(first - start) / tau) - np.exp(-(last - start) / tau))
+
+
 def test_fine_settling_of_a_known_tank():
     time, value = chirped_tank(30e-9, 20e-9, 6.4e9, 1e-3)
     figures = osc.fine_settling(time, value, 10e-9, 300e-9)
     # 0.5 exp(-t / tau) falls to 1 % at tau ln 50 after the start
     assert figures["amplitude_settle"] == pytest.approx(20e-9 + 20e-9 * np.log(50), abs=1.5e-9)
-    # 1000 ppm falls to 50 ppm at tau ln 20; the window that ends past it is the first inside
-    assert 20e-9 + 20e-9 * np.log(20) <= figures["frequency_settle"] <= 20e-9 + 20e-9 * np.log(20) + 10e-9
+    ends = np.arange(15e-9, 300e-9 + 1e-12, 5e-9)
+    offsets = np.array([window_mean_pull(1e-3, 20e-9, 30e-9, end - 5e-9, end) for end in ends])
+    outside = np.abs(offsets - offsets[-1]) > 50e-6
+    last = np.nonzero(outside)[0][-1]
+    # the boundary windows sit 6 ppm either side of the band, well over the windows' own error
+    assert abs(offsets[last]) > 56e-6 and abs(offsets[last + 1]) < 45e-6
+    assert figures["frequency_settle"] == pytest.approx(ends[last] - 10e-9, abs=1e-12)
     assert figures["settled"] == pytest.approx(1.8, rel=2e-3)
     assert abs(figures["drift"]) < 1e-6
+
+
+def drifting_tank(rate, stop=340e-9, step=3.1e-12, frequency=6.35e9, amplitude=1.8):
+    """A tank at full swing whose frequency rises by rate (relative, per second) from the start."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * (time + 0.5 * rate * time ** 2)
+    return time, amplitude * np.sin(phase)
+
+
+def test_a_steady_drift_does_not_read_settled():
+    time, value = drifting_tank(1.75e-6 / 1e-9)
+    figures = osc.fine_settling(time, value, 19e-9, 339e-9)
+    # 1.75 ppm/ns over windows 20 ns apart
+    assert figures["drift"] == pytest.approx(35e-6, rel=0.02)
+    assert figures["frequency_settle"] is None
+    assert not osc.startup_settled(time, value, 339e-9)
+    falling = osc.fine_settling(*drifting_tank(-1.75e-6 / 1e-9), 19e-9, 339e-9)
+    assert falling["drift"] == pytest.approx(-35e-6, rel=0.02)
+    assert falling["frequency_settle"] is None
+
+
+def test_a_drift_inside_the_limit_is_quoted():
+    time, value = drifting_tank(0.25e-6 / 1e-9)
+    figures = osc.fine_settling(time, value, 19e-9, 339e-9)
+    assert figures["drift"] == pytest.approx(5e-6, rel=0.05)
+    # the last window within 50 ppm of the last one ends 200 ns before the stop
+    assert figures["frequency_settle"] == pytest.approx(339e-9 - 19e-9 - 205e-9, abs=1e-12)
 
 
 def test_drift_keeps_its_sign():
     slower = chirped_tank(30e-9, 400e-9, 6.4e9, 1e-3)
     faster = chirped_tank(30e-9, 400e-9, 6.4e9, -1e-3)
-    down = osc.fine_settling(*slower, 10e-9, 300e-9, frequency_band=1.0)["drift"]
-    up = osc.fine_settling(*faster, 10e-9, 300e-9, frequency_band=1.0)["drift"]
-    # 1000 ppm decaying with 400 ns changes by about 1000 exp(-0.6) 15 / 400 ppm over the record
-    assert down == pytest.approx(-1e-3 * np.exp(-250 / 400) * 15 / 400, rel=0.2)
+    down = osc.fine_settling(*slower, 10e-9, 300e-9, frequency_band=1.0, drift_limit=1.0)["drift"]
+    up = osc.fine_settling(*faster, 10e-9, 300e-9, frequency_band=1.0, drift_limit=1.0)["drift"]
+    expected = (window_mean_pull(1e-3, 400e-9, 30e-9, 280e-9, 300e-9)
+                - window_mean_pull(1e-3, 400e-9, 30e-9, 260e-9, 280e-9))
+    assert down == pytest.approx(expected, rel=0.05)
     assert up == pytest.approx(-down, rel=0.05)
 
 
@@ -199,7 +237,25 @@ def test_fine_settling_fails_on_a_tank_still_moving_or_dead():
     ramp = value * np.linspace(0.5, 1.5, len(time))
     with pytest.raises(wave.MeasureError):
         osc.fine_settling(time, ramp, 10e-9, 300e-9)
+    spoiled = value.copy()
+    spoiled[-100] = np.nan
+    with pytest.raises(wave.MeasureError):
+        osc.fine_settling(time, spoiled, 10e-9, 300e-9)
 
+
+def test_start_up_reads_settled_only_after_its_windows():
+    time, value = chirped_tank(30e-9, 20e-9, 6.4e9, 1e-3, stop=340e-9)
+    assert osc.startup_settled(time, value, 339e-9)
+    # frequency windows 20 ns apart differ by 20 ppm at 130 ns against 10 ppm, and the amplitude's
+    # by 0.22 % at 160 ns and 0.13 % at 170 ns against 0.2 %
+    assert osc.startup_settled(time, value, 170e-9)
+    assert not osc.startup_settled(time, value, 160e-9)
+    assert osc.fine_settling(time, value, 19e-9, 130e-9)["drift"] == pytest.approx(-19.9e-6, rel=0.05)
+    assert not osc.startup_settled(time, value, 130e-9)
+    # amplitude 1 % at 108 ns, so not with four windows by 119 ns
+    assert not osc.startup_settled(time, value, 119e-9)
+    assert not osc.startup_settled(time, 1e-6 * np.ones_like(time), 339e-9)
+    assert not osc.startup_settled(time[::-1], value, 339e-9)
 
 
 def test_window_frequency_is_that_of_the_whole_record():
@@ -473,10 +529,30 @@ def test_power_up_ramps_every_supply_following_source_from_zero():
     assert sorted(ramped) == sorted([f"vbit{k}" for k in range(6)] + ["vdd", "vcore", "vtune"])
     assert not any(line.startswith(".ic") for line in lines)
     assert any(line.startswith(".tran") and line.endswith(" uic") for line in lines)
-    assert osc.START_STOP >= osc.SUPPLY_UP + 300e-9 + osc.AVERAGE_WINDOW
-    assert f"save {osc.START_VECTORS}" in lines
-    assert f"write start.raw {osc.START_VECTORS}" in lines
+    assert osc.START_STOP >= osc.START_SETTLED + osc.STEP_DELAY + osc.STEP_RECORD
+    assert f".save {osc.START_VECTORS}" in lines
+    assert ".control" not in lines
     assert {"v(xvco.xafl.u)", "v(xvco.xafl.vbp)", "v(xvco.vls)"} <= set(osc.START_VECTORS.split())
+
+
+def test_reference_step_rises_one_rise_after_its_source():
+    lines = deck_lines(osc.startup_deck(FakeSetup()))
+    step = [line for line in lines if line.startswith("breference")]
+    assert step == ["breference vb vb_bias v = 0.03 * min(max((time - v(step_at)) / 1e-09 - 1, 0), 1)"]
+    assert any(line.startswith("vstep_at step_at 0 1 ") for line in lines)
+    assert not any(line.startswith("vreference") for line in lines)
+    held = deck_lines(osc.testbench(FakeSetup()))
+    assert "vreference vb vb_bias 0" in held
+    assert not any(line.startswith("breference") for line in held)
+
+
+def test_checks_stay_off_the_sources_corners():
+    # the seed's corners fall on whole 2 ns, the ramp's at 0 and 20 ns
+    checks = np.arange(osc.CHECK_FIRST, osc.START_SETTLED + 1e-15, osc.CHECK_EVERY)
+    assert checks[-1] == pytest.approx(osc.START_SETTLED)
+    pauses = np.concatenate([checks + osc.PAUSE_AFTER, checks + osc.STEP_DELAY + osc.STEP_CHECK_FIRST + osc.PAUSE_AFTER])
+    distance = np.abs(pauses / 1e-9 - np.round(pauses / 1e-9)) * 1e-9
+    assert distance.min() >= 0.15e-9
 
 
 PRESET = dict(vgb=0.95, va=0.7, vh=0.63, vls=0.4, u=0.96, nz=0.97)
@@ -484,29 +560,32 @@ PRESET = dict(vgb=0.95, va=0.7, vh=0.63, vls=0.4, u=0.96, nz=0.97)
 
 def test_preset_deck_sets_temperature_and_supply_after_the_header():
     vectors = ["v(tp)", "v(tn)"]
-    lines = deck_lines(osc.preset_deck(FakeSetup(), "drift", 27, 0.6, PRESET, 80e-9, 20e-9, vectors,
+    lines = deck_lines(osc.preset_deck(FakeSetup(), "drift", 27, 0.6, PRESET, 80e-9, vectors,
                                        supply=1.14, temp=-40))
     assert lines.index(".temp -40") > lines.index(".include header.spice")
     assert ".param supply=1.14" in lines
     assert sum(line.startswith(".temp") for line in lines) == 1
-    nominal = deck_lines(osc.preset_deck(FakeSetup(), "drift", 27, 0.6, PRESET, 80e-9, 20e-9, vectors))
+    nominal = deck_lines(osc.preset_deck(FakeSetup(), "drift", 27, 0.6, PRESET, 80e-9, vectors))
     assert not any(line.startswith(".temp") for line in nominal)
     assert ".param supply={vdd}" in nominal
 
 
 def test_preset_deck_starts_from_the_loop_state_and_keeps_the_record():
     vectors = ["v(tp)", "v(tn)", "v(xvco.vgb)"]
-    lines = deck_lines(osc.preset_deck(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 10e-9, 5e-9, vectors))
+    lines = deck_lines(osc.preset_deck(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 10e-9, vectors))
     assert ".ic v(xvco.vgb)=0.9500 v(xvco.va)=0.7000 v(xvco.xcore.vh)=0.6300" in lines
     assert "+ v(xvco.xafl.u)=0.9600 v(xvco.xafl.nz)=0.9700 v(xvco.vls)=0.4000" in lines
     assert ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0 tune=0.25" in lines
-    assert f".tran {osc.STEP} 1e-08 5e-09 {osc.STEP}" in lines
-    assert "save v(tp) v(tn) v(xvco.vgb)" in lines
-    assert "write steady_0_lo.raw v(tp) v(tn) v(xvco.vgb)" in lines
+    # kept from 0 s, so that the initial state can be read
+    assert f".tran {osc.STEP} 1e-08 0 {osc.STEP}" in lines
+    saved = ("v(tp) v(tn) v(xvco.vgb) v(xvco.va) v(xvco.xcore.vh) v(xvco.xafl.u) v(xvco.xafl.nz)"
+             " v(xvco.vls)")
+    assert f"save {saved}" in lines
+    assert f"write steady_0_lo.raw {saved}" in lines
     kick = [line for line in lines if line.startswith("ikick")]
     assert kick == [f"ikick tn tp pulse(0 {osc.KICK_CURRENT:g} 0 5p 5p 20p 1)"]
-    late = deck_lines(osc.preset_deck(FakeSetup(), "drift", 63, 0.95, PRESET, 80e-9, 20e-9, vectors))
-    assert f".tran {osc.STEP} 8e-08 6e-08 {osc.STEP}" in late
+    late = deck_lines(osc.preset_deck(FakeSetup(), "drift", 63, 0.95, PRESET, 80e-9, vectors))
+    assert f".tran {osc.STEP} 8e-08 0 {osc.STEP}" in late
     assert ".param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=1 tune=0.95" in late
 
 
@@ -583,3 +662,77 @@ def test_step_without_a_record_either_side_fails():
         osc.step_response(*envelope_record(lambda t: 1.5), 400e-9)
     with pytest.raises(wave.MeasureError):
         osc.step_response(mids[:5], amplitudes[:5], 400e-9)
+
+
+def test_step_reads_settled_after_its_hold():
+    tau = 20e-9
+    mids, amplitudes = envelope_record(lambda t: 1.5 if t < 0 else 1.5 + 0.05 * (1 - np.exp(-t / tau)))
+    # the last two 20 ns windows differ by 1.6 mV at 90 ns and 0.6 mV at 110 ns, against 1 mV
+    assert not osc.step_settled(mids, amplitudes, 400e-9, 490e-9)
+    assert osc.step_settled(mids, amplitudes, 400e-9, 510e-9)
+    falling = envelope_record(lambda t: 1.5 if t < 0 else 1.5 - 0.05 * (1 - np.exp(-t / tau)))
+    assert not osc.step_settled(*falling, 400e-9, 490e-9)
+    assert osc.step_settled(*falling, 400e-9, 510e-9)
+    # out of its band until 25 ns after the step
+    blip = envelope_record(lambda t: 1.5 if t < 0 else 1.55 + 0.01 * (20e-9 <= t < 25e-9))
+    assert osc.step_settled(*blip, 400e-9, 470e-9)
+    assert not osc.step_settled(*blip, 400e-9, 470e-9, hold=50e-9)
+
+
+def test_step_still_moving_is_not_settled():
+    creeping = envelope_record(lambda t: 1.5 if t < 0 else 1.55 + 0.01 * t / 100e-9)
+    assert not osc.step_settled(*creeping, 400e-9, 590e-9)
+    mids, amplitudes = envelope_record(lambda t: 1.5 + 0.05 * (t >= 0))
+    assert not osc.step_settled(mids[:5], amplitudes[:5], 400e-9, 590e-9)
+    assert not osc.step_settled(mids, np.full_like(mids, np.nan), 400e-9, 590e-9)
+
+
+# PRESETS
+
+def preset_record(offsets=None, start=0.0):
+    offsets = offsets or {}
+    time = np.linspace(start, 8e-9, 50)
+    record = {"time": time}
+    for key, node in osc.PRESET_NODES:
+        record[f"v({node})"] = np.full_like(time, PRESET[key] + offsets.get(key, 0.0))
+    return record
+
+
+def test_a_run_that_starts_on_its_presets_passes():
+    osc.check_presets(preset_record({"vgb": 4e-3, "u": -4e-3}), PRESET, "steady_0_lo")
+
+
+def test_a_missed_preset_fails_naming_the_node_and_both_values():
+    for sign in (1, -1):
+        with pytest.raises(wave.MeasureError, match=r"xvco\.vgb starts at 0\.9560 V against its preset 0\.9500 V"
+                           if sign > 0 else r"xvco\.vgb starts at 0\.9440 V"):
+            osc.check_presets(preset_record({"vgb": sign * 6e-3}), PRESET, "steady_0_lo")
+    with pytest.raises(wave.MeasureError, match=r"xvco\.xafl\.nz"):
+        osc.check_presets(preset_record({"nz": 0.2}), PRESET, "drift_27_1.2_0.6")
+
+
+def test_a_garbled_preset_record_fails():
+    record = preset_record()
+    del record["v(xvco.vls)"]
+    with pytest.raises(wave.MeasureError):
+        osc.check_presets(record, PRESET, "steady_0_lo")
+    with pytest.raises(wave.MeasureError):
+        osc.check_presets(preset_record(start=1e-9), PRESET, "steady_0_lo")
+    record = preset_record()
+    record["v(xvco.va)"][0] = np.nan
+    with pytest.raises(wave.MeasureError):
+        osc.check_presets(record, PRESET, "steady_0_lo")
+    with pytest.raises(wave.MeasureError):
+        osc.check_presets({}, PRESET, "steady_0_lo")
+
+
+def test_a_preset_run_checks_its_start_and_keeps_its_last_window(monkeypatch):
+    record = preset_record()
+    monkeypatch.setattr(osc, "run_record", lambda setup, name, deck: ("log", record))
+    _, kept = osc.run_preset(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 8e-9, 5e-9, ["v(tp)"])
+    assert kept["time"][0] >= 3e-9 and kept["time"][-1] == pytest.approx(8e-9)
+    assert len(kept["v(xvco.vgb)"]) == len(kept["time"])
+    missed = preset_record({"vgb": 0.208})
+    monkeypatch.setattr(osc, "run_record", lambda setup, name, deck: ("log", missed))
+    with pytest.raises(wave.MeasureError, match="xvco.vgb"):
+        osc.run_preset(FakeSetup(), "steady_0_lo", 0, 0.25, PRESET, 8e-9, 5e-9, ["v(tp)"])
