@@ -39,8 +39,9 @@ AMPLITUDE_DRIFT_LIMIT = FINE_BAND / 5
 
 # START-UP RECORD
 # The run pauses at every frequency window from CHECK_FIRST on, and the reference steps at the
-# first check that finds the start-up settled, or at START_SETTLED. The step's record then stops
-# at the first check that finds its amplitude settled, or STEP_RECORD after the step.
+# first check that finds the start-up settled, or at START_SETTLED. The step's record always runs
+# its full length, because its overshoot is the largest sampled peak past the final value, and at
+# fast that peak falls 91 ns after the step.
 CHECK_FIRST = SUPPLY_UP + 200e-9
 CHECK_EVERY = FREQUENCY_WINDOW
 SETTLED_WINDOWS = 4  # frequency windows inside the band, and the amplitude as long, before a check passes
@@ -50,8 +51,6 @@ REFERENCE_RISE = 1e-9
 STEP_DELAY = 0.5e-9  # from the check to the start of the step's rise
 STEP_RECORD = 120e-9
 STEP_BAND = 0.1
-STEP_CHECK_FIRST = 50e-9
-STEP_HOLD = 2 * AVERAGE_WINDOW  # the amplitude stays inside the band this long before the record stops
 START_STOP = START_SETTLED + STEP_DELAY + STEP_RECORD + 1e-9
 
 # PRESET RUNS
@@ -438,24 +437,6 @@ def startup_settled(time_axis, difference, stop, reference=SUPPLY_UP, windows=SE
             and fine["amplitude_settle"] <= latest and abs(fine["amplitude_drift"]) <= AMPLITUDE_DRIFT_LIMIT)
 
 
-def step_settled(mids, amplitudes, step_at, stop, hold=STEP_HOLD, window=AVERAGE_WINDOW, band=STEP_BAND):
-    """Whether the step's record up to stop has settled: the amplitude inside its band for hold, and
-    its mean over the last window within a fifth of the band of the window before."""
-    mids, amplitudes = np.asarray(mids, dtype=float), np.asarray(amplitudes, dtype=float)
-    inside = mids <= stop
-    mids, amplitudes = mids[inside], amplitudes[inside]
-    try:
-        step = step_response(mids, amplitudes, step_at, window, band)
-    except wave.MeasureError:
-        return False
-    last = mids >= stop - window
-    earlier = (mids >= stop - 2 * window) & ~last
-    if not earlier.any() or stop - 2 * window < step_at:
-        return False
-    move = float(np.mean(amplitudes[last]) - np.mean(amplitudes[earlier]))
-    return step["settle"] <= stop - step_at - hold and abs(move) <= band / 5 * abs(step["change"])
-
-
 def check_presets(record, preset, name, tolerance=PRESET_TOLERANCE):
     """Raise unless the run named name starts every preset node within tolerance of its preset."""
     time_axis = np.asarray(record.get("time", []), dtype=float)
@@ -752,16 +733,8 @@ def run_startup(setup):
             settled_at += CHECK_EVERY
         step_at = settled_at + STEP_DELAY
         run.alter("vstep_at", step_at - REFERENCE_RISE)
-        stop = step_at + STEP_CHECK_FIRST
-        while True:
-            vectors = run.advance(stop + PAUSE_AFTER)
-            time_axis = vectors["time"]
-            after = time_axis >= step_at - 2 * AVERAGE_WINDOW
-            envelope = wave.envelope(time_axis[after], (vectors["v(tp)"] - vectors["v(tn)"])[after])
-            step_early = step_settled(*envelope, step_at, stop)
-            if step_early or stop >= step_at + STEP_RECORD - 1e-15:
-                break
-            stop += CHECK_EVERY
+        stop = step_at + STEP_RECORD
+        vectors = run.advance(stop + PAUSE_AFTER)
     finally:
         run.close()
 
@@ -769,7 +742,7 @@ def run_startup(setup):
     late = (time_axis >= settled_at - AVERAGE_WINDOW) & (time_axis <= settled_at)
     start = time_axis <= settled_at
     figures = dict(power_mw=float(-np.mean(vectors["i(vcore)"][late]) * setup.vdd * 1e3), settled_at=settled_at,
-                   early=early, step_at=step_at, stop=stop, step_early=step_early)
+                   early=early, step_at=step_at)
     for name, node in (("vgb", "xvco.vgb"), ("va", "xvco.va"), ("vh", "xvco.xcore.vh"), ("vls", "xvco.vls"),
                        ("break", "xvco.xafl.vbp"), ("u", "xvco.xafl.u"), ("nz", "xvco.xafl.nz")):
         figures[name] = float(np.mean(vectors[f"v({node})"][late]))
@@ -893,8 +866,7 @@ def main():
         print(f"start-up: no settling or amplitude figure, {start['error']}")
     reason = "settled" if start["early"] else "not settled by then, the latest step"
     print(f"start-up record: checked every {CHECK_EVERY * 1e9:g} ns from {CHECK_FIRST * 1e9:g} ns, reference"
-          f" step at {start['step_at'] * 1e9:g} ns ({reason}), record stopped {(start['stop'] - start['step_at']) * 1e9:g}"
-          f" ns after the step ({'settled' if start['step_early'] else 'its full length'})")
+          f" step at {start['step_at'] * 1e9:g} ns ({reason}), record {STEP_RECORD * 1e9:g} ns past the step")
     print(f"amplitude loop over the {AVERAGE_WINDOW * 1e9:g} ns before the reference step: detector output"
           f" {start['va']:.4f} V, integrator {start['u']:.4f} V")
     print(f"vgb_v = {start['vgb']:.4f}")

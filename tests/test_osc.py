@@ -550,7 +550,7 @@ def test_checks_stay_off_the_sources_corners():
     # the seed's corners fall on whole 2 ns, the ramp's at 0 and 20 ns
     checks = np.arange(osc.CHECK_FIRST, osc.START_SETTLED + 1e-15, osc.CHECK_EVERY)
     assert checks[-1] == pytest.approx(osc.START_SETTLED)
-    pauses = np.concatenate([checks + osc.PAUSE_AFTER, checks + osc.STEP_DELAY + osc.STEP_CHECK_FIRST + osc.PAUSE_AFTER])
+    pauses = np.concatenate([checks + osc.PAUSE_AFTER, checks + osc.STEP_DELAY + osc.STEP_RECORD + osc.PAUSE_AFTER])
     distance = np.abs(pauses / 1e-9 - np.round(pauses / 1e-9)) * 1e-9
     assert distance.min() >= 0.15e-9
 
@@ -662,29 +662,6 @@ def test_step_without_a_record_either_side_fails():
         osc.step_response(*envelope_record(lambda t: 1.5), 400e-9)
     with pytest.raises(wave.MeasureError):
         osc.step_response(mids[:5], amplitudes[:5], 400e-9)
-
-
-def test_step_reads_settled_after_its_hold():
-    tau = 20e-9
-    mids, amplitudes = envelope_record(lambda t: 1.5 if t < 0 else 1.5 + 0.05 * (1 - np.exp(-t / tau)))
-    # the last two 20 ns windows differ by 1.6 mV at 90 ns and 0.6 mV at 110 ns, against 1 mV
-    assert not osc.step_settled(mids, amplitudes, 400e-9, 490e-9)
-    assert osc.step_settled(mids, amplitudes, 400e-9, 510e-9)
-    falling = envelope_record(lambda t: 1.5 if t < 0 else 1.5 - 0.05 * (1 - np.exp(-t / tau)))
-    assert not osc.step_settled(*falling, 400e-9, 490e-9)
-    assert osc.step_settled(*falling, 400e-9, 510e-9)
-    # out of its band until 25 ns after the step
-    blip = envelope_record(lambda t: 1.5 if t < 0 else 1.55 + 0.01 * (20e-9 <= t < 25e-9))
-    assert osc.step_settled(*blip, 400e-9, 470e-9)
-    assert not osc.step_settled(*blip, 400e-9, 470e-9, hold=50e-9)
-
-
-def test_step_still_moving_is_not_settled():
-    creeping = envelope_record(lambda t: 1.5 if t < 0 else 1.55 + 0.01 * t / 100e-9)
-    assert not osc.step_settled(*creeping, 400e-9, 590e-9)
-    mids, amplitudes = envelope_record(lambda t: 1.5 + 0.05 * (t >= 0))
-    assert not osc.step_settled(mids[:5], amplitudes[:5], 400e-9, 590e-9)
-    assert not osc.step_settled(mids, np.full_like(mids, np.nan), 400e-9, 590e-9)
 
 
 # PRESETS
