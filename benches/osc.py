@@ -51,7 +51,7 @@ REFERENCE_RISE = 1e-9
 STEP_DELAY = 0.5e-9  # from the check to the start of the step's rise
 STEP_RECORD = 120e-9
 STEP_BAND = 0.1
-START_STOP = START_SETTLED + STEP_DELAY + STEP_RECORD + 1e-9
+START_STOP = START_SETTLED + STEP_RECORD
 
 # PRESET RUNS
 # ngspice holds .ic nodes through the operating point, so a run that honours them starts within
@@ -82,8 +82,8 @@ TANK_INSTANCES = ("xvco", "xdiv", "xdetect", "xsample_e", "xbuf")
 def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, ramp=False, step=False):
     """Oscillator with its loads at one code and tuning voltage. supply and temp override the
     corner's values, ramp brings every source that follows the supply up from 0 V over RAMP, and
-    step raises the amplitude loop's reference by REFERENCE_STEP from the time that source
-    vstep_at is set to at a pause."""
+    step raises the amplitude loop's reference by REFERENCE_STEP at START_SETTLED, or earlier
+    where a pause sets vearly and vstep_at."""
     level = "{vdd}" if supply is None else f"{supply:g}"
 
     def source(value):
@@ -93,13 +93,21 @@ def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, r
                    for k in range(6))
     values = " ".join(f"bit{k}={(code >> k) & 1}" for k in range(6))
     temperature = "" if temp is None else f".temp {temp:g}\n"
-    # The step is a behavioural source, because a pulse source's time cannot move once the run
-    # has started. It sets no breakpoints, and its 1 ns rise spans over 300 time steps. The rise
-    # begins one rise time after v(step_at): with a corner at time - v(step_at) = 0, the uic
-    # start (both 0) stopped on a time step too small.
-    reference = (f"breference vb vb_bias v = {REFERENCE_STEP:g} * min(max((time - v(step_at)) / {REFERENCE_RISE:g}"
-                 f" - 1, 0), 1)\nvstep_at step_at 0 1 ; no step until a pause sets its time\n" if step
-                 else "vreference vb vb_bias 0\n")
+    # An early step adds a behavioural ramp and takes the latest step back out. The latest step
+    # stays a pwl source, whose breakpoints place the time points as they always have, because
+    # the step's figures read sampled peaks and a record 0.5 ns off moved typical's settling
+    # time from 109 to 55 ns. The early ramp begins one rise time after v(step_at): with a corner
+    # at time - v(step_at) = 0, the uic start (both 0) stopped on a time step too small.
+    def ramp(start):
+        return f"min(max((time - {start}) / {REFERENCE_RISE:g} - 1, 0), 1)"
+
+    latest = START_SETTLED - REFERENCE_RISE
+    reference = (f"vreference vb reference_mid pwl(0 0 {START_SETTLED:g} 0 {START_SETTLED + REFERENCE_RISE:g}"
+                 f" {REFERENCE_STEP:g})\n"
+                 f"breference reference_mid vb_bias v = v(early) * {REFERENCE_STEP:g} * ({ramp('v(step_at)')}"
+                 f" - {ramp(f'{latest:g}')})\n"
+                 "vearly early 0 0 ; set to 1 for an early step\n"
+                 "vstep_at step_at 0 1\n" if step else "vreference vb vb_bias 0\n")
     return f"""osc testbench
 {setup.source()}.include {kit.level("vco")}
 {temperature}.param supply={level}
@@ -731,8 +739,10 @@ def run_startup(setup):
             if early or settled_at >= START_SETTLED - 1e-15:
                 break
             settled_at += CHECK_EVERY
-        step_at = settled_at + STEP_DELAY
-        run.alter("vstep_at", step_at - REFERENCE_RISE)
+        step_at = settled_at + STEP_DELAY if early else START_SETTLED
+        if early:
+            run.alter("vearly", 1)
+            run.alter("vstep_at", step_at - REFERENCE_RISE)
         stop = step_at + STEP_RECORD
         vectors = run.advance(stop + PAUSE_AFTER)
     finally:

@@ -529,18 +529,20 @@ def test_power_up_ramps_every_supply_following_source_from_zero():
     assert sorted(ramped) == sorted([f"vbit{k}" for k in range(6)] + ["vdd", "vcore", "vtune"])
     assert not any(line.startswith(".ic") for line in lines)
     assert any(line.startswith(".tran") and line.endswith(" uic") for line in lines)
-    assert osc.START_STOP >= osc.START_SETTLED + osc.STEP_DELAY + osc.STEP_RECORD
     assert f".save {osc.START_VECTORS}" in lines
     assert ".control" not in lines
     assert {"v(xvco.xafl.u)", "v(xvco.xafl.vbp)", "v(xvco.vls)"} <= set(osc.START_VECTORS.split())
 
 
-def test_reference_step_rises_one_rise_after_its_source():
+def test_reference_step_is_the_latest_unless_a_pause_moves_it():
     lines = deck_lines(osc.startup_deck(FakeSetup()))
-    step = [line for line in lines if line.startswith("breference")]
-    assert step == ["breference vb vb_bias v = 0.03 * min(max((time - v(step_at)) / 1e-09 - 1, 0), 1)"]
-    assert any(line.startswith("vstep_at step_at 0 1 ") for line in lines)
-    assert not any(line.startswith("vreference") for line in lines)
+    assert "vreference vb reference_mid pwl(0 0 3.39e-07 0 3.4e-07 0.03)" in lines
+    early = ("breference reference_mid vb_bias v = v(early) * 0.03 * (min(max((time - v(step_at)) / 1e-09 - 1, 0), 1)"
+             " - min(max((time - 3.38e-07) / 1e-09 - 1, 0), 1))")
+    assert early in lines
+    assert any(line.startswith("vearly early 0 0 ") for line in lines)
+    assert "vstep_at step_at 0 1" in lines
+    assert osc.START_STOP == pytest.approx(osc.START_SETTLED + osc.STEP_RECORD)
     held = deck_lines(osc.testbench(FakeSetup()))
     assert "vreference vb vb_bias 0" in held
     assert not any(line.startswith("breference") for line in held)
@@ -550,7 +552,7 @@ def test_checks_stay_off_the_sources_corners():
     # the seed's corners fall on whole 2 ns, the ramp's at 0 and 20 ns
     checks = np.arange(osc.CHECK_FIRST, osc.START_SETTLED + 1e-15, osc.CHECK_EVERY)
     assert checks[-1] == pytest.approx(osc.START_SETTLED)
-    pauses = np.concatenate([checks + osc.PAUSE_AFTER, checks + osc.STEP_DELAY + osc.STEP_RECORD + osc.PAUSE_AFTER])
+    pauses = np.concatenate([checks + osc.PAUSE_AFTER, checks[:-1] + osc.STEP_DELAY + osc.STEP_RECORD + osc.PAUSE_AFTER])
     distance = np.abs(pauses / 1e-9 - np.round(pauses / 1e-9)) * 1e-9
     assert distance.min() >= 0.15e-9
 
