@@ -98,14 +98,14 @@ def testbench(setup, code=START_CODE, tune=TUNE_START, supply=None, temp=None, r
     # the step's figures read sampled peaks and a record 0.5 ns off moved typical's settling
     # time from 109 to 55 ns. The early ramp begins one rise time after v(step_at): with a corner
     # at time - v(step_at) = 0, the uic start (both 0) stopped on a time step too small.
-    def ramp(start):
+    def rising(start):
         return f"min(max((time - {start}) / {REFERENCE_RISE:g} - 1, 0), 1)"
 
     latest = START_SETTLED - REFERENCE_RISE
     reference = (f"vreference vb reference_mid pwl(0 0 {START_SETTLED:g} 0 {START_SETTLED + REFERENCE_RISE:g}"
                  f" {REFERENCE_STEP:g})\n"
-                 f"breference reference_mid vb_bias v = v(early) * {REFERENCE_STEP:g} * ({ramp('v(step_at)')}"
-                 f" - {ramp(f'{latest:g}')})\n"
+                 f"breference reference_mid vb_bias v = v(early) * {REFERENCE_STEP:g} * ({rising('v(step_at)')}"
+                 f" - {rising(f'{latest:g}')})\n"
                  "vearly early 0 0 ; set to 1 for an early step\n"
                  "vstep_at step_at 0 1\n" if step else "vreference vb vb_bias 0\n")
     return f"""osc testbench

@@ -545,6 +545,7 @@ def test_reference_step_is_the_latest_unless_a_pause_moves_it():
     assert osc.START_STOP == pytest.approx(osc.START_SETTLED + osc.STEP_RECORD)
     held = deck_lines(osc.testbench(FakeSetup()))
     assert "vreference vb vb_bias 0" in held
+    assert "vdd vdd 0 {supply}" in held and "vtune tune_in 0 {tune}" in held
     assert not any(line.startswith("breference") for line in held)
 
 
