@@ -1268,3 +1268,54 @@ anew here. The notes on the bench itself come first.
   integrator held, long enough to come to rest, would give both before the judged run starts.
   Fast needs a way round ngspice's resume fault at -40 C before any paused run there can be
   relied on.
+
+## Start-up frequency settling
+
+- **The tank's frequency does not settle to 50 ppm within 300 ns at typical and fast.** The osc
+  bench used to quote the 50 ppm settling time against the record's own last window, so a tank
+  drifting steadily read settled (R62). It now quotes it only where the mean frequencies of the
+  last two 20 ns windows before the reference step differ by at most 10 ppm. Dev runs on 0f06306
+  read +56.3 ppm at typical and -19.9 ppm at fast, so neither has a figure (the old method read
+  295 and 275 ns). Slow reads -9.4 ppm and settles in 230 ns.
+- **Cause.** At typical the gate bias is still falling when the step comes: 0.9099, 0.9090,
+  0.9085 and 0.9082 V in the four 20 ns windows from 259 ns (dev run at typical before the
+  change, schematic). At about 170 ppm/mV that accounts for the drift. At fast `vgb` sits on the
+  break point and rises 0.1 to 0.2 mV a window. The amplitude loop's slow tail sets the drift, so
+  the fix belongs to the loop, not to the bench.
+
+## Oscillator bench CPU
+
+The bench's share is 600 CPU s a corner, and CI on 6cde896 printed 625, 649 and 586 s at
+typical, fast and slow. CPU times on this machine move by 10 to 20 % with the load of other runs:
+the bench before these changes took 654 s at typical and 547 s at fast in dev runs 40 minutes
+apart, and one 60 ns start-up deck took 36 to 43 CPU s in three runs. The figures below are dev
+runs and compare only roughly.
+
+- **Attempt 1: the reference steps once the start-up is settled, and the step's record stops once
+  settled.** The start-up run pauses at every frequency window from 219 ns and steps its
+  reference at the first check that finds the frequency drift within 10 ppm, frequency and
+  amplitude in their bands for four windows and the amplitude's drift within 0.2 %, or at 339 ns.
+  The step's record stopped once the amplitude had stayed in its 10 % band for 40 ns with its
+  last two 20 ns means within 2 % of the change. At fast it stopped 90 ns after the step and the
+  bench took 667 CPU s. The overshoot then read 8.3 % against 9.7 % over the full 120 ns. The
+  figure is the largest sampled peak past the final value, and at fast that peak falls 91 ns
+  after the step (records cut at 80 to 120 ns read 8.5 to 10.0 %). The step's record therefore
+  runs its full length again.
+- **Attempt 2: an early step source without breakpoints.** The moving step was a behavioural
+  source starting 0.5 ns after the check. At typical it read 8.9 % overshoot and 54.5 ns settling
+  against 13.2 % and 109.0 ns, because the step's figures follow the sampling grid of the peaks.
+  The latest step is the pwl source again, and an early step adds a behavioural ramp that
+  cancels it, so a run that never settles early has the old record (typical on 0f06306: the same
+  149990 time points, tank within 1.6 uV).
+- **Attempt 3 (0f06306).** Typical and fast never read settled, so their start-up runs to 339 ns
+  and they do the same work as before. The bench took 542, 560 and 473 CPU s at typical, fast and slow
+  (dev runs one after another). Every figure at typical and fast is as before except the 50 ppm
+  row. Slow steps at 319.5 ns, 19.5 ns early. It reads a settled amplitude of 1.5683 V (1.569
+  before), 1 % in 166.4 ns (167.1) and 50 ppm in 230 ns (240), and its band, stress and 15 %
+  figures are as before.
+- **What is left.** Typical and fast spend exactly the old work, about 340 ns of start-up and
+  120 ns of step at 50 points a cycle. A coarser step is not open within one ngspice run (its
+  `tmax` cannot change at a pause), and the step's figures move with the record's length and
+  sampling grid. Their share can be met by a loop that settles within its 300 ns (then the record
+  stops early), a shorter record or a larger share, and the last two are decisions on the
+  requirements.
