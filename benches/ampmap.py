@@ -13,6 +13,7 @@ for path in (ROOT, ROOT / "benches"):
 
 from measure import kit, raw, wave  # noqa: E402
 import osc  # noqa: E402
+import toplevel  # noqa: E402
 
 BENCH = "ampmap"
 CODE = 32
@@ -52,6 +53,7 @@ vdriver_off xvco.xafl.fxa 0 {setup.vdd:g}
 vbreak_off xvco.xafl.fxb 0 {setup.vdd:g}
 vintegrator xvco.xafl.u 0 {setup.vdd:g}
 ikick tn tp pulse(0 {osc.KICK_CURRENT:g} 0 5p 5p 20p 1)
+.ic {" ".join(f"{node}={value:.4f}" for node, value in toplevel.divider_start("xdiv", setup.vdd).items())}
 .option method=trap
 .tran {osc.STEP} {STOP:g} {STOP - WINDOW:g} {osc.STEP}
 .control

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import toplevel  # noqa: E402
 from measure import kit, raw, wave  # noqa: E402
 
 BENCH = "osc"
@@ -179,11 +180,14 @@ def preset_deck(setup, name, code, tune, preset, stop, vectors, supply=None, tem
     vectors and the preset nodes."""
     saved = " ".join(dict.fromkeys([*vectors, *(f"v({node})" for _, node in PRESET_NODES)]))
     values = [f"v({node})={preset[key]:.4f}" for key, node in PRESET_NODES]
+    divider = [f"{node}={value:.4f}" for node, value in
+               toplevel.divider_start("xdiv", setup.vdd if supply is None else supply).items()]
     return testbench(setup, code, tune, supply, temp) + f"""
 * Amplitude loop and detector hold preset to their settled values from the start-up run.
 * A 20 ps differential current pulse starts the tank near its settled swing.
 .ic {" ".join(values[:3])}
 + {" ".join(values[3:])}
++ {" ".join(divider)}
 ikick tn tp pulse(0 {KICK_CURRENT:g} 0 5p 5p 20p 1)
 .option method=trap
 .tran {STEP} {stop:g} 0 {STEP}

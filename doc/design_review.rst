@@ -9,7 +9,7 @@ R26 to R28 and R35 came from the loop bench's runs and CI's CPU times. R25 and R
 from the oscillator's corner runs, R48 to R52 and R54 to R56 from the high-swing core's first
 runs, and R53 from the detector bench's samples in CI. R57 to R74 came from the split-range loop's
 clean-clone run, a reading of its netlists and benches, and a scratch run of the loop bench with
-the integrator held; of them R57 to R61, R63 to R68, R70 to R74 are in this table, and R62 and R69 with the oscillator bench's repair. R44 to R47 came from a reading of the logic
+the integrator held; all of them are in this table. R44 to R47 came from a reading of the logic
 whose sequences were worked in Icarus in the same round, and reopen R3 and R22. R30 to R34 belong
 to a segmented pair that was dropped before it was built, so they are not in this table. The last
 column names the test or run that covers each now, or says plainly that it is still open.
@@ -530,6 +530,15 @@ column names the test or run that covers each now, or says plainly that it is st
      - ``cells/afl.spice``, listed in ``signoff/altinject.toml`` and in the cells of every bench
        that holds it; its wire loads are in the ``vco`` level.
      - signoff's cell list, CI on 2d46264.
+   * - R62
+     - The osc bench's 50 ppm settling time compared each window with the record's own last one,
+       so a steadily drifting tank read settled; its end drift compared windows 15 ns apart.
+     - figure cannot fail
+     - The drift compares the mean frequencies of the last two 20 ns windows, and the 50 ppm
+       settling time is quoted only where that drift is within 10 ppm, a fifth of the band.
+     - Unit tests in ``tests/test_osc.py`` (a +1.75 ppm/ns record reads 35 ppm and not settled, in
+       both signs); osc bench dev runs on 0f06306: typical and fast give no 50 ppm figure (drift
+       +56.3 and -19.9 ppm), slow 230.0 ns (-9.4 ppm).
    * - R63
      - The injector's block bench at fast read 1.384 V across a thin-oxide device and the
        detector's 1.365 V; the stress row covers only devices on or beside the tank.
@@ -589,6 +598,14 @@ column names the test or run that covers each now, or says plainly that it is st
      - Logic cases ``inj_override``, ``pump_override`` and ``override_in_lock`` (missed before the
        fix, pass on bed07c9), and a check in every case that ``locked`` never rises with
        ``inj_en`` or ``cp_en`` low.
+   * - R69
+     - A steady run whose operating point failed started from a fallback that ignored its
+       presets, and the bench printed that run's band table, gain and stress.
+     - figure not honest
+     - Each preset run keeps its record from 0 s and fails, naming the node and both values, when
+       a preset node starts more than 5 mV off its preset (about 850 ppm through ``vgb``).
+     - Unit tests in ``tests/test_osc.py`` (a missed preset of either sign fails); osc bench dev
+       run at fast on 0f06306 started on its presets.
    * - R70
      - Over ten cycles one-sided pumping, or a preset 1.5 ps from the transistor loop's own null,
        still passes a drift test.
