@@ -13,7 +13,8 @@ corner named.
   8 um (four times the diode).
 - **Slow start in a noiseless run.** The symmetric divider sat in its balanced state and took
   2.3 ns to start from numerical noise. One latch load resistor is now 5 % longer, and it starts
-  in the first cycle (0.3 ns).
+  in the first cycle (0.3 ns). That offset was later taken out again, and the benches start the
+  divider from an `.ic` instead (see the divider start without a built-in offset).
 - **Self-biased inverter converter.** At slow the AC-coupled self-biased inverter had a gain of
   about one at its trip point, so `q` never switched. It was replaced by a differential amplifier
   with a current-mirror load and a 160 uA tail, followed by two inverters.
