@@ -258,6 +258,16 @@ module logic_tb;
     wait_status(CAL_FAIL_UP, limit_us);
   endtask
 
+  // Clear every override and wait for the lock that follows.
+  task automatic clear_overrides(output real cleared);
+    write_reg(7'd0, CTRL_RESET);
+    cleared     = $realtime;
+    t_locked    = -1.0;
+    locked_seen = 1'b0;
+    wait_locked(20.0);
+    check(locked_seen && us(t_locked - cleared) <= 20.0, "locked within 20 us of the clear");
+  endtask
+
   function automatic real band_freq(input int code);
     return u_osc.band_hz[code < 0 ? 0 : code > 63 ? 63 : code];
   endfunction
@@ -644,12 +654,7 @@ module logic_tb;
       read_reg(7'd2, value);
       check(value[0] == 1'b0 && value[6:3] != 4'd4 && value[6:3] != 4'd5,
             $sformatf("STATUS shows neither tracking nor lock under the override (0x%08x)", value));
-      write_reg(7'd0, CTRL_RESET);
-      t_clear     = $realtime;
-      t_locked    = -1.0;
-      locked_seen = 1'b0;
-      wait_locked(20.0);
-      check(locked_seen && us(t_locked - t_clear) <= 20.0, "locked within 20 us of the clear");
+      clear_overrides(t_clear);
       check_band();
       check(lol === 1'b0, "no lol");
       $display("result %s: override from %.2f to %.2f us, locked %.2f us after the clear, band %0d",
@@ -666,12 +671,7 @@ module logic_tb;
       write_reg(7'd0, CTRL_RESET | (32'd1 << 9));
       check(locked === 1'b0 && inj_en === 1'b0, "locked falls with the injection override");
       #3e6;
-      write_reg(7'd0, CTRL_RESET);
-      t_clear     = $realtime;
-      t_locked    = -1.0;
-      locked_seen = 1'b0;
-      wait_locked(20.0);
-      check(locked_seen && us(t_locked - t_clear) <= 20.0, "locked again within 20 us of the clear");
+      clear_overrides(t_clear);
       check(lol === 1'b0, "no lol from an override");
       $display("result %s: override cleared at %.2f us, locked %.2f us later, band %0d",
                name, us(t_clear), us(t_locked - t_clear), band);
