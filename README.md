@@ -43,7 +43,7 @@ below).
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from `signoff run` in CI on 6cde896
+Figures are from the schematic with estimated wire loads, from `signoff run` in CI on b89583c
 (a clean clone, `bash .ci/run`), unless the text says otherwise. The typical corner is tt,
 1.2 V, 27 C; slow is ss, 1.14 V, 100 C with worst-case passives; fast is ff, 1.26 V, -40 C with
 best-case passives.
@@ -57,22 +57,28 @@ supply ramp with every capacitor discharged, and the loop's reference then steps
 
 | figure | typ | fast | slow | limit |
 |---|---|---|---|---|
-| output range reached by the bands | 5.894 to 7.030 GHz | 6.088 to 7.163 GHz | 5.658 to 6.816 GHz | 6.272 to 6.528 GHz |
+| output range reached by the bands | 5.893 to 7.029 GHz | 6.087 to 7.163 GHz | 5.658 to 6.816 GHz | 6.272 to 6.528 GHz |
 | smallest band overlap | 2.99 band steps | 3.47 | 2.85 | at least 0.25 |
-| settling from the supply's 95 % point into 15 % of 1.8 V | 116.9 ns | 131.3 ns | 139.7 ns | at most 300 ns |
-| settled differential amplitude | 1.804 V (+0.2 %) | 1.809 V (+0.5 %) | 1.569 V (-12.8 %) | within 15 % of 1.8 V |
-| settling into 1 % of amplitude, into 50 ppm of frequency | 212.7 ns, 295 ns | 212.4 ns, 275 ns | 167.1 ns, 240 ns | 300 ns (plan) |
-| frequency drift over the last 20 ns before the step | +39.6 ppm | -19.9 ppm | +0.4 ppm | 50 ppm (plan) |
+| settling from the supply's 95 % point into 15 % of 1.8 V | 116.5 ns | 131.0 ns | 139.7 ns | at most 300 ns |
+| settled differential amplitude | 1.804 V (+0.2 %) | 1.809 V (+0.5 %) | 1.569 V (-12.9 %) | within 15 % of 1.8 V |
+| settling into 1 % of amplitude, into 50 ppm of frequency | 212.9 ns, no figure | 212.8 ns, no figure | 167.1 ns, 240.0 ns | 300 ns (plan) |
+| frequency drift between the last two 20 ns windows before the step | +54.5 ppm | -19.6 ppm | -9.3 ppm | 50 ppm (plan); 10 ppm to quote the 50 ppm settling |
 | thin-oxide stress, largest pair of terminals, at `vt` 0.25 and 0.95 V | 1.237 V | 1.296 V | 1.178 V | at most 1.32 V |
 | `vgb`, break point, distance under the supply | 0.908 V, 0.863 V, 292 mV | 0.784 V on 0.784 V, 476 mV | 1.110 V, 0.924 V, 30 mV | 40 mV over the break point at typ; rail within 20 mV |
 | loss drive `vls` | 0.113 V (switch off) | 0.847 V | 0.146 V (switch off) | |
 | collapse bias, `make ampmap` at code 32 (dev runs) | 0.8275 V (0.825 V does not hold) | 0.68 V | 0.98 V | break point 80 mV above at fast |
-| reference step: overshoot, settling into 10 % | 13.2 %, 109.0 ns | 9.7 %, 43.4 ns | no figure, `u` at its rail | no ringing |
-| core and amplitude loop power | 10.994 mW | 12.640 mW | 10.787 mW | 10.0 mW planned |
-| CPU time | 625 s | 649 s | 586 s | 600 s a corner |
+| reference step: overshoot, settling into 10 % | 8.6 %, 119.0 ns | 10.0 %, 99.1 ns | no figure, `u` at its rail | no ringing |
+| core and amplitude loop power | 10.995 mW | 12.640 mW | 10.792 mW | 10.0 mW planned |
+| CPU time | 657 s | 680 s | 603 s | 600 s a corner |
 
 The osc bench runs with `inj_en` low, so the amplitude loop runs at its full speed. The six osc
-rows pass at every corner. The two speeds' new mirror cut the integrator's offset from about 6 mV
+rows pass at every corner. The 50 ppm settling time is quoted only where the frequency moves
+under 10 ppm between the last two 20 ns windows, which typical and fast do not reach by the
+reference step, because `vgb` still falls 0.3 to 0.9 mV per 20 ns (failure notes, start-up
+frequency settling). A preset run whose initial state misses a preset by more than 5 mV fails
+the bench. The reference step's figures at typical and fast differ from CI on 6cde896 (13.2 %
+and 9.7 % overshoot). Between the two runs the divider's loads became equal and the start-up
+record became a paused run; which of the two moved the figures was not read. The two speeds' new mirror cut the integrator's offset from about 6 mV
 to 1.2 mV, and its reference moved by 5 mV to keep the amplitude. Slow holds 0.87 of the target,
 under the 0.9 that the plan keeps for extraction, because `vgb` tops out 30 mV under the supply.
 The collapse bias at code 32 (`make ampmap`, dev runs on the 600 fF core before the two speeds)
@@ -93,27 +99,35 @@ decisions balanced within two, the first live cycles to show corrections of the 
 integrator's input worth at most 50 ppm (at slow, where it rests at its rail, the detector on the
 side that holds it there), the right count, and the settling runs within 1 ps. Out of lock, spur,
 power, swing and duty are printed under `unlocked_`
-names and given here only for information. Figures below are from CI on 6cde896 (schematic
-with estimated wire loads). Slow locks; typical does not yet, and fast stops in its injected run
-on a time step too small at a resume (failure notes, loop bench on the two-speed loop, attempt 3).
+names and given here only for information. Figures below are from CI on b89583c (schematic
+with estimated wire loads). No corner locks: at each the tank was placed near the decisions'
+turn, corrections of the right sign showed after the release, and the judged cycles drift under
+0.04 ps a cycle, but the tank comes to the turn on the whole top level at only 0.01 to 0.05 ps a
+cycle and every run ends at its 120 cycles with its decisions one-sided (failure notes, loop bench
+on the two-speed loop). Slow, which locked in CI on 6cde896, placed its tank later in this run
+(released at cycle 108 against 84). Fast runs to its end since paused runs stop on a clock source
+and take their presets through switches (failure notes, fast's resume). The thin-oxide stress is
+read over the judged cycles across every thin-oxide device of the top level.
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|
-| band code, oscillator gain | 28, -204.8 MHz/V | 42, -111.3 MHz/V | 17, -115.2 MHz/V | loop bench's fit |
-| beta, kick, hold nodes' crossing, decisions' turn | 0.269, +1.10 ps, +2.37 ps, +2.02 ps | 0.340, +1.17 ps, +4.04 ps, +3.61 ps | 0.156, +0.87 ps, +0.63 ps, +0.39 ps | loop bench's probes |
-| settling runs against the conduction centroid | 0.07 ps | 0.85 ps | 0.63 ps | settling runs, both settled at every corner |
-| `va`'s move, tank held near the turn and slipping | +1.47 mV, +6.77 mV | stopped | +5.24 mV (tank 5 ps off the turn, not at rest), +4.51 mV | injected runs, integrator held |
-| integrator preset from it, and where the transistor run released it | +2.74 mV, released at -0.69 mV after 3 moves | | none (the loop rests at its rail) | loop bench, transistor run |
-| judged cycles: drift, early less late, `u`'s change | -0.021 ps a cycle, -10, -0.074 mV | | +0.028 ps a cycle, 0, +0.270 mV | transistor run |
-| integrator at rest | +26 ppm (at -0.33 mV/mV) | | at its rail, `va` 67 mV above its reference | transistor run (limit 50 ppm) |
-| corrections' sign after the release | 12 late decisions, `vt` -1.46 mV | | 11 early decisions, `vt` +1.36 mV | transistor run |
-| locked | 0 | no figure | 1 | loop bench |
-| phase error, spur, power, swing, duty | 0.01 ps, -37.93 dBc, 15.704 mW, 812.2 mVpp, 50.02 % (out of lock) | | 0.10 ps, -38.04 dBc, 14.204 mW, 677.5 mVpp, 49.96 % | transistor run (limits 3 ps, -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
-| CPU time | 2623 s | 1651 s (stopped) | 2625 s | |
+| band code, oscillator gain | 28, -198.6 MHz/V | 42, -111.0 MHz/V | 17, -114.5 MHz/V | loop bench's fit |
+| beta, kick, hold nodes' crossing, decisions' turn | 0.269, +1.10 ps, +2.38 ps, +1.91 ps | 0.340, +1.17 ps, +4.05 ps, +3.64 ps | 0.156, +0.87 ps, +0.63 ps, +0.40 ps | loop bench's probes |
+| settling runs against the conduction centroid | 0.07 ps | 0.86 ps | 0.62 ps | settling runs, both settled at every corner |
+| `va`'s move, tank held near the turn and slipping | +1.51 mV (tank 0.4 ps off the turn), +6.63 mV | +2.08 mV (0.7 ps off), +9.52 mV | +10.05 mV (tank 23 ps off the turn), +4.51 mV | injected runs, integrator held |
+| integrator preset from it, and where the transistor run released it | +2.81 mV, released at -0.43 mV after 3 moves | +4.33 mV, released at -1.29 mV after 2 moves | none (the loop rests at its rail) | loop bench, transistor run |
+| judged cycles: drift, early less late, `u`'s change | -0.021 ps a cycle, -10, -0.080 mV | -0.033 ps a cycle, -10, -0.506 mV | -0.015 ps a cycle, -10, +0.315 mV | transistor run |
+| integrator at rest | +81 ppm (at -0.29 mV/mV) | +8 ppm (at -0.31 mV/mV) | at its rail, `va` 67 mV above its reference | transistor run (limit 50 ppm) |
+| corrections' sign after the release | 12 late decisions, `vt` -1.46 mV | 12 late decisions, `vt` -1.54 mV | 12 late decisions, `vt` -1.38 mV | transistor run |
+| locked | 0 | 0 | 0 | loop bench |
+| phase error from the judged cycles and from the settling runs | 0.11 ps, 0.07 ps (out of lock) | 1.14 ps, 0.86 ps (out of lock) | 0.90 ps, 0.62 ps (out of lock) | transistor run, settling runs (limit 3 ps) |
+| spur, power, swing, duty | -38.01 dBc, 15.714 mW, 812.4 mVpp, 50.02 % (out of lock) | -41.35 dBc, 18.122 mW, 835.3 mVpp, 49.98 % (out of lock) | -38.77 dBc, 14.194 mW, 677.8 mVpp, 50.03 % (out of lock) | transistor run (limits -40 dBc, 16 mW, 400 mV, 48 to 52 %) |
+| thin-oxide stress, worst of 397 devices | 1.508 V | 1.581 V | 1.428 V | transistor run, the divide-by-4's `xap2` drain to bulk at every corner (limit 1.32 V) |
+| CPU time | 2354 s | 2293 s | 2493 s | |
 
-The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on 6cde896):
+The centre detector's offset over the 30 mismatch samples, on the 1.8 V tank (CI on b89583c):
 every sample gives a figure, and the mean less and plus 3 sigma are -1.76 and +1.87 ps against
--3 and +3 ps (mean +0.05 ps, sigma 0.61 ps, 1095 CPU s), so `detector_offset` and the project's
+-3 and +3 ps (mean +0.05 ps, sigma 0.61 ps, 1086 CPU s), so `detector_offset` and the project's
 own low-side row `detector_offset_low` are met. The comparator evaluates from `sckd`, about
 0.2 ns after `sck_c`, until `sckl`, and the hold reset and the offset storage run while `sckl` is
 high, so the comparator sees the window's charge rather than the last cycle's (failure notes,
@@ -160,25 +174,25 @@ The power of every analog block at typical, from each block's own bench (schemat
 ## CPU time
 
 Every bench prints its CPU time as `cpu_s`, and `.ci/run` prints the sum of every run's
-(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on 6cde896, on 8 cores (a clean
-clone, 48 minutes of wall time):
+(`python3 -m measure.cpu build/signoff/altinject/spec`). In CI on b89583c, on 8 cores (a clean
+clone, 41 minutes of wall time):
 
 | bench | typ | fast | slow | in all | share |
 |---|---|---|---|---|---|
-| osc | 625 s | 649 s | 586 s | 1860 s | 600 s a corner (missed) |
-| detector | 30 mismatch samples at typical | | | 1095 s | 1200 s (met) |
-| loop | 2623 s | 1651 s (stopped) | 2625 s | 6899 s | 1500 s a corner (missed) |
-| logic | 25 cases and the reset test, no corners | | | 13 s | 120 s (met) |
+| osc | 657 s | 680 s | 603 s | 1940 s | 600 s a corner (missed) |
+| detector | 30 mismatch samples at typical | | | 1086 s | 1200 s (met) |
+| loop | 2354 s | 2293 s | 2493 s | 7140 s | 1500 s a corner (missed) |
+| logic | 39 cases and the reset test, no corners | | | 26 s | 120 s (met) |
 | model, jitter, flow | not built | | | 0 s | 2700 s in all |
-| whole sign-off run | | | | 9867 s | 10,800 s (met) |
+| whole sign-off run | | | | 10,192 s | 10,800 s (met) |
 
-The whole run fits its 3 CPU hours, and fast's loop bench stopped early, so a full fast run
-would add some 900 s. The loop bench's fit, model, probes and settling runs take about 1100 to
-1500 s a corner, the two injected runs about 450 s, and the transistor run, now at 50 points a
-cycle, about 6 to 7 s a cycle, up to 120 cycles. The osc bench's start-up record up to the
-reference step costs about 480 CPU s at typical on its own in dev runs, so its share cannot be
-met by rearranging its runs
-(failure notes, oscillator bench).
+The whole run fits its 3 CPU hours with fast's loop bench run to its end. The loop bench's fit,
+model, probes and settling runs take about 1100 to 1500 s a corner, the two injected runs about
+450 to 550 s, and the transistor run, at 50 points a cycle, about 6 to 7 s a cycle, up to 120
+cycles. The osc bench's start-up record runs to its reference step at typical and fast, whose
+frequency never settles under the 10 ppm test, so its share is not met there; its three attempts
+are in the failure notes (oscillator bench CPU). CPU time on this machine moves 10 to 20 % with
+the load of other jobs.
 
 The misses are listed as `review_R35_cpu_shares`.
 
@@ -202,15 +216,16 @@ Everything the specification asks for that is not met or not built yet is listed
 reason, in `signoff/pending`, which CI prints. That includes the model's fits, the logic's flow,
 the drawn `vco_core`, the three planted faults still to build, every row not yet met at every
 corner and the CPU shares missed. With the amplitude loop at its slow speed under injection and
-the integrator released at its injected rest, slow locks on the honest test. Typical comes to
-rest with its integrator within 26 ppm but its tank reaches the decisions' turn too slowly for
-the run's 120 cycles, and fast's loop bench stops on a time step too small at a resume (failure
-notes, loop bench on the two-speed loop).
-Of the plan's amplitude-loop targets, slow's 0.9 of the target (0.87) and `vgb` within 20 mV of
-the supply (30 mV) are missed, each recorded in `doc/failures.md`. Of the plan's injection targets, the first-cut figures above
-(beta, sawtooth, gate lift) are not yet remeasured on this core. The injector's logic overshoots
-the rails at fast (up to 1.39 V across a thin-oxide device, none of them on the tank), and so
-does the detector's (1.365 V).
+the integrator released near its injected rest, no corner locks in CI on b89583c: every tank
+reaches the decisions' turn on the whole top level too slowly for the run's 120 cycles (failure
+notes, loop bench on the two-speed loop). Of the plan's amplitude-loop targets, slow's 0.9 of
+the target (0.87) and `vgb` within 20 mV of the supply (30 mV) are missed, each recorded in
+`doc/failures.md`. Beta at slow is 0.156 against the plan's 0.18. The project's own row
+`thin_oxide_stress_all` reads 1.43 to 1.58 V over 1.32 V at every corner, worst in the
+divide-by-4 and divide-by-8 and also in the pump, the early sampler, the injector, the detector
+and the divide-by-2 at fast; two repairs of the injector in scratch copies met 1.32 V but moved
+its timing, so none has landed. The detector cell's bench shows its hold reset leaving 5.9 to
+71.7 mV at the next window against 1 mV.
 
 ## Use
 

@@ -9,10 +9,12 @@ and a bang-bang tracking loop keeps its free-running frequency on 16 times the r
 Every analog figure here is from the schematic with estimated wire loads and names the run that
 made it. Nothing is extracted yet. The control logic is built and runs in its testbench around
 real-number block models at their default parameters; the models are not yet fitted to the
-transistor benches. In CI on 6cde896 slow meets the loop bench's lock test, typical does not yet,
-and fast's loop bench stops on a time step too small; the README's table gives the figures of
-its runs. The centre detector's offset is -1.76 to +1.87 ps (mean less and plus 3 sigma over 30
-mismatch samples at typical, CI on 6cde896).
+transistor benches. In CI on b89583c no corner meets the loop bench's lock test, because the
+tank reaches the decisions' turn too slowly on the whole top level; the README's table gives the
+figures of its runs at every corner. The centre detector's offset is -1.76 to +1.87 ps (mean
+less and plus 3 sigma over 30 mismatch samples at typical, CI on b89583c). Thin-oxide devices in
+the dividers, pump, early sampler, injector and detector see up to 1.58 V at fast, over the
+1.32 V limit (loop bench, CI on b89583c).
 
 ## Top level
 
@@ -46,10 +48,10 @@ oscillator's frequency falls as `vt` rises.
 | coil_pi | 0.75 nH and 2.38 ohm a half, 25 fF and 330 ohm to ground at each end | Q 11.05 and 1.539 nH at 6.4 GHz |
 | vbias | beta multiplier summed with a Vgs/R reference, both with start-up | 20.3 uA an output, `vb` 0.43 V, `vmid` 0.60 V |
 | inj | reference receiver, enable latch, skewed edge stages, NAND pulse former and a 110 um / 48 um output inverter, early clock one stage from the receiver, centre clock through an RC delay | pulse 34 ps at half supply, 0.955 vdd peak, 205 ps after the edge, 1.07 mW (`benches/blocks/inj.py`) |
-| detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM evaluating from `sckd` (about 0.2 ns after `sck_c`) until `sckl`, thick-oxide hold reset and offset storage while `sckl` is high, set/clear latch | null within -1.76 and +1.87 ps (mean less and plus 3 sigma over 30 samples, detector bench in CI on 6cde896); the cell bench decides 554 ps after `sckd` at typical, 388 ps before `sck` falls, but its hold reset leaves 28.5 mV at the next window against 1 mV (`benches/blocks/detector_cell.py`, schematic, not in CI) |
+| detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM evaluating from `sckd` (about 0.2 ns after `sck_c`) until `sckl`, thick-oxide hold reset and offset storage while `sckl` is high, set/clear latch | null within -1.76 and +1.87 ps (mean less and plus 3 sigma over 30 samples, detector bench in CI on b89583c); the cell bench decides 554 ps after `sckd` at typical, 388 ps before `sck` falls, but its hold reset leaves 28.5 mV at the next window against 1 mV (`benches/blocks/detector_cell.py`, schematic, not in CI) |
 | sampler | early quadrant sampler: 8 fF coupling into an 11 fF divider biased at 0.44 to 0.54 V, thin-oxide track-and-hold, PMOS-input StrongARM, NOR latch | 0.039 mW, aperture 40.5 ps before the clock (`benches/blocks/sampler.py`) |
 | cp_lpf | XOR and mode gates, cascoded 0.48 uA bang-bang pump, 1.5 kohm and 14.3 pF filter, preset switch | 32 mV/us, 0.6 mV step, preset in 137 ns |
-| div2_cml | CML latches without tail, clock gates coupled through 4u x 4u cmim (0.46 to 0.53 of the swing), 95 ohm supply resistor, converter to CMOS with `qb` an inverter on `q` | divides 2 to 9.5 GHz, 1.16 mW (`benches/blocks/dividers.py`) |
+| div2_cml | CML latches without tail, clock gates coupled through 4u x 4u cmim (0.46 to 0.53 of the swing), 95 ohm supply resistor, converter to CMOS with `qb` an inverter on `q` | equal loads, started by an `.ic` wherever a deck presets its state; divides 2 to 11 GHz, 1.16 mW at typical (`benches/blocks/dividers.py`, dev run on the merged div2 branch) |
 | tspc_div8 | three TSPC stages | 2 to 4.25 GHz in |
 | tspc_div4 | two TSPC stages | up to 3.2 GHz in |
 | outbuf | one CML stage, input coupled through 4.4u x 4.4u cmim into the pair's gates (about 0.65 of the swing), 250 ohm loads | 727 mVpp, 1.44 mW (`benches/blocks/outbuf.py`) |
@@ -77,7 +79,7 @@ the core, the coil, the amplitude loop and the wire loads.
 | osc | `make osc CORNER=typ` | bands from the tank's admittance at every code and both tuning ends, scaled by four transients; start-up and settling from zero swing; stress over every thin-oxide terminal pair on or beside the tank |
 | detector | `make detector` | the centre detector's null and the early aperture against the pair's conduction centroid, by bisection searches on a stiff tank that allow for the detector's memory of its last input |
 | injection | `make injection` | beta, the constant kick and the window detector's null in periodic lock at four detunings |
-| loop | `make loop` | the transistor oscillator fitted at the amplitude loop's equilibrium, the model fitted to it, two probes with the pump held for the resting `vt`, settling runs from 0.2 and 0.3 of a period that stop at their test, two runs of the transistor oscillator and injector with the integrator held (tank at the decisions' turn, and slipping) for the amplitude detector's move under injection, and a transistor run at 50 points a cycle with the integrator preset from the injected run's move: pump and integrator held while the tank recovers from its kick, the integrator moved until the detector reads its free-running rest and the tank placed 0.5 ps from the turn, then live, judged over its last ten live cycles |
+| loop | `make loop` | the transistor oscillator fitted at the amplitude loop's equilibrium, the model fitted to it, two probes with the pump held for the resting `vt`, settling runs from 0.2 and 0.3 of a period that stop at their test, two runs of the transistor oscillator and injector with the integrator held (tank at the decisions' turn, and slipping) for the amplitude detector's move under injection, and a transistor run at 50 points a cycle with the integrator preset from the injected run's move: pump and integrator held while the tank recovers from its kick, the integrator moved until the detector reads its free-running rest and the tank placed 0.5 ps from the turn, then live, judged over its last ten live cycles, with the worst thin-oxide stress over every device of the top level across them |
 | loop with agreement | `make loop-agreement` | adds a start preset 0.02 % away and compares the settled phase errors |
 | blocks | `make blocks CORNER=typ` | each block on its own with its real source and load |
 

@@ -1270,6 +1270,16 @@ anew here. The notes on the bench itself come first.
   Fast needs a way round ngspice's resume fault at -40 C before any paused run there can be
   relied on.
 
+- **CI on b89583c (a clean clone), after the repair of fast's resume; no new design attempt.**
+  Fast's loop bench now runs to its end. No corner locks: every transistor run ends at its 120
+  cycles with its decisions one-sided (-10), though the judged cycles drift only -0.021, -0.033
+  and -0.015 ps a cycle at typical, fast and slow, and each showed 12 decisions of the right sign
+  after its release. Slow, which locked in CI on 6cde896, was released at cycle 108 against 84:
+  its pauses now fall 20 ps before a reference edge and its presets go through switches, and its
+  placement took four more looks. Typical's integrator read +81 ppm at the end (+26 ppm before).
+  The measurements still point where the three attempts did: the tank's approach to the turn on
+  the whole top level, 0.01 to 0.05 ps a cycle, is what the 120 cycles cannot cover.
+
 ## Reference stops in the band search, and overrides (R67, R68)
 
 - **Failing first.** Fifteen cases were added to the logic bench and run on a scratch copy
