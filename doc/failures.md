@@ -1274,9 +1274,9 @@ anew here. The notes on the bench itself come first.
   Fast's loop bench now runs to its end. No corner locks: every transistor run ends at its 120
   cycles with its decisions one-sided (-10), though the judged cycles drift only -0.021, -0.033
   and -0.015 ps a cycle at typical, fast and slow, and each showed 12 decisions of the right sign
-  after its release. Slow, which locked in CI on 6cde896, was released at cycle 108 against 84:
-  its pauses now fall 20 ps before a reference edge and its presets go through switches, and its
-  placement took four more looks. Typical's integrator read +81 ppm at the end (+26 ppm before).
+  after its release. Slow, which locked in CI on 6cde896, was released at cycle 108 against 84.
+  Between the two runs its pauses moved to 20 ps before a reference edge, its presets went onto
+  switches and the divider lost its offset; which of these delayed the placement was not read. Typical's integrator read +81 ppm at the end (+26 ppm before).
   The measurements still point where the three attempts did: the tank's approach to the turn on
   the whole top level, 0.01 to 0.05 ps a cycle, is what the 120 cycles cannot cover.
 
