@@ -177,6 +177,7 @@ class PausedRun:
         self.name = name
         self.vectors = list(vectors)
         self.pauses = 0
+        self.commands = 0
         self.log = []
         self.closed = False
         title, _, rest = preset_switches(deck).partition("\n")
@@ -208,28 +209,26 @@ class PausedRun:
     def advance(self, until):
         """Run on to simulated time until (or to the end of the .tran) and return the record."""
         self.pauses += 1
-        tag = f"PAUSED {self.pauses}"
         path = f"{self.name}_pause.raw"
-        start = len(self.log)
-        self._send("delete all", f"stop when v({self.CLOCK}) > {until:.9e}", "run" if self.pauses == 1 else "resume",
-                   f"write {path} {' '.join(self.vectors)}", f"echo {tag}")
-        self._wait(tag)
-        problems = [line for line in check_log("".join(self.log[start:]))
-                    if "simulation interrupted" not in line.lower()]
-        if problems:
-            self.close()
-            raise SimulationError(f"{self.name}: " + "; ".join(problems[:5]) + f" (log {self.log_path})")
-        return raw.read(self.workdir / path)
+        return self._written(["delete all", f"stop when v({self.CLOCK}) > {until:.9e}",
+                              "run" if self.pauses == 1 else "resume", f"write {path} {' '.join(self.vectors)}"],
+                             path, "simulation interrupted")
 
     def write(self, vectors, name):
         """The record so far of vectors that the deck saves but the pauses do not write."""
-        self.pauses += 1
-        tag = f"PAUSED {self.pauses}"
         path = f"{self.name}_{name}.raw"
+        return self._written([f"write {path} {' '.join(vectors)}"], path)
+
+    def _written(self, commands, path, expected=None):
+        """Send commands that end in a write to path and read it; a problem in their log, other
+        than the expected line, stops the run."""
+        self.commands += 1
+        tag = f"DONE {self.commands}"
         start = len(self.log)
-        self._send(f"write {path} {' '.join(vectors)}", f"echo {tag}")
+        self._send(*commands, f"echo {tag}")
         self._wait(tag)
-        problems = check_log("".join(self.log[start:]))
+        problems = [line for line in check_log("".join(self.log[start:]))
+                    if expected is None or expected not in line.lower()]
         if problems:
             self.close()
             raise SimulationError(f"{self.name}: " + "; ".join(problems[:5]) + f" (log {self.log_path})")
