@@ -1186,10 +1186,7 @@ def stress_in_window(devices, data, first, last):
     if np.count_nonzero(inside) < 2:
         raise LoopError("the stress record has no points in the judged window")
     window = {key: np.asarray(value)[inside] for key, value in data.items() if key != "time"}
-    blocks = {}
-    for device in devices:
-        blocks.setdefault(".".join(device[0].split(".")[:2]), []).append(device)
-    return osc.stress(devices, window), {name: osc.stress(members, window) for name, members in blocks.items()}
+    return osc.stress(devices, window), osc.stress_by_block(devices, window, depth=2)
 
 
 def transistor_run(setup, oscillator, vt, turn, tau, latency, initial, kick_scale, u, va_rest):

@@ -720,11 +720,11 @@ def stress(devices, vectors):
     return worst
 
 
-def stress_by_block(devices, vectors):
-    """stress() of the devices of each top-level instance, keyed by the instance."""
+def stress_by_block(devices, vectors, depth=1):
+    """stress() of the devices of each instance depth levels down, keyed by its path."""
     groups = {}
     for device in devices:
-        groups.setdefault(device[0].split(".")[0], []).append(device)
+        groups.setdefault(".".join(device[0].split(".")[:depth]), []).append(device)
     return {name: stress(members, vectors) for name, members in groups.items()}
 
 
