@@ -51,7 +51,7 @@ oscillator's frequency falls as `vt` rises.
 | detector | thick-oxide preamplifier on `hp`/`hn` and a thin-oxide second stage with offsets stored during the hold reset, StrongARM evaluating from `sckd` (about 0.2 ns after `sck_c`) until `sckl`, thick-oxide hold reset and offset storage while `sckl` is high, set/clear latch | null within -1.76 and +1.87 ps (mean less and plus 3 sigma over 30 samples, detector bench in CI on b89583c); the cell bench decides 554 ps after `sckd` at typical, 388 ps before `sck` falls, but its hold reset leaves 28.5 mV at the next window against 1 mV (`benches/blocks/detector_cell.py`, schematic, not in CI) |
 | sampler | early quadrant sampler: 8 fF coupling into an 11 fF divider biased at 0.44 to 0.54 V, thin-oxide track-and-hold, PMOS-input StrongARM, NOR latch | 0.039 mW, aperture 40.5 ps before the clock (`benches/blocks/sampler.py`) |
 | cp_lpf | XOR and mode gates, cascoded 0.48 uA bang-bang pump, 1.5 kohm and 14.3 pF filter, preset switch | 32 mV/us, 0.6 mV step, preset in 137 ns |
-| div2_cml | CML latches without tail, clock gates coupled through 4u x 4u cmim (0.46 to 0.53 of the swing), 95 ohm supply resistor, converter to CMOS with `qb` an inverter on `q` | equal loads, started by an `.ic` wherever a deck presets its state; divides 2 to 11 GHz, 1.16 mW at typical (`benches/blocks/dividers.py`, dev run on the merged div2 branch) |
+| div2_cml | CML latches without tail, clock gates coupled through 4u x 4u cmim (0.46 to 0.53 of the swing), 95 ohm supply resistor, converter to CMOS with `qb` an inverter on `q` | equal loads, started by an `.ic` wherever a deck presets its state; divides 2 to 11 GHz, 1.16 mW at typical (`benches/blocks/dividers.py`, schematic, dev run on the divider code that main holds since 35c4ad1) |
 | tspc_div8 | three TSPC stages | 2 to 4.25 GHz in |
 | tspc_div4 | two TSPC stages | up to 3.2 GHz in |
 | outbuf | one CML stage, input coupled through 4.4u x 4.4u cmim into the pair's gates (about 0.65 of the swing), 250 ohm loads | 727 mVpp, 1.44 mW (`benches/blocks/outbuf.py`) |

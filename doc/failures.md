@@ -1376,7 +1376,7 @@ anew here. The notes on the bench itself come first.
   disabled, when the floating `ym` is kicked by `yb`. `x` falls to -0.077 V, and `y2` rises to
   1.327 V, at the reference edge. `sck_c` reaches 1.329 V when `c1` rises. Typical reads
   1.320 V (`xxn`) and slow 1.251 V.
-- **Scratch trials on the injector (pulse deck only, fast, not landed).** A stronger `xgo`
+- **Attempt 1 at the injector's stress: scratch trials (pulse deck only, fast, not landed).** A stronger `xgo`
   (2u/0.13u), a stronger `off` driver (2u and 4u), and small cap_cmim from `rxb` to `car`, from
   `y1` to `yb`, from `t1` to `y2` and from `rx` to `x` brought every one of those nodes but `x`
   and `sck_c` under 1.32 V. They also widened the pulse at fast from 24.4 to 29.2 ps, raised its
@@ -1403,7 +1403,7 @@ anew here. The notes on the bench itself come first.
   Not fixed.
 
 
-## Injector stress at fast and beta at slow, second attempt (R63, R73)
+## Injector stress at fast and beta at slow: attempt 2 at the stress, attempt 1 at beta (R63, R73)
 We changed a scratch copy of `inj` until the injector bench (`benches/blocks/inj.py`, schematic)
 read no thin-oxide device over 1.32 V at any corner. The copy was not landed, because it moved
 the pulse's latency and the sck_c delay by more than a few ps at every corner.
