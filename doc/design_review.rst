@@ -177,11 +177,9 @@ column names the test or run that covers each now, or says plainly that it is st
      - breaks tracking in use
      - The osc bench prints the drift of a fixed code over temperature and supply, and the
        varactor covers the residual plus that drift in both directions, within 5 %.
-     - ``make drift`` (the osc bench with ``--drift``, about 600 CPU s, outside the sign-off run
-       for its CPU budget) runs code 26 at the 0.6 V preset: +0.37 % at -40 C and 1.14 V, +0.73 % at
-       -40 C and 1.26 V, -0.38 % at 100 C and 1.26 V (gate bias still moving), and no figure at
-       100 C and 1.14 V, where the tank dies (R14). The varactor reaches +0.71 % and -0.77 %
-       against a need of at least 0.98 %, so it does not cover the drift. Pending.
+     - Failing, pending. On the high-swing core the varactor does not cover a fixed code's drift
+       over temperature and supply. ``make drift`` (the osc bench with ``--drift``, about 600 CPU s)
+       stays outside the sign-off run for its CPU budget.
    * - R17
      - A window of 160 reference/4 cycles makes one count coarser than half the smallest band step.
      - breaks a requirement of the logic

@@ -11,8 +11,8 @@ the pair at the edge of triode. Its one integrator drives the gate bias down to 
 below it, a loss across the tank at the strong corners. While injection is on (`inj_en` high) the
 integrator runs about 30 times slower, so that it cannot follow the phase through the pulses'
 amplitude dip.
-A slow tracking loop keeps the free-running frequency on 16 times
-the reference so that each realignment stays small. Its centre detector integrates the tank
+A slow tracking loop keeps the free-running frequency on 16 times the reference within the
+varactor's reach, so that each realignment stays small. Its centre detector integrates the tank
 through two window switches on the pair's own lifted gate node, so it judges the phase over the
 injection's conduction window, and an early sampler tells the two crossings apart.
 
@@ -107,7 +107,9 @@ cycle and every run ends at its 120 cycles with its decisions one-sided (failure
 on the two-speed loop). Slow, which locked in CI on 6cde896, placed its tank later in this run
 (released at cycle 108 against 84). Fast runs to its end since paused runs stop on a clock source
 and take their presets through switches (failure notes, fast's resume). The thin-oxide stress is
-read over the judged cycles across every thin-oxide device of the top level.
+read over the judged cycles across every thin-oxide device of the top level. Phase errors are
+measured from the conduction centroid, the time centroid of the injection pair's conductance with
+a small fixed voltage across the tank, to the tank's zero crossing.
 
 | figure | typ | fast | slow | run, source |
 |---|---|---|---|---|

@@ -4,7 +4,8 @@ altinject multiplies a 392 to 408 MHz reference by 16 into a 6.272 to 6.528 GHz 
 clock on IHP SG13G2 at 1.2 V within 5 %, from -40 to 100 C. A Class-C LC oscillator with no tail
 device sets its own gate bias through an amplitude feedback loop, a pulse at every rising
 reference edge shorts its tank through a thick-oxide pair with lifted gates and so realigns it,
-and a bang-bang tracking loop keeps its free-running frequency on 16 times the reference.
+and a bang-bang tracking loop keeps its free-running frequency on 16 times the reference within
+the varactor's reach.
 
 Every analog figure here is from the schematic with estimated wire loads and names the run that
 made it. Nothing is extracted yet. The control logic is built and runs in its testbench around
@@ -121,6 +122,10 @@ both watchdogs and FCOUNT stay current.
 | locked | 5 | 1 | 1 | 0 | 0 | a window off by more than the lock tolerance, or a wrap: `lol`, then a new search if auto-recalibration is on, else tracking |
 | hold | 6 | 0 | 0 | 1 | 0 | a watchdog fired in any state from power-up to lock; `lol` is set, and a new search starts when both clocks run, always before the first lock and after it only if auto-recalibration is on |
 | cal_fail | 7 | 0 | 0 | 1 | 0 | the third failed try; a restart, or enable cleared and set again, leaves it |
+
+A band found at one temperature does not hold over the whole temperature range. The varactor
+covers only part of a fixed code's drift from -40 to 100 C, so a temperature change after lock
+sets `lol`, and only auto-recalibration starts a new search.
 
 A wrap is three quadrant steps of (`sign_c`, `sign_e`) in the same direction, three quarters of
 a cycle of slip with the early edge at a quarter period. A locked tank crosses at most the two

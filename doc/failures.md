@@ -1504,3 +1504,22 @@ runs and compare only roughly.
   sampling grid. Their share can be met by a loop that settles within its 300 ns (then the record
   stops early), a shorter record or a larger share, and the last two are decisions on the
   requirements.
+
+## A fixed code's drift over temperature (R16)
+The band search picks a code at one temperature, and the tracking loop then holds the tank with
+the varactor alone. R16 asks that the varactor cover the search residual plus a fixed code's drift
+from -40 to 100 C and over the supply, in both directions.
+
+- **First-cut core.** `make drift` on 9d2120b ran code 26 at the 0.6 V preset: +0.37 % at -40 C
+  and 1.14 V, +0.73 % at -40 C and 1.26 V, -0.38 % at 100 C and 1.26 V (gate bias still moving),
+  and no figure at 100 C and 1.14 V, where the tank died (oscillator core, tank dies at 100 C and
+  1.14 V at typical process). The varactor reached +0.71 % and -0.77 % against a need of at least
+  0.98 %.
+- **High-swing core.** Runs outside the project's benches, on the schematic with the levels' wire
+  loads, moved one fixed code over temperature and supply far beyond the varactor's reach, and
+  the logic in Icarus around behavioural block models, given a drift of that size in lock with
+  auto-recalibration off, ended with `lol` set and out of lock. `make drift` has not been run on
+  this core, so the project holds no figure of its own. The varactor's span is narrow against a
+  fixed code's drift; which part of the tank sets that drift was not read. Not fixed: the
+  datasheet states that a band holds at one temperature only and that auto-recalibration starts a
+  new search after a temperature change.
